@@ -3,12 +3,13 @@
 // ============================================================================
 
 pub mod deck;
+pub mod flow;
 pub mod kit;
 pub mod liberty;
 pub mod logic;
 pub mod measure;
 pub mod ngspice;
+pub mod pending;
 pub mod plan;
 pub mod report;
 pub mod surrogate;
-pub mod verify;

@@ -1,1 +1,167 @@
-fn main() {}
+// ============================================================================
+// main.rs : ebbwatt command line
+// ============================================================================
+
+use anyhow::{bail, Context, Result};
+use ebbwatt::flow::{self, Setup};
+use ebbwatt::kit::Kit;
+use ebbwatt::{liberty, pending, report};
+use std::path::PathBuf;
+use std::sync::{Arc, Mutex};
+
+const USAGE: &str = "\
+usage: ebbwatt lib [options]                 characterise the cells and write the library
+       ebbwatt characterize --cell NAME [options]   characterise one cell
+       ebbwatt merge [options]               write the library from characterised cells
+       ebbwatt pending FILE                  print the pending list, refuse accuracy gates on it
+
+options:
+  --kit NAME        process kit under $PDK_ROOT        (sky130A)
+  --corner NAME     corner of the kit's Liberty files  (tt_025C_1v80)
+  --cells A,B       cells, short names                 (clkinv_8,xnor2_1)
+  --jobs N          ngspice processes at once          (cores, at most one per cell)
+  --build DIR       build folder                       (build)
+  --reports DIR     report folder                      (reports)
+  --ngspice PATH    ngspice program                    (ngspice)";
+
+pub const DEFAULT_CELLS: [&str; 2] = ["clkinv_8", "xnor2_1"];
+
+struct Options {
+    command: String,
+    kit: String,
+    corner: String,
+    cells: Vec<String>,
+    jobs: usize,
+    build: PathBuf,
+    reports: PathBuf,
+    ngspice: String,
+}
+
+fn parse(args: &[String]) -> Result<Options> {
+    let Some(command) = args.first() else {
+        bail!("{USAGE}");
+    };
+    let mut options = Options {
+        command: command.clone(),
+        kit: "sky130A".into(),
+        corner: "tt_025C_1v80".into(),
+        cells: DEFAULT_CELLS.iter().map(|c| c.to_string()).collect(),
+        jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+        build: "build".into(),
+        reports: "reports".into(),
+        ngspice: "ngspice".into(),
+    };
+    let mut rest = args[1..].iter();
+    while let Some(flag) = rest.next() {
+        let value = rest.next().with_context(|| format!("{flag} needs a value\n{USAGE}"))?;
+        match flag.as_str() {
+            "--kit" => options.kit = value.clone(),
+            "--corner" => options.corner = value.clone(),
+            "--cells" | "--cell" => options.cells = value.split(',').map(str::to_string).collect(),
+            "--jobs" => options.jobs = value.parse().with_context(|| format!("--jobs {value}"))?,
+            "--build" => options.build = value.into(),
+            "--reports" => options.reports = value.into(),
+            "--ngspice" => options.ngspice = value.clone(),
+            _ => bail!("unknown option {flag}\n{USAGE}"),
+        }
+    }
+    if options.jobs == 0 {
+        bail!("--jobs must be at least 1");
+    }
+    Ok(options)
+}
+
+fn setup(options: &Options) -> Result<Setup> {
+    let pdk_root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?;
+    let kit = Kit::open(&PathBuf::from(pdk_root), &options.kit, &options.corner)?;
+    Setup::new(kit, &options.ngspice, &options.build)
+}
+
+/// Characterises the cells on a pool of workers, one ngspice process each.
+fn characterize_all(setup: &Setup, cells: &[String], jobs: usize) -> Result<()> {
+    let queue = Arc::new(Mutex::new(cells.to_vec()));
+    let failures = Arc::new(Mutex::new(Vec::new()));
+    std::thread::scope(|scope| {
+        for _ in 0..jobs.min(cells.len()) {
+            let queue = Arc::clone(&queue);
+            let failures = Arc::clone(&failures);
+            scope.spawn(move || loop {
+                let Some(cell) = queue.lock().expect("queue").pop() else {
+                    break;
+                };
+                eprintln!("ebbwatt: characterising {cell}");
+                match flow::characterize(setup, &cell) {
+                    Ok(run) => {
+                        let transients: usize = run.events.iter().map(|e| e.transients).sum();
+                        eprintln!("ebbwatt: {cell} done, {} events, {transients} transients", run.events.len());
+                    }
+                    Err(error) => failures.lock().expect("failures").push(format!("{cell}: {error:#}")),
+                }
+            });
+        }
+    });
+    let failures = failures.lock().expect("failures");
+    if !failures.is_empty() {
+        bail!("characterisation failed\n{}", failures.join("\n"));
+    }
+    Ok(())
+}
+
+fn merge(setup: &Setup, options: &Options, command: &str) -> Result<()> {
+    let mut runs = Vec::new();
+    for cell in &options.cells {
+        runs.push(flow::load_run(setup, cell)?);
+    }
+    let models: Vec<_> = runs.iter().map(|r| r.model.clone()).collect();
+    let text = liberty::write_library(&setup.kit.corner, &setup.header, &models, command)?;
+    let file = setup.library_file();
+    std::fs::create_dir_all(file.parent().expect("library folder"))?;
+    std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
+    eprintln!("ebbwatt: wrote {}", file.display());
+    report::write_summary(&options.reports.join(&setup.kit.corner), &setup.kit.corner, &runs, command)?;
+    Ok(())
+}
+
+fn print_pending(path: Option<&String>) -> i32 {
+    let Some(path) = path else {
+        eprintln!("ebbwatt: error: pending needs a file\n{USAGE}");
+        return 1;
+    };
+    match pending::check_file(std::path::Path::new(path)) {
+        Ok(rows) => {
+            println!("{path} holds {} rows:", rows.len());
+            for row in rows {
+                println!("  {:<40} {}", row.key, row.reason);
+            }
+            0
+        }
+        Err(error) => {
+            eprintln!("ebbwatt: error: {error:#}");
+            1
+        }
+    }
+}
+
+fn main() {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let command = format!("ebbwatt {}", args.join(" "));
+    if args.first().map(String::as_str) == Some("pending") {
+        std::process::exit(print_pending(args.get(1)));
+    }
+    let result = parse(&args).and_then(|options| {
+        let setup = setup(&options)?;
+        match options.command.as_str() {
+            "lib" => {
+                characterize_all(&setup, &options.cells, options.jobs)?;
+                merge(&setup, &options, command.trim())
+            }
+            "characterize" => characterize_all(&setup, &options.cells, options.jobs),
+            "merge" => merge(&setup, &options, command.trim()),
+            other => bail!("unknown command {other}\n{USAGE}"),
+        }
+    });
+    if let Err(error) = result {
+        eprintln!("ebbwatt: error: {error:#}");
+        std::process::exit(1);
+    }
+}

@@ -1,3 +1,377 @@
 // ============================================================================
-// measure.rs
+// measure.rs : delay, slew, toggle energy and pin charge
 // ============================================================================
+
+use crate::deck::{input_source, node, spice_number};
+use crate::kit::Header;
+use crate::logic::{Event, Sense};
+use crate::ngspice::Answer;
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+// Settling rule of a toggle window
+pub const SETTLE_SLEWS: f64 = 5.0;
+pub const SETTLE_EXTRA: f64 = 0.5e-9;
+pub const SETTLE_SHARE: f64 = 0.01;
+pub const STEP_CAP: f64 = 5e-12;
+pub const STEP_PER_SLEW: f64 = 20.0;
+pub const START: f64 = 0.2e-9;
+
+// An output must end a toggle this close to its rail, as a share of the supply.
+pub const RAIL_SHARE: f64 = 0.1;
+
+// ----------------------------------------------------------------------------
+// Voltage levels from the library header
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Levels {
+    pub vdd: f64,
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_low_rise: f64,
+    pub slew_high_rise: f64,
+    pub slew_low_fall: f64,
+    pub slew_high_fall: f64,
+    /// Share of the full swing between the slew thresholds (0.6 for 20% to 80%).
+    pub ramp_share: f64,
+}
+
+impl Levels {
+    pub fn from_header(header: &Header) -> Result<Levels> {
+        let vdd = header.vdd();
+        let share_rise = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
+        let share_fall = (header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall) / 100.0;
+        if (share_rise - share_fall).abs() > 1e-9 {
+            bail!("rise and fall slew thresholds span different shares of the swing ({share_rise}, {share_fall})");
+        }
+        if !(share_rise > 0.0 && share_rise <= 1.0) {
+            bail!("slew thresholds span {share_rise} of the swing");
+        }
+        if (header.slew_derate_from_library - 1.0).abs() > 1e-9 {
+            bail!("slew_derate_from_library {} is not supported", header.slew_derate_from_library);
+        }
+        if header.driver_waveform.name != "ramp" {
+            bail!("driver waveform '{}' is not a linear ramp", header.driver_waveform.name);
+        }
+        let pct = |p: f64| vdd * p / 100.0;
+        Ok(Levels {
+            vdd,
+            input_rise: pct(header.input_threshold_pct_rise),
+            input_fall: pct(header.input_threshold_pct_fall),
+            output_rise: pct(header.output_threshold_pct_rise),
+            output_fall: pct(header.output_threshold_pct_fall),
+            slew_low_rise: pct(header.slew_lower_threshold_pct_rise),
+            slew_high_rise: pct(header.slew_upper_threshold_pct_rise),
+            slew_low_fall: pct(header.slew_lower_threshold_pct_fall),
+            slew_high_fall: pct(header.slew_upper_threshold_pct_fall),
+            ramp_share: share_rise,
+        })
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Transient window
+// ----------------------------------------------------------------------------
+
+/// Times of one transient that covers the rising and the falling toggle of an event.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Window {
+    pub t1: f64,
+    pub t2: f64,
+    pub t3: f64,
+    pub t4: f64,
+    pub end: f64,
+    pub step: f64,
+}
+
+impl Window {
+    pub fn new(levels: &Levels, slew: f64, settle: f64) -> Window {
+        let ramp = slew / levels.ramp_share;
+        let t1 = START;
+        let t2 = t1 + ramp;
+        let t3 = t2 + settle;
+        let t4 = t3 + ramp;
+        let end = t4 + settle;
+        let step = (slew / STEP_PER_SLEW).min(STEP_CAP);
+        Window { t1, t2, t3, t4, end, step }
+    }
+
+    /// Start and end of toggle 0 (input rises) or toggle 1 (input falls).
+    pub fn toggle(&self, index: usize) -> (f64, f64) {
+        if index == 0 {
+            (self.t1, self.t3)
+        } else {
+            (self.t3, self.end)
+        }
+    }
+}
+
+pub fn settle_time(expected_output_slew: f64) -> f64 {
+    SETTLE_SLEWS * expected_output_slew + SETTLE_EXTRA
+}
+
+// ----------------------------------------------------------------------------
+// Results
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Edge {
+    pub output: String,
+    pub rising: bool,
+    pub delay: f64,
+    pub slew: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Toggle {
+    pub input_rising: bool,
+    pub edges: Vec<Edge>,
+    pub supply_energy: f64,
+    pub leakage_energy: f64,
+    pub load_energy: f64,
+    pub internal_energy: f64,
+    pub input_capacitance: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PointResult {
+    pub slew_index: usize,
+    pub load_index: usize,
+    pub slew: f64,
+    pub loads: Vec<(String, f64)>,
+    pub window: Window,
+    pub toggles: Vec<Toggle>,
+}
+
+impl PointResult {
+    pub fn largest_output_slew(&self) -> f64 {
+        self.toggles
+            .iter()
+            .flat_map(|t| t.edges.iter().map(|e| e.slew))
+            .fold(0.0, f64::max)
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Control block of one point
+// ----------------------------------------------------------------------------
+
+/// Output edge of a toggle: toggle 0 is the input rising.
+pub fn output_rises(sense: Sense, toggle: usize) -> bool {
+    (sense == Sense::Positive) == (toggle == 0)
+}
+
+pub struct PointSpec<'a> {
+    pub event: &'a Event,
+    pub inputs: &'a [String],
+    pub outputs: &'a [String],
+    pub slew: f64,
+    pub loads: &'a [(String, f64)],
+    pub window: Window,
+}
+
+pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
+    let event = spec.event;
+    let window = spec.window;
+    let mut lines = Vec::new();
+
+    // stimulus
+    for pin in spec.inputs {
+        let n = node(pin);
+        let (low, high) = if *pin == event.pin {
+            (0.0, levels.vdd)
+        } else {
+            let level = event
+                .side
+                .iter()
+                .find(|(side, _)| side == pin)
+                .map(|(_, high)| *high)
+                .with_context(|| format!("event on {} gives no level for {pin}", event.pin))?;
+            let v = if level { levels.vdd } else { 0.0 };
+            (v, v)
+        };
+        lines.push(format!("alterparam lo_{n}={}", spice_number(low)));
+        lines.push(format!("alterparam hi_{n}={}", spice_number(high)));
+    }
+    for pin in spec.outputs {
+        let load = spec
+            .loads
+            .iter()
+            .find(|(output, _)| output == pin)
+            .map(|(_, c)| *c)
+            .with_context(|| format!("no load given for output {pin}"))?;
+        lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(load)));
+    }
+    lines.push("alterparam rpull=1e15".to_string());
+    for (name, value) in [("t1", window.t1), ("t2", window.t2), ("t3", window.t3), ("t4", window.t4)] {
+        lines.push(format!("alterparam {name}={}", spice_number(value)));
+    }
+    lines.push("reset".to_string());
+    lines.push(format!(
+        "tran {} {} 0 {}",
+        spice_number(window.step),
+        spice_number(window.end),
+        spice_number(window.step)
+    ));
+    lines.push("let isup = i(vpwr) + i(vpb)".to_string());
+
+    // measurements of each toggle
+    let input = node(&event.pin);
+    for toggle in 0..2 {
+        let (from, to) = window.toggle(toggle);
+        let (from_text, to_text) = (spice_number(from), spice_number(to));
+        // ngspice may stop a hair short of the end time, so finds look one step earlier
+        let probe_text = spice_number(to - window.step);
+        let k = toggle + 1;
+        let (input_edge, input_level) = if toggle == 0 {
+            ("rise", levels.input_rise)
+        } else {
+            ("fall", levels.input_fall)
+        };
+        for (index, (output, sense)) in event.outputs.iter().enumerate() {
+            let o = node(output);
+            let rising = output_rises(*sense, toggle);
+            let (edge, level, first, second) = if rising {
+                ("rise", levels.output_rise, levels.slew_low_rise, levels.slew_high_rise)
+            } else {
+                ("fall", levels.output_fall, levels.slew_high_fall, levels.slew_low_fall)
+            };
+            lines.push(format!(
+                "meas tran d{k}_{index} trig v({input}) val={input_level} {input_edge}=1 targ v({o}) val={level} {edge}=1 td={from_text}"
+            ));
+            lines.push(format!(
+                "meas tran s{k}_{index} trig v({o}) val={first} {edge}=1 td={from_text} targ v({o}) val={second} {edge}=1 td={from_text}"
+            ));
+            lines.push(format!("meas tran v{k}_{index} find v({o}) at={probe_text}"));
+        }
+        lines.push(format!("meas tran q{k} integ isup from={from_text} to={to_text}"));
+        lines.push(format!("meas tran ie{k} find isup at={probe_text}"));
+        lines.push(format!("meas tran imax{k} max isup from={from_text} to={to_text}"));
+        lines.push(format!("meas tran imin{k} min isup from={from_text} to={to_text}"));
+        lines.push(format!(
+            "meas tran qin{k} integ i({}) from={from_text} to={to_text}",
+            input_source(&event.pin)
+        ));
+    }
+    lines.push("destroy all".to_string());
+    Ok(lines.join("\n"))
+}
+
+// ----------------------------------------------------------------------------
+// Reading a point
+// ----------------------------------------------------------------------------
+
+/// Why a point's answer was not accepted.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Rejection {
+    /// The supply current had not settled by the window's end; a longer window may pass.
+    Unsettled { toggle: usize, end_current: f64, peak_current: f64 },
+}
+
+/// Supply current is positive into the source's plus node, so delivered energy is -vdd * charge.
+/// `steady_currents` are the DC supply currents after toggle 0 and after toggle 1.
+pub fn read_point(
+    levels: &Levels,
+    spec: &PointSpec,
+    steady_currents: [f64; 2],
+    answer: &Answer,
+    indices: (usize, usize),
+) -> Result<std::result::Result<PointResult, Rejection>> {
+    let vdd = levels.vdd;
+    let mut toggles = Vec::new();
+    for toggle in 0..2 {
+        let k = toggle + 1;
+        let (from, to) = spec.window.toggle(toggle);
+
+        // settling
+        let steady = steady_currents[toggle];
+        let end_current = answer.get(&format!("ie{k}"))?;
+        let peak = (answer.get(&format!("imax{k}"))? - steady)
+            .abs()
+            .max((answer.get(&format!("imin{k}"))? - steady).abs());
+        if (end_current - steady).abs() > SETTLE_SHARE * peak {
+            return Ok(Err(Rejection::Unsettled { toggle, end_current, peak_current: peak }));
+        }
+
+        // edges
+        let mut edges = Vec::new();
+        let mut load_energy = 0.0;
+        for (index, (output, sense)) in spec.event.outputs.iter().enumerate() {
+            let rising = output_rises(*sense, toggle);
+            let delay = answer.get(&format!("d{k}_{index}"))?;
+            let slew = answer.get(&format!("s{k}_{index}"))?;
+            let final_level = answer.get(&format!("v{k}_{index}"))?;
+            let rail = if rising { vdd } else { 0.0 };
+            if (final_level - rail).abs() > RAIL_SHARE * vdd {
+                bail!(
+                    "{} ends toggle {k} of the {} event at {final_level:.3} V, not at its rail",
+                    output,
+                    spec.event.pin
+                );
+            }
+            if slew <= 0.0 {
+                bail!("{output} slew {slew:e} s is not positive");
+            }
+            if rising {
+                let load = spec
+                    .loads
+                    .iter()
+                    .find(|(o, _)| o == output)
+                    .map(|(_, c)| *c)
+                    .with_context(|| format!("no load for {output}"))?;
+                load_energy += load * vdd * vdd;
+            }
+            edges.push(Edge { output: output.clone(), rising, delay, slew });
+        }
+
+        // energy
+        let supply_energy = -vdd * answer.get(&format!("q{k}"))?;
+        let leakage_energy = -vdd * end_current * (to - from);
+        let internal_energy = supply_energy - leakage_energy - load_energy;
+
+        // pin charge over swing
+        let charge = answer.get(&format!("qin{k}"))?;
+        let input_capacitance = if toggle == 0 { -charge / vdd } else { charge / vdd };
+        if input_capacitance <= 0.0 {
+            bail!(
+                "input {} drew charge {charge:e} C of the wrong sign on toggle {k}",
+                spec.event.pin
+            );
+        }
+
+        toggles.push(Toggle {
+            input_rising: toggle == 0,
+            edges,
+            supply_energy,
+            leakage_energy,
+            load_energy,
+            internal_energy,
+            input_capacitance,
+        });
+    }
+    Ok(Ok(PointResult {
+        slew_index: indices.0,
+        load_index: indices.1,
+        slew: spec.slew,
+        loads: spec.loads.to_vec(),
+        window: spec.window,
+        toggles,
+    }))
+}
+
+// ----------------------------------------------------------------------------
+// Reference formulas
+// ----------------------------------------------------------------------------
+
+/// Gain of the RC power meter, g_m = (V_dd / T) (C_Y / r_x), after Yacoub and Ku, Section II-A.
+pub fn meter_gain(vdd: f64, period: f64, meter_capacitance: f64, sense_resistance: f64) -> f64 {
+    (vdd / period) * (meter_capacitance / sense_resistance)
+}
+
+/// Short-circuit reading of one meter pair, P1(T) - P1(t1) + P2(t1), after Yacoub and Ku, Section II-B.
+pub fn meter_pair(first_at_end: f64, first_at_switch: f64, second_at_switch: f64) -> f64 {
+    first_at_end - first_at_switch + second_at_switch
+}

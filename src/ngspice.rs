@@ -1,3 +1,227 @@
 // ============================================================================
-// ngspice.rs
+// ngspice.rs : one ngspice process per cell in pipe mode
 // ============================================================================
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::io::{BufRead, BufReader, BufWriter, Write};
+use std::path::{Path, PathBuf};
+use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
+
+const MARKER: &str = "@@ebbwatt-end";
+
+// Any of these in an answer fails the block that produced it.
+const FAILURE_PATTERNS: [&str; 8] = [
+    "error",
+    "failed!",
+    "no such command",
+    "timestep too small",
+    "singular matrix",
+    "gmin stepping failed",
+    "source stepping failed",
+    "aborted",
+];
+
+// ----------------------------------------------------------------------------
+// Answer of one block
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Default)]
+pub struct Answer {
+    pub lines: Vec<String>,
+    pub values: BTreeMap<String, f64>,
+}
+
+impl Answer {
+    pub fn get(&self, name: &str) -> Result<f64> {
+        self.values
+            .get(&name.to_lowercase())
+            .copied()
+            .ok_or_else(|| anyhow!("ngspice printed no value for {name}"))
+    }
+}
+
+/// Reads `name = value` lines, the form of meas, print and echo results.
+pub fn parse_values(lines: &[String]) -> Result<BTreeMap<String, f64>> {
+    let mut values = BTreeMap::new();
+    for line in lines {
+        let text = line.trim();
+        if text.starts_with("ngspice") || text.contains("->") {
+            continue;
+        }
+        let Some((name, rest)) = text.split_once('=') else {
+            continue;
+        };
+        let name = name.trim();
+        if name.is_empty() || name.contains(' ') {
+            continue;
+        }
+        let first = rest.split_whitespace().next().unwrap_or("");
+        let value: f64 = first
+            .parse()
+            .map_err(|_| anyhow!("unparsed ngspice value in line '{text}'"))?;
+        if !value.is_finite() {
+            bail!("ngspice printed a non-finite value in line '{text}'");
+        }
+        values.insert(name.to_lowercase(), value);
+    }
+    Ok(values)
+}
+
+pub fn failure_in(lines: &[String]) -> Option<String> {
+    lines
+        .iter()
+        .find(|line| {
+            let lower = line.to_lowercase();
+            !lower.starts_with("ngspice") && FAILURE_PATTERNS.iter().any(|p| lower.contains(p))
+        })
+        .cloned()
+}
+
+// ----------------------------------------------------------------------------
+// Session
+// ----------------------------------------------------------------------------
+
+pub struct Session {
+    child: Child,
+    input: BufWriter<ChildStdin>,
+    output: BufReader<ChildStdout>,
+    log: BufWriter<std::fs::File>,
+    blocks: usize,
+    pub sent: String,
+}
+
+impl Session {
+    /// Starts ngspice on `deck` inside `run_dir`. The deck holds the circuit and no .control block.
+    pub fn start(program: &str, run_dir: &Path, deck: &Path) -> Result<Session> {
+        std::fs::create_dir_all(run_dir)
+            .with_context(|| format!("cannot create run folder {}", run_dir.display()))?;
+        let log_path: PathBuf = run_dir.join("ngspice.log");
+        let log = std::fs::File::create(&log_path)
+            .with_context(|| format!("cannot write {}", log_path.display()))?;
+
+        // stderr joins stdout, so error text stays in order with the marker lines
+        let command = format!("exec {program} -p '{}' 2>&1", deck.display());
+        let mut child = Command::new("sh")
+            .arg("-c")
+            .arg(&command)
+            .current_dir(run_dir)
+            .env("OMP_NUM_THREADS", "1")
+            .stdin(Stdio::piped())
+            .stdout(Stdio::piped())
+            .spawn()
+            .with_context(|| format!("cannot start {program}"))?;
+        let input = BufWriter::new(child.stdin.take().expect("piped stdin"));
+        let output = BufReader::new(child.stdout.take().expect("piped stdout"));
+        let mut session = Session { child, input, output, log: BufWriter::new(log), blocks: 0, sent: String::new() };
+
+        let startup = session.run("set num_threads=1\noption noinit\nversion -s")?;
+        if !startup.lines.iter().any(|l| l.to_lowercase().contains("ngspice")) {
+            bail!("{program} did not identify itself as ngspice");
+        }
+        Ok(session)
+    }
+
+    /// Sends one block of commands and returns everything printed up to its marker.
+    /// Any failure text in the answer fails the block.
+    pub fn run(&mut self, commands: &str) -> Result<Answer> {
+        self.blocks += 1;
+        let marker = format!("{MARKER} {}", self.blocks);
+        let text = format!("{}\necho {marker}\n", commands.trim_end());
+        self.sent.push_str(&text);
+        self.input.write_all(text.as_bytes()).context("ngspice closed its input")?;
+        self.input.flush().context("ngspice closed its input")?;
+
+        let mut lines = Vec::new();
+        loop {
+            let mut line = String::new();
+            let count = self.output.read_line(&mut line).context("reading ngspice output")?;
+            if count == 0 {
+                let status = self.child.wait().ok();
+                bail!(
+                    "ngspice ended before block {} finished (status {:?}); last lines:\n{}",
+                    self.blocks,
+                    status,
+                    lines[lines.len().saturating_sub(8)..].join("\n")
+                );
+            }
+            let line = line.trim_end().to_string();
+            writeln!(self.log, "{line}").ok();
+            if line.trim() == marker {
+                break;
+            }
+            lines.push(line);
+        }
+        self.log.flush().ok();
+
+        if let Some(failure) = failure_in(&lines) {
+            bail!("ngspice reported '{}' in block {}", failure.trim(), self.blocks);
+        }
+        let values = parse_values(&lines)?;
+        Ok(Answer { lines, values })
+    }
+
+    pub fn quit(mut self) -> Result<()> {
+        self.input.write_all(b"quit\n").ok();
+        self.input.flush().ok();
+        let status = self.child.wait().context("waiting for ngspice")?;
+        if !status.success() {
+            bail!("ngspice exited with {status}");
+        }
+        Ok(())
+    }
+}
+
+impl Drop for Session {
+    fn drop(&mut self) {
+        if let Ok(None) = self.child.try_wait() {
+            self.child.kill().ok();
+            self.child.wait().ok();
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn lines(text: &str) -> Vec<String> {
+        text.lines().map(str::to_string).collect()
+    }
+
+    #[test]
+    fn meas_and_print_lines_parse() {
+        let answer = lines(
+            "d1                  =  4.032118e-11 targ=  1.123655e-09 trig=  1.083333e-09\n\
+             ngspice 12 -> print v(y)\n\
+             v(y) = 1.800000e+00\n\
+             Reference value :  0.00000e+00",
+        );
+        let values = parse_values(&answer).unwrap();
+        assert_eq!(values["d1"], 4.032118e-11);
+        assert_eq!(values["v(y)"], 1.8);
+        assert_eq!(values.len(), 2);
+    }
+
+    #[test]
+    fn garbled_value_fails() {
+        assert!(parse_values(&lines("d1 = 4.0x2e-11")).is_err());
+        assert!(parse_values(&lines("d1 = nan")).is_err());
+    }
+
+    #[test]
+    fn failed_meas_is_a_failure() {
+        let answer = lines(
+            "Error: measure  bad  trig(TRIG) : out of interval\n meas tran bad trig v(a) val=3 rise=1 failed!",
+        );
+        assert!(failure_in(&answer).is_some());
+        assert!(failure_in(&lines("d1 = 1e-11\nngspice 3 -> echo x")).is_none());
+    }
+
+    #[test]
+    fn missing_value_is_an_error() {
+        let answer = Answer::default();
+        let message = answer.get("d1").unwrap_err().to_string();
+        assert!(message.contains("d1"));
+    }
+}

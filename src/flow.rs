@@ -1,0 +1,481 @@
+// ============================================================================
+// flow.rs : characterisation of one cell, from kit to cell model
+// ============================================================================
+
+use crate::deck::{self, BenchSpec};
+use crate::kit::{CellKit, Grid, Header, Kit};
+use crate::liberty::{CellModel, InputPin, OutputPin, PowerGroup, Table, TimingArc};
+use crate::logic::{self, Level, Logic, TruthTable};
+use crate::measure::{self, Levels, PointResult, PointSpec, Rejection, Window};
+use crate::ngspice::Session;
+use crate::plan;
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+
+// Logic step
+pub const PULL_RESISTANCE: f64 = 1e6;
+pub const LOGIC_SHARE: f64 = 0.1;
+
+// A point whose supply current has not settled is run again with twice the
+// settling time, at most this many times.
+pub const SETTLE_RETRIES: usize = 3;
+
+#[derive(Debug, Clone)]
+pub struct Setup {
+    pub kit: Kit,
+    pub header: Header,
+    pub levels: Levels,
+    pub ngspice: String,
+    pub build: PathBuf,
+}
+
+impl Setup {
+    pub fn new(kit: Kit, ngspice: &str, build: &Path) -> Result<Setup> {
+        let header = kit.header()?;
+        let levels = Levels::from_header(&header)?;
+        if header.voltage_unit != "1V" {
+            bail!("voltage unit {} is not supported", header.voltage_unit);
+        }
+        Ok(Setup { kit, header, levels, ngspice: ngspice.to_string(), build: build.to_path_buf() })
+    }
+
+    pub fn run_dir(&self, cell: &str) -> PathBuf {
+        self.build.join("run").join(&self.kit.corner).join(cell)
+    }
+
+    pub fn cell_file(&self, cell: &str) -> PathBuf {
+        self.build.join("cells").join(&self.kit.corner).join(format!("{cell}.json"))
+    }
+
+    pub fn library_file(&self) -> PathBuf {
+        self.build
+            .join("lib")
+            .join(&self.kit.corner)
+            .join(format!("{}.lib", crate::liberty::library_name(&self.kit.corner)))
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Results of one cell
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct EventRun {
+    pub pin: String,
+    pub when: String,
+    pub outputs: Vec<(String, String)>,
+    pub transients: usize,
+    pub points: Vec<PointResult>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CellRun {
+    pub cell: String,
+    pub corner: String,
+    pub operating_points: usize,
+    pub events: Vec<EventRun>,
+    pub model: CellModel,
+}
+
+// ----------------------------------------------------------------------------
+// Logic step
+// ----------------------------------------------------------------------------
+
+pub struct LogicRun {
+    pub table: TruthTable,
+    pub logic: Logic,
+    /// DC supply current of every input vector, positive into VPWR and VPB.
+    pub steady_current: Vec<f64>,
+    pub operating_points: usize,
+}
+
+fn level_text(high: bool, vdd: f64) -> String {
+    deck::spice_number(if high { vdd } else { 0.0 })
+}
+
+pub fn classify(pulled_low: f64, pulled_high: f64, vdd: f64) -> Result<Level> {
+    let low = |v: f64| v < LOGIC_SHARE * vdd;
+    let high = |v: f64| v > (1.0 - LOGIC_SHARE) * vdd;
+    match (low(pulled_low), high(pulled_low), low(pulled_high), high(pulled_high)) {
+        (true, _, true, _) => Ok(Level::Low),
+        (_, true, _, true) => Ok(Level::High),
+        (true, _, _, true) => Ok(Level::Float),
+        _ => bail!("output settles at {pulled_low:.3} V and {pulled_high:.3} V under the two pulls"),
+    }
+}
+
+pub fn run_logic(session: &mut Session, setup: &Setup, cell: &CellKit) -> Result<LogicRun> {
+    let vdd = setup.levels.vdd;
+    let inputs = &cell.input_pins;
+    let outputs = &cell.output_pins;
+    let mut rows = Vec::new();
+    let mut steady_current = Vec::new();
+    let mut operating_points = 0;
+
+    for vector in 0..(1usize << inputs.len()) {
+        let mut stimulus = Vec::new();
+        for (bit, pin) in inputs.iter().enumerate() {
+            let level = level_text(vector >> bit & 1 == 1, vdd);
+            let n = deck::node(pin);
+            stimulus.push(format!("alterparam lo_{n}={level}\nalterparam hi_{n}={level}"));
+        }
+        let stimulus = stimulus.join("\n");
+
+        // both pulls
+        let mut readings = Vec::new();
+        for pull_high in [false, true] {
+            let mut block = vec![stimulus.clone(), format!("alterparam rpull={PULL_RESISTANCE:e}")];
+            for pin in outputs {
+                block.push(format!("alterparam vpull_{}={}", deck::node(pin), level_text(pull_high, vdd)));
+            }
+            block.push("reset\nop".to_string());
+            let prints: Vec<String> = outputs.iter().map(|p| format!("v({})", deck::node(p))).collect();
+            block.push(format!("print {}", prints.join(" ")));
+            let answer = session.run(&block.join("\n"))?;
+            operating_points += 1;
+            let mut levels = Vec::new();
+            for pin in outputs {
+                levels.push(answer.get(&format!("v({})", deck::node(pin)))?);
+            }
+            readings.push(levels);
+        }
+        let mut row = Vec::new();
+        for (index, pin) in outputs.iter().enumerate() {
+            let level = classify(readings[0][index], readings[1][index], vdd)
+                .with_context(|| format!("{} output {pin} at input vector {vector}", cell.name))?;
+            row.push(level);
+        }
+        rows.push(row);
+
+        // steady supply current without the pulls
+        let block = format!("{stimulus}\nalterparam rpull=1e15\nreset\nop\nprint i(vpwr) i(vpb)");
+        let answer = session.run(&block)?;
+        operating_points += 1;
+        steady_current.push(answer.get("i(vpwr)")? + answer.get("i(vpb)")?);
+    }
+
+    let table = TruthTable { inputs: inputs.clone(), outputs: outputs.clone(), rows };
+    let logic = logic::analyse(&table).with_context(|| format!("logic of {}", cell.name))?;
+    Ok(LogicRun { table, logic, steady_current, operating_points })
+}
+
+// ----------------------------------------------------------------------------
+// Event sweeps
+// ----------------------------------------------------------------------------
+
+fn event_grid<'a>(cell: &'a CellKit, event: &logic::Event) -> Result<&'a Grid> {
+    let mut grid: Option<&Grid> = None;
+    for (output, _) in &event.outputs {
+        let arc = cell.arc(output, &event.pin)?;
+        if let Some(first) = grid {
+            if first.slews != arc.timing.slews || first.loads.len() != arc.timing.loads.len() {
+                bail!("{} arcs from {} have different grids", cell.name, event.pin);
+            }
+        }
+        grid = Some(&arc.timing);
+    }
+    grid.with_context(|| format!("{} event on {} switches no output", cell.name, event.pin))
+}
+
+/// Load of every output at a load index, in farads, from each output's own grid.
+fn loads_at(setup: &Setup, cell: &CellKit, event: &logic::Event, load_index: usize) -> Result<Vec<(String, f64)>> {
+    let cap_scale = setup.header.cap_scale()?;
+    let mut loads = Vec::new();
+    for output in &cell.output_pins {
+        let arc = cell
+            .arcs
+            .iter()
+            .find(|a| a.output == *output && a.related == event.pin)
+            .or_else(|| cell.arcs.iter().find(|a| a.output == *output))
+            .with_context(|| format!("{} output {output} has no arc in the kit", cell.name))?;
+        let grid_loads = &arc.timing.loads;
+        let index = load_index.min(grid_loads.len() - 1);
+        loads.push((output.clone(), grid_loads[index] * cap_scale));
+    }
+    Ok(loads)
+}
+
+pub fn sweep_event(
+    session: &mut Session,
+    setup: &Setup,
+    cell: &CellKit,
+    logic_run: &LogicRun,
+    event: &logic::Event,
+) -> Result<EventRun> {
+    let levels = &setup.levels;
+    let time_scale = setup.header.time_scale()?;
+    let grid = event_grid(cell, event)?;
+    let inputs = &logic_run.table.inputs;
+
+    // steady currents after each toggle
+    let mut after = Vec::new();
+    for high in [true, false] {
+        let mut assignment = event.side.clone();
+        assignment.push((event.pin.clone(), high));
+        after.push(logic_run.steady_current[logic::vector_of(inputs, &assignment)?]);
+    }
+    let steady = [after[0], after[1]];
+
+    let mut points: Vec<PointResult> = Vec::new();
+    let mut transients = 0;
+    for point in plan::sweep(grid.slews.len(), grid.loads.len()) {
+        let slew = grid.slews[point.slew_index] * time_scale;
+        let loads = loads_at(setup, cell, event, point.load_index)?;
+
+        // settling time from the point before at the same slew
+        let mut expected = slew;
+        if let Some(previous) = points.last().filter(|p| p.slew_index == point.slew_index) {
+            let ratio = loads.iter().map(|l| l.1).fold(0.0, f64::max)
+                / previous.loads.iter().map(|l| l.1).fold(f64::MIN_POSITIVE, f64::max);
+            expected = expected.max(previous.largest_output_slew() * ratio);
+        }
+        let mut settle = measure::settle_time(expected);
+
+        let mut attempt = 0;
+        let result = loop {
+            let window = Window::new(levels, slew, settle);
+            let spec = PointSpec {
+                event,
+                inputs,
+                outputs: &logic_run.table.outputs,
+                slew,
+                loads: &loads,
+                window,
+            };
+            let block = measure::transient_block(levels, &spec)?;
+            let answer = session.run(&block).with_context(|| {
+                format!("{} event {} {} at slew {} load {}", cell.name, event.pin, event.when, point.slew_index, point.load_index)
+            })?;
+            transients += 1;
+            match measure::read_point(levels, &spec, steady, &answer, (point.slew_index, point.load_index))? {
+                Ok(result) => break result,
+                Err(Rejection::Unsettled { toggle, end_current, peak_current }) => {
+                    attempt += 1;
+                    if attempt > SETTLE_RETRIES {
+                        bail!(
+                            "{} event {} {}: supply current {end_current:e} A has not settled at the end of toggle {toggle} (peak {peak_current:e} A) after {SETTLE_RETRIES} longer windows",
+                            cell.name, event.pin, event.when
+                        );
+                    }
+                    settle *= 2.0;
+                }
+            }
+        };
+        points.push(result);
+    }
+
+    Ok(EventRun {
+        pin: event.pin.clone(),
+        when: event.when.clone(),
+        outputs: event.outputs.iter().map(|(o, s)| (o.clone(), s.liberty().to_string())).collect(),
+        transients,
+        points,
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Tables
+// ----------------------------------------------------------------------------
+
+fn empty_table(grid: &Grid) -> Table {
+    Table {
+        slews: grid.slews.clone(),
+        loads: grid.loads.clone(),
+        values: vec![vec![f64::NAN; grid.loads.len()]; grid.slews.len()],
+    }
+}
+
+fn largest(table: &mut Table, i: usize, j: usize, value: f64) {
+    let cell = &mut table.values[i][j];
+    if cell.is_nan() || value > *cell {
+        *cell = value;
+    }
+}
+
+/// Index of the power grid of an arc; it must match the sweep's grid.
+fn power_grid(cell: &CellKit, output: &str, related: &str, sweep: &Grid) -> Result<Grid> {
+    let arc = cell.arc(output, related)?;
+    let Some(power) = &arc.power else {
+        return Ok(sweep.clone());
+    };
+    let close = |a: &[f64], b: &[f64]| {
+        a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= 1e-5 * x.abs().max(y.abs()))
+    };
+    if !close(&power.slews, &sweep.slews) || !close(&power.loads, &sweep.loads) {
+        bail!("{} power grid of {output} from {related} differs from its timing grid", cell.name);
+    }
+    Ok(power.clone())
+}
+
+pub fn build_model(setup: &Setup, cell: &CellKit, logic_run: &LogicRun, events: &[EventRun]) -> Result<CellModel> {
+    let time_scale = setup.header.time_scale()?;
+    let cap_scale = setup.header.cap_scale()?;
+    let energy_scale = cap_scale * 1.0;
+    let logic = &logic_run.logic;
+
+    let mut outputs = Vec::new();
+    for output_logic in &logic.outputs {
+        let name = &output_logic.name;
+
+        // timing groups
+        let mut timing = Vec::new();
+        for group in logic.timing_groups.iter().filter(|g| g.output == *name) {
+            let grid = &cell.arc(name, &group.pin)?.timing;
+            let mut arc = TimingArc {
+                related: group.pin.clone(),
+                sense: group.sense.liberty().to_string(),
+                cell_rise: empty_table(grid),
+                cell_fall: empty_table(grid),
+                rise_transition: empty_table(grid),
+                fall_transition: empty_table(grid),
+            };
+            for &index in &group.events {
+                for point in &events[index].points {
+                    let (i, j) = (point.slew_index, point.load_index);
+                    for edge in point.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == *name) {
+                        let delay = edge.delay / time_scale;
+                        let slew = edge.slew / time_scale;
+                        if edge.rising {
+                            largest(&mut arc.cell_rise, i, j, delay);
+                            largest(&mut arc.rise_transition, i, j, slew);
+                        } else {
+                            largest(&mut arc.cell_fall, i, j, delay);
+                            largest(&mut arc.fall_transition, i, j, slew);
+                        }
+                    }
+                }
+            }
+            for table in [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition] {
+                table.check().with_context(|| format!("{} timing {} to {name}", cell.name, group.pin))?;
+            }
+            timing.push(arc);
+        }
+
+        // internal power, one group per event and output
+        let mut power = Vec::new();
+        for (index, event) in logic.events.iter().enumerate() {
+            if !event.outputs.iter().any(|(o, _)| o == name) {
+                continue;
+            }
+            let sweep_grid = &cell.arc(name, &event.pin)?.timing;
+            let grid = power_grid(cell, name, &event.pin, sweep_grid)?;
+            let mut rise_power = empty_table(&grid);
+            let mut fall_power = empty_table(&grid);
+            for point in &events[index].points {
+                for toggle in &point.toggles {
+                    let Some(edge) = toggle.edges.iter().find(|e| e.output == *name) else {
+                        continue;
+                    };
+                    let share = toggle.internal_energy / toggle.edges.len() as f64 / energy_scale;
+                    let table = if edge.rising { &mut rise_power } else { &mut fall_power };
+                    table.values[point.slew_index][point.load_index] = share;
+                }
+            }
+            for table in [&rise_power, &fall_power] {
+                table.check().with_context(|| format!("{} power {} to {name}", cell.name, event.pin))?;
+            }
+            power.push(PowerGroup { related: event.pin.clone(), when: event.when.clone(), rise_power, fall_power });
+        }
+
+        let max_capacitance = cell
+            .arcs
+            .iter()
+            .filter(|a| a.output == *name)
+            .flat_map(|a| a.timing.loads.last().copied())
+            .fold(0.0, f64::max);
+        outputs.push(OutputPin {
+            name: name.clone(),
+            function: output_logic.function.clone(),
+            three_state: output_logic.three_state.clone(),
+            capacitance: None,
+            max_capacitance,
+            timing,
+            power,
+        });
+    }
+
+    // input capacitance at the middle of the grid, averaged over the pin's events
+    let mut inputs = Vec::new();
+    for pin in &logic.inputs {
+        let mut rise = Vec::new();
+        let mut fall = Vec::new();
+        let mut max_transition: f64 = 0.0;
+        for event in events.iter().filter(|e| e.pin == *pin) {
+            let slews = event.points.iter().map(|p| p.slew_index).max().unwrap_or(0) + 1;
+            let loads = event.points.iter().map(|p| p.load_index).max().unwrap_or(0) + 1;
+            let middle = event
+                .points
+                .iter()
+                .find(|p| p.slew_index == slews / 2 && p.load_index == loads / 2)
+                .with_context(|| format!("{} event on {pin} has no middle point", cell.name))?;
+            rise.push(middle.toggles[0].input_capacitance);
+            fall.push(middle.toggles[1].input_capacitance);
+            let last = event.points.iter().map(|p| p.slew).fold(0.0, f64::max);
+            max_transition = max_transition.max(last / time_scale);
+        }
+        if rise.is_empty() {
+            bail!("{} input {pin} switches no output", cell.name);
+        }
+        let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64 / cap_scale;
+        inputs.push(InputPin {
+            name: pin.clone(),
+            rise_capacitance: mean(&rise),
+            fall_capacitance: mean(&fall),
+            max_transition,
+        });
+    }
+
+    Ok(CellModel { name: cell.name.clone(), area: cell.area, inputs, outputs })
+}
+
+// ----------------------------------------------------------------------------
+// One cell
+// ----------------------------------------------------------------------------
+
+pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
+    let cell = setup.kit.cell(short_name)?;
+    let run_dir = setup.run_dir(short_name);
+    std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
+
+    let bench = deck::event_bench(&BenchSpec {
+        kit: &setup.kit,
+        cell: &cell,
+        inputs: &cell.input_pins,
+        outputs: &cell.output_pins,
+        vdd: setup.levels.vdd,
+        temperature: setup.header.nom_temperature,
+    })?;
+    let deck_path = run_dir.join("event_tran.sp");
+    std::fs::write(&deck_path, &bench).with_context(|| format!("cannot write {}", deck_path.display()))?;
+
+    let mut session = Session::start(&setup.ngspice, &run_dir, Path::new("event_tran.sp"))?;
+    let logic_run = run_logic(&mut session, setup, &cell)?;
+    let mut events = Vec::new();
+    for event in &logic_run.logic.events {
+        events.push(sweep_event(&mut session, setup, &cell, &logic_run, event)?);
+    }
+    std::fs::write(run_dir.join("control.txt"), &session.sent).ok();
+    session.quit()?;
+
+    let model = build_model(setup, &cell, &logic_run, &events)?;
+    let run = CellRun {
+        cell: cell.name.clone(),
+        corner: setup.kit.corner.clone(),
+        operating_points: logic_run.operating_points,
+        events,
+        model,
+    };
+    let file = setup.cell_file(short_name);
+    std::fs::create_dir_all(file.parent().expect("cell file has a folder"))?;
+    std::fs::write(&file, serde_json::to_string_pretty(&run)?)
+        .with_context(|| format!("cannot write {}", file.display()))?;
+    Ok(run)
+}
+
+pub fn load_run(setup: &Setup, short_name: &str) -> Result<CellRun> {
+    let file = setup.cell_file(short_name);
+    let text = std::fs::read_to_string(&file)
+        .with_context(|| format!("no characterisation of {short_name}: cannot read {}", file.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("cannot read {}", file.display()))
+}
