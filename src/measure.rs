@@ -329,7 +329,10 @@ pub fn read_point(
 
         // energy
         let supply_energy = -vdd * answer.get(&format!("q{k}"))?;
-        let leakage_energy = -vdd * end_current * (to - from);
+        // Leakage comes from the DC current of the final state. The current at the
+        // window's end may still carry up to 1% of the peak, which over a whole
+        // window would outweigh the leakage by orders of magnitude.
+        let leakage_energy = -vdd * steady * (to - from);
         let internal_energy = supply_energy - leakage_energy - load_energy;
 
         // pin charge over swing
