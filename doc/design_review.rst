@@ -1,0 +1,103 @@
+=============
+Design Review
+=============
+
+1 First Review of the Plan
+==========================
+
+The plan was reviewed before design work by reviewers who saw only the specification and the plan. They worked cases with short ngspice runs on the kit's plain netlists. The faults they showed, the fixes taken into revision 2 of the plan, and the test or run that covers each are listed in the following table. A row whose part is not built yet says so and stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The crowbar term of the surrogate is never negative, but clkinv_8's falling-output energy is about -25 fJ at 10 ps and 0.5 fF, because the input's gate charge returns to VPWR. A surrogate without a signed term misses every cell's held-out points.
+     - high
+     - The fit targets the signed internal energy of each toggle, with a signed gate-charge term started from the measured input charge. The meter-pair split becomes a report.
+     - Not built yet (surrogate, held-out energy gate). The signed swept energies are in the library today, and the cross-check test compares clkinv_8's falling-output energy (-24.79 fJ) with a second deck.
+   * - 2
+     - With a 1 kohm disable pull, ebufn_4's output never reaches its disable threshold and the shared enable transient never settles, so the cell is dropped.
+     - high
+     - Enable and disable run in separate transients. Disable starts from the driven rail with a 10 kohm pull switched in at the enable edge, and its delay is taken at a 10% move. The logic step checks the 1 Mohm hold.
+     - Not built yet (ebufn_4). The logic step's three-state test exists and is exercised on a made-up three-state truth table.
+   * - 3
+     - With a maximum step of slew/20 the meter and the integral disagree by 17% on xnor2_1 at 1.5 ns and 0.5 fF.
+     - high
+     - The step is capped at the smaller of slew/20 and 5 ps, and the agreement bound applies to internal energy.
+     - The step cap is built into every transient. The meter agreement itself is not built yet.
+   * - 4
+     - Plain-netlist energies give per-cell medians of 40% to 47% against the kit's output tables, because the kit puts input-stage energy on input pins, keeps half of C·V_dd² in three-state groups, and has junction capacitance that the plain netlist lacks.
+     - high
+     - The gate is the library median. The kit side adds the related pin's input internal power and drops the uncancelled half of C·V_dd² of three-state groups. Per-cell medians are reported.
+     - Not built yet (kit energy median gate).
+   * - 5
+     - On fa_1 one toggle of A can switch COUT and SUM, and giving each group the whole supply energy counts the toggle twice.
+     - high
+     - Characterisation works on input events. C·V_dd² of every rising output is subtracted and the rest is split equally between the switching outputs.
+     - The event split and the equal share are built. The logic test counts 12 fa_1 events, 6 of which switch both outputs. fa_1 itself is not characterised yet.
+   * - 6
+     - A raw cache keyed on deck and netlist text misses values sent by alterparam, so the meter-gain fault would reuse clean results.
+     - medium
+     - The key hashes the exact text sent to ngspice and the ngspice version.
+     - Not built yet (raw cache). Today every run simulates afresh.
+   * - 7
+     - With ebufn_4 left out, the techmapped demo still instantiates it, and OpenSTA warns and finds no paths.
+     - medium
+     - The STA cases use only written cells and name what was dropped.
+     - Not built yet (STA cases).
+   * - 8
+     - The kit indexes ebufn_4's tables by total net capacitance. Loading the full index while writing Z's capacitance makes OpenSTA look up a point 5.2 fF heavier.
+     - medium
+     - A three-state output is loaded by the index less C_Z.
+     - Not built yet (ebufn_4).
+   * - 9
+     - The long-PMOS fault on ebufn_4 could only be caught by signoff's arcs, which fail on ebufn_4 for the reasons of rows 2 and 8.
+     - medium
+     - Direct runs of the verify step use the kit's subcircuit unmodified.
+     - Not built yet (planted faults).
+
+2 Second Reading of the Plan
+============================
+
+A second reading of the plan raised four cases, found without simulation. Each held for the plan as written. The cases, their fixes and their state are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Disabling ebufn_4 from a low output with 100 fF of load: the pull charges the load and the cell's supply delivers almost nothing, but C·V_dd² (324 fJ) is still subtracted, so the group holds about -324 fJ.
+     - high
+     - The pull is fed by its own source, never metered, and C·V_dd² is subtracted only where the cell's own driver charges the load.
+     - Not built yet. Row unbuilt:cell:ebufn_4:disable_energy on signoff/pending carries the rule.
+   * - 11
+     - The plan does not say which C is subtracted for a three-state output. With the bench capacitor, OpenSTA counts C_Z's switching power again, 5 fF × 3.24 V² = 16 fJ per rise against a 1 fJ bound.
+     - high
+     - C is the total-net index including C_Z. The report_power cross-check gets a numeric bound that a double count of C_Z would break.
+     - Not built yet. Row unbuilt:cell:ebufn_4:load_energy carries the rule.
+   * - 12
+     - Every event needs a 49-point sweep, so a user of a221oi_1 spends 1029 transients where nine per event would be 189, and no gate counts the runs a user needs.
+     - medium
+     - An energy-only mode simulates just the nine fit points per event and writes the power tables. CI keeps the sweeps.
+     - Not built yet. Row unbuilt:surrogate:energy_only_mode.
+   * - 13
+     - Refining the grid through a held-out point that missed turns it into a table point, which then compares with itself.
+     - medium
+     - Refinement is decided from separate probe points, and the held-out points are placed inside intervals of the final grid.
+     - Not built yet. Row unbuilt:held-out-timing-gate carries the rule.
+
+3 Changes Made While Building
+=============================
+
+Building the pipeline changed one measurement of the plan. Leakage energy of a toggle is taken from the DC supply current of the state after the toggle, found by the logic step's operating point, instead of from the transient's current at the end of the window. The settle rule allows that current to carry 1% of the peak, and over a whole window that tail was 0.38 fJ on clkinv_8 at slew and load index 3 against a true leakage below 1e-4 fJ. The same DC current is the steady value of the settle rule. The cross-check test compares the resulting energies with a second deck.

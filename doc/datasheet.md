@@ -1,0 +1,60 @@
+# Ebbwatt Datasheet
+
+## 1 Design
+
+Ebbwatt characterises sky130_fd_sc_hd cells at transistor level and writes a Liberty library of corner tt_025C_1v80. Each cell is simulated by one ngspice process in pipe mode, which loads the kit's combined sky130 models (section tt) and the cell's plain subcircuit once, with `.option scale=1e-6`. The driver sends each block of commands followed by an echoed marker, reads the printed `name = value` lines up to it, and fails the point on any error text, failed `meas` or missing value. No value is ever defaulted.
+
+The logic step runs three DC operating points per input vector: the outputs under a 1 Mohm pull to ground, under a 1 Mohm pull to VDD, and the supply current with the pulls removed. An output within 10% of the same rail under both pulls is driven, and one that follows the pull is three-state. The truth table gives each output's function as a minimal sum of products, and the input events. An input event is one input pin and one assignment of the other inputs under which toggling the pin toggles an output. Its `when` is that assignment.
+
+## 2 Testbench
+
+One transient per grid point covers both toggles of an event. The input ramps up over slew/0.6, the cell settles, the input ramps down and the cell settles again. The bench parameters are listed in the following table.
+
+| Parameter | Value |
+|-----------|-------|
+| Input ramp, full swing | slew / 0.6, from the 20% and 80% slew thresholds of the kit's header |
+| Settling time after each ramp | 5 × expected output slew + 0.5 ns |
+| Expected output slew | the largest output slew of the previous load at the same slew, scaled by the load ratio, or the input slew at the first load |
+| Settle rule | at the window's end the supply current lies within 1% of its largest excursion from the DC current of the new state |
+| Settle retries | at most 3, each doubling the settling time |
+| Maximum time step | the smaller of slew/20 and 5 ps |
+| Supplies | VPWR, VPB, VGND and VNB from separate ideal sources |
+| Output pull in transients | 1e15 ohm to its own source |
+
+Delay is measured from the input's 50% crossing to the output's, and slew between the output's 20% and 80% crossings. Supply energy is V_dd times the charge drawn from VPWR and VPB over the toggle's window. The internal energy of a toggle is the supply energy less C·V_dd² for each output that rises and less leakage, which is V_dd times the DC supply current of the new state times the window length. Where a toggle switches two outputs, its internal energy is split equally between their groups. Input capacitance is the charge drawn from the input source over the swing, at the grid's middle point (slew and load index 3), averaged over the pin's events.
+
+## 3 Liberty Output
+
+The library repeats the kit header's units, thresholds, operating conditions, voltage_map and driver waveform. Each cell has its area from the kit's LEF, pg_pin groups VPWR, VGND, VPB and VNB, and pins with related_power_pin and related_ground_pin. There is one timing group per input, output and timing sense, holding the largest delay and slew over the events of that sense. There is one internal_power group per event and output, with related_pin and `when`. In this release the internal_power tables hold the swept energies, and the surrogate is not built yet.
+
+## 4 Results at tt_025C_1v80
+
+The figures in this section come from `make lib` (the command `ebbwatt lib --corner tt_025C_1v80`) and the `signoff run signoff/ebbwatt.toml` that followed it on 2026-12-22, on the plain netlists. The simulation counts are listed in the following table.
+
+| Cell | Events | Transients per event | DC operating points |
+|------|--------|----------------------|---------------------|
+| clkinv_8 | 1 | 49 | 6 |
+| xnor2_1 | 4 | 49 | 12 |
+
+No point needed a longer settling window. `make lib` took 61 s of wall time on 8 cores, with one ngspice process per cell.
+
+The comparison of delays and slews with the kit's shipped tables, from signoff's reference check, is listed in the following table.
+
+| Cell | Table entries | Median error |
+|------|---------------|--------------|
+| clkinv_8 | 196 | 18.3% |
+| xnor2_1 | 784 | 13.0% |
+| Library | 980 | 14.5% (limit 25%) |
+
+The cross-check test runs a second ngspice deck of clkinv_8 at slew and load index 3 (0.1224745 ns, 0.0262825 pF), written independently of the testbench template, with fixed 5 ns windows. Its results are listed in the following table.
+
+| Toggle | Flow | Second deck |
+|--------|------|-------------|
+| A rises, Y falls | -24.786 fJ | -24.782 fJ |
+| A falls, Y rises | 47.275 fJ | 47.327 fJ |
+
+Plain netlists carry no junction capacitance, so their energies run below the kit's. At the lightest point (10 ps, 0.5 fF) the written rise_power plus fall_power of clkinv_8 is 22.6 fJ, against 40.1 fJ in the kit's table. The kit energy median gate is not built yet.
+
+## 5 Not Built Yet
+
+Every part of the specification that is not built yet stands on signoff/pending, among them the RC power meter, the meter pairs, the surrogate, the held-out gates, the kit energy median, the histograms, report_power, timed paths, the planted faults, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
