@@ -19,12 +19,18 @@ XDUT {{ports}} {{cell}}
 {{params}}
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Supplies and power meters
 * ----------------------------------------------------------------------------
-VPWR vpwr 0 {vdd}
-VPB  vpb  0 {vdd}
-VGND vgnd 0 0
-VNB  vnb  0 0
+{{meter}}
+.param gm=1
+VPWR vpwr_source 0 {vdd}
+VPB  vpb_source  0 {vdd}
+VGND vgnd_source 0 0
+VNB  vnb_source  0 0
+XMVPWR vpwr_source vpwr vy_vpwr power_meter gm={gm}
+XMVPB  vpb_source  vpb  vy_vpb  power_meter gm={gm}
+XMVGND vgnd_source vgnd vy_vgnd power_meter gm={gm}
+XMVNB  vnb_source  vnb  vy_vnb  power_meter gm={gm}
 
 * ----------------------------------------------------------------------------
 * Input ramps

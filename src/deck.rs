@@ -7,6 +7,16 @@ use anyhow::{bail, Result};
 use std::path::Path;
 
 pub const EVENT_TEMPLATE: &str = include_str!("../decks/event_tran.sp");
+pub const METER: &str = include_str!("../decks/power_meter.sp");
+
+// Power meter parts, fixed in decks/power_meter.sp
+pub const METER_SENSE_RESISTANCE: f64 = 1e-3;
+pub const METER_CAPACITANCE: f64 = 1e-12;
+
+/// Reading node of the meter on a supply port.
+pub fn meter_reading(port: &str) -> String {
+    format!("vy_{}", node(port))
+}
 
 pub const SUPPLY_PORTS: [&str; 4] = ["VPWR", "VPB", "VGND", "VNB"];
 
@@ -89,7 +99,8 @@ pub fn event_bench(spec: &BenchSpec) -> Result<String> {
         .replace("{{vdd}}", &format!("{}", spec.vdd))
         .replace("{{params}}", &params.join("\n"))
         .replace("{{inputs}}", &inputs.join("\n"))
-        .replace("{{outputs}}", &outputs.join("\n"));
+        .replace("{{outputs}}", &outputs.join("\n"))
+        .replace("{{meter}}", METER.trim_end());
     if text.contains("{{") {
         bail!("deck template holds an unfilled field");
     }

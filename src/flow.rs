@@ -7,7 +7,7 @@ use crate::kit::{CellKit, Grid, Header, Kit};
 use crate::liberty::{CellModel, InputPin, OutputPin, PowerGroup, Table, TimingArc};
 use crate::logic::{self, Level, Logic, TruthTable};
 use crate::measure::{self, Levels, PointResult, PointSpec, Rejection, Window};
-use crate::ngspice::Session;
+use crate::ngspice::Simulator;
 use crate::plan;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -48,6 +48,10 @@ impl Setup {
         self.build.join("cells").join(&self.kit.corner).join(format!("{cell}.json"))
     }
 
+    pub fn raw_file(&self, cell: &str) -> PathBuf {
+        self.build.join("raw").join(&self.kit.corner).join(format!("{cell}.json"))
+    }
+
     pub fn library_file(&self) -> PathBuf {
         self.build
             .join("lib")
@@ -74,6 +78,8 @@ pub struct CellRun {
     pub cell: String,
     pub corner: String,
     pub operating_points: usize,
+    pub simulated_blocks: usize,
+    pub reused_blocks: usize,
     pub events: Vec<EventRun>,
     pub model: CellModel,
 }
@@ -105,7 +111,7 @@ pub fn classify(pulled_low: f64, pulled_high: f64, vdd: f64) -> Result<Level> {
     }
 }
 
-pub fn run_logic(session: &mut Session, setup: &Setup, cell: &CellKit) -> Result<LogicRun> {
+pub fn run_logic(session: &mut Simulator, setup: &Setup, cell: &CellKit) -> Result<LogicRun> {
     let vdd = setup.levels.vdd;
     let inputs = &cell.input_pins;
     let outputs = &cell.output_pins;
@@ -149,7 +155,8 @@ pub fn run_logic(session: &mut Session, setup: &Setup, cell: &CellKit) -> Result
         rows.push(row);
 
         // steady supply current without the pulls
-        let block = format!("{stimulus}\nalterparam rpull=1e15\nreset\nop\nprint i(vpwr) i(vpb)");
+        let quiet: Vec<String> = outputs.iter().map(|p| format!("alterparam vpull_{}=0", deck::node(p))).collect();
+        let block = format!("{stimulus}\n{}\nalterparam rpull=1e15\nreset\nop\nprint i(vpwr) i(vpb)", quiet.join("\n"));
         let answer = session.run(&block)?;
         operating_points += 1;
         steady_current.push(answer.get("i(vpwr)")? + answer.get("i(vpb)")?);
@@ -197,7 +204,7 @@ fn loads_at(setup: &Setup, cell: &CellKit, event: &logic::Event, load_index: usi
 }
 
 pub fn sweep_event(
-    session: &mut Session,
+    session: &mut Simulator,
     setup: &Setup,
     cell: &CellKit,
     logic_run: &LogicRun,
@@ -446,23 +453,22 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
         vdd: setup.levels.vdd,
         temperature: setup.header.nom_temperature,
     })?;
-    let deck_path = run_dir.join("event_tran.sp");
-    std::fs::write(&deck_path, &bench).with_context(|| format!("cannot write {}", deck_path.display()))?;
-
-    let mut session = Session::start(&setup.ngspice, &run_dir, Path::new("event_tran.sp"))?;
+    let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &bench, &setup.raw_file(short_name))?;
     let logic_run = run_logic(&mut session, setup, &cell)?;
     let mut events = Vec::new();
     for event in &logic_run.logic.events {
         events.push(sweep_event(&mut session, setup, &cell, &logic_run, event)?);
     }
-    std::fs::write(run_dir.join("control.txt"), &session.sent).ok();
-    session.quit()?;
+    let (simulated, reused) = (session.simulated, session.reused);
+    session.finish()?;
 
     let model = build_model(setup, &cell, &logic_run, &events)?;
     let run = CellRun {
         cell: cell.name.clone(),
         corner: setup.kit.corner.clone(),
         operating_points: logic_run.operating_points,
+        simulated_blocks: simulated,
+        reused_blocks: reused,
         events,
         model,
     };

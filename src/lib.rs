@@ -8,6 +8,7 @@ pub mod kit;
 pub mod liberty;
 pub mod logic;
 pub mod measure;
+pub mod netlist;
 pub mod ngspice;
 pub mod pending;
 pub mod plan;

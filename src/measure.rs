@@ -2,7 +2,7 @@
 // measure.rs : delay, slew, toggle energy and pin charge
 // ============================================================================
 
-use crate::deck::{input_source, node, spice_number};
+use crate::deck::{self, input_source, node, spice_number};
 use crate::kit::Header;
 use crate::logic::{Event, Sense};
 use crate::ngspice::Answer;
@@ -19,6 +19,13 @@ pub const START: f64 = 0.2e-9;
 
 // An output must end a toggle this close to its rail, as a share of the supply.
 pub const RAIL_SHARE: f64 = 0.1;
+
+// Meter agreement gate on internal energy
+pub const METER_SHARE: f64 = 0.005;
+pub const METER_FLOOR: f64 = 0.05e-15;
+
+// Supplies whose energy a toggle counts
+pub const METERED_SUPPLIES: [&str; 2] = ["VPWR", "VPB"];
 
 // ----------------------------------------------------------------------------
 // Voltage levels from the library header
@@ -84,6 +91,7 @@ pub struct Window {
     pub t3: f64,
     pub t4: f64,
     pub end: f64,
+    pub stop: f64,
     pub step: f64,
 }
 
@@ -96,7 +104,10 @@ impl Window {
         let t4 = t3 + ramp;
         let end = t4 + settle;
         let step = (slew / STEP_PER_SLEW).min(STEP_CAP);
-        Window { t1, t2, t3, t4, end, step }
+
+        // two steps past the last window, so every reading at its end lies inside the run
+        let stop = end + 2.0 * step;
+        Window { t1, t2, t3, t4, end, stop, step }
     }
 
     /// Start and end of toggle 0 (input rises) or toggle 1 (input falls).
@@ -133,6 +144,7 @@ pub struct Toggle {
     pub leakage_energy: f64,
     pub load_energy: f64,
     pub internal_energy: f64,
+    pub meter_internal_energy: f64,
     pub input_capacitance: f64,
 }
 
@@ -204,8 +216,10 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
             .map(|(_, c)| *c)
             .with_context(|| format!("no load given for output {pin}"))?;
         lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(load)));
+        lines.push(format!("alterparam vpull_{}=0", node(pin)));
     }
     lines.push("alterparam rpull=1e15".to_string());
+    lines.push(format!("alterparam gm={}", spice_number(window_gain(levels, &window))));
     for (name, value) in [("t1", window.t1), ("t2", window.t2), ("t3", window.t3), ("t4", window.t4)] {
         lines.push(format!("alterparam {name}={}", spice_number(value)));
     }
@@ -213,7 +227,7 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
     lines.push(format!(
         "tran {} {} 0 {}",
         spice_number(window.step),
-        spice_number(window.end),
+        spice_number(window.stop),
         spice_number(window.step)
     ));
     lines.push("let isup = i(vpwr) + i(vpb)".to_string());
@@ -223,8 +237,6 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
     for toggle in 0..2 {
         let (from, to) = window.toggle(toggle);
         let (from_text, to_text) = (spice_number(from), spice_number(to));
-        // ngspice may stop a hair short of the end time, so finds look one step earlier
-        let probe_text = spice_number(to - window.step);
         let k = toggle + 1;
         let (input_edge, input_level) = if toggle == 0 {
             ("rise", levels.input_rise)
@@ -245,10 +257,16 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
             lines.push(format!(
                 "meas tran s{k}_{index} trig v({o}) val={first} {edge}=1 td={from_text} targ v({o}) val={second} {edge}=1 td={from_text}"
             ));
-            lines.push(format!("meas tran v{k}_{index} find v({o}) at={probe_text}"));
+            lines.push(format!("meas tran v{k}_{index} find v({o}) at={to_text}"));
         }
         lines.push(format!("meas tran q{k} integ isup from={from_text} to={to_text}"));
-        lines.push(format!("meas tran ie{k} find isup at={probe_text}"));
+        for supply in METERED_SUPPLIES {
+            let reading = deck::meter_reading(supply);
+            let name = node(supply);
+            lines.push(format!("meas tran ya{k}_{name} find v({reading}) at={from_text}"));
+            lines.push(format!("meas tran yb{k}_{name} find v({reading}) at={to_text}"));
+        }
+        lines.push(format!("meas tran ie{k} find isup at={to_text}"));
         lines.push(format!("meas tran imax{k} max isup from={from_text} to={to_text}"));
         lines.push(format!("meas tran imin{k} min isup from={from_text} to={to_text}"));
         lines.push(format!(
@@ -335,6 +353,18 @@ pub fn read_point(
         let leakage_energy = -vdd * steady * (to - from);
         let internal_energy = supply_energy - leakage_energy - load_energy;
 
+        // second method, the RC power meters
+        let mut meter_energy = 0.0;
+        for supply in METERED_SUPPLIES {
+            let name = node(supply);
+            let change = answer.get(&format!("yb{k}_{name}"))? - answer.get(&format!("ya{k}_{name}"))?;
+            meter_energy += change * spec.window.stop;
+        }
+        let meter_internal_energy = meter_energy - leakage_energy - load_energy;
+        meter_agreement(meter_internal_energy, internal_energy).with_context(|| {
+            format!("toggle {k} of the {} event at slew {:e} s", spec.event.pin, spec.slew)
+        })?;
+
         // pin charge over swing
         let charge = answer.get(&format!("qin{k}"))?;
         let input_capacitance = if toggle == 0 { -charge / vdd } else { charge / vdd };
@@ -352,6 +382,7 @@ pub fn read_point(
             leakage_energy,
             load_energy,
             internal_energy,
+            meter_internal_energy,
             input_capacitance,
         });
     }
@@ -366,6 +397,32 @@ pub fn read_point(
 }
 
 // ----------------------------------------------------------------------------
+// Meter agreement
+// ----------------------------------------------------------------------------
+
+/// The meter's gain for a transient, whose length is the meter's period T.
+pub fn window_gain(levels: &Levels, window: &Window) -> f64 {
+    meter_gain(levels.vdd, window.stop, deck::METER_CAPACITANCE, deck::METER_SENSE_RESISTANCE)
+}
+
+/// Meter and integral must agree within 0.5% of the larger or 0.05 fJ, whichever is larger.
+pub fn meter_agreement(meter: f64, integral: f64) -> Result<()> {
+    if !meter.is_finite() || !integral.is_finite() {
+        bail!("meter reading {meter:e} J or integral {integral:e} J is not a number");
+    }
+    let bound = (METER_SHARE * meter.abs().max(integral.abs())).max(METER_FLOOR);
+    if (meter - integral).abs() > bound {
+        bail!(
+            "meter and integral disagree on internal energy: meter {:.4} fJ, integral {:.4} fJ, bound {:.4} fJ",
+            meter * 1e15,
+            integral * 1e15,
+            bound * 1e15
+        );
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
 // Reference formulas
 // ----------------------------------------------------------------------------
 
@@ -377,4 +434,46 @@ pub fn meter_gain(vdd: f64, period: f64, meter_capacitance: f64, sense_resistanc
 /// Short-circuit reading of one meter pair, P1(T) - P1(t1) + P2(t1), after Yacoub and Ku, Section II-B.
 pub fn meter_pair(first_at_end: f64, first_at_switch: f64, second_at_switch: f64) -> f64 {
     first_at_end - first_at_switch + second_at_switch
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FJ: f64 = 1e-15;
+
+    #[test]
+    fn meter_gain_for_a_ten_nanosecond_window() {
+        // 1.8 V / 10 ns = 1.8e8 V/s, times 1 pF / 1 mohm = 1e-9 s, gives 0.18 S
+        assert!((meter_gain(1.8, 10e-9, 1e-12, 1e-3) - 0.18).abs() < 1e-12);
+    }
+
+    #[test]
+    fn agreement_just_inside_and_past_half_a_percent() {
+        assert!(meter_agreement(100.49 * FJ, 100.0 * FJ).is_ok());
+        assert!(meter_agreement(100.51 * FJ, 100.0 * FJ).is_err());
+        assert!(meter_agreement(-100.51 * FJ, -100.0 * FJ).is_err());
+    }
+
+    #[test]
+    fn agreement_just_past_the_floor() {
+        assert!(meter_agreement(2.049 * FJ, 2.0 * FJ).is_ok());
+        assert!(meter_agreement(2.051 * FJ, 2.0 * FJ).is_err());
+    }
+
+    #[test]
+    fn agreement_is_the_same_in_both_orders() {
+        for (a, b) in [(100.51 * FJ, 100.0 * FJ), (100.0 * FJ, 100.51 * FJ)] {
+            assert!(meter_agreement(a, b).is_err());
+        }
+        for (a, b) in [(100.49 * FJ, 100.0 * FJ), (100.0 * FJ, 100.49 * FJ)] {
+            assert!(meter_agreement(a, b).is_ok());
+        }
+    }
+
+    #[test]
+    fn garbled_reading_fails() {
+        assert!(meter_agreement(f64::NAN, 1.0 * FJ).is_err());
+        assert!(meter_agreement(1.0 * FJ, f64::INFINITY).is_err());
+    }
 }

@@ -6,6 +6,8 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::io::{BufRead, BufReader, BufWriter, Write};
 use std::path::{Path, PathBuf};
+use serde::{Deserialize, Serialize};
+use sha2::{Digest, Sha256};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 
 const MARKER: &str = "@@ebbwatt-end";
@@ -153,12 +155,7 @@ impl Session {
             lines.push(line);
         }
         self.log.flush().ok();
-
-        if let Some(failure) = failure_in(&lines) {
-            bail!("ngspice reported '{}' in block {}", failure.trim(), self.blocks);
-        }
-        let values = parse_values(&lines)?;
-        Ok(Answer { lines, values })
+        answer_of(lines, self.blocks)
     }
 
     pub fn quit(mut self) -> Result<()> {
@@ -179,6 +176,118 @@ impl Drop for Session {
             self.child.wait().ok();
         }
     }
+}
+
+// ----------------------------------------------------------------------------
+// Simulator with the raw cache
+// ----------------------------------------------------------------------------
+
+/// Raw answers of earlier runs, keyed on a hash of the ngspice version, the deck
+/// and the exact block sent. Every block sets all the parameters it depends on,
+/// so its answer does not depend on the blocks before it.
+#[derive(Debug, Default, Serialize, Deserialize)]
+pub struct RawCache {
+    pub entries: BTreeMap<String, Vec<String>>,
+}
+
+pub struct Simulator {
+    program: String,
+    run_dir: PathBuf,
+    deck: PathBuf,
+    prefix: String,
+    session: Option<Session>,
+    cache: RawCache,
+    used: RawCache,
+    cache_file: PathBuf,
+    pub simulated: usize,
+    pub reused: usize,
+}
+
+pub fn version(program: &str) -> Result<String> {
+    let output = Command::new(program)
+        .arg("-v")
+        .stdin(Stdio::null())
+        .output()
+        .with_context(|| format!("cannot start {program}"))?;
+    let text = String::from_utf8_lossy(&output.stdout);
+    let line = text.lines().find(|l| l.to_lowercase().contains("ngspice"));
+    match (output.status.success(), line) {
+        (true, Some(line)) => Ok(line.trim().to_string()),
+        _ => bail!("ngspice ended without giving its version ({program} -v, status {})", output.status),
+    }
+}
+
+impl Simulator {
+    /// Writes `deck_text` to `deck_name` in `run_dir`; ngspice starts at the first block the cache lacks.
+    pub fn new(program: &str, run_dir: &Path, deck_name: &str, deck_text: &str, cache_file: &Path) -> Result<Simulator> {
+        std::fs::create_dir_all(run_dir).with_context(|| format!("cannot create run folder {}", run_dir.display()))?;
+        let deck = run_dir.join(deck_name);
+        std::fs::write(&deck, deck_text).with_context(|| format!("cannot write {}", deck.display()))?;
+        let version = version(program)?;
+        let cache = match std::fs::read_to_string(cache_file) {
+            Ok(text) => serde_json::from_str(&text)
+                .with_context(|| format!("garbled raw cache {}", cache_file.display()))?,
+            Err(_) => RawCache::default(),
+        };
+        Ok(Simulator {
+            program: program.to_string(),
+            run_dir: run_dir.to_path_buf(),
+            deck: PathBuf::from(deck_name),
+            prefix: format!("{version}\n{deck_text}\n"),
+            session: None,
+            cache,
+            used: RawCache::default(),
+            cache_file: cache_file.to_path_buf(),
+            simulated: 0,
+            reused: 0,
+        })
+    }
+
+    pub fn key(&self, block: &str) -> String {
+        let mut hasher = Sha256::new();
+        hasher.update(self.prefix.as_bytes());
+        hasher.update(block.as_bytes());
+        hasher.finalize().iter().map(|b| format!("{b:02x}")).collect()
+    }
+
+    pub fn run(&mut self, block: &str) -> Result<Answer> {
+        let key = self.key(block);
+        if let Some(lines) = self.cache.entries.get(&key) {
+            let lines = lines.clone();
+            self.reused += 1;
+            let answer = answer_of(lines, 0)?;
+            self.used.entries.insert(key, answer.lines.clone());
+            return Ok(answer);
+        }
+        if self.session.is_none() {
+            self.session = Some(Session::start(&self.program, &self.run_dir, &self.deck)?);
+        }
+        let answer = self.session.as_mut().expect("session started").run(block)?;
+        self.simulated += 1;
+        self.used.entries.insert(key, answer.lines.clone());
+        Ok(answer)
+    }
+
+    /// Ends ngspice and keeps the answers that this run used.
+    pub fn finish(mut self) -> Result<()> {
+        if let Some(session) = self.session.take() {
+            std::fs::write(self.run_dir.join("control.txt"), &session.sent).ok();
+            session.quit()?;
+        }
+        if let Some(folder) = self.cache_file.parent() {
+            std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+        }
+        std::fs::write(&self.cache_file, serde_json::to_string(&self.used)?)
+            .with_context(|| format!("cannot write {}", self.cache_file.display()))
+    }
+}
+
+fn answer_of(lines: Vec<String>, block: usize) -> Result<Answer> {
+    if let Some(failure) = failure_in(&lines) {
+        bail!("ngspice reported '{}' in block {block}", failure.trim());
+    }
+    let values = parse_values(&lines)?;
+    Ok(Answer { lines, values })
 }
 
 #[cfg(test)]

@@ -1,0 +1,270 @@
+// ============================================================================
+// netlist.rs : tests of stages, split copies and sizing
+// ============================================================================
+
+use ebbwatt::netlist::{
+    parse_subcircuit, scale_pmos_length, split_ports, split_text, stages, subcircuit_text,
+    Channel, Stage, Subcircuit, GROUND, POWER,
+};
+use std::collections::HashMap;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+const NETLIST: &str = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+const SUPPLIES: [&str; 2] = [POWER, GROUND];
+const VDD: f64 = 1.8;
+
+fn pdk_root() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()))
+}
+
+fn case(name: &str) -> String {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name);
+    fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
+
+/// The `.subckt ... .ends` block of a cell in the kit netlist.
+fn kit_text(cell: &str) -> String {
+    static TEXT: OnceLock<String> = OnceLock::new();
+    let netlist = TEXT.get_or_init(|| {
+        let path = pdk_root().join(NETLIST);
+        fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+    });
+    let header = format!(".subckt sky130_fd_sc_hd__{cell} ");
+    let start = netlist.find(&header).unwrap_or_else(|| panic!("{cell} is not in the kit netlist"));
+    let end = start + netlist[start..].find(".ends").unwrap() + ".ends".len();
+    format!("{}\n", &netlist[start..end])
+}
+
+fn kit_cell(cell: &str) -> Subcircuit {
+    parse_subcircuit(&kit_text(cell)).unwrap()
+}
+
+fn members(found: &[Stage]) -> Vec<Vec<usize>> {
+    found.iter().map(|stage| stage.devices.clone()).collect()
+}
+
+fn outputs(found: &[Stage]) -> Vec<Vec<&str>> {
+    found.iter().map(|stage| stage.outputs.iter().map(String::as_str).collect()).collect()
+}
+
+fn parse_error(text: &str) -> String {
+    format!("{:#}", parse_subcircuit(text).expect_err("subcircuit must be refused"))
+}
+
+/// The kit text of xnor2_1 with `edit` applied to the line of device `device`.
+fn xnor2_edited(device: &str, edit: impl Fn(&str) -> String) -> String {
+    let prefix = format!("{device} ");
+    kit_text("xnor2_1")
+        .lines()
+        .map(|line| if line.starts_with(&prefix) { edit(line) } else { line.to_string() })
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+// ----------------------------------------------------------------------------
+// Stages of kit cells
+// ----------------------------------------------------------------------------
+
+#[test]
+fn clkinv_8_is_one_stage() {
+    let found = stages(&kit_cell("clkinv_8"), &SUPPLIES);
+
+    // X0..X19 all sit between Y and a rail, so Y joins them into one stage
+    assert_eq!(found.len(), 1);
+    assert_eq!(members(&found), vec![(0..20).collect::<Vec<_>>()]);
+    assert_eq!(outputs(&found), vec![vec!["Y"]]);
+    assert_eq!(found[0].inputs, vec!["A"]);
+}
+
+#[test]
+fn xnor2_1_is_two_stages() {
+    let found = stages(&kit_cell("xnor2_1"), &SUPPLIES);
+
+    // S0 = X0 X1 X2 X4 X8 X9 (a_377_297#, Y, a_285_47#); S1 = X3 X5 X6 X7 (a_47_47#, a_129_47#)
+    assert_eq!(found.len(), 2);
+    assert_eq!(members(&found), vec![vec![0, 1, 2, 4, 8, 9], vec![3, 5, 6, 7]]);
+    assert_eq!(outputs(&found), vec![vec!["Y"], vec!["a_47_47#"]]);
+    assert_eq!(found[0].inputs, vec!["A", "B", "a_47_47#"]);
+    assert_eq!(found[1].inputs, vec!["A", "B"]);
+}
+
+#[test]
+fn fa_1_is_four_stages() {
+    let found = stages(&kit_cell("fa_1"), &SUPPLIES);
+
+    // S0 = X0 X1 X3 X4 X6 X9 X12 X17 X23 X26 (a_76_199#); S1 = X2 X5 X7 X8 X10 X11 X13 X15 X16 X18 X19 X21 X22 X27 (a_995_47#); S2 = X14 X20 (SUM); S3 = X24 X25 (COUT)
+    assert_eq!(found.len(), 4);
+    assert_eq!(found.iter().map(|stage| stage.devices.len()).collect::<Vec<_>>(), vec![10, 14, 2, 2]);
+    assert_eq!(outputs(&found), vec![vec!["a_76_199#"], vec!["a_995_47#"], vec!["SUM"], vec!["COUT"]]);
+}
+
+#[test]
+fn ebufn_4_is_three_stages() {
+    let found = stages(&kit_cell("ebufn_4"), &SUPPLIES);
+
+    // S0 = X0 X2..X7 X9..X12 X15..X19 (Z, a_320_309#, a_393_47#); S1 = X1 X8 (a_214_47#); S2 = X13 X14 (a_27_47#)
+    assert_eq!(found.len(), 3);
+    assert_eq!(found.iter().map(|stage| stage.devices.len()).collect::<Vec<_>>(), vec![16, 2, 2]);
+    assert_eq!(outputs(&found), vec![vec!["Z"], vec!["a_214_47#"], vec!["a_27_47#"]]);
+}
+
+// ----------------------------------------------------------------------------
+// Split copy
+// ----------------------------------------------------------------------------
+
+#[test]
+fn xnor2_1_split_keeps_devices_and_moves_rails() {
+    let original = kit_cell("xnor2_1");
+    let found = stages(&original, &SUPPLIES);
+    let split = parse_subcircuit(&split_text(&original, &found)).unwrap();
+
+    assert_eq!(split.name, "sky130_fd_sc_hd__xnor2_1__split");
+    assert_eq!(split_ports(&found), vec!["VPWR_S0", "VGND_S0", "VPWR_S1", "VGND_S1"]);
+    assert_eq!(split.ports[..original.ports.len()], original.ports[..]);
+    assert_eq!(split.ports[original.ports.len()..], split_ports(&found)[..]);
+    assert_eq!(split.ports.len(), original.ports.len() + 2 * found.len());
+
+    assert_eq!(split.devices.len(), original.devices.len());
+    for device in &split.devices {
+        for node in [&device.drain, &device.source] {
+            assert!(node != POWER && node != GROUND, "{} still on {node}", device.name);
+        }
+    }
+
+    for (stage, members) in found.iter().enumerate() {
+        for &index in &members.devices {
+            let (before, after) = (&original.devices[index], &split.devices[index]);
+            let moved = |node: &str| match node {
+                POWER  => format!("VPWR_S{stage}"),
+                GROUND => format!("VGND_S{stage}"),
+                _      => node.to_string(),
+            };
+            assert_eq!(after.drain, moved(&before.drain));
+            assert_eq!(after.source, moved(&before.source));
+            assert_eq!((&after.name, &after.gate, &after.bulk), (&before.name, &before.gate, &before.bulk));
+            assert_eq!((&after.model, after.channel), (&before.model, before.channel));
+            assert_eq!((after.width, after.length), (before.width, before.length));
+        }
+    }
+}
+
+/// Measurement values printed by an ngspice batch run, by lower-case name.
+fn run_deck(name: &str, text: &str) -> HashMap<String, f64> {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("netlist");
+    fs::create_dir_all(&folder).unwrap();
+    let deck = folder.join(name);
+    fs::write(&deck, text).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg(&deck).env("OMP_NUM_THREADS", "1").output().unwrap();
+    assert!(output.status.success(), "ngspice failed on {}", deck.display());
+
+    let mut values = HashMap::new();
+    for line in String::from_utf8_lossy(&output.stdout).lines() {
+        let Some((key, rest)) = line.split_once('=') else { continue };
+        if let Ok(value) = rest.split_whitespace().next().unwrap_or("").parse::<f64>() {
+            values.insert(key.trim().to_lowercase(), value);
+        }
+    }
+    values
+}
+
+#[test]
+fn xnor2_1_split_matches_original_in_ngspice() {
+    let original_text = kit_text("xnor2_1");
+    let original = parse_subcircuit(&original_text).unwrap();
+    let found = stages(&original, &SUPPLIES);
+
+    // one power and one ground meter per stage
+    let mut nodes = Vec::new();
+    let mut meters = Vec::new();
+    let mut measures = Vec::new();
+    for stage in 0..found.len() {
+        nodes.push(format!("sp{stage} sg{stage}"));
+        meters.push(format!("Vmp{stage} vdd_b sp{stage} 0"));
+        meters.push(format!("Vmg{stage} sg{stage} 0 0"));
+        measures.push(format!("meas tran q_p{stage} integ i(Vmp{stage}) from=0 to=11n"));
+    }
+    let text = case("xnor2_1_split.sp")
+        .replace("@PDK_ROOT@", &pdk_root().display().to_string())
+        .replace("@ORIGINAL@", original_text.trim_end())
+        .replace("@SPLIT@", split_text(&original, &found).trim_end())
+        .replace("@SPLIT_NODES@", &nodes.join(" "))
+        .replace("@METERS@", &meters.join("\n"))
+        .replace("@MEASURES@", &measures.join("\n"));
+    let values = run_deck("xnor2_1_split.sp", &text);
+    let value = |key: &str| *values.get(key).unwrap_or_else(|| panic!("ngspice printed no {key}"));
+
+    // Supplies report current into their plus node, meters the current into the cell.
+    let original_energy = -VDD * value("q_a");
+    let split_energy: f64 = (0..found.len()).map(|stage| VDD * value(&format!("q_p{stage}"))).sum();
+    println!("rise delay {:e} s and {:e} s", value("rise_a"), value("rise_b"));
+    println!("fall delay {:e} s and {:e} s", value("fall_a"), value("fall_b"));
+    println!("VPWR energy {original_energy:e} J and {split_energy:e} J");
+
+    let close = |a: f64, b: f64| (a - b).abs() <= 1e-3 * a.abs().max(b.abs());
+    for edge in ["rise", "fall"] {
+        let (a, b) = (value(&format!("{edge}_a")), value(&format!("{edge}_b")));
+        assert!(a > 0.0 && close(a, b), "{edge} delay: original {a:e} s, split {b:e} s");
+    }
+    assert!(original_energy > 0.0, "original VPWR energy {original_energy:e} J");
+    assert!(
+        close(original_energy, split_energy),
+        "VPWR energy: original {original_energy:e} J, split {split_energy:e} J"
+    );
+}
+
+// ----------------------------------------------------------------------------
+// Refused subcircuits
+// ----------------------------------------------------------------------------
+
+#[test]
+fn garbled_device_line_names_the_line() {
+    let error = parse_error(&case("garbled_subckt.sp"));
+    assert!(error.contains("line 7"), "{error}");
+    assert!(error.contains("w=65O000u"), "{error}");
+}
+
+#[test]
+fn line_without_length_names_the_line() {
+    let error = parse_error(&xnor2_edited("X3", |line| line.replace(" l=150000u", "")));
+    assert!(error.contains("line 5"), "{error}");
+    assert!(error.contains("no l="), "{error}");
+}
+
+#[test]
+fn unknown_device_letter_names_the_line() {
+    let error = parse_error(&xnor2_edited("X9", |line| line.replacen('X', "M", 1)));
+    assert!(error.contains("line 11"), "{error}");
+    assert!(error.contains("M9"), "{error}");
+}
+
+#[test]
+fn empty_subcircuit_names_the_line() {
+    let error = parse_error(".subckt sky130_fd_sc_hd__hollow A Y\n.ends\n");
+    assert!(error.contains("line 1"), "{error}");
+    assert!(error.contains("no devices"), "{error}");
+}
+
+// ----------------------------------------------------------------------------
+// Device sizing
+// ----------------------------------------------------------------------------
+
+#[test]
+fn pmos_length_doubles_p_devices_only() {
+    let original = kit_cell("xnor2_1");
+    let doubled = scale_pmos_length(&original, 2.0);
+
+    for (before, after) in original.devices.iter().zip(&doubled.devices) {
+        let expected = match before.channel {
+            Channel::P => 2.0 * before.length,
+            Channel::N => before.length,
+        };
+        assert_eq!(after.length, expected, "{}", before.name);
+        assert_eq!(after.width, before.width, "{}", before.name);
+    }
+    assert_eq!(doubled.devices[3].channel, Channel::N);
+    assert_eq!(doubled.devices[3].length, original.devices[3].length);
+    assert!(subcircuit_text(&doubled).contains("X0 VPWR A a_377_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1000000u l=300000u"));
+}
