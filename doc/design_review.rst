@@ -101,3 +101,48 @@ A second reading of the plan raised four cases, found without simulation. Each h
 =============================
 
 Building the pipeline changed one measurement of the plan. Leakage energy of a toggle is taken from the DC supply current of the state after the toggle, found by the logic step's operating point, instead of from the transient's current at the end of the window. The settle rule allows that current to carry 1% of the peak, and over a whole window that tail was 0.38 fJ on clkinv_8 at slew and load index 3 against a true leakage below 1e-4 fJ. The same DC current is the steady value of the settle rule. The cross-check test compares the resulting energies with a second deck.
+
+4 Review of the Changed Plan
+============================
+
+The changes of Sections 2 and 3 (leakage from the DC state, the unmetered disable pull, the three-state load, an energy-only mode, refinement from probe points, and writing power on the kit's power index) were reviewed by a reviewer who saw only the specification, the plan and the changes. The reviewer ran about 2.5 minutes of ngspice on the plain netlists. The faults shown are listed in the following table. None of them is fixed yet, and each stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - ebufn_4's power index starts at 0.5 fF and its timing index at 5.7 fF (the pin's 5.2 fF more), so the check that the two indices agree within 1e-5 drops the cell on every run.
+     - high
+     - For a three-state pin, compare the power index plus the pin capacitance with the timing index, and state which index the written values use.
+     - Not built yet. Row unbuilt:cell:ebufn_4:power_index.
+   * - 15
+     - With the 10 kohm pull switched in, disabling ebufn_4 from high changes the VPWR and VPB energy by 9.5 fJ at 1.5 ns and 8.8 fJ at 10 ps, nine times the 1 fJ bound, because the pull draws current through the still-conducting driver.
+     - medium
+     - Take disable energy from a run without the pull, and disable delay from the pulled run.
+     - Not built yet. Row unbuilt:cell:ebufn_4:disable_energy.
+   * - 16
+     - clkinv_8 at 1.38 pF and 10 ps: a window cut where the supply current first falls to 1% of its 2.52 mA peak passes the settle rule but leaves 22.1 fJ uncounted, so the rising internal energy reads 30.4 fJ against 52.5 fJ (-42%). The nominal window leaves 0.04 fJ, so only an expected slew that is too small by about two times exposes it.
+     - medium
+     - Subtract V_dd·C·ΔV_out with the measured output swing instead of C·V_dd², and bound the residual I_end·τ·V_dd below a tenth of the held-out bound.
+     - Not fixed yet. Row measure:settle_rule.
+   * - 17
+     - C_Z of ebufn_4 is 5.13 fF with A low and 6.37 fF with A high, so the bench capacitor at index 0 would be negative. In the demo design a C_Z counted twice moves report_power by 8%, under a 10% bound.
+     - medium
+     - Define C_Z per state of A, never let the bench capacitor go below zero, and check report_power per instance.
+     - Not built yet. Row unbuilt:cell:ebufn_4:load_energy.
+   * - 18
+     - A library without timing arcs makes OpenSTA use zero slews, so a two-inverter chain's internal power fell from 2.73e-6 W to 1.64e-8 W with no warning.
+     - medium
+     - The energy-only mode writes 3 by 3 delay and slew tables from the nine fit runs and marks the library as ungated.
+     - Not built yet. Row unbuilt:surrogate:energy_only_mode.
+   * - 19
+     - clkinv_8's falling-output energy misses 5.4% (1.07 fJ) at the interval centre (5.5, 3.5), off the diagonal, where probes on the diagonal and at (5.5, 5.5) see nothing. Two added points per axis also cost 1760 transients against the 200 budgeted.
+     - medium
+     - Probe the whole last row and last column and the diagonal (16 probes per event), list a probe that still misses, and budget about 5500 transients a corner.
+     - Not built yet. Row unbuilt:held-out-timing-gate.
