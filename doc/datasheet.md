@@ -21,7 +21,7 @@ One transient per grid point covers both toggles of an event. The input ramps up
 | Supplies | VPWR, VPB, VGND and VNB from separate ideal sources |
 | Output pull in transients | 1e15 ohm to its own source |
 
-Delay is measured from the input's 50% crossing to the output's, and slew between the output's 20% and 80% crossings. Supply energy is V_dd times the charge drawn from VPWR and VPB over the toggle's window. The internal energy of a toggle is the supply energy less C·V_dd² for each output that rises and less leakage, which is V_dd times the DC supply current of the new state times the window length. Where a toggle switches two outputs, its internal energy is split equally between their groups. Input capacitance is the charge drawn from the input source over the swing, at the grid's middle point (slew and load index 3), averaged over the pin's events.
+Delay is measured from the input's 50% crossing to the output's, and slew between the output's 20% and 80% crossings. Supply energy is V_dd times the charge drawn from VPWR and VPB over the toggle's window. It is measured a second way by the RC power meter of Yacoub and Ku (Section II-A), one per supply pin, with r_x of 1 mohm, C_Y of 1 pF, R_Y of 1e12 ohm and g_m = (V_dd/T)(C_Y/r_x), T being the transient's length. The meter's energy over a window is the change of V_Y times T. A point fails when the two methods differ on internal energy by more than 0.5% of the larger or 0.05 fJ, whichever is larger. The internal energy of a toggle is the supply energy less C·V_dd² for each output that rises and less leakage, which is V_dd times the DC supply current of the new state times the window length. Where a toggle switches two outputs, its internal energy is split equally between their groups. Input capacitance is the charge drawn from the input source over the swing, at the grid's middle point (slew and load index 3), averaged over the pin's events.
 
 ## 3 Liberty Output
 
@@ -29,14 +29,14 @@ The library repeats the kit header's units, thresholds, operating conditions, vo
 
 ## 4 Results at tt_025C_1v80
 
-The figures in this section come from `make lib` (the command `ebbwatt lib --corner tt_025C_1v80`) and the `signoff run signoff/ebbwatt.toml` that followed it on 2026-12-22, on the plain netlists. The simulation counts are listed in the following table.
+The figures in this section come from `make check`, whose `make lib` ran (the command `ebbwatt lib --corner tt_025C_1v80`) and the `signoff run signoff/ebbwatt.toml` that followed it on 2026-12-22, on the plain netlists. The simulation counts are listed in the following table.
 
 | Cell | Events | Transients per event | DC operating points |
 |------|--------|----------------------|---------------------|
 | clkinv_8 | 1 | 49 | 6 |
 | xnor2_1 | 4 | 49 | 12 |
 
-No point needed a longer settling window. `make lib` took 61 s of wall time on 8 cores, with one ngspice process per cell.
+No point needed a longer settling window. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck and the exact block sent, so a rerun simulates only changed blocks. `make lib` took 61 s of wall time on 8 cores, with one ngspice process per cell.
 
 The comparison of delays and slews with the kit's shipped tables, from signoff's reference check, is listed in the following table.
 
@@ -57,4 +57,4 @@ Plain netlists carry no junction capacitance, so their energies run below the ki
 
 ## 5 Not Built Yet
 
-Every part of the specification that is not built yet stands on signoff/pending, among them the RC power meter, the meter pairs, the surrogate, the held-out gates, the kit energy median, the histograms, report_power, timed paths, the planted faults, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
+The stage split of the netlist step is built and tested (clkinv_8 1 stage, xnor2_1 2, ebufn_4 3, fa_1 4), but the meter-pair readings are not. Every part of the specification that is not built yet stands on signoff/pending, among them the meter pairs, the surrogate, the held-out gates, the kit energy median, the histograms, report_power, timed paths, the planted faults, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
