@@ -29,14 +29,14 @@ The library repeats the kit header's units, thresholds, operating conditions, vo
 
 ## 4 Results at tt_025C_1v80
 
-The figures in this section come from `make check`, whose `make lib` ran (the command `ebbwatt lib --corner tt_025C_1v80`) and the `signoff run signoff/ebbwatt.toml` that followed it on 2026-12-22, on the plain netlists. The simulation counts are listed in the following table.
+The figures in this section come from one `make check` on 2026-12-22, that is its `make lib` (the command `ebbwatt lib --corner tt_025C_1v80`) and the `signoff run signoff/ebbwatt.toml` that followed, on the plain netlists. The simulation counts are listed in the following table.
 
 | Cell | Events | Transients per event | DC operating points |
 |------|--------|----------------------|---------------------|
 | clkinv_8 | 1 | 49 | 6 |
 | xnor2_1 | 4 | 49 | 12 |
 
-No point needed a longer settling window. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck and the exact block sent, so a rerun simulates only changed blocks. `make lib` took 61 s of wall time on 8 cores, with one ngspice process per cell.
+No point needed a longer settling window. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck and the exact block sent, so a rerun simulates only changed blocks. A `make lib` of the same cells took 61 s of wall time on 8 cores, with one ngspice process per cell.
 
 The comparison of delays and slews with the kit's shipped tables, from signoff's reference check, is listed in the following table.
 
