@@ -476,4 +476,108 @@ mod tests {
         assert!(meter_agreement(f64::NAN, 1.0 * FJ).is_err());
         assert!(meter_agreement(1.0 * FJ, f64::INFINITY).is_err());
     }
+
+    // ------------------------------------------------------------------------
+    // read_point on a made-up answer of an inverter event
+    // ------------------------------------------------------------------------
+
+    fn levels() -> Levels {
+        Levels {
+            vdd: 1.8,
+            input_rise: 0.9,
+            input_fall: 0.9,
+            output_rise: 0.9,
+            output_fall: 0.9,
+            slew_low_rise: 0.36,
+            slew_high_rise: 1.44,
+            slew_low_fall: 0.36,
+            slew_high_fall: 1.44,
+            ramp_share: 0.6,
+        }
+    }
+
+    fn event() -> Event {
+        Event { pin: "A".into(), side: vec![], outputs: vec![("Y".into(), Sense::Negative)], when: String::new() }
+    }
+
+    /// Both toggles settled, each drawing `charge` from VPWR, with meters that read the same energy.
+    fn answer(window: &Window, charge: f64, end_current: f64, peak: f64) -> Answer {
+        let mut values = std::collections::BTreeMap::new();
+        for k in 1..=2 {
+            let rising = k == 2;
+            values.insert(format!("d{k}_0"), 30e-12);
+            values.insert(format!("s{k}_0"), 20e-12);
+            values.insert(format!("v{k}_0"), if rising { 1.8 } else { 0.0 });
+            values.insert(format!("q{k}"), charge);
+            values.insert(format!("ie{k}"), end_current);
+            values.insert(format!("imax{k}"), peak);
+            values.insert(format!("imin{k}"), 0.0);
+            values.insert(format!("qin{k}"), if rising { 18e-15 } else { -18e-15 });
+            values.insert(format!("ya{k}_vpwr"), 0.0);
+            values.insert(format!("yb{k}_vpwr"), -1.8 * charge / window.stop);
+            values.insert(format!("ya{k}_vpb"), 0.0);
+            values.insert(format!("yb{k}_vpb"), 0.0);
+        }
+        Answer { lines: vec![], values }
+    }
+
+    fn read(answer: &Answer, window: Window) -> Result<std::result::Result<PointResult, Rejection>> {
+        let event = event();
+        let inputs = vec!["A".to_string()];
+        let outputs = vec!["Y".to_string()];
+        let loads = vec![("Y".to_string(), 10e-15)];
+        let spec = PointSpec { event: &event, inputs: &inputs, outputs: &outputs, slew: 0.1e-9, loads: &loads, window };
+        read_point(&levels(), &spec, [0.0, 0.0], answer, (3, 3))
+    }
+
+    #[test]
+    fn energies_of_a_settled_point() {
+        let window = Window::new(&levels(), 0.1e-9, 1e-9);
+        let result = read(&answer(&window, -40e-15, 0.0, 1e-3), window).unwrap().unwrap();
+        let falls = &result.toggles[0];
+        let rises = &result.toggles[1];
+
+        // 1.8 V * 40 fC = 72 fJ, and the rising output's 10 fF * 1.8 V^2 = 32.4 fJ is load energy
+        assert!((falls.internal_energy - 72e-15).abs() < 1e-20);
+        assert!((rises.internal_energy - 39.6e-15).abs() < 1e-20);
+        assert!((rises.input_capacitance - 10e-15).abs() < 1e-20);
+        assert!(!falls.edges[0].rising && rises.edges[0].rising);
+    }
+
+    #[test]
+    fn settle_rule_just_inside_and_past_one_percent() {
+        let window = Window::new(&levels(), 0.1e-9, 1e-9);
+        assert!(read(&answer(&window, -40e-15, 0.99e-5, 1e-3), window).unwrap().is_ok());
+        let late = read(&answer(&window, -40e-15, 1.01e-5, 1e-3), window).unwrap();
+        assert!(matches!(late, Err(Rejection::Unsettled { toggle: 0, .. })));
+    }
+
+    #[test]
+    fn settle_rule_takes_the_larger_excursion_in_both_orders() {
+        let window = Window::new(&levels(), 0.1e-9, 1e-9);
+        let mut positive = answer(&window, -40e-15, 1.01e-5, 1e-3);
+        assert!(read(&positive, window).unwrap().is_err());
+        for k in 1..=2 {
+            positive.values.insert(format!("imax{k}"), 0.0);
+            positive.values.insert(format!("imin{k}"), -1e-3);
+        }
+        assert!(read(&positive, window).unwrap().is_err());
+        for k in 1..=2 {
+            positive.values.insert(format!("ie{k}"), 0.99e-5);
+        }
+        assert!(read(&positive, window).unwrap().is_ok());
+    }
+
+    #[test]
+    fn missing_or_disagreeing_meter_reading_fails() {
+        let window = Window::new(&levels(), 0.1e-9, 1e-9);
+        let mut missing = answer(&window, -40e-15, 0.0, 1e-3);
+        missing.values.remove("yb1_vpwr");
+        assert!(read(&missing, window).is_err());
+
+        let mut off = answer(&window, -40e-15, 0.0, 1e-3);
+        off.values.insert("yb2_vpwr".into(), 2.0 * off.values["yb2_vpwr"]);
+        let error = format!("{:#}", read(&off, window).unwrap_err());
+        assert!(error.contains("disagree"), "{error}");
+    }
 }

@@ -2,6 +2,7 @@
 // cross_check.rs : flow energies against a second ngspice deck
 // ============================================================================
 
+use ebbwatt::ngspice::parse_values;
 use std::collections::HashMap;
 use std::process::Command;
 
@@ -18,14 +19,8 @@ fn second_deck() -> HashMap<String, f64> {
     std::fs::write(&deck, text).unwrap();
     let output = Command::new("ngspice").arg("-b").arg(&deck).env("OMP_NUM_THREADS", "1").output().unwrap();
     assert!(output.status.success(), "second deck failed");
-    let mut values = HashMap::new();
-    for line in String::from_utf8_lossy(&output.stdout).lines() {
-        let Some((name, rest)) = line.split_once('=') else { continue };
-        if let Ok(value) = rest.split_whitespace().next().unwrap_or("").parse::<f64>() {
-            values.insert(name.trim().to_string(), value);
-        }
-    }
-    values
+    let lines: Vec<String> = String::from_utf8_lossy(&output.stdout).lines().map(str::to_string).collect();
+    parse_values(&lines).unwrap().into_iter().collect()
 }
 
 #[test]

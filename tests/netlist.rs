@@ -6,6 +6,7 @@ use ebbwatt::netlist::{
     parse_subcircuit, scale_pmos_length, split_ports, split_text, stages, subcircuit_text,
     Channel, Stage, Subcircuit, GROUND, POWER,
 };
+use ebbwatt::ngspice::parse_values;
 use std::collections::HashMap;
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -160,14 +161,8 @@ fn run_deck(name: &str, text: &str) -> HashMap<String, f64> {
     let output = Command::new("ngspice").arg("-b").arg(&deck).env("OMP_NUM_THREADS", "1").output().unwrap();
     assert!(output.status.success(), "ngspice failed on {}", deck.display());
 
-    let mut values = HashMap::new();
-    for line in String::from_utf8_lossy(&output.stdout).lines() {
-        let Some((key, rest)) = line.split_once('=') else { continue };
-        if let Ok(value) = rest.split_whitespace().next().unwrap_or("").parse::<f64>() {
-            values.insert(key.trim().to_lowercase(), value);
-        }
-    }
-    values
+    let lines: Vec<String> = String::from_utf8_lossy(&output.stdout).lines().map(str::to_string).collect();
+    parse_values(&lines).unwrap().into_iter().collect()
 }
 
 #[test]
