@@ -6,6 +6,7 @@ pub mod deck;
 pub mod flow;
 pub mod kit;
 pub mod liberty;
+pub mod liberty_reader;
 pub mod logic;
 pub mod measure;
 pub mod netlist;

@@ -1,52 +1,292 @@
 // ============================================================================
-// cross_check.rs : flow energies against a second ngspice deck
+// cross_check.rs : written library energies against a second ngspice deck
 // ============================================================================
 
+use anyhow::{anyhow, bail, Context, Result};
+use ebbwatt::kit::Header;
+use ebbwatt::liberty_reader::{parse_liberty, Group};
 use ebbwatt::ngspice::parse_values;
-use std::collections::HashMap;
+use std::ops::Range;
+use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
-const CELL_RUN: &str = "build/cells/tt_025C_1v80/clkinv_8.json";
-const VDD: f64 = 1.8;
-const LOAD: f64 = 0.0262825e-12;
+const LIBRARY: &str = "build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib";
+const CELL:    &str = "sky130_fd_sc_hd__clkinv_8";
+const OUTPUT:  &str = "Y";
+const RELATED: &str = "A";
 
-fn second_deck() -> HashMap<String, f64> {
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let text = std::fs::read_to_string("tests/cases/clkinv_8_energy.sp").unwrap().replace("@PDK_ROOT@", &pdk);
-    let folder = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cross_check");
-    std::fs::create_dir_all(&folder).unwrap();
-    let deck = folder.join("clkinv_8_energy.sp");
-    std::fs::write(&deck, text).unwrap();
-    let output = Command::new("ngspice").arg("-b").arg(&deck).env("OMP_NUM_THREADS", "1").output().unwrap();
-    assert!(output.status.success(), "second deck failed");
-    let lines: Vec<String> = String::from_utf8_lossy(&output.stdout).lines().map(str::to_string).collect();
-    parse_values(&lines).unwrap().into_iter().collect()
+// second deck point, in SI units
+const VDD:     f64   = 1.8;
+const SLEW:    f64   = 0.1224745e-9;
+const LOAD:    f64   = 0.0262825e-12;
+const POINT:   usize = 3;
+
+/// Internal energy of one toggle each way, in joules.
+#[derive(Debug, Clone, Copy)]
+struct Toggles {
+    output_falls: f64,
+    output_rises: f64,
 }
+
+// ----------------------------------------------------------------------------
+// Second deck
+// ----------------------------------------------------------------------------
+
+fn run_second_deck() -> Result<Toggles> {
+    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    let text = std::fs::read_to_string("tests/cases/clkinv_8_energy.sp")?.replace("@PDK_ROOT@", &pdk);
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cross_check");
+    std::fs::create_dir_all(&folder)?;
+    let deck = folder.join("clkinv_8_energy.sp");
+    std::fs::write(&deck, text)?;
+
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg(&deck)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .context("cannot start ngspice")?;
+    if !output.status.success() {
+        bail!("second deck failed: {}", String::from_utf8_lossy(&output.stderr).trim());
+    }
+    let lines: Vec<String> = String::from_utf8_lossy(&output.stdout).lines().map(str::to_string).collect();
+    let values = parse_values(&lines)?;
+    let charge = |name: &str| -> Result<f64> {
+        values.get(name).copied().ok_or_else(|| anyhow!("second deck printed no {name}"))
+    };
+
+    // Sources report current into their plus node, so delivered energy is -V * charge.
+    Ok(Toggles {
+        output_falls: -VDD * (charge("qdd_up")? + charge("qwell_up")?),
+        output_rises: -VDD * (charge("qdd_dn")? + charge("qwell_dn")?) - LOAD * VDD * VDD,
+    })
+}
+
+fn second_deck() -> Result<Toggles> {
+    static DECK: OnceLock<Result<Toggles, String>> = OnceLock::new();
+    DECK.get_or_init(|| run_second_deck().map_err(|error| format!("{error:#}")))
+        .clone()
+        .map_err(|error| anyhow!(error))
+}
+
+// ----------------------------------------------------------------------------
+// Written library
+// ----------------------------------------------------------------------------
+
+fn read_library(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path)
+        .with_context(|| format!("cannot read the written library {} (run `make lib` first)", path.display()))
+}
+
+fn power_group(library: &Group) -> Result<&Group> {
+    let cell = library
+        .groups("cell")
+        .find(|cell| cell.name() == Some(CELL))
+        .ok_or_else(|| anyhow!("written library has no cell {CELL}"))?;
+    let pin = cell
+        .groups("pin")
+        .find(|pin| pin.args.iter().any(|arg| arg.text == OUTPUT))
+        .ok_or_else(|| anyhow!("cell {CELL} has no pin {OUTPUT}"))?;
+
+    let related = |group: &&Group| {
+        group.text("related_pin").is_ok_and(|pins| pins.split_whitespace().any(|pin| pin == RELATED))
+    };
+    let groups: Vec<&Group> = pin.groups("internal_power").filter(related).collect();
+    match groups.as_slice() {
+        [group] => Ok(group),
+        [] => bail!("cell {CELL} pin {OUTPUT} has no internal_power group with related_pin {RELATED}"),
+        _ => bail!(
+            "cell {CELL} pin {OUTPUT} has {} internal_power groups with related_pin {RELATED}",
+            groups.len()
+        ),
+    }
+}
+
+/// Value at the second deck's point, in library units, after checking that the indexes name that point.
+fn table_point(library: &Group, power: &Group, kind: &str, header: &Header) -> Result<f64> {
+    let tables: Vec<&Group> = power.groups(kind).collect();
+    let [table] = tables.as_slice() else {
+        bail!("line {}: internal_power of {CELL} has {} {kind} tables", power.line, tables.len());
+    };
+
+    let template = library
+        .groups("power_lut_template")
+        .find(|template| template.name().is_some() && template.name() == table.name())
+        .ok_or_else(|| anyhow!("line {}: {kind} names no power_lut_template", table.line))?;
+    let variables = (template.text("variable_1")?, template.text("variable_2")?);
+    if variables != ("input_transition_time", "total_output_net_capacitance") {
+        bail!("line {}: template of {kind} has variables {variables:?}", template.line);
+    }
+
+    let (time_scale, cap_scale) = (header.time_scale()?, header.cap_scale()?);
+    let slew = table.numbers("index_1")?.get(POINT).map(|slew| slew * time_scale);
+    let load = table.numbers("index_2")?.get(POINT).map(|load| load * cap_scale);
+    let near = |value: Option<f64>, wanted: f64| value.is_some_and(|value| (value / wanted - 1.0).abs() < 1e-6);
+    if !near(slew, SLEW) || !near(load, LOAD) {
+        bail!(
+            "line {}: {kind} point ({POINT}, {POINT}) is slew {slew:?} s and load {load:?} F, \
+             not the second deck's {SLEW:e} s and {LOAD:e} F",
+            table.line
+        );
+    }
+
+    let values = table.table("values")?;
+    values
+        .get(POINT)
+        .and_then(|row| row.get(POINT))
+        .copied()
+        .ok_or_else(|| anyhow!("line {}: {kind} values have no point ({POINT}, {POINT})", table.line))
+}
+
+/// Energies of the clkinv_8 power tables at the second deck's point, in joules.
+fn written_energies(text: &str) -> Result<Toggles> {
+    let library = parse_liberty(text).context("written library does not parse")?;
+    let header = Header::from_library(&library)?;
+    let power = power_group(&library)?;
+
+    // Liberty internal_power energy is in capacitive_load_unit times voltage_unit squared.
+    let energy_scale = header.cap_scale()? * header.voltage_scale()?.powi(2);
+    Ok(Toggles {
+        output_falls: table_point(&library, power, "fall_power", &header)? * energy_scale,
+        output_rises: table_point(&library, power, "rise_power", &header)? * energy_scale,
+    })
+}
+
+// ----------------------------------------------------------------------------
+// Comparison
+// ----------------------------------------------------------------------------
+
+/// Written and second deck energies when both toggles agree within 2% or 0.2 fJ.
+fn cross_check(text: &str) -> Result<(Toggles, Toggles)> {
+    let written = written_energies(text)?;
+    let deck = second_deck()?;
+
+    let mut failures = Vec::new();
+    let pairs = [
+        ("fall", "fall_power", written.output_falls, deck.output_falls),
+        ("rise", "rise_power", written.output_rises, deck.output_rises),
+    ];
+    for (edge, kind, library, second) in pairs {
+        let bound = (0.02 * second.abs()).max(0.2e-15);
+        if (library - second).abs() > bound {
+            failures.push(format!(
+                "output {edge}: written library {kind} {library:.6e} J, second deck {second:.6e} J, bound {bound:.3e} J"
+            ));
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{CELL} {OUTPUT}<-{RELATED} at ({POINT}, {POINT}): {}", failures.join("; "));
+    }
+    Ok((written, deck))
+}
+
+// ----------------------------------------------------------------------------
+// Faulted copies
+// ----------------------------------------------------------------------------
+
+/// Bytes of the clkinv_8 internal_power group, from the start of its line through its closing brace.
+fn power_group_span(text: &str) -> Range<usize> {
+    let library = parse_liberty(text).unwrap();
+    let line = power_group(&library).unwrap().line;
+    let start: usize = text.split_inclusive('\n').take(line - 1).map(str::len).sum();
+
+    let mut depth = 0;
+    for (offset, byte) in text.bytes().enumerate().skip(start) {
+        match byte {
+            b'{' => depth += 1,
+            b'}' if depth == 1 => return start..offset + 1,
+            b'}' => depth -= 1,
+            _ => {}
+        }
+    }
+    panic!("internal_power group at line {line} has no closing brace");
+}
+
+fn edit_power_group(text: &str, edit: impl Fn(&str) -> String) -> String {
+    let span = power_group_span(text);
+    let copy = format!("{}{}{}", &text[..span.start], edit(&text[span.clone()]), &text[span.end..]);
+    assert_ne!(copy, text, "faulted copy is the same as the written library");
+    copy
+}
+
+fn exchange_tables(group: &str) -> String {
+    group.replace("rise_power", "\u{0}").replace("fall_power", "rise_power").replace('\u{0}', "fall_power")
+}
+
+/// Scales the numbers of every values attribute, leaving the indexes alone.
+fn scale_values(group: &str, factor: f64) -> String {
+    let delimiter = |character: char| character.is_whitespace() || "\"(),;\\".contains(character);
+    let mut out = String::new();
+    let mut rest = group;
+    while let Some(at) = rest.find("values") {
+        let end = at + rest[at..].find(';').expect("values attribute ends with `;`");
+        out.push_str(&rest[..at]);
+
+        let mut token = String::new();
+        for character in rest[at..end].chars().chain(std::iter::once(';')) {
+            if !delimiter(character) {
+                token.push(character);
+                continue;
+            }
+            match token.parse::<f64>() {
+                Ok(value) => out.push_str(&format!("{:e}", value * factor)),
+                Err(_) => out.push_str(&token),
+            }
+            token.clear();
+            out.push(character);
+        }
+        rest = &rest[end + 1..];
+    }
+    out.push_str(rest);
+    out
+}
+
+fn comparison_error(text: &str) -> String {
+    let error = format!("{:#}", cross_check(text).expect_err("faulted copy must fail the cross-check"));
+    assert!(error.contains("written library") && error.contains("second deck"), "{error}");
+    error
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
 
 #[test]
 fn clkinv_8_internal_energy_at_one_point() {
-    let text = std::fs::read_to_string(CELL_RUN).expect("run `make lib` first: no clkinv_8 characterisation");
-    let run: serde_json::Value = serde_json::from_str(&text).unwrap();
-    let point = run["events"][0]["points"]
-        .as_array()
-        .unwrap()
-        .iter()
-        .find(|p| p["slew_index"] == 3 && p["load_index"] == 3)
-        .expect("point (3, 3)");
-    let flow_output_falls = point["toggles"][0]["internal_energy"].as_f64().unwrap();
-    let flow_output_rises = point["toggles"][1]["internal_energy"].as_f64().unwrap();
+    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
+    let (written, deck) = cross_check(&text).unwrap_or_else(|error| panic!("{error:#}"));
 
-    // Sources report current into their plus node, so delivered energy is -V * charge.
-    let values = second_deck();
-    let charge = |name: &str| *values.get(name).unwrap_or_else(|| panic!("second deck printed no {name}"));
-    let falls = -VDD * (charge("qdd_up") + charge("qwell_up"));
-    let rises = -VDD * (charge("qdd_dn") + charge("qwell_dn")) - LOAD * VDD * VDD;
+    println!("output fall: written {:.6e} J, second deck {:.6e} J", written.output_falls, deck.output_falls);
+    println!("output rise: written {:.6e} J, second deck {:.6e} J", written.output_rises, deck.output_rises);
+}
 
-    for (flow, second, edge) in [(flow_output_falls, falls, "fall"), (flow_output_rises, rises, "rise")] {
-        let bound = (0.02 * second.abs()).max(0.2e-15);
-        assert!(
-            (flow - second).abs() <= bound,
-            "output {edge}: flow {flow:e} J, second deck {second:e} J"
-        );
-    }
+#[test]
+fn writer_faults_fail_the_cross_check() {
+    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
+    cross_check(&text).unwrap_or_else(|error| panic!("unfaulted library: {error:#}"));
+
+    let exchanged = comparison_error(&edit_power_group(&text, exchange_tables));
+    println!("exchanged tables: {exchanged}");
+
+    let scaled = comparison_error(&edit_power_group(&text, |group| scale_values(group, 1e-3)));
+    println!("values scaled by 1e-3: {scaled}");
+}
+
+#[test]
+fn missing_library_is_named() {
+    let path = Path::new("build/lib/tt_025C_1v80/no_such_library.lib");
+    let error = format!("{:#}", read_library(path).unwrap_err());
+    println!("missing file: {error}");
+    assert!(error.contains("no_such_library.lib") && error.contains("make lib"), "{error}");
+}
+
+#[test]
+fn library_without_the_power_group_is_named() {
+    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
+    let copy = edit_power_group(&text, |_| String::new());
+
+    let error = format!("{:#}", cross_check(&copy).unwrap_err());
+    println!("without the group: {error}");
+    assert!(error.contains("internal_power") && error.contains(CELL), "{error}");
 }

@@ -2,7 +2,8 @@
 // kit.rs : tests of kit files, Liberty header and index grids
 // ============================================================================
 
-use ebbwatt::kit::{parse_liberty, Header, Kit};
+use ebbwatt::kit::{Header, Kit};
+use ebbwatt::liberty_reader::parse_liberty;
 use std::fs;
 use std::path::{Path, PathBuf};
 
