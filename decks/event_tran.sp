@@ -1,6 +1,6 @@
 * ebbwatt event testbench {{cell}} {{corner}}
 .lib "{{models}}" {{section}}
-.option scale=1e-6
+.option scale=1e-6 reltol=1e-4
 .temp {{temp}}
 
 * ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ use crate::deck::{self, BenchSpec};
 use crate::kit::{CellKit, Grid, Header, Kit};
 use crate::liberty::{CellModel, InputPin, OutputPin, PowerGroup, Table, TimingArc};
 use crate::logic::{self, Level, Logic, TruthTable};
-use crate::measure::{self, Levels, PointResult, PointSpec, Rejection, Window};
+use crate::measure::{self, Levels, PointResult, PointSpec, SupplyCurrents, Window};
 use crate::ngspice::Simulator;
 use crate::plan;
 use anyhow::{bail, Context, Result};
@@ -91,8 +91,8 @@ pub struct CellRun {
 pub struct LogicRun {
     pub table: TruthTable,
     pub logic: Logic,
-    /// DC supply current of every input vector, positive into VPWR and VPB.
-    pub steady_current: Vec<f64>,
+    /// DC current of each supply for every input vector, positive into the source's plus node.
+    pub steady_current: Vec<SupplyCurrents>,
     pub operating_points: usize,
 }
 
@@ -154,12 +154,21 @@ pub fn run_logic(session: &mut Simulator, setup: &Setup, cell: &CellKit) -> Resu
         }
         rows.push(row);
 
-        // steady supply current without the pulls
+        // steady supply currents without the pulls
         let quiet: Vec<String> = outputs.iter().map(|p| format!("alterparam vpull_{}=0", deck::node(p))).collect();
-        let block = format!("{stimulus}\n{}\nalterparam rpull=1e15\nreset\nop\nprint i(vpwr) i(vpb)", quiet.join("\n"));
+        let currents: Vec<String> = deck::SUPPLY_PORTS.iter().map(|s| format!("i({})", deck::node(s))).collect();
+        let block = format!(
+            "{stimulus}\n{}\nalterparam rpull=1e15\nreset\nop\nprint {}",
+            quiet.join("\n"),
+            currents.join(" ")
+        );
         let answer = session.run(&block)?;
         operating_points += 1;
-        steady_current.push(answer.get("i(vpwr)")? + answer.get("i(vpb)")?);
+        let mut steady = [0.0; 4];
+        for (value, current) in steady.iter_mut().zip(&currents) {
+            *value = answer.get(current)?;
+        }
+        steady_current.push(steady);
     }
 
     let table = TruthTable { inputs: inputs.clone(), outputs: outputs.clone(), rows };
@@ -185,22 +194,28 @@ fn event_grid<'a>(cell: &'a CellKit, event: &logic::Event) -> Result<&'a Grid> {
     grid.with_context(|| format!("{} event on {} switches no output", cell.name, event.pin))
 }
 
-/// Load of every output at a load index, in farads, from each output's own grid.
+/// Load of every output at a load index, in farads, from the grid of each output's
+/// arc from the event's pin.
 fn loads_at(setup: &Setup, cell: &CellKit, event: &logic::Event, load_index: usize) -> Result<Vec<(String, f64)>> {
     let cap_scale = setup.header.cap_scale()?;
     let mut loads = Vec::new();
     for output in &cell.output_pins {
-        let arc = cell
-            .arcs
-            .iter()
-            .find(|a| a.output == *output && a.related == event.pin)
-            .or_else(|| cell.arcs.iter().find(|a| a.output == *output))
-            .with_context(|| format!("{} output {output} has no arc in the kit", cell.name))?;
-        let grid_loads = &arc.timing.loads;
-        let index = load_index.min(grid_loads.len() - 1);
-        loads.push((output.clone(), grid_loads[index] * cap_scale));
+        let load = load_of(cell, output, &event.pin, load_index)?;
+        loads.push((output.clone(), load * cap_scale));
     }
     Ok(loads)
+}
+
+fn load_of(cell: &CellKit, output: &str, related: &str, load_index: usize) -> Result<f64> {
+    let arc = cell
+        .arcs
+        .iter()
+        .find(|a| a.output == output && a.related == related)
+        .with_context(|| format!("{} output {output} has no arc from {related} in the kit, so load index {load_index} has no value", cell.name))?;
+    let loads = &arc.timing.loads;
+    loads.get(load_index).copied().with_context(|| {
+        format!("{} output {output} has {} loads from {related}, so load index {load_index} is past its grid", cell.name, loads.len())
+    })
 }
 
 pub fn sweep_event(
@@ -257,12 +272,12 @@ pub fn sweep_event(
             transients += 1;
             match measure::read_point(levels, &spec, steady, &answer, (point.slew_index, point.load_index))? {
                 Ok(result) => break result,
-                Err(Rejection::Unsettled { toggle, end_current, peak_current }) => {
+                Err(rejection) => {
                     attempt += 1;
                     if attempt > SETTLE_RETRIES {
                         bail!(
-                            "{} event {} {}: supply current {end_current:e} A has not settled at the end of toggle {toggle} (peak {peak_current:e} A) after {SETTLE_RETRIES} longer windows",
-                            cell.name, event.pin, event.when
+                            "{} event {} {} at slew {} load {}: {rejection} after {SETTLE_RETRIES} longer windows",
+                            cell.name, event.pin, event.when, point.slew_index, point.load_index
                         );
                     }
                     settle *= 2.0;
@@ -293,11 +308,20 @@ fn empty_table(grid: &Grid) -> Table {
     }
 }
 
-fn largest(table: &mut Table, i: usize, j: usize, value: f64) {
-    let cell = &mut table.values[i][j];
+/// Keeps the largest value at a point. An empty point holds NaN until its first value.
+fn largest(table: &mut Table, i: usize, j: usize, value: f64) -> Result<()> {
+    if !value.is_finite() {
+        bail!("value {value} at slew index {i}, load index {j} is not finite");
+    }
+    let cell = table
+        .values
+        .get_mut(i)
+        .and_then(|row| row.get_mut(j))
+        .with_context(|| format!("slew index {i}, load index {j} lies outside the table"))?;
     if cell.is_nan() || value > *cell {
         *cell = value;
     }
+    Ok(())
 }
 
 /// Index of the power grid of an arc; it must match the sweep's grid.
@@ -343,13 +367,14 @@ pub fn build_model(setup: &Setup, cell: &CellKit, logic_run: &LogicRun, events: 
                     for edge in point.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == *name) {
                         let delay = edge.delay / time_scale;
                         let slew = edge.slew / time_scale;
-                        if edge.rising {
-                            largest(&mut arc.cell_rise, i, j, delay);
-                            largest(&mut arc.rise_transition, i, j, slew);
+                        let (delays, slews) = if edge.rising {
+                            (&mut arc.cell_rise, &mut arc.rise_transition)
                         } else {
-                            largest(&mut arc.cell_fall, i, j, delay);
-                            largest(&mut arc.fall_transition, i, j, slew);
-                        }
+                            (&mut arc.cell_fall, &mut arc.fall_transition)
+                        };
+                        let context = || format!("{} timing {} to {name}", cell.name, group.pin);
+                        largest(delays, i, j, delay).with_context(context)?;
+                        largest(slews, i, j, slew).with_context(context)?;
                     }
                 }
             }
@@ -440,24 +465,32 @@ pub fn build_model(setup: &Setup, cell: &CellKit, logic_run: &LogicRun, events: 
 // One cell
 // ----------------------------------------------------------------------------
 
+/// Event testbench of a cell at the setup's corner.
+pub fn event_bench(setup: &Setup, cell: &CellKit) -> Result<String> {
+    deck::event_bench(&BenchSpec {
+        kit: &setup.kit,
+        cell,
+        inputs: &cell.input_pins,
+        outputs: &cell.output_pins,
+        vdd: setup.levels.vdd,
+        temperature: setup.header.nom_temperature,
+    })
+}
+
 pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
     let cell = setup.kit.cell(short_name)?;
     let run_dir = setup.run_dir(short_name);
     std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
 
-    let bench = deck::event_bench(&BenchSpec {
-        kit: &setup.kit,
-        cell: &cell,
-        inputs: &cell.input_pins,
-        outputs: &cell.output_pins,
-        vdd: setup.levels.vdd,
-        temperature: setup.header.nom_temperature,
-    })?;
+    let bench = event_bench(setup, &cell)?;
     let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &bench, &setup.raw_file(short_name))?;
     let logic_run = run_logic(&mut session, setup, &cell)?;
     let mut events = Vec::new();
     for event in &logic_run.logic.events {
-        events.push(sweep_event(&mut session, setup, &cell, &logic_run, event)?);
+        let run = sweep_event(&mut session, setup, &cell, &logic_run, event)?;
+        let when = if event.when.is_empty() { "always" } else { &event.when };
+        eprintln!("ebbwatt: {short_name} event {} when {when}, {} transients", event.pin, run.transients);
+        events.push(run);
     }
     let (simulated, reused) = (session.simulated, session.reused);
     session.finish()?;
@@ -484,4 +517,90 @@ pub fn load_run(setup: &Setup, short_name: &str) -> Result<CellRun> {
     let text = std::fs::read_to_string(&file)
         .with_context(|| format!("no characterisation of {short_name}: cannot read {}", file.display()))?;
     serde_json::from_str(&text).with_context(|| format!("cannot read {}", file.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::ArcGrids;
+
+    fn grid() -> Grid {
+        Grid { slews: vec![0.01, 0.1], loads: vec![0.001, 0.01, 0.1] }
+    }
+
+    #[test]
+    fn largest_keeps_the_larger_in_both_orders() {
+        for (first, second) in [(0.2, 0.3), (0.3, 0.2)] {
+            let mut table = empty_table(&grid());
+            largest(&mut table, 1, 2, first).unwrap();
+            largest(&mut table, 1, 2, second).unwrap();
+            assert_eq!(table.values[1][2], 0.3);
+        }
+    }
+
+    #[test]
+    fn largest_refuses_a_value_that_is_not_finite() {
+        let mut table = empty_table(&grid());
+        largest(&mut table, 0, 0, 0.2).unwrap();
+        assert!(largest(&mut table, 0, 0, f64::NAN).is_err());
+        assert!(largest(&mut table, 0, 0, f64::INFINITY).is_err());
+        assert_eq!(table.values[0][0], 0.2);
+        assert!(largest(&mut table, 2, 0, 0.2).is_err());
+    }
+
+    #[test]
+    fn a_point_no_event_filled_fails_the_table() {
+        let mut table = empty_table(&grid());
+        for i in 0..2 {
+            for j in 0..3 {
+                if (i, j) != (1, 1) {
+                    largest(&mut table, i, j, 0.1).unwrap();
+                }
+            }
+        }
+        assert!(table.check().is_err());
+        largest(&mut table, 1, 1, 0.1).unwrap();
+        assert!(table.check().is_ok());
+    }
+
+    fn two_output_cell() -> CellKit {
+        let arc = |output: &str, related: &str, loads: Vec<f64>| ArcGrids {
+            output: output.into(),
+            related: related.into(),
+            timing: Grid { slews: vec![0.01, 0.1], loads },
+            power: None,
+        };
+        CellKit {
+            name: "sky130_fd_sc_hd__fa_1".into(),
+            area: 0.0,
+            ports: vec![],
+            input_pins: vec!["A".into(), "B".into()],
+            output_pins: vec!["COUT".into(), "SUM".into()],
+            arcs: vec![arc("COUT", "A", vec![0.001, 0.01, 0.1]), arc("SUM", "A", vec![0.002, 0.02]), arc("SUM", "B", vec![0.003])],
+            subcircuit: String::new(),
+        }
+    }
+
+    #[test]
+    fn load_comes_from_the_arc_of_the_event_pin() {
+        let cell = two_output_cell();
+        assert_eq!(load_of(&cell, "SUM", "A", 1).unwrap(), 0.02);
+        assert_eq!(load_of(&cell, "COUT", "A", 2).unwrap(), 0.1);
+    }
+
+    #[test]
+    fn load_index_past_the_grid_names_cell_output_and_index() {
+        let error = format!("{:#}", load_of(&two_output_cell(), "SUM", "A", 2).unwrap_err());
+        for word in ["fa_1", "SUM", "index 2"] {
+            assert!(error.contains(word), "{error}");
+        }
+    }
+
+    #[test]
+    fn missing_arc_names_cell_output_and_index() {
+        let error = format!("{:#}", load_of(&two_output_cell(), "COUT", "B", 0).unwrap_err());
+        for word in ["fa_1", "COUT", "from B", "index 0"] {
+            assert!(error.contains(word), "{error}");
+        }
+    }
 }

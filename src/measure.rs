@@ -20,6 +20,15 @@ pub const START: f64 = 0.2e-9;
 // An output must end a toggle this close to its rail, as a share of the supply.
 pub const RAIL_SHARE: f64 = 0.1;
 
+// Held-out energy bound, max(5% of the energy, 1 fJ)
+pub const ENERGY_BOUND_SHARE: f64 = 0.05;
+pub const ENERGY_BOUND_FLOOR: f64 = 1e-15;
+
+// The load energy still owed at a window's end, V_dd·C·|V_end - rail| summed over
+// the switching outputs, must stay below this share of the held-out bound. The 1%
+// current rule alone let a cut window lose 22 fJ of clkinv_8's rising energy.
+pub const RESIDUAL_SHARE: f64 = 0.1;
+
 // Meter agreement gate on internal energy
 pub const METER_SHARE: f64 = 0.005;
 pub const METER_FLOOR: f64 = 0.05e-15;
@@ -185,6 +194,16 @@ pub struct PointSpec<'a> {
     pub window: Window,
 }
 
+impl PointSpec<'_> {
+    pub fn load(&self, output: &str) -> Result<f64> {
+        self.loads
+            .iter()
+            .find(|(pin, _)| pin == output)
+            .map(|(_, capacitance)| *capacitance)
+            .with_context(|| format!("no load given for output {output}"))
+    }
+}
+
 pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
     let event = spec.event;
     let window = spec.window;
@@ -209,12 +228,7 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
         lines.push(format!("alterparam hi_{n}={}", spice_number(high)));
     }
     for pin in spec.outputs {
-        let load = spec
-            .loads
-            .iter()
-            .find(|(output, _)| output == pin)
-            .map(|(_, c)| *c)
-            .with_context(|| format!("no load given for output {pin}"))?;
+        let load = spec.load(pin)?;
         lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(load)));
         lines.push(format!("alterparam vpull_{}=0", node(pin)));
     }
@@ -257,6 +271,7 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
             lines.push(format!(
                 "meas tran s{k}_{index} trig v({o}) val={first} {edge}=1 td={from_text} targ v({o}) val={second} {edge}=1 td={from_text}"
             ));
+            lines.push(format!("meas tran u{k}_{index} find v({o}) at={from_text}"));
             lines.push(format!("meas tran v{k}_{index} find v({o}) at={to_text}"));
         }
         lines.push(format!("meas tran q{k} integ isup from={from_text} to={to_text}"));
@@ -266,9 +281,13 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
             lines.push(format!("meas tran ya{k}_{name} find v({reading}) at={from_text}"));
             lines.push(format!("meas tran yb{k}_{name} find v({reading}) at={to_text}"));
         }
-        lines.push(format!("meas tran ie{k} find isup at={to_text}"));
-        lines.push(format!("meas tran imax{k} max isup from={from_text} to={to_text}"));
-        lines.push(format!("meas tran imin{k} min isup from={from_text} to={to_text}"));
+        for supply in deck::SUPPLY_PORTS {
+            let name = node(supply);
+            let current = format!("i({name})");
+            lines.push(format!("meas tran ie{k}_{name} find {current} at={to_text}"));
+            lines.push(format!("meas tran imax{k}_{name} max {current} from={from_text} to={to_text}"));
+            lines.push(format!("meas tran imin{k}_{name} min {current} from={from_text} to={to_text}"));
+        }
         lines.push(format!(
             "meas tran qin{k} integ i({}) from={from_text} to={to_text}",
             input_source(&event.pin)
@@ -282,19 +301,48 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
 // Reading a point
 // ----------------------------------------------------------------------------
 
-/// Why a point's answer was not accepted.
+/// DC currents of VPWR, VPB, VGND and VNB, in the order of `deck::SUPPLY_PORTS`.
+pub type SupplyCurrents = [f64; 4];
+
+/// Why a point's answer was not accepted. A longer window may pass.
 #[derive(Debug, Clone, PartialEq)]
 pub enum Rejection {
-    /// The supply current had not settled by the window's end; a longer window may pass.
-    Unsettled { toggle: usize, end_current: f64, peak_current: f64 },
+    /// A supply current had not come back to its DC value by the window's end.
+    Unsettled { toggle: usize, supply: String, end_current: f64, peak_current: f64 },
+    /// The outputs still owe more load energy than the residual bound allows.
+    Residual { toggle: usize, owed_energy: f64, allowed_energy: f64 },
+}
+
+impl std::fmt::Display for Rejection {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Rejection::Unsettled { toggle, supply, end_current, peak_current } => write!(
+                f,
+                "{supply} current {end_current:e} A has not settled at the end of toggle {} (peak {peak_current:e} A)",
+                toggle + 1
+            ),
+            Rejection::Residual { toggle, owed_energy, allowed_energy } => write!(
+                f,
+                "outputs still owe {:.4} fJ of load energy at the end of toggle {}, more than {:.4} fJ",
+                owed_energy * 1e15,
+                toggle + 1,
+                allowed_energy * 1e15
+            ),
+        }
+    }
+}
+
+/// Held-out energy bound of a toggle.
+pub fn energy_bound(energy: f64) -> f64 {
+    (ENERGY_BOUND_SHARE * energy.abs()).max(ENERGY_BOUND_FLOOR)
 }
 
 /// Supply current is positive into the source's plus node, so delivered energy is -vdd * charge.
-/// `steady_currents` are the DC supply currents after toggle 0 and after toggle 1.
+/// `steady_currents` are the DC currents of the four supplies after toggle 0 and after toggle 1.
 pub fn read_point(
     levels: &Levels,
     spec: &PointSpec,
-    steady_currents: [f64; 2],
+    steady_currents: [SupplyCurrents; 2],
     answer: &Answer,
     indices: (usize, usize),
 ) -> Result<std::result::Result<PointResult, Rejection>> {
@@ -304,23 +352,33 @@ pub fn read_point(
         let k = toggle + 1;
         let (from, to) = spec.window.toggle(toggle);
 
-        // settling
+        // settling of every supply
         let steady = steady_currents[toggle];
-        let end_current = answer.get(&format!("ie{k}"))?;
-        let peak = (answer.get(&format!("imax{k}"))? - steady)
-            .abs()
-            .max((answer.get(&format!("imin{k}"))? - steady).abs());
-        if (end_current - steady).abs() > SETTLE_SHARE * peak {
-            return Ok(Err(Rejection::Unsettled { toggle, end_current, peak_current: peak }));
+        for (supply, steady_current) in deck::SUPPLY_PORTS.iter().zip(steady) {
+            let name = node(supply);
+            let end_current = answer.get(&format!("ie{k}_{name}"))?;
+            let peak = (answer.get(&format!("imax{k}_{name}"))? - steady_current)
+                .abs()
+                .max((answer.get(&format!("imin{k}_{name}"))? - steady_current).abs());
+            if (end_current - steady_current).abs() > SETTLE_SHARE * peak {
+                return Ok(Err(Rejection::Unsettled {
+                    toggle,
+                    supply: supply.to_string(),
+                    end_current,
+                    peak_current: peak,
+                }));
+            }
         }
 
         // edges
         let mut edges = Vec::new();
         let mut load_energy = 0.0;
+        let mut owed_energy = 0.0;
         for (index, (output, sense)) in spec.event.outputs.iter().enumerate() {
             let rising = output_rises(*sense, toggle);
             let delay = answer.get(&format!("d{k}_{index}"))?;
             let slew = answer.get(&format!("s{k}_{index}"))?;
+            let start_level = answer.get(&format!("u{k}_{index}"))?;
             let final_level = answer.get(&format!("v{k}_{index}"))?;
             let rail = if rising { vdd } else { 0.0 };
             if (final_level - rail).abs() > RAIL_SHARE * vdd {
@@ -333,15 +391,13 @@ pub fn read_point(
             if slew <= 0.0 {
                 bail!("{output} slew {slew:e} s is not positive");
             }
+            let load = spec.load(output)?;
+
+            // The supply charged the load only as far as the output moved in this window.
             if rising {
-                let load = spec
-                    .loads
-                    .iter()
-                    .find(|(o, _)| o == output)
-                    .map(|(_, c)| *c)
-                    .with_context(|| format!("no load for {output}"))?;
-                load_energy += load * vdd * vdd;
+                load_energy += load * vdd * (final_level - start_level);
             }
+            owed_energy += load * vdd * (final_level - rail).abs();
             edges.push(Edge { output: output.clone(), rising, delay, slew });
         }
 
@@ -350,8 +406,18 @@ pub fn read_point(
         // Leakage comes from the DC current of the final state. The current at the
         // window's end may still carry up to 1% of the peak, which over a whole
         // window would outweigh the leakage by orders of magnitude.
-        let leakage_energy = -vdd * steady * (to - from);
+        let metered_steady: f64 = deck::SUPPLY_PORTS
+            .iter()
+            .zip(steady)
+            .filter(|(supply, _)| METERED_SUPPLIES.contains(supply))
+            .map(|(_, current)| current)
+            .sum();
+        let leakage_energy = -vdd * metered_steady * (to - from);
         let internal_energy = supply_energy - leakage_energy - load_energy;
+        let allowed_energy = RESIDUAL_SHARE * energy_bound(internal_energy);
+        if !(owed_energy <= allowed_energy) {
+            return Ok(Err(Rejection::Residual { toggle, owed_energy, allowed_energy }));
+        }
 
         // second method, the RC power meters
         let mut meter_energy = 0.0;
@@ -500,18 +566,23 @@ mod tests {
         Event { pin: "A".into(), side: vec![], outputs: vec![("Y".into(), Sense::Negative)], when: String::new() }
     }
 
-    /// Both toggles settled, each drawing `charge` from VPWR, with meters that read the same energy.
+    /// Both toggles settled, each drawing `charge` from VPWR, with meters that read the same
+    /// energy. VPWR ends at `end_current` after a peak of `peak`, and every other supply is quiet.
     fn answer(window: &Window, charge: f64, end_current: f64, peak: f64) -> Answer {
         let mut values = std::collections::BTreeMap::new();
         for k in 1..=2 {
             let rising = k == 2;
             values.insert(format!("d{k}_0"), 30e-12);
             values.insert(format!("s{k}_0"), 20e-12);
+            values.insert(format!("u{k}_0"), if rising { 0.0 } else { 1.8 });
             values.insert(format!("v{k}_0"), if rising { 1.8 } else { 0.0 });
             values.insert(format!("q{k}"), charge);
-            values.insert(format!("ie{k}"), end_current);
-            values.insert(format!("imax{k}"), peak);
-            values.insert(format!("imin{k}"), 0.0);
+            for supply in ["vpwr", "vpb", "vgnd", "vnb"] {
+                let (end, high) = if supply == "vpwr" { (end_current, peak) } else { (0.0, 0.0) };
+                values.insert(format!("ie{k}_{supply}"), end);
+                values.insert(format!("imax{k}_{supply}"), high);
+                values.insert(format!("imin{k}_{supply}"), 0.0);
+            }
             values.insert(format!("qin{k}"), if rising { 18e-15 } else { -18e-15 });
             values.insert(format!("ya{k}_vpwr"), 0.0);
             values.insert(format!("yb{k}_vpwr"), -1.8 * charge / window.stop);
@@ -521,18 +592,30 @@ mod tests {
         Answer { lines: vec![], values }
     }
 
-    fn read(answer: &Answer, window: Window) -> Result<std::result::Result<PointResult, Rejection>> {
+    fn read_with(
+        answer: &Answer,
+        window: Window,
+        steady: [SupplyCurrents; 2],
+    ) -> Result<std::result::Result<PointResult, Rejection>> {
         let event = event();
         let inputs = vec!["A".to_string()];
         let outputs = vec!["Y".to_string()];
         let loads = vec![("Y".to_string(), 10e-15)];
         let spec = PointSpec { event: &event, inputs: &inputs, outputs: &outputs, slew: 0.1e-9, loads: &loads, window };
-        read_point(&levels(), &spec, [0.0, 0.0], answer, (3, 3))
+        read_point(&levels(), &spec, steady, answer, (3, 3))
+    }
+
+    fn read(answer: &Answer, window: Window) -> Result<std::result::Result<PointResult, Rejection>> {
+        read_with(answer, window, [[0.0; 4]; 2])
+    }
+
+    fn window() -> Window {
+        Window::new(&levels(), 0.1e-9, 1e-9)
     }
 
     #[test]
     fn energies_of_a_settled_point() {
-        let window = Window::new(&levels(), 0.1e-9, 1e-9);
+        let window = window();
         let result = read(&answer(&window, -40e-15, 0.0, 1e-3), window).unwrap().unwrap();
         let falls = &result.toggles[0];
         let rises = &result.toggles[1];
@@ -545,8 +628,19 @@ mod tests {
     }
 
     #[test]
+    fn load_energy_follows_the_measured_swing() {
+        // a rise from 0.1 V: 10 fF * 1.8 V * 1.7 V = 30.6 fJ of load energy, so 72 - 30.6 = 41.4 fJ
+        let window = window();
+        let mut late_start = answer(&window, -40e-15, 0.0, 1e-3);
+        late_start.values.insert("u2_0".into(), 0.1);
+        let rises = &read(&late_start, window).unwrap().unwrap().toggles[1];
+        assert!((rises.load_energy - 30.6e-15).abs() < 1e-20);
+        assert!((rises.internal_energy - 41.4e-15).abs() < 1e-20);
+    }
+
+    #[test]
     fn settle_rule_just_inside_and_past_one_percent() {
-        let window = Window::new(&levels(), 0.1e-9, 1e-9);
+        let window = window();
         assert!(read(&answer(&window, -40e-15, 0.99e-5, 1e-3), window).unwrap().is_ok());
         let late = read(&answer(&window, -40e-15, 1.01e-5, 1e-3), window).unwrap();
         assert!(matches!(late, Err(Rejection::Unsettled { toggle: 0, .. })));
@@ -554,23 +648,76 @@ mod tests {
 
     #[test]
     fn settle_rule_takes_the_larger_excursion_in_both_orders() {
-        let window = Window::new(&levels(), 0.1e-9, 1e-9);
+        let window = window();
         let mut positive = answer(&window, -40e-15, 1.01e-5, 1e-3);
         assert!(read(&positive, window).unwrap().is_err());
         for k in 1..=2 {
-            positive.values.insert(format!("imax{k}"), 0.0);
-            positive.values.insert(format!("imin{k}"), -1e-3);
+            positive.values.insert(format!("imax{k}_vpwr"), 0.0);
+            positive.values.insert(format!("imin{k}_vpwr"), -1e-3);
         }
         assert!(read(&positive, window).unwrap().is_err());
         for k in 1..=2 {
-            positive.values.insert(format!("ie{k}"), 0.99e-5);
+            positive.values.insert(format!("ie{k}_vpwr"), 0.99e-5);
         }
         assert!(read(&positive, window).unwrap().is_ok());
     }
 
     #[test]
+    fn settle_rule_watches_the_ground_supplies() {
+        let window = window();
+        for (supply, name) in [("vgnd", "VGND"), ("vnb", "VNB")] {
+            let mut falling = answer(&window, -40e-15, 0.0, 1e-3);
+            falling.values.insert(format!("imax1_{supply}"), 1e-3);
+            falling.values.insert(format!("ie1_{supply}"), 0.99e-5);
+            assert!(read(&falling, window).unwrap().is_ok());
+            falling.values.insert(format!("ie1_{supply}"), 1.01e-5);
+            let late = read(&falling, window).unwrap();
+            assert!(matches!(&late, Err(Rejection::Unsettled { toggle: 0, supply, .. }) if supply == name), "{late:?}");
+        }
+    }
+
+    #[test]
+    fn settle_rule_takes_each_supply_against_its_own_steady_current() {
+        // VGND settles at 5 uA after a 100 uA excursion and ends 0.05 uA off it
+        let window = window();
+        let mut leaky = answer(&window, -40e-15, 0.0, 1e-3);
+        leaky.values.insert("imax1_vgnd".into(), 105e-6);
+        leaky.values.insert("imin1_vgnd".into(), 5e-6);
+        leaky.values.insert("ie1_vgnd".into(), 5.05e-6);
+        let own = [[0.0, 0.0, 5e-6, 0.0], [0.0; 4]];
+        let swapped = [[5e-6, 0.0, 0.0, 0.0], [0.0; 4]];
+        assert!(read_with(&leaky, window, own).unwrap().is_ok());
+        assert!(matches!(read_with(&leaky, window, swapped).unwrap(), Err(Rejection::Unsettled { .. })));
+    }
+
+    #[test]
+    fn residual_rule_just_inside_and_past_a_tenth_of_the_bound() {
+        // Rising toggle: 39.6 fJ + 18 fJ/V * shortfall, so a tenth of its bound is about 0.199 fJ,
+        // owed at 18 fJ per volt of shortfall. Falling toggle: 72 fJ, so 0.36 fJ.
+        let window = window();
+        for (toggle, key, inside, past) in [(1, "v2_0", 1.8 - 0.0110, 1.8 - 0.0112), (0, "v1_0", 0.0199, 0.0201)] {
+            let mut short = answer(&window, -40e-15, 0.0, 1e-3);
+            short.values.insert(key.into(), inside);
+            assert!(read(&short, window).unwrap().is_ok(), "toggle {toggle}");
+            short.values.insert(key.into(), past);
+            let late = read(&short, window).unwrap();
+            assert!(matches!(late, Err(Rejection::Residual { toggle: t, .. }) if t == toggle), "{late:?}");
+        }
+    }
+
+    #[test]
+    fn missing_supply_or_output_reading_fails() {
+        let window = window();
+        for key in ["ie1_vnb", "imin2_vgnd", "u2_0"] {
+            let mut missing = answer(&window, -40e-15, 0.0, 1e-3);
+            missing.values.remove(key);
+            assert!(read(&missing, window).is_err(), "{key}");
+        }
+    }
+
+    #[test]
     fn missing_or_disagreeing_meter_reading_fails() {
-        let window = Window::new(&levels(), 0.1e-9, 1e-9);
+        let window = window();
         let mut missing = answer(&window, -40e-15, 0.0, 1e-3);
         missing.values.remove("yb1_vpwr");
         assert!(read(&missing, window).is_err());

@@ -1,0 +1,98 @@
+// ============================================================================
+// settle.rs : a window cut at the 1% point of clkinv_8
+// ============================================================================
+
+use ebbwatt::deck;
+use ebbwatt::flow::{self, Setup};
+use ebbwatt::kit::Kit;
+use ebbwatt::measure::{self, PointResult, PointSpec, Rejection, Window};
+use ebbwatt::ngspice::Simulator;
+use std::path::PathBuf;
+
+// Heaviest load and fastest input of clkinv_8's grid
+const SLEW: f64 = 10e-12;
+const LOAD: f64 = 1.38154e-12;
+const LONG_SETTLE: f64 = 10e-9;
+const AGREEMENT: f64 = 0.05e-15;
+
+fn setup() -> Setup {
+    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
+    let kit = Kit::open(&PathBuf::from(pdk_root), "sky130A", "tt_025C_1v80").unwrap();
+    let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("settle");
+    Setup::new(kit, "ngspice", &build).unwrap()
+}
+
+#[test]
+fn window_cut_at_one_percent_retries_or_agrees() {
+    let setup = setup();
+    let cell = setup.kit.cell("clkinv_8").unwrap();
+    let bench = flow::event_bench(&setup, &cell).unwrap();
+    let run_dir = setup.run_dir("clkinv_8");
+    let _ = std::fs::remove_file(setup.raw_file("clkinv_8"));
+    let mut session = Simulator::new("ngspice", &run_dir, "event_tran.sp", &bench, &setup.raw_file("clkinv_8")).unwrap();
+    let logic_run = flow::run_logic(&mut session, &setup, &cell).unwrap();
+    let event = &logic_run.logic.events[0];
+    let loads = vec![("Y".to_string(), LOAD)];
+    let steady = [logic_run.steady_current[1], logic_run.steady_current[0]];
+
+    let spec = |window: Window| PointSpec {
+        event,
+        inputs: &logic_run.table.inputs,
+        outputs: &logic_run.table.outputs,
+        slew: SLEW,
+        loads: &loads,
+        window,
+    };
+
+    // Long window, and the last time each supply current falls to 1% of its own
+    // excursion from the DC current. The latest of the four is the earliest window end
+    // that the settle rule accepts.
+    let long = Window::new(&setup.levels, SLEW, LONG_SETTLE);
+    let block = measure::transient_block(&setup.levels, &spec(long)).unwrap();
+    let (from, to) = long.toggle(1);
+    let mut probe = Vec::new();
+    for (supply, dc) in deck::SUPPLY_PORTS.iter().zip(steady[1]) {
+        let name = deck::node(supply);
+        probe.push(format!("let dev_{name} = abs(i({name}) - ({dc:e}))"));
+        probe.push(format!("meas tran peak_{name} max dev_{name} from={from:e} to={to:e}"));
+        probe.push(format!("let level_{name} = 0 * dev_{name} + peak_{name} * {}", measure::SETTLE_SHARE));
+        probe.push(format!("meas tran cut_{name} when dev_{name}=level_{name} fall=last td={from:e}"));
+    }
+    probe.push("destroy all".into());
+    let answer = session.run(&block.replace("destroy all", &probe.join("\n"))).unwrap();
+    let mut cut_time: f64 = 0.0;
+    for supply in deck::SUPPLY_PORTS {
+        cut_time = cut_time.max(answer.get(&format!("cut_{}", deck::node(supply))).unwrap());
+    }
+    cut_time += long.step;
+    let long_result: PointResult = measure::read_point(&setup.levels, &spec(long), steady, &answer, (0, 6))
+        .unwrap()
+        .expect("the long window settles");
+    let long_energy = long_result.toggles[1].internal_energy;
+
+    // the same transient ending at that point
+    let cut = Window { end: cut_time, stop: cut_time + 2.0 * long.step, ..long };
+    let block = measure::transient_block(&setup.levels, &spec(cut)).unwrap();
+    let answer = session.run(&block).unwrap();
+    match measure::read_point(&setup.levels, &spec(cut), steady, &answer, (0, 6)).unwrap() {
+        Ok(result) => {
+            let energy = result.toggles[1].internal_energy;
+            assert!(
+                (energy - long_energy).abs() <= AGREEMENT,
+                "cut window {:.4} fJ against long window {:.4} fJ",
+                energy * 1e15,
+                long_energy * 1e15
+            );
+        }
+        Err(rejection) => {
+            let (Rejection::Residual { toggle, .. } | Rejection::Unsettled { toggle, .. }) = rejection;
+            assert_eq!(toggle, 1, "{rejection}");
+            println!("cut window refused: {rejection}");
+        }
+    }
+    println!(
+        "long window {:.4} fJ, window cut {:.3} ns after the falling input ramp starts",
+        long_energy * 1e15,
+        (cut_time - long.t3) * 1e9
+    );
+}
