@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With a maximum step of slew/20 the meter and the integral disagree by 17% on xnor2_1 at 1.5 ns and 0.5 fF.
      - high
      - The step is capped at the smaller of slew/20 and 5 ps, and the agreement bound applies to internal energy.
-     - The step cap is built into every transient. The meter agreement itself is not built yet.
+     - The step cap is built into every transient. The meter agreement gate runs at every point of every event, its bounds have unit tests, and the meter-gain [[fault]] entry is caught by it.
    * - 4
      - Plain-netlist energies give per-cell medians of 40% to 47% against the kit's output tables, because the kit puts input-stage energy on input pins, keeps half of C·V_dd² in three-state groups, and has junction capacitance that the plain netlist lacks.
      - high
@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - A raw cache keyed on deck and netlist text misses values sent by alterparam, so the meter-gain fault would reuse clean results.
      - medium
      - The key hashes the exact text sent to ngspice and the ngspice version.
-     - Not built yet (raw cache). Today every run simulates afresh.
+     - The raw cache keys each answer on a hash of the ngspice version, the deck and the exact block sent. tests/raw_cache.rs changes one alterparam value and sees the block simulated again, and the meter-gain [[fault]] entry re-characterises its cell in a copy. Model files loaded by path are not in the key yet (row unbuilt:meter:raw_cache_models).
    * - 7
      - With ebufn_4 left out, the techmapped demo still instantiates it, and OpenSTA warns and finds no paths.
      - medium
@@ -129,8 +129,8 @@ The changes of Sections 2 and 3 (leakage from the DC state, the unmetered disabl
    * - 16
      - clkinv_8 at 1.38 pF and 10 ps: a window cut where the supply current first falls to 1% of its 2.52 mA peak passes the settle rule but leaves 22.1 fJ uncounted, so the rising internal energy reads 30.4 fJ against 52.5 fJ (-42%). The nominal window leaves 0.04 fJ, so only an expected slew that is too small by about two times exposes it.
      - medium
-     - Subtract V_dd·C·ΔV_out with the measured output swing instead of C·V_dd², and bound the residual I_end·τ·V_dd below a tenth of the held-out bound.
-     - Not fixed yet. Row measure:settle_rule.
+     - Subtract V_dd·C·ΔV_out with the measured output swing instead of C·V_dd², and bound the residual I_end·τ·V_dd below a tenth of the held-out bound. The residual is taken as V_dd·C·|V_end − rail| of each switching output, the load charge still owed, which equals I_end·τ·V_dd for an RC tail and needs no estimate of τ. The settle rule also covers VGND and VNB now.
+     - tests/settle.rs cuts the row's clkinv_8 window where all four supply currents first pass the 1% rule (3.53 ns after the ramp starts) and the residual rule refuses it (19.3 fJ owed against 0.26 fJ). Unit tests in src/measure.rs cover both rules. A slow internal-node drift is still unseen, row measure:settle_rule.
    * - 17
      - C_Z of ebufn_4 is 5.13 fF with A low and 6.37 fF with A high, so the bench capacitor at index 0 would be negative. In the demo design a C_Z counted twice moves report_power by 8%, under a 10% bound.
      - medium
@@ -146,3 +146,45 @@ The changes of Sections 2 and 3 (leakage from the DC state, the unmetered disabl
      - medium
      - Probe the whole last row and last column and the diagonal (16 probes per event), list a probe that still misses, and budget about 5500 transients a corner.
      - Not built yet. Row unbuilt:held-out-timing-gate.
+
+5 Review of the Settle Rules
+============================
+
+The repairs to the window of Section 2 of the datasheet changed three measurements of the plan: every supply current now takes part in the settle rule, a residual rule bounds the load energy still owed at the window's end, and the load energy removed from a toggle comes from the output's measured swing. The plan also fixes the order of the two toggles. A reviewer who saw only the specification and the changed plan worked cases through these changes with about 4 minutes of ngspice on the plain netlists, at the kit's grid points of clkinv_8, xnor2_1 and ebufn_4 (enable and disable benches built for the review). It did not run fa_1, a221oi_1, mux2i_2 or the meters. The faults shown are listed in the following table. The ebufn_4 benches are not built yet, so their fixes stand as rules on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - ebufn_4 enable with A high at 219.7 fF: the 1 Mohm hold keeps Z at 1.796127 V in every window up to eight times the settle time, so the residual rule, taken against the rail, sees 1.53 fJ owed against 0.17 fJ allowed and both enable events fail at load index 6.
+     - high
+     - Take V_end against the bench's own DC level after the toggle, with the hold in place.
+     - Not built yet. Row unbuilt:cell:ebufn_4:enable_residual.
+   * - 21
+     - ebufn_4 disable with A low at 219.7 fF: the kit's disable transitions are scalar zero, so the window starts at 0.5 ns and reaches 4 ns after three doublings, while the pull's time constant is 2.26 ns. The output owes 120 fJ there and the event fails. The current rule alone passes at 3.1 ns while the energy still moves by 1.5 times the bound.
+     - high
+     - Give the disable bench its own settle time of about 10·R_pull·(C + C_Z) + 0.5 ns, and keep pulled outputs in the residual rule.
+     - Not built yet. Row unbuilt:cell:ebufn_4:disable_window.
+   * - 22
+     - ebufn_4 enable with A high at 219.7 fF: the hold drew 22.8 fJ (10 ps) and 25.1 fJ (1.5 ns), but V_dd times a DC current that includes the hold removes 26.1 and 34.1 fJ, so the internal energy reads 9% and 27% low. Without the hold in the DC current, its dissipation stays in the internal energy.
+     - medium
+     - Remove the hold's own metered charge and the cell's DC leakage without the hold.
+     - Not built yet. Row unbuilt:cell:ebufn_4:hold_leakage.
+   * - 23
+     - signoff's arcs decks start every edge from the DC state, while the flow's falling toggle follows the rising one. On xnor2_1 B falling with A high the delays differ by up to 2.16 ps (3.7%) at slew and load index 0, 0.74 of the timing bound, and the slews by up to 3.7%.
+     - medium
+     - The flow keeps its order, which is also the order of every own direct run, and the spread is listed as a measured weakness.
+     - tests/history.rs measures the pair at slew index 1 and load index 2 on every run (2.36 ps). Row measure:toggle_history. signoff's arcs pass 57 of 57.
+   * - 24
+     - The rules allow four times the transients of a point and fifteen times its settle time, and on ebufn_4 the review counted about 190 retried transients from rows 20 and 21, with windows up to 64 ns. Section 10 of the plan budgets no retries.
+     - low
+     - Count retries per event in the run summary, budget them, and cap them per run in CI.
+     - The run summary counts retries per event (one on xnor2_1 in the run of Section 4 of the datasheet, where VNB had not settled). The budget row and the cap are not built yet, row unbuilt:budget:retries.
+
+The reviewer found sound, in every ordinary toggle it ran, that the current rule passed at the first window with an end current at most 0.06% of the excursion, far above ngspice's 1e-12 A floor, and that the residual rule owed at most 0.002 fJ. With the measured swing removed, internal energy stayed within 0.003 fJ from one to eight times the window (52.4495 fJ on clkinv_8 at 10 ps and 1381.5 fF), and the removed load energy equals C·V_dd² when the output reaches its rail. The 1 fJ floor kept the residual bound from depending on the energy it judges in every case run.

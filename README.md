@@ -28,11 +28,13 @@ The following tools are used where the machine image installs them.
 | ngspice 45 | every simulation |
 | OpenSTA (sta), Yosys | read the written library inside `signoff` |
 | signoff | sign-off of the written library |
-| Rust (cargo) | the tool itself, with the crates anyhow, serde and serde_json |
+| Rust (cargo) | the tool itself, with the crates anyhow, serde, serde_json and sha2 (the raw cache key) |
 
 The Liberty reader is the project's own. The liberty-parser crate (0.3.0) read the kit's tt file correctly, but its tree keeps no line numbers, it reports a malformed number such as `1.8.0` as a missing brace, and it stores a garbled index list as a string. Garbled kit files must fail with what and where, so the crate was not used.
 
 ## 4 Layout
+
+The repository is laid out as listed in the following table.
 
 | Path | Contents |
 |------|----------|
