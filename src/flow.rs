@@ -208,10 +208,8 @@ fn loads_at(setup: &Setup, cell: &CellKit, event: &logic::Event, load_index: usi
 
 fn load_of(cell: &CellKit, output: &str, related: &str, load_index: usize) -> Result<f64> {
     let arc = cell
-        .arcs
-        .iter()
-        .find(|a| a.output == output && a.related == related)
-        .with_context(|| format!("{} output {output} has no arc from {related} in the kit, so load index {load_index} has no value", cell.name))?;
+        .arc(output, related)
+        .with_context(|| format!("{} output {output} has no load at index {load_index}", cell.name))?;
     let loads = &arc.timing.loads;
     loads.get(load_index).copied().with_context(|| {
         format!("{} output {output} has {} loads from {related}, so load index {load_index} is past its grid", cell.name, loads.len())

@@ -5,11 +5,11 @@
 use anyhow::{anyhow, bail, Context, Result};
 use ebbwatt::kit::Header;
 use ebbwatt::liberty_reader::{parse_liberty, Group};
-use ebbwatt::ngspice::parse_values;
 use std::ops::Range;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 use std::sync::OnceLock;
+
+mod common;
 
 const LIBRARY: &str = "build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib";
 const CELL:    &str = "sky130_fd_sc_hd__clkinv_8";
@@ -34,24 +34,7 @@ struct Toggles {
 // ----------------------------------------------------------------------------
 
 fn run_second_deck() -> Result<Toggles> {
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let text = std::fs::read_to_string("tests/cases/clkinv_8_energy.sp")?.replace("@PDK_ROOT@", &pdk);
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cross_check");
-    std::fs::create_dir_all(&folder)?;
-    let deck = folder.join("clkinv_8_energy.sp");
-    std::fs::write(&deck, text)?;
-
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg(&deck)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .context("cannot start ngspice")?;
-    if !output.status.success() {
-        bail!("second deck failed: {}", String::from_utf8_lossy(&output.stderr).trim());
-    }
-    let lines: Vec<String> = String::from_utf8_lossy(&output.stdout).lines().map(str::to_string).collect();
-    let values = parse_values(&lines)?;
+    let values = common::run_deck("clkinv_8_energy.sp", &common::case_deck("clkinv_8_energy.sp")?)?;
     let charge = |name: &str| -> Result<f64> {
         values.get(name).copied().ok_or_else(|| anyhow!("second deck printed no {name}"))
     };

@@ -2,31 +2,15 @@
 // history.rs : xnor2_1 internal node history between toggles
 // ============================================================================
 
-use ebbwatt::ngspice::parse_values;
-use std::collections::BTreeMap;
-use std::path::PathBuf;
-use std::process::Command;
+mod common;
 
 const VDD: f64 = 1.8;
-
-fn run_deck() -> BTreeMap<String, f64> {
-    let pdk = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let text = std::fs::read_to_string("tests/cases/xnor2_1_history.sp").unwrap().replace("@PDK_ROOT@", &pdk);
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("history");
-    std::fs::create_dir_all(&folder).unwrap();
-    let deck = folder.join("xnor2_1_history.sp");
-    std::fs::write(&deck, text).unwrap();
-    let output = Command::new("ngspice").arg("-b").arg(&deck).env("OMP_NUM_THREADS", "1").output().unwrap();
-    assert!(output.status.success(), "history deck failed");
-    let lines: Vec<String> = String::from_utf8_lossy(&output.stdout).lines().map(str::to_string).collect();
-    parse_values(&lines).unwrap()
-}
 
 // The falling toggle is characterised after the rising one, never from DC. This
 // records how far the two starts differ at one point.
 #[test]
 fn falling_toggle_after_the_rising_one_and_from_dc() {
-    let values = run_deck();
+    let values = common::run_deck("xnor2_1_history.sp", &common::case_deck("xnor2_1_history.sp").unwrap()).unwrap();
     let value = |name: &str| *values.get(name).unwrap_or_else(|| panic!("history deck printed no {name}"));
     let (after, from_dc) = (value("delay_after"), value("delay_dc"));
     for delay in [after, from_dc] {

@@ -6,20 +6,16 @@ use ebbwatt::netlist::{
     parse_subcircuit, scale_pmos_length, split_ports, split_text, stages, subcircuit_text,
     Channel, Stage, Subcircuit, GROUND, POWER,
 };
-use ebbwatt::ngspice::parse_values;
-use std::collections::HashMap;
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::path::Path;
 use std::sync::OnceLock;
+
+mod common;
 
 const NETLIST: &str = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 const SUPPLIES: [&str; 2] = [POWER, GROUND];
 const VDD: f64 = 1.8;
 
-fn pdk_root() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string()))
-}
 
 fn case(name: &str) -> String {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name);
@@ -30,7 +26,7 @@ fn case(name: &str) -> String {
 fn kit_text(cell: &str) -> String {
     static TEXT: OnceLock<String> = OnceLock::new();
     let netlist = TEXT.get_or_init(|| {
-        let path = pdk_root().join(NETLIST);
+        let path = common::pdk_root().join(NETLIST);
         fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
     });
     let header = format!(".subckt sky130_fd_sc_hd__{cell} ");
@@ -152,19 +148,6 @@ fn xnor2_1_split_keeps_devices_and_moves_rails() {
     }
 }
 
-/// Measurement values printed by an ngspice batch run, by lower-case name.
-fn run_deck(name: &str, text: &str) -> HashMap<String, f64> {
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("netlist");
-    fs::create_dir_all(&folder).unwrap();
-    let deck = folder.join(name);
-    fs::write(&deck, text).unwrap();
-    let output = Command::new("ngspice").arg("-b").arg(&deck).env("OMP_NUM_THREADS", "1").output().unwrap();
-    assert!(output.status.success(), "ngspice failed on {}", deck.display());
-
-    let lines: Vec<String> = String::from_utf8_lossy(&output.stdout).lines().map(str::to_string).collect();
-    parse_values(&lines).unwrap().into_iter().collect()
-}
-
 #[test]
 fn xnor2_1_split_matches_original_in_ngspice() {
     let original_text = kit_text("xnor2_1");
@@ -181,14 +164,14 @@ fn xnor2_1_split_matches_original_in_ngspice() {
         meters.push(format!("Vmg{stage} sg{stage} 0 0"));
         measures.push(format!("meas tran q_p{stage} integ i(Vmp{stage}) from=0 to=11n"));
     }
-    let text = case("xnor2_1_split.sp")
-        .replace("@PDK_ROOT@", &pdk_root().display().to_string())
+    let text = common::case_deck("xnor2_1_split.sp")
+        .unwrap()
         .replace("@ORIGINAL@", original_text.trim_end())
         .replace("@SPLIT@", split_text(&original, &found).trim_end())
         .replace("@SPLIT_NODES@", &nodes.join(" "))
         .replace("@METERS@", &meters.join("\n"))
         .replace("@MEASURES@", &measures.join("\n"));
-    let values = run_deck("xnor2_1_split.sp", &text);
+    let values = common::run_deck("xnor2_1_split.sp", &text).unwrap();
     let value = |key: &str| *values.get(key).unwrap_or_else(|| panic!("ngspice printed no {key}"));
 
     // Supplies report current into their plus node, meters the current into the cell.

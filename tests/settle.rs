@@ -9,6 +9,8 @@ use ebbwatt::measure::{self, PointResult, PointSpec, Rejection, Window};
 use ebbwatt::ngspice::Simulator;
 use std::path::PathBuf;
 
+mod common;
+
 // Heaviest load and fastest input of clkinv_8's grid
 const SLEW: f64 = 10e-12;
 const LOAD: f64 = 1.38154e-12;
@@ -16,8 +18,7 @@ const LONG_SETTLE: f64 = 10e-9;
 const AGREEMENT: f64 = 0.05e-15;
 
 fn setup() -> Setup {
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let kit = Kit::open(&PathBuf::from(pdk_root), "sky130A", "tt_025C_1v80").unwrap();
+    let kit = Kit::open(&common::pdk_root(), "sky130A", "tt_025C_1v80").unwrap();
     let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("settle");
     Setup::new(kit, "ngspice", &build).unwrap()
 }
