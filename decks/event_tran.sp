@@ -7,7 +7,7 @@
 * Device under test
 * ----------------------------------------------------------------------------
 {{subcircuit}}
-XDUT {{ports}} {{cell}}
+XDUT {{ports}} {{instance}}
 
 * ----------------------------------------------------------------------------
 * Bench parameters
@@ -31,6 +31,8 @@ XMVPWR vpwr_source vpwr vy_vpwr power_meter gm={gm}
 XMVPB  vpb_source  vpb  vy_vpb  power_meter gm={gm}
 XMVGND vgnd_source vgnd vy_vgnd power_meter gm={gm}
 XMVNB  vnb_source  vnb  vy_vnb  power_meter gm={gm}
+* stage meter pairs of the split copy
+{{stage_meters}}
 
 * ----------------------------------------------------------------------------
 * Input ramps

@@ -3,7 +3,8 @@
 // ============================================================================
 
 use crate::kit::{CellKit, Kit};
-use anyhow::{bail, Result};
+use crate::netlist::{self, Stage};
+use anyhow::{bail, Context, Result};
 use std::path::Path;
 
 pub const EVENT_TEMPLATE: &str = include_str!("../decks/event_tran.sp");
@@ -40,6 +41,9 @@ pub struct BenchSpec<'a> {
     pub outputs: &'a [String],
     pub vdd: f64,
     pub temperature: f64,
+    /// With stages the bench holds the split copy, and every stage has its own power
+    /// and ground meter. Without, it holds the kit's subcircuit as it is.
+    pub stages: &'a [Stage],
 }
 
 pub fn event_bench(spec: &BenchSpec) -> Result<String> {
@@ -58,7 +62,24 @@ pub fn event_bench(spec: &BenchSpec) -> Result<String> {
         }
     }
 
-    let ports: Vec<String> = cell.ports.iter().map(|p| node(p)).collect();
+    let mut ports: Vec<String> = cell.ports.iter().map(|p| node(p)).collect();
+
+    // split copy and stage meters
+    let (subcircuit, instance) = if spec.stages.is_empty() {
+        (cell.subcircuit.trim_end().to_string(), cell.name.clone())
+    } else {
+        let circuit = netlist::parse_subcircuit(&cell.subcircuit)
+            .with_context(|| format!("subcircuit of {}", cell.name))?;
+        let text = netlist::split_text(&circuit, spec.stages);
+        (text.trim_end().to_string(), netlist::split_name(&cell.name))
+    };
+    let mut stage_meters = Vec::new();
+    for port in netlist::split_ports(spec.stages) {
+        let n = node(&port);
+        let source = if port.starts_with(netlist::POWER) { "vpwr_source" } else { "vgnd_source" };
+        stage_meters.push(format!("XM{port} {source} {n} {} power_meter gm={{gm}}", meter_reading(&port)));
+        ports.push(n);
+    }
 
     let mut params = Vec::new();
     for pin in spec.inputs {
@@ -94,8 +115,10 @@ pub fn event_bench(spec: &BenchSpec) -> Result<String> {
         .replace("{{models}}", &path_text(&spec.kit.models))
         .replace("{{section}}", &spec.kit.model_section)
         .replace("{{temp}}", &format!("{}", spec.temperature))
-        .replace("{{subcircuit}}", cell.subcircuit.trim_end())
+        .replace("{{subcircuit}}", &subcircuit)
+        .replace("{{instance}}", &instance)
         .replace("{{ports}}", &ports.join(" "))
+        .replace("{{stage_meters}}", &stage_meters.join("\n"))
         .replace("{{vdd}}", &format!("{}", spec.vdd))
         .replace("{{params}}", &params.join("\n"))
         .replace("{{inputs}}", &inputs.join("\n"))
@@ -107,6 +130,17 @@ pub fn event_bench(spec: &BenchSpec) -> Result<String> {
     Ok(text)
 }
 
+/// Node at which a stage's first output is read: the top net of a cell port, or the
+/// subcircuit node under the instance XDUT.
+pub fn stage_output_node(ports: &[String], stage: &Stage) -> Option<String> {
+    let output = stage.outputs.first()?;
+    if ports.contains(output) {
+        Some(node(output))
+    } else {
+        Some(format!("xdut.{}", node(output)))
+    }
+}
+
 fn path_text(path: &Path) -> String {
     path.display().to_string()
 }
@@ -114,4 +148,64 @@ fn path_text(path: &Path) -> String {
 /// ngspice number text in seconds or farads, exact enough to repeat a run.
 pub fn spice_number(value: f64) -> String {
     format!("{value:.9e}")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn kit() -> Kit {
+        Kit {
+            name: "sky130A".into(),
+            corner: "tt_025C_1v80".into(),
+            model_section: "tt".into(),
+            models: PathBuf::from("/pdk/sky130.lib.spice"),
+            netlist: PathBuf::new(),
+            liberty: PathBuf::new(),
+            lef: PathBuf::new(),
+        }
+    }
+
+    fn cell() -> CellKit {
+        CellKit {
+            name: "sky130_fd_sc_hd__demo".into(),
+            area: 1.0,
+            ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+            subcircuit: ".subckt sky130_fd_sc_hd__demo A VGND VNB VPB VPWR Y\n\
+                         X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n\
+                         X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n\
+                         .ends\n"
+                .into(),
+            arcs: vec![],
+            input_pins: vec!["A".into()],
+            output_pins: vec!["Y".into()],
+        }
+    }
+
+    fn bench(stages: &[Stage]) -> String {
+        let (kit, cell) = (kit(), cell());
+        let (inputs, outputs) = (cell.input_pins.clone(), cell.output_pins.clone());
+        event_bench(&BenchSpec { kit: &kit, cell: &cell, inputs: &inputs, outputs: &outputs, vdd: 1.8, temperature: 25.0, stages })
+            .unwrap()
+    }
+
+    #[test]
+    fn split_bench_meters_every_stage() {
+        let circuit = netlist::parse_subcircuit(&cell().subcircuit).unwrap();
+        let stages = netlist::stages(&circuit, &[netlist::POWER, netlist::GROUND]);
+        let text = bench(&stages);
+        assert!(text.contains("\nXDUT a vgnd vnb vpb vpwr y vpwr_s0 vgnd_s0 sky130_fd_sc_hd__demo__split\n"), "{text}");
+        assert!(text.contains("\n.subckt sky130_fd_sc_hd__demo__split A VGND VNB VPB VPWR Y VPWR_S0 VGND_S0\n"));
+        assert!(text.contains("\nXMVPWR_S0 vpwr_source vpwr_s0 vy_vpwr_s0 power_meter gm={gm}\n"));
+        assert!(text.contains("\nXMVGND_S0 vgnd_source vgnd_s0 vy_vgnd_s0 power_meter gm={gm}\n"));
+    }
+
+    #[test]
+    fn bench_without_stages_holds_the_kit_subcircuit() {
+        let text = bench(&[]);
+        assert!(text.contains("\nXDUT a vgnd vnb vpb vpwr y sky130_fd_sc_hd__demo\n"), "{text}");
+        assert!(text.contains(cell().subcircuit.trim_end()));
+        assert!(!text.contains("__split") && !text.contains("_S0"));
+    }
 }

@@ -3,11 +3,14 @@
 // ============================================================================
 
 use crate::deck::{self, BenchSpec};
+use crate::devices::{self, DeviceParameters};
 use crate::kit::{CellKit, Grid, Header, Kit};
 use crate::liberty::{CellModel, InputPin, OutputPin, PowerGroup, Table, TimingArc};
 use crate::logic::{self, Level, Logic, TruthTable};
 use crate::measure::{self, Levels, PointResult, PointSpec, SupplyCurrents, Window};
+use crate::netlist::{self, Stage, Subcircuit};
 use crate::ngspice::Simulator;
+use crate::pairs::{self, EventPairs};
 use crate::plan;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -52,6 +55,10 @@ impl Setup {
         self.build.join("raw").join(&self.kit.corner).join(format!("{cell}.json"))
     }
 
+    pub fn device_raw_file(&self, cell: &str) -> PathBuf {
+        self.build.join("raw").join(&self.kit.corner).join(format!("{cell}.devices.json"))
+    }
+
     pub fn library_file(&self) -> PathBuf {
         self.build
             .join("lib")
@@ -81,7 +88,33 @@ pub struct CellRun {
     pub simulated_blocks: usize,
     pub reused_blocks: usize,
     pub events: Vec<EventRun>,
+    pub devices: Vec<DeviceParameters>,
+    pub pairs: Vec<EventPairs>,
     pub model: CellModel,
+}
+
+// ----------------------------------------------------------------------------
+// Stages of the split copy
+// ----------------------------------------------------------------------------
+
+/// Channel-connected stages of a cell and the node at which each stage's output is read.
+#[derive(Debug, Clone)]
+pub struct CellStages {
+    pub circuit: Subcircuit,
+    pub stages: Vec<Stage>,
+    pub nodes: Vec<String>,
+}
+
+pub fn cell_stages(cell: &CellKit) -> Result<CellStages> {
+    let circuit = netlist::parse_subcircuit(&cell.subcircuit).with_context(|| format!("subcircuit of {}", cell.name))?;
+    let stages = netlist::stages(&circuit, &[netlist::POWER, netlist::GROUND]);
+    let mut nodes = Vec::new();
+    for (index, stage) in stages.iter().enumerate() {
+        let node = deck::stage_output_node(&circuit.ports, stage)
+            .with_context(|| format!("stage {index} of {} drives no node", cell.name))?;
+        nodes.push(node);
+    }
+    Ok(CellStages { circuit, stages, nodes })
 }
 
 // ----------------------------------------------------------------------------
@@ -220,6 +253,7 @@ pub fn sweep_event(
     session: &mut Simulator,
     setup: &Setup,
     cell: &CellKit,
+    stages: &CellStages,
     logic_run: &LogicRun,
     event: &logic::Event,
 ) -> Result<EventRun> {
@@ -262,6 +296,7 @@ pub fn sweep_event(
                 slew,
                 loads: &loads,
                 window,
+                stage_nodes: &stages.nodes,
             };
             let block = measure::transient_block(levels, &spec)?;
             let answer = session.run(&block).with_context(|| {
@@ -463,8 +498,8 @@ pub fn build_model(setup: &Setup, cell: &CellKit, logic_run: &LogicRun, events: 
 // One cell
 // ----------------------------------------------------------------------------
 
-/// Event testbench of a cell at the setup's corner.
-pub fn event_bench(setup: &Setup, cell: &CellKit) -> Result<String> {
+/// Event testbench of a cell at the setup's corner, on the split copy of its stages.
+pub fn event_bench(setup: &Setup, cell: &CellKit, stages: &CellStages) -> Result<String> {
     deck::event_bench(&BenchSpec {
         kit: &setup.kit,
         cell,
@@ -472,6 +507,7 @@ pub fn event_bench(setup: &Setup, cell: &CellKit) -> Result<String> {
         outputs: &cell.output_pins,
         vdd: setup.levels.vdd,
         temperature: setup.header.nom_temperature,
+        stages: &stages.stages,
     })
 }
 
@@ -480,18 +516,42 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
     let run_dir = setup.run_dir(short_name);
     std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
 
-    let bench = event_bench(setup, &cell)?;
+    let stages = cell_stages(&cell)?;
+    let bench = event_bench(setup, &cell, &stages)?;
     let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &bench, &setup.raw_file(short_name))?;
     let logic_run = run_logic(&mut session, setup, &cell)?;
     let mut events = Vec::new();
     for event in &logic_run.logic.events {
-        let run = sweep_event(&mut session, setup, &cell, &logic_run, event)?;
+        let run = sweep_event(&mut session, setup, &cell, &stages, &logic_run, event)?;
         let when = if event.when.is_empty() { "always" } else { &event.when };
         eprintln!("ebbwatt: {short_name} event {} when {when}, {} transients", event.pin, run.transients);
         events.push(run);
     }
     let (simulated, reused) = (session.simulated, session.reused);
     session.finish()?;
+
+    // device sweeps and the meter-pair split
+    let sizes = devices::distinct_sizes(&stages.circuit.devices);
+    let device_deck =
+        devices::device_bench(&setup.kit, &cell.name, &sizes, setup.levels.vdd, setup.header.nom_temperature)?;
+    let mut device_session = Simulator::new(
+        &setup.ngspice,
+        &run_dir.join("devices"),
+        "device_dc.sp",
+        &device_deck,
+        &setup.device_raw_file(short_name),
+    )?;
+    let device_parameters = devices::run_devices(&mut device_session, &sizes, setup.levels.vdd)
+        .with_context(|| format!("device sweeps of {}", cell.name))?;
+    device_session.finish()?;
+    eprintln!("ebbwatt: {short_name} device sweeps, {} sizes", sizes.len());
+    let circuit = pairs::CellCircuit { circuit: &stages.circuit, stages: &stages.stages, devices: &device_parameters };
+    let mut split = Vec::new();
+    for (event, run) in logic_run.logic.events.iter().zip(&events) {
+        let parts = pairs::split_event(&setup.levels, &circuit, event, &run.points)
+            .with_context(|| format!("meter pairs of {} event {} {}", cell.name, event.pin, event.when))?;
+        split.push(parts);
+    }
 
     let model = build_model(setup, &cell, &logic_run, &events)?;
     let run = CellRun {
@@ -501,6 +561,8 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
         simulated_blocks: simulated,
         reused_blocks: reused,
         events,
+        devices: device_parameters,
+        pairs: split,
         model,
     };
     let file = setup.cell_file(short_name);

@@ -3,6 +3,7 @@
 // ============================================================================
 
 pub mod deck;
+pub mod devices;
 pub mod flow;
 pub mod kit;
 pub mod liberty;
@@ -11,6 +12,7 @@ pub mod logic;
 pub mod measure;
 pub mod netlist;
 pub mod ngspice;
+pub mod pairs;
 pub mod pending;
 pub mod plan;
 pub mod report;

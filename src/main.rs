@@ -118,7 +118,9 @@ fn merge(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     std::fs::create_dir_all(file.parent().expect("library folder"))?;
     std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
     eprintln!("ebbwatt: wrote {}", file.display());
-    report::write_summary(&options.reports.join(&setup.kit.corner), &setup.kit.corner, &runs, command)?;
+    let reports = options.reports.join(&setup.kit.corner);
+    report::write_summary(&reports, &setup.kit.corner, &runs, command)?;
+    report::write_meter_pairs(&reports, &setup.kit.corner, &runs, command)?;
     Ok(())
 }
 

@@ -5,6 +5,7 @@
 use crate::deck::{self, input_source, node, spice_number};
 use crate::kit::Header;
 use crate::logic::{Event, Sense};
+use crate::netlist;
 use crate::ngspice::Answer;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -145,6 +146,16 @@ pub struct Edge {
     pub slew: f64,
 }
 
+/// Meter readings of one stage of the split copy over a toggle's window. Both
+/// energies are V_dd times the charge that the stage drew from VPWR or returned to VGND.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct StageReading {
+    pub power_energy: f64,
+    pub ground_energy: f64,
+    pub start_level: f64,
+    pub end_level: f64,
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Toggle {
     pub input_rising: bool,
@@ -155,6 +166,7 @@ pub struct Toggle {
     pub internal_energy: f64,
     pub meter_internal_energy: f64,
     pub input_capacitance: f64,
+    pub stages: Vec<StageReading>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -192,6 +204,8 @@ pub struct PointSpec<'a> {
     pub slew: f64,
     pub loads: &'a [(String, f64)],
     pub window: Window,
+    /// Output node of every stage of the split copy, empty for the kit's own subcircuit.
+    pub stage_nodes: &'a [String],
 }
 
 impl PointSpec<'_> {
@@ -280,6 +294,16 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
             let name = node(supply);
             lines.push(format!("meas tran ya{k}_{name} find v({reading}) at={from_text}"));
             lines.push(format!("meas tran yb{k}_{name} find v({reading}) at={to_text}"));
+        }
+        for (stage, output) in spec.stage_nodes.iter().enumerate() {
+            for port in [netlist::stage_power(stage), netlist::stage_ground(stage)] {
+                let reading = deck::meter_reading(&port);
+                let name = node(&port);
+                lines.push(format!("meas tran ya{k}_{name} find v({reading}) at={from_text}"));
+                lines.push(format!("meas tran yb{k}_{name} find v({reading}) at={to_text}"));
+            }
+            lines.push(format!("meas tran na{k}_{stage} find v({output}) at={from_text}"));
+            lines.push(format!("meas tran nb{k}_{stage} find v({output}) at={to_text}"));
         }
         for supply in deck::SUPPLY_PORTS {
             let name = node(supply);
@@ -419,12 +443,28 @@ pub fn read_point(
             return Ok(Err(Rejection::Residual { toggle, owed_energy, allowed_energy }));
         }
 
-        // second method, the RC power meters
+        // second method, the RC power meters, with the stage meters of a split copy
+        let meter_energy_of = |port: &str| -> Result<f64> {
+            let name = node(port);
+            let change = answer.get(&format!("yb{k}_{name}"))? - answer.get(&format!("ya{k}_{name}"))?;
+            Ok(change * spec.window.stop)
+        };
         let mut meter_energy = 0.0;
         for supply in METERED_SUPPLIES {
-            let name = node(supply);
-            let change = answer.get(&format!("yb{k}_{name}"))? - answer.get(&format!("ya{k}_{name}"))?;
-            meter_energy += change * spec.window.stop;
+            meter_energy += meter_energy_of(supply)?;
+        }
+        let mut stages = Vec::new();
+        for stage in 0..spec.stage_nodes.len() {
+            let power_energy = meter_energy_of(&netlist::stage_power(stage))?;
+            // The ground meter senses current into the cell, so charge returned to VGND reads negative.
+            let ground_energy = -meter_energy_of(&netlist::stage_ground(stage))?;
+            meter_energy += power_energy;
+            stages.push(StageReading {
+                power_energy,
+                ground_energy,
+                start_level: answer.get(&format!("na{k}_{stage}"))?,
+                end_level: answer.get(&format!("nb{k}_{stage}"))?,
+            });
         }
         let meter_internal_energy = meter_energy - leakage_energy - load_energy;
         meter_agreement(meter_internal_energy, internal_energy).with_context(|| {
@@ -450,6 +490,7 @@ pub fn read_point(
             internal_energy,
             meter_internal_energy,
             input_capacitance,
+            stages,
         });
     }
     Ok(Ok(PointResult {
@@ -471,12 +512,16 @@ pub fn window_gain(levels: &Levels, window: &Window) -> f64 {
     meter_gain(levels.vdd, window.stop, deck::METER_CAPACITANCE, deck::METER_SENSE_RESISTANCE)
 }
 
+pub fn meter_bound(meter: f64, integral: f64) -> f64 {
+    (METER_SHARE * meter.abs().max(integral.abs())).max(METER_FLOOR)
+}
+
 /// Meter and integral must agree within 0.5% of the larger or 0.05 fJ, whichever is larger.
 pub fn meter_agreement(meter: f64, integral: f64) -> Result<()> {
     if !meter.is_finite() || !integral.is_finite() {
         bail!("meter reading {meter:e} J or integral {integral:e} J is not a number");
     }
-    let bound = (METER_SHARE * meter.abs().max(integral.abs())).max(METER_FLOOR);
+    let bound = meter_bound(meter, integral);
     if (meter - integral).abs() > bound {
         bail!(
             "meter and integral disagree on internal energy: meter {:.4} fJ, integral {:.4} fJ, bound {:.4} fJ",
@@ -597,12 +642,46 @@ mod tests {
         window: Window,
         steady: [SupplyCurrents; 2],
     ) -> Result<std::result::Result<PointResult, Rejection>> {
+        read_stages(answer, window, steady, &[])
+    }
+
+    fn read_stages(
+        answer: &Answer,
+        window: Window,
+        steady: [SupplyCurrents; 2],
+        stage_nodes: &[String],
+    ) -> Result<std::result::Result<PointResult, Rejection>> {
         let event = event();
         let inputs = vec!["A".to_string()];
         let outputs = vec!["Y".to_string()];
         let loads = vec![("Y".to_string(), 10e-15)];
-        let spec = PointSpec { event: &event, inputs: &inputs, outputs: &outputs, slew: 0.1e-9, loads: &loads, window };
+        let spec = PointSpec {
+            event: &event,
+            inputs: &inputs,
+            outputs: &outputs,
+            slew: 0.1e-9,
+            loads: &loads,
+            window,
+            stage_nodes,
+        };
         read_point(&levels(), &spec, steady, answer, (3, 3))
+    }
+
+    /// The same answer read through one stage: the stage power meter takes over the pin
+    /// meter's reading, and the ground meter reads `returned` coulombs back into VGND.
+    fn staged(window: &Window, returned: f64) -> Answer {
+        let mut staged = answer(window, -40e-15, 0.0, 1e-3);
+        for k in 1..=2 {
+            let reading = staged.values.insert(format!("yb{k}_vpwr"), 0.0).unwrap();
+            staged.values.insert(format!("ya{k}_vpwr_s0"), 0.0);
+            staged.values.insert(format!("yb{k}_vpwr_s0"), reading);
+            staged.values.insert(format!("ya{k}_vgnd_s0"), 0.0);
+            staged.values.insert(format!("yb{k}_vgnd_s0"), -1.8 * returned / window.stop);
+            let rising = k == 2;
+            staged.values.insert(format!("na{k}_0"), if rising { 0.0 } else { 1.8 });
+            staged.values.insert(format!("nb{k}_0"), if rising { 1.8 } else { 0.0 });
+        }
+        staged
     }
 
     fn read(answer: &Answer, window: Window) -> Result<std::result::Result<PointResult, Rejection>> {
@@ -712,6 +791,31 @@ mod tests {
             let mut missing = answer(&window, -40e-15, 0.0, 1e-3);
             missing.values.remove(key);
             assert!(read(&missing, window).is_err(), "{key}");
+        }
+    }
+
+    #[test]
+    fn stage_meters_count_in_the_agreement_and_read_ground_charge() {
+        let window = window();
+        let nodes = vec!["y".to_string()];
+        let result = read_stages(&staged(&window, 30e-15), window, [[0.0; 4]; 2], &nodes).unwrap().unwrap();
+        let falls = &result.toggles[0];
+
+        // 40 fC from VPWR is 72 fJ on the stage's power meter, 30 fC into VGND is 54 fJ
+        assert!((falls.stages[0].power_energy - 72e-15).abs() < 1e-20);
+        assert!((falls.stages[0].ground_energy - 54e-15).abs() < 1e-20);
+        assert_eq!((falls.stages[0].start_level, falls.stages[0].end_level), (1.8, 0.0));
+        assert!((falls.meter_internal_energy - falls.internal_energy).abs() < 1e-20);
+    }
+
+    #[test]
+    fn missing_stage_reading_fails() {
+        let window = window();
+        let nodes = vec!["y".to_string()];
+        for key in ["yb1_vpwr_s0", "ya2_vgnd_s0", "nb2_0"] {
+            let mut missing = staged(&window, 30e-15);
+            missing.values.remove(key);
+            assert!(read_stages(&missing, window, [[0.0; 4]; 2], &nodes).is_err(), "{key}");
         }
     }
 

@@ -182,9 +182,9 @@ impl Drop for Session {
 // Simulator with the raw cache
 // ----------------------------------------------------------------------------
 
-/// Raw answers of earlier runs, keyed on a hash of the ngspice version, the deck
-/// and the exact block sent. Every block sets all the parameters it depends on,
-/// so its answer does not depend on the blocks before it.
+/// Raw answers of earlier runs, keyed on a hash of the ngspice version, the deck,
+/// the files it loads and the exact block sent. Every block sets all the
+/// parameters it depends on, so its answer does not depend on the blocks before it.
 #[derive(Debug, Default, Serialize, Deserialize)]
 pub struct RawCache {
     pub entries: BTreeMap<String, Vec<String>>,
@@ -219,10 +219,12 @@ pub fn version(program: &str) -> Result<String> {
 
 impl Simulator {
     /// Writes `deck_text` to `deck_name` in `run_dir`; ngspice starts at the first block the cache lacks.
+    /// Every file the deck loads must be readable, since its contents go into the key.
     pub fn new(program: &str, run_dir: &Path, deck_name: &str, deck_text: &str, cache_file: &Path) -> Result<Simulator> {
         std::fs::create_dir_all(run_dir).with_context(|| format!("cannot create run folder {}", run_dir.display()))?;
         let deck = run_dir.join(deck_name);
         std::fs::write(&deck, deck_text).with_context(|| format!("cannot write {}", deck.display()))?;
+        let loaded = loaded_files_digest(deck_text, &deck, run_dir)?;
         let version = version(program)?;
         let cache = match std::fs::read_to_string(cache_file) {
             Ok(text) => serde_json::from_str(&text)
@@ -233,7 +235,7 @@ impl Simulator {
             program: program.to_string(),
             run_dir: run_dir.to_path_buf(),
             deck: PathBuf::from(deck_name),
-            prefix: format!("{version}\n{deck_text}\n"),
+            prefix: format!("{version}\n{deck_text}\n{loaded}\n"),
             session: None,
             cache,
             used: RawCache::default(),
@@ -247,7 +249,7 @@ impl Simulator {
         let mut hasher = Sha256::new();
         hasher.update(self.prefix.as_bytes());
         hasher.update(block.as_bytes());
-        hasher.finalize().iter().map(|b| format!("{b:02x}")).collect()
+        hex(&hasher.finalize())
     }
 
     pub fn run(&mut self, block: &str) -> Result<Answer> {
@@ -280,6 +282,72 @@ impl Simulator {
         std::fs::write(&self.cache_file, serde_json::to_string(&self.used)?)
             .with_context(|| format!("cannot write {}", self.cache_file.display()))
     }
+}
+
+// ----------------------------------------------------------------------------
+// Files loaded by the deck
+// ----------------------------------------------------------------------------
+
+/// File named by a `.include`, `.inc` or `.lib FILE SECTION` line, as written.
+/// A `.lib` with one word is a section header and names no file.
+fn loaded_file(line: &str) -> Option<&str> {
+    let line = line.trim();
+    let (keyword, rest) = line.split_once(char::is_whitespace).unwrap_or((line, ""));
+    let library = match keyword.to_lowercase().as_str() {
+        ".lib" => true,
+        ".include" | ".inc" => false,
+        _ => return None,
+    };
+    let rest = rest.trim_start();
+    let (name, after) = match rest.chars().next() {
+        None => return None,
+        Some(quote @ ('"' | '\'')) => rest[1..].split_once(quote).unwrap_or((&rest[1..], "")),
+        Some(_) => rest.split_once(char::is_whitespace).unwrap_or((rest, "")),
+    };
+    if library && after.trim().is_empty() {
+        return None;
+    }
+    Some(name)
+}
+
+/// SHA-256 over every file reached from the deck, in order of resolved path, each
+/// preceded by that path. Every `.include` and `.lib` line of a reached file is
+/// followed, not only those in the section in use, so a library counts whole.
+fn loaded_files_digest(deck_text: &str, deck: &Path, run_dir: &Path) -> Result<String> {
+    let mut digests: BTreeMap<PathBuf, Vec<u8>> = BTreeMap::new();
+    let mut pending: Vec<(PathBuf, PathBuf)> = deck_text
+        .lines()
+        .filter_map(loaded_file)
+        .map(|name| (run_dir.join(name), deck.to_path_buf()))
+        .collect();
+
+    // walk the include tree
+    while let Some((path, parent)) = pending.pop() {
+        let unreadable = || format!("cannot read {}, loaded by {}", path.display(), parent.display());
+        let resolved = std::fs::canonicalize(&path).with_context(unreadable)?;
+        if digests.contains_key(&resolved) {
+            continue;
+        }
+        let bytes = std::fs::read(&resolved).with_context(unreadable)?;
+        let folder = resolved.parent().unwrap_or(Path::new("/"));
+        for name in String::from_utf8_lossy(&bytes).lines().filter_map(loaded_file) {
+            pending.push((folder.join(name), resolved.clone()));
+        }
+        digests.insert(resolved, Sha256::digest(&bytes).to_vec());
+    }
+
+    // combine in path order
+    let mut hasher = Sha256::new();
+    for (path, digest) in &digests {
+        hasher.update(path.to_string_lossy().as_bytes());
+        hasher.update(b"\n");
+        hasher.update(digest);
+    }
+    Ok(hex(&hasher.finalize()))
+}
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|b| format!("{b:02x}")).collect()
 }
 
 fn answer_of(lines: Vec<String>, block: usize) -> Result<Answer> {
@@ -325,6 +393,18 @@ mod tests {
         );
         assert!(failure_in(&answer).is_some());
         assert!(failure_in(&lines("d1 = 1e-11\nngspice 3 -> echo x")).is_none());
+    }
+
+    #[test]
+    fn include_and_library_lines_name_files() {
+        assert_eq!(loaded_file(".lib \"/pdk/sky130.lib.spice\" tt"), Some("/pdk/sky130.lib.spice"));
+        assert_eq!(loaded_file(".LIB 'my models.spice' ff"), Some("my models.spice"));
+        assert_eq!(loaded_file(".include continuous/models_fet.spice"), Some("continuous/models_fet.spice"));
+        assert_eq!(loaded_file("  .Inc \"values.sp\""), Some("values.sp"));
+        assert_eq!(loaded_file(".lib tt"), None);
+        assert_eq!(loaded_file(".endl tt"), None);
+        assert_eq!(loaded_file("*.include old.spice"), None);
+        assert_eq!(loaded_file(".library x y"), None);
     }
 
     #[test]

@@ -6,6 +6,7 @@ use ebbwatt::netlist::{
     parse_subcircuit, scale_pmos_length, split_ports, split_text, stages, subcircuit_text,
     Channel, Stage, Subcircuit, GROUND, POWER,
 };
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
 use std::sync::OnceLock;
@@ -59,6 +60,62 @@ fn xnor2_edited(device: &str, edit: impl Fn(&str) -> String) -> String {
         .map(|line| if line.starts_with(&prefix) { edit(line) } else { line.to_string() })
         .collect::<Vec<_>>()
         .join("\n")
+}
+
+/// Original and split copy of a kit cell in one case deck, with the split copy's stage
+/// meters and their charge over each window (name, from, to) filled in.
+struct SideBySide {
+    values: BTreeMap<String, f64>,
+    stages: usize,
+}
+
+impl SideBySide {
+    fn run(cell: &str, deck: &str, windows: &[(&str, &str, &str)]) -> SideBySide {
+        let original_text = kit_text(cell);
+        let original = parse_subcircuit(&original_text).unwrap();
+        let found = stages(&original, &SUPPLIES);
+
+        let mut nodes = Vec::new();
+        let mut meters = Vec::new();
+        let mut measures = Vec::new();
+        for stage in 0..found.len() {
+            nodes.push(format!("sp{stage} sg{stage}"));
+            meters.push(format!("Vmp{stage} vdd_b sp{stage} 0"));
+            meters.push(format!("Vmg{stage} sg{stage} 0 0"));
+            for (window, from, to) in windows {
+                measures.push(format!("meas tran qp{stage}_{window} integ i(Vmp{stage}) from={from} to={to}"));
+                measures.push(format!("meas tran qg{stage}_{window} integ i(Vmg{stage}) from={from} to={to}"));
+            }
+        }
+
+        let text = common::case_deck(deck)
+            .unwrap()
+            .replace("@ORIGINAL@", original_text.trim_end())
+            .replace("@SPLIT@", split_text(&original, &found).trim_end())
+            .replace("@SPLIT_NODES@", &nodes.join(" "))
+            .replace("@METERS@", &meters.join("\n"))
+            .replace("@MEASURES@", &measures.join("\n"));
+        let values = common::run_deck(deck, &text).unwrap();
+        SideBySide { values, stages: found.len() }
+    }
+
+    fn value(&self, key: &str) -> f64 {
+        *self.values.get(key).unwrap_or_else(|| panic!("ngspice printed no {key}"))
+    }
+
+    /// Charge of one meter kind (`qp` or `qg`) over a window, summed over the stages.
+    fn split_charge(&self, kind: &str, window: &str) -> f64 {
+        (0..self.stages).map(|stage| self.value(&format!("{kind}{stage}_{window}"))).sum()
+    }
+}
+
+/// The split only moves supply connections, so its results must match to 0.1%.
+fn assert_agree(what: &str, unit: &str, (original, split): (f64, f64)) {
+    let bound = 1e-3 * original.abs().max(split.abs());
+    assert!(
+        (original - split).abs() <= bound,
+        "{what}: original {original:e} {unit}, split {split:e} {unit}"
+    );
 }
 
 // ----------------------------------------------------------------------------
@@ -150,47 +207,45 @@ fn xnor2_1_split_keeps_devices_and_moves_rails() {
 
 #[test]
 fn xnor2_1_split_matches_original_in_ngspice() {
-    let original_text = kit_text("xnor2_1");
-    let original = parse_subcircuit(&original_text).unwrap();
-    let found = stages(&original, &SUPPLIES);
-
-    // one power and one ground meter per stage
-    let mut nodes = Vec::new();
-    let mut meters = Vec::new();
-    let mut measures = Vec::new();
-    for stage in 0..found.len() {
-        nodes.push(format!("sp{stage} sg{stage}"));
-        meters.push(format!("Vmp{stage} vdd_b sp{stage} 0"));
-        meters.push(format!("Vmg{stage} sg{stage} 0 0"));
-        measures.push(format!("meas tran q_p{stage} integ i(Vmp{stage}) from=0 to=11n"));
-    }
-    let text = common::case_deck("xnor2_1_split.sp")
-        .unwrap()
-        .replace("@ORIGINAL@", original_text.trim_end())
-        .replace("@SPLIT@", split_text(&original, &found).trim_end())
-        .replace("@SPLIT_NODES@", &nodes.join(" "))
-        .replace("@METERS@", &meters.join("\n"))
-        .replace("@MEASURES@", &measures.join("\n"));
-    let values = common::run_deck("xnor2_1_split.sp", &text).unwrap();
-    let value = |key: &str| *values.get(key).unwrap_or_else(|| panic!("ngspice printed no {key}"));
+    let run = SideBySide::run("xnor2_1", "xnor2_1_split.sp", &[("all", "0", "11n")]);
 
     // Supplies report current into their plus node, meters the current into the cell.
-    let original_energy = -VDD * value("q_a");
-    let split_energy: f64 = (0..found.len()).map(|stage| VDD * value(&format!("q_p{stage}"))).sum();
-    println!("rise delay {:e} s and {:e} s", value("rise_a"), value("rise_b"));
-    println!("fall delay {:e} s and {:e} s", value("fall_a"), value("fall_b"));
+    let original_energy = -VDD * run.value("q_a");
+    let split_energy = VDD * run.split_charge("qp", "all");
+    println!("rise delay {:e} s and {:e} s", run.value("rise_a"), run.value("rise_b"));
+    println!("fall delay {:e} s and {:e} s", run.value("fall_a"), run.value("fall_b"));
     println!("VPWR energy {original_energy:e} J and {split_energy:e} J");
 
-    let close = |a: f64, b: f64| (a - b).abs() <= 1e-3 * a.abs().max(b.abs());
     for edge in ["rise", "fall"] {
-        let (a, b) = (value(&format!("{edge}_a")), value(&format!("{edge}_b")));
-        assert!(a > 0.0 && close(a, b), "{edge} delay: original {a:e} s, split {b:e} s");
+        let delays = (run.value(&format!("{edge}_a")), run.value(&format!("{edge}_b")));
+        assert!(delays.0 > 0.0, "{edge} delay: original {:e} s, split {:e} s", delays.0, delays.1);
+        assert_agree(&format!("{edge} delay"), "s", delays);
     }
-    assert!(original_energy > 0.0, "original VPWR energy {original_energy:e} J");
-    assert!(
-        close(original_energy, split_energy),
-        "VPWR energy: original {original_energy:e} J, split {split_energy:e} J"
-    );
+    assert!(original_energy > 0.0, "original VPWR energy {original_energy:e} J, split {split_energy:e} J");
+    assert_agree("VPWR energy", "J", (original_energy, split_energy));
+}
+
+#[test]
+fn clkinv_8_split_matches_original_in_ngspice() {
+    // Output edge named, window opened by the input edge that causes it
+    let toggles = [("fall", "1n", "6n"), ("rise", "6n", "11n")];
+    let run = SideBySide::run("clkinv_8", "clkinv_8_split.sp", &toggles);
+
+    for edge in ["rise", "fall"] {
+        let delays = (run.value(&format!("{edge}_a")), run.value(&format!("{edge}_b")));
+        println!("{edge} delay {:e} s and {:e} s", delays.0, delays.1);
+        assert!(delays.0 > 0.0, "{edge} delay: original {:e} s, split {:e} s", delays.0, delays.1);
+        assert_agree(&format!("{edge} delay"), "s", delays);
+    }
+
+    for (toggle, _, _) in toggles {
+        let energy = (-VDD * run.value(&format!("qp_a_{toggle}")), VDD * run.split_charge("qp", toggle));
+        let ground = (run.value(&format!("qg_a_{toggle}")), run.split_charge("qg", toggle));
+        println!("VPWR energy, output {toggle} {:e} J and {:e} J", energy.0, energy.1);
+        println!("VGND charge, output {toggle} {:e} C and {:e} C", ground.0, ground.1);
+        assert_agree(&format!("VPWR energy, output {toggle}"), "J", energy);
+        assert_agree(&format!("VGND charge, output {toggle}"), "C", ground);
+    }
 }
 
 // ----------------------------------------------------------------------------

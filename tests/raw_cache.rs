@@ -3,7 +3,7 @@
 // ============================================================================
 
 use ebbwatt::ngspice::Simulator;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 const DECK: &str = "* ebbwatt cache test: RC step\n.param r=1k\nV1 in 0 PWL(0 0 1n 0 1.1n 1)\nR1 in out {r}\nC1 out 0 1p\n.end\n";
 
@@ -50,6 +50,71 @@ fn changed_deck_simulates_again() {
     second.run(&block("1k")).unwrap();
     assert_eq!((second.simulated, second.reused), (1, 0));
     second.finish().unwrap();
+}
+
+// ----------------------------------------------------------------------------
+// Files loaded by the deck
+// ----------------------------------------------------------------------------
+
+const INCLUDE_DECK: &str = "* ebbwatt cache test: RC step with included values\n.include \"models/values.sp\"\n.param r=1k\nV1 in 0 PWL(0 0 1n 0 1.1n 1)\nR1 in out {r}\nC1 out 0 {c}\n.end\n";
+
+/// Runs the 1k block on a fresh Simulator and returns the rise time and counts.
+fn rise_with(folder: &Path) -> (f64, usize, usize) {
+    let mut simulator = Simulator::new("ngspice", folder, "rc.sp", INCLUDE_DECK, &folder.join("raw.json")).unwrap();
+    let rise = simulator.run(&block("1k")).unwrap().get("rise").unwrap();
+    let counts = (simulator.simulated, simulator.reused);
+    simulator.finish().unwrap();
+    (rise, counts.0, counts.1)
+}
+
+fn fresh_folder(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    std::fs::remove_dir_all(&folder).ok();
+    std::fs::create_dir_all(folder.join("models")).unwrap();
+    folder
+}
+
+#[test]
+fn edited_include_simulates_again() {
+    let folder = fresh_folder("raw_cache_include");
+    let values = folder.join("models/values.sp");
+    std::fs::write(&values, ".param c=1p\n").unwrap();
+    let (slow, simulated, _) = rise_with(&folder);
+    assert_eq!(simulated, 1);
+
+    std::fs::write(&values, ".param c=2p\n").unwrap();
+    let (slower, simulated, reused) = rise_with(&folder);
+    assert_eq!((simulated, reused), (1, 0));
+    assert!((slower / slow - 2.0).abs() < 0.05, "rise {slower:e} s against {slow:e} s");
+
+    let (again, simulated, reused) = rise_with(&folder);
+    assert_eq!((simulated, reused), (0, 1));
+    assert_eq!(again, slower);
+}
+
+#[test]
+fn edited_nested_include_simulates_again() {
+    // the second file is named relative to the first one's folder, not the run folder
+    let folder = fresh_folder("raw_cache_nested");
+    std::fs::write(folder.join("models/values.sp"), ".inc capacitor.sp\n").unwrap();
+    let capacitor = folder.join("models/capacitor.sp");
+    std::fs::write(&capacitor, ".param c=1p\n").unwrap();
+    let (slow, _, _) = rise_with(&folder);
+
+    std::fs::write(&capacitor, ".param c=2p\n").unwrap();
+    let (slower, simulated, reused) = rise_with(&folder);
+    assert_eq!((simulated, reused), (1, 0));
+    assert!((slower / slow - 2.0).abs() < 0.05, "rise {slower:e} s against {slow:e} s");
+}
+
+#[test]
+fn missing_include_fails() {
+    let folder = fresh_folder("raw_cache_missing");
+    let error = Simulator::new("ngspice", &folder, "rc.sp", INCLUDE_DECK, &folder.join("raw.json"))
+        .err()
+        .unwrap()
+        .to_string();
+    assert!(error.contains("models/values.sp") && error.contains("rc.sp"), "{error}");
 }
 
 #[test]

@@ -27,7 +27,8 @@ fn setup() -> Setup {
 fn window_cut_at_one_percent_retries_or_agrees() {
     let setup = setup();
     let cell = setup.kit.cell("clkinv_8").unwrap();
-    let bench = flow::event_bench(&setup, &cell).unwrap();
+    let stages = flow::cell_stages(&cell).unwrap();
+    let bench = flow::event_bench(&setup, &cell, &stages).unwrap();
     let run_dir = setup.run_dir("clkinv_8");
     let _ = std::fs::remove_file(setup.raw_file("clkinv_8"));
     let mut session = Simulator::new("ngspice", &run_dir, "event_tran.sp", &bench, &setup.raw_file("clkinv_8")).unwrap();
@@ -43,6 +44,7 @@ fn window_cut_at_one_percent_retries_or_agrees() {
         slew: SLEW,
         loads: &loads,
         window,
+        stage_nodes: &stages.nodes,
     };
 
     // Long window, and the last time each supply current falls to 1% of its own

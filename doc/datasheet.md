@@ -23,7 +23,7 @@ One transient per grid point covers both toggles of an event. The input ramps up
 | Supplies | VPWR, VPB, VGND and VNB from separate ideal sources |
 | Output pull in transients | 1e15 ohm to its own source |
 
-Delay is measured from the input's 50% crossing to the output's, and slew between the output's 20% and 80% crossings. Supply energy is V_dd times the charge drawn from VPWR and VPB over the toggle's window. It is measured a second way by the RC power meter of Yacoub and Ku (Section II-A), one per supply pin, with r_x of 1 mohm, C_Y of 1 pF, R_Y of 1e12 ohm and g_m = (V_dd/T)(C_Y/r_x), T being the transient's length. The meter's energy over a window is the change of V_Y times T. A point fails when the two methods differ on internal energy by more than 0.5% of the larger or 0.05 fJ, whichever is larger. The internal energy of a toggle is the supply energy less V_dd·C·(V_end − V_start) for each output that rises, with the output's levels taken at the two ends of the window, and less leakage, which is V_dd times the DC supply current of the new state times the window length. An output that has not quite reached its rail is thus charged only for the swing that the supply delivered. Where a toggle switches two outputs, its internal energy is split equally between their groups. Input capacitance is the charge drawn from the input source over the swing, at the grid's middle point (slew and load index 3), averaged over the pin's events.
+Delay is measured from the input's 50% crossing to the output's, and slew between the output's 20% and 80% crossings. Supply energy is V_dd times the charge drawn from VPWR and VPB over the toggle's window. It is measured a second way by the RC power meter of Yacoub and Ku (Section II-A), with r_x of 1 mohm, C_Y of 1 pF, R_Y of 1e12 ohm and g_m = (V_dd/T)(C_Y/r_x), T being the transient's length. The meter's energy over a window is the change of V_Y times T. The testbench holds the split copy of the cell of Section 5, so one meter sits on each supply pin and one on each stage's own VPWR and VGND port, and the meters of one supply add up to its source current. A point fails when the two methods differ on internal energy by more than 0.5% of the larger or 0.05 fJ, whichever is larger. The internal energy of a toggle is the supply energy less V_dd·C·(V_end − V_start) for each output that rises, with the output's levels taken at the two ends of the window, and less leakage, which is V_dd times the DC supply current of the new state times the window length. An output that has not quite reached its rail is thus charged only for the swing that the supply delivered. Where a toggle switches two outputs, its internal energy is split equally between their groups. Input capacitance is the charge drawn from the input source over the swing, at the grid's middle point (slew and load index 3), averaged over the pin's events.
 
 ## 3 Liberty Output
 
@@ -31,14 +31,14 @@ The library repeats the kit header's units, thresholds, operating conditions, vo
 
 ## 4 Results at tt_025C_1v80
 
-The figures in this section come from one `make check` on 2026-12-22, that is its `make lib` (the command `ebbwatt lib --corner tt_025C_1v80`) and the `signoff run signoff/ebbwatt.toml` that followed, on the plain netlists. The simulation counts are listed in the following table.
+The figures in this section come from one `make check` on 2026-12-22, that is its `make lib` (the command `ebbwatt lib --corner tt_025C_1v80`) and the `signoff run signoff/ebbwatt.toml` that followed. The testbench held the split copies of the kit's plain netlists. The simulation counts are listed in the following table.
 
 | Cell | Events | Transients | Retries | DC operating points |
 |------|--------|------------|---------|---------------------|
 | clkinv_8 | 1 | 49 | 0 | 6 |
 | xnor2_1 | 4 | 197 | 1 | 12 |
 
-One point needed a longer settling window. On xnor2_1's event B when A at slew index 3 and load index 0, VNB still carried 1.3% of its excursion at the end of the first toggle, and the doubled window passed. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck and the exact block sent, so a rerun simulates only changed blocks. The `make lib` before that run, which simulated every block afresh after the deck template changed, took 72 s of wall time on 8 cores, with one ngspice process per cell.
+One point needed a longer settling window. On xnor2_1's event B when A at slew index 3 and load index 0, VNB still carried 1.3% of its excursion at the end of the first toggle, and the doubled window passed. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck, every model file that the deck loads and the exact block sent, so a rerun simulates only changed blocks. An `ebbwatt lib` into an empty build folder, which simulated every block afresh, took 75 s of wall time on 8 cores with one ngspice process per cell, and xnor2_1's process set that time. Each cell's device sizes were also swept in DC, 73 points per size, two sizes per cell.
 
 A probe program outside the repository, which reran every point of both cells through the flow's own testbench and reading code with four times the settle time, found that the longer windows moved xnor2_1's internal energies by up to 0.157 fJ (event A when !B, falling input) and clkinv_8's by up to 0.057 fJ. The xnor2_1 part comes from a slow drift of an internal node that neither settle rule sees, and it stands on signoff/pending as measure:settle_rule.
 
@@ -61,6 +61,40 @@ The test reads the values from the written library with the project's Liberty re
 
 Plain netlists carry no junction capacitance, so their energies run below the kit's. At the lightest point (10 ps, 0.5 fF) the written rise_power plus fall_power of clkinv_8 is 22.6 fJ, against 40.1 fJ in the kit's table. The kit energy median gate is not built yet.
 
-## 5 Not Built Yet
+## 5 Meter-Pair Split
 
-The stage split of the netlist step is built and tested (clkinv_8 1 stage, xnor2_1 2, ebufn_4 3, fa_1 4), but the meter-pair readings are not. Every part of the specification that is not built yet stands on signoff/pending, among them the meter pairs, the surrogate, the held-out gates, the kit energy median, the histograms, report_power, timed paths, the planted faults, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
+The netlist step groups each cell's transistors into channel-connected stages (clkinv_8 has one, xnor2_1 two, ebufn_4 three and fa_1 four) and writes a copy of the subcircuit in which every stage has its own VPWR and VGND port. The testbench feeds each of these ports through its own meter. The tests in tests/netlist.rs run the kit's subcircuit and the split copy side by side in one deck. For clkinv_8 (slew index 2, load index 4) and xnor2_1 (0.1 ns, 10 fF) the two agree on delay, supply energy and ground charge to every digit that ngspice prints.
+
+For each toggle and stage the split takes the meter that does not carry the stage's load charge. This is the power meter while the stage output falls and the ground meter while it rises, and over the two toggles of an event it is the pair sum P1(T) − P1(t1) + P2(t1) of Yacoub and Ku (Section II-B). The reading holds the crowbar energy and a signed coupling part, which is mostly the gate charge that the input ramp pushes through the turning-off devices into the rail. The coupling part is taken as the reading at the fastest slew of the same load, and the rest is the short-circuit part. At the heaviest load of clkinv_8 (1.38 pF) every pair reading stays within 20 fJ, against the 4.5 pJ of C·V_dd² that the other meter carries.
+
+The short-circuit part is compared with the crowbar law. K' and |V_t| of every device size come from a DC sweep of that device alone with |V_ds| = V_dd/2, from the tangent to sqrt(I_d) at its steepest point. A stage's pull-down and pull-up gains are combined from K'·W/L of their devices, with 1/β adding in series and β in parallel, and a device whose gate is held off is dropped. With w = V_dd − V_tn − |V_tp| and the input's full ramp τ, the unloaded crowbar energy of one edge is the following.
+
+E = τ · (w³/6) · β_n·β_p / (√β_n + √β_p)²
+
+With equal gains and thresholds this is half the lecture's (K'/12)(W/L)(V_dd − 2V_t)³ (τ/T) times V_dd·T, the energy of one of its two transitions. The law applies only to a stage whose one switching gate is the input ramp, and the report names the reason where it does not (xnor2_1's output stage, whose input ramp and internal node switch together).
+
+The figures below come from the `make lib` of the run in Section 4 and are reported in full in reports/tt_025C_1v80/meter_pairs.md. The extracted parameters are listed in the following table.
+
+| Device | W/L (um) | K' (uA/V²) | \|V_t\| (V) |
+|--------|----------|------------|-------------|
+| sky130_fd_pr__nfet_01v8 | 0.42/0.15 | 158.0 | 0.659 |
+| sky130_fd_pr__nfet_01v8 | 0.65/0.15 | 156.7 | 0.652 |
+| sky130_fd_pr__pfet_01v8_hvt | 1.00/0.15 | 41.5 | 0.786 |
+
+The short-circuit share of internal energy, each summed over an event's two toggles, is listed in the following table at the slowest slew (1.5 ns) with the lightest load, and at the grid's centre (slew and load index 3).
+
+| Cell | Event | Slowest, lightest | Centre |
+|------|-------|-------------------|--------|
+| clkinv_8 | A | 65.8% | -46.1% |
+| xnor2_1 | A when !B | 4.8% | -5.9% |
+| xnor2_1 | A when B | 11.3% | -6.8% |
+| xnor2_1 | B when !A | 18.5% | -10.4% |
+| xnor2_1 | B when A | 10.4% | -9.2% |
+
+At the slowest slew and lightest load clkinv_8's short-circuit part is 19.50 fJ with the input rising and 23.97 fJ with it falling, against 16.03 fJ from the law, ratios of 1.22 and 1.50. The test tests/meter_pairs.rs recomputes the law for the rising input by summing the lesser square-law current over the ramp, and requires the measured part within a factor of 1.5 either way of it, so a factor of 2 on either side fails. The same test requires every pair reading at the heaviest load to stay below a tenth of C·V_dd², which a swap of the two meters would break. On xnor2_1 the ratios range from 0.21 to 1.37, and they are lowest on the output stage, whose pull-up and pull-down each hold two devices in series.
+
+The coupling part changes with slew, because the output moves during a slow input edge and not during a fast one. The remainder is therefore negative at mid slews (clkinv_8 at the grid's centre, -6.86 fJ with the input rising), and it is a crowbar estimate only at the slowest slews and light loads. This stands on signoff/pending as measure:pair_coupling. The split is a diagnostic, and the Liberty values come from the total.
+
+## 6 Not Built Yet
+
+Every part of the specification that is not built yet stands on signoff/pending, among them the surrogate, the held-out gates, the kit energy median, the histograms, report_power, timed paths, two of the three planted faults, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.

@@ -15,3 +15,7 @@ The transients of every input event are listed in the following table. One trans
 | sky130_fd_sc_hd__xnor2_1 | B | A | Y positive_unate | 49 | 50 | 1 |
 
 The run spent 246 transients and 18 DC operating points.
+
+## 2 Meter agreement
+
+The largest disagreement between the RC power meters and the integrated supply current was 0.074 fJ on an internal energy of -22.73 fJ, 65% of its bound, at sky130_fd_sc_hd__clkinv_8 event A always with the input rising, slew index 2 and load index 3.
