@@ -15,6 +15,7 @@ build:
 
 lib: build
 	$(EBBWATT) lib --corner $(CORNER)
+	$(EBBWATT) verify --corner $(CORNER)
 
 check: lib
 	$(CARGO) test --release --locked

@@ -213,7 +213,7 @@ pub fn run_logic(session: &mut Simulator, setup: &Setup, cell: &CellKit) -> Resu
 // Event sweeps
 // ----------------------------------------------------------------------------
 
-fn event_grid<'a>(cell: &'a CellKit, event: &logic::Event) -> Result<&'a Grid> {
+pub fn event_grid<'a>(cell: &'a CellKit, event: &logic::Event) -> Result<&'a Grid> {
     let mut grid: Option<&Grid> = None;
     for (output, _) in &event.outputs {
         let arc = cell.arc(output, &event.pin)?;
@@ -229,11 +229,26 @@ fn event_grid<'a>(cell: &'a CellKit, event: &logic::Event) -> Result<&'a Grid> {
 
 /// Load of every output at a load index, in farads, from the grid of each output's
 /// arc from the event's pin.
-fn loads_at(setup: &Setup, cell: &CellKit, event: &logic::Event, load_index: usize) -> Result<Vec<(String, f64)>> {
+pub fn loads_at(setup: &Setup, cell: &CellKit, event: &logic::Event, load_index: usize) -> Result<Vec<(String, f64)>> {
     let cap_scale = setup.header.cap_scale()?;
     let mut loads = Vec::new();
     for output in &cell.output_pins {
         let load = load_of(cell, output, &event.pin, load_index)?;
+        loads.push((output.clone(), load * cap_scale));
+    }
+    Ok(loads)
+}
+
+/// Load of every output at a fractional load position (see `plan::axis_value`), in farads.
+pub fn loads_at_position(setup: &Setup, cell: &CellKit, event: &logic::Event, position: f64) -> Result<Vec<(String, f64)>> {
+    let cap_scale = setup.header.cap_scale()?;
+    let mut loads = Vec::new();
+    for output in &cell.output_pins {
+        let arc = cell
+            .arc(output, &event.pin)
+            .with_context(|| format!("{} output {output} has no load at position {position}", cell.name))?;
+        let load = plan::axis_value(&arc.timing.loads, position)
+            .with_context(|| format!("{} output {output} from {}", cell.name, event.pin))?;
         loads.push((output.clone(), load * cap_scale));
     }
     Ok(loads)
@@ -249,6 +264,96 @@ fn load_of(cell: &CellKit, output: &str, related: &str, load_index: usize) -> Re
     })
 }
 
+/// What every point of one event shares: the bench's inputs and outputs, the stage
+/// nodes of the split copy (none for the kit's own subcircuit) and the DC currents
+/// after each toggle.
+pub struct EventBench<'a> {
+    pub setup: &'a Setup,
+    pub cell: &'a CellKit,
+    pub logic_run: &'a LogicRun,
+    pub event: &'a logic::Event,
+    pub stage_nodes: &'a [String],
+    pub steady: [SupplyCurrents; 2],
+}
+
+impl<'a> EventBench<'a> {
+    pub fn new(
+        setup: &'a Setup,
+        cell: &'a CellKit,
+        logic_run: &'a LogicRun,
+        event: &'a logic::Event,
+        stage_nodes: &'a [String],
+    ) -> Result<EventBench<'a>> {
+        let inputs = &logic_run.table.inputs;
+        let mut after = Vec::new();
+        for high in [true, false] {
+            let mut assignment = event.side.clone();
+            assignment.push((event.pin.clone(), high));
+            after.push(logic_run.steady_current[logic::vector_of(inputs, &assignment)?]);
+        }
+        Ok(EventBench { setup, cell, logic_run, event, stage_nodes, steady: [after[0], after[1]] })
+    }
+
+    /// Runs one point, doubling the settling time after a rejected window. Returns the
+    /// point and the transients it took.
+    pub fn run_point(
+        &self,
+        session: &mut Simulator,
+        slew: f64,
+        loads: &[(String, f64)],
+        expected_slew: f64,
+        indices: (usize, usize),
+        label: &str,
+    ) -> Result<(PointResult, usize)> {
+        let levels = &self.setup.levels;
+        let (cell, event) = (self.cell, self.event);
+        let mut settle = measure::settle_time(expected_slew);
+        let mut transients = 0;
+        loop {
+            let window = Window::new(levels, slew, settle);
+            let spec = PointSpec {
+                event,
+                inputs: &self.logic_run.table.inputs,
+                outputs: &self.logic_run.table.outputs,
+                slew,
+                loads,
+                window,
+                stage_nodes: self.stage_nodes,
+            };
+            let block = measure::transient_block(levels, &spec)?;
+            let answer = session
+                .run(&block)
+                .with_context(|| format!("{} event {} {} at {label}", cell.name, event.pin, event.when))?;
+            transients += 1;
+            match measure::read_point(levels, &spec, self.steady, &answer, indices)? {
+                Ok(result) => return Ok((result, transients)),
+                Err(rejection) => {
+                    if transients > SETTLE_RETRIES {
+                        bail!(
+                            "{} event {} {} at {label}: {rejection} after {SETTLE_RETRIES} longer windows",
+                            cell.name, event.pin, event.when
+                        );
+                    }
+                    settle *= 2.0;
+                }
+            }
+        }
+    }
+}
+
+/// Output slew to size a window by: the input slew, or the previous point's largest
+/// output slew scaled by the load ratio when that point had the same input slew.
+pub fn expected_slew(slew: f64, loads: &[(String, f64)], previous: Option<&PointResult>) -> f64 {
+    match previous.filter(|p| p.slew == slew) {
+        Some(previous) => {
+            let ratio = loads.iter().map(|l| l.1).fold(0.0, f64::max)
+                / previous.loads.iter().map(|l| l.1).fold(f64::MIN_POSITIVE, f64::max);
+            slew.max(previous.largest_output_slew() * ratio)
+        }
+        None => slew,
+    }
+}
+
 pub fn sweep_event(
     session: &mut Simulator,
     setup: &Setup,
@@ -257,66 +362,20 @@ pub fn sweep_event(
     logic_run: &LogicRun,
     event: &logic::Event,
 ) -> Result<EventRun> {
-    let levels = &setup.levels;
     let time_scale = setup.header.time_scale()?;
     let grid = event_grid(cell, event)?;
-    let inputs = &logic_run.table.inputs;
-
-    // steady currents after each toggle
-    let mut after = Vec::new();
-    for high in [true, false] {
-        let mut assignment = event.side.clone();
-        assignment.push((event.pin.clone(), high));
-        after.push(logic_run.steady_current[logic::vector_of(inputs, &assignment)?]);
-    }
-    let steady = [after[0], after[1]];
+    let bench = EventBench::new(setup, cell, logic_run, event, &stages.nodes)?;
 
     let mut points: Vec<PointResult> = Vec::new();
     let mut transients = 0;
     for point in plan::sweep(grid.slews.len(), grid.loads.len()) {
         let slew = grid.slews[point.slew_index] * time_scale;
         let loads = loads_at(setup, cell, event, point.load_index)?;
-
-        // settling time from the point before at the same slew
-        let mut expected = slew;
-        if let Some(previous) = points.last().filter(|p| p.slew_index == point.slew_index) {
-            let ratio = loads.iter().map(|l| l.1).fold(0.0, f64::max)
-                / previous.loads.iter().map(|l| l.1).fold(f64::MIN_POSITIVE, f64::max);
-            expected = expected.max(previous.largest_output_slew() * ratio);
-        }
-        let mut settle = measure::settle_time(expected);
-
-        let mut attempt = 0;
-        let result = loop {
-            let window = Window::new(levels, slew, settle);
-            let spec = PointSpec {
-                event,
-                inputs,
-                outputs: &logic_run.table.outputs,
-                slew,
-                loads: &loads,
-                window,
-                stage_nodes: &stages.nodes,
-            };
-            let block = measure::transient_block(levels, &spec)?;
-            let answer = session.run(&block).with_context(|| {
-                format!("{} event {} {} at slew {} load {}", cell.name, event.pin, event.when, point.slew_index, point.load_index)
-            })?;
-            transients += 1;
-            match measure::read_point(levels, &spec, steady, &answer, (point.slew_index, point.load_index))? {
-                Ok(result) => break result,
-                Err(rejection) => {
-                    attempt += 1;
-                    if attempt > SETTLE_RETRIES {
-                        bail!(
-                            "{} event {} {} at slew {} load {}: {rejection} after {SETTLE_RETRIES} longer windows",
-                            cell.name, event.pin, event.when, point.slew_index, point.load_index
-                        );
-                    }
-                    settle *= 2.0;
-                }
-            }
-        };
+        let expected = expected_slew(slew, &loads, points.last());
+        let indices = (point.slew_index, point.load_index);
+        let label = format!("slew {} load {}", indices.0, indices.1);
+        let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
+        transients += spent;
         points.push(result);
     }
 

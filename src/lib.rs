@@ -5,6 +5,8 @@
 pub mod deck;
 pub mod devices;
 pub mod flow;
+pub mod histogram;
+pub mod interpolate;
 pub mod kit;
 pub mod liberty;
 pub mod liberty_reader;
@@ -17,3 +19,5 @@ pub mod pending;
 pub mod plan;
 pub mod report;
 pub mod surrogate;
+pub mod verify;
+pub mod written;

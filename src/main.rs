@@ -5,7 +5,8 @@
 use anyhow::{bail, Context, Result};
 use ebbwatt::flow::{self, Setup};
 use ebbwatt::kit::Kit;
-use ebbwatt::{liberty, pending, report};
+use ebbwatt::written::WrittenLibrary;
+use ebbwatt::{liberty, pending, report, verify};
 use std::path::PathBuf;
 use std::sync::{Arc, Mutex};
 
@@ -13,6 +14,7 @@ const USAGE: &str = "\
 usage: ebbwatt lib [options]                 characterise the cells and write the library
        ebbwatt characterize --cell NAME [options]   characterise one cell
        ebbwatt merge [options]               write the library from characterised cells
+       ebbwatt verify [options]              direct runs and the held-out gates on the written library
        ebbwatt pending FILE                  print the pending list, refuse accuracy gates on it
 
 options:
@@ -77,24 +79,21 @@ fn setup(options: &Options) -> Result<Setup> {
     Setup::new(kit, &options.ngspice, &options.build)
 }
 
-/// Characterises the cells on a pool of workers, one ngspice process each.
-fn characterize_all(setup: &Setup, cells: &[String], jobs: usize) -> Result<()> {
+/// Runs `work` for every cell on a pool of workers, one ngspice process each.
+fn pool(cells: &[String], jobs: usize, what: &str, work: impl Fn(&str) -> Result<String> + Sync) -> Result<()> {
     let queue = Arc::new(Mutex::new(cells.to_vec()));
     let failures = Arc::new(Mutex::new(Vec::new()));
     std::thread::scope(|scope| {
         for _ in 0..jobs.min(cells.len()) {
             let queue = Arc::clone(&queue);
             let failures = Arc::clone(&failures);
+            let work = &work;
             scope.spawn(move || loop {
                 let Some(cell) = queue.lock().expect("queue").pop() else {
                     break;
                 };
-                eprintln!("ebbwatt: characterising {cell}");
-                match flow::characterize(setup, &cell) {
-                    Ok(run) => {
-                        let transients: usize = run.events.iter().map(|e| e.transients).sum();
-                        eprintln!("ebbwatt: {cell} done, {} events, {transients} transients", run.events.len());
-                    }
+                match work(&cell) {
+                    Ok(done) => eprintln!("ebbwatt: {cell} done, {done}"),
                     Err(error) => failures.lock().expect("failures").push(format!("{cell}: {error:#}")),
                 }
             });
@@ -102,8 +101,43 @@ fn characterize_all(setup: &Setup, cells: &[String], jobs: usize) -> Result<()> 
     });
     let failures = failures.lock().expect("failures");
     if !failures.is_empty() {
-        bail!("characterisation failed\n{}", failures.join("\n"));
+        bail!("{what} failed\n{}", failures.join("\n"));
     }
+    Ok(())
+}
+
+fn characterize_all(setup: &Setup, cells: &[String], jobs: usize) -> Result<()> {
+    pool(cells, jobs, "characterisation", |cell| {
+        eprintln!("ebbwatt: characterising {cell}");
+        let run = flow::characterize(setup, cell)?;
+        let transients: usize = run.events.iter().map(|e| e.transients).sum();
+        Ok(format!("{} events, {transients} transients", run.events.len()))
+    })
+}
+
+/// Direct runs of every cell, then the held-out gates on the written library.
+fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
+    pool(&options.cells, options.jobs, "direct runs", |cell| {
+        eprintln!("ebbwatt: direct runs of {cell}");
+        let run = verify::run_direct(setup, cell)?;
+        let transients: usize = run.events.iter().map(|e| e.transients).sum();
+        Ok(format!("{transients} direct transients"))
+    })?;
+    let mut runs = Vec::new();
+    for cell in &options.cells {
+        runs.push(verify::load_direct(setup, cell)?);
+    }
+    let library = WrittenLibrary::read(&setup.library_file())?;
+    let mut errors = Vec::new();
+    let mut timing = Vec::new();
+    for run in &runs {
+        errors.extend(verify::energy_errors(&library, run)?);
+        timing.extend(verify::timing_errors(&library, run)?);
+    }
+    let reports = options.reports.join(&setup.kit.corner);
+    report::write_held_out(&reports, &setup.kit.corner, &runs, &errors, &timing, command)?;
+    verify::energy_gate(&errors)?;
+    eprintln!("ebbwatt: held-out energy gate passed on {} toggles", errors.len());
     Ok(())
 }
 
@@ -159,6 +193,7 @@ fn main() {
             }
             "characterize" => characterize_all(&setup, &options.cells, options.jobs),
             "merge" => merge(&setup, &options, command.trim()),
+            "verify" => verify_all(&setup, &options, command.trim()),
             other => bail!("unknown command {other}\n{USAGE}"),
         }
     });

@@ -3,8 +3,8 @@
 // ============================================================================
 
 use anyhow::{anyhow, bail, Context, Result};
-use ebbwatt::kit::Header;
-use ebbwatt::liberty_reader::{parse_liberty, Group};
+use ebbwatt::liberty_reader::parse_liberty;
+use ebbwatt::written::WrittenLibrary;
 use std::ops::Range;
 use std::path::Path;
 use std::sync::OnceLock;
@@ -20,7 +20,6 @@ const RELATED: &str = "A";
 const VDD:     f64   = 1.8;
 const SLEW:    f64   = 0.1224745e-9;
 const LOAD:    f64   = 0.0262825e-12;
-const POINT:   usize = 3;
 
 /// Internal energy of one toggle each way, in joules.
 #[derive(Debug, Clone, Copy)]
@@ -62,78 +61,14 @@ fn read_library(path: &Path) -> Result<String> {
         .with_context(|| format!("cannot read the written library {} (run `make lib` first)", path.display()))
 }
 
-fn power_group(library: &Group) -> Result<&Group> {
-    let cell = library
-        .groups("cell")
-        .find(|cell| cell.name() == Some(CELL))
-        .ok_or_else(|| anyhow!("written library has no cell {CELL}"))?;
-    let pin = cell
-        .groups("pin")
-        .find(|pin| pin.args.iter().any(|arg| arg.text == OUTPUT))
-        .ok_or_else(|| anyhow!("cell {CELL} has no pin {OUTPUT}"))?;
-
-    let related = |group: &&Group| {
-        group.text("related_pin").is_ok_and(|pins| pins.split_whitespace().any(|pin| pin == RELATED))
-    };
-    let groups: Vec<&Group> = pin.groups("internal_power").filter(related).collect();
-    match groups.as_slice() {
-        [group] => Ok(group),
-        [] => bail!("cell {CELL} pin {OUTPUT} has no internal_power group with related_pin {RELATED}"),
-        _ => bail!(
-            "cell {CELL} pin {OUTPUT} has {} internal_power groups with related_pin {RELATED}",
-            groups.len()
-        ),
-    }
-}
-
-/// Value at the second deck's point, in library units, after checking that the indexes name that point.
-fn table_point(library: &Group, power: &Group, kind: &str, header: &Header) -> Result<f64> {
-    let tables: Vec<&Group> = power.groups(kind).collect();
-    let [table] = tables.as_slice() else {
-        bail!("line {}: internal_power of {CELL} has {} {kind} tables", power.line, tables.len());
-    };
-
-    let template = library
-        .groups("power_lut_template")
-        .find(|template| template.name().is_some() && template.name() == table.name())
-        .ok_or_else(|| anyhow!("line {}: {kind} names no power_lut_template", table.line))?;
-    let variables = (template.text("variable_1")?, template.text("variable_2")?);
-    if variables != ("input_transition_time", "total_output_net_capacitance") {
-        bail!("line {}: template of {kind} has variables {variables:?}", template.line);
-    }
-
-    let (time_scale, cap_scale) = (header.time_scale()?, header.cap_scale()?);
-    let slew = table.numbers("index_1")?.get(POINT).map(|slew| slew * time_scale);
-    let load = table.numbers("index_2")?.get(POINT).map(|load| load * cap_scale);
-    let near = |value: Option<f64>, wanted: f64| value.is_some_and(|value| (value / wanted - 1.0).abs() < 1e-6);
-    if !near(slew, SLEW) || !near(load, LOAD) {
-        bail!(
-            "line {}: {kind} point ({POINT}, {POINT}) is slew {slew:?} s and load {load:?} F, \
-             not the second deck's {SLEW:e} s and {LOAD:e} F",
-            table.line
-        );
-    }
-
-    let values = table.table("values")?;
-    values
-        .get(POINT)
-        .and_then(|row| row.get(POINT))
-        .copied()
-        .ok_or_else(|| anyhow!("line {}: {kind} values have no point ({POINT}, {POINT})", table.line))
-}
-
-/// Energies of the clkinv_8 power tables at the second deck's point, in joules.
+/// Energies of the clkinv_8 power tables at the second deck's point, in joules, read
+/// back and interpolated as every check of the written library does.
 fn written_energies(text: &str) -> Result<Toggles> {
-    let library = parse_liberty(text).context("written library does not parse")?;
-    let header = Header::from_library(&library)?;
-    let power = power_group(&library)?;
-
-    // Liberty internal_power energy is in capacitive_load_unit times voltage_unit squared.
-    let energy_scale = header.cap_scale()? * header.voltage_scale()?.powi(2);
-    Ok(Toggles {
-        output_falls: table_point(&library, power, "fall_power", &header)? * energy_scale,
-        output_rises: table_point(&library, power, "rise_power", &header)? * energy_scale,
-    })
+    let library = WrittenLibrary::parse(text).context("written library does not parse")?;
+    let at = |kind: &str| -> Result<f64> {
+        library.power_table(CELL, OUTPUT, RELATED, "", kind)?.at(SLEW, LOAD)
+    };
+    Ok(Toggles { output_falls: at("fall_power")?, output_rises: at("rise_power")? })
 }
 
 // ----------------------------------------------------------------------------
@@ -159,7 +94,7 @@ fn cross_check(text: &str) -> Result<(Toggles, Toggles)> {
         }
     }
     if !failures.is_empty() {
-        bail!("{CELL} {OUTPUT}<-{RELATED} at ({POINT}, {POINT}): {}", failures.join("; "));
+        bail!("{CELL} {OUTPUT}<-{RELATED} at {SLEW:e} s and {LOAD:e} F: {}", failures.join("; "));
     }
     Ok((written, deck))
 }
@@ -171,7 +106,9 @@ fn cross_check(text: &str) -> Result<(Toggles, Toggles)> {
 /// Bytes of the clkinv_8 internal_power group, from the start of its line through its closing brace.
 fn power_group_span(text: &str) -> Range<usize> {
     let library = parse_liberty(text).unwrap();
-    let line = power_group(&library).unwrap().line;
+    let cell = library.groups("cell").find(|cell| cell.name() == Some(CELL)).unwrap();
+    let pin = cell.groups("pin").find(|pin| pin.name() == Some(OUTPUT)).unwrap();
+    let line = pin.groups("internal_power").next().unwrap().line;
     let start: usize = text.split_inclusive('\n').take(line - 1).map(str::len).sum();
 
     let mut depth = 0;

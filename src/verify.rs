@@ -1,0 +1,345 @@
+// ============================================================================
+// verify.rs : direct runs of the kit's subcircuit and the held-out gates
+// ============================================================================
+
+use crate::deck::{self, BenchSpec};
+use crate::flow::{self, EventBench, Setup};
+use crate::kit::CellKit;
+use crate::measure::{energy_bound, PointResult};
+use crate::ngspice::Simulator;
+use crate::plan::{self, OffGridPoint};
+use crate::written::WrittenLibrary;
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::path::PathBuf;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Role {
+    /// A grid point that no fit uses
+    Grid,
+    HeldOut,
+    Selection,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct DirectPoint {
+    pub label: String,
+    pub role: Role,
+    pub slew_position: f64,
+    pub load_position: f64,
+    pub result: PointResult,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct DirectEvent {
+    pub pin: String,
+    pub when: String,
+    /// Output and Liberty timing sense of every output that the event switches
+    pub outputs: Vec<(String, String)>,
+    pub transients: usize,
+    pub points: Vec<DirectPoint>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct DirectRun {
+    pub cell: String,
+    pub corner: String,
+    pub events: Vec<DirectEvent>,
+}
+
+// ----------------------------------------------------------------------------
+// Points
+// ----------------------------------------------------------------------------
+
+/// Label, role and fractional position of every direct point of a grid, ordered by slew
+/// and then load so each point can size its window from the one before.
+pub fn direct_points(slews: usize, loads: usize) -> Vec<(String, Role, f64, f64)> {
+    let mut points: Vec<(String, Role, f64, f64)> = plan::sweep(slews, loads)
+        .into_iter()
+        .filter(|p| !p.is_fit_point())
+        .map(|p| (format!("({},{})", p.slew_index, p.load_index), Role::Grid, p.slew_index as f64, p.load_index as f64))
+        .collect();
+    let off_grid = |list: &[OffGridPoint], role: Role| -> Vec<(String, Role, f64, f64)> {
+        list.iter().map(|p| (p.name.to_string(), role, p.slew_position, p.load_position)).collect()
+    };
+    points.extend(off_grid(&plan::HELD_OUT, Role::HeldOut));
+    points.extend(off_grid(&plan::SELECTION, Role::Selection));
+    points.sort_by(|a, b| a.2.total_cmp(&b.2).then(a.3.total_cmp(&b.3)));
+    points
+}
+
+// ----------------------------------------------------------------------------
+// Direct runs
+// ----------------------------------------------------------------------------
+
+pub fn direct_file(setup: &Setup, cell: &str) -> PathBuf {
+    setup.build.join("verify").join(&setup.kit.corner).join(format!("{cell}.json"))
+}
+
+/// Testbench of the kit's subcircuit as it is, with no stage split and no stage meters.
+fn direct_bench(setup: &Setup, cell: &CellKit) -> Result<String> {
+    deck::event_bench(&BenchSpec {
+        kit: &setup.kit,
+        cell,
+        inputs: &cell.input_pins,
+        outputs: &cell.output_pins,
+        vdd: setup.levels.vdd,
+        temperature: setup.header.nom_temperature,
+        stages: &[],
+    })
+}
+
+pub fn run_direct(setup: &Setup, short_name: &str) -> Result<DirectRun> {
+    let cell = setup.kit.cell(short_name)?;
+    let time_scale = setup.header.time_scale()?;
+    let run_dir = setup.run_dir(short_name).join("direct");
+    let raw = setup.build.join("raw").join(&setup.kit.corner).join(format!("{short_name}.direct.json"));
+    let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &direct_bench(setup, &cell)?, &raw)?;
+    let logic_run = flow::run_logic(&mut session, setup, &cell)?;
+
+    let mut events = Vec::new();
+    for event in &logic_run.logic.events {
+        let grid = flow::event_grid(&cell, event)?;
+        let bench = EventBench::new(setup, &cell, &logic_run, event, &[])?;
+        let mut points: Vec<DirectPoint> = Vec::new();
+        let mut transients = 0;
+        for (label, role, slew_position, load_position) in direct_points(grid.slews.len(), grid.loads.len()) {
+            let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
+            let loads = flow::loads_at_position(setup, &cell, event, load_position)?;
+            let previous = points.last().map(|p| &p.result);
+            let expected = flow::expected_slew(slew, &loads, previous);
+            let indices = (slew_position.floor() as usize, load_position.floor() as usize);
+            let (result, spent) = bench.run_point(&mut session, slew, &loads, expected, indices, &format!("direct point {label}"))?;
+            transients += spent;
+            points.push(DirectPoint { label, role, slew_position, load_position, result });
+        }
+        let when = if event.when.is_empty() { "always" } else { &event.when };
+        eprintln!("ebbwatt: {short_name} direct runs of event {} when {when}, {transients} transients", event.pin);
+        events.push(DirectEvent {
+            pin: event.pin.clone(),
+            when: event.when.clone(),
+            outputs: event.outputs.iter().map(|(o, s)| (o.clone(), s.liberty().to_string())).collect(),
+            transients,
+            points,
+        });
+    }
+    session.finish()?;
+
+    let run = DirectRun { cell: cell.name.clone(), corner: setup.kit.corner.clone(), events };
+    let file = direct_file(setup, short_name);
+    std::fs::create_dir_all(file.parent().expect("direct file has a folder"))?;
+    std::fs::write(&file, serde_json::to_string_pretty(&run)?).with_context(|| format!("cannot write {}", file.display()))?;
+    Ok(run)
+}
+
+pub fn load_direct(setup: &Setup, short_name: &str) -> Result<DirectRun> {
+    let file = direct_file(setup, short_name);
+    let text = std::fs::read_to_string(&file)
+        .with_context(|| format!("no direct runs of {short_name}: cannot read {}", file.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("cannot read {}", file.display()))
+}
+
+// ----------------------------------------------------------------------------
+// Held-out energy
+// ----------------------------------------------------------------------------
+
+/// One toggle of one direct point against the written library.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EnergyError {
+    pub cell: String,
+    pub pin: String,
+    pub when: String,
+    pub label: String,
+    pub role: Role,
+    pub input_rising: bool,
+    pub written: f64,
+    pub direct: f64,
+    pub bound: f64,
+}
+
+impl EnergyError {
+    /// Error as a share of the gate's bound; above 1 misses.
+    pub fn share(&self) -> f64 {
+        (self.written - self.direct).abs() / self.bound
+    }
+}
+
+/// Written rise_power and fall_power, interpolated and summed over the outputs that each
+/// toggle switches, against the direct runs.
+pub fn energy_errors(library: &WrittenLibrary, run: &DirectRun) -> Result<Vec<EnergyError>> {
+    let mut errors = Vec::new();
+    for event in &run.events {
+        for point in &event.points {
+            for toggle in &point.result.toggles {
+                let mut written = 0.0;
+                for edge in &toggle.edges {
+                    let kind = if edge.rising { "rise_power" } else { "fall_power" };
+                    let table = library.power_table(&run.cell, &edge.output, &event.pin, &event.when, kind)?;
+                    let load = point
+                        .result
+                        .loads
+                        .iter()
+                        .find(|(pin, _)| *pin == edge.output)
+                        .map(|(_, load)| *load)
+                        .with_context(|| format!("direct point {} holds no load of {}", point.label, edge.output))?;
+                    if point.role == Role::HeldOut && table.has_index(point.result.slew, load) {
+                        bail!(
+                            "held-out point {} of {} event {} lies on an index of the written {kind} table (line {})",
+                            point.label,
+                            run.cell,
+                            event.pin,
+                            table.line
+                        );
+                    }
+                    written += table.at(point.result.slew, load)?;
+                }
+                errors.push(EnergyError {
+                    cell: run.cell.clone(),
+                    pin: event.pin.clone(),
+                    when: event.when.clone(),
+                    label: point.label.clone(),
+                    role: point.role,
+                    input_rising: toggle.input_rising,
+                    written,
+                    direct: toggle.internal_energy,
+                    bound: energy_bound(toggle.internal_energy),
+                });
+            }
+        }
+    }
+    Ok(errors)
+}
+
+/// The gated errors (unused grid points and held-out points) whose share is the largest,
+/// one per event, in the order the events first appear.
+pub fn worst_per_event(errors: &[EnergyError], roles: &[Role]) -> Vec<EnergyError> {
+    let mut worst: Vec<EnergyError> = Vec::new();
+    for error in errors.iter().filter(|e| roles.contains(&e.role)) {
+        match worst.iter_mut().find(|w| w.cell == error.cell && w.pin == error.pin && w.when == error.when) {
+            Some(slot) if error.share() > slot.share() => *slot = error.clone(),
+            Some(_) => {}
+            None => worst.push(error.clone()),
+        }
+    }
+    worst
+}
+
+/// Fails when any unused grid point or held-out point misses its bound.
+pub fn energy_gate(errors: &[EnergyError]) -> Result<()> {
+    if errors.is_empty() {
+        bail!("the held-out energy gate has no points to judge");
+    }
+    let misses: Vec<String> = worst_per_event(errors, &[Role::Grid, Role::HeldOut])
+        .iter()
+        .filter(|e| !(e.share() <= 1.0))
+        .map(|e| {
+            format!(
+                "{} event {} {} at {}, input {}: written {:.4} fJ, direct {:.4} fJ, {:.2} of the bound",
+                e.cell,
+                e.pin,
+                if e.when.is_empty() { "always" } else { &e.when },
+                e.label,
+                if e.input_rising { "rising" } else { "falling" },
+                e.written * 1e15,
+                e.direct * 1e15,
+                e.share()
+            )
+        })
+        .collect();
+    if !misses.is_empty() {
+        bail!("held-out energy gate missed:\n{}", misses.join("\n"));
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Held-out timing
+// ----------------------------------------------------------------------------
+
+// Held-out timing bound, max(5% of the value, 2 ps)
+pub const TIMING_BOUND_SHARE: f64 = 0.05;
+pub const TIMING_BOUND_FLOOR: f64 = 2e-12;
+
+pub fn timing_bound(value: f64) -> f64 {
+    (TIMING_BOUND_SHARE * value.abs()).max(TIMING_BOUND_FLOOR)
+}
+
+/// One delay or transition table of one timing group at one direct point.
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingError {
+    pub cell: String,
+    pub output: String,
+    pub related: String,
+    pub sense: String,
+    pub table: String,
+    pub label: String,
+    pub role: Role,
+    pub written: f64,
+    pub direct: f64,
+    pub bound: f64,
+}
+
+impl TimingError {
+    pub fn share(&self) -> f64 {
+        (self.written - self.direct).abs() / self.bound
+    }
+}
+
+/// Written delay and transition tables against the direct runs at the off-grid points. A
+/// timing group holds the largest value over the events of its sense, so the direct side
+/// is that largest value too.
+pub fn timing_errors(library: &WrittenLibrary, run: &DirectRun) -> Result<Vec<TimingError>> {
+    // (output, related, sense, table, label) -> role, slew, load, largest direct value
+    let mut largest: Vec<((String, String, String, &str, String), (Role, f64, f64, f64))> = Vec::new();
+    for event in &run.events {
+        for point in event.points.iter().filter(|p| p.role != Role::Grid) {
+            for toggle in &point.result.toggles {
+                for edge in &toggle.edges {
+                    let sense = event
+                        .outputs
+                        .iter()
+                        .find(|(output, _)| *output == edge.output)
+                        .map(|(_, sense)| sense.clone())
+                        .with_context(|| format!("event {} has no sense for {}", event.pin, edge.output))?;
+                    let load = point
+                        .result
+                        .loads
+                        .iter()
+                        .find(|(pin, _)| *pin == edge.output)
+                        .map(|(_, load)| *load)
+                        .with_context(|| format!("direct point {} holds no load of {}", point.label, edge.output))?;
+                    let (delay, transition) =
+                        if edge.rising { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
+                    for (table, value) in [(delay, edge.delay), (transition, edge.slew)] {
+                        let key = (edge.output.clone(), event.pin.clone(), sense.clone(), table, point.label.clone());
+                        match largest.iter_mut().find(|(k, _)| *k == key) {
+                            Some((_, slot)) => slot.3 = slot.3.max(value),
+                            None => largest.push((key, (point.role, point.result.slew, load, value))),
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    let mut errors = Vec::new();
+    for ((output, related, sense, table, label), (role, slew, load, direct)) in largest {
+        let written_table = library.timing_table(&run.cell, &output, &related, &sense, table)?;
+        if role == Role::HeldOut && written_table.has_index(slew, load) {
+            bail!("held-out point {label} of {} lies on an index of the written {table} table (line {})", run.cell, written_table.line);
+        }
+        errors.push(TimingError {
+            cell: run.cell.clone(),
+            output,
+            related,
+            sense,
+            table: table.to_string(),
+            label,
+            role,
+            written: written_table.at(slew, load)?,
+            direct,
+            bound: timing_bound(direct),
+        });
+    }
+    Ok(errors)
+}

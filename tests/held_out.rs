@@ -1,0 +1,169 @@
+// ============================================================================
+// held_out.rs : the held-out energy gate on a small written library
+// ============================================================================
+
+use ebbwatt::measure::{Edge, PointResult, Toggle, Window};
+use ebbwatt::verify::{self, DirectEvent, DirectPoint, DirectRun, Role};
+use ebbwatt::written::WrittenLibrary;
+
+const FJ: f64 = 1e-15;
+
+// The small library's rise_power is 100 fJ and its fall_power 10 fJ everywhere.
+fn library() -> WrittenLibrary {
+    WrittenLibrary::parse(&std::fs::read_to_string("tests/cases/held_out_small.lib").unwrap()).unwrap()
+}
+
+fn toggle(input_rising: bool, energy: f64) -> Toggle {
+    Toggle {
+        input_rising,
+        edges: vec![Edge { output: "Y".into(), rising: !input_rising, delay: 50e-12, slew: 40e-12 }],
+        supply_energy: 0.0,
+        leakage_energy: 0.0,
+        load_energy: 0.0,
+        internal_energy: energy,
+        meter_internal_energy: energy,
+        input_capacitance: 1.0 * FJ,
+        stages: vec![],
+    }
+}
+
+/// A direct point at 0.1 ns and 10 fF whose falling output draws `fall` and rising output `rise`.
+fn point(label: &str, role: Role, fall: f64, rise: f64) -> DirectPoint {
+    let window = Window { t1: 0.0, t2: 0.0, t3: 0.0, t4: 0.0, end: 0.0, stop: 1.0, step: 0.0 };
+    DirectPoint {
+        label: label.into(),
+        role,
+        slew_position: 0.5,
+        load_position: 0.5,
+        result: PointResult {
+            slew_index: 0,
+            load_index: 0,
+            slew: 0.1e-9,
+            loads: vec![("Y".into(), 10e-15)],
+            window,
+            toggles: vec![toggle(true, fall), toggle(false, rise)],
+        },
+    }
+}
+
+fn run(points: Vec<DirectPoint>) -> DirectRun {
+    DirectRun {
+        cell: "small_inv".into(),
+        corner: "tt".into(),
+        events: vec![DirectEvent {
+            pin: "A".into(),
+            when: String::new(),
+            outputs: vec![("Y".into(), "negative_unate".into())],
+            transients: points.len(),
+            points,
+        }],
+    }
+}
+
+fn gate(points: Vec<DirectPoint>) -> anyhow::Result<()> {
+    verify::energy_gate(&verify::energy_errors(&library(), &run(points))?)
+}
+
+#[test]
+fn just_inside_and_past_five_percent() {
+    // 100 fJ written: 4.76 fJ allowed against 95.2 fJ, 4.765 fJ against 95.3 fJ
+    assert!(gate(vec![point("(1,1)", Role::Grid, 10.0 * FJ, 95.3 * FJ)]).is_ok());
+    let error = format!("{:#}", gate(vec![point("(1,1)", Role::Grid, 10.0 * FJ, 95.2 * FJ)]).unwrap_err());
+    assert!(error.contains("(1,1)") && error.contains("95.2000"), "{error}");
+}
+
+#[test]
+fn just_inside_and_past_one_femtojoule() {
+    assert!(gate(vec![point("H1", Role::HeldOut, 9.01 * FJ, 100.0 * FJ)]).is_ok());
+    assert!(gate(vec![point("H1", Role::HeldOut, 8.99 * FJ, 100.0 * FJ)]).is_err());
+}
+
+#[test]
+fn selection_points_are_reported_and_not_judged() {
+    assert!(gate(vec![point("S1", Role::Selection, 5.0 * FJ, 100.0 * FJ), point("(0,1)", Role::Grid, 10.0 * FJ, 100.0 * FJ)]).is_ok());
+}
+
+#[test]
+fn worst_is_the_larger_share_in_both_orders() {
+    // 0.5 fJ and 0.8 fJ off the 10 fJ fall_power, against the 1 fJ floor
+    let small = point("(1,2)", Role::Grid, 10.5 * FJ, 100.0 * FJ);
+    let large = point("H2", Role::HeldOut, 9.2 * FJ, 100.0 * FJ);
+    for points in [vec![small.clone(), large.clone()], vec![large, small]] {
+        let errors = verify::energy_errors(&library(), &run(points)).unwrap();
+        let worst = verify::worst_per_event(&errors, &[Role::Grid, Role::HeldOut]);
+        assert_eq!(worst.len(), 1);
+        assert_eq!(worst[0].label, "H2");
+        assert!((worst[0].share() - 0.8).abs() < 1e-9, "{}", worst[0].share());
+    }
+}
+
+#[test]
+fn missing_table_or_garbled_number_fails() {
+    let text = std::fs::read_to_string("tests/cases/held_out_small.lib").unwrap();
+    let point = || vec![point("(1,1)", Role::Grid, 10.0 * FJ, 100.0 * FJ)];
+
+    let without_fall = text.replacen("fall_power (\"energy_2x2\")", "leakage_table (\"energy_2x2\")", 1);
+    let error = verify::energy_errors(&WrittenLibrary::parse(&without_fall).unwrap(), &run(point())).unwrap_err();
+    assert!(format!("{error:#}").contains("fall_power"), "{error:#}");
+
+    let garbled = text.replacen("\"0.1, 0.1\"", "\"0.1, 0.1x\"", 1);
+    let error = verify::energy_errors(&WrittenLibrary::parse(&garbled).unwrap(), &run(point())).unwrap_err();
+    assert!(format!("{error:#}").contains("0.1x"), "{error:#}");
+
+    let without_group = text.replacen("internal_power ()", "internal_power_x ()", 1);
+    assert!(verify::energy_errors(&WrittenLibrary::parse(&without_group).unwrap(), &run(point())).is_err());
+    assert!(verify::energy_gate(&[]).is_err());
+}
+
+#[test]
+fn held_out_point_on_a_written_index_fails() {
+    let mut on_index = point("H3", Role::HeldOut, 10.0 * FJ, 100.0 * FJ);
+    on_index.result.slew = 1.0e-9;
+    let error = verify::energy_errors(&library(), &run(vec![on_index])).unwrap_err();
+    assert!(format!("{error:#}").contains("lies on an index"), "{error:#}");
+}
+
+// ----------------------------------------------------------------------------
+// One error of the landed run by hand
+// ----------------------------------------------------------------------------
+
+#[test]
+fn clkinv_8_error_at_h2_by_hand() {
+    use ebbwatt::liberty_reader::parse_liberty;
+
+    let text = std::fs::read_to_string("build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib")
+        .expect("written library (run `make lib` first)");
+    let direct: DirectRun = serde_json::from_str(
+        &std::fs::read_to_string("build/verify/tt_025C_1v80/clkinv_8.json").expect("direct runs (run `make lib` first)"),
+    )
+    .unwrap();
+    let point = direct.events[0].points.iter().find(|p| p.label == "H2").unwrap();
+    let toggle = &point.result.toggles[0];
+    assert!(toggle.input_rising && !toggle.edges[0].rising);
+
+    // fall_power of clkinv_8 read straight from the tree; the header gives ns, pF and V
+    let library = parse_liberty(&text).unwrap();
+    let cell = library.groups("cell").find(|c| c.name() == Some("sky130_fd_sc_hd__clkinv_8")).unwrap();
+    let pin = cell.groups("pin").find(|p| p.name() == Some("Y")).unwrap();
+    let table = pin.groups("internal_power").next().unwrap().groups("fall_power").next().unwrap();
+    let slews = table.numbers("index_1").unwrap();
+    let loads = table.numbers("index_2").unwrap();
+    let values = table.table("values").unwrap();
+
+    // H2 lies in slew interval 3 and load interval 4
+    let (slew, load) = (point.result.slew * 1e9, point.result.loads[0].1 * 1e12);
+    assert!(slew > slews[3] && slew < slews[4] && load > loads[4] && load < loads[5], "({slew}, {load})");
+    let x = (slew - slews[3]) / (slews[4] - slews[3]);
+    let y = (load - loads[4]) / (loads[5] - loads[4]);
+    let picojoules = (1.0 - x) * (1.0 - y) * values[3][4] + (1.0 - x) * y * values[3][5] + x * (1.0 - y) * values[4][4] + x * y * values[4][5];
+    let hand = picojoules * 1e-12;
+
+    let written = WrittenLibrary::parse(&text).unwrap();
+    let errors = verify::energy_errors(&written, &direct).unwrap();
+    let error = errors.iter().find(|e| e.label == "H2" && e.input_rising).unwrap();
+    println!("H2, input rising: hand {hand:e} J, gate {:e} J, direct {:e} J", error.written, error.direct);
+    assert!((error.written - hand).abs() < 1e-6 * hand.abs(), "gate {:e} J, hand {hand:e} J", error.written);
+    assert_eq!(error.direct, toggle.internal_energy);
+    let share = (hand - toggle.internal_energy).abs() / (0.05 * toggle.internal_energy.abs()).max(1e-15);
+    assert!((error.share() - share).abs() < 1e-6, "{} against {share}", error.share());
+}

@@ -1,0 +1,321 @@
+// ============================================================================
+// surrogate.rs : slew spline and energy surrogate fits
+// ============================================================================
+
+use ebbwatt::measure::energy_bound;
+use ebbwatt::surrogate::{self, crowbar_energy_of_pair, FitPoint, SlewSpline, Surrogate};
+use serde::Deserialize;
+use std::path::Path;
+
+// Share of the full swing between the 20% and 80% slew thresholds
+const RAMP_SHARE: f64 = 0.6;
+
+// Grid indices of the fit points
+const FIT_INDICES: [usize; 3] = [0, 3, 6];
+
+// Kit grid of clkinv_8, ramps in s and loads in F
+const RAMPS: [f64; 3] = [1e-11 / RAMP_SHARE, 1.22e-10 / RAMP_SHARE, 1.5e-9 / RAMP_SHARE];
+const LOADS: [f64; 3] = [5e-16, 2.63e-14, 1.38154e-12];
+
+// Finding R3-1, light-load slew against the measured one
+const LIGHT_LOAD_INDICES: [usize; 2] = [0, 1];
+const SLEW_FACTOR: f64 = 1.5;
+
+// ----------------------------------------------------------------------------
+// Sweep cases
+// ----------------------------------------------------------------------------
+
+#[derive(Deserialize)]
+struct Sweep {
+    cell: String,
+    events: Vec<SweepEvent>,
+}
+
+#[derive(Deserialize)]
+struct SweepEvent {
+    pin: String,
+    when: String,
+    points: Vec<SweepPoint>,
+}
+
+#[derive(Deserialize)]
+struct SweepPoint {
+    slew_index: usize,
+    load_index: usize,
+    slew: f64,
+    load: f64,
+    toggles: Vec<SweepToggle>,
+}
+
+#[derive(Deserialize)]
+struct SweepToggle {
+    input_rising: bool,
+    output_slew: f64,
+    internal_energy: f64,
+}
+
+fn sweep(cell: &str) -> Sweep {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/cases/surrogate_{cell}_sweep.json"));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    serde_json::from_str(&text).unwrap_or_else(|error| panic!("{}: {error}", path.display()))
+}
+
+impl SweepPoint {
+    fn fit_point(&self, toggle: usize) -> FitPoint {
+        FitPoint {
+            ramp: self.slew / RAMP_SHARE,
+            load: self.load,
+            energy: self.toggles[toggle].internal_energy,
+            output_slew: self.toggles[toggle].output_slew,
+        }
+    }
+
+    fn is_fit_point(&self) -> bool {
+        FIT_INDICES.contains(&self.slew_index) && FIT_INDICES.contains(&self.load_index)
+    }
+}
+
+fn fit_points(event: &SweepEvent, toggle: usize) -> Vec<FitPoint> {
+    let points: Vec<FitPoint> = event.points.iter().filter(|p| p.is_fit_point()).map(|p| p.fit_point(toggle)).collect();
+    assert_eq!(points.len(), 9, "fit points of pin {} when '{}'", event.pin, event.when);
+    points
+}
+
+// ----------------------------------------------------------------------------
+// Synthetic data
+// ----------------------------------------------------------------------------
+
+struct Truth {
+    a: f64,
+    k: f64,
+    n: f64,
+    alpha: f64,
+    q: f64,
+    beta: f64,
+}
+
+impl Truth {
+    fn energy(&self, ramp: f64, output_slew: f64) -> f64 {
+        let x = self.alpha * ramp / output_slew;
+        let cut = x.powf(self.n) / (1.0 + x.powf(self.n));
+        self.a + self.k * ramp * cut + self.q / (1.0 + self.beta * ramp / output_slew)
+    }
+}
+
+/// A made-up output slew that grows with both ramp and load.
+fn made_up_slew(ramp: f64, load: f64) -> f64 {
+    3e-12 + (0.3 * ramp).hypot(850.0 * load)
+}
+
+fn synthetic_points(truth: &Truth) -> Vec<FitPoint> {
+    let mut points = Vec::new();
+    for ramp in RAMPS {
+        for load in LOADS {
+            let output_slew = made_up_slew(ramp, load);
+            points.push(FitPoint { ramp, load, energy: truth.energy(ramp, output_slew), output_slew });
+        }
+    }
+    points
+}
+
+fn parameters(surrogate: &Surrogate) -> [(&'static str, f64); 6] {
+    [
+        ("a", surrogate.a),
+        ("k", surrogate.k),
+        ("n", surrogate.n),
+        ("alpha", surrogate.alpha),
+        ("q", surrogate.q),
+        ("beta", surrogate.beta),
+    ]
+}
+
+// ----------------------------------------------------------------------------
+// Fit on known parameters
+// ----------------------------------------------------------------------------
+
+#[test]
+fn fit_recovers_known_parameters() {
+    let truth = Truth { a: -20e-15, k: 6e-6, n: 2.0, alpha: 0.5, q: 8e-15, beta: 0.3 };
+    let points = synthetic_points(&truth);
+    let surrogate = surrogate::fit(&points, 4e-6).unwrap();
+
+    let expected = [truth.a, truth.k, truth.n, truth.alpha, truth.q, truth.beta];
+    for ((name, got), want) in parameters(&surrogate).into_iter().zip(expected) {
+        assert!((got / want - 1.0).abs() < 1e-6, "{name} fitted {got:e} against {want:e}");
+    }
+    for point in &points {
+        let predicted = surrogate.energy(point.ramp, point.load).unwrap();
+        assert!(
+            (predicted - point.energy).abs() < 1e-3 * energy_bound(point.energy),
+            "at {:e} s, {:e} F the fit gives {predicted:e} J against {:e} J",
+            point.ramp,
+            point.load,
+            point.energy
+        );
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Slew spline
+// ----------------------------------------------------------------------------
+
+#[test]
+fn spline_is_exact_at_nodes_and_positive_between() {
+    let truth = Truth { a: 0.0, k: 1e-6, n: 1.0, alpha: 1.0, q: 0.0, beta: 1.0 };
+    let points = synthetic_points(&truth);
+    let spline = SlewSpline::through(&points).unwrap();
+
+    for point in &points {
+        let slew = spline.output_slew(point.ramp, point.load).unwrap();
+        assert!((slew / point.output_slew - 1.0).abs() < 1e-9, "node slew {slew:e} s against {:e} s", point.output_slew);
+    }
+
+    // Half a span past the nodes on every side
+    let steps = 40;
+    let (ramp_low, ramp_high) = (RAMPS[0].ln(), RAMPS[2].ln());
+    let (load_low, load_high) = (LOADS[0].ln(), LOADS[2].ln());
+    for i in 0..=steps {
+        for j in 0..=steps {
+            let ramp_share = -0.5 + 2.0 * i as f64 / steps as f64;
+            let load_share = -0.5 + 2.0 * j as f64 / steps as f64;
+            let ramp = (ramp_low + ramp_share * (ramp_high - ramp_low)).exp();
+            let load = (load_low + load_share * (load_high - load_low)).exp();
+            let slew = spline.output_slew(ramp, load).unwrap();
+            assert!(slew.is_finite() && slew > 0.0, "slew {slew:e} s at {ramp:e} s, {load:e} F");
+        }
+    }
+}
+
+#[test]
+fn clkinv_8_light_load_slews_follow_the_sweep() {
+    let sweep = sweep("clkinv_8");
+    let event = &sweep.events[0];
+    for toggle in 0..2 {
+        let spline = SlewSpline::through(&fit_points(event, toggle)).unwrap();
+        let mut worst = 1.0f64;
+        for point in event.points.iter().filter(|p| LIGHT_LOAD_INDICES.contains(&p.load_index)) {
+            let measured = point.toggles[toggle].output_slew;
+            let slew = spline.output_slew(point.slew / RAMP_SHARE, point.load).unwrap();
+            worst = worst.max(slew / measured).max(measured / slew);
+            assert!(
+                slew > 0.0 && slew < SLEW_FACTOR * measured && measured < SLEW_FACTOR * slew,
+                "{} input rising {}, slew {} load {}: spline {slew:e} s against measured {measured:e} s",
+                sweep.cell,
+                point.toggles[toggle].input_rising,
+                point.slew_index,
+                point.load_index
+            );
+        }
+        println!("{} input rising {}: worst light-load slew ratio {worst:.3}", sweep.cell, toggle == 0);
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Parameter signs and refusals
+// ----------------------------------------------------------------------------
+
+#[test]
+fn energy_falling_with_ramp_keeps_parameters_positive() {
+    let mut points = Vec::new();
+    for ramp in RAMPS {
+        for load in LOADS {
+            let energy = 40e-15 * (-ramp / 0.5e-9).exp() + 0.2 * 1.8 * 1.8 * load.min(1e-14);
+            points.push(FitPoint { ramp, load, energy, output_slew: made_up_slew(ramp, load) });
+        }
+    }
+    match surrogate::fit(&points, 6e-6) {
+        Ok(surrogate) => {
+            println!("falling energy fitted with {:?}", parameters(&surrogate));
+            for (name, value) in parameters(&surrogate).into_iter().filter(|(name, _)| !matches!(*name, "a" | "q")) {
+                assert!(value.is_finite() && value > 0.0, "{name} fitted {value:e}, expected a positive number");
+            }
+        }
+        Err(error) => println!("falling energy refused: {error:#}"),
+    }
+}
+
+#[test]
+fn bad_point_sets_are_refused() {
+    let truth = Truth { a: -20e-15, k: 6e-6, n: 2.0, alpha: 0.5, q: 8e-15, beta: 0.3 };
+    let points = synthetic_points(&truth);
+
+    let short = surrogate::fit(&points[..8], 6e-6);
+    assert!(short.is_err(), "eight points gave {short:?}");
+
+    let mut not_a_number = points.clone();
+    not_a_number[4].energy = f64::NAN;
+    let result = surrogate::fit(&not_a_number, 6e-6);
+    assert!(result.is_err(), "a NaN energy gave {result:?}");
+
+    let mut zero_slew = points.clone();
+    zero_slew[2].output_slew = 0.0;
+    let result = surrogate::fit(&zero_slew, 6e-6);
+    assert!(result.is_err(), "a zero output slew gave {result:?}");
+}
+
+// ----------------------------------------------------------------------------
+// Held-out error on the sweeps
+// ----------------------------------------------------------------------------
+
+/// Crowbar energy per second of ramp from the gains and thresholds of the project's DC sweeps.
+fn k_start(cell: &str) -> f64 {
+    match cell {
+        "sky130_fd_sc_hd__clkinv_8" => {
+            crowbar_energy_of_pair(158e-6 * 8.0 * 0.42 / 0.15, 0.659, 41.5e-6 * 12.0 * 1.0 / 0.15, 0.786, 1.8, 1.0)
+        }
+        "sky130_fd_sc_hd__xnor2_1" => {
+            crowbar_energy_of_pair(156.7e-6 * 0.65 / 0.15, 0.652, 41.5e-6 * 1.0 / 0.15, 0.786, 1.8, 1.0)
+        }
+        other => panic!("no crowbar start for {other}"),
+    }
+}
+
+#[test]
+#[ignore]
+fn held_out_error_of_the_sweeps() {
+    println!(
+        "{:<28} {:<6} {:<9} {:>10} {:>12} {:>12} {:>12} {:>10}",
+        "series", "input", "k J/s", "fit worst", "held worst", "at slew,load", "model fJ", "sim fJ"
+    );
+    for cell in ["clkinv_8", "xnor2_1"] {
+        let sweep = sweep(cell);
+        let start = k_start(&sweep.cell);
+        for event in &sweep.events {
+            for toggle in 0..2 {
+                let name = format!("{cell} {} when '{}'", event.pin, event.when);
+                let direction = if event.points[0].toggles[toggle].input_rising { "rise" } else { "fall" };
+                let surrogate = match surrogate::fit(&fit_points(event, toggle), start) {
+                    Ok(surrogate) => surrogate,
+                    Err(error) => {
+                        println!("{name:<28} {direction:<6} fit failed: {error:#}");
+                        continue;
+                    }
+                };
+
+                let mut fit_worst = 0.0f64;
+                let mut held_worst = (0.0f64, 0, 0, 0.0, 0.0);
+                for point in &event.points {
+                    let fit_point = point.fit_point(toggle);
+                    let model = surrogate.energy(fit_point.ramp, fit_point.load).unwrap();
+                    let error = (model - fit_point.energy).abs() / energy_bound(fit_point.energy);
+                    if point.is_fit_point() {
+                        fit_worst = fit_worst.max(error);
+                    } else if error > held_worst.0 {
+                        held_worst = (error, point.slew_index, point.load_index, model, fit_point.energy);
+                    }
+                }
+                println!(
+                    "{name:<28} {direction:<6} {start:<9.2e} {fit_worst:>10.3} {:>12.3} {:>12} {:>12.3} {:>10.3}",
+                    held_worst.0,
+                    format!("{},{}", held_worst.1, held_worst.2),
+                    held_worst.3 * 1e15,
+                    held_worst.4 * 1e15
+                );
+                println!(
+                    "    a {:.3e} k {:.3e} n {:.3e} alpha {:.3e} q {:.3e} beta {:.3e}",
+                    surrogate.a, surrogate.k, surrogate.n, surrogate.alpha, surrogate.q, surrogate.beta
+                );
+            }
+        }
+    }
+}
