@@ -14,8 +14,7 @@ build:
 	$(CARGO) build --release --locked
 
 lib: build
-	$(EBBWATT) lib --corner $(CORNER)
-	$(EBBWATT) verify --corner $(CORNER)
+	$(EBBWATT) lib --corner $(CORNER) --pending signoff/pending
 
 check: lib
 	$(CARGO) test --release --locked

@@ -188,3 +188,37 @@ The repairs to the window of Section 2 of the datasheet changed three measuremen
      - The run summary counts retries per event (one on xnor2_1 in the run of Section 4 of the datasheet, where VNB had not settled). The budget row and the cap are not built yet, row unbuilt:budget:retries.
 
 The reviewer found sound, in every ordinary toggle it ran, that the current rule passed at the first window with an end current at most 0.06% of the excursion, far above ngspice's 1e-12 A floor, and that the residual rule owed at most 0.002 fJ. With the measured swing removed, internal energy stayed within 0.003 fJ from one to eight times the window (52.4495 fJ on clkinv_8 at 10 ps and 1381.5 fF), and the removed load energy equals C·V_dd² when the output reaches its rail. The 1 fJ floor kept the residual bound from depending on the energy it judges in every case run.
+
+6 Findings of Revision 3
+========================
+
+Revision 3 of the plan changed the surrogate after measurement, and its review raised the findings R3-1 to R3-10 of the design review of the plan. The five that bear on the surrogate, its points and the held-out gates are built into the verify step now. Each is listed in the following table with the test or run that covers it. R3-6 to R3-10 concern the stage-model study and ebufn_4 and are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - No.
+     - Finding
+     - Fix as built
+     - Covered by
+   * - R3-1
+     - A thin-plate spline of the output slew itself undershoots below zero at light loads of clkinv_8 (-74 ps at 10 ps and 7 fF), so the cut-off and coupling terms turn to NaN or a pole.
+     - The spline interpolates ln τ_o in (ln τ, ln C), with each log axis scaled to the span of the fit points. A τ_o or energy that is not finite fails the event, and the table refinement fails on a value that is not finite.
+     - tests/surrogate.rs on clkinv_8's nine fit slews (committed case from the project's own run): every light-load grid point within 1.27 of the swept slew. The refinement test of src/tables.rs feeds a NaN.
+   * - R3-2
+     - The levenberg-marquardt crate has no bounds, so an unbounded fit can return a negative k or n and reproduce a wrong energy.
+     - k is fitted as ln(k/k_start) and n, α and β as their logarithms, from 81 fixed starts.
+     - tests/surrogate.rs gives data that falls steeply with τ and gets positive parameters back.
+   * - R3-3
+     - Held-out points at geometric midpoints become table nodes after refinement and then measure nothing.
+     - H1 to H3 and S1 to S3 sit at 0.3 and 0.7 of logarithmic intervals. The verify step fails when a held-out point's slew or load equals an index of the written table it is judged on.
+     - tests/held_out.rs moves H3 onto a written index and expects the failure. src/plan.rs tests the fractions of every off-grid point.
+   * - R3-4
+     - Forms and placements were judged on the gate's own points.
+     - The gate judges the 40 unused grid points and H1 to H3, and S1 to S3 are run and reported beside them without deciding anything. One form is in use, so no choice has been made on S1 to S3 yet. The committed file that would fix a form per class is not written, row unbuilt:surrogate:form_classes. The form was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate on those two cells is not free of that choice.
+     - reports/tt_025C_1v80/held_out.md lists the selection results beside the gated ones.
+   * - R3-5
+     - Probes and refinement had no budget, and all corners of every cell do not fit CI.
+     - Timing refinement from probes is not built, row unbuilt:timing:refinement. The direct runs cost 46 transients per event and are counted in the held-out report.
+     - The CI wall time is given in each closing note.

@@ -11,7 +11,10 @@ use crate::measure::{self, Levels, PointResult, PointSpec, SupplyCurrents, Windo
 use crate::netlist::{self, Stage, Subcircuit};
 use crate::ngspice::Simulator;
 use crate::pairs::{self, EventPairs};
+use crate::pairs::LawSetting;
 use crate::plan;
+use crate::surrogate::{crowbar_energy_of_pair, fit, FitPoint, Surrogate};
+use crate::tables;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
@@ -90,6 +93,7 @@ pub struct CellRun {
     pub events: Vec<EventRun>,
     pub devices: Vec<DeviceParameters>,
     pub pairs: Vec<EventPairs>,
+    pub surrogates: Vec<EventSurrogate>,
     pub model: CellModel,
 }
 
@@ -431,7 +435,70 @@ fn power_grid(cell: &CellKit, output: &str, related: &str, sweep: &Grid) -> Resu
     Ok(power.clone())
 }
 
-pub fn build_model(setup: &Setup, cell: &CellKit, logic_run: &LogicRun, events: &[EventRun]) -> Result<CellModel> {
+// ----------------------------------------------------------------------------
+// Surrogate fits
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct ToggleSurrogate {
+    pub input_rising: bool,
+    pub k_start: f64,
+    pub surrogate: Surrogate,
+    /// Worst error at the nine fit points as a share of the bound
+    pub fit_share: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct EventSurrogate {
+    pub pin: String,
+    pub when: String,
+    pub toggles: Vec<ToggleSurrogate>,
+}
+
+/// Fits both toggles of an event to its nine fit points. k starts from the crowbar law
+/// of the stages that the input ramp drives.
+pub fn fit_event(levels: &Levels, run: &EventRun, pairs: &EventPairs) -> Result<EventSurrogate> {
+    let mut toggles = Vec::new();
+    for (toggle, split) in pairs.toggles.iter().enumerate() {
+        let mut points = Vec::new();
+        for point in run.points.iter().filter(|p| plan::GridPoint { slew_index: p.slew_index, load_index: p.load_index }.is_fit_point()) {
+            let values = &point.toggles[toggle];
+            points.push(FitPoint {
+                ramp: point.slew / levels.ramp_share,
+                load: point.loads.iter().map(|l| l.1).fold(0.0, f64::max),
+                energy: values.internal_energy,
+                output_slew: values.edges.iter().map(|e| e.slew).fold(0.0, f64::max),
+            });
+        }
+        let k_start: f64 = split
+            .laws
+            .iter()
+            .filter_map(|law| match law {
+                LawSetting::Law(law) => Some(crowbar_energy_of_pair(law.beta_n, law.threshold_n, law.beta_p, law.threshold_p, levels.vdd, 1.0)),
+                _ => None,
+            })
+            .sum();
+        if !(k_start > 0.0) {
+            bail!("no stage driven by the input ramp gives a crowbar law to start k from");
+        }
+        let surrogate = fit(&points, k_start)?;
+        let mut fit_share: f64 = 0.0;
+        for point in &points {
+            let error = (surrogate.energy(point.ramp, point.load)? - point.energy).abs();
+            fit_share = fit_share.max(error / measure::energy_bound(point.energy));
+        }
+        toggles.push(ToggleSurrogate { input_rising: toggle == 0, k_start, surrogate, fit_share });
+    }
+    Ok(EventSurrogate { pin: run.pin.clone(), when: run.when.clone(), toggles })
+}
+
+pub fn build_model(
+    setup: &Setup,
+    cell: &CellKit,
+    logic_run: &LogicRun,
+    events: &[EventRun],
+    surrogates: &[EventSurrogate],
+) -> Result<CellModel> {
     let time_scale = setup.header.time_scale()?;
     let cap_scale = setup.header.cap_scale()?;
     let energy_scale = cap_scale * 1.0;
@@ -476,29 +543,39 @@ pub fn build_model(setup: &Setup, cell: &CellKit, logic_run: &LogicRun, events: 
             timing.push(arc);
         }
 
-        // internal power, one group per event and output
+        // internal power, one group per event and output, from the surrogate
         let mut power = Vec::new();
         for (index, event) in logic.events.iter().enumerate() {
-            if !event.outputs.iter().any(|(o, _)| o == name) {
+            let Some(sense) = event.outputs.iter().find(|(o, _)| o == name).map(|(_, sense)| *sense) else {
                 continue;
+            };
+            if event.outputs.len() != 1 {
+                bail!("{} event on {} switches {} outputs; surrogate tables of such toggles are not built", cell.name, event.pin, event.outputs.len());
             }
             let sweep_grid = &cell.arc(name, &event.pin)?.timing;
             let grid = power_grid(cell, name, &event.pin, sweep_grid)?;
-            let mut rise_power = empty_table(&grid);
-            let mut fall_power = empty_table(&grid);
-            for point in &events[index].points {
-                for toggle in &point.toggles {
-                    let Some(edge) = toggle.edges.iter().find(|e| e.output == *name) else {
-                        continue;
-                    };
-                    let share = toggle.internal_energy / toggle.edges.len() as f64 / energy_scale;
-                    let table = if edge.rising { &mut rise_power } else { &mut fall_power };
-                    table.values[point.slew_index][point.load_index] = share;
+            let context = || format!("{} power {} to {name}", cell.name, event.pin);
+            let mut rise_power = None;
+            let mut fall_power = None;
+            for (toggle, fitted) in surrogates[index].toggles.iter().enumerate() {
+                let value = |slew: f64, load: f64| -> Result<f64> {
+                    let ramp = slew * time_scale / setup.levels.ramp_share;
+                    Ok(fitted.surrogate.energy(ramp, load * cap_scale)? / energy_scale)
+                };
+                let bound = |value: f64| measure::energy_bound(value * energy_scale) / energy_scale;
+                let (slews, loads) = tables::refine(&grid.slews, &grid.loads, &value, &bound).with_context(context)?;
+                let values = tables::fill(&slews, &loads, &value).with_context(context)?;
+                let table = Table { slews, loads, values };
+                table.check().with_context(context)?;
+                if measure::output_rises(sense, toggle) {
+                    rise_power = Some(table);
+                } else {
+                    fall_power = Some(table);
                 }
             }
-            for table in [&rise_power, &fall_power] {
-                table.check().with_context(|| format!("{} power {} to {name}", cell.name, event.pin))?;
-            }
+            let (Some(rise_power), Some(fall_power)) = (rise_power, fall_power) else {
+                bail!("{}: the two toggles do not give one rising and one falling output", context());
+            };
             power.push(PowerGroup { related: event.pin.clone(), when: event.when.clone(), rise_power, fall_power });
         }
 
@@ -612,7 +689,13 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
         split.push(parts);
     }
 
-    let model = build_model(setup, &cell, &logic_run, &events)?;
+    let mut surrogates = Vec::new();
+    for (run, parts) in events.iter().zip(&split) {
+        let fitted = fit_event(&setup.levels, run, parts)
+            .with_context(|| format!("surrogate of {} event {} {}", cell.name, run.pin, run.when))?;
+        surrogates.push(fitted);
+    }
+    let model = build_model(setup, &cell, &logic_run, &events, &surrogates)?;
     let run = CellRun {
         cell: cell.name.clone(),
         corner: setup.kit.corner.clone(),
@@ -622,6 +705,7 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
         events,
         devices: device_parameters,
         pairs: split,
+        surrogates,
         model,
     };
     let file = setup.cell_file(short_name);

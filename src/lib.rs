@@ -19,5 +19,6 @@ pub mod pending;
 pub mod plan;
 pub mod report;
 pub mod surrogate;
+pub mod tables;
 pub mod verify;
 pub mod written;

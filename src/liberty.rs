@@ -208,15 +208,19 @@ pub fn write_library(corner: &str, header: &Header, cells: &[CellModel], command
     for cell in cells {
         for output in &cell.outputs {
             for arc in &output.timing {
-                let name = template_name("delay", &arc.cell_rise);
-                if !delay_templates.iter().any(|(n, _)| *n == name) {
-                    delay_templates.push((name, arc.cell_rise.clone()));
+                for table in [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition] {
+                    let name = template_name("delay", table);
+                    if !delay_templates.iter().any(|(n, _)| *n == name) {
+                        delay_templates.push((name, table.clone()));
+                    }
                 }
             }
             for group in &output.power {
-                let name = template_name("energy", &group.rise_power);
-                if !power_templates.iter().any(|(n, _)| *n == name) {
-                    power_templates.push((name, group.rise_power.clone()));
+                for table in [&group.rise_power, &group.fall_power] {
+                    let name = template_name("energy", table);
+                    if !power_templates.iter().any(|(n, _)| *n == name) {
+                        power_templates.push((name, table.clone()));
+                    }
                 }
             }
         }

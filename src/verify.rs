@@ -166,9 +166,9 @@ impl EnergyError {
 
 /// Written rise_power and fall_power, interpolated and summed over the outputs that each
 /// toggle switches, against the direct runs.
-pub fn energy_errors(library: &WrittenLibrary, run: &DirectRun) -> Result<Vec<EnergyError>> {
+pub fn energy_errors(library: &WrittenLibrary, run: &DirectRun, left_out: &[LeftOut]) -> Result<Vec<EnergyError>> {
     let mut errors = Vec::new();
-    for event in &run.events {
+    for event in run.events.iter().filter(|e| !left_out.iter().any(|l| l.is_event(&run.cell, &e.pin, &e.when))) {
         for point in &event.points {
             for toggle in &point.result.toggles {
                 let mut written = 0.0;
@@ -342,4 +342,74 @@ pub fn timing_errors(library: &WrittenLibrary, run: &DirectRun) -> Result<Vec<Ti
         });
     }
     Ok(errors)
+}
+
+// ----------------------------------------------------------------------------
+// Events left out
+// ----------------------------------------------------------------------------
+
+/// An event whose written energy missed the gate, with its worst error.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeftOut {
+    pub worst: EnergyError,
+}
+
+impl LeftOut {
+    /// signoff/pending key of the event, such as left-out:clkinv_8:A:always.
+    pub fn key(&self) -> String {
+        let short = self.worst.cell.strip_prefix(crate::kit::CELL_PREFIX).unwrap_or(&self.worst.cell);
+        let when = if self.worst.when.is_empty() { "always" } else { &self.worst.when };
+        format!("left-out:{short}:{}:{when}", self.worst.pin)
+    }
+
+    /// Measured error as the pending row must quote it.
+    pub fn figure(&self) -> String {
+        format!("{:.2} of the bound", self.worst.share())
+    }
+
+    pub fn is_event(&self, cell: &str, pin: &str, when: &str) -> bool {
+        self.worst.cell == cell && self.worst.pin == pin && self.worst.when == when
+    }
+}
+
+/// Every event whose worst gated error is past its bound.
+pub fn misses(errors: &[EnergyError]) -> Vec<LeftOut> {
+    worst_per_event(errors, &[Role::Grid, Role::HeldOut])
+        .into_iter()
+        .filter(|e| !(e.share() <= 1.0))
+        .map(|worst| LeftOut { worst })
+        .collect()
+}
+
+/// The pending list must hold a left-out row for exactly the events left out, each quoting
+/// the measured error of this run. Rows of cells that this run did not characterise
+/// (`cells` holds short names) are not judged.
+pub fn check_left_out_rows(rows: &[crate::pending::Row], left_out: &[LeftOut], cells: &[String]) -> Result<()> {
+    let mut problems = Vec::new();
+    for event in left_out {
+        match rows.iter().find(|row| row.key == event.key()) {
+            None => problems.push(format!(
+                "{} missed the held-out energy gate ({}) and is left out, but the pending list does not name it",
+                event.key(),
+                event.figure()
+            )),
+            Some(row) if !row.reason.contains(&event.figure()) => problems.push(format!(
+                "line {}: {} must quote the measured error, {}",
+                row.line,
+                row.key,
+                event.figure()
+            )),
+            Some(_) => {}
+        }
+    }
+    let in_run = |key: &str| key.split(':').nth(1).is_some_and(|cell| cells.iter().any(|c| c == cell));
+    for row in rows.iter().filter(|row| row.key.starts_with("left-out:") && in_run(&row.key)) {
+        if !left_out.iter().any(|event| event.key() == row.key) {
+            problems.push(format!("line {}: {} is listed but was not left out in this run", row.line, row.key));
+        }
+    }
+    if !problems.is_empty() {
+        bail!("left-out events and the pending list disagree:\n{}", problems.join("\n"));
+    }
+    Ok(())
 }

@@ -61,7 +61,7 @@ fn run(points: Vec<DirectPoint>) -> DirectRun {
 }
 
 fn gate(points: Vec<DirectPoint>) -> anyhow::Result<()> {
-    verify::energy_gate(&verify::energy_errors(&library(), &run(points))?)
+    verify::energy_gate(&verify::energy_errors(&library(), &run(points), &[])?)
 }
 
 #[test]
@@ -89,7 +89,7 @@ fn worst_is_the_larger_share_in_both_orders() {
     let small = point("(1,2)", Role::Grid, 10.5 * FJ, 100.0 * FJ);
     let large = point("H2", Role::HeldOut, 9.2 * FJ, 100.0 * FJ);
     for points in [vec![small.clone(), large.clone()], vec![large, small]] {
-        let errors = verify::energy_errors(&library(), &run(points)).unwrap();
+        let errors = verify::energy_errors(&library(), &run(points), &[]).unwrap();
         let worst = verify::worst_per_event(&errors, &[Role::Grid, Role::HeldOut]);
         assert_eq!(worst.len(), 1);
         assert_eq!(worst[0].label, "H2");
@@ -103,15 +103,15 @@ fn missing_table_or_garbled_number_fails() {
     let point = || vec![point("(1,1)", Role::Grid, 10.0 * FJ, 100.0 * FJ)];
 
     let without_fall = text.replacen("fall_power (\"energy_2x2\")", "leakage_table (\"energy_2x2\")", 1);
-    let error = verify::energy_errors(&WrittenLibrary::parse(&without_fall).unwrap(), &run(point())).unwrap_err();
+    let error = verify::energy_errors(&WrittenLibrary::parse(&without_fall).unwrap(), &run(point()), &[]).unwrap_err();
     assert!(format!("{error:#}").contains("fall_power"), "{error:#}");
 
     let garbled = text.replacen("\"0.1, 0.1\"", "\"0.1, 0.1x\"", 1);
-    let error = verify::energy_errors(&WrittenLibrary::parse(&garbled).unwrap(), &run(point())).unwrap_err();
+    let error = verify::energy_errors(&WrittenLibrary::parse(&garbled).unwrap(), &run(point()), &[]).unwrap_err();
     assert!(format!("{error:#}").contains("0.1x"), "{error:#}");
 
     let without_group = text.replacen("internal_power ()", "internal_power_x ()", 1);
-    assert!(verify::energy_errors(&WrittenLibrary::parse(&without_group).unwrap(), &run(point())).is_err());
+    assert!(verify::energy_errors(&WrittenLibrary::parse(&without_group).unwrap(), &run(point()), &[]).is_err());
     assert!(verify::energy_gate(&[]).is_err());
 }
 
@@ -119,7 +119,7 @@ fn missing_table_or_garbled_number_fails() {
 fn held_out_point_on_a_written_index_fails() {
     let mut on_index = point("H3", Role::HeldOut, 10.0 * FJ, 100.0 * FJ);
     on_index.result.slew = 1.0e-9;
-    let error = verify::energy_errors(&library(), &run(vec![on_index])).unwrap_err();
+    let error = verify::energy_errors(&library(), &run(vec![on_index]), &[]).unwrap_err();
     assert!(format!("{error:#}").contains("lies on an index"), "{error:#}");
 }
 
@@ -128,42 +128,110 @@ fn held_out_point_on_a_written_index_fails() {
 // ----------------------------------------------------------------------------
 
 #[test]
-fn clkinv_8_error_at_h2_by_hand() {
+fn xnor2_1_error_at_h2_by_hand() {
     use ebbwatt::liberty_reader::parse_liberty;
 
     let text = std::fs::read_to_string("build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib")
         .expect("written library (run `make lib` first)");
     let direct: DirectRun = serde_json::from_str(
-        &std::fs::read_to_string("build/verify/tt_025C_1v80/clkinv_8.json").expect("direct runs (run `make lib` first)"),
+        &std::fs::read_to_string("build/verify/tt_025C_1v80/xnor2_1.json").expect("direct runs (run `make lib` first)"),
     )
     .unwrap();
-    let point = direct.events[0].points.iter().find(|p| p.label == "H2").unwrap();
+    let event = direct.events.iter().find(|e| e.pin == "A" && e.when == "B").unwrap();
+    let point = event.points.iter().find(|p| p.label == "H2").unwrap();
     let toggle = &point.result.toggles[0];
-    assert!(toggle.input_rising && !toggle.edges[0].rising);
+    assert!(toggle.input_rising && toggle.edges[0].rising);
 
-    // fall_power of clkinv_8 read straight from the tree; the header gives ns, pF and V
+    // rise_power of A when B read straight from the tree; the header gives ns, pF and V
     let library = parse_liberty(&text).unwrap();
-    let cell = library.groups("cell").find(|c| c.name() == Some("sky130_fd_sc_hd__clkinv_8")).unwrap();
+    let cell = library.groups("cell").find(|c| c.name() == Some("sky130_fd_sc_hd__xnor2_1")).unwrap();
     let pin = cell.groups("pin").find(|p| p.name() == Some("Y")).unwrap();
-    let table = pin.groups("internal_power").next().unwrap().groups("fall_power").next().unwrap();
+    let group = pin
+        .groups("internal_power")
+        .find(|g| g.text("related_pin").unwrap() == "A" && g.text("when").ok() == Some("B"))
+        .unwrap();
+    let table = group.groups("rise_power").next().unwrap();
     let slews = table.numbers("index_1").unwrap();
     let loads = table.numbers("index_2").unwrap();
     let values = table.table("values").unwrap();
 
-    // H2 lies in slew interval 3 and load interval 4
     let (slew, load) = (point.result.slew * 1e9, point.result.loads[0].1 * 1e12);
-    assert!(slew > slews[3] && slew < slews[4] && load > loads[4] && load < loads[5], "({slew}, {load})");
-    let x = (slew - slews[3]) / (slews[4] - slews[3]);
-    let y = (load - loads[4]) / (loads[5] - loads[4]);
-    let picojoules = (1.0 - x) * (1.0 - y) * values[3][4] + (1.0 - x) * y * values[3][5] + x * (1.0 - y) * values[4][4] + x * y * values[4][5];
+    let i = slews.windows(2).position(|w| w[0] < slew && slew < w[1]).unwrap();
+    let j = loads.windows(2).position(|w| w[0] < load && load < w[1]).unwrap();
+    let x = (slew - slews[i]) / (slews[i + 1] - slews[i]);
+    let y = (load - loads[j]) / (loads[j + 1] - loads[j]);
+    let picojoules = (1.0 - x) * (1.0 - y) * values[i][j]
+        + (1.0 - x) * y * values[i][j + 1]
+        + x * (1.0 - y) * values[i + 1][j]
+        + x * y * values[i + 1][j + 1];
     let hand = picojoules * 1e-12;
 
     let written = WrittenLibrary::parse(&text).unwrap();
-    let errors = verify::energy_errors(&written, &direct).unwrap();
-    let error = errors.iter().find(|e| e.label == "H2" && e.input_rising).unwrap();
+    let errors = verify::energy_errors(&written, &direct, &[]).unwrap();
+    let error = errors.iter().find(|e| e.pin == "A" && e.when == "B" && e.label == "H2" && e.input_rising).unwrap();
     println!("H2, input rising: hand {hand:e} J, gate {:e} J, direct {:e} J", error.written, error.direct);
     assert!((error.written - hand).abs() < 1e-6 * hand.abs(), "gate {:e} J, hand {hand:e} J", error.written);
     assert_eq!(error.direct, toggle.internal_energy);
     let share = (hand - toggle.internal_energy).abs() / (0.05 * toggle.internal_energy.abs()).max(1e-15);
     assert!((error.share() - share).abs() < 1e-6, "{} against {share}", error.share());
+}
+
+// ----------------------------------------------------------------------------
+// Events left out and the pending list
+// ----------------------------------------------------------------------------
+
+fn rows(text: &str) -> Vec<ebbwatt::pending::Row> {
+    ebbwatt::pending::parse(text).unwrap()
+}
+
+fn left_out() -> Vec<verify::LeftOut> {
+    // 1.3 fJ off the 10 fJ fall_power, 1.30 of the bound
+    let errors = verify::energy_errors(&library(), &run(vec![point("(6,1)", Role::Grid, 8.7 * FJ, 100.0 * FJ)]), &[]).unwrap();
+    verify::misses(&errors)
+}
+
+#[test]
+fn missed_event_is_named_with_its_error() {
+    let missed = left_out();
+    assert_eq!(missed.len(), 1);
+    assert_eq!(missed[0].key(), "left-out:small_inv:A:always");
+    assert_eq!(missed[0].figure(), "1.30 of the bound");
+    let inside = verify::energy_errors(&library(), &run(vec![point("(6,1)", Role::Grid, 9.1 * FJ, 100.0 * FJ)]), &[]).unwrap();
+    assert!(verify::misses(&inside).is_empty());
+}
+
+#[test]
+fn pending_list_must_name_exactly_the_events_left_out() {
+    let cells = vec!["small_inv".to_string()];
+    let check = |text: &str, left_out: &[verify::LeftOut], cells: &[String]| verify::check_left_out_rows(&rows(text), left_out, cells);
+    let listed = "left-out:small_inv:A:always  misses at (6,1), 1.30 of the bound\n";
+    assert!(check(listed, &left_out(), &cells).is_ok());
+
+    let error = format!("{:#}", check("unbuilt:cell:x  not yet\n", &left_out(), &cells).unwrap_err());
+    assert!(error.contains("does not name it"), "{error}");
+
+    let stale = "left-out:small_inv:A:always  misses at (6,1), 1.47 of the bound\n";
+    let error = format!("{:#}", check(stale, &left_out(), &cells).unwrap_err());
+    assert!(error.contains("must quote"), "{error}");
+
+    let error = format!("{:#}", check(listed, &[], &cells).unwrap_err());
+    assert!(error.contains("was not left out"), "{error}");
+
+    // a row of a cell that this run did not characterise is not judged
+    assert!(check(listed, &[], &["other_cell".to_string()]).is_ok());
+}
+
+#[test]
+fn left_out_event_is_not_judged_again() {
+    let missed = left_out();
+    let text = std::fs::read_to_string("tests/cases/held_out_small.lib").unwrap();
+    let without_group = text.replacen("internal_power ()", "internal_power_x ()", 1);
+    let errors = verify::energy_errors(
+        &WrittenLibrary::parse(&without_group).unwrap(),
+        &run(vec![point("(6,1)", Role::Grid, 8.7 * FJ, 100.0 * FJ)]),
+        &missed,
+    )
+    .unwrap();
+    assert!(errors.is_empty());
+    assert!(verify::energy_gate(&errors).is_err(), "a gate with nothing left to judge must not pass");
 }

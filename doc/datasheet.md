@@ -27,7 +27,7 @@ Delay is measured from the input's 50% crossing to the output's, and slew betwee
 
 ## 3 Liberty Output
 
-The library repeats the kit header's units, thresholds, operating conditions, voltage_map and driver waveform. Each cell has its area from the kit's LEF, pg_pin groups VPWR, VGND, VPB and VNB, and pins with related_power_pin and related_ground_pin. There is one timing group per input, output and timing sense, holding the largest delay and slew over the events of that sense. There is one internal_power group per event and output, with related_pin and `when`. In this release the internal_power tables hold the swept energies, and the surrogate is not built yet.
+The library repeats the kit header's units, thresholds, operating conditions, voltage_map and driver waveform. Each cell has its area from the kit's LEF, pg_pin groups VPWR, VGND, VPB and VNB, and pins with related_power_pin and related_ground_pin. There is one timing group per input, output and timing sense, holding the largest delay and slew over the events of that sense. There is one internal_power group per event and output, with related_pin and `when`, unless the event missed the held-out energy gate of Section 6 and was left out. Its rise_power and fall_power tables are the surrogate of Section 6 evaluated on the kit's power index, with geometric midpoints added where the surrogate at an interval's centre differs from the bilinear value of its corners by more than a quarter of the bound, in at most two rounds. The kit's index points are always kept, and the swept energies are not written.
 
 ## 4 Results at tt_025C_1v80
 
@@ -95,6 +95,30 @@ At the slowest slew and lightest load clkinv_8's short-circuit part is 19.50 fJ 
 
 The coupling part changes with slew, because the output moves during a slow input edge and not during a fast one. The remainder is therefore negative at mid slews (clkinv_8 at the grid's centre, -6.86 fJ with the input rising), and it is a crowbar estimate only at the slowest slews and light loads. This stands on signoff/pending as measure:pair_coupling. The split is a diagnostic, and the Liberty values come from the total.
 
-## 6 Not Built Yet
+## 6 Surrogate and Held-Out Gates
 
-Every part of the specification that is not built yet stands on signoff/pending, among them the surrogate, the held-out gates, the kit energy median, the histograms, report_power, timed paths, two of the three planted faults, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
+Each toggle series of an event (the input rising or falling) is predicted from the event's nine fit points, the kit grid's slew and load indices 0, 3 and 6, by the following form.
+
+E(τ, C) = a + k·τ·g(α·τ/τ_o) + q/(1 + β·τ/τ_o), with g(x) = xⁿ/(1 + xⁿ)
+
+Here τ is the full input ramp (slew/0.6) and τ_o the output slew, interpolated from the nine measured output slews as ln τ_o by a thin-plate spline in (ln τ, ln C). The fit is a least-squares problem (the levenberg-marquardt crate) weighted by the inverse of each point's bound. It starts from 81 fixed points, and k, n, α and β are fitted as logarithms so that they stay positive. k starts from the crowbar law of Section 5, summed over the stages that the input ramp drives. This form was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate's result on those two cells is not free of that choice. The parameters of every series are listed in reports/tt_025C_1v80/summary.md. Several are not physical and should not be read as crowbar constants. On xnor2_1's event A when !B with the input falling, for example, k is 7.5e7 J/s with α at 2.6e-27, because only their product shapes the curve there, and n reaches 148 where the cut-off acts as a step.
+
+The verify step runs the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3) and H3 (5.3, 5.7), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 46 transients per event, 230 in all, beside the 246 of the sweeps. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H3 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
+
+The figures below come from `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` of 2026-12-22 and are reported in full in reports/tt_025C_1v80/held_out.md. The worst error of each event as a share of its bound is listed in the following table.
+
+| Cell | Event | Unused grid points | H1 to H3 | S1 to S3 | Written |
+|------|-------|--------------------|----------|----------|---------|
+| clkinv_8 | A | 1.47 at (6,1), input rising | 0.88 at H1 | 0.74 at S3 | left out |
+| xnor2_1 | A when !B | 0.17 at (5,0) | 0.06 at H2 | 0.10 at S3 | yes |
+| xnor2_1 | A when B | 0.97 at (5,6) | 0.19 at H2 | 0.17 at S1 | yes |
+| xnor2_1 | B when !A | 0.15 at (0,1) | 0.07 at H2 | 0.08 at S3 | yes |
+| xnor2_1 | B when A | 0.88 at (0,1) | 0.56 at H2 | 0.48 at S3 | yes |
+
+clkinv_8's rising input is predicted at -6.609 fJ where the direct run gives -5.135 fJ at 1.5 ns and 1.87 fF. This is the miss that Section 5.4 of the plan attacks, and clkinv_8 has no internal_power group until then. Its cross-check against a second deck (tests/cross_check.rs) reads that group, so those tests are ignored and stand on signoff/pending. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 by hand from the written table.
+
+The written delay and transition tables are compared with the direct runs at H1 to H3 too, with a bound of 5% or 2 ps. That comparison is not yet a gate, because the timing tables are not refined from probe points. Its worst is clkinv_8's fall_transition at H2, 148.32 ps written against 141.07 ps direct, 1.03 of the bound. xnor2_1 stays within 0.49 of the bound.
+
+## 7 Not Built Yet
+
+Every part of the specification that is not built yet stands on signoff/pending, among them the held-out timing gate, the kit energy median, the timing and kit histograms, report_power, timed paths, the long-PMOS fault of ebufn_4, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
