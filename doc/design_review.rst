@@ -220,5 +220,5 @@ Revision 3 of the plan changed the surrogate after measurement, and its review r
      - reports/tt_025C_1v80/held_out.md lists the selection results beside the gated ones.
    * - R3-5
      - Probes and refinement had no budget, and all corners of every cell do not fit CI.
-     - Timing refinement from probes is not built, row unbuilt:timing:refinement. The direct runs cost 46 transients per event and are counted in the held-out report.
+     - Probes run only for the event that is slowest at the interval's corners, at most two points join each axis, and the run summary counts the probe and refinement transients (122 in the run of the datasheet). The direct runs cost 46 transients per event and are counted in the held-out report.
      - The CI wall time is given in each closing note.

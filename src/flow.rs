@@ -13,6 +13,7 @@ use crate::ngspice::Simulator;
 use crate::pairs::{self, EventPairs};
 use crate::pairs::LawSetting;
 use crate::plan;
+use crate::refine;
 use crate::surrogate::{crowbar_energy_of_pair, fit, FitPoint, Surrogate};
 use crate::tables;
 use anyhow::{bail, Context, Result};
@@ -94,6 +95,7 @@ pub struct CellRun {
     pub devices: Vec<DeviceParameters>,
     pub pairs: Vec<EventPairs>,
     pub surrogates: Vec<EventSurrogate>,
+    pub refinements: Vec<GroupRefinement>,
     pub model: CellModel,
 }
 
@@ -393,16 +395,219 @@ pub fn sweep_event(
 }
 
 // ----------------------------------------------------------------------------
+// Timing refinement
+// ----------------------------------------------------------------------------
+
+/// One probe run: its position, the event that ran it and its worst error against the
+/// swept tables as a share of the timing bound.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct ProbeRun {
+    pub slew_position: f64,
+    pub load_position: f64,
+    pub event: usize,
+    pub share: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct RefinedPoint {
+    pub event: usize,
+    pub slew_position: f64,
+    pub load_position: f64,
+    pub result: PointResult,
+}
+
+/// Probes of one timing group and the grid points they added.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct GroupRefinement {
+    pub output: String,
+    pub pin: String,
+    pub sense: String,
+    pub probes: Vec<ProbeRun>,
+    pub added_slews: Vec<f64>,
+    pub added_loads: Vec<f64>,
+    pub points: Vec<RefinedPoint>,
+    pub transients: usize,
+}
+
+/// Timing samples of one output at fractional grid positions: (slew position, load
+/// position, edge).
+fn group_samples<'a>(
+    group: &logic::TimingGroup,
+    events: &'a [EventRun],
+    refinement: Option<&'a GroupRefinement>,
+) -> Vec<(f64, f64, &'a measure::Edge)> {
+    let mut samples = Vec::new();
+    for &index in &group.events {
+        for point in &events[index].points {
+            for edge in point.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == group.output) {
+                samples.push((point.slew_index as f64, point.load_index as f64, edge));
+            }
+        }
+    }
+    if let Some(refinement) = refinement {
+        for point in &refinement.points {
+            for edge in point.result.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == group.output) {
+                samples.push((point.slew_position, point.load_position, edge));
+            }
+        }
+    }
+    samples
+}
+
+/// Delay and transition tables of a timing group on the grid positions given, holding the
+/// largest value over the group's events, in library units.
+fn group_tables(
+    setup: &Setup,
+    grid: &Grid,
+    slew_positions: &[f64],
+    load_positions: &[f64],
+    samples: &[(f64, f64, &measure::Edge)],
+) -> Result<[Table; 4]> {
+    let time_scale = setup.header.time_scale()?;
+    let axis = |values: &[f64], positions: &[f64]| -> Result<Vec<f64>> {
+        positions.iter().map(|p| plan::axis_value(values, *p)).collect()
+    };
+    let empty = Table {
+        slews: axis(&grid.slews, slew_positions)?,
+        loads: axis(&grid.loads, load_positions)?,
+        values: vec![vec![f64::NAN; load_positions.len()]; slew_positions.len()],
+    };
+    let mut tables = [empty.clone(), empty.clone(), empty.clone(), empty];
+    for (slew_position, load_position, edge) in samples {
+        let (Some(i), Some(j)) = (
+            slew_positions.iter().position(|p| p == slew_position),
+            load_positions.iter().position(|p| p == load_position),
+        ) else {
+            continue;
+        };
+        let (delay, transition) = if edge.rising { (0, 2) } else { (1, 3) };
+        largest(&mut tables[delay], i, j, edge.delay / time_scale)?;
+        largest(&mut tables[transition], i, j, edge.slew / time_scale)?;
+    }
+    for table in &tables {
+        table.check()?;
+    }
+    Ok(tables)
+}
+
+fn positions(count: usize, added: &[f64]) -> Vec<f64> {
+    let mut all: Vec<f64> = (0..count).map(|i| i as f64).chain(added.iter().copied()).collect();
+    all.sort_by(f64::total_cmp);
+    all.dedup();
+    all
+}
+
+/// Runs the probes of one timing group, each by the group's event that is slowest at the
+/// probe's interval corners, and sweeps every event of the group over the rows and columns
+/// that missed probes add.
+pub fn refine_group(
+    session: &mut Simulator,
+    setup: &Setup,
+    cell: &CellKit,
+    stages: &CellStages,
+    logic_run: &LogicRun,
+    group: &logic::TimingGroup,
+    events: &[EventRun],
+) -> Result<GroupRefinement> {
+    let time_scale = setup.header.time_scale()?;
+    let grid = &cell.arc(&group.output, &group.pin)?.timing;
+    let (rows, columns) = (grid.slews.len(), grid.loads.len());
+    let swept = group_samples(group, events, None);
+    let [cell_rise, cell_fall, rise_transition, fall_transition] =
+        group_tables(setup, grid, &positions(rows, &[]), &positions(columns, &[]), &swept)?;
+    let mut transients = 0;
+
+    // probes
+    let mut probe_runs = Vec::new();
+    let mut misses = Vec::new();
+    for probe in refine::probes(rows, columns) {
+        let corners = |position: f64| [position.floor() as usize, position.ceil() as usize];
+        let slowest_at_corners = |index: usize| -> f64 {
+            events[index]
+                .points
+                .iter()
+                .filter(|p| corners(probe.slew_position).contains(&p.slew_index) && corners(probe.load_position).contains(&p.load_index))
+                .flat_map(|p| p.toggles.iter().flat_map(|t| &t.edges))
+                .filter(|e| e.output == group.output)
+                .map(|e| e.delay)
+                .fold(0.0, f64::max)
+        };
+        let event_index = *group
+            .events
+            .iter()
+            .max_by(|a, b| slowest_at_corners(**a).total_cmp(&slowest_at_corners(**b)))
+            .context("timing group has no events")?;
+        let event = &logic_run.logic.events[event_index];
+        let bench = EventBench::new(setup, cell, logic_run, event, &stages.nodes)?;
+        let slew = plan::axis_value(&grid.slews, probe.slew_position)? * time_scale;
+        let loads = loads_at_position(setup, cell, event, probe.load_position)?;
+        let expected = events[event_index]
+            .points
+            .iter()
+            .filter(|p| corners(probe.slew_position).contains(&p.slew_index) && corners(probe.load_position).contains(&p.load_index))
+            .map(|p| p.largest_output_slew())
+            .fold(slew, f64::max);
+        let indices = (probe.slew_position.floor() as usize, probe.load_position.floor() as usize);
+        let label = format!("probe ({}, {})", probe.slew_position, probe.load_position);
+        let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
+        transients += spent;
+
+        let (slew_lib, load_lib) = (slew / time_scale, plan::axis_value(&grid.loads, probe.load_position)?);
+        let mut share: f64 = 0.0;
+        for edge in result.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == group.output) {
+            let (delays, transitions) = if edge.rising { (&cell_rise, &rise_transition) } else { (&cell_fall, &fall_transition) };
+            for (table, value) in [(delays, edge.delay), (transitions, edge.slew)] {
+                let written = crate::interpolate::lookup(&table.slews, &table.loads, &table.values, slew_lib, load_lib)? * time_scale;
+                share = share.max((written - value).abs() / refine::bound(value));
+            }
+        }
+        misses.push((probe, share));
+        probe_runs.push(ProbeRun { slew_position: probe.slew_position, load_position: probe.load_position, event: event_index, share });
+    }
+    let (added_slews, added_loads) = refine::additions(&misses)?;
+
+    // new rows and columns, every event of the group
+    let slew_positions = positions(rows, &added_slews);
+    let load_positions = positions(columns, &added_loads);
+    let mut points = Vec::new();
+    for &event_index in &group.events {
+        let event = &logic_run.logic.events[event_index];
+        let bench = EventBench::new(setup, cell, logic_run, event, &stages.nodes)?;
+        let mut previous: Option<PointResult> = None;
+        for &slew_position in &slew_positions {
+            for &load_position in &load_positions {
+                if !added_slews.contains(&slew_position) && !added_loads.contains(&load_position) {
+                    continue;
+                }
+                let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
+                let loads = loads_at_position(setup, cell, event, load_position)?;
+                let expected = expected_slew(slew, &loads, previous.as_ref());
+                let indices = (slew_position.floor() as usize, load_position.floor() as usize);
+                let label = format!("refinement ({slew_position}, {load_position})");
+                let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
+                transients += spent;
+                previous = Some(result.clone());
+                points.push(RefinedPoint { event: event_index, slew_position, load_position, result });
+            }
+        }
+    }
+
+    Ok(GroupRefinement {
+        output: group.output.clone(),
+        pin: group.pin.clone(),
+        sense: group.sense.liberty().to_string(),
+        probes: probe_runs,
+        added_slews,
+        added_loads,
+        points,
+        transients,
+    })
+}
+
+// ----------------------------------------------------------------------------
 // Tables
 // ----------------------------------------------------------------------------
 
-fn empty_table(grid: &Grid) -> Table {
-    Table {
-        slews: grid.slews.clone(),
-        loads: grid.loads.clone(),
-        values: vec![vec![f64::NAN; grid.loads.len()]; grid.slews.len()],
-    }
-}
 
 /// Keeps the largest value at a point. An empty point holds NaN until its first value.
 fn largest(table: &mut Table, i: usize, j: usize, value: f64) -> Result<()> {
@@ -498,6 +703,7 @@ pub fn build_model(
     logic_run: &LogicRun,
     events: &[EventRun],
     surrogates: &[EventSurrogate],
+    refinements: &[GroupRefinement],
 ) -> Result<CellModel> {
     let time_scale = setup.header.time_scale()?;
     let cap_scale = setup.header.cap_scale()?;
@@ -508,39 +714,34 @@ pub fn build_model(
     for output_logic in &logic.outputs {
         let name = &output_logic.name;
 
-        // timing groups
+        // timing groups, on the grid that their probes refined
         let mut timing = Vec::new();
         for group in logic.timing_groups.iter().filter(|g| g.output == *name) {
             let grid = &cell.arc(name, &group.pin)?.timing;
-            let mut arc = TimingArc {
+            let refinement = refinements
+                .iter()
+                .find(|r| r.output == group.output && r.pin == group.pin && r.sense == group.sense.liberty());
+            let (added_slews, added_loads) = match refinement {
+                Some(r) => (r.added_slews.clone(), r.added_loads.clone()),
+                None => (Vec::new(), Vec::new()),
+            };
+            let samples = group_samples(group, events, refinement);
+            let [cell_rise, cell_fall, rise_transition, fall_transition] = group_tables(
+                setup,
+                grid,
+                &positions(grid.slews.len(), &added_slews),
+                &positions(grid.loads.len(), &added_loads),
+                &samples,
+            )
+            .with_context(|| format!("{} timing {} to {name}", cell.name, group.pin))?;
+            timing.push(TimingArc {
                 related: group.pin.clone(),
                 sense: group.sense.liberty().to_string(),
-                cell_rise: empty_table(grid),
-                cell_fall: empty_table(grid),
-                rise_transition: empty_table(grid),
-                fall_transition: empty_table(grid),
-            };
-            for &index in &group.events {
-                for point in &events[index].points {
-                    let (i, j) = (point.slew_index, point.load_index);
-                    for edge in point.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == *name) {
-                        let delay = edge.delay / time_scale;
-                        let slew = edge.slew / time_scale;
-                        let (delays, slews) = if edge.rising {
-                            (&mut arc.cell_rise, &mut arc.rise_transition)
-                        } else {
-                            (&mut arc.cell_fall, &mut arc.fall_transition)
-                        };
-                        let context = || format!("{} timing {} to {name}", cell.name, group.pin);
-                        largest(delays, i, j, delay).with_context(context)?;
-                        largest(slews, i, j, slew).with_context(context)?;
-                    }
-                }
-            }
-            for table in [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition] {
-                table.check().with_context(|| format!("{} timing {} to {name}", cell.name, group.pin))?;
-            }
-            timing.push(arc);
+                cell_rise,
+                cell_fall,
+                rise_transition,
+                fall_transition,
+            });
         }
 
         // internal power, one group per event and output, from the surrogate
@@ -663,6 +864,23 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
         eprintln!("ebbwatt: {short_name} event {} when {when}, {} transients", event.pin, run.transients);
         events.push(run);
     }
+    let mut refinements = Vec::new();
+    for group in &logic_run.logic.timing_groups {
+        let refinement = refine_group(&mut session, setup, &cell, &stages, &logic_run, group, &events)
+            .with_context(|| format!("timing probes of {} {} to {}", cell.name, group.pin, group.output))?;
+        let worst = refinement.probes.iter().map(|p| p.share).fold(0.0, f64::max);
+        eprintln!(
+            "ebbwatt: {short_name} timing {} to {} {}, {} probes, worst {worst:.2} of the bound, {} slews and {} loads added, {} transients",
+            group.pin,
+            group.output,
+            group.sense.liberty(),
+            refinement.probes.len(),
+            refinement.added_slews.len(),
+            refinement.added_loads.len(),
+            refinement.transients
+        );
+        refinements.push(refinement);
+    }
     let (simulated, reused) = (session.simulated, session.reused);
     session.finish()?;
 
@@ -695,7 +913,7 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
             .with_context(|| format!("surrogate of {} event {} {}", cell.name, run.pin, run.when))?;
         surrogates.push(fitted);
     }
-    let model = build_model(setup, &cell, &logic_run, &events, &surrogates)?;
+    let model = build_model(setup, &cell, &logic_run, &events, &surrogates, &refinements)?;
     let run = CellRun {
         cell: cell.name.clone(),
         corner: setup.kit.corner.clone(),
@@ -706,6 +924,7 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
         devices: device_parameters,
         pairs: split,
         surrogates,
+        refinements,
         model,
     };
     let file = setup.cell_file(short_name);
@@ -726,6 +945,14 @@ pub fn load_run(setup: &Setup, short_name: &str) -> Result<CellRun> {
 mod tests {
     use super::*;
     use crate::kit::ArcGrids;
+
+    fn empty_table(grid: &Grid) -> Table {
+        Table {
+            slews: grid.slews.clone(),
+            loads: grid.loads.clone(),
+            values: vec![vec![f64::NAN; grid.loads.len()]; grid.slews.len()],
+        }
+    }
 
     fn grid() -> Grid {
         Grid { slews: vec![0.01, 0.1], loads: vec![0.001, 0.01, 0.1] }

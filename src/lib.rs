@@ -17,6 +17,7 @@ pub mod ngspice;
 pub mod pairs;
 pub mod pending;
 pub mod plan;
+pub mod refine;
 pub mod report;
 pub mod surrogate;
 pub mod tables;

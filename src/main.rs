@@ -191,6 +191,9 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     }
     verify::energy_gate(&errors)?;
     eprintln!("ebbwatt: held-out energy gate passed on {} toggles", errors.len());
+    verify::timing_gate(&timing)?;
+    let held = timing.iter().filter(|e| e.role == verify::Role::HeldOut).count();
+    eprintln!("ebbwatt: held-out timing gate passed on {held} table values");
     Ok(())
 }
 

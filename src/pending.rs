@@ -31,7 +31,7 @@ pub struct Gate {
 pub const GATES: [Gate; 5] = [
     Gate { name: "meter-agreement",   built: true  },
     Gate { name: "held-out-energy",   built: true  },
-    Gate { name: "held-out-timing",   built: false },
+    Gate { name: "held-out-timing",   built: true  },
     Gate { name: "kit-energy-median", built: false },
     Gate { name: "timed-paths",       built: false },
 ];
@@ -164,7 +164,8 @@ mod tests {
     fn project_gate_rows_fail() {
         assert!(!passes("gate:held-out-energy  6%", &GATES));
         assert!(!passes("gate:anything  6%", &GATES));
-        assert!(passes("unbuilt:held-out-timing-gate  not built yet", &GATES));
+        assert!(passes("unbuilt:kit-energy-median-gate  not built yet", &GATES));
+        assert!(!passes("unbuilt:held-out-timing-gate  not built yet", &GATES));
         assert!(!passes("unbuilt:held-out-energy-gate  not built yet", &GATES));
     }
 

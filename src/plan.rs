@@ -50,6 +50,9 @@ pub fn axis_value(axis: &[f64], position: f64) -> Result<f64> {
     if axis.iter().any(|v| !(*v > 0.0 && v.is_finite())) || axis.windows(2).any(|w| w[1] <= w[0]) {
         bail!("axis {axis:?} is not positive and ascending");
     }
+    if position.fract() == 0.0 {
+        return Ok(axis[position as usize]);
+    }
     let low = (position.floor() as usize).min(axis.len() - 2);
     let share = position - low as f64;
     Ok(axis[low] * (axis[low + 1] / axis[low]).powf(share))

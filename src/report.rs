@@ -43,7 +43,35 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> String {
     let operating: usize = runs.iter().map(|r| r.operating_points).sum();
     writeln!(text, "The run spent {total} transients and {operating} DC operating points.\n").ok();
 
-    writeln!(text, "## 2 Surrogate\n").ok();
+    writeln!(text, "## 2 Timing probes\n").ok();
+    writeln!(text, "Every timing group is probed at the centres of the intervals on the last slew row, the last load column and the diagonal, each probe run by the group's event that is slowest at the interval's corners. A probe whose delay or transition misses the swept table's bilinear value by more than 5% or 2 ps adds its centre to the group's grid, at most two points per axis and worst first, and every event of the group is run on the added rows and columns. The probes are listed in the following table, with positions counted in kit grid indices.\n").ok();
+    writeln!(text, "| Cell | Arc | Sense | Probes | Worst probe | Added slews | Added loads | Transients |").ok();
+    writeln!(text, "|------|-----|-------|--------|-------------|-------------|-------------|------------|").ok();
+    for run in runs {
+        for group in &run.refinements {
+            let worst = group.probes.iter().max_by(|a, b| a.share.total_cmp(&b.share));
+            let worst = worst.map(|p| format!("{:.2} at ({}, {})", p.share, p.slew_position, p.load_position)).unwrap_or_else(|| "-".into());
+            let list = |positions: &[f64]| if positions.is_empty() { "-".to_string() } else { positions.iter().map(|p| p.to_string()).collect::<Vec<_>>().join(", ") };
+            writeln!(
+                text,
+                "| {} | {} to {} | {} | {} | {worst} | {} | {} | {} |",
+                run.cell,
+                group.pin,
+                group.output,
+                group.sense,
+                group.probes.len(),
+                list(&group.added_slews),
+                list(&group.added_loads),
+                group.transients
+            )
+            .ok();
+        }
+    }
+    writeln!(text).ok();
+    let probes: usize = runs.iter().flat_map(|r| &r.refinements).map(|g| g.transients).sum();
+    writeln!(text, "The probes and added points spent {probes} transients.\n").ok();
+
+    writeln!(text, "## 3 Surrogate\n").ok();
     writeln!(text, "Each toggle series is fitted to its event's nine fit points with E = a + k·τ·g(α·τ/τ_o) + q/(1 + β·τ/τ_o), g(x) = xⁿ/(1 + xⁿ), τ the full input ramp and τ_o the interpolated output slew. The parameters, the crowbar-law start of k and the worst error at the fit points as a share of the bound are listed in the following table.\n").ok();
     writeln!(text, "| Cell | Event pin | when | Input | a (fJ) | k (J/s) | n | α | q (fJ) | β | k start (J/s) | Fit points |").ok();
     writeln!(text, "|------|-----------|------|-------|--------|---------|---|---|--------|---|---------------|------------|").ok();
@@ -73,7 +101,7 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> String {
     }
     writeln!(text).ok();
 
-    writeln!(text, "## 3 Meter agreement\n").ok();
+    writeln!(text, "## 4 Meter agreement\n").ok();
     match worst_meter_disagreement(runs) {
         Some(worst) => {
             let input = if worst.toggle == 0 { "rising" } else { "falling" };
@@ -352,7 +380,7 @@ pub fn held_out(
     writeln!(text, "{}", histogram::text("Held-out energy error of every toggle, as a share of its bound", "share of bound", &bins)).ok();
 
     writeln!(text, "## 3 Held-out timing\n").ok();
-    writeln!(text, "The written delay and transition tables are compared with the largest direct value over the events of each timing group, with a bound of 5% or 2 ps. This comparison is reported and is not yet a gate, because the tables are not yet refined from probe points. The worst table of each group at H1 to H3 and at S1 to S3 is listed in the following table.\n").ok();
+    writeln!(text, "The written delay and transition tables, refined from probe points, are compared with the largest direct value over the events of each timing group, with a bound of 5% or 2 ps. The gate judges H1 to H3, and S1 to S3 are reported beside them. The worst table of each group is listed in the following table.\n").ok();
     writeln!(text, "| Cell | Arc | Sense | H1 to H3 | S1 to S3 |").ok();
     writeln!(text, "|------|-----|-------|----------|----------|").ok();
     let mut groups: Vec<(&str, &str, &str, &str)> = Vec::new();
@@ -444,6 +472,7 @@ mod tests {
             devices: vec![],
             pairs: vec![],
             surrogates: vec![],
+            refinements: vec![],
             model: CellModel { name: "sky130_fd_sc_hd__demo".into(), area: 0.0, inputs: vec![], outputs: vec![] },
         }
     }

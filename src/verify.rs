@@ -256,12 +256,9 @@ pub fn energy_gate(errors: &[EnergyError]) -> Result<()> {
 // Held-out timing
 // ----------------------------------------------------------------------------
 
-// Held-out timing bound, max(5% of the value, 2 ps)
-pub const TIMING_BOUND_SHARE: f64 = 0.05;
-pub const TIMING_BOUND_FLOOR: f64 = 2e-12;
-
+/// Held-out timing bound, max(5% of the value, 2 ps), the same as the probes'.
 pub fn timing_bound(value: f64) -> f64 {
-    (TIMING_BOUND_SHARE * value.abs()).max(TIMING_BOUND_FLOOR)
+    crate::refine::bound(value)
 }
 
 /// One delay or transition table of one timing group at one direct point.
@@ -410,6 +407,36 @@ pub fn check_left_out_rows(rows: &[crate::pending::Row], left_out: &[LeftOut], c
     }
     if !problems.is_empty() {
         bail!("left-out events and the pending list disagree:\n{}", problems.join("\n"));
+    }
+    Ok(())
+}
+
+/// Fails when a written delay or transition table misses its bound at H1 to H3.
+pub fn timing_gate(errors: &[TimingError]) -> Result<()> {
+    let held: Vec<&TimingError> = errors.iter().filter(|e| e.role == Role::HeldOut).collect();
+    if held.is_empty() {
+        bail!("the held-out timing gate has no points to judge");
+    }
+    let misses: Vec<String> = held
+        .iter()
+        .filter(|e| !(e.share() <= 1.0))
+        .map(|e| {
+            format!(
+                "{} {} to {} ({}) {} at {}: written {:.3} ps, direct {:.3} ps, {:.2} of the bound",
+                e.cell,
+                e.related,
+                e.output,
+                e.sense,
+                e.table,
+                e.label,
+                e.written * 1e12,
+                e.direct * 1e12,
+                e.share()
+            )
+        })
+        .collect();
+    if !misses.is_empty() {
+        bail!("held-out timing gate missed:\n{}", misses.join("\n"));
     }
     Ok(())
 }

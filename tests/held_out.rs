@@ -235,3 +235,60 @@ fn left_out_event_is_not_judged_again() {
     assert!(errors.is_empty());
     assert!(verify::energy_gate(&errors).is_err(), "a gate with nothing left to judge must not pass");
 }
+
+// ----------------------------------------------------------------------------
+// Held-out timing
+// ----------------------------------------------------------------------------
+
+fn timing(label: &str, role: Role, written: f64, direct: f64) -> verify::TimingError {
+    verify::TimingError {
+        cell: "small_inv".into(),
+        output: "Y".into(),
+        related: "A".into(),
+        sense: "negative_unate".into(),
+        table: "cell_rise".into(),
+        label: label.into(),
+        role,
+        written,
+        direct,
+        bound: verify::timing_bound(direct),
+    }
+}
+
+#[test]
+fn timing_gate_just_inside_and_past_its_bounds() {
+    const PS: f64 = 1e-12;
+    // 5% of 100 ps is 5 ps; the 2 ps floor holds below 40 ps
+    assert!(verify::timing_gate(&[timing("H1", Role::HeldOut, 104.9 * PS, 100.0 * PS)]).is_ok());
+    assert!(verify::timing_gate(&[timing("H1", Role::HeldOut, 105.1 * PS, 100.0 * PS)]).is_err());
+    assert!(verify::timing_gate(&[timing("H2", Role::HeldOut, 21.9 * PS, 20.0 * PS)]).is_ok());
+    assert!(verify::timing_gate(&[timing("H2", Role::HeldOut, 22.1 * PS, 20.0 * PS)]).is_err());
+
+    // a miss is found whichever order the values come in, and selection points are not judged
+    let pair = [timing("H1", Role::HeldOut, 100.0 * PS, 100.0 * PS), timing("H3", Role::HeldOut, 94.0 * PS, 100.0 * PS)];
+    for values in [pair.to_vec(), pair.iter().rev().cloned().collect()] {
+        let error = format!("{:#}", verify::timing_gate(&values).unwrap_err());
+        assert!(error.contains("H3") && !error.contains("H1"), "{error}");
+    }
+    assert!(verify::timing_gate(&[timing("S3", Role::Selection, 50.0 * PS, 100.0 * PS), timing("H1", Role::HeldOut, 100.0 * PS, 100.0 * PS)]).is_ok());
+    assert!(verify::timing_gate(&[timing("S3", Role::Selection, 100.0 * PS, 100.0 * PS)]).is_err());
+}
+
+#[test]
+fn timing_table_is_read_back_and_interpolated() {
+    // cell_rise of the small library: 0.05 and 0.5 ns at 10 ps, 0.25 and 0.7 ns at 1 ns
+    let mut held = point("H1", Role::HeldOut, 10.0 * FJ, 100.0 * FJ);
+    held.result.toggles[1].edges[0].delay = 0.2e-9;
+    let errors = verify::timing_errors(&library(), &run(vec![held])).unwrap();
+    let rise = errors.iter().find(|e| e.table == "cell_rise").unwrap();
+    let (x, y) = ((0.1 - 0.01) / 0.99, (0.01 - 0.001) / 0.099);
+    let hand = ((1.0 - x) * (1.0 - y) * 0.05 + (1.0 - x) * y * 0.5 + x * (1.0 - y) * 0.25 + x * y * 0.7) * 1e-9;
+    assert!((rise.written - hand).abs() < 1e-18, "{:e} against {hand:e}", rise.written);
+    assert_eq!(rise.direct, 0.2e-9);
+    assert_eq!(errors.len(), 4);
+
+    let text = std::fs::read_to_string("tests/cases/held_out_small.lib").unwrap();
+    let without_fall = WrittenLibrary::parse(&text.replacen("cell_fall (", "cell_fall_x (", 1)).unwrap();
+    let error = verify::timing_errors(&without_fall, &run(vec![point("H1", Role::HeldOut, 10.0 * FJ, 100.0 * FJ)])).unwrap_err();
+    assert!(format!("{error:#}").contains("cell_fall"), "{error:#}");
+}

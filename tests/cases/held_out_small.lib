@@ -1,4 +1,4 @@
-/* Small library for the held-out gate tests: one inverter, constant 2 by 2 tables */
+/* Small library for the held-out gate tests: one inverter, constant 2 by 2 energy tables */
 library ("small_tt") {
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -62,6 +62,21 @@ library ("small_tt") {
                     index_1 ("0.01, 1.0");
                     index_2 ("0.001, 0.1");
                     values ("0.05, 0.5", "0.25, 0.7");
+                }
+                cell_fall ("delay_2x2") {
+                    index_1 ("0.01, 1.0");
+                    index_2 ("0.001, 0.1");
+                    values ("0.04, 0.45", "0.2, 0.6");
+                }
+                rise_transition ("delay_2x2") {
+                    index_1 ("0.01, 1.0");
+                    index_2 ("0.001, 0.1");
+                    values ("0.02, 0.6", "0.1, 0.65");
+                }
+                fall_transition ("delay_2x2") {
+                    index_1 ("0.01, 1.0");
+                    index_2 ("0.001, 0.1");
+                    values ("0.015, 0.5", "0.09, 0.55");
                 }
             }
             internal_power () {

@@ -103,7 +103,7 @@ E(τ, C) = a + k·τ·g(α·τ/τ_o) + q/(1 + β·τ/τ_o), with g(x) = xⁿ/(1 
 
 Here τ is the full input ramp (slew/0.6) and τ_o the output slew, interpolated from the nine measured output slews as ln τ_o by a thin-plate spline in (ln τ, ln C). The fit is a least-squares problem (the levenberg-marquardt crate) weighted by the inverse of each point's bound. It starts from 81 fixed points, and k, n, α and β are fitted as logarithms so that they stay positive. k starts from the crowbar law of Section 5, summed over the stages that the input ramp drives. This form was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate's result on those two cells is not free of that choice. The parameters of every series are listed in reports/tt_025C_1v80/summary.md. Several are not physical and should not be read as crowbar constants. On xnor2_1's event A when !B with the input falling, for example, k is 7.5e7 J/s with α at 2.6e-27, because only their product shapes the curve there, and n reaches 148 where the cut-off acts as a step.
 
-The verify step runs the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3) and H3 (5.3, 5.7), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 46 transients per event, 230 in all, beside the 246 of the sweeps. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H3 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
+The verify step runs the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3) and H3 (5.3, 5.7), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 46 transients per event, 230 in all, beside the 246 of the sweeps and the 122 of the timing probes. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H3 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
 
 The figures below come from `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` of 2026-12-22 and are reported in full in reports/tt_025C_1v80/held_out.md. The worst error of each event as a share of its bound is listed in the following table.
 
@@ -117,8 +117,18 @@ The figures below come from `ebbwatt lib --corner tt_025C_1v80 --pending signoff
 
 clkinv_8's rising input is predicted at -6.609 fJ where the direct run gives -5.135 fJ at 1.5 ns and 1.87 fF. This is the miss that Section 5.4 of the plan attacks, and clkinv_8 has no internal_power group until then. Its cross-check against a second deck (tests/cross_check.rs) reads that group, so those tests are ignored and stand on signoff/pending. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 by hand from the written table.
 
-The written delay and transition tables are compared with the direct runs at H1 to H3 too, with a bound of 5% or 2 ps. That comparison is not yet a gate, because the timing tables are not refined from probe points. Its worst is clkinv_8's fall_transition at H2, 148.32 ps written against 141.07 ps direct, 1.03 of the bound. xnor2_1 stays within 0.49 of the bound.
+Delay and slew tables are measured on the kit's grid and then refined from probe points. Every timing group is probed at the centres of the intervals on the last slew row, the last load column and the diagonal (18 probes on a 7 by 7 grid), each probe run by the group's event that is slowest at the interval's corners. A probe whose delay or transition misses the bilinear value of the swept table by more than 5% or 2 ps adds its centre to the grid, at most two points per axis and worst first, and every event of the group is then run on the added rows and columns. Of the five timing groups, only clkinv_8's missed, by up to 1.65 of the bound at slew index 6 and load index 2.5, and it gained slew indices 3.5 and 4.5 and load indices 2.5 and 3.5. The probes and added points cost 122 transients, 50 of them on clkinv_8. Before the refinement, clkinv_8's fall_transition missed H2 by 1.03 of the bound.
+
+The held-out timing gate compares the written delay and transition tables with the largest direct value over each group's events at H1 to H3, with a bound of 5% or 2 ps. The worst of each group is listed in the following table.
+
+| Cell | Arc | Sense | H1 to H3 | S1 to S3 |
+|------|-----|-------|----------|----------|
+| clkinv_8 | A to Y | negative_unate | 0.85 (fall_transition at H3) | 0.41 (cell_fall at S3) |
+| xnor2_1 | A to Y | negative_unate | 0.46 (cell_fall at H3) | 0.69 (cell_fall at S3) |
+| xnor2_1 | A to Y | positive_unate | 0.18 (cell_fall at H2) | 0.34 (cell_rise at S3) |
+| xnor2_1 | B to Y | negative_unate | 0.49 (cell_fall at H3) | 0.80 (cell_fall at S3) |
+| xnor2_1 | B to Y | positive_unate | 0.19 (cell_rise at H2) | 0.32 (cell_rise at S3) |
 
 ## 7 Not Built Yet
 
-Every part of the specification that is not built yet stands on signoff/pending, among them the held-out timing gate, the kit energy median, the timing and kit histograms, report_power, timed paths, the long-PMOS fault of ebufn_4, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
+Every part of the specification that is not built yet stands on signoff/pending, among them the kit energy median, the timing and kit histograms, report_power, timed paths, the long-PMOS fault of ebufn_4, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.

@@ -53,11 +53,11 @@ range (share of bound)  count
 
 ## 3 Held-out timing
 
-The written delay and transition tables are compared with the largest direct value over the events of each timing group, with a bound of 5% or 2 ps. This comparison is reported and is not yet a gate, because the tables are not yet refined from probe points. The worst table of each group at H1 to H3 and at S1 to S3 is listed in the following table.
+The written delay and transition tables, refined from probe points, are compared with the largest direct value over the events of each timing group, with a bound of 5% or 2 ps. The gate judges H1 to H3, and S1 to S3 are reported beside them. The worst table of each group is listed in the following table.
 
 | Cell | Arc | Sense | H1 to H3 | S1 to S3 |
 |------|-----|-------|----------|----------|
-| sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 1.03 (fall_transition at H2, 148.32 against 141.07 ps) | 1.42 (cell_fall at S3, 121.42 against 130.72 ps) |
+| sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 0.85 (fall_transition at H3, 841.85 against 807.47 ps) | 0.41 (cell_fall at S3, 128.01 against 130.72 ps) |
 | sky130_fd_sc_hd__xnor2_1 | A to Y | negative_unate | 0.46 (cell_fall at H3, 547.93 against 560.90 ps) | 0.69 (cell_fall at S3, 165.59 against 171.48 ps) |
 | sky130_fd_sc_hd__xnor2_1 | A to Y | positive_unate | 0.18 (cell_fall at H2, 243.51 against 245.73 ps) | 0.34 (cell_rise at S3, 172.93 against 175.89 ps) |
 | sky130_fd_sc_hd__xnor2_1 | B to Y | negative_unate | 0.49 (cell_fall at H3, 539.12 against 552.60 ps) | 0.80 (cell_fall at S3, 150.23 against 156.47 ps) |

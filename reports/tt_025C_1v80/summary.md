@@ -16,7 +16,21 @@ The transients of every input event are listed in the following table. One trans
 
 The run spent 246 transients and 18 DC operating points.
 
-## 2 Surrogate
+## 2 Timing probes
+
+Every timing group is probed at the centres of the intervals on the last slew row, the last load column and the diagonal, each probe run by the group's event that is slowest at the interval's corners. A probe whose delay or transition misses the swept table's bilinear value by more than 5% or 2 ps adds its centre to the group's grid, at most two points per axis and worst first, and every event of the group is run on the added rows and columns. The probes are listed in the following table, with positions counted in kit grid indices.
+
+| Cell | Arc | Sense | Probes | Worst probe | Added slews | Added loads | Transients |
+|------|-----|-------|--------|-------------|-------------|-------------|------------|
+| sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 18 | 1.65 at (6, 2.5) | 3.5, 4.5 | 2.5, 3.5 | 50 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y | positive_unate | 18 | 0.27 at (3.5, 3.5) | - | - | 18 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y | negative_unate | 18 | 0.66 at (5.5, 5.5) | - | - | 18 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y | positive_unate | 18 | 0.28 at (3.5, 3.5) | - | - | 18 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y | negative_unate | 18 | 0.84 at (6, 1.5) | - | - | 18 |
+
+The probes and added points spent 122 transients.
+
+## 3 Surrogate
 
 Each toggle series is fitted to its event's nine fit points with E = a + k·τ·g(α·τ/τ_o) + q/(1 + β·τ/τ_o), g(x) = xⁿ/(1 + xⁿ), τ the full input ramp and τ_o the interpolated output slew. The parameters, the crowbar-law start of k and the worst error at the fit points as a share of the bound are listed in the following table.
 
@@ -33,6 +47,6 @@ Each toggle series is fitted to its event's nine fit points with E = a + k·τ·
 | sky130_fd_sc_hd__xnor2_1 | B | A | rises | 1.281 | 9.973e-7 | 16.659 | 3.478e-1 | 1.774 | 2.367e-1 | 6.030e-7 | 0.27 |
 | sky130_fd_sc_hd__xnor2_1 | B | A | falls | 13.281 | 7.877e-7 | 130.632 | 2.061e-1 | -0.812 | 1.773e1 | 6.030e-7 | 0.98 |
 
-## 3 Meter agreement
+## 4 Meter agreement
 
 The largest disagreement between the RC power meters and the integrated supply current was 0.074 fJ on an internal energy of -22.73 fJ, 65% of its bound, at sky130_fd_sc_hd__clkinv_8 event A always with the input rising, slew index 2 and load index 3.
