@@ -216,8 +216,8 @@ Revision 3 of the plan changed the surrogate after measurement, and its review r
      - tests/held_out.rs moves H3 onto a written index and expects the failure. src/plan.rs tests the fractions of every off-grid point.
    * - R3-4
      - Forms and placements were judged on the gate's own points.
-     - The gate judges the 40 unused grid points and H1 to H3, and S1 to S3 are run and reported beside them without deciding anything. One form is in use, so no choice has been made on S1 to S3 yet. The committed file that would fix a form per class is not written, row unbuilt:surrogate:form_classes. The form was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate on those two cells is not free of that choice.
-     - reports/tt_025C_1v80/held_out.md lists the selection results beside the gated ones.
+     - The gate judges the 40 unused grid points and H1 to H3, and S1 to S3 are run and reported beside them without deciding anything. One form is built, so no choice has been made on S1 to S3 yet. The committed file models/forms.txt fixes the form per class of events, and the fit fails for an event whose class it does not name or names with a form that is not built. The form was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate on those two cells is not free of that choice.
+     - reports/tt_025C_1v80/held_out.md lists the selection results beside the gated ones. The tests of src/surrogate.rs read the committed forms file and refuse a missing class, a form that is not built and a garbled line.
    * - R3-5
      - Probes and refinement had no budget, and all corners of every cell do not fit CI.
      - Probes run only for the event that is slowest at the interval's corners, at most two points join each axis, and the run summary counts the probe and refinement transients (122 in the run of the datasheet). The direct runs cost 46 transients per event and are counted in the held-out report.

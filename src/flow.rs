@@ -663,6 +663,8 @@ pub struct EventSurrogate {
 /// Fits both toggles of an event to its nine fit points. k starts from the crowbar law
 /// of the stages that the input ramp drives.
 pub fn fit_event(levels: &Levels, run: &EventRun, pairs: &EventPairs) -> Result<EventSurrogate> {
+    // the committed forms file must name the built form for the event's class
+    crate::surrogate::form_of(crate::surrogate::FORMS, crate::surrogate::event_class(run.outputs.len())?)?;
     let mut toggles = Vec::new();
     for (toggle, split) in pairs.toggles.iter().enumerate() {
         let mut points = Vec::new();

@@ -41,7 +41,7 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> String {
     writeln!(text).ok();
     let total: usize = runs.iter().flat_map(|r| &r.events).map(|e| e.transients).sum();
     let operating: usize = runs.iter().map(|r| r.operating_points).sum();
-    writeln!(text, "The run spent {total} transients and {operating} DC operating points.\n").ok();
+    writeln!(text, "The run spent {total} transients and {operating} DC operating points on the sweeps. The direct runs and the results of the held-out gates are reported in held_out.md, and the meter-pair split in meter_pairs.md, beside this file.\n").ok();
 
     writeln!(text, "## 2 Timing probes\n").ok();
     writeln!(text, "Every timing group is probed at the centres of the intervals on the last slew row, the last load column and the diagonal, each probe run by the group's event that is slowest at the interval's corners. A probe whose delay or transition misses the swept table's bilinear value by more than 5% or 2 ps adds its centre to the group's grid, at most two points per axis and worst first, and every event of the group is run on the added rows and columns. The probes are listed in the following table, with positions counted in kit grid indices.\n").ok();
@@ -401,7 +401,14 @@ pub fn held_out(
         };
         writeln!(text, "| {cell} | {related} to {output} | {sense} | {} | {} |", worst(Role::HeldOut), worst(Role::Selection)).ok();
     }
+    writeln!(text).ok();
+    let bins = histogram::bins(&timing_shares(timing), &histogram::share_edges())?;
+    writeln!(text, "{}", histogram::text("Held-out timing error of every table at H1 to H3, as a share of its bound", "share of bound", &bins)).ok();
     Ok(text)
+}
+
+fn timing_shares(timing: &[TimingError]) -> Vec<f64> {
+    timing.iter().filter(|e| e.role == Role::HeldOut).map(|e| e.share()).collect()
 }
 
 pub fn write_held_out(
@@ -422,6 +429,13 @@ pub fn write_held_out(
         &folder.join("held_out_energy.svg"),
         &format!("Held-out energy error, {corner}, {command}"),
         "error as a share of the bound (5% or 1 fJ)",
+        &bins,
+    )?;
+    let bins = histogram::bins(&timing_shares(timing), &histogram::share_edges())?;
+    histogram::svg(
+        &folder.join("held_out_timing.svg"),
+        &format!("Held-out timing error, {corner}, {command}"),
+        "error as a share of the bound (5% or 2 ps)",
         &bins,
     )
 }

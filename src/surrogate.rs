@@ -443,3 +443,67 @@ mod tests {
         assert_eq!(crowbar_energy_of_pair(1e-3, 1.0, 1e-3, 0.9, 1.8, 1e-9), 0.0);
     }
 }
+
+// ----------------------------------------------------------------------------
+// Forms per class of events
+// ----------------------------------------------------------------------------
+
+pub const FORMS: &str = include_str!("../models/forms.txt");
+
+/// The one form that is built
+pub const CROWBAR_COUPLING: &str = "crowbar-coupling";
+
+/// Class of an input event for the choice of form.
+pub fn event_class(outputs: usize) -> Result<&'static str> {
+    match outputs {
+        1 => Ok("combinational"),
+        count => bail!("no class of events switches {count} outputs yet"),
+    }
+}
+
+/// Form named for `class` in the committed forms file. A class that is missing, a form that
+/// is not built or a line without its evidence fails.
+pub fn form_of(forms: &str, class: &str) -> Result<String> {
+    let mut found = None;
+    for (number, line) in forms.lines().enumerate() {
+        let text = line.trim();
+        if text.is_empty() || text.starts_with('#') {
+            continue;
+        }
+        let mut words = text.split_whitespace();
+        let (Some(name), Some(form), Some(_evidence)) = (words.next(), words.next(), words.next()) else {
+            bail!("forms line {}: expected a class, a form and the evidence: `{text}`", number + 1);
+        };
+        if form != CROWBAR_COUPLING {
+            bail!("forms line {}: form `{form}` of class {name} is not built", number + 1);
+        }
+        if name == class {
+            if found.is_some() {
+                bail!("forms line {}: class {class} is given twice", number + 1);
+            }
+            found = Some(form.to_string());
+        }
+    }
+    found.ok_or_else(|| anyhow::anyhow!("the forms file names no form for class {class}"))
+}
+
+#[cfg(test)]
+mod form_tests {
+    use super::*;
+
+    #[test]
+    fn committed_file_names_the_built_form() {
+        assert_eq!(form_of(FORMS, event_class(1).unwrap()).unwrap(), CROWBAR_COUPLING);
+        assert!(event_class(2).is_err());
+    }
+
+    #[test]
+    fn missing_unknown_or_garbled_lines_fail() {
+        assert!(form_of("# nothing\n", "combinational").is_err());
+        assert!(form_of("combinational stage-model chosen on S1\n", "combinational").is_err());
+        assert!(form_of("combinational crowbar-coupling\n", "combinational").is_err());
+        let twice = "combinational crowbar-coupling a\ncombinational crowbar-coupling b\n";
+        assert!(form_of(twice, "combinational").is_err());
+        assert!(form_of("enable crowbar-coupling evidence\n", "combinational").is_err());
+    }
+}

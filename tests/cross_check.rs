@@ -12,14 +12,50 @@ use std::sync::OnceLock;
 mod common;
 
 const LIBRARY: &str = "build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib";
-const CELL:    &str = "sky130_fd_sc_hd__clkinv_8";
-const OUTPUT:  &str = "Y";
-const RELATED: &str = "A";
+const VDD:     f64  = 1.8;
 
-// second deck point, in SI units
-const VDD:     f64   = 1.8;
-const SLEW:    f64   = 0.1224745e-9;
-const LOAD:    f64   = 0.0262825e-12;
+/// One internal_power group and the second deck that simulates it at one point, in SI units.
+struct Case {
+    cell:    &'static str,
+    output:  &'static str,
+    related: &'static str,
+    when:    &'static str,
+    deck:    &'static str,
+    slew:    f64,
+    load:    f64,
+    /// The output rises when the related input rises.
+    positive: bool,
+    /// Largest difference allowed between the written and the second deck's energy.
+    bound:   fn(f64) -> f64,
+}
+
+// clkinv_8's table held the swept energies when this case was set, hence 2% or 0.2 fJ.
+const CLKINV_8: Case = Case {
+    cell:     "sky130_fd_sc_hd__clkinv_8",
+    output:   "Y",
+    related:  "A",
+    when:     "",
+    deck:     "clkinv_8_energy.sp",
+    slew:     0.1224745e-9,
+    load:     0.0262825e-12,
+    positive: false,
+    bound:    |energy| (0.02 * energy.abs()).max(0.2e-15),
+};
+
+// xnor2_1's tables hold the surrogate's prediction, which the held-out gate allows 5% or
+// 1 fJ off a direct run, so that is the bound here. It still fails a factor of 2, an
+// exchange of rise_power and fall_power or a unit error, which is what this check is for.
+const XNOR2_1: Case = Case {
+    cell:     "sky130_fd_sc_hd__xnor2_1",
+    output:   "Y",
+    related:  "A",
+    when:     "B",
+    deck:     "xnor2_1_energy.sp",
+    slew:     0.0531329e-9,
+    load:     0.0134283e-12,
+    positive: true,
+    bound:    |energy| (0.05 * energy.abs()).max(1e-15),
+};
 
 /// Internal energy of one toggle each way, in joules.
 #[derive(Debug, Clone, Copy)]
@@ -32,24 +68,32 @@ struct Toggles {
 // Second deck
 // ----------------------------------------------------------------------------
 
-fn run_second_deck() -> Result<Toggles> {
-    let values = common::run_deck("clkinv_8_energy.sp", &common::case_deck("clkinv_8_energy.sp")?)?;
+fn run_second_deck(case: &Case) -> Result<Toggles> {
+    let values = common::run_deck(case.deck, &common::case_deck(case.deck)?)?;
     let charge = |name: &str| -> Result<f64> {
         values.get(name).copied().ok_or_else(|| anyhow!("second deck printed no {name}"))
     };
 
     // Sources report current into their plus node, so delivered energy is -V * charge.
-    Ok(Toggles {
-        output_falls: -VDD * (charge("qdd_up")? + charge("qwell_up")?),
-        output_rises: -VDD * (charge("qdd_dn")? + charge("qwell_dn")?) - LOAD * VDD * VDD,
+    let load_energy = case.load * VDD * VDD;
+    let input_rises = -VDD * (charge("qdd_up")? + charge("qwell_up")?);
+    let input_falls = -VDD * (charge("qdd_dn")? + charge("qwell_dn")?);
+    Ok(if case.positive {
+        Toggles { output_rises: input_rises - load_energy, output_falls: input_falls }
+    } else {
+        Toggles { output_falls: input_rises, output_rises: input_falls - load_energy }
     })
 }
 
-fn second_deck() -> Result<Toggles> {
-    static DECK: OnceLock<Result<Toggles, String>> = OnceLock::new();
-    DECK.get_or_init(|| run_second_deck().map_err(|error| format!("{error:#}")))
-        .clone()
-        .map_err(|error| anyhow!(error))
+fn second_deck(case: &Case) -> Result<Toggles> {
+    static DECKS: OnceLock<std::sync::Mutex<Vec<(&'static str, Result<Toggles, String>)>>> = OnceLock::new();
+    let decks = DECKS.get_or_init(Default::default);
+    let mut decks = decks.lock().unwrap();
+    if !decks.iter().any(|(deck, _)| *deck == case.deck) {
+        decks.push((case.deck, run_second_deck(case).map_err(|error| format!("{error:#}"))));
+    }
+    let (_, result) = decks.iter().find(|(deck, _)| *deck == case.deck).unwrap();
+    result.clone().map_err(|error| anyhow!(error))
 }
 
 // ----------------------------------------------------------------------------
@@ -61,12 +105,12 @@ fn read_library(path: &Path) -> Result<String> {
         .with_context(|| format!("cannot read the written library {} (run `make lib` first)", path.display()))
 }
 
-/// Energies of the clkinv_8 power tables at the second deck's point, in joules, read
-/// back and interpolated as every check of the written library does.
-fn written_energies(text: &str) -> Result<Toggles> {
+/// Energies of the case's power tables at the second deck's point, in joules, read back
+/// and interpolated as every check of the written library does.
+fn written_energies(case: &Case, text: &str) -> Result<Toggles> {
     let library = WrittenLibrary::parse(text).context("written library does not parse")?;
     let at = |kind: &str| -> Result<f64> {
-        library.power_table(CELL, OUTPUT, RELATED, "", kind)?.at(SLEW, LOAD)
+        library.power_table(case.cell, case.output, case.related, case.when, kind)?.at(case.slew, case.load)
     };
     Ok(Toggles { output_falls: at("fall_power")?, output_rises: at("rise_power")? })
 }
@@ -75,10 +119,10 @@ fn written_energies(text: &str) -> Result<Toggles> {
 // Comparison
 // ----------------------------------------------------------------------------
 
-/// Written and second deck energies when both toggles agree within 2% or 0.2 fJ.
-fn cross_check(text: &str) -> Result<(Toggles, Toggles)> {
-    let written = written_energies(text)?;
-    let deck = second_deck()?;
+/// Written and second deck energies when both toggles agree within the case's bound.
+fn cross_check(case: &Case, text: &str) -> Result<(Toggles, Toggles)> {
+    let written = written_energies(case, text)?;
+    let deck = second_deck(case)?;
 
     let mut failures = Vec::new();
     let pairs = [
@@ -86,7 +130,7 @@ fn cross_check(text: &str) -> Result<(Toggles, Toggles)> {
         ("rise", "rise_power", written.output_rises, deck.output_rises),
     ];
     for (edge, kind, library, second) in pairs {
-        let bound = (0.02 * second.abs()).max(0.2e-15);
+        let bound = (case.bound)(second);
         if (library - second).abs() > bound {
             failures.push(format!(
                 "output {edge}: written library {kind} {library:.6e} J, second deck {second:.6e} J, bound {bound:.3e} J"
@@ -94,7 +138,16 @@ fn cross_check(text: &str) -> Result<(Toggles, Toggles)> {
         }
     }
     if !failures.is_empty() {
-        bail!("{CELL} {OUTPUT}<-{RELATED} at {SLEW:e} s and {LOAD:e} F: {}", failures.join("; "));
+        bail!(
+            "{} {}<-{} when \"{}\" at {:e} s and {:e} F: {}",
+            case.cell,
+            case.output,
+            case.related,
+            case.when,
+            case.slew,
+            case.load,
+            failures.join("; ")
+        );
     }
     Ok((written, deck))
 }
@@ -103,12 +156,18 @@ fn cross_check(text: &str) -> Result<(Toggles, Toggles)> {
 // Faulted copies
 // ----------------------------------------------------------------------------
 
-/// Bytes of the clkinv_8 internal_power group, from the start of its line through its closing brace.
-fn power_group_span(text: &str) -> Range<usize> {
+/// Bytes of the case's internal_power group, from the start of its line through its closing brace.
+fn power_group_span(case: &Case, text: &str) -> Range<usize> {
     let library = parse_liberty(text).unwrap();
-    let cell = library.groups("cell").find(|cell| cell.name() == Some(CELL)).unwrap();
-    let pin = cell.groups("pin").find(|pin| pin.name() == Some(OUTPUT)).unwrap();
-    let line = pin.groups("internal_power").next().unwrap().line;
+    let cell = library.groups("cell").find(|cell| cell.name() == Some(case.cell)).unwrap();
+    let pin = cell.groups("pin").find(|pin| pin.name() == Some(case.output)).unwrap();
+    let line = pin
+        .groups("internal_power")
+        .find(|group| {
+            group.text("related_pin").ok() == Some(case.related) && group.text("when").unwrap_or("") == case.when
+        })
+        .unwrap()
+        .line;
     let start: usize = text.split_inclusive('\n').take(line - 1).map(str::len).sum();
 
     let mut depth = 0;
@@ -123,8 +182,8 @@ fn power_group_span(text: &str) -> Range<usize> {
     panic!("internal_power group at line {line} has no closing brace");
 }
 
-fn edit_power_group(text: &str, edit: impl Fn(&str) -> String) -> String {
-    let span = power_group_span(text);
+fn edit_power_group(case: &Case, text: &str, edit: impl Fn(&str) -> String) -> String {
+    let span = power_group_span(case, text);
     let copy = format!("{}{}{}", &text[..span.start], edit(&text[span.clone()]), &text[span.end..]);
     assert_ne!(copy, text, "faulted copy is the same as the written library");
     copy
@@ -162,8 +221,8 @@ fn scale_values(group: &str, factor: f64) -> String {
     out
 }
 
-fn comparison_error(text: &str) -> String {
-    let error = format!("{:#}", cross_check(text).expect_err("faulted copy must fail the cross-check"));
+fn comparison_error(case: &Case, text: &str) -> String {
+    let error = format!("{:#}", cross_check(case, text).expect_err("faulted copy must fail the cross-check"));
     assert!(error.contains("written library") && error.contains("second deck"), "{error}");
     error
 }
@@ -172,27 +231,65 @@ fn comparison_error(text: &str) -> String {
 // Tests
 // ----------------------------------------------------------------------------
 
-#[test]
-#[ignore = "clkinv_8 A is left out of the written library; listed in signoff/pending as measure:cross_check"]
-fn clkinv_8_internal_energy_at_one_point() {
+fn internal_energy_at_one_point(case: &Case) {
     let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
-    let (written, deck) = cross_check(&text).unwrap_or_else(|error| panic!("{error:#}"));
+    let (written, deck) = cross_check(case, &text).unwrap_or_else(|error| panic!("{error:#}"));
 
     println!("output fall: written {:.6e} J, second deck {:.6e} J", written.output_falls, deck.output_falls);
     println!("output rise: written {:.6e} J, second deck {:.6e} J", written.output_rises, deck.output_rises);
 }
 
+fn writer_faults_fail(case: &Case) {
+    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
+    cross_check(case, &text).unwrap_or_else(|error| panic!("unfaulted library: {error:#}"));
+
+    let exchanged = comparison_error(case, &edit_power_group(case, &text, exchange_tables));
+    println!("exchanged tables: {exchanged}");
+
+    let scaled = comparison_error(case, &edit_power_group(case, &text, |group| scale_values(group, 1e-3)));
+    println!("values scaled by 1e-3: {scaled}");
+}
+
+fn missing_group_is_named(case: &Case) {
+    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
+    let copy = edit_power_group(case, &text, |_| String::new());
+
+    let error = format!("{:#}", cross_check(case, &copy).unwrap_err());
+    println!("without the group: {error}");
+    assert!(error.contains("internal_power") && error.contains(case.cell), "{error}");
+}
+
+#[test]
+fn xnor2_1_internal_energy_at_one_point() {
+    internal_energy_at_one_point(&XNOR2_1);
+}
+
+#[test]
+fn xnor2_1_writer_faults_fail_the_cross_check() {
+    writer_faults_fail(&XNOR2_1);
+}
+
+#[test]
+fn xnor2_1_library_without_the_power_group_is_named() {
+    missing_group_is_named(&XNOR2_1);
+}
+
+#[test]
+#[ignore = "clkinv_8 A is left out of the written library; listed in signoff/pending as measure:cross_check"]
+fn clkinv_8_internal_energy_at_one_point() {
+    internal_energy_at_one_point(&CLKINV_8);
+}
+
 #[test]
 #[ignore = "clkinv_8 A is left out of the written library; listed in signoff/pending as measure:cross_check"]
 fn writer_faults_fail_the_cross_check() {
-    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
-    cross_check(&text).unwrap_or_else(|error| panic!("unfaulted library: {error:#}"));
+    writer_faults_fail(&CLKINV_8);
+}
 
-    let exchanged = comparison_error(&edit_power_group(&text, exchange_tables));
-    println!("exchanged tables: {exchanged}");
-
-    let scaled = comparison_error(&edit_power_group(&text, |group| scale_values(group, 1e-3)));
-    println!("values scaled by 1e-3: {scaled}");
+#[test]
+#[ignore = "clkinv_8 A is left out of the written library; listed in signoff/pending as measure:cross_check"]
+fn library_without_the_power_group_is_named() {
+    missing_group_is_named(&CLKINV_8);
 }
 
 #[test]
@@ -201,15 +298,4 @@ fn missing_library_is_named() {
     let error = format!("{:#}", read_library(path).unwrap_err());
     println!("missing file: {error}");
     assert!(error.contains("no_such_library.lib") && error.contains("make lib"), "{error}");
-}
-
-#[test]
-#[ignore = "clkinv_8 A is left out of the written library; listed in signoff/pending as measure:cross_check"]
-fn library_without_the_power_group_is_named() {
-    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
-    let copy = edit_power_group(&text, |_| String::new());
-
-    let error = format!("{:#}", cross_check(&copy).unwrap_err());
-    println!("without the group: {error}");
-    assert!(error.contains("internal_power") && error.contains(CELL), "{error}");
 }

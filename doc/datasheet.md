@@ -50,16 +50,16 @@ The comparison of delays and slews with the kit's shipped tables, from signoff's
 | xnor2_1 | 784 | 13.0% |
 | Library | 980 | 14.5% (limit 25%) |
 
-The cross-check test (tests/cross_check.rs) runs a second ngspice deck of clkinv_8 at slew and load index 3 (0.1224745 ns, 0.0262825 pF), written independently of the testbench template, with fixed 5 ns windows. Its results are listed in the following table.
+The cross-check test (tests/cross_check.rs) runs a second ngspice deck, written independently of the testbench template with fixed 5 ns windows, and compares it with the written library read back and interpolated. Its clkinv_8 case is ignored while clkinv_8's internal_power group is left out (Section 6). Its xnor2_1 case, event A when B at slew index 2 and load index 4 (0.0531329 ns, 0.0134283 pF), a grid point that no fit uses, gave the results in the following table.
 
 | Toggle | Written library | Second deck |
 |--------|-----------------|-------------|
-| A rises, Y falls (fall_power) | -24.786 fJ | -24.782 fJ |
-| A falls, Y rises (rise_power) | 47.275 fJ | 47.327 fJ |
+| A falls, Y falls (fall_power) | 16.297 fJ | 16.448 fJ |
+| A rises, Y rises (rise_power) | 1.196 fJ | 1.230 fJ |
 
-The test reads the values from the written library with the project's Liberty reader and converts them with the library header's units. Copies of the library with rise_power and fall_power exchanged, or with the values scaled by 1e-3, fail it.
+The written value is the surrogate's prediction, so the test allows the held-out bound of 5% or 1 fJ. Copies of the library with rise_power and fall_power exchanged, or with the values scaled by 1e-3, fail it.
 
-Plain netlists carry no junction capacitance, so their energies run below the kit's. At the lightest point (10 ps, 0.5 fF) the written rise_power plus fall_power of clkinv_8 is 22.6 fJ, against 40.1 fJ in the kit's table. The kit energy median gate is not built yet.
+Plain netlists carry no junction capacitance, so their energies run below the kit's. At the lightest point (10 ps, 0.5 fF) the swept internal energies of clkinv_8's two toggles sum to 22.6 fJ, against 40.1 fJ for rise_power plus fall_power in the kit's table. The kit energy median gate is not built yet.
 
 ## 5 Meter-Pair Split
 

@@ -62,3 +62,25 @@ The written delay and transition tables, refined from probe points, are compared
 | sky130_fd_sc_hd__xnor2_1 | A to Y | positive_unate | 0.18 (cell_fall at H2, 243.51 against 245.73 ps) | 0.34 (cell_rise at S3, 172.93 against 175.89 ps) |
 | sky130_fd_sc_hd__xnor2_1 | B to Y | negative_unate | 0.49 (cell_fall at H3, 539.12 against 552.60 ps) | 0.80 (cell_fall at S3, 150.23 against 156.47 ps) |
 | sky130_fd_sc_hd__xnor2_1 | B to Y | positive_unate | 0.19 (cell_rise at H2, 219.87 against 221.98 ps) | 0.32 (cell_rise at S3, 166.26 against 168.97 ps) |
+
+Held-out timing error of every table at H1 to H3, as a share of its bound
+
+```
+range (share of bound)  count
+[0.0, 0.1)                 30  ########################################
+[0.1, 0.2)                 14  ###################
+[0.2, 0.3)                  4  #####
+[0.3, 0.4)                  5  #######
+[0.4, 0.5)                  3  ####
+[0.5, 0.6)                  0
+[0.6, 0.7)                  0
+[0.7, 0.8)                  2  ###
+[0.8, 0.9)                  2  ###
+[0.9, 1.0)                  0
+[1.0, 1.1)                  0
+[1.1, 1.2)                  0
+[1.2, 1.3)                  0
+[1.3, 1.4)                  0
+[1.4, 1.5]                  0
+```
+

@@ -14,7 +14,7 @@ The transients of every input event are listed in the following table. One trans
 | sky130_fd_sc_hd__xnor2_1 | B | !A | Y negative_unate | 49 | 49 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | B | A | Y positive_unate | 49 | 50 | 1 |
 
-The run spent 246 transients and 18 DC operating points.
+The run spent 246 transients and 18 DC operating points on the sweeps. The direct runs and the results of the held-out gates are reported in held_out.md, and the meter-pair split in meter_pairs.md, beside this file.
 
 ## 2 Timing probes
 
