@@ -3,7 +3,7 @@
 // ============================================================================
 
 use ebbwatt::measure::energy_bound;
-use ebbwatt::surrogate::{self, crowbar_energy_of_pair, FitPoint, SlewSpline, Surrogate};
+use ebbwatt::surrogate::{self, FitPoint, SlewSpline, Surrogate};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -251,71 +251,4 @@ fn bad_point_sets_are_refused() {
     zero_slew[2].output_slew = 0.0;
     let result = surrogate::fit(&zero_slew, 6e-6);
     assert!(result.is_err(), "a zero output slew gave {result:?}");
-}
-
-// ----------------------------------------------------------------------------
-// Held-out error on the sweeps
-// ----------------------------------------------------------------------------
-
-/// Crowbar energy per second of ramp from the gains and thresholds of the project's DC sweeps.
-fn k_start(cell: &str) -> f64 {
-    match cell {
-        "sky130_fd_sc_hd__clkinv_8" => {
-            crowbar_energy_of_pair(158e-6 * 8.0 * 0.42 / 0.15, 0.659, 41.5e-6 * 12.0 * 1.0 / 0.15, 0.786, 1.8, 1.0)
-        }
-        "sky130_fd_sc_hd__xnor2_1" => {
-            crowbar_energy_of_pair(156.7e-6 * 0.65 / 0.15, 0.652, 41.5e-6 * 1.0 / 0.15, 0.786, 1.8, 1.0)
-        }
-        other => panic!("no crowbar start for {other}"),
-    }
-}
-
-#[test]
-#[ignore]
-fn held_out_error_of_the_sweeps() {
-    println!(
-        "{:<28} {:<6} {:<9} {:>10} {:>12} {:>12} {:>12} {:>10}",
-        "series", "input", "k J/s", "fit worst", "held worst", "at slew,load", "model fJ", "sim fJ"
-    );
-    for cell in ["clkinv_8", "xnor2_1"] {
-        let sweep = sweep(cell);
-        let start = k_start(&sweep.cell);
-        for event in &sweep.events {
-            for toggle in 0..2 {
-                let name = format!("{cell} {} when '{}'", event.pin, event.when);
-                let direction = if event.points[0].toggles[toggle].input_rising { "rise" } else { "fall" };
-                let surrogate = match surrogate::fit(&fit_points(event, toggle), start) {
-                    Ok(surrogate) => surrogate,
-                    Err(error) => {
-                        println!("{name:<28} {direction:<6} fit failed: {error:#}");
-                        continue;
-                    }
-                };
-
-                let mut fit_worst = 0.0f64;
-                let mut held_worst = (0.0f64, 0, 0, 0.0, 0.0);
-                for point in &event.points {
-                    let fit_point = point.fit_point(toggle);
-                    let model = surrogate.energy(fit_point.ramp, fit_point.load).unwrap();
-                    let error = (model - fit_point.energy).abs() / energy_bound(fit_point.energy);
-                    if point.is_fit_point() {
-                        fit_worst = fit_worst.max(error);
-                    } else if error > held_worst.0 {
-                        held_worst = (error, point.slew_index, point.load_index, model, fit_point.energy);
-                    }
-                }
-                println!(
-                    "{name:<28} {direction:<6} {start:<9.2e} {fit_worst:>10.3} {:>12.3} {:>12} {:>12.3} {:>10.3}",
-                    held_worst.0,
-                    format!("{},{}", held_worst.1, held_worst.2),
-                    held_worst.3 * 1e15,
-                    held_worst.4 * 1e15
-                );
-                println!(
-                    "    a {:.3e} k {:.3e} n {:.3e} alpha {:.3e} q {:.3e} beta {:.3e}",
-                    surrogate.a, surrogate.k, surrogate.n, surrogate.alpha, surrogate.q, surrogate.beta
-                );
-            }
-        }
-    }
 }
