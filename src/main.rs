@@ -143,8 +143,8 @@ fn write_outputs(setup: &Setup, options: &Options, command: &str, left_out: &[ve
     Ok(())
 }
 
-/// Direct runs of every cell and the held-out energy gate. Events that miss are left out
-/// and the library is written again without them, and the rest must then pass.
+/// Direct runs of every cell and the held-out gates. Events that miss the energy gate are
+/// left out and the library is written again without them, and the rest must then pass.
 fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     write_outputs(setup, options, command, &[])?;
     pool(&options.cells, options.jobs, "direct runs", |cell| {
