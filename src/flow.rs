@@ -862,7 +862,7 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
     let mut events = Vec::new();
     for event in &logic_run.logic.events {
         let run = sweep_event(&mut session, setup, &cell, &stages, &logic_run, event)?;
-        let when = if event.when.is_empty() { "always" } else { &event.when };
+        let when = logic::when_label(&event.when);
         eprintln!("ebbwatt: {short_name} event {} when {when}, {} transients", event.pin, run.transients);
         events.push(run);
     }

@@ -82,7 +82,8 @@ mod tests {
         lookup(&SLEWS, &LOADS, &values(), slew, load).unwrap()
     }
 
-    /// Bilinear value from the corners of slew interval i and load interval j, by hand.
+    /// Bilinear value from the corners of slew interval i and load interval j, worked out
+    /// here apart from the interval search under test.
     fn hand(i: usize, j: usize, slew: f64, load: f64) -> f64 {
         let x = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i]);
         let y = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j]);

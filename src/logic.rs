@@ -48,6 +48,11 @@ pub struct Event {
     pub when:    String,
 }
 
+/// A `when` for reports and keys, "always" where the event has no side inputs.
+pub fn when_label(when: &str) -> &str {
+    if when.is_empty() { "always" } else { when }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct EnableEvent {
     pub pin:          String,

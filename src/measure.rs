@@ -89,6 +89,25 @@ impl Levels {
     }
 }
 
+#[cfg(test)]
+impl Levels {
+    /// Levels of the sky130 tt header (1.8 V, 50% thresholds, 20% to 80% slews), for unit tests.
+    pub(crate) fn of_kit_header() -> Levels {
+        Levels {
+            vdd: 1.8,
+            input_rise: 0.9,
+            input_fall: 0.9,
+            output_rise: 0.9,
+            output_fall: 0.9,
+            slew_low_rise: 0.36,
+            slew_high_rise: 1.44,
+            slew_low_fall: 0.36,
+            slew_high_fall: 1.44,
+            ramp_share: 0.6,
+        }
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Transient window
 // ----------------------------------------------------------------------------
@@ -180,6 +199,15 @@ pub struct PointResult {
 }
 
 impl PointResult {
+    /// Load of an output at this point; error names the output if it has none.
+    pub fn load(&self, output: &str) -> Result<f64> {
+        self.loads
+            .iter()
+            .find(|(pin, _)| pin == output)
+            .map(|(_, capacitance)| *capacitance)
+            .with_context(|| format!("point holds no load of output {output}"))
+    }
+
     pub fn largest_output_slew(&self) -> f64 {
         self.toggles
             .iter()
@@ -593,18 +621,7 @@ mod tests {
     // ------------------------------------------------------------------------
 
     fn levels() -> Levels {
-        Levels {
-            vdd: 1.8,
-            input_rise: 0.9,
-            input_fall: 0.9,
-            output_rise: 0.9,
-            output_fall: 0.9,
-            slew_low_rise: 0.36,
-            slew_high_rise: 1.44,
-            slew_low_fall: 0.36,
-            slew_high_fall: 1.44,
-            ramp_share: 0.6,
-        }
+        Levels::of_kit_header()
     }
 
     fn event() -> Event {

@@ -512,22 +512,7 @@ mod tests {
         let found = stages(&subcircuit, &[POWER, GROUND]);
         let parameters = devices();
         let cell = CellCircuit { circuit: &subcircuit, stages: &found, devices: &parameters };
-        split_event(&levels(), &cell, &event(side_high), points)
-    }
-
-    fn levels() -> Levels {
-        Levels {
-            vdd: 1.8,
-            input_rise: 0.9,
-            input_fall: 0.9,
-            output_rise: 0.9,
-            output_fall: 0.9,
-            slew_low_rise: 0.36,
-            slew_high_rise: 1.44,
-            slew_low_fall: 0.36,
-            slew_high_fall: 1.44,
-            ramp_share: 0.6,
-        }
+        split_event(&Levels::of_kit_header(), &cell, &event(side_high), points)
     }
 
     #[test]

@@ -23,7 +23,7 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> String {
     for run in runs {
         for event in &run.events {
             let outputs: Vec<String> = event.outputs.iter().map(|(o, s)| format!("{o} {s}")).collect();
-            let when = if event.when.is_empty() { "-" } else { &event.when };
+            let when = when_text(&event.when);
             writeln!(
                 text,
                 "| {} | {} | {} | {} | {} | {} | {} |",
@@ -84,7 +84,7 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> String {
                     "| {} | {} | {} | {} | {:.3} | {:.3e} | {:.3} | {:.3e} | {:.3} | {:.3e} | {:.3e} | {:.2} |",
                     run.cell,
                     event.pin,
-                    if event.when.is_empty() { "-" } else { &event.when },
+                    when_text(&event.when),
                     if toggle.input_rising { "rises" } else { "falls" },
                     fitted.a * 1e15,
                     fitted.k,
@@ -113,7 +113,7 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> String {
                 100.0 * worst.share,
                 worst.cell,
                 worst.pin,
-                if worst.when.is_empty() { "always" } else { &worst.when },
+                crate::logic::when_label(&worst.when),
                 worst.slew_index,
                 worst.load_index
             )
@@ -238,7 +238,7 @@ pub fn meter_pairs(corner: &str, runs: &[CellRun], command: &str) -> String {
                 Some(value) => format!("{:.1}%", 100.0 * value),
                 None => "-".to_string(),
             };
-            let when = if event.when.is_empty() { "-" } else { &event.when };
+            let when = when_text(&event.when);
             writeln!(
                 text,
                 "| {} | {} | {when} | {} | {} | {} |",
@@ -260,7 +260,7 @@ pub fn meter_pairs(corner: &str, runs: &[CellRun], command: &str) -> String {
     for run in runs {
         for event in &run.pairs {
             let (slowest, _) = corners(event);
-            let when = if event.when.is_empty() { "-" } else { &event.when };
+            let when = when_text(&event.when);
             for toggle in &event.toggles {
                 let Some(parts) = point(toggle, slowest, 0) else { continue };
                 let input = if toggle.input_rising { "rises" } else { "falls" };
@@ -375,8 +375,7 @@ pub fn held_out(
         writeln!(text).ok();
     }
 
-    let shares: Vec<f64> = errors.iter().filter(|e| e.role != Role::Selection).map(|e| e.share()).collect();
-    let bins = histogram::bins(&shares, &histogram::share_edges())?;
+    let bins = histogram::bins(&energy_shares(errors), &histogram::share_edges())?;
     writeln!(text, "{}", histogram::text("Held-out energy error of every toggle, as a share of its bound", "share of bound", &bins)).ok();
 
     writeln!(text, "## 3 Held-out timing\n").ok();
@@ -407,6 +406,10 @@ pub fn held_out(
     Ok(text)
 }
 
+fn energy_shares(errors: &[EnergyError]) -> Vec<f64> {
+    errors.iter().filter(|e| e.role != Role::Selection).map(|e| e.share()).collect()
+}
+
 fn timing_shares(timing: &[TimingError]) -> Vec<f64> {
     timing.iter().filter(|e| e.role == Role::HeldOut).map(|e| e.share()).collect()
 }
@@ -423,8 +426,7 @@ pub fn write_held_out(
     std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let file = folder.join("held_out.md");
     std::fs::write(&file, held_out(corner, runs, errors, left_out, timing, command)?).with_context(|| format!("cannot write {}", file.display()))?;
-    let shares: Vec<f64> = errors.iter().filter(|e| e.role != Role::Selection).map(|e| e.share()).collect();
-    let bins = histogram::bins(&shares, &histogram::share_edges())?;
+    let bins = histogram::bins(&energy_shares(errors), &histogram::share_edges())?;
     histogram::svg(
         &folder.join("held_out_energy.svg"),
         &format!("Held-out energy error, {corner}, {command}"),

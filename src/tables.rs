@@ -2,6 +2,7 @@
 // tables.rs : energy tables from the surrogate on a refined grid
 // ============================================================================
 
+use crate::interpolate;
 use anyhow::{bail, Result};
 
 // An interval gains its geometric midpoint when the surrogate at a cell's centre differs
@@ -40,16 +41,13 @@ pub fn refine(
                     value(slews[i + 1], loads[j + 1])?,
                 ];
                 let (slew, load) = (midpoint(slews[i], slews[i + 1]), midpoint(loads[j], loads[j + 1]));
-                let x = (slew - slews[i]) / (slews[i + 1] - slews[i]);
-                let y = (load - loads[j]) / (loads[j + 1] - loads[j]);
-                let bilinear = (1.0 - x) * (1.0 - y) * corners[0]
-                    + (1.0 - x) * y * corners[1]
-                    + x * (1.0 - y) * corners[2]
-                    + x * y * corners[3];
                 let centre = value(slew, load)?;
-                if !centre.is_finite() || !bilinear.is_finite() {
+                if !centre.is_finite() || corners.iter().any(|c| !c.is_finite()) {
                     bail!("surrogate is not finite near ({slew:e}, {load:e})");
                 }
+                let cell = [vec![corners[0], corners[1]], vec![corners[2], corners[3]]];
+                let bilinear =
+                    interpolate::lookup(&[slews[i], slews[i + 1]], &[loads[j], loads[j + 1]], &cell, slew, load)?;
                 if (centre - bilinear).abs() > REFINE_SHARE * bound(centre) {
                     split_slews[i] = true;
                     split_loads[j] = true;

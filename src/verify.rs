@@ -113,7 +113,7 @@ pub fn run_direct(setup: &Setup, short_name: &str) -> Result<DirectRun> {
             transients += spent;
             points.push(DirectPoint { label, role, slew_position, load_position, result });
         }
-        let when = if event.when.is_empty() { "always" } else { &event.when };
+        let when = crate::logic::when_label(&event.when);
         eprintln!("ebbwatt: {short_name} direct runs of event {} when {when}, {transients} transients", event.pin);
         events.push(DirectEvent {
             pin: event.pin.clone(),
@@ -175,13 +175,7 @@ pub fn energy_errors(library: &WrittenLibrary, run: &DirectRun, left_out: &[Left
                 for edge in &toggle.edges {
                     let kind = if edge.rising { "rise_power" } else { "fall_power" };
                     let table = library.power_table(&run.cell, &edge.output, &event.pin, &event.when, kind)?;
-                    let load = point
-                        .result
-                        .loads
-                        .iter()
-                        .find(|(pin, _)| *pin == edge.output)
-                        .map(|(_, load)| *load)
-                        .with_context(|| format!("direct point {} holds no load of {}", point.label, edge.output))?;
+                    let load = point.result.load(&edge.output).with_context(|| format!("direct point {}", point.label))?;
                     if point.role == Role::HeldOut && table.has_index(point.result.slew, load) {
                         bail!(
                             "held-out point {} of {} event {} lies on an index of the written {kind} table (line {})",
@@ -237,7 +231,7 @@ pub fn energy_gate(errors: &[EnergyError]) -> Result<()> {
                 "{} event {} {} at {}, input {}: written {:.4} fJ, direct {:.4} fJ, {:.2} of the bound",
                 e.cell,
                 e.pin,
-                if e.when.is_empty() { "always" } else { &e.when },
+                crate::logic::when_label(&e.when),
                 e.label,
                 if e.input_rising { "rising" } else { "falling" },
                 e.written * 1e15,
@@ -298,13 +292,7 @@ pub fn timing_errors(library: &WrittenLibrary, run: &DirectRun) -> Result<Vec<Ti
                         .find(|(output, _)| *output == edge.output)
                         .map(|(_, sense)| sense.clone())
                         .with_context(|| format!("event {} has no sense for {}", event.pin, edge.output))?;
-                    let load = point
-                        .result
-                        .loads
-                        .iter()
-                        .find(|(pin, _)| *pin == edge.output)
-                        .map(|(_, load)| *load)
-                        .with_context(|| format!("direct point {} holds no load of {}", point.label, edge.output))?;
+                    let load = point.result.load(&edge.output).with_context(|| format!("direct point {}", point.label))?;
                     let (delay, transition) =
                         if edge.rising { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
                     for (table, value) in [(delay, edge.delay), (transition, edge.slew)] {
@@ -355,7 +343,7 @@ impl LeftOut {
     /// signoff/pending key of the event, such as left-out:clkinv_8:A:always.
     pub fn key(&self) -> String {
         let short = self.worst.cell.strip_prefix(crate::kit::CELL_PREFIX).unwrap_or(&self.worst.cell);
-        let when = if self.worst.when.is_empty() { "always" } else { &self.worst.when };
+        let when = crate::logic::when_label(&self.worst.when);
         format!("left-out:{short}:{}:{when}", self.worst.pin)
     }
 

@@ -124,7 +124,7 @@ fn held_out_point_on_a_written_index_fails() {
 }
 
 // ----------------------------------------------------------------------------
-// One error of the landed run by hand
+// One error of the landed run, recomputed from the written table
 // ----------------------------------------------------------------------------
 
 #[test]

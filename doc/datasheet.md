@@ -115,7 +115,7 @@ The figures below come from `ebbwatt lib --corner tt_025C_1v80 --pending signoff
 | xnor2_1 | B when !A | 0.15 at (0,1) | 0.07 at H2 | 0.08 at S3 | yes |
 | xnor2_1 | B when A | 0.88 at (0,1) | 0.56 at H2 | 0.48 at S3 | yes |
 
-clkinv_8's rising input is predicted at -6.609 fJ where the direct run gives -5.135 fJ at 1.5 ns and 1.87 fF. This is the miss that Section 5.4 of the plan attacks, and clkinv_8 has no internal_power group until then. Its cross-check against a second deck (tests/cross_check.rs) reads that group, so those tests are ignored and stand on signoff/pending. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 by hand from the written table.
+clkinv_8's rising input is predicted at -6.609 fJ where the direct run gives -5.135 fJ at 1.5 ns and 1.87 fF. This is the miss that Section 5.4 of the plan attacks, and clkinv_8 has no internal_power group until then. Its cross-check against a second deck (tests/cross_check.rs) reads that group, so those tests are ignored and stand on signoff/pending. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 from the written table's own numbers, with bilinear arithmetic of its own rather than the product's lookup.
 
 Delay and slew tables are measured on the kit's grid and then refined from probe points. Every timing group is probed at the centres of the intervals on the last slew row, the last load column and the diagonal (18 probes on a 7 by 7 grid), each probe run by the group's event that is slowest at the interval's corners. A probe whose delay or transition misses the bilinear value of the swept table by more than 5% or 2 ps adds its centre to the grid, at most two points per axis and worst first, and every event of the group is then run on the added rows and columns. Of the five timing groups, only clkinv_8's missed, by up to 1.65 of the bound at slew index 6 and load index 2.5, and it gained slew indices 3.5 and 4.5 and load indices 2.5 and 3.5. The probes and added points cost 122 transients, 50 of them on clkinv_8. Before the refinement, clkinv_8's fall_transition missed H2 by 1.03 of the bound.
 
