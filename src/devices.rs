@@ -216,6 +216,16 @@ mod tests {
     }
 
     #[test]
+    fn threshold_just_inside_and_past_the_sweep() {
+        // the tangent crosses zero current at V_t, which must lie above 0 V
+        let shifted = |threshold: f64| -> Vec<(f64, f64)> {
+            sweep_voltages(1.8).into_iter().map(|v| (v, 0.5 * 150e-6 * (v - threshold).max(0.0).powi(2))).collect()
+        };
+        assert!(extract(&shifted(0.01), 1.0).is_ok());
+        assert!(extract(&shifted(-0.01), 1.0).is_err());
+    }
+
+    #[test]
     fn garbled_sweeps_fail() {
         let good = square_law(150e-6, 2.8, 0.61);
         assert!(extract(&good[..2], 2.8).is_err());

@@ -196,8 +196,11 @@ fn missed_event_is_named_with_its_error() {
     assert_eq!(missed.len(), 1);
     assert_eq!(missed[0].key(), "left-out:small_inv:A:always");
     assert_eq!(missed[0].figure(), "1.30 of the bound");
-    let inside = verify::energy_errors(&library(), &run(vec![point("(6,1)", Role::Grid, 9.1 * FJ, 100.0 * FJ)]), &[]).unwrap();
+    // 0.99 fJ off the 10 fJ fall_power stays in, 1.01 fJ is left out
+    let inside = verify::energy_errors(&library(), &run(vec![point("(6,1)", Role::Grid, 9.01 * FJ, 100.0 * FJ)]), &[]).unwrap();
     assert!(verify::misses(&inside).is_empty());
+    let past = verify::energy_errors(&library(), &run(vec![point("(6,1)", Role::Grid, 8.99 * FJ, 100.0 * FJ)]), &[]).unwrap();
+    assert_eq!(verify::misses(&past).len(), 1);
 }
 
 #[test]
@@ -291,4 +294,25 @@ fn timing_table_is_read_back_and_interpolated() {
     let without_fall = WrittenLibrary::parse(&text.replacen("cell_fall (", "cell_fall_x (", 1)).unwrap();
     let error = verify::timing_errors(&without_fall, &run(vec![point("H1", Role::HeldOut, 10.0 * FJ, 100.0 * FJ)])).unwrap_err();
     assert!(format!("{error:#}").contains("cell_fall"), "{error:#}");
+}
+
+#[test]
+fn timing_takes_the_largest_event_of_a_sense_in_both_orders() {
+    // two events of the same sense at H1 with rising delays of 0.2 and 0.3 ns
+    let with_delay = |delay: f64| {
+        let mut held = point("H1", Role::HeldOut, 10.0 * FJ, 100.0 * FJ);
+        held.result.toggles[1].edges[0].delay = delay;
+        held
+    };
+    for delays in [[0.2e-9, 0.3e-9], [0.3e-9, 0.2e-9]] {
+        let mut direct = run(vec![with_delay(delays[0])]);
+        let mut second = direct.events[0].clone();
+        second.when = "B".into();
+        second.points = vec![with_delay(delays[1])];
+        direct.events.push(second);
+        let errors = verify::timing_errors(&library(), &direct).unwrap();
+        let rise: Vec<_> = errors.iter().filter(|e| e.table == "cell_rise").collect();
+        assert_eq!(rise.len(), 1);
+        assert_eq!(rise[0].direct, 0.3e-9);
+    }
 }
