@@ -198,14 +198,18 @@ pub struct PointResult {
     pub toggles: Vec<Toggle>,
 }
 
+/// Load of `output` in a point's list of output loads.
+fn load_in(loads: &[(String, f64)], output: &str) -> Result<f64> {
+    loads
+        .iter()
+        .find(|(pin, _)| pin == output)
+        .map(|(_, capacitance)| *capacitance)
+        .with_context(|| format!("no load given for output {output}"))
+}
+
 impl PointResult {
-    /// Load of an output at this point; error names the output if it has none.
     pub fn load(&self, output: &str) -> Result<f64> {
-        self.loads
-            .iter()
-            .find(|(pin, _)| pin == output)
-            .map(|(_, capacitance)| *capacitance)
-            .with_context(|| format!("point holds no load of output {output}"))
+        load_in(&self.loads, output)
     }
 
     pub fn largest_output_slew(&self) -> f64 {
@@ -238,11 +242,7 @@ pub struct PointSpec<'a> {
 
 impl PointSpec<'_> {
     pub fn load(&self, output: &str) -> Result<f64> {
-        self.loads
-            .iter()
-            .find(|(pin, _)| pin == output)
-            .map(|(_, capacitance)| *capacitance)
-            .with_context(|| format!("no load given for output {output}"))
+        load_in(self.loads, output)
     }
 }
 
