@@ -192,7 +192,7 @@ The reviewer found sound, in every ordinary toggle it ran, that the current rule
 6 Findings of Revision 3
 ========================
 
-Revision 3 of the plan changed the surrogate after measurement, and its review raised the findings R3-1 to R3-10 of the design review of the plan. The five that bear on the surrogate, its points and the held-out gates are built into the verify step now. Each is listed in the following table with the test or run that covers it. R3-6 to R3-10 concern the stage-model study and ebufn_4 and are not built.
+Revision 3 of the plan changed the surrogate after measurement, and its review raised the findings R3-1 to R3-10 of the design review of the plan. R3-1 to R3-5 bear on the surrogate, its points and the held-out gates, and R3-6 to R3-10 on the stage model of Section 5.4 and ebufn_4. Each is listed in the following table with the test or run that covers it. R3-8 waits for ebufn_4 and says so.
 
 .. list-table::
    :header-rows: 1
@@ -216,9 +216,29 @@ Revision 3 of the plan changed the surrogate after measurement, and its review r
      - tests/held_out.rs moves H3 onto a written index and expects the failure. src/plan.rs tests the fractions of every off-grid point.
    * - R3-4
      - Forms and placements were judged on the gate's own points.
-     - The gate judges the 40 unused grid points and H1 to H3, and S1 to S3 are run and reported beside them without deciding anything. One form is built, so no choice has been made on S1 to S3 yet. The committed file models/forms.txt fixes the form per class of events, and the fit fails for an event whose class it does not name or names with a form that is not built. The form was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate on those two cells is not free of that choice.
-     - reports/tt_025C_1v80/held_out.md lists the selection results beside the gated ones. The tests of src/surrogate.rs read the committed forms file and refuse a missing class, a form that is not built and a garbled line.
+     - The gate judges the 40 unused grid points and H1 to H3. S1 to S3 choose between the form of Section 5.1 and the stage model per class of events, and the committed file models/forms.txt fixes the choice with its figures. Writing the library fails for an event whose class the file does not name or names with a form that is not built. The form of Section 5.1 was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate on those two cells is not free of that choice.
+     - reports/tt_025C_1v80/stage_model.md gives both forms at S1 to S3 and at the held-out points, and the choice per class. reports/tt_025C_1v80/held_out.md lists the selection results beside the gated ones. The tests of src/surrogate.rs read the committed forms file and refuse a missing class, a form that is not built and a garbled line.
    * - R3-5
      - Probes and refinement had no budget, and all corners of every cell do not fit CI.
      - Probes run only for the event that is slowest at the interval's corners, at most two points join each axis, and the run summary counts the probe and refinement transients (122 in the run of the datasheet). The direct runs cost 46 transients per event and are counted in the held-out report.
      - The CI wall time is given in each closing note.
+   * - R3-6
+     - Only clkinv_8 and inv_1 have no internal node. A three-axis table of nand2_1's stage needs 181 to 301 DC runs, and a221oi_1's stage six axes.
+     - Every table has two axes, the event's input and the forced output. Series-stack nodes are taken quasi-statically from the same DC run, their charge attributed to the rail whose network joins them (VPWR through pfets). A stage driven by another stage is taken quasi-statically too, and the event is classed multi-stage. Events fall into three classes (single-node, stack-node, multi-stage), and the form is chosen per class on S1 to S3. A stage driven by an internal node as a second state with its own table is not built and stands on signoff/pending.
+     - reports/tt_025C_1v80/stage_model.md, Sections 1 and 4: where the quasi-static treatment breaks and by how much, per event. On xnor2_1 the stack-node events miss by up to 0.55 of the bound and their edges by up to 51.7 ps, and the multi-stage event A when B fails at every point (the output leaves the table's -0.6 to 2.4 V), so both classes stay on the form of Section 5.1.
+   * - R3-7
+     - The stage model would be chosen as the timing source on H1 to H3 and then judged on them, and dropping the sweeps would shrink the energy gate to three points per event.
+     - The stage model's delay and slew are reported at S1 to S3 and at the held-out points and gate nothing. The sweeps still run for timing, and the verify step runs its direct held-out runs whatever form writes the tables.
+     - reports/tt_025C_1v80/stage_model.md, Section 3; the held-out gates of the verify step on every run.
+   * - R3-8
+     - ebufn_4's disable output is moved by the bench's pull, which the stage balance lacks.
+     - Enable and disable events stay on the form of Section 5.1.
+     - Not built yet (ebufn_4); the stage model serves events that switch one output through its own stage and fails any other with a clear error.
+   * - R3-9
+     - The model integrated rest to rest, while the direct runs stop at the window's end (0.12 fJ on inv_1 at 10 ps and 181 fF, up to about 2.9 fJ at the settle limit).
+     - The model is integrated over the window that the bench's rule gives: the input ramp plus five times the larger of the input slew and the model's own largest output slew, plus 0.5 ns. It subtracts the stage's DC supply current at the final state over that window and C·V_dd times the output's move within it, as the direct runs do.
+     - The unit tests of src/stage.rs (closed-form RC discharge, crowbar law); clkinv_8's heaviest-load points in reports/tt_025C_1v80/stage_model.md, within 0.08 of the bound at every held-out point.
+   * - R3-10
+     - The held-out results of clkinv_8 and inv_1 are not free of the stage-model choice, which was settled on their 49 grid points.
+     - doc/datasheet.md says so for clkinv_8 and inv_1, and also that the DC table's input step (12.5 mV) was chosen on clkinv_8's 49 grid points. The choice per class was made on S1 to S3 of clkinv_8 and xnor2_1.
+     - doc/datasheet.md, the stage-model section.

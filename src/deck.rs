@@ -19,6 +19,12 @@ pub fn meter_reading(port: &str) -> String {
     format!("vy_{}", node(port))
 }
 
+/// Current of the meter on a supply port, read by its zero-volt sense source, positive
+/// from the supply into the cell.
+pub fn meter_current(port: &str) -> String {
+    format!("i(v.xm{}.vsense)", node(port))
+}
+
 pub const SUPPLY_PORTS: [&str; 4] = ["VPWR", "VPB", "VGND", "VNB"];
 
 /// SPICE node of a cell pin; ngspice folds case anyway.

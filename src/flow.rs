@@ -14,7 +14,8 @@ use crate::pairs::{self, EventPairs};
 use crate::pairs::LawSetting;
 use crate::plan;
 use crate::refine;
-use crate::surrogate::{crowbar_energy_of_pair, fit, FitPoint, Surrogate};
+use crate::stage_study::{self, EventModel, EventStudy};
+use crate::surrogate::{crowbar_energy_of_pair, fit, form_of, FitPoint, Surrogate, CROWBAR_COUPLING, FORMS, STAGE_MODEL};
 use crate::tables;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -96,6 +97,8 @@ pub struct CellRun {
     pub pairs: Vec<EventPairs>,
     pub surrogates: Vec<EventSurrogate>,
     pub refinements: Vec<GroupRefinement>,
+    /// The stage model of every event, fitted and predicted at the study points
+    pub studies: Vec<EventStudy>,
     pub model: CellModel,
 }
 
@@ -663,8 +666,6 @@ pub struct EventSurrogate {
 /// Fits both toggles of an event to its nine fit points. k starts from the crowbar law
 /// of the stages that the input ramp drives.
 pub fn fit_event(levels: &Levels, run: &EventRun, pairs: &EventPairs) -> Result<EventSurrogate> {
-    // the committed forms file must name the built form for the event's class
-    crate::surrogate::form_of(crate::surrogate::FORMS, crate::surrogate::event_class(run.outputs.len())?)?;
     let mut toggles = Vec::new();
     for (toggle, split) in pairs.toggles.iter().enumerate() {
         let mut points = Vec::new();
@@ -706,6 +707,7 @@ pub fn build_model(
     events: &[EventRun],
     surrogates: &[EventSurrogate],
     refinements: &[GroupRefinement],
+    models: &[EventModel],
 ) -> Result<CellModel> {
     let time_scale = setup.header.time_scale()?;
     let cap_scale = setup.header.cap_scale()?;
@@ -758,12 +760,20 @@ pub fn build_model(
             let sweep_grid = &cell.arc(name, &event.pin)?.timing;
             let grid = power_grid(cell, name, &event.pin, sweep_grid)?;
             let context = || format!("{} power {} to {name}", cell.name, event.pin);
+            let model = models.get(index).with_context(|| format!("{}: no stage model of event {index}", context()))?;
+            let form = form_of(FORMS, &model.study.class).with_context(context)?;
             let mut rise_power = None;
             let mut fall_power = None;
             for (toggle, fitted) in surrogates[index].toggles.iter().enumerate() {
                 let value = |slew: f64, load: f64| -> Result<f64> {
-                    let ramp = slew * time_scale / setup.levels.ramp_share;
-                    Ok(fitted.surrogate.energy(ramp, load * cap_scale)? / energy_scale)
+                    let energy = if form == STAGE_MODEL {
+                        model.energy(setup, toggle, slew * time_scale, load * cap_scale)?
+                    } else if form == CROWBAR_COUPLING {
+                        fitted.surrogate.energy(slew * time_scale / setup.levels.ramp_share, load * cap_scale)?
+                    } else {
+                        bail!("form {form} is not built");
+                    };
+                    Ok(energy / energy_scale)
                 };
                 let bound = |value: f64| measure::energy_bound(value * energy_scale) / energy_scale;
                 let (slews, loads) = tables::refine(&grid.slews, &grid.loads, &value, &bound).with_context(context)?;
@@ -883,8 +893,38 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
         );
         refinements.push(refinement);
     }
+
     let (simulated, reused) = (session.simulated, session.reused);
     session.finish()?;
+
+    // The stage model's DC tables run in a process of their own, always in event order
+    // and never from the cache, so each table is the same whether or not the transients
+    // above came from the cache: a DC solution starts from the state the process left.
+    let mut table_session = Simulator::new(
+        &setup.ngspice,
+        &run_dir.join("tables"),
+        "event_tran.sp",
+        &bench,
+        &setup.build.join("raw").join(&setup.kit.corner).join(format!("{short_name}.tables.json")),
+    )?;
+    let mut models = Vec::new();
+    for (event, run) in logic_run.logic.events.iter().zip(&events) {
+        let when = logic::when_label(&event.when);
+        let model = stage_study::study_event(&mut table_session, setup, &cell, &stages, &logic_run, event, run)
+            .with_context(|| format!("stage model of {} event {} when {when}", cell.name, event.pin))?;
+        match &model.study.failure {
+            None => eprintln!(
+                "ebbwatt: {short_name} stage table of event {} when {when}, {} DC points, class {}, worst {:.2} of the bound at the eight fit points",
+                event.pin, model.study.dc_points, model.study.class, model.study.fit_share.unwrap_or(f64::NAN)
+            ),
+            Some(failure) => eprintln!(
+                "ebbwatt: {short_name} stage table of event {} when {when}, class {}, not fitted: {failure}",
+                event.pin, model.study.class
+            ),
+        }
+        models.push(model);
+    }
+    table_session.finish()?;
 
     // device sweeps and the meter-pair split
     let sizes = devices::distinct_sizes(&stages.circuit.devices);
@@ -915,7 +955,7 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
             .with_context(|| format!("surrogate of {} event {} {}", cell.name, run.pin, run.when))?;
         surrogates.push(fitted);
     }
-    let model = build_model(setup, &cell, &logic_run, &events, &surrogates, &refinements)?;
+    let model = build_model(setup, &cell, &logic_run, &events, &surrogates, &refinements, &models)?;
     let run = CellRun {
         cell: cell.name.clone(),
         corner: setup.kit.corner.clone(),
@@ -927,6 +967,7 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
         pairs: split,
         surrogates,
         refinements,
+        studies: models.into_iter().map(|m| m.study).collect(),
         model,
     };
     let file = setup.cell_file(short_name);

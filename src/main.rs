@@ -6,7 +6,7 @@ use anyhow::{bail, Context, Result};
 use ebbwatt::flow::{self, Setup};
 use ebbwatt::kit::Kit;
 use ebbwatt::written::WrittenLibrary;
-use ebbwatt::{liberty, pending, report, verify};
+use ebbwatt::{liberty, pending, report, stage_report, verify};
 use std::path::PathBuf;
 use std::sync::{Arc, Mutex};
 
@@ -180,6 +180,11 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     let (errors, timing) = judge(&left_out)?;
 
     let reports = options.reports.join(&setup.kit.corner);
+    let mut cell_runs = Vec::new();
+    for cell in &options.cells {
+        cell_runs.push(flow::load_run(setup, cell)?);
+    }
+    stage_report::write(&reports, &setup.levels, &setup.kit.corner, &cell_runs, &runs, command)?;
     report::write_held_out(&reports, &setup.kit.corner, &runs, &first, &left_out, &timing, command)?;
     if let Some(path) = &options.pending {
         let cells: Vec<String> = options

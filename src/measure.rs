@@ -199,7 +199,7 @@ pub struct PointResult {
 }
 
 /// Load of `output` in a point's list of output loads.
-fn load_in(loads: &[(String, f64)], output: &str) -> Result<f64> {
+pub fn load_in(loads: &[(String, f64)], output: &str) -> Result<f64> {
     loads
         .iter()
         .find(|(pin, _)| pin == output)

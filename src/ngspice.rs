@@ -13,7 +13,8 @@ use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 const MARKER: &str = "@@ebbwatt-end";
 
 // Any of these in an answer fails the block that produced it.
-const FAILURE_PATTERNS: [&str; 8] = [
+const FAILURE_PATTERNS: [&str; 9] = [
+    "too many args",
     "error",
     "failed!",
     "no such command",
@@ -267,6 +268,17 @@ impl Simulator {
         let answer = self.session.as_mut().expect("session started").run(block)?;
         self.simulated += 1;
         self.used.entries.insert(key, answer.lines.clone());
+        Ok(answer)
+    }
+
+    /// Runs a block without the cache, for answers too large to keep (the stage model's DC
+    /// tables, megabytes each, which take a few seconds to simulate again).
+    pub fn run_uncached(&mut self, block: &str) -> Result<Answer> {
+        if self.session.is_none() {
+            self.session = Some(Session::start(&self.program, &self.run_dir, &self.deck)?);
+        }
+        let answer = self.session.as_mut().expect("session started").run(block)?;
+        self.simulated += 1;
         Ok(answer)
     }
 

@@ -17,6 +17,13 @@ impl GridPoint {
     pub fn is_fit_point(&self) -> bool {
         FIT_INDICES.contains(&self.slew_index) && FIT_INDICES.contains(&self.load_index)
     }
+
+    /// The stage model's eight transients: the nine fit points less the centre. The DC
+    /// table carries the shape over load, and the remainder a + b·τ needs only the three
+    /// slews; the centre adds neither a slew nor a load that the others lack.
+    pub fn is_stage_fit_point(&self) -> bool {
+        self.is_fit_point() && !(self.slew_index == FIT_INDICES[1] && self.load_index == FIT_INDICES[1])
+    }
 }
 
 /// A point between grid nodes: "1.3" lies 0.3 of the way from index 1 to index 2 on a
@@ -80,6 +87,8 @@ mod tests {
         assert_eq!(points.len(), 49);
         assert_eq!(points[1], GridPoint { slew_index: 0, load_index: 1 });
         assert_eq!(points.iter().filter(|p| p.is_fit_point()).count(), 9);
+        assert_eq!(points.iter().filter(|p| p.is_stage_fit_point()).count(), 8);
+        assert!(!GridPoint { slew_index: 3, load_index: 3 }.is_stage_fit_point());
     }
 
     #[test]

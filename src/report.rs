@@ -41,7 +41,9 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> String {
     writeln!(text).ok();
     let total: usize = runs.iter().flat_map(|r| &r.events).map(|e| e.transients).sum();
     let operating: usize = runs.iter().map(|r| r.operating_points).sum();
-    writeln!(text, "The run spent {total} transients and {operating} DC operating points on the sweeps. The direct runs and the results of the held-out gates are reported in held_out.md, and the meter-pair split in meter_pairs.md, beside this file.\n").ok();
+    let tables: usize = runs.iter().map(|r| r.studies.len()).sum();
+    let table_points: usize = runs.iter().flat_map(|r| &r.studies).map(|s| s.dc_points).sum();
+    writeln!(text, "The run spent {total} transients and {operating} DC operating points on the sweeps, and {tables} DC simulations of {table_points} points in all on the stage model's tables. The direct runs and the results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file.\n").ok();
 
     writeln!(text, "## 2 Timing probes\n").ok();
     writeln!(text, "Every timing group is probed at the centres of the intervals on the last slew row, the last load column and the diagonal, each probe run by the group's event that is slowest at the interval's corners. A probe whose delay or transition misses the swept table's bilinear value by more than 5% or 2 ps adds its centre to the group's grid, at most two points per axis and worst first, and every event of the group is run on the added rows and columns. The probes are listed in the following table, with positions counted in kit grid indices.\n").ok();
@@ -489,6 +491,7 @@ mod tests {
             pairs: vec![],
             surrogates: vec![],
             refinements: vec![],
+            studies: vec![],
             model: CellModel { name: "sky130_fd_sc_hd__demo".into(), area: 0.0, inputs: vec![], outputs: vec![] },
         }
     }

@@ -450,16 +450,10 @@ mod tests {
 
 pub const FORMS: &str = include_str!("../models/forms.txt");
 
-/// The one form that is built
+/// The form of Section 5.1 of the plan
 pub const CROWBAR_COUPLING: &str = "crowbar-coupling";
-
-/// Class of an input event for the choice of form.
-pub fn event_class(outputs: usize) -> Result<&'static str> {
-    match outputs {
-        1 => Ok("combinational"),
-        count => bail!("no class of events switches {count} outputs yet"),
-    }
-}
+/// The stage model of Section 5.4
+pub const STAGE_MODEL: &str = "stage-model";
 
 /// Form named for `class` in the committed forms file. A class that is missing, a form that
 /// is not built or a line without its evidence fails.
@@ -474,7 +468,7 @@ pub fn form_of(forms: &str, class: &str) -> Result<String> {
         let (Some(name), Some(form), Some(_evidence)) = (words.next(), words.next(), words.next()) else {
             bail!("forms line {}: expected a class, a form and the evidence: `{text}`", number + 1);
         };
-        if form != CROWBAR_COUPLING {
+        if form != CROWBAR_COUPLING && form != STAGE_MODEL {
             bail!("forms line {}: form `{form}` of class {name} is not built", number + 1);
         }
         if name == class {
@@ -492,15 +486,18 @@ mod form_tests {
     use super::*;
 
     #[test]
-    fn committed_file_names_the_built_form() {
-        assert_eq!(form_of(FORMS, event_class(1).unwrap()).unwrap(), CROWBAR_COUPLING);
-        assert!(event_class(2).is_err());
+    fn committed_file_names_a_built_form_for_every_class() {
+        for class in crate::stage_study::CLASSES {
+            let form = form_of(FORMS, class).unwrap();
+            assert!(form == CROWBAR_COUPLING || form == STAGE_MODEL, "{class}: {form}");
+        }
     }
 
     #[test]
     fn missing_unknown_or_garbled_lines_fail() {
         assert!(form_of("# nothing\n", "combinational").is_err());
-        assert!(form_of("combinational stage-model chosen on S1\n", "combinational").is_err());
+        assert!(form_of("combinational stage-table chosen on S1\n", "combinational").is_err());
+        assert_eq!(form_of("combinational stage-model chosen on S1\n", "combinational").unwrap(), STAGE_MODEL);
         assert!(form_of("combinational crowbar-coupling\n", "combinational").is_err());
         let twice = "combinational crowbar-coupling a\ncombinational crowbar-coupling b\n";
         assert!(form_of(twice, "combinational").is_err());

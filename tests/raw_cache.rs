@@ -37,6 +37,21 @@ fn changed_alterparam_simulates_again() {
 }
 
 #[test]
+fn an_uncached_block_is_not_kept() {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("raw_cache_uncached");
+    std::fs::remove_dir_all(&folder).ok();
+    let cache = folder.join("raw.json");
+    let mut first = Simulator::new("ngspice", &folder, "rc.sp", DECK, &cache).unwrap();
+    first.run_uncached(&block("1k")).unwrap();
+    first.finish().unwrap();
+
+    let mut second = Simulator::new("ngspice", &folder, "rc.sp", DECK, &cache).unwrap();
+    second.run(&block("1k")).unwrap();
+    assert_eq!((second.simulated, second.reused), (1, 0));
+    second.finish().unwrap();
+}
+
+#[test]
 fn changed_deck_simulates_again() {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("raw_cache_deck");
     std::fs::remove_dir_all(&folder).ok();

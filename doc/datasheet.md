@@ -27,7 +27,7 @@ Delay is measured from the input's 50% crossing to the output's, and slew betwee
 
 ## 3 Liberty Output
 
-The library repeats the kit header's units, thresholds, operating conditions, voltage_map and driver waveform. Each cell has its area from the kit's LEF, pg_pin groups VPWR, VGND, VPB and VNB, and pins with related_power_pin and related_ground_pin. There is one timing group per input, output and timing sense, holding the largest delay and slew over the events of that sense. There is one internal_power group per event and output, with related_pin and `when`, unless the event missed the held-out energy gate of Section 6 and was left out. Its rise_power and fall_power tables are the surrogate of Section 6 evaluated on the kit's power index, with geometric midpoints added where the surrogate at an interval's centre differs from the bilinear value of its corners by more than a quarter of the bound, in at most two rounds. The kit's index points are always kept, and the swept energies are not written.
+The library repeats the kit header's units, thresholds, operating conditions, voltage_map and driver waveform. Each cell has its area from the kit's LEF, pg_pin groups VPWR, VGND, VPB and VNB, and pins with related_power_pin and related_ground_pin. There is one timing group per input, output and timing sense, holding the largest delay and slew over the events of that sense. There is one internal_power group per event and output, with related_pin and `when`, unless the event missed the held-out energy gate of Section 6 and was left out. Its rise_power and fall_power tables are the form that models/forms.txt names for the event's class (Section 6), the surrogate of Section 5.1 of the plan or the stage model of its Section 5.4, evaluated on the kit's power index. Geometric midpoints are added where the form at an interval's centre differs from the bilinear value of its corners by more than a quarter of the bound, in at most two rounds. The kit's index points are always kept, and the swept energies are not written.
 
 ## 4 Results at tt_025C_1v80
 
@@ -38,7 +38,7 @@ The figures in this section come from one `make check` on 2026-12-22, that is it
 | clkinv_8 | 1 | 49 | 0 | 6 |
 | xnor2_1 | 4 | 197 | 1 | 12 |
 
-One point needed a longer settling window. On xnor2_1's event B when A at slew index 3 and load index 0, VNB still carried 1.3% of its excursion at the end of the first toggle, and the doubled window passed. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck, every model file that the deck loads and the exact block sent, so a rerun simulates only changed blocks. An `ebbwatt lib` into an empty build folder, which simulated every block afresh, took 75 s of wall time on 8 cores with one ngspice process per cell, and xnor2_1's process set that time. Each cell's device sizes were also swept in DC, 73 points per size, two sizes per cell.
+One point needed a longer settling window. On xnor2_1's event B when A at slew index 3 and load index 0, VNB still carried 1.3% of its excursion at the end of the first toggle, and the doubled window passed. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck, every model file that the deck loads and the exact block sent, so a rerun simulates only changed blocks and the stage model's DC tables (Section 6). An `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` into an empty build folder on 2026-12-22, which simulated every block afresh, took 254 s of wall time on 8 cores with one ngspice process per cell at a time: 176 s for the characterisation and 78 s for the direct runs, xnor2_1's worker setting both. Its four stage-model DC tables took 30 s of that. Each cell's device sizes were also swept in DC, 73 points per size, two sizes per cell.
 
 A probe program outside the repository, which reran every point of both cells through the flow's own testbench and reading code with four times the settle time, found that the longer windows moved xnor2_1's internal energies by up to 0.157 fJ (event A when !B, falling input) and clkinv_8's by up to 0.057 fJ. The xnor2_1 part comes from a slow drift of an internal node that neither settle rule sees, and it stands on signoff/pending as measure:settle_rule.
 
@@ -50,14 +50,16 @@ The comparison of delays and slews with the kit's shipped tables, from signoff's
 | xnor2_1 | 784 | 13.0% |
 | Library | 980 | 14.5% (limit 25%) |
 
-The cross-check test (tests/cross_check.rs) runs a second ngspice deck, written independently of the testbench template with fixed 5 ns windows, and compares it with the written library read back and interpolated. Its clkinv_8 case is ignored while clkinv_8's internal_power group is left out (Section 6). Its xnor2_1 case, event A when B at slew index 2 and load index 4 (0.0531329 ns, 0.0134283 pF), a grid point that no fit uses, gave the results in the following table.
+The cross-check test (tests/cross_check.rs) runs a second ngspice deck, written independently of the testbench template with fixed 5 ns windows, and compares it with the written library read back and interpolated. Its two cases gave the results in the following table, in the run of `cargo test --release` after `make lib` on 2026-12-22. The clkinv_8 case is event A at 0.1224745 ns and 0.0262825 pF, between grid points, where the written table holds the stage model's prediction. The xnor2_1 case is event A when B at slew index 2 and load index 4 (0.0531329 ns, 0.0134283 pF), a grid point that no fit uses, where the table holds the surrogate of Section 5.1.
 
-| Toggle | Written library | Second deck |
-|--------|-----------------|-------------|
-| A falls, Y falls (fall_power) | 16.297 fJ | 16.448 fJ |
-| A rises, Y rises (rise_power) | 1.196 fJ | 1.230 fJ |
+| Case | Toggle | Written library | Second deck |
+|------|--------|-----------------|-------------|
+| clkinv_8 A | A rises, Y falls (fall_power) | -24.726 fJ | -24.782 fJ |
+| clkinv_8 A | A falls, Y rises (rise_power) | 47.283 fJ | 47.327 fJ |
+| xnor2_1 A when B | A falls, Y falls (fall_power) | 16.297 fJ | 16.448 fJ |
+| xnor2_1 A when B | A rises, Y rises (rise_power) | 1.196 fJ | 1.230 fJ |
 
-The written value is the surrogate's prediction, so the test allows the held-out bound of 5% or 1 fJ. Copies of the library with rise_power and fall_power exchanged, or with the values scaled by 1e-3, fail it.
+The clkinv_8 case allows 2% or 0.2 fJ, the bound it had when its table held the swept energies. The xnor2_1 case allows the held-out bound of 5% or 1 fJ, because its written value is a prediction. Copies of the library with rise_power and fall_power exchanged, or with the values scaled by 1e-3, fail both cases.
 
 Plain netlists carry no junction capacitance, so their energies run below the kit's. At the lightest point (10 ps, 0.5 fF) the swept internal energies of clkinv_8's two toggles sum to 22.6 fJ, against 40.1 fJ for rise_power plus fall_power in the kit's table. The kit energy median gate is not built yet.
 
@@ -95,27 +97,52 @@ At the slowest slew and lightest load clkinv_8's short-circuit part is 19.50 fJ 
 
 The coupling part changes with slew, because the output moves during a slow input edge and not during a fast one. The remainder is therefore negative at mid slews (clkinv_8 at the grid's centre, -6.86 fJ with the input rising), and it is a crowbar estimate only at the slowest slews and light loads. This stands on signoff/pending as measure:pair_coupling. The split is a diagnostic, and the Liberty values come from the total.
 
-## 6 Surrogate and Held-Out Gates
+## 6 Forms, Stage Model and Held-Out Gates
 
-Each toggle series of an event (the input rising or falling) is predicted from the event's nine fit points, the kit grid's slew and load indices 0, 3 and 6, by the following form.
+Each toggle series of an event (the input rising or falling) is predicted by one of two forms, which models/forms.txt fixes per class of events. An event is single-node when only its output stage switches and that stage has no node inside it, stack-node when only its output stage switches and it has series-stack nodes, and multi-stage when another stage's output switches too.
+
+The first form is that of Section 5.1 of the plan, fitted to the event's nine fit points, the kit grid's slew and load indices 0, 3 and 6.
 
 E(τ, C) = a + k·τ·g(α·τ/τ_o) + q/(1 + β·τ/τ_o), with g(x) = xⁿ/(1 + xⁿ)
 
-Here τ is the full input ramp (slew/0.6) and τ_o the output slew, interpolated from the nine measured output slews as ln τ_o by a thin-plate spline in (ln τ, ln C). The fit is a least-squares problem (the levenberg-marquardt crate) weighted by the inverse of each point's bound. It starts from 81 fixed points, and k, n, α and β are fitted as logarithms so that they stay positive. k starts from the crowbar law of Section 5, summed over the stages that the input ramp drives. This form was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate's result on those two cells is not free of that choice. The parameters of every series are listed in reports/tt_025C_1v80/summary.md. Several are not physical and should not be read as crowbar constants. On xnor2_1's event A when !B with the input falling, for example, k is 7.5e7 J/s with α at 2.6e-27, because only their product shapes the curve there, and n reaches 148 where the cut-off acts as a step.
+Here τ is the full input ramp (slew/0.6) and τ_o the output slew, interpolated from the nine measured output slews as ln τ_o by a thin-plate spline in (ln τ, ln C). The fit is a least-squares problem (the levenberg-marquardt crate) weighted by the inverse of each point's bound. It starts from 81 fixed points, and k, n, α and β are fitted as logarithms so that they stay positive. k starts from the crowbar law of Section 5, summed over the stages that the input ramp drives. This form was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate's result on those two cells is not free of that choice. The parameters of every series are listed in reports/tt_025C_1v80/summary.md. Several are not physical and should not be read as crowbar constants. On xnor2_1's event A when !B with the input falling, for example, k is 3.9e7 J/s with α at 8.4e-27, because only their product shapes the curve there, and n reaches 287 (B when A, input falling) where the cut-off acts as a step.
 
-The verify step runs the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3) and H3 (5.3, 5.7), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 46 transients per event, 230 in all, beside the 246 of the sweeps and the 122 of the timing probes. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H3 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
+The second form is the stage model of Section 5.4 of the plan. One nested DC simulation per event forces the output through the bench's pull (1 µohm) from -0.6 V to 2.4 V in 25 mV steps and sweeps the event's input from 0 to 1.8 V in 12.5 mV steps, 17545 points, with the side inputs at the event's state. It reads the output current, the output stage's supply current through a zero-volt source in the stage's power meter, and for each group of identical devices the intrinsic charges qg, qd, qs and qb, the capacitances cgdo, cgso, capbd and capbs and the device's own vgs, vds and vbs. Each terminal's charge is rebuilt from the intrinsic charge, swapped between drain and source where vds is negative and signed by the device type, plus the integrals of the overlap and junction capacitances along the device's own voltages. The output node's charge balance dQ_o/dt + C·dV_o/dt = I_o is integrated in charge form by the trapezoidal rule over the window that the bench's rule gives, with the table read bilinearly. The supply energy is V_dd times the supply current integrated along the trajectory plus the change of the supply terminals' charge, less the leakage and load energy subtracted as in the direct runs. A remainder a + b·τ per toggle, the energy of earlier stages and any constant, is fitted by weighted least squares to eight transients of the sweep, at slew and load indices {0, 3, 6} less the centre: the DC table carries the shape over load, the remainder needs only the three slews, and the centre adds neither. The event therefore spends one DC simulation and eight transients. The DC tables of a cell run in a second ngspice process of the cell's worker, after its transients, in event order and never from the cache: a DC solution starts from the state that the process left, and within reltol=1e-4 that state moved clkinv_8's written energies in the sixth digit when the tables ran after cached rather than simulated transients. The tables are megabytes each, so build/raw/ does not keep them, and they take about 6 s per event to run again. Series-stack nodes are taken quasi-statically from the same DC run, their charge attributed to the rail whose network joins them, and another stage is taken quasi-statically too. A stage driven by an internal node as a second state with its own table is not built and stands on signoff/pending.
 
-The figures below come from `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` of 2026-12-22 and are reported in full in reports/tt_025C_1v80/held_out.md. The worst error of each event as a share of its bound is listed in the following table.
+The rebuilt charges give clkinv_8's input-pin capacitance as 17.981 fF against 17.973 fF from the charge over swing of a transient at the grid's centre, and 12.712 fF when a copy of the DC table's vectors drops the overlap capacitances (tests/stage_model.rs). The charge tables and the decision to fit nothing but the remainder were settled, before this build, on all 49 grid points of clkinv_8 and inv_1, and the DC table's input step of 12.5 mV was chosen in this build on clkinv_8's 49 grid points (worst share 0.59 at 50 mV, 0.18 at 25 mV and 0.11 at 12.5 mV over the whole grid). The held-out results of clkinv_8 and inv_1 are therefore not free of those choices.
 
-| Cell | Event | Unused grid points | H1 to H3 | S1 to S3 | Written |
-|------|-------|--------------------|----------|----------|---------|
-| clkinv_8 | A | 1.47 at (6,1), input rising | 0.88 at H1 | 0.74 at S3 | left out |
-| xnor2_1 | A when !B | 0.17 at (5,0) | 0.06 at H2 | 0.10 at S3 | yes |
-| xnor2_1 | A when B | 0.97 at (5,6) | 0.19 at H2 | 0.17 at S1 | yes |
-| xnor2_1 | B when !A | 0.15 at (0,1) | 0.07 at H2 | 0.08 at S3 | yes |
-| xnor2_1 | B when A | 0.88 at (0,1) | 0.56 at H2 | 0.48 at S3 | yes |
+The two forms were compared on every series in `make lib` (`ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) of 2026-12-22, reported in full in reports/tt_025C_1v80/stage_model.md. The worst error of each series as a share of the energy bound, at the selection points and at the held-out points (the 40 unused grid points and H1 to H3), is listed in the following table.
 
-clkinv_8's rising input is predicted at -6.609 fJ where the direct run gives -5.135 fJ at 1.5 ns and 1.87 fF. This is the miss that Section 5.4 of the plan attacks, and clkinv_8 has no internal_power group until then. Its cross-check against a second deck (tests/cross_check.rs) reads that group, so those tests are ignored and stand on signoff/pending. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 from the written table's own numbers, with bilinear arithmetic of its own rather than the product's lookup.
+| Cell | Event | Input | Class | S1 to S3, 5.1 | S1 to S3, stage | Held-out, 5.1 | Held-out, stage |
+|------|-------|-------|-------|---------------|-----------------|---------------|-----------------|
+| clkinv_8 | A | rising | single-node | 0.70 at S1 | 0.07 at S2 | 1.47 at (6,1) | 0.08 at (2,3) |
+| clkinv_8 | A | falling | single-node | 0.03 at S2 | 0.01 at S2 | 0.37 at (6,1) | 0.03 at (2,3) |
+| xnor2_1 | A when !B | rising | stack-node | 0.09 at S3 | 0.23 at S2 | 0.15 at (5,0) | 0.55 at (5,0) |
+| xnor2_1 | A when !B | falling | stack-node | 0.09 at S1 | 0.33 at S2 | 0.17 at (5,0) | 0.52 at (5,0) |
+| xnor2_1 | A when B | rising | multi-stage | 0.16 at S1 | fails at all 3 | 0.28 at (5,6) | fails at all 43 |
+| xnor2_1 | A when B | falling | multi-stage | 0.15 at S2 | fails at all 3 | 0.25 at (3,4) | fails at all 43 |
+| xnor2_1 | B when !A | rising | stack-node | 0.06 at S1 | 0.15 at S2 | 0.15 at (0,1) | 0.36 at (5,0) |
+| xnor2_1 | B when !A | falling | stack-node | 0.05 at S1 | 0.31 at S2 | 0.08 at (5,6) | 0.35 at (4,0) |
+| xnor2_1 | B when A | rising | multi-stage | 0.19 at S1 | 0.65 at S3 | 0.93 at H3 | 0.66 at (4,2) |
+| xnor2_1 | B when A | falling | multi-stage | 0.51 at S3 | 0.50 at S3 | 0.88 at (0,1) | 1.19 at (4,6) |
+
+Nine of the ten series are within the bound at every held-out point under the form of Section 5.1, and seven under the stage model. The classes chose on S1 to S3 as follows: single-node takes the stage model (0.07 against 0.70), stack-node keeps the form of Section 5.1 (0.09 against 0.33), and so does multi-stage, whose stage model fails at every point of xnor2_1's A when B (the quasi-static first stage drives the output below the table's -0.6 V at 10 ps and 0.5 fF). With the stage model, clkinv_8's internal_power group is written again. The 5.1 column is the form itself at each direct point, and the held-out gate below reads the written tables instead, whose interpolation adds to the error.
+
+The stage model's edges were compared with the same direct runs, and no gate reads them yet. On clkinv_8 the worst delay error is 0.10 ps with the input rising and 0.14 ps with it falling at the held-out points, and the worst slew error 3.0% and 2.0%. On xnor2_1's stack-node events the edges are off by up to 51.66 ps (13.0 times the timing bound) and 31.5% in slew, because the stack nodes' charge is attributed to the rail and not to the output's side. In a probe run of this build, attributing the stack nodes' charge to the output instead brought xnor2_1's A when !B delays within about 10 ps of the direct runs on its 49 grid points, with energy errors of the same size (0.64 of the bound at the fit points), but made B when !A overshoot the table at 10 ps and 0.5 fF. The product keeps the plan's rule.
+
+The verify step runs the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3) and H3 (5.3, 5.7), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 46 transients per event, 232 in all with two retries, beside the 246 of the sweeps and the 122 of the timing probes. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H3 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
+
+The figures below come from `make lib` (`ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) of 2026-12-22 and are reported in full in reports/tt_025C_1v80/held_out.md. The worst error of each event as a share of its bound is listed in the following table.
+
+| Cell | Event | Form | Unused grid points | H1 to H3 | S1 to S3 | Written |
+|------|-------|------|--------------------|----------|----------|---------|
+| clkinv_8 | A | stage model | 0.08 at (2,3), input rising | 0.14 at H3 | 0.10 at S2 | yes |
+| xnor2_1 | A when !B | 5.1 | 0.17 at (5,0) | 0.06 at H2 | 0.10 at S3 | yes |
+| xnor2_1 | A when B | 5.1 | 0.28 at (5,6) | 0.16 at H2 | 0.17 at S1 | yes |
+| xnor2_1 | B when !A | 5.1 | 0.15 at (0,1) | 0.07 at H2 | 0.08 at S3 | yes |
+| xnor2_1 | B when A | 5.1 | 0.88 at (0,1) | 0.56 at H2 | 0.48 at S3 | yes |
+
+No event missed the gate, so every event's internal_power group is written. xnor2_1's event A when B missed its unused grid points by up to 0.97 of the bound in the previous build and by 0.28 in this one. The sweeps of this build were simulated again after the power meter gained its zero-volt sense source, and the refit moved that event's exponent n from 60.8 to 63.0 (input rising) and from 147.7 to 54.0 (input falling), with a and k unchanged to the printed digits, so the form's steep cut-off is sensitive to small changes in the swept energies. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 from the written table's own numbers, with bilinear arithmetic of its own rather than the product's lookup.
 
 Delay and slew tables are measured on the kit's grid and then refined from probe points. Every timing group is probed at the centres of the intervals on the last slew row, the last load column and the diagonal (18 probes on a 7 by 7 grid), each probe run by the group's event that is slowest at the interval's corners. A probe whose delay or transition misses the bilinear value of the swept table by more than 5% or 2 ps adds its centre to the grid, at most two points per axis and worst first, and every event of the group is then run on the added rows and columns. Of the five timing groups, only clkinv_8's missed, by up to 1.65 of the bound at slew index 6 and load index 2.5, and it gained slew indices 3.5 and 4.5 and load indices 2.5 and 3.5. The probes and added points cost 122 transients, 50 of them on clkinv_8. Before the refinement, clkinv_8's fall_transition missed H2 by 1.03 of the bound.
 

@@ -20,35 +20,33 @@ The written rise_power and fall_power tables are read back, interpolated as Open
 
 | Cell | Event pin | when | Unused grid points | H1 to H3 | S1 to S3 |
 |------|-----------|------|--------------------|----------|----------|
-| sky130_fd_sc_hd__clkinv_8 | A | - | 1.47 at (6,1), input rising (-6.609 against -5.135 fJ) | 0.88 at H1, input rising (-23.821 against -24.919 fJ) | 0.74 at S3, input rising (-23.121 against -24.007 fJ) |
+| sky130_fd_sc_hd__clkinv_8 | A | - | 0.08 at (2,3), input rising (-22.644 against -22.730 fJ) | 0.14 at H3, input rising (-19.406 against -19.263 fJ) | 0.10 at S2, input rising (-26.725 against -26.866 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | 0.17 at (5,0), input falling (11.324 against 11.151 fJ) | 0.06 at H2, input rising (-0.931 against -0.989 fJ) | 0.10 at S3, input rising (-1.054 against -1.158 fJ) |
-| sky130_fd_sc_hd__xnor2_1 | A | B | 0.97 at (5,6), input falling (15.911 against 16.885 fJ) | 0.19 at H2, input falling (16.048 against 16.240 fJ) | 0.17 at S1, input rising (1.180 against 1.348 fJ) |
+| sky130_fd_sc_hd__xnor2_1 | A | B | 0.28 at (5,6), input rising (0.935 against 1.218 fJ) | 0.16 at H2, input falling (16.082 against 16.240 fJ) | 0.17 at S1, input rising (1.180 against 1.348 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | 0.15 at (0,1), input rising (-1.653 against -1.804 fJ) | 0.07 at H2, input rising (-1.870 against -1.799 fJ) | 0.08 at S3, input rising (-2.194 against -2.273 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | B | A | 0.88 at (0,1), input falling (13.215 against 14.098 fJ) | 0.56 at H2, input falling (13.261 against 12.696 fJ) | 0.48 at S3, input falling (13.909 against 13.428 fJ) |
 
-The events in the following list missed the gate. Their internal_power groups are left out of the written library, and each stands in signoff/pending under its key.
-
-- left-out:clkinv_8:A:always (1.47 of the bound)
+No event missed the gate, so every event's internal_power group is written.
 
 Held-out energy error of every toggle, as a share of its bound
 
 ```
 range (share of bound)  count
-[0.0, 0.1)                265  ########################################
-[0.1, 0.2)                 87  #############
-[0.2, 0.3)                 25  ####
-[0.3, 0.4)                 13  ##
-[0.4, 0.5)                 10  ##
-[0.5, 0.6)                  8  #
-[0.6, 0.7)                  7  #
-[0.7, 0.8)                  3  #
-[0.8, 0.9)                  6  #
-[0.9, 1.0)                  2  #
+[0.0, 0.1)                317  ########################################
+[0.1, 0.2)                 67  ########
+[0.2, 0.3)                 19  ##
+[0.3, 0.4)                  9  #
+[0.4, 0.5)                  3  #
+[0.5, 0.6)                  6  #
+[0.6, 0.7)                  4  #
+[0.7, 0.8)                  1  #
+[0.8, 0.9)                  4  #
+[0.9, 1.0)                  0
 [1.0, 1.1)                  0
 [1.1, 1.2)                  0
-[1.2, 1.3)                  2  #
+[1.2, 1.3)                  0
 [1.3, 1.4)                  0
-[1.4, 1.5]                  2  #
+[1.4, 1.5]                  0
 ```
 
 ## 3 Held-out timing

@@ -14,7 +14,7 @@ The transients of every input event are listed in the following table. One trans
 | sky130_fd_sc_hd__xnor2_1 | B | !A | Y negative_unate | 49 | 49 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | B | A | Y positive_unate | 49 | 50 | 1 |
 
-The run spent 246 transients and 18 DC operating points on the sweeps. The direct runs and the results of the held-out gates are reported in held_out.md, and the meter-pair split in meter_pairs.md, beside this file.
+The run spent 246 transients and 18 DC operating points on the sweeps, and 5 DC simulations of 87725 points in all on the stage model's tables. The direct runs and the results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file.
 
 ## 2 Timing probes
 
@@ -38,14 +38,14 @@ Each toggle series is fitted to its event's nine fit points with E = a + k·τ·
 |------|-----------|------|-------|--------|---------|---|---|--------|---|---------------|------------|
 | sky130_fd_sc_hd__clkinv_8 | A | - | rises | -32.100 | 1.956e-5 | 1.209 | 4.511e-2 | 16.660 | 2.802e-1 | 6.411e-6 | 0.36 |
 | sky130_fd_sc_hd__clkinv_8 | A | - | falls | 43.716 | 1.910e-5 | 1.179 | 5.262e-2 | 8.862 | 5.253e-1 | 6.411e-6 | 0.24 |
-| sky130_fd_sc_hd__xnor2_1 | A | !B | rises | -1.759 | 1.496e-6 | 1.106 | 2.048e-2 | 1.057 | 1.333e-1 | 4.067e-7 | 0.06 |
-| sky130_fd_sc_hd__xnor2_1 | A | !B | falls | 10.985 | 7.476e7 | 0.563 | 2.594e-27 | 0.832 | 2.758e0 | 4.067e-7 | 0.03 |
-| sky130_fd_sc_hd__xnor2_1 | A | B | rises | -0.231 | 6.058e-7 | 60.827 | 6.190e-1 | 1.685 | 2.980e-1 | 6.030e-7 | 0.22 |
-| sky130_fd_sc_hd__xnor2_1 | A | B | falls | 15.070 | 1.009e-6 | 147.662 | 3.817e-1 | 1.739 | 4.812e-1 | 6.030e-7 | 0.20 |
-| sky130_fd_sc_hd__xnor2_1 | B | !A | rises | -4.173 | 1.466e8 | 1.067 | 1.996e-15 | 2.725 | 8.170e-2 | 4.067e-7 | 0.18 |
+| sky130_fd_sc_hd__xnor2_1 | A | !B | rises | -1.759 | 1.495e-6 | 1.106 | 2.051e-2 | 1.057 | 1.332e-1 | 4.067e-7 | 0.06 |
+| sky130_fd_sc_hd__xnor2_1 | A | !B | falls | 10.985 | 3.854e7 | 0.563 | 8.398e-27 | 0.832 | 2.758e0 | 4.067e-7 | 0.03 |
+| sky130_fd_sc_hd__xnor2_1 | A | B | rises | -0.231 | 6.058e-7 | 63.049 | 6.099e-1 | 1.685 | 2.980e-1 | 6.030e-7 | 0.22 |
+| sky130_fd_sc_hd__xnor2_1 | A | B | falls | 15.070 | 1.009e-6 | 53.974 | 4.743e-1 | 1.740 | 4.812e-1 | 6.030e-7 | 0.20 |
+| sky130_fd_sc_hd__xnor2_1 | B | !A | rises | -4.173 | 2.470e8 | 1.067 | 1.225e-15 | 2.725 | 8.170e-2 | 4.067e-7 | 0.18 |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | falls | 9.302 | 1.203e-6 | 1.075 | 1.556e-1 | 0.946 | 1.454e0 | 4.067e-7 | 0.02 |
 | sky130_fd_sc_hd__xnor2_1 | B | A | rises | 1.281 | 9.973e-7 | 16.659 | 3.478e-1 | 1.774 | 2.367e-1 | 6.030e-7 | 0.27 |
-| sky130_fd_sc_hd__xnor2_1 | B | A | falls | 13.281 | 7.877e-7 | 130.632 | 2.061e-1 | -0.812 | 1.773e1 | 6.030e-7 | 0.98 |
+| sky130_fd_sc_hd__xnor2_1 | B | A | falls | 13.281 | 7.877e-7 | 287.267 | 2.050e-1 | -0.812 | 1.773e1 | 6.030e-7 | 0.98 |
 
 ## 4 Meter agreement
 
