@@ -225,7 +225,7 @@ Revision 3 of the plan changed the surrogate after measurement, and its review r
    * - R3-6
      - Only clkinv_8 and inv_1 have no internal node. A three-axis table of nand2_1's stage needs 181 to 301 DC runs, and a221oi_1's stage six axes.
      - Every table has two axes, the event's input and the forced output. Series-stack nodes are taken quasi-statically from the same DC run, their charge attributed to the rail whose network joins them (VPWR through pfets). A stage driven by another stage is taken quasi-statically too, and the event is classed multi-stage. Events fall into three classes (single-node, stack-node, multi-stage), and the form is chosen per class on S1 to S3. A stage driven by an internal node as a second state with its own table is not built and stands on signoff/pending.
-     - reports/tt_025C_1v80/stage_model.md, Sections 1 and 4: where the quasi-static treatment breaks and by how much, per event. On xnor2_1 the stack-node events miss by up to 0.55 of the bound and their edges by up to 51.7 ps, and the multi-stage event A when B fails at every point (the output leaves the table's -0.6 to 2.4 V), so both classes stay on the form of Section 5.1.
+     - reports/tt_025C_1v80/stage_model.md, Sections 1 and 4: where the quasi-static treatment breaks and by how much, per event. On xnor2_1 the stack-node events reach 0.55 of the bound against 0.17 under the form of Section 5.1, and their edges are off by up to 51.7 ps, and the multi-stage event A when B fails at every point (the output leaves the table's -0.6 to 2.4 V), so both classes stay on the form of Section 5.1.
    * - R3-7
      - The stage model would be chosen as the timing source on H1 to H3 and then judged on them, and dropping the sweeps would shrink the energy gate to three points per event.
      - The stage model's delay and slew are reported at S1 to S3 and at the held-out points and gate nothing. The sweeps still run for timing, and the verify step runs its direct held-out runs whatever form writes the tables.

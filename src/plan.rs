@@ -24,6 +24,11 @@ impl GridPoint {
     pub fn is_stage_fit_point(&self) -> bool {
         self.is_fit_point() && !(self.slew_index == FIT_INDICES[1] && self.load_index == FIT_INDICES[1])
     }
+
+    /// Label of the point in reports, "(slew index,load index)".
+    pub fn label(&self) -> String {
+        format!("({},{})", self.slew_index, self.load_index)
+    }
 }
 
 /// A point between grid nodes: "1.3" lies 0.3 of the way from index 1 to index 2 on a

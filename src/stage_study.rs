@@ -84,7 +84,7 @@ impl EventModel {
 pub fn study_points(slews: usize, loads: usize) -> Vec<(String, f64, f64)> {
     let mut points: Vec<(String, f64, f64)> = plan::sweep(slews, loads)
         .into_iter()
-        .map(|p| (format!("({},{})", p.slew_index, p.load_index), p.slew_index as f64, p.load_index as f64))
+        .map(|p| (p.label(), p.slew_index as f64, p.load_index as f64))
         .collect();
     for point in plan::HELD_OUT.iter().chain(&plan::SELECTION) {
         points.push((point.name.to_string(), point.slew_position, point.load_position));

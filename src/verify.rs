@@ -57,7 +57,7 @@ pub fn direct_points(slews: usize, loads: usize) -> Vec<(String, Role, f64, f64)
     let mut points: Vec<(String, Role, f64, f64)> = plan::sweep(slews, loads)
         .into_iter()
         .filter(|p| !p.is_fit_point())
-        .map(|p| (format!("({},{})", p.slew_index, p.load_index), Role::Grid, p.slew_index as f64, p.load_index as f64))
+        .map(|p| (p.label(), Role::Grid, p.slew_index as f64, p.load_index as f64))
         .collect();
     let off_grid = |list: &[OffGridPoint], role: Role| -> Vec<(String, Role, f64, f64)> {
         list.iter().map(|p| (p.name.to_string(), role, p.slew_position, p.load_position)).collect()
