@@ -38,7 +38,7 @@ The figures in this section come from one `make check` on 2026-12-22, that is it
 | clkinv_8 | 1 | 49 | 0 | 6 |
 | xnor2_1 | 4 | 197 | 1 | 12 |
 
-One point needed a longer settling window. On xnor2_1's event B when A at slew index 3 and load index 0, VNB still carried 1.3% of its excursion at the end of the first toggle, and the doubled window passed. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck, every model file that the deck loads and the exact block sent, so a rerun simulates only changed blocks and the stage model's DC tables (Section 6). An `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` into an empty build folder on 2026-12-22, which simulated every block afresh, took 254 s of wall time on 8 cores with one ngspice process per cell at a time: 176 s for the characterisation and 78 s for the direct runs, xnor2_1's worker setting both. Its four stage-model DC tables took 30 s of that. Each cell's device sizes were also swept in DC, 73 points per size, two sizes per cell.
+One point needed a longer settling window. On xnor2_1's event B when A at slew index 3 and load index 0, VNB still carried 1.3% of its excursion at the end of the first toggle, and the doubled window passed. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck, every model file that the deck loads and the exact block sent, so a rerun simulates only changed blocks and the stage model's DC tables (Section 6). An `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` into an empty build folder, which simulated every block afresh, took 198.6 s of wall time on six cores on 2026-12-22, with one ngspice process per cell at a time, and xnor2_1's worker set that time. The commit before the stage model (295054e) took 174.5 s on the same cores in the same hour, so the stage model costs 1.14 times the wall time, and xnor2_1's four DC tables took 30 s in another run of this build. Wall times on this machine vary from run to run: that other run of the same command took 254 s on eight cores. Each cell's device sizes were also swept in DC, 73 points per size, two sizes per cell.
 
 A probe program outside the repository, which reran every point of both cells through the flow's own testbench and reading code with four times the settle time, found that the longer windows moved xnor2_1's internal energies by up to 0.157 fJ (event A when !B, falling input) and clkinv_8's by up to 0.057 fJ. The xnor2_1 part comes from a slow drift of an internal node that neither settle rule sees, and it stands on signoff/pending as measure:settle_rule.
 
