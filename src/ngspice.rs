@@ -405,6 +405,8 @@ mod tests {
         );
         assert!(failure_in(&answer).is_some());
         assert!(failure_in(&lines("d1 = 1e-11\nngspice 3 -> echo x")).is_none());
+        // echo refuses a vector longer than its word limit
+        assert!(failure_in(&lines("echo: too many args.")).is_some());
     }
 
     #[test]

@@ -127,6 +127,11 @@ fn crossing(samples: &[(f64, f64)], level: f64, rising: bool) -> Option<f64> {
 /// Integrates one toggle over its window. None when the output has not crossed its slew
 /// thresholds by the window's end.
 pub fn integrate(table: &StageTable, levels: &Levels, spec: &ToggleSpec) -> Result<Option<StageOutcome>> {
+    integrate_within(table, levels, spec, STEP_LIMIT)
+}
+
+/// `integrate` with the number of steps allowed.
+fn integrate_within(table: &StageTable, levels: &Levels, spec: &ToggleSpec, step_limit: usize) -> Result<Option<StageOutcome>> {
     let vdd = levels.vdd;
     if !(spec.ramp > 0.0 && spec.load >= 0.0 && spec.window > spec.ramp) {
         bail!("ramp {:e} s, load {:e} F and window {:e} s do not make a toggle", spec.ramp, spec.load, spec.window);
@@ -152,8 +157,8 @@ pub fn integrate(table: &StageTable, levels: &Levels, spec: &ToggleSpec) -> Resu
     let longest = (spec.window - spec.ramp) / TAIL_STEPS;
     while t < spec.window {
         steps += 1;
-        if steps > STEP_LIMIT {
-            bail!("the stage integration took more than {STEP_LIMIT} steps");
+        if steps > step_limit {
+            bail!("the stage integration took more than {step_limit} steps");
         }
         let mut h = if t < spec.ramp { ramp_step } else { longest };
         if slope != 0.0 {
@@ -412,6 +417,47 @@ mod tests {
         }
         let none = table_of(uniform(0.0, 1.8, 37), uniform(-0.6, 2.4, 61), &|_, _| 1e-4, &|_, _| 0.0, &|_, _| 0.0);
         assert!(equilibrium(&none, 0.9, 0.0).is_err());
+    }
+
+    #[test]
+    fn steps_just_past_the_limit_fail() {
+        let (r, c) = (1e4, 10e-15);
+        let held = table_of(uniform(0.0, 1.8, 37), uniform(-0.6, 2.4, 61), &|vi, vo| (1.8 - vi - vo) / r, &|_, _| 0.0, &|_, _| 0.0);
+        let levels = Levels::of_kit_header();
+        let spec = ToggleSpec { input_rising: true, output_rising: false, ramp: 1e-12, load: c, window: 2e-9 };
+        let steps = integrate(&held, &levels, &spec).unwrap().unwrap().steps;
+        assert!(integrate_within(&held, &levels, &spec, steps).unwrap().is_some());
+        assert!(integrate_within(&held, &levels, &spec, steps - 1).is_err());
+    }
+
+    #[test]
+    fn an_output_just_past_the_table_fails() {
+        // The output may run 0.1 V past the table, read by extrapolation. A gate-drain
+        // coupling charge -C_m·V_i on the output, with C_m = k·C, throws it down by about
+        // k·1.8 V when the input falls in 1 ps, before the 10 kohm pull (towards 1.8 V - V_i)
+        // brings it up to 1.8 V.
+        let levels = Levels::of_kit_header();
+        let load = 1e-14;
+        let spec = ToggleSpec { input_rising: false, output_rising: true, ramp: 1e-12, load, window: 3e-9 };
+        for (dip, passes) in [(-0.66, true), (-0.74, false)] {
+            let coupling = -dip / 1.8 * load;
+            let table = table_of(
+                uniform(0.0, 1.8, 721),
+                uniform(-0.6, 2.4, 61),
+                &|vi, vo| (1.8 - vi - vo) / 1e4,
+                &|_, _| 0.0,
+                &move |vi, _| -coupling * vi,
+            );
+            match integrate(&table, &levels, &spec) {
+                Ok(outcome) => assert!(passes && outcome.is_some(), "dip {dip} V passed"),
+                Err(error) => assert!(!passes && format!("{error:#}").contains("outside the table"), "dip {dip} V: {error:#}"),
+            }
+        }
+        // the settled level itself must lie on the table
+        let below = table_of(uniform(0.0, 1.8, 37), uniform(-0.6, 2.4, 61), &|vi, vo| (1.8 - 1.4 * vi - vo) / 1e4, &|_, _| 0.0, &|_, _| 0.0);
+        let spec = ToggleSpec { input_rising: true, output_rising: false, ramp: 1e-11, load, window: 3e-9 };
+        let error = format!("{:#}", integrate(&below, &levels, &spec).unwrap_err());
+        assert!(error.contains("zero current"), "{error}");
     }
 
     #[test]

@@ -276,12 +276,18 @@ pub fn read_vectors(answer: &Answer, count: usize) -> Result<std::collections::B
             values.push(value);
         }
     }
-    for (name, values) in &vectors {
+    check_counts(&vectors, count)?;
+    Ok(vectors)
+}
+
+/// Every vector must hold one value per point of the sweep.
+fn check_counts(vectors: &std::collections::BTreeMap<String, Vec<f64>>, count: usize) -> Result<()> {
+    for (name, values) in vectors {
         if values.len() != count {
             bail!("table row {name} holds {} values, not the {count} points of the sweep", values.len());
         }
     }
-    Ok(vectors)
+    Ok(())
 }
 
 // ----------------------------------------------------------------------------
@@ -418,11 +424,7 @@ pub fn table_of_vectors(
 ) -> Result<StageTable> {
     let (input, output) = axes(levels.vdd);
     let (rows, columns) = (input.len(), output.len());
-    for (name, values) in vectors {
-        if values.len() != rows * columns {
-            bail!("table row {name} holds {} values, not the {} points of the sweep", values.len(), rows * columns);
-        }
-    }
+    check_counts(vectors, rows * columns)?;
     let get = |name: &str| -> Result<&Vec<f64>> {
         vectors.get(name).with_context(|| format!("the table has no row {PREFIX}{name}"))
     };

@@ -14,7 +14,7 @@ use crate::logic::Event;
 use crate::measure::{self, output_rises};
 use crate::ngspice::Simulator;
 use crate::plan::{self, GridPoint};
-use crate::stage::{self, Remainder};
+use crate::stage::{self, Remainder, StageOutcome};
 use crate::stage_dc::{self, StageTable};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -117,25 +117,30 @@ pub fn study_event(
     };
     let output_rising = [output_rises(stage.sense, 0), output_rises(stage.sense, 1)];
 
+    // the model once at every study point
+    let grid = flow::event_grid(cell, event)?;
+    let mut raw = Vec::new();
+    for (label, slew_position, load_position) in study_points(grid.slews.len(), grid.loads.len()) {
+        let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
+        let loads = flow::loads_at_position(setup, cell, event, load_position)?;
+        let load = measure::load_in(&loads, &stage.output)?;
+        let outcomes = stage::evaluate(&table, levels, output_rising, slew, load).map_err(|e| format!("stage model at {label}: {e:#}"));
+        raw.push((label, slew_position, load_position, slew / levels.ramp_share, outcomes));
+    }
+
     // remainder of each toggle at the eight stage fit points
-    let fitted = fit_event(setup, &table, output_rising, &stage.output, run);
-    let (remainders, fit_share, failure) = match fitted {
+    let (remainders, fit_share, failure) = match fit_event(&raw, run) {
         Ok((remainders, share)) => (remainders, Some(share), None),
         Err(error) => (Vec::new(), None, Some(format!("{error:#}"))),
     };
 
     // predictions
-    let grid = flow::event_grid(cell, event)?;
     let mut points = Vec::new();
-    for (label, slew_position, load_position) in study_points(grid.slews.len(), grid.loads.len()) {
+    for (label, slew_position, load_position, ramp, outcomes) in raw {
         if failure.is_some() {
             break;
         }
-        let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
-        let loads = flow::loads_at_position(setup, cell, event, load_position)?;
-        let load = measure::load_in(&loads, &stage.output)?;
-        let ramp = slew / levels.ramp_share;
-        let (toggles, failure) = match stage::evaluate(&table, levels, output_rising, slew, load) {
+        let (toggles, failure) = match outcomes {
             Ok(outcomes) => (
                 (0..2)
                     .map(|t| StudyToggle {
@@ -146,7 +151,7 @@ pub fn study_event(
                     .collect(),
                 None,
             ),
-            Err(error) => (Vec::new(), Some(format!("{error:#}"))),
+            Err(error) => (Vec::new(), Some(error)),
         };
         points.push(StudyPoint { label, slew_position, load_position, toggles, failure });
     }
@@ -166,21 +171,29 @@ pub fn study_event(
     Ok(EventModel { study, table, output_rising })
 }
 
-/// Remainders of both toggles fitted at the eight stage fit points of the sweep, and the
-/// worst error there as a share of the energy bound.
-fn fit_event(setup: &Setup, table: &StageTable, output_rising: [bool; 2], output: &str, run: &EventRun) -> Result<(Vec<Remainder>, f64)> {
-    let levels = &setup.levels;
+/// The model's outcomes at one study point: label, slew and load positions, full input
+/// ramp, and both toggles or why the model failed there.
+type RawPoint = (String, f64, f64, f64, std::result::Result<[StageOutcome; 2], String>);
+
+/// Remainders of both toggles fitted at the eight stage fit points of the sweep, from the
+/// model's outcomes at those grid points, and the worst error there as a share of the
+/// energy bound.
+fn fit_event(raw: &[RawPoint], run: &EventRun) -> Result<(Vec<Remainder>, f64)> {
     let mut samples = [Vec::new(), Vec::new()];
     let mut fitted = Vec::new();
-    for point in run.points.iter().filter(|p| GridPoint { slew_index: p.slew_index, load_index: p.load_index }.is_stage_fit_point()) {
-        let load = point.load(output)?;
-        let outcomes = stage::evaluate(table, levels, output_rising, point.slew, load)
-            .with_context(|| format!("stage model at slew index {} and load index {}", point.slew_index, point.load_index))?;
-        let ramp = point.slew / levels.ramp_share;
+    for point in run.points.iter() {
+        let grid_point = GridPoint { slew_index: point.slew_index, load_index: point.load_index };
+        if !grid_point.is_stage_fit_point() {
+            continue;
+        }
+        let label = grid_point.label();
+        let (_, _, _, ramp, outcomes) =
+            raw.iter().find(|r| r.0 == label).with_context(|| format!("the model was not evaluated at {label}"))?;
+        let outcomes = outcomes.as_ref().map_err(|e| anyhow::anyhow!("{e}"))?;
         for toggle in 0..2 {
             let measured = point.toggles[toggle].internal_energy;
-            samples[toggle].push((ramp, measured - outcomes[toggle].internal_energy, 1.0 / measure::energy_bound(measured)));
-            fitted.push((toggle, ramp, measured, outcomes[toggle].internal_energy));
+            samples[toggle].push((*ramp, measured - outcomes[toggle].internal_energy, 1.0 / measure::energy_bound(measured)));
+            fitted.push((toggle, *ramp, measured, outcomes[toggle].internal_energy));
         }
     }
     if samples[0].len() != 8 {

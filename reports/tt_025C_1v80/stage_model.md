@@ -56,7 +56,7 @@ One DC simulation per event and the eight transients at slew and load indices {0
 |------|-------|-------|-----------|----------------|-----------------------------|-------------------------|--------------------------|--------------------|
 | sky130_fd_sc_hd__clkinv_8 | A when always | single-node | 17545 | 8 | 0.11 | 0.048 fJ + -0.008 fJ/ns·τ | -0.023 fJ + 0.019 fJ/ns·τ | - |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | stack-node | 17545 | 8 | 0.61 | 2.182 fJ + -0.374 fJ/ns·τ | 4.255 fJ + -0.361 fJ/ns·τ | - |
-| sky130_fd_sc_hd__xnor2_1 | A when B | multi-stage | 17545 | 0 | - | - | - | stage model at slew index 0 and load index 0: toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.702 V, outside the table's -0.60 to 2.40 V |
+| sky130_fd_sc_hd__xnor2_1 | A when B | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.702 V, outside the table's -0.60 to 2.40 V |
 | sky130_fd_sc_hd__xnor2_1 | B when !A | stack-node | 17545 | 8 | 0.45 | -0.837 fJ + -0.195 fJ/ns·τ | 4.805 fJ + -0.171 fJ/ns·τ | - |
 | sky130_fd_sc_hd__xnor2_1 | B when A | multi-stage | 17545 | 8 | 1.12 | -1.774 fJ + 0.730 fJ/ns·τ | 12.865 fJ + 0.835 fJ/ns·τ | - |
 
