@@ -401,14 +401,19 @@ pub fn sweep_event(
 // Timing refinement
 // ----------------------------------------------------------------------------
 
-/// One probe run: its position, the event that ran it and its worst error against the
-/// swept tables as a share of the timing bound.
+/// One probe run: its position, the round that ran it, the event that ran it and its worst
+/// error as a share of the timing bound, against the tables of its round and against the
+/// final tables.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct ProbeRun {
     pub slew_position: f64,
     pub load_position: f64,
+    pub round: usize,
     pub event: usize,
     pub share: f64,
+    pub final_share: f64,
+    pub worst_table: String,
+    pub result: PointResult,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -432,26 +437,34 @@ pub struct GroupRefinement {
     pub transients: usize,
 }
 
-/// Timing samples of one output at fractional grid positions: (slew position, load
-/// position, edge).
-fn group_samples<'a>(
-    group: &logic::TimingGroup,
-    events: &'a [EventRun],
-    refinement: Option<&'a GroupRefinement>,
-) -> Vec<(f64, f64, &'a measure::Edge)> {
+impl GroupRefinement {
+    /// The probe with the largest error against the final tables.
+    pub fn worst_final(&self) -> Option<&ProbeRun> {
+        self.probes.iter().max_by(|a, b| a.final_share.total_cmp(&b.final_share))
+    }
+}
+
+/// One delay or transition value of a timing group at a fractional grid position.
+struct Sample<'a> {
+    event: usize,
+    slew_position: f64,
+    load_position: f64,
+    edge: &'a measure::Edge,
+}
+
+/// Timing samples of a group's output from its events' grid points and the refined points.
+fn group_samples<'a>(group: &logic::TimingGroup, events: &'a [EventRun], refined: &'a [RefinedPoint]) -> Vec<Sample<'a>> {
     let mut samples = Vec::new();
-    for &index in &group.events {
-        for point in &events[index].points {
+    for &event in &group.events {
+        for point in &events[event].points {
             for edge in point.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == group.output) {
-                samples.push((point.slew_index as f64, point.load_index as f64, edge));
+                samples.push(Sample { event, slew_position: point.slew_index as f64, load_position: point.load_index as f64, edge });
             }
         }
     }
-    if let Some(refinement) = refinement {
-        for point in &refinement.points {
-            for edge in point.result.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == group.output) {
-                samples.push((point.slew_position, point.load_position, edge));
-            }
+    for point in refined {
+        for edge in point.result.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == group.output) {
+            samples.push(Sample { event: point.event, slew_position: point.slew_position, load_position: point.load_position, edge });
         }
     }
     samples
@@ -464,7 +477,7 @@ fn group_tables(
     grid: &Grid,
     slew_positions: &[f64],
     load_positions: &[f64],
-    samples: &[(f64, f64, &measure::Edge)],
+    samples: &[Sample],
 ) -> Result<[Table; 4]> {
     let time_scale = setup.header.time_scale()?;
     let axis = |values: &[f64], positions: &[f64]| -> Result<Vec<f64>> {
@@ -476,16 +489,16 @@ fn group_tables(
         values: vec![vec![f64::NAN; load_positions.len()]; slew_positions.len()],
     };
     let mut tables = [empty.clone(), empty.clone(), empty.clone(), empty];
-    for (slew_position, load_position, edge) in samples {
+    for sample in samples {
         let (Some(i), Some(j)) = (
-            slew_positions.iter().position(|p| p == slew_position),
-            load_positions.iter().position(|p| p == load_position),
+            slew_positions.iter().position(|p| *p == sample.slew_position),
+            load_positions.iter().position(|p| *p == sample.load_position),
         ) else {
             continue;
         };
-        let (delay, transition) = if edge.rising { (0, 2) } else { (1, 3) };
-        largest(&mut tables[delay], i, j, edge.delay / time_scale)?;
-        largest(&mut tables[transition], i, j, edge.slew / time_scale)?;
+        let (delay, transition) = if sample.edge.rising { (0, 2) } else { (1, 3) };
+        largest(&mut tables[delay], i, j, sample.edge.delay / time_scale)?;
+        largest(&mut tables[transition], i, j, sample.edge.slew / time_scale)?;
     }
     for table in &tables {
         table.check()?;
@@ -494,15 +507,54 @@ fn group_tables(
 }
 
 fn positions(count: usize, added: &[f64]) -> Vec<f64> {
-    let mut all: Vec<f64> = (0..count).map(|i| i as f64).chain(added.iter().copied()).collect();
-    all.sort_by(f64::total_cmp);
-    all.dedup();
-    all
+    let kit: Vec<f64> = (0..count).map(|i| i as f64).collect();
+    refine::merged(&kit, added)
+}
+
+/// The axis positions next to `position`: itself where it is a node, else its two neighbours.
+fn neighbours(axis: &[f64], position: f64) -> Vec<f64> {
+    if axis.contains(&position) {
+        return vec![position];
+    }
+    let below = axis.iter().copied().filter(|p| *p < position).fold(f64::NEG_INFINITY, f64::max);
+    let above = axis.iter().copied().filter(|p| *p > position).fold(f64::INFINITY, f64::min);
+    vec![below, above]
+}
+
+/// Worst error of a probe's edges on `output` against the group's tables, as a share of the
+/// timing bound, and the table that gives it.
+fn probe_share(tables: &[Table; 4], result: &PointResult, output: &str, slew: f64, load: f64, time_scale: f64) -> Result<(f64, String)> {
+    let [cell_rise, cell_fall, rise_transition, fall_transition] = tables;
+    let mut worst = (0.0, String::new());
+    let mut seen = false;
+    for edge in result.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == output) {
+        let pairs = if edge.rising {
+            [(cell_rise, edge.delay, "cell_rise"), (rise_transition, edge.slew, "rise_transition")]
+        } else {
+            [(cell_fall, edge.delay, "cell_fall"), (fall_transition, edge.slew, "fall_transition")]
+        };
+        for (table, value, name) in pairs {
+            let written = crate::interpolate::lookup(&table.slews, &table.loads, &table.values, slew, load)? * time_scale;
+            let share = (written - value).abs() / refine::bound(value);
+            if !share.is_finite() {
+                bail!("{name} at the probe gives no finite error");
+            }
+            if !seen || share > worst.0 {
+                worst = (share, name.to_string());
+            }
+            seen = true;
+        }
+    }
+    if !seen {
+        bail!("the probe switched no edge of {output}");
+    }
+    Ok(worst)
 }
 
 /// Runs the probes of one timing group, each by the group's event that is slowest at the
-/// probe's interval corners, and sweeps every event of the group over the rows and columns
-/// that missed probes add.
+/// probe's interval corners. A probe past the trigger adds its midpoints, worst first, and
+/// every event of the group is run on the added rows and columns; the probes of the new
+/// intervals then make a second round. Every probe is judged again on the final tables.
 pub fn refine_group(
     session: &mut Simulator,
     setup: &Setup,
@@ -514,86 +566,113 @@ pub fn refine_group(
 ) -> Result<GroupRefinement> {
     let time_scale = setup.header.time_scale()?;
     let grid = &cell.arc(&group.output, &group.pin)?.timing;
-    let (rows, columns) = (grid.slews.len(), grid.loads.len());
-    let swept = group_samples(group, events, None);
-    let [cell_rise, cell_fall, rise_transition, fall_transition] =
-        group_tables(setup, grid, &positions(rows, &[]), &positions(columns, &[]), &swept)?;
+    let mut slew_positions = positions(grid.slews.len(), &[]);
+    let mut load_positions = positions(grid.loads.len(), &[]);
+    let mut added_slews: Vec<f64> = Vec::new();
+    let mut added_loads: Vec<f64> = Vec::new();
+    let mut points: Vec<RefinedPoint> = Vec::new();
+    let mut probe_runs: Vec<ProbeRun> = Vec::new();
     let mut transients = 0;
 
-    // probes
-    let mut probe_runs = Vec::new();
-    let mut misses = Vec::new();
-    for probe in refine::probes(rows, columns) {
-        let corners = |position: f64| [position.floor() as usize, position.ceil() as usize];
-        let slowest_at_corners = |index: usize| -> f64 {
-            events[index]
-                .points
-                .iter()
-                .filter(|p| corners(probe.slew_position).contains(&p.slew_index) && corners(probe.load_position).contains(&p.load_index))
-                .flat_map(|p| p.toggles.iter().flat_map(|t| &t.edges))
-                .filter(|e| e.output == group.output)
-                .map(|e| e.delay)
-                .fold(0.0, f64::max)
+    for round in 1..=refine::ROUNDS {
+        let tables = {
+            let samples = group_samples(group, events, &points);
+            group_tables(setup, grid, &slew_positions, &load_positions, &samples)?
         };
-        let event_index = *group
-            .events
-            .iter()
-            .max_by(|a, b| slowest_at_corners(**a).total_cmp(&slowest_at_corners(**b)))
-            .context("timing group has no events")?;
-        let event = &logic_run.logic.events[event_index];
-        let bench = EventBench::new(setup, cell, logic_run, event, &stages.nodes)?;
-        let slew = plan::axis_value(&grid.slews, probe.slew_position)? * time_scale;
-        let loads = loads_at_position(setup, cell, event, probe.load_position)?;
-        let expected = events[event_index]
-            .points
-            .iter()
-            .filter(|p| corners(probe.slew_position).contains(&p.slew_index) && corners(probe.load_position).contains(&p.load_index))
-            .map(|p| p.largest_output_slew())
-            .fold(slew, f64::max);
-        let indices = (probe.slew_position.floor() as usize, probe.load_position.floor() as usize);
-        let label = format!("probe ({}, {})", probe.slew_position, probe.load_position);
-        let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
-        transients += spent;
 
-        let (slew_lib, load_lib) = (slew / time_scale, plan::axis_value(&grid.loads, probe.load_position)?);
-        let mut share: f64 = 0.0;
-        for edge in result.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == group.output) {
-            let (delays, transitions) = if edge.rising { (&cell_rise, &rise_transition) } else { (&cell_fall, &fall_transition) };
-            for (table, value) in [(delays, edge.delay), (transitions, edge.slew)] {
-                let written = crate::interpolate::lookup(&table.slews, &table.loads, &table.values, slew_lib, load_lib)? * time_scale;
-                share = share.max((written - value).abs() / refine::bound(value));
+        // probes not run in an earlier round
+        let mut misses = Vec::new();
+        for probe in refine::probes(&slew_positions, &load_positions)? {
+            if probe_runs.iter().any(|r| r.slew_position == probe.slew_position && r.load_position == probe.load_position) {
+                continue;
             }
-        }
-        misses.push((probe, share));
-        probe_runs.push(ProbeRun { slew_position: probe.slew_position, load_position: probe.load_position, event: event_index, share });
-    }
-    let (added_slews, added_loads) = refine::additions(&misses)?;
+            let slews_near = neighbours(&slew_positions, probe.slew_position);
+            let loads_near = neighbours(&load_positions, probe.load_position);
+            let samples = group_samples(group, events, &points);
+            let at_corners: Vec<&Sample> = samples
+                .iter()
+                .filter(|s| slews_near.contains(&s.slew_position) && loads_near.contains(&s.load_position))
+                .collect();
+            let slowest = |event: usize| at_corners.iter().filter(|s| s.event == event).map(|s| s.edge.delay).fold(0.0, f64::max);
+            let event_index = *group
+                .events
+                .iter()
+                .max_by(|a, b| slowest(**a).total_cmp(&slowest(**b)))
+                .context("timing group has no events")?;
+            let event = &logic_run.logic.events[event_index];
+            let bench = EventBench::new(setup, cell, logic_run, event, &stages.nodes)?;
+            let slew = plan::axis_value(&grid.slews, probe.slew_position)? * time_scale;
+            let loads = loads_at_position(setup, cell, event, probe.load_position)?;
+            let expected = at_corners.iter().filter(|s| s.event == event_index).map(|s| s.edge.slew).fold(slew, f64::max);
+            let indices = (probe.slew_position.floor() as usize, probe.load_position.floor() as usize);
+            let label = format!("probe ({}, {})", probe.slew_position, probe.load_position);
+            let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
+            transients += spent;
 
-    // new rows and columns, every event of the group
-    let slew_positions = positions(rows, &added_slews);
-    let load_positions = positions(columns, &added_loads);
-    let mut points = Vec::new();
-    for &event_index in &group.events {
-        let event = &logic_run.logic.events[event_index];
-        let bench = EventBench::new(setup, cell, logic_run, event, &stages.nodes)?;
-        let mut previous: Option<PointResult> = None;
-        for &slew_position in &slew_positions {
-            for &load_position in &load_positions {
-                if !added_slews.contains(&slew_position) && !added_loads.contains(&load_position) {
-                    continue;
+            let load_lib = plan::axis_value(&grid.loads, probe.load_position)?;
+            let (share, worst_table) = probe_share(&tables, &result, &group.output, slew / time_scale, load_lib, time_scale)
+                .with_context(|| label.clone())?;
+            misses.push((refine::Probe { slew_position: probe.slew_position, load_position: probe.load_position }, share));
+            probe_runs.push(ProbeRun {
+                slew_position: probe.slew_position,
+                load_position: probe.load_position,
+                round,
+                event: event_index,
+                share,
+                final_share: share,
+                worst_table,
+                result,
+            });
+        }
+        let room = (
+            (grid.slews.len() - 1).saturating_sub(added_slews.len()),
+            (grid.loads.len() - 1).saturating_sub(added_loads.len()),
+        );
+        let (new_slews, new_loads) = refine::additions(&misses, &slew_positions, &load_positions, room)?;
+        if new_slews.is_empty() && new_loads.is_empty() {
+            break;
+        }
+        slew_positions = refine::merged(&slew_positions, &new_slews);
+        load_positions = refine::merged(&load_positions, &new_loads);
+
+        // new rows and columns, every event of the group
+        for &event_index in &group.events {
+            let event = &logic_run.logic.events[event_index];
+            let bench = EventBench::new(setup, cell, logic_run, event, &stages.nodes)?;
+            let mut previous: Option<PointResult> = None;
+            for &slew_position in &slew_positions {
+                for &load_position in &load_positions {
+                    if !new_slews.contains(&slew_position) && !new_loads.contains(&load_position) {
+                        continue;
+                    }
+                    let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
+                    let loads = loads_at_position(setup, cell, event, load_position)?;
+                    let expected = expected_slew(slew, &loads, previous.as_ref());
+                    let indices = (slew_position.floor() as usize, load_position.floor() as usize);
+                    let label = format!("refinement ({slew_position}, {load_position})");
+                    let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
+                    transients += spent;
+                    previous = Some(result.clone());
+                    points.push(RefinedPoint { event: event_index, slew_position, load_position, result });
                 }
-                let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
-                let loads = loads_at_position(setup, cell, event, load_position)?;
-                let expected = expected_slew(slew, &loads, previous.as_ref());
-                let indices = (slew_position.floor() as usize, load_position.floor() as usize);
-                let label = format!("refinement ({slew_position}, {load_position})");
-                let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
-                transients += spent;
-                previous = Some(result.clone());
-                points.push(RefinedPoint { event: event_index, slew_position, load_position, result });
             }
         }
+        added_slews.extend(new_slews);
+        added_loads.extend(new_loads);
     }
+
+    // every probe against the final tables
+    let samples = group_samples(group, events, &points);
+    let tables = group_tables(setup, grid, &slew_positions, &load_positions, &samples)?;
+    for probe in &mut probe_runs {
+        let slew = probe.result.slew / time_scale;
+        let load = plan::axis_value(&grid.loads, probe.load_position)?;
+        let (share, table) = probe_share(&tables, &probe.result, &group.output, slew, load, time_scale)?;
+        probe.final_share = share;
+        probe.worst_table = table;
+    }
+    added_slews.sort_by(f64::total_cmp);
+    added_loads.sort_by(f64::total_cmp);
 
     Ok(GroupRefinement {
         output: group.output.clone(),
@@ -729,7 +808,8 @@ pub fn build_model(
                 Some(r) => (r.added_slews.clone(), r.added_loads.clone()),
                 None => (Vec::new(), Vec::new()),
             };
-            let samples = group_samples(group, events, refinement);
+            let refined = refinement.map(|r| r.points.as_slice()).unwrap_or(&[]);
+            let samples = group_samples(group, events, refined);
             let [cell_rise, cell_fall, rise_transition, fall_transition] = group_tables(
                 setup,
                 grid,

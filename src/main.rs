@@ -120,13 +120,16 @@ fn characterize_all(setup: &Setup, cells: &[String], jobs: usize) -> Result<()> 
 }
 
 /// Writes the library and the run reports from the characterised cells, leaving out the
-/// internal_power groups of the events in `left_out`.
+/// internal_power groups of the events in `left_out` and every cell whose timing probes
+/// still miss after refinement.
 fn write_outputs(setup: &Setup, options: &Options, command: &str, left_out: &[verify::LeftOut]) -> Result<()> {
     let mut runs = Vec::new();
     for cell in &options.cells {
         runs.push(flow::load_run(setup, cell)?);
     }
-    let mut models: Vec<_> = runs.iter().map(|r| r.model.clone()).collect();
+    let left_out_cells = verify::probe_misses(&runs);
+    let mut models: Vec<_> =
+        runs.iter().filter(|r| !left_out_cells.iter().any(|c| c.cell == r.cell)).map(|r| r.model.clone()).collect();
     for model in &mut models {
         for output in &mut model.outputs {
             output.power.retain(|group| !left_out.iter().any(|l| l.is_event(&model.name, &group.related, &group.when)));
@@ -153,6 +156,14 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
         let transients: usize = run.events.iter().map(|e| e.transients).sum();
         Ok(format!("{transients} direct transients"))
     })?;
+    let mut cell_runs = Vec::new();
+    for cell in &options.cells {
+        cell_runs.push(flow::load_run(setup, cell)?);
+    }
+    let left_out_cells = verify::probe_misses(&cell_runs);
+    for cell in &left_out_cells {
+        eprintln!("ebbwatt: {} left out of the library, {}", cell.key(), cell.describe());
+    }
     let mut runs = Vec::new();
     for cell in &options.cells {
         runs.push(verify::load_direct(setup, cell)?);
@@ -163,7 +174,7 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
         let library = WrittenLibrary::read(&setup.library_file())?;
         let mut errors = Vec::new();
         let mut timing = Vec::new();
-        for run in &runs {
+        for run in runs.iter().filter(|r| !left_out_cells.iter().any(|c| c.cell == r.cell)) {
             errors.extend(verify::energy_errors(&library, run, left_out)?);
             timing.extend(verify::timing_errors(&library, run)?);
         }
@@ -180,10 +191,6 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     let (errors, timing) = judge(&left_out)?;
 
     let reports = options.reports.join(&setup.kit.corner);
-    let mut cell_runs = Vec::new();
-    for cell in &options.cells {
-        cell_runs.push(flow::load_run(setup, cell)?);
-    }
     stage_report::write(&reports, &setup.levels, &setup.kit.corner, &cell_runs, &runs, command)?;
     report::write_held_out(&reports, &setup.kit.corner, &runs, &first, &left_out, &timing, command)?;
     if let Some(path) = &options.pending {
@@ -192,7 +199,7 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
             .iter()
             .map(|c| c.strip_prefix(ebbwatt::kit::CELL_PREFIX).unwrap_or(c).to_string())
             .collect();
-        verify::check_left_out_rows(&pending::check_file(path)?, &left_out, &cells)?;
+        verify::check_left_out_rows(&pending::check_file(path)?, &left_out, &left_out_cells, &cells)?;
     }
     verify::energy_gate(&errors)?;
     eprintln!("ebbwatt: held-out energy gate passed on {} toggles", errors.len());

@@ -129,6 +129,26 @@ pub fn check_file(path: &Path) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
+// ----------------------------------------------------------------------------
+// Listed misses of fixed cases
+// ----------------------------------------------------------------------------
+
+/// A fixed test case that misses its bound must stand on the list under `key`, quoting
+/// `figure`; one that meets its bound must not. `share` is the error as a share of the
+/// bound, and a share that is not a number counts as a miss.
+pub fn check_case(rows: &[Row], key: &str, share: f64, figure: &str) -> Result<()> {
+    let row = rows.iter().find(|row| row.key == key);
+    match (share <= 1.0, row) {
+        (true, None) => Ok(()),
+        (true, Some(row)) => bail!("line {}: {key} is listed, but the case now meets its bound ({figure})", row.line),
+        (false, None) => bail!("{key} misses its bound ({figure}) and the pending list does not name it"),
+        (false, Some(row)) if !row.reason.contains(figure) => {
+            bail!("line {}: {key} must quote the measured error, {figure}", row.line)
+        }
+        (false, Some(_)) => Ok(()),
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -221,6 +241,18 @@ mod tests {
         assert!(!passes("ebbwatt:arcs:x  tools: no", &GATES));
         assert!(!passes("gate:held-out-energy  tool: the rig loads the bare index", &GATES));
         assert!(!passes("measure:meter-agreement  tool: the rig loads the bare index", &with_built(true)));
+    }
+
+    #[test]
+    fn fixed_case_is_listed_exactly_while_it_misses() {
+        let key = "miss:case:off_grid";
+        let listed = rows("miss:case:off_grid  written 199.20 ps, direct 211.05 ps, 1.12 of the bound\n");
+        assert!(check_case(&listed, key, 1.12, "1.12 of the bound").is_ok());
+        assert!(check_case(&[], key, 1.0, "1.00 of the bound").is_ok());
+        assert!(check_case(&[], key, 1.0001, "1.00 of the bound").unwrap_err().to_string().contains("does not name it"));
+        assert!(check_case(&listed, key, 1.0, "1.00 of the bound").unwrap_err().to_string().contains("now meets"));
+        assert!(check_case(&listed, key, 1.3, "1.30 of the bound").unwrap_err().to_string().contains("must quote"));
+        assert!(check_case(&[], key, f64::NAN, "NaN of the bound").is_err());
     }
 
     #[test]

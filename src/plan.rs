@@ -41,10 +41,11 @@ pub struct OffGridPoint {
 }
 
 // Held-out points, never used by a fit or a choice
-pub const HELD_OUT: [OffGridPoint; 3] = [
+pub const HELD_OUT: [OffGridPoint; 4] = [
     OffGridPoint { name: "H1", slew_position: 1.3, load_position: 1.7 },
     OffGridPoint { name: "H2", slew_position: 3.7, load_position: 4.3 },
     OffGridPoint { name: "H3", slew_position: 5.3, load_position: 5.7 },
+    OffGridPoint { name: "H4", slew_position: 5.7, load_position: 1.3 },
 ];
 
 // Selection points, which choose forms and classes

@@ -132,6 +132,30 @@ pub fn run_direct(setup: &Setup, short_name: &str) -> Result<DirectRun> {
     Ok(run)
 }
 
+/// One direct run of an event at any slew and load (in seconds and farads), in the
+/// testbench and toggle order of the characterisation, on the kit's subcircuit as it is.
+/// `when` is the event's label, such as "!A" or "always".
+pub fn run_direct_point(setup: &Setup, short_name: &str, pin: &str, when: &str, slew: f64, load: f64, folder: &std::path::Path) -> Result<PointResult> {
+    let cell = setup.kit.cell(short_name)?;
+    let raw = folder.join(format!("{short_name}.raw.json"));
+    let mut session = Simulator::new(&setup.ngspice, folder, "event_tran.sp", &direct_bench(setup, &cell)?, &raw)?;
+    let logic_run = flow::run_logic(&mut session, setup, &cell)?;
+    let event = logic_run
+        .logic
+        .events
+        .iter()
+        .find(|e| e.pin == pin && crate::logic::when_label(&e.when) == when)
+        .with_context(|| format!("{} has no event on {pin} when {when}", cell.name))?;
+    let bench = EventBench::new(setup, &cell, &logic_run, event, &[])?;
+    let loads: Vec<(String, f64)> = event.outputs.iter().map(|(output, _)| (output.clone(), load)).collect();
+    if cell.output_pins.len() != loads.len() {
+        bail!("{} event on {pin} does not switch every output, so one load cannot serve it", cell.name);
+    }
+    let (result, _) = bench.run_point(&mut session, slew, &loads, slew, (0, 0), "direct point")?;
+    session.finish()?;
+    Ok(result)
+}
+
 pub fn load_direct(setup: &Setup, short_name: &str) -> Result<DirectRun> {
     let file = direct_file(setup, short_name);
     let text = std::fs::read_to_string(&file)
@@ -366,30 +390,96 @@ pub fn misses(errors: &[EnergyError]) -> Vec<LeftOut> {
         .collect()
 }
 
-/// The pending list must hold a left-out row for exactly the events left out, each quoting
-/// the measured error of this run. Rows of cells that this run did not characterise
-/// (`cells` holds short names) are not judged.
-pub fn check_left_out_rows(rows: &[crate::pending::Row], left_out: &[LeftOut], cells: &[String]) -> Result<()> {
-    let mut problems = Vec::new();
+/// A cell whose timing probe still misses the full bound after the last refinement round.
+#[derive(Debug, Clone, PartialEq)]
+pub struct LeftOutCell {
+    pub cell: String,
+    pub arc: String,
+    pub table: String,
+    pub slew_position: f64,
+    pub load_position: f64,
+    pub share: f64,
+}
+
+impl LeftOutCell {
+    /// signoff/pending key of the cell, such as left-out:xnor2_1.
+    pub fn key(&self) -> String {
+        format!("left-out:{}", self.cell.strip_prefix(crate::kit::CELL_PREFIX).unwrap_or(&self.cell))
+    }
+
+    pub fn figure(&self) -> String {
+        format!("{:.2} of the bound", self.share)
+    }
+
+    pub fn describe(&self) -> String {
+        format!(
+            "{} {} {} at probe ({}, {}), {}",
+            self.cell,
+            self.arc,
+            self.table,
+            self.slew_position,
+            self.load_position,
+            self.figure()
+        )
+    }
+}
+
+/// Cells with a probe past the full bound on the final tables, each with its worst probe.
+pub fn probe_misses(runs: &[flow::CellRun]) -> Vec<LeftOutCell> {
+    runs.iter().filter_map(|run| probe_miss(&run.cell, &run.refinements)).collect()
+}
+
+/// The worst probe of a cell on its final tables, where it is past the full bound.
+pub fn probe_miss(cell: &str, refinements: &[flow::GroupRefinement]) -> Option<LeftOutCell> {
+    let mut worst: Option<LeftOutCell> = None;
+    for group in refinements {
+        let Some(probe) = group.worst_final() else {
+            continue;
+        };
+        if probe.final_share <= 1.0 || worst.as_ref().is_some_and(|w| w.share >= probe.final_share) {
+            continue;
+        }
+        worst = Some(LeftOutCell {
+            cell: cell.to_string(),
+            arc: format!("{} to {} {}", group.pin, group.output, group.sense),
+            table: probe.worst_table.clone(),
+            slew_position: probe.slew_position,
+            load_position: probe.load_position,
+            share: probe.final_share,
+        });
+    }
+    worst
+}
+
+/// The pending list must hold a left-out row for exactly the events and cells left out,
+/// each quoting the measured error of this run. Rows of cells that this run did not
+/// characterise (`cells` holds short names) are not judged.
+pub fn check_left_out_rows(
+    rows: &[crate::pending::Row],
+    left_out: &[LeftOut],
+    left_out_cells: &[LeftOutCell],
+    cells: &[String],
+) -> Result<()> {
+    let mut expected: Vec<(String, String, &str)> = Vec::new();
     for event in left_out {
-        match rows.iter().find(|row| row.key == event.key()) {
-            None => problems.push(format!(
-                "{} missed the held-out energy gate ({}) and is left out, but the pending list does not name it",
-                event.key(),
-                event.figure()
-            )),
-            Some(row) if !row.reason.contains(&event.figure()) => problems.push(format!(
-                "line {}: {} must quote the measured error, {}",
-                row.line,
-                row.key,
-                event.figure()
-            )),
+        expected.push((event.key(), event.figure(), "missed the held-out energy gate"));
+    }
+    for cell in left_out_cells {
+        expected.push((cell.key(), cell.figure(), "has a timing probe past the bound after refinement"));
+    }
+    let mut problems = Vec::new();
+    for (key, figure, why) in &expected {
+        match rows.iter().find(|row| row.key == *key) {
+            None => problems.push(format!("{key} {why} ({figure}) and is left out, but the pending list does not name it")),
+            Some(row) if !row.reason.contains(figure.as_str()) => {
+                problems.push(format!("line {}: {key} must quote the measured error, {figure}", row.line))
+            }
             Some(_) => {}
         }
     }
     let in_run = |key: &str| key.split(':').nth(1).is_some_and(|cell| cells.iter().any(|c| c == cell));
     for row in rows.iter().filter(|row| row.key.starts_with("left-out:") && in_run(&row.key)) {
-        if !left_out.iter().any(|event| event.key() == row.key) {
+        if !expected.iter().any(|(key, _, _)| *key == row.key) {
             problems.push(format!("line {}: {} is listed but was not left out in this run", row.line, row.key));
         }
     }
@@ -399,7 +489,7 @@ pub fn check_left_out_rows(rows: &[crate::pending::Row], left_out: &[LeftOut], c
     Ok(())
 }
 
-/// Fails when a written delay or transition table misses its bound at H1 to H3.
+/// Fails when a written delay or transition table misses its bound at H1 to H4.
 pub fn timing_gate(errors: &[TimingError]) -> Result<()> {
     let held: Vec<&TimingError> = errors.iter().filter(|e| e.role == Role::HeldOut).collect();
     if held.is_empty() {

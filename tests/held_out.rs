@@ -206,7 +206,7 @@ fn missed_event_is_named_with_its_error() {
 #[test]
 fn pending_list_must_name_exactly_the_events_left_out() {
     let cells = vec!["small_inv".to_string()];
-    let check = |text: &str, left_out: &[verify::LeftOut], cells: &[String]| verify::check_left_out_rows(&rows(text), left_out, cells);
+    let check = |text: &str, left_out: &[verify::LeftOut], cells: &[String]| verify::check_left_out_rows(&rows(text), left_out, &[], cells);
     let listed = "left-out:small_inv:A:always  misses at (6,1), 1.30 of the bound\n";
     assert!(check(listed, &left_out(), &cells).is_ok());
 
@@ -222,6 +222,70 @@ fn pending_list_must_name_exactly_the_events_left_out() {
 
     // a row of a cell that this run did not characterise is not judged
     assert!(check(listed, &[], &["other_cell".to_string()]).is_ok());
+}
+
+fn refinement(shares: &[(f64, f64)]) -> ebbwatt::flow::GroupRefinement {
+    let probes = shares
+        .iter()
+        .enumerate()
+        .map(|(index, &(share, final_share))| ebbwatt::flow::ProbeRun {
+            slew_position: 6.0,
+            load_position: index as f64 + 0.5,
+            round: 1,
+            event: 0,
+            share,
+            final_share,
+            worst_table: "cell_fall".into(),
+            result: point("probe", Role::Grid, 10.0 * FJ, 100.0 * FJ).result,
+        })
+        .collect();
+    ebbwatt::flow::GroupRefinement {
+        output: "Y".into(),
+        pin: "A".into(),
+        sense: "negative_unate".into(),
+        probes,
+        added_slews: vec![],
+        added_loads: vec![],
+        points: vec![],
+        transients: shares.len(),
+    }
+}
+
+#[test]
+fn a_probe_past_the_bound_on_the_final_tables_leaves_the_cell_out() {
+    // exactly at the bound stays in, just past it leaves the cell out
+    assert!(verify::probe_miss("small_inv", &[refinement(&[(1.4, 1.0)])]).is_none());
+    let cell = verify::probe_miss("small_inv", &[refinement(&[(1.4, 1.0001)])]).expect("left out");
+    assert_eq!(cell.key(), "left-out:small_inv");
+    assert_eq!(cell.figure(), "1.00 of the bound");
+
+    // the round's own share does not decide, only the final one
+    assert!(verify::probe_miss("small_inv", &[refinement(&[(3.0, 0.2)])]).is_none());
+
+    // the worst probe over the cell's groups, in both orders
+    let groups = [refinement(&[(0.0, 1.2)]), refinement(&[(0.0, 0.1), (0.0, 1.7)])];
+    for order in [[0, 1], [1, 0]] {
+        let picked = verify::probe_miss("small_inv", &[groups[order[0]].clone(), groups[order[1]].clone()]).unwrap();
+        assert_eq!(picked.figure(), "1.70 of the bound");
+        assert_eq!(picked.load_position, 1.5);
+    }
+
+    // a probe with no finite error is never a pass
+    assert!(verify::probe_miss("small_inv", &[refinement(&[(0.0, f64::NAN)])]).is_some());
+}
+
+#[test]
+fn pending_list_must_name_exactly_the_cells_left_out() {
+    let cells = vec!["small_inv".to_string()];
+    let miss = verify::probe_miss("small_inv", &[refinement(&[(0.0, 1.25)])]).unwrap();
+    let check = |text: &str, left_out: &[verify::LeftOutCell]| verify::check_left_out_rows(&rows(text), &[], left_out, &cells);
+    assert!(check("left-out:small_inv  probe at (6, 0.5) misses, 1.25 of the bound\n", &[miss.clone()]).is_ok());
+    let error = format!("{:#}", check("unbuilt:cell:x  not yet\n", &[miss.clone()]).unwrap_err());
+    assert!(error.contains("left-out:small_inv") && error.contains("does not name it"), "{error}");
+    let error = format!("{:#}", check("left-out:small_inv  1.30 of the bound\n", &[miss]).unwrap_err());
+    assert!(error.contains("must quote"), "{error}");
+    let error = format!("{:#}", check("left-out:small_inv  1.25 of the bound\n", &[]).unwrap_err());
+    assert!(error.contains("was not left out"), "{error}");
 }
 
 #[test]
