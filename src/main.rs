@@ -3,78 +3,105 @@
 // ============================================================================
 
 use anyhow::{bail, Context, Result};
+use clap::{ArgAction, Args, Parser, Subcommand};
 use ebbwatt::flow::{self, Setup};
 use ebbwatt::kit::Kit;
 use ebbwatt::written::WrittenLibrary;
 use ebbwatt::{liberty, pending, report, stage_report, verify};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex};
 
-const USAGE: &str = "\
-usage: ebbwatt lib [options]                 characterise the cells and write the library
-       ebbwatt characterize --cell NAME [options]   characterise one cell
-       ebbwatt merge [options]               write the library from characterised cells
-       ebbwatt verify [options]              direct runs, the held-out gates and the library without events that miss
-       ebbwatt pending FILE                  print the pending list, refuse accuracy gates on it
+#[derive(Parser)]
+#[command(name = "ebbwatt", version, about, subcommand_required = true, arg_required_else_help = true)]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
 
-options:
-  --kit NAME        process kit under $PDK_ROOT        (sky130A)
-  --corner NAME     corner of the kit's Liberty files  (tt_025C_1v80)
-  --cells A,B       cells, short names                 (clkinv_8,xnor2_1)
-  --jobs N          ngspice processes at once          (cores, at most one per cell)
-  --build DIR       build folder                       (build)
-  --reports DIR     report folder                      (reports)
-  --ngspice PATH    ngspice program                    (ngspice)
-  --pending FILE    pending list that must name every event left out (none)";
+// a repeated option takes its last value
+#[derive(Subcommand)]
+enum Command {
+    /// Characterise the cells, verify them and write the library
+    #[command(args_override_self = true)]
+    Lib(Options),
 
-pub const DEFAULT_CELLS: [&str; 2] = ["clkinv_8", "xnor2_1"];
+    /// Characterise the cells without writing the library
+    #[command(args_override_self = true)]
+    Characterize(Options),
 
+    /// Write the library from characterised cells, unverified
+    #[command(args_override_self = true)]
+    Merge(Options),
+
+    /// Direct runs, the held-out gates and the library without events that miss
+    #[command(args_override_self = true)]
+    Verify(Options),
+
+    /// Print the pending list, refuse accuracy gates on it
+    Pending {
+        /// Pending list
+        file: PathBuf,
+    },
+}
+
+#[derive(Args)]
 struct Options {
-    command: String,
+    /// Process kit under $PDK_ROOT
+    #[arg(long, value_name = "NAME", default_value = "sky130A")]
     kit: String,
+
+    /// Corner of the kit's Liberty files
+    #[arg(long, value_name = "NAME", default_value = "tt_025C_1v80")]
     corner: String,
+
+    /// Cells, short names
+    #[arg(
+        long,
+        visible_alias = "cell",
+        value_name = "A,B",
+        value_delimiter = ',',
+        action = ArgAction::Set,
+        default_value = "clkinv_8,xnor2_1"
+    )]
     cells: Vec<String>,
+
+    /// ngspice processes at once, at most one per cell
+    #[arg(long, value_name = "N", value_parser = jobs, allow_negative_numbers = true, default_value_t = cores())]
     jobs: usize,
+
+    /// Build folder
+    #[arg(long, value_name = "DIR", default_value = "build")]
     build: PathBuf,
-    reports: PathBuf,
+
+    /// Report folder [default: BUILD/reports]
+    #[arg(long, value_name = "DIR")]
+    reports: Option<PathBuf>,
+
+    /// ngspice program
+    #[arg(long, value_name = "PATH", default_value = "ngspice")]
     ngspice: String,
+
+    /// Pending list that must name every event left out
+    #[arg(long, value_name = "FILE")]
     pending: Option<PathBuf>,
 }
 
-fn parse(args: &[String]) -> Result<Options> {
-    let Some(command) = args.first() else {
-        bail!("{USAGE}");
-    };
-    let mut options = Options {
-        command: command.clone(),
-        kit: "sky130A".into(),
-        corner: "tt_025C_1v80".into(),
-        cells: DEFAULT_CELLS.iter().map(|c| c.to_string()).collect(),
-        jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
-        build: "build".into(),
-        reports: "reports".into(),
-        ngspice: "ngspice".into(),
-        pending: None,
-    };
-    let mut rest = args[1..].iter();
-    while let Some(flag) = rest.next() {
-        let value = rest.next().with_context(|| format!("{flag} needs a value\n{USAGE}"))?;
-        match flag.as_str() {
-            "--kit" => options.kit = value.clone(),
-            "--corner" => options.corner = value.clone(),
-            "--cells" | "--cell" => options.cells = value.split(',').map(str::to_string).collect(),
-            "--jobs" => options.jobs = value.parse().with_context(|| format!("--jobs {value}"))?,
-            "--build" => options.build = value.into(),
-            "--reports" => options.reports = value.into(),
-            "--ngspice" => options.ngspice = value.clone(),
-            "--pending" => options.pending = Some(value.into()),
-            _ => bail!("unknown option {flag}\n{USAGE}"),
-        }
+impl Options {
+    fn report_folder(&self) -> PathBuf {
+        self.reports.clone().unwrap_or_else(|| self.build.join("reports"))
     }
-    if options.jobs == 0 {
-        bail!("--jobs must be at least 1");
+}
+
+fn cores() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+fn jobs(text: &str) -> Result<usize, String> {
+    match text.parse::<usize>() {
+        Ok(0) => Err("must be at least 1".into()),
+        Ok(count) => Ok(count),
+        Err(error) => Err(error.to_string()),
     }
-    Ok(options)
 }
 
 fn setup(options: &Options) -> Result<Setup> {
@@ -137,7 +164,7 @@ fn write_outputs(setup: &Setup, options: &Options, command: &str, left_out: &[ve
     std::fs::create_dir_all(file.parent().expect("library folder"))?;
     std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
     eprintln!("ebbwatt: wrote {}", file.display());
-    let reports = options.reports.join(&setup.kit.corner);
+    let reports = options.report_folder().join(&setup.kit.corner);
     report::write_summary(&reports, &setup.kit.corner, &runs, command)?;
     report::write_meter_pairs(&reports, &setup.kit.corner, &runs, command)?;
     Ok(())
@@ -179,7 +206,7 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     }
     let (errors, timing) = judge(&left_out)?;
 
-    let reports = options.reports.join(&setup.kit.corner);
+    let reports = options.report_folder().join(&setup.kit.corner);
     let mut cell_runs = Vec::new();
     for cell in &options.cells {
         cell_runs.push(flow::load_run(setup, cell)?);
@@ -209,47 +236,96 @@ fn merge(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     Ok(())
 }
 
-fn print_pending(path: Option<&String>) -> i32 {
-    let Some(path) = path else {
-        eprintln!("ebbwatt: error: pending needs a file\n{USAGE}");
-        return 1;
-    };
-    match pending::check_file(std::path::Path::new(path)) {
-        Ok(rows) => {
-            println!("{path} holds {} rows:", rows.len());
-            for row in rows {
-                println!("  {:<40} {}", row.key, row.reason);
-            }
-            0
+fn print_pending(path: &Path) -> Result<()> {
+    let rows = pending::check_file(path)?;
+    println!("{} holds {} rows:", path.display(), rows.len());
+    for row in rows {
+        println!("  {:<40} {}", row.key, row.reason);
+    }
+    Ok(())
+}
+
+fn run(command: &Command, line: &str) -> Result<()> {
+    match command {
+        Command::Lib(options) => {
+            let setup = setup(options)?;
+            characterize_all(&setup, &options.cells, options.jobs)?;
+            verify_all(&setup, options, line)
         }
-        Err(error) => {
-            eprintln!("ebbwatt: error: {error:#}");
-            1
-        }
+        Command::Characterize(options) => characterize_all(&setup(options)?, &options.cells, options.jobs),
+        Command::Merge(options) => merge(&setup(options)?, options, line),
+        Command::Verify(options) => verify_all(&setup(options)?, options, line),
+        Command::Pending { file } => print_pending(file),
     }
 }
 
 fn main() {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let command = format!("ebbwatt {}", args.join(" "));
-    if args.first().map(String::as_str) == Some("pending") {
-        std::process::exit(print_pending(args.get(1)));
-    }
-    let result = parse(&args).and_then(|options| {
-        let setup = setup(&options)?;
-        match options.command.as_str() {
-            "lib" => {
-                characterize_all(&setup, &options.cells, options.jobs)?;
-                verify_all(&setup, &options, command.trim())
-            }
-            "characterize" => characterize_all(&setup, &options.cells, options.jobs),
-            "merge" => merge(&setup, &options, command.trim()),
-            "verify" => verify_all(&setup, &options, command.trim()),
-            other => bail!("unknown command {other}\n{USAGE}"),
-        }
+
+    // Command-line errors exit 1, as every other failure of the tool does, and
+    // not with clap's usual 2.
+    let cli = Cli::try_parse().unwrap_or_else(|error| {
+        let _ = error.print();
+        std::process::exit(if error.use_stderr() { 1 } else { 0 });
     });
-    if let Err(error) = result {
+
+    if let Err(error) = run(&cli.command, command.trim()) {
         eprintln!("ebbwatt: error: {error:#}");
         std::process::exit(1);
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use clap::CommandFactory;
+
+    fn options(args: &[&str]) -> Options {
+        let cli = Cli::try_parse_from(["ebbwatt", "lib"].iter().chain(args)).unwrap();
+        let Command::Lib(options) = cli.command else {
+            panic!("not lib");
+        };
+        options
+    }
+
+    #[test]
+    fn command_definition() {
+        Cli::command().debug_assert();
+    }
+
+    #[test]
+    fn defaults() {
+        let options = options(&[]);
+        assert_eq!(options.kit, "sky130A");
+        assert_eq!(options.corner, "tt_025C_1v80");
+        assert_eq!(options.cells, ["clkinv_8", "xnor2_1"]);
+        assert_eq!(options.jobs, cores());
+        assert_eq!(options.build, Path::new("build"));
+        assert_eq!(options.report_folder(), Path::new("build/reports"));
+        assert_eq!(options.ngspice, "ngspice");
+        assert_eq!(options.pending, None);
+    }
+
+    #[test]
+    fn reports_follow_the_build_folder() {
+        assert_eq!(options(&["--build", "build/fault"]).report_folder(), Path::new("build/fault/reports"));
+        let given = options(&["--build", "build/fault", "--reports", "elsewhere"]);
+        assert_eq!(given.report_folder(), Path::new("elsewhere"));
+    }
+
+    #[test]
+    fn last_value_wins() {
+        assert_eq!(options(&["--cell", "xnor2_1"]).cells, ["xnor2_1"]);
+        assert_eq!(options(&["--cells", "clkinv_8", "--cell", "xnor2_1,clkinv_8"]).cells, ["xnor2_1", "clkinv_8"]);
+        assert_eq!(options(&["--jobs", "3", "--jobs", "1"]).jobs, 1);
+    }
+
+    #[test]
+    fn jobs_limit() {
+        assert!(jobs("0").is_err());
+        assert_eq!(jobs("1"), Ok(1));
+        assert!(jobs("x").is_err());
+        assert!(jobs("").is_err());
     }
 }
