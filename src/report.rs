@@ -378,7 +378,7 @@ pub fn held_out(
     }
 
     let bins = histogram::bins(&energy_shares(errors), &histogram::share_edges())?;
-    writeln!(text, "{}", histogram::text("Held-out energy error of every toggle, as a share of its bound", "share of bound", &bins)).ok();
+    writeln!(text, "{}", histogram::text("Held-out energy error of every toggle, as a share of its bound", "share of bound", &bins, Some(histogram::SHARE_BOUND))?).ok();
 
     writeln!(text, "## 3 Held-out timing\n").ok();
     writeln!(text, "The written delay and transition tables, refined from probe points, are compared with the largest direct value over the events of each timing group, with a bound of 5% or 2 ps. The gate judges H1 to H3, and S1 to S3 are reported beside them. The worst table of each group is listed in the following table.\n").ok();
@@ -404,7 +404,7 @@ pub fn held_out(
     }
     writeln!(text).ok();
     let bins = histogram::bins(&timing_shares(timing), &histogram::share_edges())?;
-    writeln!(text, "{}", histogram::text("Held-out timing error of every table at H1 to H3, as a share of its bound", "share of bound", &bins)).ok();
+    writeln!(text, "{}", histogram::text("Held-out timing error of every table at H1 to H3, as a share of its bound", "share of bound", &bins, Some(histogram::SHARE_BOUND))?).ok();
     Ok(text)
 }
 
@@ -431,16 +431,20 @@ pub fn write_held_out(
     let bins = histogram::bins(&energy_shares(errors), &histogram::share_edges())?;
     histogram::svg(
         &folder.join("held_out_energy.svg"),
-        &format!("Held-out energy error, {corner}, {command}"),
+        &format!("Held-out energy error, {corner}"),
+        command,
         "error as a share of the bound (5% or 1 fJ)",
         &bins,
+        Some(histogram::SHARE_BOUND),
     )?;
     let bins = histogram::bins(&timing_shares(timing), &histogram::share_edges())?;
     histogram::svg(
         &folder.join("held_out_timing.svg"),
-        &format!("Held-out timing error, {corner}, {command}"),
+        &format!("Held-out timing error, {corner}"),
+        command,
         "error as a share of the bound (5% or 2 ps)",
         &bins,
+        Some(histogram::SHARE_BOUND),
     )
 }
 
@@ -534,5 +538,26 @@ mod tests {
         // (20 + 24) / (-4 + 70) = 2/3
         assert!((event_share(&event, 6, 0).unwrap() - 2.0 / 3.0).abs() < 1e-12);
         assert_eq!(event_share(&event, 3, 3), None);
+    }
+
+    #[test]
+    fn held_out_histograms_mark_the_bound() {
+        let command = "ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending";
+        let folder = std::env::temp_dir().join(format!("ebbwatt_report_held_out_{}", std::process::id()));
+        write_held_out(&folder, "tt_025C_1v80", &[], &[], &[], &[], command).unwrap();
+        let text = std::fs::read_to_string(folder.join("held_out.md")).unwrap();
+        let figures: Vec<String> = ["held_out_energy.svg", "held_out_timing.svg"]
+            .iter()
+            .map(|name| std::fs::read_to_string(folder.join(name)).unwrap())
+            .collect();
+        std::fs::remove_dir_all(&folder).ok();
+
+        assert_eq!(text.lines().filter(|line| line.ends_with("  bound 1.0")).count(), 2);
+        for (drawn, title) in figures.iter().zip(["Held-out energy error, tt_025C_1v80", "Held-out timing error, tt_025C_1v80"]) {
+            let lines: Vec<&str> = drawn.lines().collect();
+            assert!(lines.contains(&title));
+            assert!(lines.contains(&command));
+            assert!(lines.contains(&"bound"));
+        }
     }
 }
