@@ -130,4 +130,21 @@ mod tests {
         table[2][1] = f64::NAN;
         assert!(lookup(&SLEWS, &LOADS, &table, 0.1, 0.01).is_err());
     }
+
+    #[test]
+    fn repeated_axis_value_fails_in_either_axis() {
+        let table = values();
+        let slews = [0.01, 0.05, 0.05, 1.5];
+        let loads = [0.001, 0.001, 0.1];
+        for (name, slews, loads) in [("slew", &slews[..], &LOADS[..]), ("load", &SLEWS[..], &loads[..])] {
+            let error = lookup(slews, loads, &table, 0.1, 0.01).unwrap_err().to_string();
+            assert!(error.contains(&format!("{name} axis does not ascend")), "{error}");
+        }
+
+        // one step apart in binary ascends
+        let slews = [0.01, 0.05, 0.05f64.next_up(), 1.5];
+        let loads = [0.001, 0.001f64.next_up(), 0.1];
+        assert!(lookup(&slews, &LOADS, &table, 0.1, 0.01).is_ok());
+        assert!(lookup(&SLEWS, &loads, &table, 0.1, 0.01).is_ok());
+    }
 }

@@ -616,6 +616,48 @@ mod tests {
         assert!(meter_agreement(1.0 * FJ, f64::INFINITY).is_err());
     }
 
+    #[test]
+    fn agreement_exactly_at_half_a_percent() {
+        // 0.005 · 200 rounds to exactly 1 in binary, so half a percent of 200 units is one unit
+        let unit = 2f64.powi(-50);
+        let (meter, integral) = (200.0 * unit, 199.0 * unit);
+        assert_eq!(meter_bound(meter, integral), unit);
+        for sign in [1.0, -1.0] {
+            for (a, b) in [(meter, integral), (integral, meter)] {
+                assert!(meter_agreement(sign * a, sign * b).is_ok(), "{a:e} against {b:e}");
+            }
+            let past = integral.next_down();
+            for (a, b) in [(meter, past), (past, meter)] {
+                assert!(meter_agreement(sign * a, sign * b).is_err(), "{a:e} against {b:e}");
+            }
+        }
+    }
+
+    #[test]
+    fn agreement_exactly_at_the_floor() {
+        let floor = METER_FLOOR;
+        assert_eq!(meter_bound(2.0 * floor, floor), floor);
+        for sign in [1.0, -1.0] {
+            for (a, b) in [(2.0 * floor, floor), (floor, 2.0 * floor)] {
+                assert!(meter_agreement(sign * a, sign * b).is_ok(), "{a:e} against {b:e}");
+            }
+            let past = (2.0 * floor).next_up();
+            for (a, b) in [(past, floor), (floor, past)] {
+                assert!(meter_agreement(sign * a, sign * b).is_err(), "{a:e} against {b:e}");
+            }
+        }
+    }
+
+    #[test]
+    fn energy_bound_is_five_percent_or_the_floor() {
+        // 0.05 · 20 rounds to exactly 1 in binary
+        let unit = 2f64.powi(-49);
+        assert_eq!(energy_bound(20.0 * unit), unit);
+        assert_eq!(energy_bound(-20.0 * unit), unit);
+        assert_eq!(energy_bound(19.0 * FJ), ENERGY_BOUND_FLOOR);
+        assert_eq!(energy_bound(-19.0 * FJ), ENERGY_BOUND_FLOOR);
+    }
+
     // ------------------------------------------------------------------------
     // read_point on a made-up answer of an inverter event
     // ------------------------------------------------------------------------
@@ -668,10 +710,20 @@ mod tests {
         steady: [SupplyCurrents; 2],
         stage_nodes: &[String],
     ) -> Result<std::result::Result<PointResult, Rejection>> {
+        read_loaded(answer, window, steady, stage_nodes, 10e-15)
+    }
+
+    fn read_loaded(
+        answer: &Answer,
+        window: Window,
+        steady: [SupplyCurrents; 2],
+        stage_nodes: &[String],
+        load: f64,
+    ) -> Result<std::result::Result<PointResult, Rejection>> {
         let event = event();
         let inputs = vec!["A".to_string()];
         let outputs = vec!["Y".to_string()];
-        let loads = vec![("Y".to_string(), 10e-15)];
+        let loads = vec![("Y".to_string(), load)];
         let spec = PointSpec {
             event: &event,
             inputs: &inputs,
@@ -743,6 +795,20 @@ mod tests {
     }
 
     #[test]
+    fn settle_rule_exactly_at_one_percent() {
+        // 0.01 · 100 rounds to exactly 1 in binary, so 1% of a peak of 100 units is one unit
+        let unit = 2f64.powi(-17);
+        let window = window();
+        for end in [unit, -unit] {
+            assert!(read(&answer(&window, -40e-15, end, 100.0 * unit), window).unwrap().is_ok(), "{end:e}");
+        }
+        for end in [unit.next_up(), (-unit).next_down()] {
+            let late = read(&answer(&window, -40e-15, end, 100.0 * unit), window).unwrap();
+            assert!(matches!(late, Err(Rejection::Unsettled { toggle: 0, .. })), "{end:e}: {late:?}");
+        }
+    }
+
+    #[test]
     fn settle_rule_takes_the_larger_excursion_in_both_orders() {
         let window = window();
         let mut positive = answer(&window, -40e-15, 1.01e-5, 1e-3);
@@ -802,6 +868,80 @@ mod tests {
     }
 
     #[test]
+    fn residual_rule_exactly_at_a_tenth_of_the_bound() {
+        // A load of 2^-46 F / 1.8 V makes C·V_dd exactly 2^-46 F·V, so the falling output's
+        // end level of allowed·2^46 owes exactly the allowed energy.
+        let window = window();
+        let scale = 2f64.powi(-46);
+        let load = scale / 1.8;
+        assert_eq!(load * 1.8, scale);
+        let settled = answer(&window, -40e-15, 0.0, 1e-3);
+        let quiet = [[0.0; 4]; 2];
+        let falls = read_loaded(&settled, window, quiet, &[], load).unwrap().unwrap().toggles[0].clone();
+        let allowed = RESIDUAL_SHARE * energy_bound(falls.internal_energy);
+
+        let mut short = settled;
+        short.values.insert("v1_0".into(), allowed / scale);
+        let at_limit = read_loaded(&short, window, quiet, &[], load).unwrap();
+        assert!(at_limit.is_ok(), "{at_limit:?}");
+        short.values.insert("v1_0".into(), (allowed / scale).next_up());
+        let late = read_loaded(&short, window, quiet, &[], load).unwrap();
+        assert!(matches!(late, Err(Rejection::Residual { toggle: 0, .. })), "{late:?}");
+    }
+
+    #[test]
+    fn rejections_count_toggles_from_one() {
+        let window = window();
+        for (key, level, toggle) in [("v1_0", 0.0201, 1), ("v2_0", 1.8 - 0.0112, 2)] {
+            let mut short = answer(&window, -40e-15, 0.0, 1e-3);
+            short.values.insert(key.into(), level);
+            let rejection = read(&short, window).unwrap().unwrap_err().to_string();
+            assert!(rejection.contains(&format!("at the end of toggle {toggle},")), "{rejection}");
+        }
+        for (key, toggle) in [("ie1_vpwr", 1), ("ie2_vpwr", 2)] {
+            let mut late = answer(&window, -40e-15, 0.0, 1e-3);
+            late.values.insert(key.into(), 1.01e-5);
+            let rejection = read(&late, window).unwrap().unwrap_err().to_string();
+            assert!(rejection.contains(&format!("at the end of toggle {toggle} (peak")), "{rejection}");
+        }
+    }
+
+    #[test]
+    fn rail_rule_exactly_at_a_tenth_of_the_supply() {
+        // 0.18 V has no exact binary value, so the limit is formed as the rule forms it. An
+        // output at the limit passes the rail rule and is then refused for the load energy it owes.
+        let window = window();
+        let limit = RAIL_SHARE * 1.8;
+        let mut far = answer(&window, -40e-15, 0.0, 1e-3);
+        far.values.insert("v1_0".into(), limit);
+        let at_limit = read(&far, window).unwrap();
+        assert!(matches!(at_limit, Err(Rejection::Residual { toggle: 0, .. })), "{at_limit:?}");
+        far.values.insert("v1_0".into(), limit.next_up());
+        let error = format!("{:#}", read(&far, window).unwrap_err());
+        assert!(error.contains("ends toggle 1") && error.contains("not at its rail"), "{error}");
+
+        // rising output, just inside and past
+        let mut low = answer(&window, -40e-15, 0.0, 1e-3);
+        low.values.insert("v2_0".into(), 1.8 - 0.179);
+        assert!(matches!(read(&low, window).unwrap(), Err(Rejection::Residual { toggle: 1, .. })));
+        low.values.insert("v2_0".into(), 1.8 - 0.181);
+        let error = format!("{:#}", read(&low, window).unwrap_err());
+        assert!(error.contains("ends toggle 2") && error.contains("not at its rail"), "{error}");
+    }
+
+    #[test]
+    fn zero_output_slew_or_input_charge_fails() {
+        let window = window();
+        for (key, inside) in [("s1_0", f64::MIN_POSITIVE), ("s2_0", f64::MIN_POSITIVE), ("qin1", -f64::MIN_POSITIVE), ("qin2", f64::MIN_POSITIVE)] {
+            let mut answer = answer(&window, -40e-15, 0.0, 1e-3);
+            answer.values.insert(key.into(), inside);
+            assert!(read(&answer, window).unwrap().is_ok(), "{key}");
+            answer.values.insert(key.into(), 0.0);
+            assert!(read(&answer, window).is_err(), "{key}");
+        }
+    }
+
+    #[test]
     fn missing_supply_or_output_reading_fails() {
         let window = window();
         for key in ["ie1_vnb", "imin2_vgnd", "u2_0"] {
@@ -847,5 +987,58 @@ mod tests {
         off.values.insert("yb2_vpwr".into(), 2.0 * off.values["yb2_vpwr"]);
         let error = format!("{:#}", read(&off, window).unwrap_err());
         assert!(error.contains("disagree"), "{error}");
+    }
+
+    // ------------------------------------------------------------------------
+    // Levels from the library header
+    // ------------------------------------------------------------------------
+
+    fn header() -> Header {
+        Header::parse(include_str!("../tests/cases/small_header.lib")).unwrap()
+    }
+
+    fn with_slew_thresholds(rise: (f64, f64), fall: (f64, f64)) -> Result<Levels> {
+        let mut header = header();
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise) = rise;
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall) = fall;
+        Levels::from_header(&header)
+    }
+
+    #[test]
+    fn slew_thresholds_span_at_most_the_whole_swing_and_more_than_none() {
+        let whole = with_slew_thresholds((0.0, 100.0), (0.0, 100.0)).unwrap();
+        assert_eq!(whole.ramp_share, 1.0);
+        assert!(with_slew_thresholds((0.0, 100.1), (0.0, 100.1)).is_err());
+        assert!(with_slew_thresholds((50.0, 50.0), (50.0, 50.0)).is_err());
+        assert!(with_slew_thresholds((50.0, 50.1), (50.0, 50.1)).is_ok());
+        assert!(with_slew_thresholds((80.0, 20.0), (80.0, 20.0)).is_err());
+        assert_eq!(with_slew_thresholds((20.0, 80.0), (20.0, 80.0)).unwrap(), Levels::of_kit_header());
+    }
+
+    #[test]
+    fn rise_and_fall_slew_thresholds_span_the_same_share() {
+        // Shares near 0.6 differ in steps of 2^-53, none of which is exactly 1e-9, so the
+        // cases lie 0.9e-9 and 1.1e-9 apart.
+        for (upper, passes) in [(80.00000009, true), (80.00000011, false)] {
+            assert_eq!(with_slew_thresholds((20.0, 80.0), (20.0, upper)).is_ok(), passes, "fall {upper}");
+            assert_eq!(with_slew_thresholds((20.0, upper), (20.0, 80.0)).is_ok(), passes, "rise {upper}");
+        }
+    }
+
+    #[test]
+    fn slew_derate_must_be_one() {
+        // |derate - 1| moves in steps of 2^-52 above 1 and 2^-53 below, so the steps either
+        // side of 1e-9 are taken: 4503599.6 steps of 2^-52 and 9007199.3 steps of 2^-53.
+        let below = f64::EPSILON / 2.0;
+        for (derate, passes) in [
+            (1.0 + 4_503_599.0 * f64::EPSILON, true),
+            (1.0 + 4_503_600.0 * f64::EPSILON, false),
+            (1.0 - 9_007_199.0 * below, true),
+            (1.0 - 9_007_200.0 * below, false),
+        ] {
+            let mut header = header();
+            header.slew_derate_from_library = derate;
+            assert_eq!(Levels::from_header(&header).is_ok(), passes, "derate {derate}");
+        }
     }
 }

@@ -456,7 +456,7 @@ mod tests {
     use crate::flow::EventRun;
     use crate::liberty::CellModel;
     use crate::measure::{PointResult, Toggle, Window};
-    use crate::pairs::StagePart;
+    use crate::pairs::{Move, StagePart};
 
     const FJ: f64 = 1e-15;
 
@@ -534,5 +534,57 @@ mod tests {
         // (20 + 24) / (-4 + 70) = 2/3
         assert!((event_share(&event, 6, 0).unwrap() - 2.0 / 3.0).abs() < 1e-12);
         assert_eq!(event_share(&event, 3, 3), None);
+    }
+
+    #[test]
+    fn energy_histogram_leaves_out_the_selection_points() {
+        let error = |label: &str, role: Role, written: f64| EnergyError {
+            cell: "sky130_fd_sc_hd__demo".into(),
+            pin: "A".into(),
+            when: String::new(),
+            label: label.into(),
+            role,
+            input_rising: true,
+            written,
+            direct: 0.0,
+            bound: 4.0 * FJ,
+        };
+        let errors = [
+            error("S1", Role::Selection, 4.0 * FJ),
+            error("H1", Role::HeldOut, 1.0 * FJ),
+            error("(0,1)", Role::Grid, 2.0 * FJ),
+        ];
+        assert_eq!(energy_shares(&errors), vec![0.25, 0.5]);
+    }
+
+    #[test]
+    fn stage_table_names_the_input_edge_of_each_toggle() {
+        let toggle = |input_rising: bool, movement: Move, pair_energy: f64| TogglePairs {
+            input_rising,
+            moves: vec![movement],
+            laws: vec![LawSetting::NotApplicable("two switching gates".into())],
+            points: vec![PointParts {
+                slew_index: 0,
+                load_index: 0,
+                slew: 1.5e-9,
+                internal_energy: 10.0 * FJ,
+                stages: vec![StagePart { stage: 0, pair_energy, coupling: 0.0, short_circuit: pair_energy, law: None }],
+            }],
+        };
+        let mut cell = run(vec![]);
+        cell.pairs = vec![EventPairs {
+            pin: "A".into(),
+            when: String::new(),
+            toggles: vec![toggle(true, Move::Falls, 1.0 * FJ), toggle(false, Move::Rises, 2.0 * FJ)],
+        }];
+        let text = meter_pairs("tt_025C_1v80", &[cell], "ebbwatt lib");
+        let row = |input: &str| {
+            text.lines()
+                .find(|line| line.contains(&format!("| {input} | S0 |")))
+                .unwrap_or_else(|| panic!("no stage row with the input {input}:\n{text}"))
+                .to_string()
+        };
+        assert!(row("rises").contains("| S0 | falls | 1.00 |"), "{}", row("rises"));
+        assert!(row("falls").contains("| S0 | rises | 2.00 |"), "{}", row("falls"));
     }
 }

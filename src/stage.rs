@@ -467,4 +467,24 @@ mod tests {
         assert_eq!(integrate(&table, &Levels::of_kit_header(), &spec).unwrap(), None);
         assert!(evaluate(&table, &Levels::of_kit_header(), [false, true], 1e-11, 1e-15).is_err());
     }
+
+    #[test]
+    fn ramp_load_and_window_must_make_a_toggle() {
+        let (r, c) = (1e4, 10e-15);
+        let held = table_of(uniform(0.0, 1.8, 37), uniform(-0.6, 2.4, 61), &|vi, vo| (1.8 - vi - vo) / r, &|_, _| 0.0, &|_, _| 0.0);
+        let levels = Levels::of_kit_header();
+        let spec = |ramp: f64, load: f64, window: f64| ToggleSpec { input_rising: true, output_rising: false, ramp, load, window };
+        for (ramp, load, window) in [
+            (0.0, c, 2e-9),
+            (-1e-12, c, 2e-9),
+            (f64::NAN, c, 2e-9),
+            (1e-12, -f64::MIN_POSITIVE, 2e-9),
+            (1e-12, c, 1e-12),
+        ] {
+            let error = format!("{:#}", integrate(&held, &levels, &spec(ramp, load, window)).unwrap_err());
+            assert!(error.contains("do not make a toggle"), "ramp {ramp:e}, load {load:e}, window {window:e}: {error}");
+        }
+        assert!(integrate(&held, &levels, &spec(1e-12, 0.0, 2e-9)).is_ok());
+        assert!(integrate(&held, &levels, &spec(1e-12, c, 1e-12f64.next_up())).is_ok());
+    }
 }

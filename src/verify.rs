@@ -428,3 +428,98 @@ pub fn timing_gate(errors: &[TimingError]) -> Result<()> {
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FJ: f64 = 1e-15;
+    const PS: f64 = 1e-12;
+
+    fn energy(label: &str, role: Role, written: f64, direct: f64) -> EnergyError {
+        EnergyError {
+            cell: "small_inv".into(),
+            pin: "A".into(),
+            when: String::new(),
+            label: label.into(),
+            role,
+            input_rising: true,
+            written,
+            direct,
+            bound: energy_bound(direct),
+        }
+    }
+
+    fn timing(role: Role, written: f64, direct: f64) -> TimingError {
+        TimingError {
+            cell: "small_inv".into(),
+            output: "Y".into(),
+            related: "A".into(),
+            sense: "negative_unate".into(),
+            table: "cell_rise".into(),
+            label: "H1".into(),
+            role,
+            written,
+            direct,
+            bound: timing_bound(direct),
+        }
+    }
+
+    /// (written, direct) pairs exactly one bound apart, each with the same pair one step
+    /// in binary further apart.
+    fn energy_cases() -> Vec<((f64, f64), (f64, f64))> {
+        // 0.05 · 20 rounds to exactly 1 in binary, so 5% of 20 units is one unit (1.78 fJ)
+        let unit = 2f64.powi(-49);
+        assert_eq!(energy_bound(20.0 * unit), unit);
+        assert_eq!(energy_bound(2.0 * FJ), FJ);
+        vec![
+            ((21.0 * unit, 20.0 * unit), ((21.0 * unit).next_up(), 20.0 * unit)),
+            ((19.0 * unit, 20.0 * unit), ((19.0 * unit).next_down(), 20.0 * unit)),
+            ((2.0 * FJ, FJ), ((2.0 * FJ).next_up(), FJ)),
+            ((FJ, 2.0 * FJ), (FJ.next_down(), 2.0 * FJ)),
+        ]
+    }
+
+    #[test]
+    fn energy_gate_exactly_at_its_bound() {
+        for ((written, direct), (past, _)) in energy_cases() {
+            for role in [Role::Grid, Role::HeldOut] {
+                let at_limit = energy("H1", role, written, direct);
+                assert_eq!(at_limit.share(), 1.0);
+                assert!(energy_gate(&[at_limit.clone()]).is_ok(), "{at_limit:?}");
+                assert!(misses(&[at_limit]).is_empty());
+
+                let beyond = energy("H1", role, past, direct);
+                assert!(energy_gate(&[beyond.clone()]).is_err(), "{beyond:?}");
+                assert_eq!(misses(&[beyond]).len(), 1);
+            }
+        }
+    }
+
+    #[test]
+    fn selection_point_past_the_bound_is_not_judged() {
+        let ((_, direct), (past, _)) = energy_cases()[0];
+        let errors = [energy("S1", Role::Selection, past, direct), energy("H1", Role::HeldOut, direct, direct)];
+        assert!(energy_gate(&errors).is_ok());
+        assert!(misses(&errors).is_empty());
+    }
+
+    #[test]
+    fn timing_gate_exactly_at_its_bound() {
+        // 0.05 · 20 rounds to exactly 1 in binary, so 5% of 20 units is one unit (29 ps)
+        let unit = 2f64.powi(-35);
+        assert_eq!(timing_bound(20.0 * unit), unit);
+        assert_eq!(timing_bound(4.0 * PS), 2.0 * PS);
+        for ((written, direct), past) in [
+            ((21.0 * unit, 20.0 * unit), (21.0 * unit).next_up()),
+            ((19.0 * unit, 20.0 * unit), (19.0 * unit).next_down()),
+            ((4.0 * PS, 2.0 * PS), (4.0 * PS).next_up()),
+            ((2.0 * PS, 4.0 * PS), (2.0 * PS).next_down()),
+        ] {
+            let at_limit = timing(Role::HeldOut, written, direct);
+            assert_eq!(at_limit.share(), 1.0);
+            assert!(timing_gate(&[at_limit]).is_ok(), "{written:e} against {direct:e}");
+            assert!(timing_gate(&[timing(Role::HeldOut, past, direct)]).is_err(), "{past:e} against {direct:e}");
+        }
+    }
+}

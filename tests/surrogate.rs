@@ -252,3 +252,13 @@ fn bad_point_sets_are_refused() {
     let result = surrogate::fit(&zero_slew, 6e-6);
     assert!(result.is_err(), "a zero output slew gave {result:?}");
 }
+
+#[test]
+fn start_that_is_not_a_positive_number_is_refused() {
+    let truth = Truth { a: -20e-15, k: 6e-6, n: 2.0, alpha: 0.5, q: 8e-15, beta: 0.3 };
+    let points = synthetic_points(&truth);
+    for start in [0.0, -0.0, -6e-6, f64::NAN, f64::INFINITY] {
+        let error = format!("{:#}", surrogate::fit(&points, start).unwrap_err());
+        assert!(error.contains("crowbar start"), "start {start:e}: {error}");
+    }
+}
