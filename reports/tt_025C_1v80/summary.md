@@ -18,17 +18,17 @@ The run spent 246 transients and 18 DC operating points on the sweeps, and 5 DC 
 
 ## 2 Timing probes
 
-Every timing group is probed at the centres of the intervals on the last slew row, the last load column and the diagonal, each probe run by the group's event that is slowest at the interval's corners. A probe whose delay or transition misses the swept table's bilinear value by more than 5% or 2 ps adds its centre to the group's grid, at most two points per axis and worst first, and every event of the group is run on the added rows and columns. The probes are listed in the following table, with positions counted in kit grid indices.
+Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges, 28 probes on a 7 by 7 grid. Each probe is run by the group's event that is slowest at its corners. A probe whose delay or transition misses the group's bilinear table value by more than half of 5% or 2 ps adds its midpoints to the grid, worst first, and every event of the group is run on the added rows and columns. A second round probes the new cells. Each axis gains at most as many points as the kit's axis has intervals, and a probe that still misses the full bound on the final tables leaves its cell out. The probes are listed in the following table, with positions counted in kit grid indices and the final column judged on the written tables.
 
-| Cell | Arc | Sense | Probes | Worst probe | Added slews | Added loads | Transients |
-|------|-----|-------|--------|-------------|-------------|-------------|------------|
-| sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 18 | 1.65 at (6, 2.5) | 3.5, 4.5 | 2.5, 3.5 | 50 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y | positive_unate | 18 | 0.27 at (3.5, 3.5) | - | - | 18 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y | negative_unate | 18 | 0.66 at (5.5, 5.5) | - | - | 18 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y | positive_unate | 18 | 0.28 at (3.5, 3.5) | - | - | 18 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y | negative_unate | 18 | 0.84 at (6, 1.5) | - | - | 18 |
+| Cell | Arc | Sense | Probes (round 1 + 2) | Worst probe of its round | Added slews | Added loads | Worst probe, final tables | Transients |
+|------|-----|-------|----------------------|--------------------------|-------------|-------------|---------------------------|------------|
+| sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 28 + 76 | 2.04 at (5.5, 2.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 2.75), cell_fall | 211 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y | positive_unate | 28 + 38 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5, 3.5 | 0.27 at (3.5, 3.25), cell_fall | 105 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y | negative_unate | 28 + 64 | 1.17 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.35 at (5.75, 0.25), cell_fall | 160 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y | positive_unate | 28 + 32 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.28 at (3.5, 3.5), cell_fall | 93 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y | negative_unate | 28 + 70 | 2.05 at (5.5, 0.5) | 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.45 at (5.25, 0.25), cell_fall | 192 |
 
-The probes and added points spent 122 transients.
+The probes and added points spent 761 transients.
 
 ## 3 Surrogate
 
