@@ -242,3 +242,45 @@ Revision 3 of the plan changed the surrogate after measurement, and its review r
      - The held-out results of clkinv_8 and inv_1 are not free of the stage-model choice, which was settled on their 49 grid points.
      - doc/datasheet.md says so for clkinv_8 and inv_1, and also that the DC table's input step (12.5 mV) was chosen on clkinv_8's 49 grid points. The choice per class was made on S1 to S3 of clkinv_8 and xnor2_1.
      - doc/datasheet.md, the stage-model section.
+
+7 Findings of Revision 4
+========================
+
+Revision 4 of the plan takes the timing tables from the fit and direct runs, adds the nine-run library, changes the timing probes and plans leakage by state, input power and the ss and ff corners. Its review raised the findings R4-1 to R4-7 of the design review of the plan. Each is listed in the following table with the test or run that covers it, or with the issue that will build its part where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - No.
+     - Finding
+     - Fix as built
+     - Covered by
+   * - R4-1
+     - With timing tables that mix the split copy and the unmodified subcircuit, the long-PMOS fault of ebufn_4 reaches only the fit points, and refinement from unmodified runs hides it from the held-out timing gate.
+     - Not built yet. The split agreement gate comes with the issue that takes the timing tables from the fit and direct runs, and the fault with the ebufn_4 issue.
+     - The ebufn_4_long_pmos [[fault]] entry, when built. Row unbuilt:fault:ebufn_4_long_pmos.
+   * - R4-2
+     - An ss and ff sample of clkinv_8, xnor2_1 and ebufn_4 holds two cell classes, and abc refuses it.
+     - Not built yet. The sample of the corners is clkinv_8, ebufn_4 and the four mapping cells.
+     - synth/map.ys on the ss and ff libraries, when built. Rows unbuilt:release:ss_corner and unbuilt:release:ff_corner.
+   * - R4-3
+     - A tie margin in the nine-run selection selects nearly every side state of a221oi_1's C1.
+     - Not built yet (nine-run library issue). An event is selected only where it is the largest at a fit point.
+     - The nine-run comparison in CI, when built. Row unbuilt:surrogate:energy_only_mode.
+   * - R4-4
+     - The nine-run mode had no rule for events that the verified run leaves out.
+     - Not built yet (nine-run library issue).
+     - A comparison with a planted held-out miss, when built. Row unbuilt:surrogate:energy_only_mode.
+   * - R4-5
+     - Input-power held-out slews at 1.3 and 4.7 never test the last interval.
+     - Not built yet (input power issue). The held-out slews are 1.3 and 5.3.
+     - The held-out input-power check at index 5.3, when built. Row unbuilt:release:input_power.
+   * - R4-6
+     - Probes on the outer edges and the diagonal only, triggered at the full bound, left misses at light loads in the last slew interval (xnor2_1 B to Y, 37.61 ps written against 41.11 ps at slew index 5.7 and load index 1) and at (5.72, 3.46), 1.12 of the bound.
+     - 28 probes on a 7 by 7 grid, a trigger at half the bound, a second round on the new cells, and a probe past the full bound on the final tables leaves its cell out. H4 (5.7, 1.3) joins the held-out points. The cap of added points per axis was changed after measurement (Section 8).
+     - tests/off_grid.rs runs the point (5.72, 3.46) directly and reads the committed library (210.36 ps written against 211.05 ps direct in the run of Section 8, 0.06 of the bound), and a miss must stand on signoff/pending. The held-out timing gate judges H4. The unit tests of src/refine.rs count the 28 probes and test the trigger exactly at half the bound and just past it.
+   * - R4-7
+     - Section 10 allowed 15 minutes for the faults, signoff and the nine-run build on ten cells, while two cells already took 12.5 to 14 minutes.
+     - CI's time pinned to two cores is given in every closing note, and the ss and ff sample narrows first if a projection passes 50 minutes.
+     - The closing note of each landing.
