@@ -5,6 +5,7 @@
 use crate::kit::Header;
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
 
 // ----------------------------------------------------------------------------
 // Models
@@ -96,6 +97,11 @@ const PG_PINS: [(&str, &str, Option<&str>); 4] = [
 
 pub fn library_name(corner: &str) -> String {
     format!("ebbwatt_{corner}")
+}
+
+/// The library file of a corner under the build folder.
+pub fn library_file(build: &Path, corner: &str) -> PathBuf {
+    build.join("lib").join(corner).join(format!("{}.lib", library_name(corner)))
 }
 
 fn number(value: f64) -> String {

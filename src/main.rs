@@ -4,7 +4,8 @@
 
 use anyhow::{bail, Context, Result};
 use clap::{ArgAction, Args, Parser, Subcommand};
-use ebbwatt::flow::{self, Setup};
+use ebbwatt::cell_run;
+use ebbwatt::setup::Setup;
 use ebbwatt::kit::Kit;
 use ebbwatt::written::WrittenLibrary;
 use ebbwatt::{liberty, pending, report, stage_report, verify};
@@ -140,7 +141,7 @@ fn pool(cells: &[String], jobs: usize, what: &str, work: impl Fn(&str) -> Result
 fn characterize_all(setup: &Setup, cells: &[String], jobs: usize) -> Result<()> {
     pool(cells, jobs, "characterisation", |cell| {
         eprintln!("ebbwatt: characterising {cell}");
-        let run = flow::characterize(setup, cell)?;
+        let run = cell_run::characterize(setup, cell)?;
         let transients: usize = run.events.iter().map(|e| e.transients).sum();
         Ok(format!("{} events, {transients} transients", run.events.len()))
     })
@@ -152,7 +153,7 @@ fn characterize_all(setup: &Setup, cells: &[String], jobs: usize) -> Result<()> 
 fn write_outputs(setup: &Setup, options: &Options, command: &str, left_out: &[verify::LeftOut]) -> Result<()> {
     let mut runs = Vec::new();
     for cell in &options.cells {
-        runs.push(flow::load_run(setup, cell)?);
+        runs.push(cell_run::load_run(setup, cell)?);
     }
     let left_out_cells = verify::probe_misses(&runs);
     let mut models: Vec<_> =
@@ -163,7 +164,7 @@ fn write_outputs(setup: &Setup, options: &Options, command: &str, left_out: &[ve
         }
     }
     let text = liberty::write_library(&setup.kit.corner, &setup.header, &models, command)?;
-    let file = setup.library_file();
+    let file = liberty::library_file(&setup.build, &setup.kit.corner);
     std::fs::create_dir_all(file.parent().expect("library folder"))?;
     std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
     eprintln!("ebbwatt: wrote {}", file.display());
@@ -185,7 +186,7 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     })?;
     let mut cell_runs = Vec::new();
     for cell in &options.cells {
-        cell_runs.push(flow::load_run(setup, cell)?);
+        cell_runs.push(cell_run::load_run(setup, cell)?);
     }
     let left_out_cells = verify::probe_misses(&cell_runs);
     for cell in &left_out_cells {
@@ -198,7 +199,7 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
 
     // judge the whole library, then again without the events that missed
     let judge = |left_out: &[verify::LeftOut]| -> Result<(Vec<verify::EnergyError>, Vec<verify::TimingError>)> {
-        let library = WrittenLibrary::read(&setup.library_file())?;
+        let library = WrittenLibrary::read(&liberty::library_file(&setup.build, &setup.kit.corner))?;
         let mut errors = Vec::new();
         let mut timing = Vec::new();
         for run in runs.iter().filter(|r| !left_out_cells.iter().any(|c| c.cell == r.cell)) {

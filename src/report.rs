@@ -2,7 +2,7 @@
 // report.rs : run summary of one corner
 // ============================================================================
 
-use crate::flow::CellRun;
+use crate::cell_run::CellRun;
 use crate::histogram;
 use crate::verify::{self, DirectRun, EnergyError, LeftOut, Role, TimingError};
 use crate::measure::meter_bound;
@@ -461,7 +461,7 @@ pub fn write_summary(folder: &Path, corner: &str, runs: &[CellRun], command: &st
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::flow::EventRun;
+    use crate::event_bench::EventRun;
     use crate::liberty::CellModel;
     use crate::measure::{PointResult, Toggle, Window};
     use crate::pairs::{Move, StagePart};

@@ -8,7 +8,7 @@
 // never do. The stage model's delay and slew are compared with the direct runs too; no
 // gate reads them yet.
 
-use crate::flow::CellRun;
+use crate::cell_run::CellRun;
 use crate::measure::{energy_bound, Levels};
 use crate::stage_study::{EventStudy, StudyToggle, CLASSES};
 use crate::surrogate::{form_of, FORMS};

@@ -8,12 +8,14 @@
 // held-out and selection points, for the comparison of the two forms. Which form writes
 // an event's tables is fixed per class in models/forms.txt.
 
-use crate::flow::{self, CellStages, EventRun, LogicRun, Setup};
+use crate::event_bench::{self, CellStages, EventRun};
 use crate::kit::CellKit;
 use crate::logic::Event;
+use crate::logic_run::LogicRun;
 use crate::measure::{self, output_rises};
 use crate::ngspice::Simulator;
 use crate::plan::{self, GridPoint};
+use crate::setup::Setup;
 use crate::stage::{self, Remainder, StageOutcome};
 use crate::stage_dc::{self, StageTable};
 use anyhow::{bail, Context, Result};
@@ -118,11 +120,11 @@ pub fn study_event(
     let output_rising = [output_rises(stage.sense, 0), output_rises(stage.sense, 1)];
 
     // the model once at every study point
-    let grid = flow::event_grid(cell, event)?;
+    let grid = event_bench::event_grid(cell, event)?;
     let mut raw = Vec::new();
     for (label, slew_position, load_position) in study_points(grid.slews.len(), grid.loads.len()) {
         let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
-        let loads = flow::loads_at_position(setup, cell, event, load_position)?;
+        let loads = event_bench::loads_at_position(setup, cell, event, load_position)?;
         let load = measure::load_in(&loads, &stage.output)?;
         let outcomes = stage::evaluate(&table, levels, output_rising, slew, load).map_err(|e| format!("stage model at {label}: {e:#}"));
         raw.push((label, slew_position, load_position, slew / levels.ramp_share, outcomes));

@@ -3,11 +3,15 @@
 // ============================================================================
 
 use crate::deck::{self, BenchSpec};
-use crate::flow::{self, EventBench, Setup};
+use crate::cell_run::CellRun;
+use crate::event_bench::{self, EventBench};
 use crate::kit::CellKit;
+use crate::logic_run::run_logic;
 use crate::measure::{energy_bound, PointResult};
 use crate::ngspice::Simulator;
 use crate::plan::{self, OffGridPoint};
+use crate::setup::Setup;
+use crate::timing::GroupRefinement;
 use crate::written::WrittenLibrary;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -95,19 +99,19 @@ pub fn run_direct(setup: &Setup, short_name: &str) -> Result<DirectRun> {
     let run_dir = setup.run_dir(short_name).join("direct");
     let raw = setup.build.join("raw").join(&setup.kit.corner).join(format!("{short_name}.direct.json"));
     let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &direct_bench(setup, &cell)?, &raw)?;
-    let logic_run = flow::run_logic(&mut session, setup, &cell)?;
+    let logic_run = run_logic(&mut session, setup, &cell)?;
 
     let mut events = Vec::new();
     for event in &logic_run.logic.events {
-        let grid = flow::event_grid(&cell, event)?;
+        let grid = event_bench::event_grid(&cell, event)?;
         let bench = EventBench::new(setup, &cell, &logic_run, event, &[])?;
         let mut points: Vec<DirectPoint> = Vec::new();
         let mut transients = 0;
         for (label, role, slew_position, load_position) in direct_points(grid.slews.len(), grid.loads.len()) {
             let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
-            let loads = flow::loads_at_position(setup, &cell, event, load_position)?;
+            let loads = event_bench::loads_at_position(setup, &cell, event, load_position)?;
             let previous = points.last().map(|p| &p.result);
-            let expected = flow::expected_slew(slew, &loads, previous);
+            let expected = event_bench::expected_slew(slew, &loads, previous);
             let indices = (slew_position.floor() as usize, load_position.floor() as usize);
             let (result, spent) = bench.run_point(&mut session, slew, &loads, expected, indices, &format!("direct point {label}"))?;
             transients += spent;
@@ -139,7 +143,7 @@ pub fn run_direct_point(setup: &Setup, short_name: &str, pin: &str, when: &str, 
     let cell = setup.kit.cell(short_name)?;
     let raw = folder.join(format!("{short_name}.raw.json"));
     let mut session = Simulator::new(&setup.ngspice, folder, "event_tran.sp", &direct_bench(setup, &cell)?, &raw)?;
-    let logic_run = flow::run_logic(&mut session, setup, &cell)?;
+    let logic_run = run_logic(&mut session, setup, &cell)?;
     let event = logic_run
         .logic
         .events
@@ -425,12 +429,12 @@ impl LeftOutCell {
 }
 
 /// Cells with a probe past the full bound on the final tables, each with its worst probe.
-pub fn probe_misses(runs: &[flow::CellRun]) -> Vec<LeftOutCell> {
+pub fn probe_misses(runs: &[CellRun]) -> Vec<LeftOutCell> {
     runs.iter().filter_map(|run| probe_miss(&run.cell, &run.refinements)).collect()
 }
 
 /// The worst probe of a cell on its final tables, where it is past the full bound.
-pub fn probe_miss(cell: &str, refinements: &[flow::GroupRefinement]) -> Option<LeftOutCell> {
+pub fn probe_miss(cell: &str, refinements: &[GroupRefinement]) -> Option<LeftOutCell> {
     let mut worst: Option<LeftOutCell> = None;
     for group in refinements {
         let Some(probe) = group.worst_final() else {

@@ -224,11 +224,11 @@ fn pending_list_must_name_exactly_the_events_left_out() {
     assert!(check(listed, &[], &["other_cell".to_string()]).is_ok());
 }
 
-fn refinement(shares: &[(f64, f64)]) -> ebbwatt::flow::GroupRefinement {
+fn refinement(shares: &[(f64, f64)]) -> ebbwatt::timing::GroupRefinement {
     let probes = shares
         .iter()
         .enumerate()
-        .map(|(index, &(share, final_share))| ebbwatt::flow::ProbeRun {
+        .map(|(index, &(share, final_share))| ebbwatt::timing::ProbeRun {
             slew_position: 6.0,
             load_position: index as f64 + 0.5,
             round: 1,
@@ -239,7 +239,7 @@ fn refinement(shares: &[(f64, f64)]) -> ebbwatt::flow::GroupRefinement {
             result: point("probe", Role::Grid, 10.0 * FJ, 100.0 * FJ).result,
         })
         .collect();
-    ebbwatt::flow::GroupRefinement {
+    ebbwatt::timing::GroupRefinement {
         output: "Y".into(),
         pin: "A".into(),
         sense: "negative_unate".into(),

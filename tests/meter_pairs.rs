@@ -2,11 +2,12 @@
 // meter_pairs.rs : clkinv_8's meter-pair split against hand calculations
 // ============================================================================
 
+use ebbwatt::cell_run::{self, CellRun};
 use ebbwatt::devices::DeviceParameters;
-use ebbwatt::flow::{self, CellRun, Setup};
 use ebbwatt::kit::Kit;
 use ebbwatt::netlist::{parse_subcircuit, Channel};
 use ebbwatt::pairs::PointParts;
+use ebbwatt::setup::Setup;
 use std::path::PathBuf;
 use std::sync::OnceLock;
 
@@ -24,7 +25,7 @@ fn setup() -> Setup {
 /// One characterisation of clkinv_8, shared by the tests of this file.
 fn run() -> &'static CellRun {
     static RUN: OnceLock<CellRun> = OnceLock::new();
-    RUN.get_or_init(|| flow::characterize(&setup(), "clkinv_8").unwrap())
+    RUN.get_or_init(|| cell_run::characterize(&setup(), "clkinv_8").unwrap())
 }
 
 fn parameters(channel: Channel) -> &'static DeviceParameters {

@@ -3,7 +3,7 @@
 // ============================================================================
 
 use anyhow::{bail, Context, Result};
-use ebbwatt::flow::Setup;
+use ebbwatt::setup::Setup;
 use ebbwatt::kit::{Kit, CELL_PREFIX};
 use ebbwatt::verify;
 use ebbwatt::written::WrittenLibrary;

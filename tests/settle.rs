@@ -3,10 +3,12 @@
 // ============================================================================
 
 use ebbwatt::deck;
-use ebbwatt::flow::{self, Setup};
+use ebbwatt::event_bench;
 use ebbwatt::kit::Kit;
+use ebbwatt::logic_run::run_logic;
 use ebbwatt::measure::{self, PointResult, PointSpec, Rejection, Window};
 use ebbwatt::ngspice::Simulator;
+use ebbwatt::setup::Setup;
 use std::path::PathBuf;
 
 mod common;
@@ -27,12 +29,12 @@ fn setup() -> Setup {
 fn window_cut_at_one_percent_retries_or_agrees() {
     let setup = setup();
     let cell = setup.kit.cell("clkinv_8").unwrap();
-    let stages = flow::cell_stages(&cell).unwrap();
-    let bench = flow::event_bench(&setup, &cell, &stages).unwrap();
+    let stages = event_bench::cell_stages(&cell).unwrap();
+    let bench = event_bench::event_bench(&setup, &cell, &stages).unwrap();
     let run_dir = setup.run_dir("clkinv_8");
     let _ = std::fs::remove_file(setup.raw_file("clkinv_8"));
     let mut session = Simulator::new("ngspice", &run_dir, "event_tran.sp", &bench, &setup.raw_file("clkinv_8")).unwrap();
-    let logic_run = flow::run_logic(&mut session, &setup, &cell).unwrap();
+    let logic_run = run_logic(&mut session, &setup, &cell).unwrap();
     let event = &logic_run.logic.events[0];
     let loads = vec![("Y".to_string(), LOAD)];
     let steady = [logic_run.steady_current[1], logic_run.steady_current[0]];

@@ -2,9 +2,11 @@
 // stage_model.rs : clkinv_8's DC table and rebuilt charges against its transients
 // ============================================================================
 
-use ebbwatt::flow::{self, EventBench, Setup};
+use ebbwatt::event_bench::{self, EventBench};
 use ebbwatt::kit::Kit;
+use ebbwatt::logic_run::run_logic;
 use ebbwatt::ngspice::Simulator;
+use ebbwatt::setup::Setup;
 use ebbwatt::stage::{self, value_at};
 use ebbwatt::stage_dc::{self, StageTable};
 use std::collections::BTreeMap;
@@ -29,10 +31,10 @@ fn probe() -> &'static Probe {
         let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("stage_model");
         let setup = Setup::new(kit, "ngspice", &build).unwrap();
         let cell = setup.kit.cell("clkinv_8").unwrap();
-        let stages = flow::cell_stages(&cell).unwrap();
-        let bench = flow::event_bench(&setup, &cell, &stages).unwrap();
+        let stages = event_bench::cell_stages(&cell).unwrap();
+        let bench = event_bench::event_bench(&setup, &cell, &stages).unwrap();
         let mut session = Simulator::new("ngspice", &build.join("run"), "event_tran.sp", &bench, &build.join("raw.json")).unwrap();
-        let logic_run = flow::run_logic(&mut session, &setup, &cell).unwrap();
+        let logic_run = run_logic(&mut session, &setup, &cell).unwrap();
         let event = &logic_run.logic.events[0];
 
         let stage = stage_dc::event_stage(&stages.circuit, &stages.stages, &stages.nodes, event).unwrap();
@@ -41,9 +43,9 @@ fn probe() -> &'static Probe {
         let vectors = stage_dc::read_vectors(&answer, stage_dc::point_count(setup.levels.vdd)).unwrap();
         let table = stage_dc::table_of_vectors(&setup.levels, &stages.circuit, &stages.stages, event, &stage, &vectors).unwrap();
 
-        let grid = flow::event_grid(&cell, event).unwrap();
+        let grid = event_bench::event_grid(&cell, event).unwrap();
         let slew = grid.slews[3] * setup.header.time_scale().unwrap();
-        let loads = flow::loads_at(&setup, &cell, event, 3).unwrap();
+        let loads = event_bench::loads_at(&setup, &cell, event, 3).unwrap();
         let point = EventBench::new(&setup, &cell, &logic_run, event, &stages.nodes)
             .unwrap()
             .run_point(&mut session, slew, &loads, slew, (3, 3), "centre")
@@ -66,7 +68,7 @@ fn rebuilt_pin_capacitance(table: &StageTable) -> f64 {
 fn table_of(vectors: &BTreeMap<String, Vec<f64>>) -> anyhow::Result<StageTable> {
     let setup = &probe().setup;
     let cell = setup.kit.cell("clkinv_8").unwrap();
-    let stages = flow::cell_stages(&cell).unwrap();
+    let stages = event_bench::cell_stages(&cell).unwrap();
     let circuit = &stages.circuit;
     // the one event of clkinv_8: A with no side inputs
     let event = ebbwatt::logic::Event {
