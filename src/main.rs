@@ -4,11 +4,11 @@
 
 use anyhow::{bail, Context, Result};
 use clap::{ArgAction, Args, Parser, Subcommand};
-use ebbwatt::cell_run;
-use ebbwatt::setup::Setup;
-use ebbwatt::kit::Kit;
-use ebbwatt::written::WrittenLibrary;
-use ebbwatt::{liberty, pending, report, stage_report, verify};
+use ebbwatt::kit::files::Kit;
+use ebbwatt::library::{cell_run, liberty};
+use ebbwatt::simulation::setup::Setup;
+use ebbwatt::verification::written::WrittenLibrary;
+use ebbwatt::verification::{pending, report, stage_report, verify};
 use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex};
 
@@ -225,7 +225,7 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
         let cells: Vec<String> = options
             .cells
             .iter()
-            .map(|c| c.strip_prefix(ebbwatt::kit::CELL_PREFIX).unwrap_or(c).to_string())
+            .map(|c| c.strip_prefix(ebbwatt::kit::files::CELL_PREFIX).unwrap_or(c).to_string())
             .collect();
         verify::check_left_out_rows(&pending::check_file(path)?, &left_out, &left_out_cells, &cells)?;
     }

@@ -162,7 +162,7 @@ fn unknown_kit_is_named_before_ngspice_runs() {
 #[test]
 fn pending_prints_every_row() {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
-    let rows = ebbwatt::pending::parse(&std::fs::read_to_string(path).unwrap()).unwrap();
+    let rows = ebbwatt::verification::pending::parse(&std::fs::read_to_string(path).unwrap()).unwrap();
     let outcome = ebbwatt(&["pending", "signoff/pending"]);
     assert!(outcome.passed, "{}", outcome.stderr);
 

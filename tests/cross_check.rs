@@ -3,8 +3,8 @@
 // ============================================================================
 
 use anyhow::{anyhow, bail, Context, Result};
-use ebbwatt::liberty_reader::parse_liberty;
-use ebbwatt::written::WrittenLibrary;
+use ebbwatt::kit::liberty_reader::parse_liberty;
+use ebbwatt::verification::written::WrittenLibrary;
 use std::ops::Range;
 use std::path::Path;
 use std::sync::OnceLock;

@@ -2,7 +2,7 @@
 // failures.rs : clear errors and no written values
 // ============================================================================
 
-use ebbwatt::ngspice::Session;
+use ebbwatt::simulation::ngspice::Session;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 

@@ -2,9 +2,9 @@
 // held_out.rs : the held-out energy gate on a small written library
 // ============================================================================
 
-use ebbwatt::measure::{Edge, PointResult, Toggle, Window};
-use ebbwatt::verify::{self, DirectEvent, DirectPoint, DirectRun, Role};
-use ebbwatt::written::WrittenLibrary;
+use ebbwatt::simulation::measure::{Edge, PointResult, Toggle, Window};
+use ebbwatt::verification::verify::{self, DirectEvent, DirectPoint, DirectRun, Role};
+use ebbwatt::verification::written::WrittenLibrary;
 
 const FJ: f64 = 1e-15;
 
@@ -129,7 +129,7 @@ fn held_out_point_on_a_written_index_fails() {
 
 #[test]
 fn xnor2_1_error_at_h2_by_hand() {
-    use ebbwatt::liberty_reader::parse_liberty;
+    use ebbwatt::kit::liberty_reader::parse_liberty;
 
     let text = std::fs::read_to_string("build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib")
         .expect("written library (run `make lib` first)");
@@ -180,8 +180,8 @@ fn xnor2_1_error_at_h2_by_hand() {
 // Events left out and the pending list
 // ----------------------------------------------------------------------------
 
-fn rows(text: &str) -> Vec<ebbwatt::pending::Row> {
-    ebbwatt::pending::parse(text).unwrap()
+fn rows(text: &str) -> Vec<ebbwatt::verification::pending::Row> {
+    ebbwatt::verification::pending::parse(text).unwrap()
 }
 
 fn left_out() -> Vec<verify::LeftOut> {
@@ -224,11 +224,11 @@ fn pending_list_must_name_exactly_the_events_left_out() {
     assert!(check(listed, &[], &["other_cell".to_string()]).is_ok());
 }
 
-fn refinement(shares: &[(f64, f64)]) -> ebbwatt::timing::GroupRefinement {
+fn refinement(shares: &[(f64, f64)]) -> ebbwatt::library::timing::GroupRefinement {
     let probes = shares
         .iter()
         .enumerate()
-        .map(|(index, &(share, final_share))| ebbwatt::timing::ProbeRun {
+        .map(|(index, &(share, final_share))| ebbwatt::library::timing::ProbeRun {
             slew_position: 6.0,
             load_position: index as f64 + 0.5,
             round: 1,
@@ -239,7 +239,7 @@ fn refinement(shares: &[(f64, f64)]) -> ebbwatt::timing::GroupRefinement {
             result: point("probe", Role::Grid, 10.0 * FJ, 100.0 * FJ).result,
         })
         .collect();
-    ebbwatt::timing::GroupRefinement {
+    ebbwatt::library::timing::GroupRefinement {
         output: "Y".into(),
         pin: "A".into(),
         sense: "negative_unate".into(),

@@ -2,8 +2,9 @@
 // kit.rs : tests of kit files, Liberty header and index grids
 // ============================================================================
 
-use ebbwatt::kit::{Header, Kit};
-use ebbwatt::liberty_reader::parse_liberty;
+use ebbwatt::kit::files::Kit;
+use ebbwatt::kit::header::Header;
+use ebbwatt::kit::liberty_reader::parse_liberty;
 use std::fs;
 use std::path::{Path, PathBuf};
 

@@ -2,12 +2,12 @@
 // meter_pairs.rs : clkinv_8's meter-pair split against hand calculations
 // ============================================================================
 
-use ebbwatt::cell_run::{self, CellRun};
-use ebbwatt::devices::DeviceParameters;
-use ebbwatt::kit::Kit;
-use ebbwatt::netlist::{parse_subcircuit, Channel};
-use ebbwatt::pairs::PointParts;
-use ebbwatt::setup::Setup;
+use ebbwatt::kit::files::Kit;
+use ebbwatt::library::cell_run::{self, CellRun};
+use ebbwatt::models::pairs::PointParts;
+use ebbwatt::simulation::devices::DeviceParameters;
+use ebbwatt::simulation::netlist::{parse_subcircuit, Channel};
+use ebbwatt::simulation::setup::Setup;
 use std::path::PathBuf;
 use std::sync::OnceLock;
 

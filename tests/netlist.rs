@@ -2,7 +2,7 @@
 // netlist.rs : tests of stages, split copies and sizing
 // ============================================================================
 
-use ebbwatt::netlist::{
+use ebbwatt::simulation::netlist::{
     parse_subcircuit, scale_pmos_length, split_ports, split_text, stages, subcircuit_text,
     Channel, Stage, Subcircuit, GROUND, POWER,
 };

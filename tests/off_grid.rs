@@ -3,10 +3,10 @@
 // ============================================================================
 
 use anyhow::{bail, Context, Result};
-use ebbwatt::setup::Setup;
-use ebbwatt::kit::{Kit, CELL_PREFIX};
-use ebbwatt::verify;
-use ebbwatt::written::WrittenLibrary;
+use ebbwatt::kit::files::{Kit, CELL_PREFIX};
+use ebbwatt::simulation::setup::Setup;
+use ebbwatt::verification::verify;
+use ebbwatt::verification::written::WrittenLibrary;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -75,8 +75,8 @@ fn xnor2_1_fall_delay_in_the_last_slew_interval() {
         direct * 1e12,
         100.0 * (written - direct) / direct
     );
-    let rows = ebbwatt::pending::check_file(Path::new(PENDING)).unwrap();
-    ebbwatt::pending::check_case(&rows, &key, share, &figure).unwrap();
+    let rows = ebbwatt::verification::pending::check_file(Path::new(PENDING)).unwrap();
+    ebbwatt::verification::pending::check_case(&rows, &key, share, &figure).unwrap();
 }
 
 #[test]

@@ -2,7 +2,7 @@
 // raw_cache.rs : answers reused only for the exact text sent
 // ============================================================================
 
-use ebbwatt::ngspice::Simulator;
+use ebbwatt::simulation::ngspice::Simulator;
 use std::path::{Path, PathBuf};
 
 const DECK: &str = "* ebbwatt cache test: RC step\n.param r=1k\nV1 in 0 PWL(0 0 1n 0 1.1n 1)\nR1 in out {r}\nC1 out 0 1p\n.end\n";

@@ -2,8 +2,8 @@
 // reference_examples.rs : worked examples of the two source documents
 // ============================================================================
 
-use ebbwatt::measure::{meter_gain, meter_pair};
-use ebbwatt::surrogate::{crowbar_energy, crowbar_mean_current};
+use ebbwatt::models::surrogate::{crowbar_energy, crowbar_mean_current};
+use ebbwatt::simulation::measure::{meter_gain, meter_pair};
 
 fn close(value: f64, expected: f64, tolerance: f64) -> bool {
     (value - expected).abs() <= tolerance * expected.abs()

@@ -2,13 +2,13 @@
 // settle.rs : a window cut at the 1% point of clkinv_8
 // ============================================================================
 
-use ebbwatt::deck;
-use ebbwatt::event_bench;
-use ebbwatt::kit::Kit;
-use ebbwatt::logic_run::run_logic;
-use ebbwatt::measure::{self, PointResult, PointSpec, Rejection, Window};
-use ebbwatt::ngspice::Simulator;
-use ebbwatt::setup::Setup;
+use ebbwatt::kit::files::Kit;
+use ebbwatt::simulation::deck;
+use ebbwatt::simulation::event_bench;
+use ebbwatt::simulation::logic_run::run_logic;
+use ebbwatt::simulation::measure::{self, PointResult, PointSpec, Rejection, Window};
+use ebbwatt::simulation::ngspice::Simulator;
+use ebbwatt::simulation::setup::Setup;
 use std::path::PathBuf;
 
 mod common;

@@ -2,13 +2,13 @@
 // stage_model.rs : clkinv_8's DC table and rebuilt charges against its transients
 // ============================================================================
 
-use ebbwatt::event_bench::{self, EventBench};
-use ebbwatt::kit::Kit;
-use ebbwatt::logic_run::run_logic;
-use ebbwatt::ngspice::Simulator;
-use ebbwatt::setup::Setup;
-use ebbwatt::stage::{self, value_at};
-use ebbwatt::stage_dc::{self, StageTable};
+use ebbwatt::kit::files::Kit;
+use ebbwatt::models::stage::{self, value_at};
+use ebbwatt::models::stage_dc::{self, StageTable};
+use ebbwatt::simulation::event_bench::{self, EventBench};
+use ebbwatt::simulation::logic_run::run_logic;
+use ebbwatt::simulation::ngspice::Simulator;
+use ebbwatt::simulation::setup::Setup;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::sync::OnceLock;
@@ -71,11 +71,11 @@ fn table_of(vectors: &BTreeMap<String, Vec<f64>>) -> anyhow::Result<StageTable> 
     let stages = event_bench::cell_stages(&cell).unwrap();
     let circuit = &stages.circuit;
     // the one event of clkinv_8: A with no side inputs
-    let event = ebbwatt::logic::Event {
+    let event = ebbwatt::simulation::logic::Event {
         pin: "A".into(),
         side: vec![],
         when: String::new(),
-        outputs: vec![("Y".into(), ebbwatt::logic::Sense::Negative)],
+        outputs: vec![("Y".into(), ebbwatt::simulation::logic::Sense::Negative)],
     };
     let stage = stage_dc::event_stage(circuit, &stages.stages, &stages.nodes, &event).unwrap();
     stage_dc::table_of_vectors(&setup.levels, circuit, &stages.stages, &event, &stage, vectors)

@@ -2,8 +2,8 @@
 // surrogate.rs : slew spline and energy surrogate fits
 // ============================================================================
 
-use ebbwatt::measure::energy_bound;
-use ebbwatt::surrogate::{self, FitPoint, SlewSpline, Surrogate};
+use ebbwatt::models::surrogate::{self, FitPoint, SlewSpline, Surrogate};
+use ebbwatt::simulation::measure::energy_bound;
 use serde::Deserialize;
 use std::path::Path;
 

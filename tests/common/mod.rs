@@ -6,7 +6,7 @@
 #![allow(dead_code)]
 
 use anyhow::{bail, Context, Result};
-use ebbwatt::ngspice::parse_values;
+use ebbwatt::simulation::ngspice::parse_values;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::process::Command;

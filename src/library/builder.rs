@@ -1,0 +1,176 @@
+// ============================================================================
+// library/builder.rs : cell model from timing tables, energy models and pin charge
+// ============================================================================
+
+use crate::kit::files::CellKit;
+use crate::kit::grids::Grid;
+use crate::library::liberty::{CellModel, InputPin, OutputPin, PowerGroup, Table, TimingArc};
+use crate::library::timing::{group_samples, group_tables, positions, GroupRefinement};
+use crate::models::energy_tables;
+use crate::models::stage_study::EventModel;
+use crate::models::surrogate::{form_of, CROWBAR_COUPLING, FORMS, STAGE_MODEL};
+use crate::models::surrogate_fit::EventSurrogate;
+use crate::simulation::event_bench::EventRun;
+use crate::simulation::logic_run::LogicRun;
+use crate::simulation::measure;
+use crate::simulation::setup::Setup;
+use anyhow::{bail, Context, Result};
+
+/// Index of the power grid of an arc; it must match the sweep's grid.
+fn power_grid(cell: &CellKit, output: &str, related: &str, sweep: &Grid) -> Result<Grid> {
+    let arc = cell.arc(output, related)?;
+    let Some(power) = &arc.power else {
+        return Ok(sweep.clone());
+    };
+    let close = |a: &[f64], b: &[f64]| {
+        a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() <= 1e-5 * x.abs().max(y.abs()))
+    };
+    if !close(&power.slews, &sweep.slews) || !close(&power.loads, &sweep.loads) {
+        bail!("{} power grid of {output} from {related} differs from its timing grid", cell.name);
+    }
+    Ok(power.clone())
+}
+
+pub fn build_model(
+    setup: &Setup,
+    cell: &CellKit,
+    logic_run: &LogicRun,
+    events: &[EventRun],
+    surrogates: &[EventSurrogate],
+    refinements: &[GroupRefinement],
+    models: &[EventModel],
+) -> Result<CellModel> {
+    let time_scale = setup.header.time_scale()?;
+    let cap_scale = setup.header.cap_scale()?;
+    let energy_scale = cap_scale * 1.0;
+    let logic = &logic_run.logic;
+
+    let mut outputs = Vec::new();
+    for output_logic in &logic.outputs {
+        let name = &output_logic.name;
+
+        // timing groups, on the grid that their probes refined
+        let mut timing = Vec::new();
+        for group in logic.timing_groups.iter().filter(|g| g.output == *name) {
+            let grid = &cell.arc(name, &group.pin)?.timing;
+            let refinement = refinements
+                .iter()
+                .find(|r| r.output == group.output && r.pin == group.pin && r.sense == group.sense.liberty());
+            let (added_slews, added_loads) = match refinement {
+                Some(r) => (r.added_slews.clone(), r.added_loads.clone()),
+                None => (Vec::new(), Vec::new()),
+            };
+            let refined = refinement.map(|r| r.points.as_slice()).unwrap_or(&[]);
+            let samples = group_samples(group, events, refined);
+            let [cell_rise, cell_fall, rise_transition, fall_transition] = group_tables(
+                setup,
+                grid,
+                &positions(grid.slews.len(), &added_slews),
+                &positions(grid.loads.len(), &added_loads),
+                &samples,
+            )
+            .with_context(|| format!("{} timing {} to {name}", cell.name, group.pin))?;
+            timing.push(TimingArc {
+                related: group.pin.clone(),
+                sense: group.sense.liberty().to_string(),
+                cell_rise,
+                cell_fall,
+                rise_transition,
+                fall_transition,
+            });
+        }
+
+        // internal power, one group per event and output, from the surrogate
+        let mut power = Vec::new();
+        for (index, event) in logic.events.iter().enumerate() {
+            let Some(sense) = event.outputs.iter().find(|(o, _)| o == name).map(|(_, sense)| *sense) else {
+                continue;
+            };
+            if event.outputs.len() != 1 {
+                bail!("{} event on {} switches {} outputs; surrogate tables of such toggles are not built", cell.name, event.pin, event.outputs.len());
+            }
+            let sweep_grid = &cell.arc(name, &event.pin)?.timing;
+            let grid = power_grid(cell, name, &event.pin, sweep_grid)?;
+            let context = || format!("{} power {} to {name}", cell.name, event.pin);
+            let model = models.get(index).with_context(|| format!("{}: no stage model of event {index}", context()))?;
+            let form = form_of(FORMS, &model.study.class).with_context(context)?;
+            let mut rise_power = None;
+            let mut fall_power = None;
+            for (toggle, fitted) in surrogates[index].toggles.iter().enumerate() {
+                let value = |slew: f64, load: f64| -> Result<f64> {
+                    let energy = if form == STAGE_MODEL {
+                        model.energy(setup, toggle, slew * time_scale, load * cap_scale)?
+                    } else if form == CROWBAR_COUPLING {
+                        fitted.surrogate.energy(slew * time_scale / setup.levels.ramp_share, load * cap_scale)?
+                    } else {
+                        bail!("form {form} is not built");
+                    };
+                    Ok(energy / energy_scale)
+                };
+                let bound = |value: f64| measure::energy_bound(value * energy_scale) / energy_scale;
+                let (slews, loads) = energy_tables::refine(&grid.slews, &grid.loads, &value, &bound).with_context(context)?;
+                let values = energy_tables::fill(&slews, &loads, &value).with_context(context)?;
+                let table = Table { slews, loads, values };
+                table.check().with_context(context)?;
+                if measure::output_rises(sense, toggle) {
+                    rise_power = Some(table);
+                } else {
+                    fall_power = Some(table);
+                }
+            }
+            let (Some(rise_power), Some(fall_power)) = (rise_power, fall_power) else {
+                bail!("{}: the two toggles do not give one rising and one falling output", context());
+            };
+            power.push(PowerGroup { related: event.pin.clone(), when: event.when.clone(), rise_power, fall_power });
+        }
+
+        let max_capacitance = cell
+            .arcs
+            .iter()
+            .filter(|a| a.output == *name)
+            .flat_map(|a| a.timing.loads.last().copied())
+            .fold(0.0, f64::max);
+        outputs.push(OutputPin {
+            name: name.clone(),
+            function: output_logic.function.clone(),
+            three_state: output_logic.three_state.clone(),
+            capacitance: None,
+            max_capacitance,
+            timing,
+            power,
+        });
+    }
+
+    // input capacitance at the middle of the grid, averaged over the pin's events
+    let mut inputs = Vec::new();
+    for pin in &logic.inputs {
+        let mut rise = Vec::new();
+        let mut fall = Vec::new();
+        let mut max_transition: f64 = 0.0;
+        for event in events.iter().filter(|e| e.pin == *pin) {
+            let slews = event.points.iter().map(|p| p.slew_index).max().unwrap_or(0) + 1;
+            let loads = event.points.iter().map(|p| p.load_index).max().unwrap_or(0) + 1;
+            let middle = event
+                .points
+                .iter()
+                .find(|p| p.slew_index == slews / 2 && p.load_index == loads / 2)
+                .with_context(|| format!("{} event on {pin} has no middle point", cell.name))?;
+            rise.push(middle.toggles[0].input_capacitance);
+            fall.push(middle.toggles[1].input_capacitance);
+            let last = event.points.iter().map(|p| p.slew).fold(0.0, f64::max);
+            max_transition = max_transition.max(last / time_scale);
+        }
+        if rise.is_empty() {
+            bail!("{} input {pin} switches no output", cell.name);
+        }
+        let mean = |v: &[f64]| v.iter().sum::<f64>() / v.len() as f64 / cap_scale;
+        inputs.push(InputPin {
+            name: pin.clone(),
+            rise_capacitance: mean(&rise),
+            fall_capacitance: mean(&fall),
+            max_transition,
+        });
+    }
+
+    Ok(CellModel { name: cell.name.clone(), area: cell.area, inputs, outputs })
+}

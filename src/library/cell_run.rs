@@ -1,0 +1,159 @@
+// ============================================================================
+// library/cell_run.rs : characterisation of one cell, from kit to cell model
+// ============================================================================
+
+use crate::library::builder::build_model;
+use crate::library::liberty::CellModel;
+use crate::library::timing::{refine_group, GroupRefinement};
+use crate::models::pairs::{self, EventPairs};
+use crate::models::stage_study::{self, EventStudy};
+use crate::models::surrogate_fit::{fit_event, EventSurrogate};
+use crate::simulation::devices::{self, DeviceParameters};
+use crate::simulation::event_bench::{cell_stages, event_bench, sweep_event, EventRun};
+use crate::simulation::logic;
+use crate::simulation::logic_run::run_logic;
+use crate::simulation::ngspice::Simulator;
+use crate::simulation::setup::Setup;
+use anyhow::{Context, Result};
+use serde::{Deserialize, Serialize};
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CellRun {
+    pub cell: String,
+    pub corner: String,
+    pub operating_points: usize,
+    pub simulated_blocks: usize,
+    pub reused_blocks: usize,
+    pub events: Vec<EventRun>,
+    pub devices: Vec<DeviceParameters>,
+    pub pairs: Vec<EventPairs>,
+    pub surrogates: Vec<EventSurrogate>,
+    pub refinements: Vec<GroupRefinement>,
+    /// The stage model of every event, fitted and predicted at the study points
+    pub studies: Vec<EventStudy>,
+    pub model: CellModel,
+}
+
+pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
+    let cell = setup.kit.cell(short_name)?;
+    let run_dir = setup.run_dir(short_name);
+    std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
+
+    let stages = cell_stages(&cell)?;
+    let bench = event_bench(setup, &cell, &stages)?;
+    let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &bench, &setup.raw_file(short_name))?;
+    let logic_run = run_logic(&mut session, setup, &cell)?;
+    let mut events = Vec::new();
+    for event in &logic_run.logic.events {
+        let run = sweep_event(&mut session, setup, &cell, &stages, &logic_run, event)?;
+        let when = logic::when_label(&event.when);
+        eprintln!("ebbwatt: {short_name} event {} when {when}, {} transients", event.pin, run.transients);
+        events.push(run);
+    }
+    let mut refinements = Vec::new();
+    for group in &logic_run.logic.timing_groups {
+        let refinement = refine_group(&mut session, setup, &cell, &stages, &logic_run, group, &events)
+            .with_context(|| format!("timing probes of {} {} to {}", cell.name, group.pin, group.output))?;
+        let worst = refinement.probes.iter().map(|p| p.share).fold(0.0, f64::max);
+        eprintln!(
+            "ebbwatt: {short_name} timing {} to {} {}, {} probes, worst {worst:.2} of the bound, {} slews and {} loads added, {} transients",
+            group.pin,
+            group.output,
+            group.sense.liberty(),
+            refinement.probes.len(),
+            refinement.added_slews.len(),
+            refinement.added_loads.len(),
+            refinement.transients
+        );
+        refinements.push(refinement);
+    }
+
+    let (simulated, reused) = (session.simulated, session.reused);
+    session.finish()?;
+
+    // The stage model's DC tables run in a process of their own, always in event order
+    // and never from the cache, so each table is the same whether or not the transients
+    // above came from the cache: a DC solution starts from the state the process left.
+    let mut table_session = Simulator::new(
+        &setup.ngspice,
+        &run_dir.join("tables"),
+        "event_tran.sp",
+        &bench,
+        &setup.build.join("raw").join(&setup.kit.corner).join(format!("{short_name}.tables.json")),
+    )?;
+    let mut models = Vec::new();
+    for (event, run) in logic_run.logic.events.iter().zip(&events) {
+        let when = logic::when_label(&event.when);
+        let model = stage_study::study_event(&mut table_session, setup, &cell, &stages, &logic_run, event, run)
+            .with_context(|| format!("stage model of {} event {} when {when}", cell.name, event.pin))?;
+        match &model.study.failure {
+            None => eprintln!(
+                "ebbwatt: {short_name} stage table of event {} when {when}, {} DC points, class {}, worst {:.2} of the bound at the eight fit points",
+                event.pin, model.study.dc_points, model.study.class, model.study.fit_share.unwrap_or(f64::NAN)
+            ),
+            Some(failure) => eprintln!(
+                "ebbwatt: {short_name} stage table of event {} when {when}, class {}, not fitted: {failure}",
+                event.pin, model.study.class
+            ),
+        }
+        models.push(model);
+    }
+    table_session.finish()?;
+
+    // device sweeps and the meter-pair split
+    let sizes = devices::distinct_sizes(&stages.circuit.devices);
+    let device_deck =
+        devices::device_bench(&setup.kit, &cell.name, &sizes, setup.levels.vdd, setup.header.nom_temperature)?;
+    let mut device_session = Simulator::new(
+        &setup.ngspice,
+        &run_dir.join("devices"),
+        "device_dc.sp",
+        &device_deck,
+        &setup.device_raw_file(short_name),
+    )?;
+    let device_parameters = devices::run_devices(&mut device_session, &sizes, setup.levels.vdd)
+        .with_context(|| format!("device sweeps of {}", cell.name))?;
+    device_session.finish()?;
+    eprintln!("ebbwatt: {short_name} device sweeps, {} sizes", sizes.len());
+    let circuit = pairs::CellCircuit { circuit: &stages.circuit, stages: &stages.stages, devices: &device_parameters };
+    let mut split = Vec::new();
+    for (event, run) in logic_run.logic.events.iter().zip(&events) {
+        let parts = pairs::split_event(&setup.levels, &circuit, event, &run.points)
+            .with_context(|| format!("meter pairs of {} event {} {}", cell.name, event.pin, event.when))?;
+        split.push(parts);
+    }
+
+    let mut surrogates = Vec::new();
+    for (run, parts) in events.iter().zip(&split) {
+        let fitted = fit_event(&setup.levels, run, parts)
+            .with_context(|| format!("surrogate of {} event {} {}", cell.name, run.pin, run.when))?;
+        surrogates.push(fitted);
+    }
+    let model = build_model(setup, &cell, &logic_run, &events, &surrogates, &refinements, &models)?;
+    let run = CellRun {
+        cell: cell.name.clone(),
+        corner: setup.kit.corner.clone(),
+        operating_points: logic_run.operating_points,
+        simulated_blocks: simulated,
+        reused_blocks: reused,
+        events,
+        devices: device_parameters,
+        pairs: split,
+        surrogates,
+        refinements,
+        studies: models.into_iter().map(|m| m.study).collect(),
+        model,
+    };
+    let file = setup.cell_file(short_name);
+    std::fs::create_dir_all(file.parent().expect("cell file has a folder"))?;
+    std::fs::write(&file, serde_json::to_string_pretty(&run)?)
+        .with_context(|| format!("cannot write {}", file.display()))?;
+    Ok(run)
+}
+
+pub fn load_run(setup: &Setup, short_name: &str) -> Result<CellRun> {
+    let file = setup.cell_file(short_name);
+    let text = std::fs::read_to_string(&file)
+        .with_context(|| format!("no characterisation of {short_name}: cannot read {}", file.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("cannot read {}", file.display()))
+}

@@ -1,0 +1,734 @@
+// ============================================================================
+// simulation/logic.rs : truth tables, Liberty functions and timing arcs
+// ============================================================================
+
+use anyhow::{bail, Result};
+use std::collections::BTreeSet;
+
+const MAX_INPUTS: usize = 8;
+
+// ----------------------------------------------------------------------------
+// Types
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Level {
+    Low,
+    High,
+    Float,
+}
+
+/// rows.len() == 1 << inputs.len(); rows[v][o] is output o for input vector v,
+/// where input i is High when bit i of v is set (input 0 is the least significant bit).
+#[derive(Debug, Clone, PartialEq)]
+pub struct TruthTable {
+    pub inputs:  Vec<String>,
+    pub outputs: Vec<String>,
+    pub rows:    Vec<Vec<Level>>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputLogic {
+    pub name:        String,
+    pub function:    String,
+    pub three_state: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Event {
+    pub pin:     String,
+    pub side:    Vec<(String, bool)>,
+    pub outputs: Vec<(String, Sense)>,
+    pub when:    String,
+}
+
+/// A `when` for reports and keys, "always" where the event has no side inputs.
+pub fn when_label(when: &str) -> &str {
+    if when.is_empty() { "always" } else { when }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct EnableEvent {
+    pub pin:          String,
+    pub side:         Vec<(String, bool)>,
+    pub output:       String,
+    pub driven:       bool,
+    pub rise_enables: bool,
+    pub when:         String,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimingGroup {
+    pub pin:    String,
+    pub output: String,
+    pub sense:  Sense,
+    pub events: Vec<usize>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Logic {
+    pub inputs:        Vec<String>,
+    pub outputs:       Vec<OutputLogic>,
+    pub events:        Vec<Event>,
+    pub enable_events: Vec<EnableEvent>,
+    pub timing_groups: Vec<TimingGroup>,
+}
+
+impl Sense {
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+        }
+    }
+}
+
+impl Level {
+    fn driven(self) -> Option<bool> {
+        match self {
+            Level::Low   => Some(false),
+            Level::High  => Some(true),
+            Level::Float => None,
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Table helpers
+// ----------------------------------------------------------------------------
+
+pub fn table_from(inputs: &[&str], outputs: &[&str], f: impl Fn(&[bool]) -> Vec<Level>) -> TruthTable {
+    let width = inputs.len();
+    let rows = (0..1usize << width)
+        .map(|v| {
+            let bits: Vec<bool> = (0..width).map(|i| v >> i & 1 == 1).collect();
+            f(&bits)
+        })
+        .collect();
+    TruthTable {
+        inputs:  inputs.iter().map(|s| s.to_string()).collect(),
+        outputs: outputs.iter().map(|s| s.to_string()).collect(),
+        rows,
+    }
+}
+
+pub fn vector_of(inputs: &[String], assignment: &[(String, bool)]) -> Result<usize> {
+    let mut seen = vec![false; inputs.len()];
+    let mut vector = 0usize;
+    for (pin, level) in assignment {
+        let Some(i) = inputs.iter().position(|name| name == pin) else {
+            bail!("unknown pin {pin} in assignment (inputs are {})", inputs.join(", "));
+        };
+        if seen[i] {
+            bail!("pin {pin} is given twice in assignment");
+        }
+        seen[i] = true;
+        if *level {
+            vector |= 1 << i;
+        }
+    }
+    if let Some(i) = seen.iter().position(|&s| !s) {
+        bail!("pin {} is missing from assignment", inputs[i]);
+    }
+    Ok(vector)
+}
+
+fn side_of(inputs: &[String], pin: usize, vector: usize) -> Vec<(String, bool)> {
+    inputs
+        .iter()
+        .enumerate()
+        .filter(|&(i, _)| i != pin)
+        .map(|(i, name)| (name.clone(), vector >> i & 1 == 1))
+        .collect()
+}
+
+fn when_of(side: &[(String, bool)]) -> String {
+    side.iter()
+        .map(|(name, level)| if *level { name.clone() } else { format!("!{name}") })
+        .collect::<Vec<_>>()
+        .join("&")
+}
+
+fn check_shape(table: &TruthTable) -> Result<()> {
+    let width = table.inputs.len();
+    if width == 0 {
+        bail!("truth table has no inputs");
+    }
+    if width > MAX_INPUTS {
+        bail!("truth table has {width} inputs, at most {MAX_INPUTS} are supported");
+    }
+    if table.outputs.is_empty() {
+        bail!("truth table has no outputs");
+    }
+
+    // distinct pin names
+    let mut names = BTreeSet::new();
+    for name in table.inputs.iter().chain(&table.outputs) {
+        if !names.insert(name) {
+            bail!("pin {name} appears twice in the truth table");
+        }
+    }
+
+    // row count and width
+    if table.rows.len() != 1 << width {
+        bail!(
+            "truth table has {} rows, {width} inputs need {}",
+            table.rows.len(),
+            1usize << width
+        );
+    }
+    for (v, row) in table.rows.iter().enumerate() {
+        if row.len() != table.outputs.len() {
+            bail!(
+                "truth table row {v} has {} levels, expected one per output ({})",
+                row.len(),
+                table.outputs.len()
+            );
+        }
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Analysis
+// ----------------------------------------------------------------------------
+
+pub fn analyse(table: &TruthTable) -> Result<Logic> {
+    check_shape(table)?;
+    let inputs = &table.inputs;
+    let width = inputs.len();
+
+    // output functions
+    let mut outputs = Vec::new();
+    for (o, name) in table.outputs.iter().enumerate() {
+        let column: Vec<Level> = table.rows.iter().map(|row| row[o]).collect();
+        let of = |level| (0..column.len()).filter(|&v| column[v] == level).collect::<Vec<_>>();
+        let (high, low, float) = (of(Level::High), of(Level::Low), of(Level::Float));
+        if high.is_empty() && low.is_empty() {
+            bail!("output {name} is Float in every row");
+        }
+        if low.is_empty() {
+            bail!("output {name} is constant High");
+        }
+        if high.is_empty() {
+            bail!("output {name} is constant Low");
+        }
+        let function = sop_text(&minimal_cover(width, &high, &float), inputs);
+        let three_state = if float.is_empty() {
+            None
+        } else {
+            Some(sop_text(&minimal_cover(width, &float, &[]), inputs))
+        };
+        outputs.push(OutputLogic { name: name.clone(), function, three_state });
+    }
+
+    // input and enable events
+    let mut events = Vec::new();
+    let mut enable_events = Vec::new();
+    for (i, pin) in inputs.iter().enumerate() {
+        for v in (0..table.rows.len()).filter(|v| v >> i & 1 == 0) {
+            let (fall, rise) = (&table.rows[v], &table.rows[v | 1 << i]);
+            let side = side_of(inputs, i, v);
+            let when = when_of(&side);
+            let mut toggled = Vec::new();
+            for (o, output) in table.outputs.iter().enumerate() {
+                match (fall[o].driven(), rise[o].driven()) {
+                    (Some(a), Some(b)) if a != b => {
+                        let sense = if b { Sense::Positive } else { Sense::Negative };
+                        toggled.push((output.clone(), sense));
+                    }
+                    (Some(level), None) | (None, Some(level)) => enable_events.push(EnableEvent {
+                        pin:          pin.clone(),
+                        side:         side.clone(),
+                        output:       output.clone(),
+                        driven:       level,
+                        rise_enables: rise[o] != Level::Float,
+                        when:         when.clone(),
+                    }),
+                    _ => {}
+                }
+            }
+            if !toggled.is_empty() {
+                events.push(Event { pin: pin.clone(), side, outputs: toggled, when });
+            }
+        }
+    }
+
+    // timing groups
+    let mut timing_groups = Vec::new();
+    for pin in inputs {
+        for output in &table.outputs {
+            for sense in [Sense::Positive, Sense::Negative] {
+                let members: Vec<usize> = events
+                    .iter()
+                    .enumerate()
+                    .filter(|(_, e)| &e.pin == pin && e.outputs.contains(&(output.clone(), sense)))
+                    .map(|(k, _)| k)
+                    .collect();
+                if !members.is_empty() {
+                    timing_groups.push(TimingGroup {
+                        pin:    pin.clone(),
+                        output: output.clone(),
+                        sense,
+                        events: members,
+                    });
+                }
+            }
+        }
+    }
+
+    Ok(Logic { inputs: inputs.clone(), outputs, events, enable_events, timing_groups })
+}
+
+// ----------------------------------------------------------------------------
+// Minimal sum of products
+// ----------------------------------------------------------------------------
+
+/// Product term: bits set in `free` are absent literals, `value` holds the
+/// levels of the present ones and is zero at the free bits.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+struct Cube {
+    free:  usize,
+    value: usize,
+}
+
+impl Cube {
+    fn covers(&self, minterm: usize) -> bool {
+        minterm & !self.free == self.value
+    }
+
+    fn literals(&self, width: usize) -> usize {
+        width - self.free.count_ones() as usize
+    }
+}
+
+/// Cover cost, compared as fewest terms first, then fewest literals.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+struct Cost {
+    terms:    usize,
+    literals: usize,
+}
+
+fn prime_implicants(on: &[usize], dont_care: &[usize]) -> Vec<Cube> {
+    let mut current: BTreeSet<Cube> =
+        on.iter().chain(dont_care).map(|&m| Cube { free: 0, value: m }).collect();
+    let mut primes = Vec::new();
+    while !current.is_empty() {
+        let list: Vec<Cube> = current.into_iter().collect();
+        let mut merged = vec![false; list.len()];
+        let mut next = BTreeSet::new();
+        for a in 0..list.len() {
+            for b in a + 1..list.len() {
+                let diff = list[a].value ^ list[b].value;
+                if list[a].free == list[b].free && diff.count_ones() == 1 {
+                    next.insert(Cube { free: list[a].free | diff, value: list[a].value & !diff });
+                    merged[a] = true;
+                    merged[b] = true;
+                }
+            }
+        }
+        primes.extend(list.iter().zip(&merged).filter(|(_, &m)| !m).map(|(c, _)| *c));
+        current = next;
+    }
+    primes.sort();
+    primes
+}
+
+/// Search nodes allowed before the best cover found so far is accepted.
+/// Cell functions finish far below this; only dense random functions of
+/// eight inputs reach it, and their cover is then correct but possibly
+/// not minimal.
+const SEARCH_BUDGET: usize = 2_000_000;
+
+struct CoverSearch {
+    primes:   Vec<Cube>,
+    literals: Vec<usize>,
+    covering: Vec<Vec<usize>>,
+    covers:   Vec<Vec<usize>>,
+    banned:   Vec<bool>,
+    nodes:    usize,
+    best:     Option<(Cost, Vec<usize>)>,
+}
+
+impl CoverSearch {
+    fn open(&self, m: usize) -> impl Iterator<Item = usize> + '_ {
+        self.covering[m].iter().copied().filter(|&p| !self.banned[p])
+    }
+
+    /// Greedy set of uncovered minterms sharing no open prime; each needs
+    /// its own term, costing at least its cheapest prime.
+    fn lower_bound(&self, uncovered: &[usize]) -> Cost {
+        let mut used = vec![false; self.primes.len()];
+        let mut bound = Cost { terms: 0, literals: 0 };
+        for &m in uncovered {
+            if self.open(m).all(|p| !used[p]) {
+                self.open(m).for_each(|p| used[p] = true);
+                bound.terms += 1;
+                bound.literals += self.open(m).map(|p| self.literals[p]).min().unwrap_or(0);
+            }
+        }
+        bound
+    }
+
+    fn search(&mut self, count: &mut Vec<usize>, chosen: &mut Vec<usize>, cost: Cost) {
+        self.nodes += 1;
+        if self.nodes > SEARCH_BUDGET && self.best.is_some() {
+            return;
+        }
+
+        // uncovered minterms, fewest open primes first
+        let mut uncovered: Vec<(usize, usize)> = (0..count.len())
+            .filter(|&m| count[m] == 0)
+            .map(|m| (self.open(m).count(), m))
+            .collect();
+        if uncovered.is_empty() {
+            if self.best.as_ref().is_none_or(|(best, _)| cost < *best) {
+                self.best = Some((cost, chosen.clone()));
+            }
+            return;
+        }
+        uncovered.sort();
+        let (options, target) = uncovered[0];
+        if options == 0 {
+            return;
+        }
+
+        // lower bound
+        let order: Vec<usize> = uncovered.iter().map(|&(_, m)| m).collect();
+        let needed = self.lower_bound(&order);
+        let bound = Cost { terms: cost.terms + needed.terms, literals: cost.literals + needed.literals };
+        if self.best.as_ref().is_some_and(|(best, _)| bound >= *best) {
+            return;
+        }
+
+        // candidates, widest reach first
+        let mut candidates: Vec<(std::cmp::Reverse<usize>, usize, usize)> = self
+            .open(target)
+            .map(|p| {
+                let reach = self.covers[p].iter().filter(|&&m| count[m] == 0).count();
+                (std::cmp::Reverse(reach), self.literals[p], p)
+            })
+            .collect();
+        candidates.sort();
+
+        // branch, banning each tried prime from later siblings
+        let mut tried = Vec::new();
+        for (_, literals, p) in candidates {
+            self.covers[p].iter().for_each(|&m| count[m] += 1);
+            chosen.push(p);
+            let next = Cost { terms: cost.terms + 1, literals: cost.literals + literals };
+            self.search(count, chosen, next);
+            chosen.pop();
+            self.covers[p].iter().for_each(|&m| count[m] -= 1);
+            self.banned[p] = true;
+            tried.push(p);
+        }
+        tried.iter().for_each(|&p| self.banned[p] = false);
+    }
+}
+
+/// Minimum cover of `on` by prime implicants of `on` plus `dont_care`.
+fn minimal_cover(width: usize, on: &[usize], dont_care: &[usize]) -> Vec<Cube> {
+    let primes: Vec<Cube> = prime_implicants(on, dont_care)
+        .into_iter()
+        .filter(|c| on.iter().any(|&m| c.covers(m)))
+        .collect();
+    let literals = primes.iter().map(|c| c.literals(width)).collect();
+    let covering = on
+        .iter()
+        .map(|&m| (0..primes.len()).filter(|&p| primes[p].covers(m)).collect())
+        .collect();
+    let covers = (0..primes.len())
+        .map(|p| (0..on.len()).filter(|&k| primes[p].covers(on[k])).collect())
+        .collect();
+
+    let banned = vec![false; primes.len()];
+    let mut search = CoverSearch { primes, literals, covering, covers, banned, nodes: 0, best: None };
+    search.search(&mut vec![0; on.len()], &mut Vec::new(), Cost { terms: 0, literals: 0 });
+    let (_, chosen) = search.best.expect("every minterm is covered by at least one prime");
+    chosen.iter().map(|&p| search.primes[p]).collect()
+}
+
+/// Liberty text of a cover, terms ordered by their literals in input order
+/// with a negated literal before a plain one before an absent one.
+fn sop_text(cubes: &[Cube], inputs: &[String]) -> String {
+    let key = |c: &Cube| -> Vec<u8> {
+        (0..inputs.len())
+            .map(|i| match (c.free >> i & 1, c.value >> i & 1) {
+                (1, _) => 2,
+                (_, v) => v as u8,
+            })
+            .collect()
+    };
+    let mut sorted = cubes.to_vec();
+    sorted.sort_by_key(key);
+    sorted
+        .iter()
+        .map(|c| {
+            let literals: Vec<String> = (0..inputs.len())
+                .filter(|&i| c.free >> i & 1 == 0)
+                .map(|i| if c.value >> i & 1 == 1 { inputs[i].clone() } else { format!("!{}", inputs[i]) })
+                .collect();
+            format!("({})", literals.join("&"))
+        })
+        .collect::<Vec<_>>()
+        .join(" | ")
+}
+
+// ----------------------------------------------------------------------------
+// Tests
+// ----------------------------------------------------------------------------
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use Level::{Float, High, Low};
+
+    fn level(b: bool) -> Level {
+        if b { High } else { Low }
+    }
+
+    fn terms(function: &str) -> Vec<Vec<String>> {
+        function
+            .split(" | ")
+            .map(|t| t.trim_matches(|c| c == '(' || c == ')').split('&').map(str::to_string).collect())
+            .collect()
+    }
+
+    fn evaluate(function: &str, inputs: &[String], vector: usize) -> bool {
+        terms(function).iter().any(|term| {
+            term.iter().all(|literal| {
+                let (name, want) = match literal.strip_prefix('!') {
+                    Some(name) => (name, false),
+                    None       => (literal.as_str(), true),
+                };
+                let i = inputs.iter().position(|n| n == name).unwrap();
+                (vector >> i & 1 == 1) == want
+            })
+        })
+    }
+
+    fn assert_function_matches(table: &TruthTable, logic: &Logic) {
+        for (o, output) in logic.outputs.iter().enumerate() {
+            for (v, row) in table.rows.iter().enumerate() {
+                if let Some(want) = row[o].driven() {
+                    assert_eq!(evaluate(&output.function, &table.inputs, v), want, "{} at {v}", output.name);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn xnor2_function_events_and_groups() {
+        let table = table_from(&["A", "B"], &["Y"], |x| vec![level(x[0] == x[1])]);
+        let logic = analyse(&table).unwrap();
+        assert_eq!(logic.outputs[0].function, "(!A&!B) | (A&B)");
+        assert_eq!(logic.outputs[0].three_state, None);
+
+        // each pin toggles Y under both levels of the other: 2 x 2 events
+        let seen: Vec<(&str, &str, Sense)> = logic
+            .events
+            .iter()
+            .map(|e| (e.pin.as_str(), e.when.as_str(), e.outputs[0].1))
+            .collect();
+        assert_eq!(
+            seen,
+            vec![
+                ("A", "!B", Sense::Negative),
+                ("A", "B",  Sense::Positive),
+                ("B", "!A", Sense::Negative),
+                ("B", "A",  Sense::Positive),
+            ]
+        );
+        assert_eq!(logic.timing_groups.len(), 4);
+        assert_eq!(logic.timing_groups[0].sense, Sense::Positive);
+        assert_eq!(logic.timing_groups[0].events, vec![1]);
+
+        let mut assignment = logic.events[1].side.clone();
+        assignment.push(("A".to_string(), true));
+        assert_eq!(vector_of(&logic.inputs, &assignment).unwrap(), 3);
+    }
+
+    #[test]
+    fn inverter_single_negative_event() {
+        let table = table_from(&["A"], &["Y"], |x| vec![level(!x[0])]);
+        let logic = analyse(&table).unwrap();
+        assert_eq!(logic.outputs[0].function, "(!A)");
+
+        // one pin, no side inputs: 1 event, 1 group
+        assert_eq!(logic.events.len(), 1);
+        assert_eq!(logic.events[0].when, "");
+        assert_eq!(logic.timing_groups.len(), 1);
+        assert_eq!(logic.timing_groups[0].sense.liberty(), "negative_unate");
+    }
+
+    #[test]
+    fn aoi221_events_and_cover() {
+        let table = table_from(&["A1", "A2", "B1", "B2", "C1"], &["Y"], |x| {
+            vec![level(!((x[0] && x[1]) || (x[2] && x[3]) || x[4]))]
+        });
+        let logic = analyse(&table).unwrap();
+
+        // A1 needs A2, !C1 and B not both high: 3; C1 needs neither pair high: 3 x 3
+        assert_eq!(logic.events.len(), 21);
+        for pin in ["A1", "A2", "B1", "B2"] {
+            assert_eq!(logic.events.iter().filter(|e| e.pin == pin).count(), 3);
+        }
+        assert_eq!(logic.events.iter().filter(|e| e.pin == "C1").count(), 9);
+        assert!(logic.events.iter().all(|e| e.outputs == vec![("Y".to_string(), Sense::Negative)]));
+        assert_eq!(logic.timing_groups.len(), 5);
+
+        let whens: Vec<&str> = logic.events[..3].iter().map(|e| e.when.as_str()).collect();
+        assert_eq!(whens, vec!["A2&!B1&!B2&!C1", "A2&B1&!B2&!C1", "A2&!B1&B2&!C1"]);
+
+        // Y = (!A1 | !A2) & (!B1 | !B2) & !C1 expands to 2 x 2 terms of 3 literals
+        let function = &logic.outputs[0].function;
+        assert_eq!(function, "(!A1&!B1&!C1) | (!A1&!B2&!C1) | (!A2&!B1&!C1) | (!A2&!B2&!C1)");
+        assert!(terms(function).iter().all(|t| t.len() == 3));
+        assert_function_matches(&table, &logic);
+    }
+
+    #[test]
+    fn full_adder_shared_events() {
+        let table = table_from(&["A", "B", "CIN"], &["COUT", "SUM"], |x| {
+            let count = x.iter().filter(|&&b| b).count();
+            vec![level(count >= 2), level(count % 2 == 1)]
+        });
+        let logic = analyse(&table).unwrap();
+        assert_function_matches(&table, &logic);
+
+        // SUM toggles on all 3 x 4 events; COUT only where the other two differ
+        assert_eq!(logic.events.len(), 12);
+        assert_eq!(logic.events.iter().filter(|e| e.outputs.len() == 2).count(), 6);
+
+        // SUM both senses per input, COUT positive only: 3 x 2 + 3
+        assert_eq!(logic.timing_groups.len(), 9);
+        let groups: Vec<(&str, &str, Sense)> = logic
+            .timing_groups
+            .iter()
+            .map(|g| (g.pin.as_str(), g.output.as_str(), g.sense))
+            .collect();
+        assert_eq!(
+            groups[..3],
+            [
+                ("A", "COUT", Sense::Positive),
+                ("A", "SUM",  Sense::Positive),
+                ("A", "SUM",  Sense::Negative),
+            ]
+        );
+        assert!(logic.timing_groups.iter().all(|g| g.events.len() == 2));
+    }
+
+    #[test]
+    fn three_state_buffer_enable_events() {
+        let table = table_from(&["A", "TE_B"], &["Z"], |x| vec![if x[1] { Float } else { level(x[0]) }]);
+        let logic = analyse(&table).unwrap();
+        assert_eq!(logic.outputs[0].function, "(A)");
+        assert_eq!(logic.outputs[0].three_state.as_deref(), Some("(TE_B)"));
+
+        // A toggles Z only while enabled: 1 event; TE_B per level of A: 2 enable events
+        assert_eq!(logic.events.len(), 1);
+        assert_eq!(logic.events[0].when, "!TE_B");
+        assert_eq!(logic.events[0].outputs, vec![("Z".to_string(), Sense::Positive)]);
+        assert_eq!(logic.enable_events.len(), 2);
+        let driven: Vec<(bool, bool, &str)> = logic
+            .enable_events
+            .iter()
+            .map(|e| (e.driven, e.rise_enables, e.when.as_str()))
+            .collect();
+        assert_eq!(driven, vec![(false, false, "!A"), (true, false, "A")]);
+    }
+
+    #[test]
+    fn eight_inputs_accepted_nine_rejected() {
+        let names = ["A", "B", "C", "D", "E", "F", "G", "H", "J"];
+        let table = table_from(&names[..8], &["Y"], |x| {
+            vec![level(!(x[..4].iter().all(|&b| b) || x[4..].iter().all(|&b| b)))]
+        });
+        let logic = analyse(&table).unwrap();
+
+        // one low literal from each group of four: 4 x 4 terms of 2 literals
+        assert_eq!(terms(&logic.outputs[0].function).len(), 16);
+        assert_function_matches(&table, &logic);
+
+        let table = table_from(&names, &["Y"], |x| vec![level(x[0])]);
+        let error = analyse(&table).unwrap_err().to_string();
+        assert!(error.contains("9 inputs"), "{error}");
+    }
+
+    #[test]
+    fn cover_drops_consensus_in_both_input_orders() {
+        let mux = |s: bool, a0: bool, a1: bool| level(if s { a1 } else { a0 });
+        let forward = table_from(&["A0", "A1", "S"], &["Y"], |x| vec![mux(x[2], x[0], x[1])]);
+        let reverse = table_from(&["S", "A1", "A0"], &["Y"], |x| vec![mux(x[0], x[2], x[1])]);
+
+        // primes A0&!S, A1&S and consensus A0&A1; the first two cover
+        assert_eq!(analyse(&forward).unwrap().outputs[0].function, "(A0&!S) | (A1&S)");
+        assert_eq!(analyse(&reverse).unwrap().outputs[0].function, "(!S&A0) | (S&A1)");
+    }
+
+    #[test]
+    fn cyclic_cover_minimal_in_both_input_orders() {
+        // on-set 0,1,2,5,6,7 has six 2-literal primes and two 3-term covers
+        let on = [0usize, 1, 2, 5, 6, 7];
+        let forward = table_from(&["A", "B", "C"], &["Y"], |x| {
+            let v = x.iter().enumerate().map(|(i, &b)| (b as usize) << i).sum::<usize>();
+            vec![level(on.contains(&v))]
+        });
+        let reverse = table_from(&["C", "B", "A"], &["Y"], |x| {
+            let v = x.iter().rev().enumerate().map(|(i, &b)| (b as usize) << i).sum::<usize>();
+            vec![level(on.contains(&v))]
+        });
+        for table in [forward, reverse] {
+            let logic = analyse(&table).unwrap();
+            let cover = terms(&logic.outputs[0].function);
+            assert_eq!(cover.len(), 3);
+            assert!(cover.iter().all(|t| t.len() == 2));
+            assert_function_matches(&table, &logic);
+        }
+    }
+
+    #[test]
+    fn row_count_not_power_of_two() {
+        let mut table = table_from(&["A", "B"], &["Y"], |x| vec![level(x[0] && x[1])]);
+        table.rows.pop();
+        let error = analyse(&table).unwrap_err().to_string();
+        assert!(error.contains("3 rows"), "{error}");
+
+        let mut table = table_from(&["A", "B"], &["Y"], |x| vec![level(x[0] && x[1])]);
+        table.rows[2].push(Low);
+        let error = analyse(&table).unwrap_err().to_string();
+        assert!(error.contains("row 2"), "{error}");
+    }
+
+    #[test]
+    fn constant_output_rejected() {
+        let table = table_from(&["A"], &["Y"], |_| vec![High]);
+        let error = analyse(&table).unwrap_err().to_string();
+        assert!(error.contains("Y is constant High"), "{error}");
+    }
+
+    #[test]
+    fn always_float_output_rejected() {
+        let table = table_from(&["A"], &["Y", "Z"], |x| vec![level(x[0]), Float]);
+        let error = analyse(&table).unwrap_err().to_string();
+        assert!(error.contains("Z is Float in every row"), "{error}");
+    }
+
+    #[test]
+    fn vector_of_unknown_pin_rejected() {
+        let inputs = vec!["A".to_string(), "B".to_string()];
+        let assignment = vec![("A".to_string(), true), ("C".to_string(), false)];
+        let error = vector_of(&inputs, &assignment).unwrap_err().to_string();
+        assert!(error.contains("unknown pin C"), "{error}");
+
+        let error = vector_of(&inputs, &assignment[..1]).unwrap_err().to_string();
+        assert!(error.contains("B is missing"), "{error}");
+    }
+}

@@ -1,0 +1,1044 @@
+// ============================================================================
+// simulation/measure.rs : delay, slew, toggle energy and pin charge
+// ============================================================================
+
+use crate::kit::header::Header;
+use crate::simulation::deck::{self, input_source, node, spice_number};
+use crate::simulation::logic::{Event, Sense};
+use crate::simulation::netlist;
+use crate::simulation::ngspice::Answer;
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+// Settling rule of a toggle window
+pub const SETTLE_SLEWS: f64 = 5.0;
+pub const SETTLE_EXTRA: f64 = 0.5e-9;
+pub const SETTLE_SHARE: f64 = 0.01;
+pub const STEP_CAP: f64 = 5e-12;
+pub const STEP_PER_SLEW: f64 = 20.0;
+pub const START: f64 = 0.2e-9;
+
+// An output must end a toggle this close to its rail, as a share of the supply.
+pub const RAIL_SHARE: f64 = 0.1;
+
+// Held-out energy bound, max(5% of the energy, 1 fJ)
+pub const ENERGY_BOUND_SHARE: f64 = 0.05;
+pub const ENERGY_BOUND_FLOOR: f64 = 1e-15;
+
+// The load energy still owed at a window's end, V_dd·C·|V_end - rail| summed over
+// the switching outputs, must stay below this share of the held-out bound. The 1%
+// current rule alone let a cut window lose 22 fJ of clkinv_8's rising energy.
+pub const RESIDUAL_SHARE: f64 = 0.1;
+
+// Meter agreement gate on internal energy
+pub const METER_SHARE: f64 = 0.005;
+pub const METER_FLOOR: f64 = 0.05e-15;
+
+// Supplies whose energy a toggle counts
+pub const METERED_SUPPLIES: [&str; 2] = ["VPWR", "VPB"];
+
+// ----------------------------------------------------------------------------
+// Voltage levels from the library header
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Levels {
+    pub vdd: f64,
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_low_rise: f64,
+    pub slew_high_rise: f64,
+    pub slew_low_fall: f64,
+    pub slew_high_fall: f64,
+    /// Share of the full swing between the slew thresholds (0.6 for 20% to 80%).
+    pub ramp_share: f64,
+}
+
+impl Levels {
+    pub fn from_header(header: &Header) -> Result<Levels> {
+        let vdd = header.vdd();
+        let share_rise = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100.0;
+        let share_fall = (header.slew_upper_threshold_pct_fall - header.slew_lower_threshold_pct_fall) / 100.0;
+        if (share_rise - share_fall).abs() > 1e-9 {
+            bail!("rise and fall slew thresholds span different shares of the swing ({share_rise}, {share_fall})");
+        }
+        if !(share_rise > 0.0 && share_rise <= 1.0) {
+            bail!("slew thresholds span {share_rise} of the swing");
+        }
+        if (header.slew_derate_from_library - 1.0).abs() > 1e-9 {
+            bail!("slew_derate_from_library {} is not supported", header.slew_derate_from_library);
+        }
+        if header.driver_waveform.name != "ramp" {
+            bail!("driver waveform '{}' is not a linear ramp", header.driver_waveform.name);
+        }
+        let pct = |p: f64| vdd * p / 100.0;
+        Ok(Levels {
+            vdd,
+            input_rise: pct(header.input_threshold_pct_rise),
+            input_fall: pct(header.input_threshold_pct_fall),
+            output_rise: pct(header.output_threshold_pct_rise),
+            output_fall: pct(header.output_threshold_pct_fall),
+            slew_low_rise: pct(header.slew_lower_threshold_pct_rise),
+            slew_high_rise: pct(header.slew_upper_threshold_pct_rise),
+            slew_low_fall: pct(header.slew_lower_threshold_pct_fall),
+            slew_high_fall: pct(header.slew_upper_threshold_pct_fall),
+            ramp_share: share_rise,
+        })
+    }
+}
+
+#[cfg(test)]
+impl Levels {
+    /// Levels of the sky130 tt header (1.8 V, 50% thresholds, 20% to 80% slews), for unit tests.
+    pub(crate) fn of_kit_header() -> Levels {
+        Levels {
+            vdd: 1.8,
+            input_rise: 0.9,
+            input_fall: 0.9,
+            output_rise: 0.9,
+            output_fall: 0.9,
+            slew_low_rise: 0.36,
+            slew_high_rise: 1.44,
+            slew_low_fall: 0.36,
+            slew_high_fall: 1.44,
+            ramp_share: 0.6,
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Transient window
+// ----------------------------------------------------------------------------
+
+/// Times of one transient that covers the rising and the falling toggle of an event.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Window {
+    pub t1: f64,
+    pub t2: f64,
+    pub t3: f64,
+    pub t4: f64,
+    pub end: f64,
+    pub stop: f64,
+    pub step: f64,
+}
+
+impl Window {
+    pub fn new(levels: &Levels, slew: f64, settle: f64) -> Window {
+        let ramp = slew / levels.ramp_share;
+        let t1 = START;
+        let t2 = t1 + ramp;
+        let t3 = t2 + settle;
+        let t4 = t3 + ramp;
+        let end = t4 + settle;
+        let step = (slew / STEP_PER_SLEW).min(STEP_CAP);
+
+        // two steps past the last window, so every reading at its end lies inside the run
+        let stop = end + 2.0 * step;
+        Window { t1, t2, t3, t4, end, stop, step }
+    }
+
+    /// Start and end of toggle 0 (input rises) or toggle 1 (input falls).
+    pub fn toggle(&self, index: usize) -> (f64, f64) {
+        if index == 0 {
+            (self.t1, self.t3)
+        } else {
+            (self.t3, self.end)
+        }
+    }
+}
+
+pub fn settle_time(expected_output_slew: f64) -> f64 {
+    SETTLE_SLEWS * expected_output_slew + SETTLE_EXTRA
+}
+
+// ----------------------------------------------------------------------------
+// Results
+// ----------------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Edge {
+    pub output: String,
+    pub rising: bool,
+    pub delay: f64,
+    pub slew: f64,
+}
+
+/// Meter readings of one stage of the split copy over a toggle's window. Both
+/// energies are V_dd times the charge that the stage drew from VPWR or returned to VGND.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct StageReading {
+    pub power_energy: f64,
+    pub ground_energy: f64,
+    pub start_level: f64,
+    pub end_level: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Toggle {
+    pub input_rising: bool,
+    pub edges: Vec<Edge>,
+    pub supply_energy: f64,
+    pub leakage_energy: f64,
+    pub load_energy: f64,
+    pub internal_energy: f64,
+    pub meter_internal_energy: f64,
+    pub input_capacitance: f64,
+    pub stages: Vec<StageReading>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PointResult {
+    pub slew_index: usize,
+    pub load_index: usize,
+    pub slew: f64,
+    pub loads: Vec<(String, f64)>,
+    pub window: Window,
+    pub toggles: Vec<Toggle>,
+}
+
+/// Load of `output` in a point's list of output loads.
+pub fn load_in(loads: &[(String, f64)], output: &str) -> Result<f64> {
+    loads
+        .iter()
+        .find(|(pin, _)| pin == output)
+        .map(|(_, capacitance)| *capacitance)
+        .with_context(|| format!("no load given for output {output}"))
+}
+
+impl PointResult {
+    pub fn load(&self, output: &str) -> Result<f64> {
+        load_in(&self.loads, output)
+    }
+
+    pub fn largest_output_slew(&self) -> f64 {
+        self.toggles
+            .iter()
+            .flat_map(|t| t.edges.iter().map(|e| e.slew))
+            .fold(0.0, f64::max)
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Control block of one point
+// ----------------------------------------------------------------------------
+
+/// Output edge of a toggle: toggle 0 is the input rising.
+pub fn output_rises(sense: Sense, toggle: usize) -> bool {
+    (sense == Sense::Positive) == (toggle == 0)
+}
+
+pub struct PointSpec<'a> {
+    pub event: &'a Event,
+    pub inputs: &'a [String],
+    pub outputs: &'a [String],
+    pub slew: f64,
+    pub loads: &'a [(String, f64)],
+    pub window: Window,
+    /// Output node of every stage of the split copy, empty for the kit's own subcircuit.
+    pub stage_nodes: &'a [String],
+}
+
+impl PointSpec<'_> {
+    pub fn load(&self, output: &str) -> Result<f64> {
+        load_in(self.loads, output)
+    }
+}
+
+pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
+    let event = spec.event;
+    let window = spec.window;
+    let mut lines = Vec::new();
+
+    // stimulus
+    for pin in spec.inputs {
+        let n = node(pin);
+        let (low, high) = if *pin == event.pin {
+            (0.0, levels.vdd)
+        } else {
+            let level = event
+                .side
+                .iter()
+                .find(|(side, _)| side == pin)
+                .map(|(_, high)| *high)
+                .with_context(|| format!("event on {} gives no level for {pin}", event.pin))?;
+            let v = if level { levels.vdd } else { 0.0 };
+            (v, v)
+        };
+        lines.push(format!("alterparam lo_{n}={}", spice_number(low)));
+        lines.push(format!("alterparam hi_{n}={}", spice_number(high)));
+    }
+    for pin in spec.outputs {
+        let load = spec.load(pin)?;
+        lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(load)));
+        lines.push(format!("alterparam vpull_{}=0", node(pin)));
+    }
+    lines.push("alterparam rpull=1e15".to_string());
+    lines.push(format!("alterparam gm={}", spice_number(window_gain(levels, &window))));
+    for (name, value) in [("t1", window.t1), ("t2", window.t2), ("t3", window.t3), ("t4", window.t4)] {
+        lines.push(format!("alterparam {name}={}", spice_number(value)));
+    }
+    lines.push("reset".to_string());
+    lines.push(format!(
+        "tran {} {} 0 {}",
+        spice_number(window.step),
+        spice_number(window.stop),
+        spice_number(window.step)
+    ));
+    lines.push("let isup = i(vpwr) + i(vpb)".to_string());
+
+    // measurements of each toggle
+    let input = node(&event.pin);
+    for toggle in 0..2 {
+        let (from, to) = window.toggle(toggle);
+        let (from_text, to_text) = (spice_number(from), spice_number(to));
+        let k = toggle + 1;
+        let (input_edge, input_level) = if toggle == 0 {
+            ("rise", levels.input_rise)
+        } else {
+            ("fall", levels.input_fall)
+        };
+        for (index, (output, sense)) in event.outputs.iter().enumerate() {
+            let o = node(output);
+            let rising = output_rises(*sense, toggle);
+            let (edge, level, first, second) = if rising {
+                ("rise", levels.output_rise, levels.slew_low_rise, levels.slew_high_rise)
+            } else {
+                ("fall", levels.output_fall, levels.slew_high_fall, levels.slew_low_fall)
+            };
+            lines.push(format!(
+                "meas tran d{k}_{index} trig v({input}) val={input_level} {input_edge}=1 targ v({o}) val={level} {edge}=1 td={from_text}"
+            ));
+            lines.push(format!(
+                "meas tran s{k}_{index} trig v({o}) val={first} {edge}=1 td={from_text} targ v({o}) val={second} {edge}=1 td={from_text}"
+            ));
+            lines.push(format!("meas tran u{k}_{index} find v({o}) at={from_text}"));
+            lines.push(format!("meas tran v{k}_{index} find v({o}) at={to_text}"));
+        }
+        lines.push(format!("meas tran q{k} integ isup from={from_text} to={to_text}"));
+        for supply in METERED_SUPPLIES {
+            let reading = deck::meter_reading(supply);
+            let name = node(supply);
+            lines.push(format!("meas tran ya{k}_{name} find v({reading}) at={from_text}"));
+            lines.push(format!("meas tran yb{k}_{name} find v({reading}) at={to_text}"));
+        }
+        for (stage, output) in spec.stage_nodes.iter().enumerate() {
+            for port in [netlist::stage_power(stage), netlist::stage_ground(stage)] {
+                let reading = deck::meter_reading(&port);
+                let name = node(&port);
+                lines.push(format!("meas tran ya{k}_{name} find v({reading}) at={from_text}"));
+                lines.push(format!("meas tran yb{k}_{name} find v({reading}) at={to_text}"));
+            }
+            lines.push(format!("meas tran na{k}_{stage} find v({output}) at={from_text}"));
+            lines.push(format!("meas tran nb{k}_{stage} find v({output}) at={to_text}"));
+        }
+        for supply in deck::SUPPLY_PORTS {
+            let name = node(supply);
+            let current = format!("i({name})");
+            lines.push(format!("meas tran ie{k}_{name} find {current} at={to_text}"));
+            lines.push(format!("meas tran imax{k}_{name} max {current} from={from_text} to={to_text}"));
+            lines.push(format!("meas tran imin{k}_{name} min {current} from={from_text} to={to_text}"));
+        }
+        lines.push(format!(
+            "meas tran qin{k} integ i({}) from={from_text} to={to_text}",
+            input_source(&event.pin)
+        ));
+    }
+    lines.push("destroy all".to_string());
+    Ok(lines.join("\n"))
+}
+
+// ----------------------------------------------------------------------------
+// Reading a point
+// ----------------------------------------------------------------------------
+
+/// DC currents of VPWR, VPB, VGND and VNB, in the order of `deck::SUPPLY_PORTS`.
+pub type SupplyCurrents = [f64; 4];
+
+/// Why a point's answer was not accepted. A longer window may pass.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Rejection {
+    /// A supply current had not come back to its DC value by the window's end.
+    Unsettled { toggle: usize, supply: String, end_current: f64, peak_current: f64 },
+    /// The outputs still owe more load energy than the residual bound allows.
+    Residual { toggle: usize, owed_energy: f64, allowed_energy: f64 },
+}
+
+impl std::fmt::Display for Rejection {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Rejection::Unsettled { toggle, supply, end_current, peak_current } => write!(
+                f,
+                "{supply} current {end_current:e} A has not settled at the end of toggle {} (peak {peak_current:e} A)",
+                toggle + 1
+            ),
+            Rejection::Residual { toggle, owed_energy, allowed_energy } => write!(
+                f,
+                "outputs still owe {:.4} fJ of load energy at the end of toggle {}, more than {:.4} fJ",
+                owed_energy * 1e15,
+                toggle + 1,
+                allowed_energy * 1e15
+            ),
+        }
+    }
+}
+
+/// Held-out energy bound of a toggle.
+pub fn energy_bound(energy: f64) -> f64 {
+    (ENERGY_BOUND_SHARE * energy.abs()).max(ENERGY_BOUND_FLOOR)
+}
+
+/// Supply current is positive into the source's plus node, so delivered energy is -vdd * charge.
+/// `steady_currents` are the DC currents of the four supplies after toggle 0 and after toggle 1.
+pub fn read_point(
+    levels: &Levels,
+    spec: &PointSpec,
+    steady_currents: [SupplyCurrents; 2],
+    answer: &Answer,
+    indices: (usize, usize),
+) -> Result<std::result::Result<PointResult, Rejection>> {
+    let vdd = levels.vdd;
+    let mut toggles = Vec::new();
+    for toggle in 0..2 {
+        let k = toggle + 1;
+        let (from, to) = spec.window.toggle(toggle);
+
+        // settling of every supply
+        let steady = steady_currents[toggle];
+        for (supply, steady_current) in deck::SUPPLY_PORTS.iter().zip(steady) {
+            let name = node(supply);
+            let end_current = answer.get(&format!("ie{k}_{name}"))?;
+            let peak = (answer.get(&format!("imax{k}_{name}"))? - steady_current)
+                .abs()
+                .max((answer.get(&format!("imin{k}_{name}"))? - steady_current).abs());
+            if (end_current - steady_current).abs() > SETTLE_SHARE * peak {
+                return Ok(Err(Rejection::Unsettled {
+                    toggle,
+                    supply: supply.to_string(),
+                    end_current,
+                    peak_current: peak,
+                }));
+            }
+        }
+
+        // edges
+        let mut edges = Vec::new();
+        let mut load_energy = 0.0;
+        let mut owed_energy = 0.0;
+        for (index, (output, sense)) in spec.event.outputs.iter().enumerate() {
+            let rising = output_rises(*sense, toggle);
+            let delay = answer.get(&format!("d{k}_{index}"))?;
+            let slew = answer.get(&format!("s{k}_{index}"))?;
+            let start_level = answer.get(&format!("u{k}_{index}"))?;
+            let final_level = answer.get(&format!("v{k}_{index}"))?;
+            let rail = if rising { vdd } else { 0.0 };
+            if (final_level - rail).abs() > RAIL_SHARE * vdd {
+                bail!(
+                    "{} ends toggle {k} of the {} event at {final_level:.3} V, not at its rail",
+                    output,
+                    spec.event.pin
+                );
+            }
+            if slew <= 0.0 {
+                bail!("{output} slew {slew:e} s is not positive");
+            }
+            let load = spec.load(output)?;
+
+            // The supply charged the load only as far as the output moved in this window.
+            if rising {
+                load_energy += load * vdd * (final_level - start_level);
+            }
+            owed_energy += load * vdd * (final_level - rail).abs();
+            edges.push(Edge { output: output.clone(), rising, delay, slew });
+        }
+
+        // energy
+        let supply_energy = -vdd * answer.get(&format!("q{k}"))?;
+        // Leakage comes from the DC current of the final state. The current at the
+        // window's end may still carry up to 1% of the peak, which over a whole
+        // window would outweigh the leakage by orders of magnitude.
+        let metered_steady: f64 = deck::SUPPLY_PORTS
+            .iter()
+            .zip(steady)
+            .filter(|(supply, _)| METERED_SUPPLIES.contains(supply))
+            .map(|(_, current)| current)
+            .sum();
+        let leakage_energy = -vdd * metered_steady * (to - from);
+        let internal_energy = supply_energy - leakage_energy - load_energy;
+        let allowed_energy = RESIDUAL_SHARE * energy_bound(internal_energy);
+        if !(owed_energy <= allowed_energy) {
+            return Ok(Err(Rejection::Residual { toggle, owed_energy, allowed_energy }));
+        }
+
+        // second method, the RC power meters, with the stage meters of a split copy
+        let meter_energy_of = |port: &str| -> Result<f64> {
+            let name = node(port);
+            let change = answer.get(&format!("yb{k}_{name}"))? - answer.get(&format!("ya{k}_{name}"))?;
+            Ok(change * spec.window.stop)
+        };
+        let mut meter_energy = 0.0;
+        for supply in METERED_SUPPLIES {
+            meter_energy += meter_energy_of(supply)?;
+        }
+        let mut stages = Vec::new();
+        for stage in 0..spec.stage_nodes.len() {
+            let power_energy = meter_energy_of(&netlist::stage_power(stage))?;
+            // The ground meter senses current into the cell, so charge returned to VGND reads negative.
+            let ground_energy = -meter_energy_of(&netlist::stage_ground(stage))?;
+            meter_energy += power_energy;
+            stages.push(StageReading {
+                power_energy,
+                ground_energy,
+                start_level: answer.get(&format!("na{k}_{stage}"))?,
+                end_level: answer.get(&format!("nb{k}_{stage}"))?,
+            });
+        }
+        let meter_internal_energy = meter_energy - leakage_energy - load_energy;
+        meter_agreement(meter_internal_energy, internal_energy).with_context(|| {
+            format!("toggle {k} of the {} event at slew {:e} s", spec.event.pin, spec.slew)
+        })?;
+
+        // pin charge over swing
+        let charge = answer.get(&format!("qin{k}"))?;
+        let input_capacitance = if toggle == 0 { -charge / vdd } else { charge / vdd };
+        if input_capacitance <= 0.0 {
+            bail!(
+                "input {} drew charge {charge:e} C of the wrong sign on toggle {k}",
+                spec.event.pin
+            );
+        }
+
+        toggles.push(Toggle {
+            input_rising: toggle == 0,
+            edges,
+            supply_energy,
+            leakage_energy,
+            load_energy,
+            internal_energy,
+            meter_internal_energy,
+            input_capacitance,
+            stages,
+        });
+    }
+    Ok(Ok(PointResult {
+        slew_index: indices.0,
+        load_index: indices.1,
+        slew: spec.slew,
+        loads: spec.loads.to_vec(),
+        window: spec.window,
+        toggles,
+    }))
+}
+
+// ----------------------------------------------------------------------------
+// Meter agreement
+// ----------------------------------------------------------------------------
+
+/// The meter's gain for a transient, whose length is the meter's period T.
+pub fn window_gain(levels: &Levels, window: &Window) -> f64 {
+    meter_gain(levels.vdd, window.stop, deck::METER_CAPACITANCE, deck::METER_SENSE_RESISTANCE)
+}
+
+pub fn meter_bound(meter: f64, integral: f64) -> f64 {
+    (METER_SHARE * meter.abs().max(integral.abs())).max(METER_FLOOR)
+}
+
+/// Meter and integral must agree within 0.5% of the larger or 0.05 fJ, whichever is larger.
+pub fn meter_agreement(meter: f64, integral: f64) -> Result<()> {
+    if !meter.is_finite() || !integral.is_finite() {
+        bail!("meter reading {meter:e} J or integral {integral:e} J is not a number");
+    }
+    let bound = meter_bound(meter, integral);
+    if (meter - integral).abs() > bound {
+        bail!(
+            "meter and integral disagree on internal energy: meter {:.4} fJ, integral {:.4} fJ, bound {:.4} fJ",
+            meter * 1e15,
+            integral * 1e15,
+            bound * 1e15
+        );
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Reference formulas
+// ----------------------------------------------------------------------------
+
+/// Gain of the RC power meter, g_m = (V_dd / T) (C_Y / r_x), after Yacoub and Ku, Section II-A.
+pub fn meter_gain(vdd: f64, period: f64, meter_capacitance: f64, sense_resistance: f64) -> f64 {
+    (vdd / period) * (meter_capacitance / sense_resistance)
+}
+
+/// Short-circuit reading of one meter pair, P1(T) - P1(t1) + P2(t1), after Yacoub and Ku, Section II-B.
+pub fn meter_pair(first_at_end: f64, first_at_switch: f64, second_at_switch: f64) -> f64 {
+    first_at_end - first_at_switch + second_at_switch
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FJ: f64 = 1e-15;
+
+    #[test]
+    fn meter_gain_for_a_ten_nanosecond_window() {
+        // 1.8 V / 10 ns = 1.8e8 V/s, times 1 pF / 1 mohm = 1e-9 s, gives 0.18 S
+        assert!((meter_gain(1.8, 10e-9, 1e-12, 1e-3) - 0.18).abs() < 1e-12);
+    }
+
+    #[test]
+    fn agreement_just_inside_and_past_half_a_percent() {
+        assert!(meter_agreement(100.49 * FJ, 100.0 * FJ).is_ok());
+        assert!(meter_agreement(100.51 * FJ, 100.0 * FJ).is_err());
+        assert!(meter_agreement(-100.51 * FJ, -100.0 * FJ).is_err());
+    }
+
+    #[test]
+    fn agreement_just_past_the_floor() {
+        assert!(meter_agreement(2.049 * FJ, 2.0 * FJ).is_ok());
+        assert!(meter_agreement(2.051 * FJ, 2.0 * FJ).is_err());
+    }
+
+    #[test]
+    fn agreement_is_the_same_in_both_orders() {
+        for (a, b) in [(100.51 * FJ, 100.0 * FJ), (100.0 * FJ, 100.51 * FJ)] {
+            assert!(meter_agreement(a, b).is_err());
+        }
+        for (a, b) in [(100.49 * FJ, 100.0 * FJ), (100.0 * FJ, 100.49 * FJ)] {
+            assert!(meter_agreement(a, b).is_ok());
+        }
+    }
+
+    #[test]
+    fn garbled_reading_fails() {
+        assert!(meter_agreement(f64::NAN, 1.0 * FJ).is_err());
+        assert!(meter_agreement(1.0 * FJ, f64::INFINITY).is_err());
+    }
+
+    #[test]
+    fn agreement_exactly_at_half_a_percent() {
+        // 0.005 · 200 rounds to exactly 1 in binary, so half a percent of 200 units is one unit
+        let unit = 2f64.powi(-50);
+        let (meter, integral) = (200.0 * unit, 199.0 * unit);
+        assert_eq!(meter_bound(meter, integral), unit);
+        for sign in [1.0, -1.0] {
+            for (a, b) in [(meter, integral), (integral, meter)] {
+                assert!(meter_agreement(sign * a, sign * b).is_ok(), "{a:e} against {b:e}");
+            }
+            let past = integral.next_down();
+            for (a, b) in [(meter, past), (past, meter)] {
+                assert!(meter_agreement(sign * a, sign * b).is_err(), "{a:e} against {b:e}");
+            }
+        }
+    }
+
+    #[test]
+    fn agreement_exactly_at_the_floor() {
+        let floor = METER_FLOOR;
+        assert_eq!(meter_bound(2.0 * floor, floor), floor);
+        for sign in [1.0, -1.0] {
+            for (a, b) in [(2.0 * floor, floor), (floor, 2.0 * floor)] {
+                assert!(meter_agreement(sign * a, sign * b).is_ok(), "{a:e} against {b:e}");
+            }
+            let past = (2.0 * floor).next_up();
+            for (a, b) in [(past, floor), (floor, past)] {
+                assert!(meter_agreement(sign * a, sign * b).is_err(), "{a:e} against {b:e}");
+            }
+        }
+    }
+
+    #[test]
+    fn energy_bound_is_five_percent_or_the_floor() {
+        // 0.05 · 20 rounds to exactly 1 in binary
+        let unit = 2f64.powi(-49);
+        assert_eq!(energy_bound(20.0 * unit), unit);
+        assert_eq!(energy_bound(-20.0 * unit), unit);
+        assert_eq!(energy_bound(19.0 * FJ), ENERGY_BOUND_FLOOR);
+        assert_eq!(energy_bound(-19.0 * FJ), ENERGY_BOUND_FLOOR);
+    }
+
+    // ------------------------------------------------------------------------
+    // read_point on a made-up answer of an inverter event
+    // ------------------------------------------------------------------------
+
+    fn levels() -> Levels {
+        Levels::of_kit_header()
+    }
+
+    fn event() -> Event {
+        Event { pin: "A".into(), side: vec![], outputs: vec![("Y".into(), Sense::Negative)], when: String::new() }
+    }
+
+    /// Both toggles settled, each drawing `charge` from VPWR, with meters that read the same
+    /// energy. VPWR ends at `end_current` after a peak of `peak`, and every other supply is quiet.
+    fn answer(window: &Window, charge: f64, end_current: f64, peak: f64) -> Answer {
+        let mut values = std::collections::BTreeMap::new();
+        for k in 1..=2 {
+            let rising = k == 2;
+            values.insert(format!("d{k}_0"), 30e-12);
+            values.insert(format!("s{k}_0"), 20e-12);
+            values.insert(format!("u{k}_0"), if rising { 0.0 } else { 1.8 });
+            values.insert(format!("v{k}_0"), if rising { 1.8 } else { 0.0 });
+            values.insert(format!("q{k}"), charge);
+            for supply in ["vpwr", "vpb", "vgnd", "vnb"] {
+                let (end, high) = if supply == "vpwr" { (end_current, peak) } else { (0.0, 0.0) };
+                values.insert(format!("ie{k}_{supply}"), end);
+                values.insert(format!("imax{k}_{supply}"), high);
+                values.insert(format!("imin{k}_{supply}"), 0.0);
+            }
+            values.insert(format!("qin{k}"), if rising { 18e-15 } else { -18e-15 });
+            values.insert(format!("ya{k}_vpwr"), 0.0);
+            values.insert(format!("yb{k}_vpwr"), -1.8 * charge / window.stop);
+            values.insert(format!("ya{k}_vpb"), 0.0);
+            values.insert(format!("yb{k}_vpb"), 0.0);
+        }
+        Answer { lines: vec![], values }
+    }
+
+    fn read_with(
+        answer: &Answer,
+        window: Window,
+        steady: [SupplyCurrents; 2],
+    ) -> Result<std::result::Result<PointResult, Rejection>> {
+        read_stages(answer, window, steady, &[])
+    }
+
+    fn read_stages(
+        answer: &Answer,
+        window: Window,
+        steady: [SupplyCurrents; 2],
+        stage_nodes: &[String],
+    ) -> Result<std::result::Result<PointResult, Rejection>> {
+        read_loaded(answer, window, steady, stage_nodes, 10e-15)
+    }
+
+    fn read_loaded(
+        answer: &Answer,
+        window: Window,
+        steady: [SupplyCurrents; 2],
+        stage_nodes: &[String],
+        load: f64,
+    ) -> Result<std::result::Result<PointResult, Rejection>> {
+        let event = event();
+        let inputs = vec!["A".to_string()];
+        let outputs = vec!["Y".to_string()];
+        let loads = vec![("Y".to_string(), load)];
+        let spec = PointSpec {
+            event: &event,
+            inputs: &inputs,
+            outputs: &outputs,
+            slew: 0.1e-9,
+            loads: &loads,
+            window,
+            stage_nodes,
+        };
+        read_point(&levels(), &spec, steady, answer, (3, 3))
+    }
+
+    /// The same answer read through one stage: the stage power meter takes over the pin
+    /// meter's reading, and the ground meter reads `returned` coulombs back into VGND.
+    fn staged(window: &Window, returned: f64) -> Answer {
+        let mut staged = answer(window, -40e-15, 0.0, 1e-3);
+        for k in 1..=2 {
+            let reading = staged.values.insert(format!("yb{k}_vpwr"), 0.0).unwrap();
+            staged.values.insert(format!("ya{k}_vpwr_s0"), 0.0);
+            staged.values.insert(format!("yb{k}_vpwr_s0"), reading);
+            staged.values.insert(format!("ya{k}_vgnd_s0"), 0.0);
+            staged.values.insert(format!("yb{k}_vgnd_s0"), -1.8 * returned / window.stop);
+            let rising = k == 2;
+            staged.values.insert(format!("na{k}_0"), if rising { 0.0 } else { 1.8 });
+            staged.values.insert(format!("nb{k}_0"), if rising { 1.8 } else { 0.0 });
+        }
+        staged
+    }
+
+    fn read(answer: &Answer, window: Window) -> Result<std::result::Result<PointResult, Rejection>> {
+        read_with(answer, window, [[0.0; 4]; 2])
+    }
+
+    fn window() -> Window {
+        Window::new(&levels(), 0.1e-9, 1e-9)
+    }
+
+    #[test]
+    fn energies_of_a_settled_point() {
+        let window = window();
+        let result = read(&answer(&window, -40e-15, 0.0, 1e-3), window).unwrap().unwrap();
+        let falls = &result.toggles[0];
+        let rises = &result.toggles[1];
+
+        // 1.8 V * 40 fC = 72 fJ, and the rising output's 10 fF * 1.8 V^2 = 32.4 fJ is load energy
+        assert!((falls.internal_energy - 72e-15).abs() < 1e-20);
+        assert!((rises.internal_energy - 39.6e-15).abs() < 1e-20);
+        assert!((rises.input_capacitance - 10e-15).abs() < 1e-20);
+        assert!(!falls.edges[0].rising && rises.edges[0].rising);
+    }
+
+    #[test]
+    fn load_energy_follows_the_measured_swing() {
+        // a rise from 0.1 V: 10 fF * 1.8 V * 1.7 V = 30.6 fJ of load energy, so 72 - 30.6 = 41.4 fJ
+        let window = window();
+        let mut late_start = answer(&window, -40e-15, 0.0, 1e-3);
+        late_start.values.insert("u2_0".into(), 0.1);
+        let rises = &read(&late_start, window).unwrap().unwrap().toggles[1];
+        assert!((rises.load_energy - 30.6e-15).abs() < 1e-20);
+        assert!((rises.internal_energy - 41.4e-15).abs() < 1e-20);
+    }
+
+    #[test]
+    fn settle_rule_just_inside_and_past_one_percent() {
+        let window = window();
+        assert!(read(&answer(&window, -40e-15, 0.99e-5, 1e-3), window).unwrap().is_ok());
+        let late = read(&answer(&window, -40e-15, 1.01e-5, 1e-3), window).unwrap();
+        assert!(matches!(late, Err(Rejection::Unsettled { toggle: 0, .. })));
+    }
+
+    #[test]
+    fn settle_rule_exactly_at_one_percent() {
+        // 0.01 · 100 rounds to exactly 1 in binary, so 1% of a peak of 100 units is one unit
+        let unit = 2f64.powi(-17);
+        let window = window();
+        for end in [unit, -unit] {
+            assert!(read(&answer(&window, -40e-15, end, 100.0 * unit), window).unwrap().is_ok(), "{end:e}");
+        }
+        for end in [unit.next_up(), (-unit).next_down()] {
+            let late = read(&answer(&window, -40e-15, end, 100.0 * unit), window).unwrap();
+            assert!(matches!(late, Err(Rejection::Unsettled { toggle: 0, .. })), "{end:e}: {late:?}");
+        }
+    }
+
+    #[test]
+    fn settle_rule_takes_the_larger_excursion_in_both_orders() {
+        let window = window();
+        let mut positive = answer(&window, -40e-15, 1.01e-5, 1e-3);
+        assert!(read(&positive, window).unwrap().is_err());
+        for k in 1..=2 {
+            positive.values.insert(format!("imax{k}_vpwr"), 0.0);
+            positive.values.insert(format!("imin{k}_vpwr"), -1e-3);
+        }
+        assert!(read(&positive, window).unwrap().is_err());
+        for k in 1..=2 {
+            positive.values.insert(format!("ie{k}_vpwr"), 0.99e-5);
+        }
+        assert!(read(&positive, window).unwrap().is_ok());
+    }
+
+    #[test]
+    fn settle_rule_watches_the_ground_supplies() {
+        let window = window();
+        for (supply, name) in [("vgnd", "VGND"), ("vnb", "VNB")] {
+            let mut falling = answer(&window, -40e-15, 0.0, 1e-3);
+            falling.values.insert(format!("imax1_{supply}"), 1e-3);
+            falling.values.insert(format!("ie1_{supply}"), 0.99e-5);
+            assert!(read(&falling, window).unwrap().is_ok());
+            falling.values.insert(format!("ie1_{supply}"), 1.01e-5);
+            let late = read(&falling, window).unwrap();
+            assert!(matches!(&late, Err(Rejection::Unsettled { toggle: 0, supply, .. }) if supply == name), "{late:?}");
+        }
+    }
+
+    #[test]
+    fn settle_rule_takes_each_supply_against_its_own_steady_current() {
+        // VGND settles at 5 uA after a 100 uA excursion and ends 0.05 uA off it
+        let window = window();
+        let mut leaky = answer(&window, -40e-15, 0.0, 1e-3);
+        leaky.values.insert("imax1_vgnd".into(), 105e-6);
+        leaky.values.insert("imin1_vgnd".into(), 5e-6);
+        leaky.values.insert("ie1_vgnd".into(), 5.05e-6);
+        let own = [[0.0, 0.0, 5e-6, 0.0], [0.0; 4]];
+        let swapped = [[5e-6, 0.0, 0.0, 0.0], [0.0; 4]];
+        assert!(read_with(&leaky, window, own).unwrap().is_ok());
+        assert!(matches!(read_with(&leaky, window, swapped).unwrap(), Err(Rejection::Unsettled { .. })));
+    }
+
+    #[test]
+    fn residual_rule_just_inside_and_past_a_tenth_of_the_bound() {
+        // Rising toggle: 39.6 fJ + 18 fJ/V * shortfall, so a tenth of its bound is about 0.199 fJ,
+        // owed at 18 fJ per volt of shortfall. Falling toggle: 72 fJ, so 0.36 fJ.
+        let window = window();
+        for (toggle, key, inside, past) in [(1, "v2_0", 1.8 - 0.0110, 1.8 - 0.0112), (0, "v1_0", 0.0199, 0.0201)] {
+            let mut short = answer(&window, -40e-15, 0.0, 1e-3);
+            short.values.insert(key.into(), inside);
+            assert!(read(&short, window).unwrap().is_ok(), "toggle {toggle}");
+            short.values.insert(key.into(), past);
+            let late = read(&short, window).unwrap();
+            assert!(matches!(late, Err(Rejection::Residual { toggle: t, .. }) if t == toggle), "{late:?}");
+        }
+    }
+
+    #[test]
+    fn residual_rule_exactly_at_a_tenth_of_the_bound() {
+        // A load of 2^-46 F / 1.8 V makes C·V_dd exactly 2^-46 F·V, so the falling output's
+        // end level of allowed·2^46 owes exactly the allowed energy.
+        let window = window();
+        let scale = 2f64.powi(-46);
+        let load = scale / 1.8;
+        assert_eq!(load * 1.8, scale);
+        let settled = answer(&window, -40e-15, 0.0, 1e-3);
+        let quiet = [[0.0; 4]; 2];
+        let falls = read_loaded(&settled, window, quiet, &[], load).unwrap().unwrap().toggles[0].clone();
+        let allowed = RESIDUAL_SHARE * energy_bound(falls.internal_energy);
+
+        let mut short = settled;
+        short.values.insert("v1_0".into(), allowed / scale);
+        let at_limit = read_loaded(&short, window, quiet, &[], load).unwrap();
+        assert!(at_limit.is_ok(), "{at_limit:?}");
+        short.values.insert("v1_0".into(), (allowed / scale).next_up());
+        let late = read_loaded(&short, window, quiet, &[], load).unwrap();
+        assert!(matches!(late, Err(Rejection::Residual { toggle: 0, .. })), "{late:?}");
+    }
+
+    #[test]
+    fn rejections_count_toggles_from_one() {
+        let window = window();
+        for (key, level, toggle) in [("v1_0", 0.0201, 1), ("v2_0", 1.8 - 0.0112, 2)] {
+            let mut short = answer(&window, -40e-15, 0.0, 1e-3);
+            short.values.insert(key.into(), level);
+            let rejection = read(&short, window).unwrap().unwrap_err().to_string();
+            assert!(rejection.contains(&format!("at the end of toggle {toggle},")), "{rejection}");
+        }
+        for (key, toggle) in [("ie1_vpwr", 1), ("ie2_vpwr", 2)] {
+            let mut late = answer(&window, -40e-15, 0.0, 1e-3);
+            late.values.insert(key.into(), 1.01e-5);
+            let rejection = read(&late, window).unwrap().unwrap_err().to_string();
+            assert!(rejection.contains(&format!("at the end of toggle {toggle} (peak")), "{rejection}");
+        }
+    }
+
+    #[test]
+    fn rail_rule_exactly_at_a_tenth_of_the_supply() {
+        // 0.18 V has no exact binary value, so the limit is formed as the rule forms it. An
+        // output at the limit passes the rail rule and is then refused for the load energy it owes.
+        let window = window();
+        let limit = RAIL_SHARE * 1.8;
+        let mut far = answer(&window, -40e-15, 0.0, 1e-3);
+        far.values.insert("v1_0".into(), limit);
+        let at_limit = read(&far, window).unwrap();
+        assert!(matches!(at_limit, Err(Rejection::Residual { toggle: 0, .. })), "{at_limit:?}");
+        far.values.insert("v1_0".into(), limit.next_up());
+        let error = format!("{:#}", read(&far, window).unwrap_err());
+        assert!(error.contains("ends toggle 1") && error.contains("not at its rail"), "{error}");
+
+        // rising output, just inside and past
+        let mut low = answer(&window, -40e-15, 0.0, 1e-3);
+        low.values.insert("v2_0".into(), 1.8 - 0.179);
+        assert!(matches!(read(&low, window).unwrap(), Err(Rejection::Residual { toggle: 1, .. })));
+        low.values.insert("v2_0".into(), 1.8 - 0.181);
+        let error = format!("{:#}", read(&low, window).unwrap_err());
+        assert!(error.contains("ends toggle 2") && error.contains("not at its rail"), "{error}");
+    }
+
+    #[test]
+    fn zero_output_slew_or_input_charge_fails() {
+        let window = window();
+        for (key, inside) in [("s1_0", f64::MIN_POSITIVE), ("s2_0", f64::MIN_POSITIVE), ("qin1", -f64::MIN_POSITIVE), ("qin2", f64::MIN_POSITIVE)] {
+            let mut answer = answer(&window, -40e-15, 0.0, 1e-3);
+            answer.values.insert(key.into(), inside);
+            assert!(read(&answer, window).unwrap().is_ok(), "{key}");
+            answer.values.insert(key.into(), 0.0);
+            assert!(read(&answer, window).is_err(), "{key}");
+        }
+    }
+
+    #[test]
+    fn missing_supply_or_output_reading_fails() {
+        let window = window();
+        for key in ["ie1_vnb", "imin2_vgnd", "u2_0"] {
+            let mut missing = answer(&window, -40e-15, 0.0, 1e-3);
+            missing.values.remove(key);
+            assert!(read(&missing, window).is_err(), "{key}");
+        }
+    }
+
+    #[test]
+    fn stage_meters_count_in_the_agreement_and_read_ground_charge() {
+        let window = window();
+        let nodes = vec!["y".to_string()];
+        let result = read_stages(&staged(&window, 30e-15), window, [[0.0; 4]; 2], &nodes).unwrap().unwrap();
+        let falls = &result.toggles[0];
+
+        // 40 fC from VPWR is 72 fJ on the stage's power meter, 30 fC into VGND is 54 fJ
+        assert!((falls.stages[0].power_energy - 72e-15).abs() < 1e-20);
+        assert!((falls.stages[0].ground_energy - 54e-15).abs() < 1e-20);
+        assert_eq!((falls.stages[0].start_level, falls.stages[0].end_level), (1.8, 0.0));
+        assert!((falls.meter_internal_energy - falls.internal_energy).abs() < 1e-20);
+    }
+
+    #[test]
+    fn missing_stage_reading_fails() {
+        let window = window();
+        let nodes = vec!["y".to_string()];
+        for key in ["yb1_vpwr_s0", "ya2_vgnd_s0", "nb2_0"] {
+            let mut missing = staged(&window, 30e-15);
+            missing.values.remove(key);
+            assert!(read_stages(&missing, window, [[0.0; 4]; 2], &nodes).is_err(), "{key}");
+        }
+    }
+
+    #[test]
+    fn missing_or_disagreeing_meter_reading_fails() {
+        let window = window();
+        let mut missing = answer(&window, -40e-15, 0.0, 1e-3);
+        missing.values.remove("yb1_vpwr");
+        assert!(read(&missing, window).is_err());
+
+        let mut off = answer(&window, -40e-15, 0.0, 1e-3);
+        off.values.insert("yb2_vpwr".into(), 2.0 * off.values["yb2_vpwr"]);
+        let error = format!("{:#}", read(&off, window).unwrap_err());
+        assert!(error.contains("disagree"), "{error}");
+    }
+
+    // ------------------------------------------------------------------------
+    // Levels from the library header
+    // ------------------------------------------------------------------------
+
+    fn header() -> Header {
+        Header::parse(include_str!("../../tests/cases/small_header.lib")).unwrap()
+    }
+
+    fn with_slew_thresholds(rise: (f64, f64), fall: (f64, f64)) -> Result<Levels> {
+        let mut header = header();
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise) = rise;
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall) = fall;
+        Levels::from_header(&header)
+    }
+
+    #[test]
+    fn slew_thresholds_span_at_most_the_whole_swing_and_more_than_none() {
+        let whole = with_slew_thresholds((0.0, 100.0), (0.0, 100.0)).unwrap();
+        assert_eq!(whole.ramp_share, 1.0);
+        assert!(with_slew_thresholds((0.0, 100.1), (0.0, 100.1)).is_err());
+        assert!(with_slew_thresholds((50.0, 50.0), (50.0, 50.0)).is_err());
+        assert!(with_slew_thresholds((50.0, 50.1), (50.0, 50.1)).is_ok());
+        assert!(with_slew_thresholds((80.0, 20.0), (80.0, 20.0)).is_err());
+        assert_eq!(with_slew_thresholds((20.0, 80.0), (20.0, 80.0)).unwrap(), Levels::of_kit_header());
+    }
+
+    #[test]
+    fn rise_and_fall_slew_thresholds_span_the_same_share() {
+        // Shares near 0.6 differ in steps of 2^-53, none of which is exactly 1e-9, so the
+        // cases lie 0.9e-9 and 1.1e-9 apart.
+        for (upper, passes) in [(80.00000009, true), (80.00000011, false)] {
+            assert_eq!(with_slew_thresholds((20.0, 80.0), (20.0, upper)).is_ok(), passes, "fall {upper}");
+            assert_eq!(with_slew_thresholds((20.0, upper), (20.0, 80.0)).is_ok(), passes, "rise {upper}");
+        }
+    }
+
+    #[test]
+    fn slew_derate_must_be_one() {
+        // |derate - 1| moves in steps of 2^-52 above 1 and 2^-53 below, so the steps either
+        // side of 1e-9 are taken: 4503599.6 steps of 2^-52 and 9007199.3 steps of 2^-53.
+        let below = f64::EPSILON / 2.0;
+        for (derate, passes) in [
+            (1.0 + 4_503_599.0 * f64::EPSILON, true),
+            (1.0 + 4_503_600.0 * f64::EPSILON, false),
+            (1.0 - 9_007_199.0 * below, true),
+            (1.0 - 9_007_200.0 * below, false),
+        ] {
+            let mut header = header();
+            header.slew_derate_from_library = derate;
+            assert_eq!(Levels::from_header(&header).is_ok(), passes, "derate {derate}");
+        }
+    }
+}
