@@ -130,7 +130,7 @@ The changes of Sections 2 and 3 (leakage from the DC state, the unmetered disabl
      - clkinv_8 at 1.38 pF and 10 ps: a window cut where the supply current first falls to 1% of its 2.52 mA peak passes the settle rule but leaves 22.1 fJ uncounted, so the rising internal energy reads 30.4 fJ against 52.5 fJ (-42%). The nominal window leaves 0.04 fJ, so only an expected slew that is too small by about two times exposes it.
      - medium
      - Subtract V_dd·C·ΔV_out with the measured output swing instead of C·V_dd², and bound the residual I_end·τ·V_dd below a tenth of the held-out bound. The residual is taken as V_dd·C·|V_end − rail| of each switching output, the load charge still owed, which equals I_end·τ·V_dd for an RC tail and needs no estimate of τ. The settle rule also covers VGND and VNB now.
-     - tests/settle.rs cuts the row's clkinv_8 window where all four supply currents first pass the 1% rule (3.53 ns after the ramp starts) and the residual rule refuses it (19.3 fJ owed against 0.26 fJ). Unit tests in src/measure.rs cover both rules. A slow internal-node drift is still unseen, row measure:settle_rule.
+     - tests/settle.rs cuts the row's clkinv_8 window where all four supply currents first pass the 1% rule (3.53 ns after the ramp starts) and the residual rule refuses it (19.3 fJ owed against 0.26 fJ). Unit tests in src/simulation/measure.rs cover both rules. A slow internal-node drift is still unseen, row measure:settle_rule.
    * - 17
      - C_Z of ebufn_4 is 5.13 fF with A low and 6.37 fF with A high, so the bench capacitor at index 0 would be negative. In the demo design a C_Z counted twice moves report_power by 8%, under a 10% bound.
      - medium
@@ -205,7 +205,7 @@ Revision 3 of the plan changed the surrogate after measurement, and its review r
    * - R3-1
      - A thin-plate spline of the output slew itself undershoots below zero at light loads of clkinv_8 (-74 ps at 10 ps and 7 fF), so the cut-off and coupling terms turn to NaN or a pole.
      - The spline interpolates ln τ_o in (ln τ, ln C), with each log axis scaled to the span of the fit points. A τ_o or energy that is not finite fails the event, and the table refinement fails on a value that is not finite.
-     - tests/surrogate.rs on clkinv_8's nine fit slews (committed case from the project's own run): every light-load grid point within 1.27 of the swept slew. The refinement test of src/tables.rs feeds a NaN.
+     - tests/surrogate.rs on clkinv_8's nine fit slews (committed case from the project's own run): every light-load grid point within 1.27 of the swept slew. The refinement test of src/models/energy_tables.rs feeds a NaN.
    * - R3-2
      - The levenberg-marquardt crate has no bounds, so an unbounded fit can return a negative k or n and reproduce a wrong energy.
      - k is fitted as ln(k/k_start) and n, α and β as their logarithms, from 81 fixed starts.
@@ -213,11 +213,11 @@ Revision 3 of the plan changed the surrogate after measurement, and its review r
    * - R3-3
      - Held-out points at geometric midpoints become table nodes after refinement and then measure nothing.
      - H1 to H3 and S1 to S3 sit at 0.3 and 0.7 of logarithmic intervals. The verify step fails when a held-out point's slew or load equals an index of the written table it is judged on.
-     - tests/held_out.rs moves H3 onto a written index and expects the failure. src/plan.rs tests the fractions of every off-grid point.
+     - tests/held_out.rs moves H3 onto a written index and expects the failure. src/simulation/plan.rs tests the fractions of every off-grid point.
    * - R3-4
      - Forms and placements were judged on the gate's own points.
      - The gate judges the 40 unused grid points and H1 to H3. S1 to S3 choose between the form of Section 5.1 and the stage model per class of events, and the committed file models/forms.txt fixes the choice with its figures. Writing the library fails for an event whose class the file does not name or names with a form that is not built. The form of Section 5.1 was chosen on the 40 grid points of clkinv_8 and xnor2_1 before the selection points existed, so the gate on those two cells is not free of that choice.
-     - reports/tt_025C_1v80/stage_model.md gives both forms at S1 to S3 and at the held-out points, and the choice per class. reports/tt_025C_1v80/held_out.md lists the selection results beside the gated ones. The tests of src/surrogate.rs read the committed forms file and refuse a missing class, a form that is not built and a garbled line.
+     - reports/tt_025C_1v80/stage_model.md gives both forms at S1 to S3 and at the held-out points, and the choice per class. reports/tt_025C_1v80/held_out.md lists the selection results beside the gated ones. The tests of src/models/surrogate.rs read the committed forms file and refuse a missing class, a form that is not built and a garbled line.
    * - R3-5
      - Probes and refinement had no budget, and all corners of every cell do not fit CI.
      - Probes run only for the event that is slowest at the interval's corners, at most two points join each axis, and the run summary counts the probe and refinement transients (122 in the run of the datasheet). The direct runs cost 46 transients per event and are counted in the held-out report.
@@ -237,7 +237,7 @@ Revision 3 of the plan changed the surrogate after measurement, and its review r
    * - R3-9
      - The model integrated rest to rest, while the direct runs stop at the window's end (0.12 fJ on inv_1 at 10 ps and 181 fF, up to about 2.9 fJ at the settle limit).
      - The model is integrated over the window that the bench's rule gives: the input ramp plus five times the larger of the input slew and the model's own largest output slew, plus 0.5 ns. It subtracts the stage's DC supply current at the final state over that window and C·V_dd times the output's move within it, as the direct runs do.
-     - The unit tests of src/stage.rs (closed-form RC discharge, crowbar law); clkinv_8's heaviest-load points in reports/tt_025C_1v80/stage_model.md, within 0.08 of the bound at every held-out point.
+     - The unit tests of src/models/stage.rs (closed-form RC discharge, crowbar law); clkinv_8's heaviest-load points in reports/tt_025C_1v80/stage_model.md, within 0.08 of the bound at every held-out point.
    * - R3-10
      - The held-out results of clkinv_8 and inv_1 are not free of the stage-model choice, which was settled on their 49 grid points.
      - doc/datasheet.md says so for clkinv_8 and inv_1, and also that the DC table's input step (12.5 mV) was chosen on clkinv_8's 49 grid points. The choice per class was made on S1 to S3 of clkinv_8 and xnor2_1.
@@ -279,7 +279,7 @@ Revision 4 of the plan takes the timing tables from the fit and direct runs, add
    * - R4-6
      - Probes on the outer edges and the diagonal only, triggered at the full bound, left misses at light loads in the last slew interval (xnor2_1 B to Y, 37.61 ps written against 41.11 ps at slew index 5.7 and load index 1) and at (5.72, 3.46), 1.12 of the bound.
      - 28 probes on a 7 by 7 grid, a trigger at half the bound, a second round on the new cells, and a probe past the full bound on the final tables leaves its cell out. H4 (5.7, 1.3) joins the held-out points. The cap of added points per axis was changed after measurement (Section 8).
-     - tests/off_grid.rs runs the point (5.72, 3.46) directly and reads the committed library (210.36 ps written against 211.05 ps direct in the run of Section 8, 0.06 of the bound), and a miss must stand on signoff/pending. The held-out timing gate judges H4. The unit tests of src/refine.rs count the 28 probes and test the trigger exactly at half the bound and just past it.
+     - tests/off_grid.rs runs the point (5.72, 3.46) directly and reads the committed library (210.36 ps written against 211.05 ps direct in the run of Section 8, 0.06 of the bound), and a miss must stand on signoff/pending. The held-out timing gate judges H4. The unit tests of src/simulation/refine.rs count the 28 probes and test the trigger exactly at half the bound and just past it.
    * - R4-7
      - Section 10 allowed 15 minutes for the faults, signoff and the nine-run build on ten cells, while two cells already took 12.5 to 14 minutes.
      - CI's time pinned to two cores is given in every closing note, and the ss and ff sample narrows first if a projection passes 50 minutes.

@@ -130,31 +130,45 @@ Nine of the ten series are within the bound at every held-out point under the fo
 
 The stage model's edges were compared with the same direct runs, and no gate reads them yet. On clkinv_8 the worst delay error is 0.10 ps with the input rising and 0.14 ps with it falling at the held-out points, and the worst slew error 3.0% and 2.0%. On xnor2_1's stack-node events the edges are off by up to 51.66 ps (13.0 times the timing bound) and 31.5% in slew, because the stack nodes' charge is attributed to the rail and not to the output's side. In a probe run of this build, attributing the stack nodes' charge to the output instead brought xnor2_1's A when !B delays within about 10 ps of the direct runs on its 49 grid points, with energy errors of the same size (0.64 of the bound at the fit points), but made B when !A overshoot the table at 10 ps and 0.5 fF. The product keeps the plan's rule.
 
-The verify step runs the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3) and H3 (5.3, 5.7), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 46 transients per event, 232 in all with two retries, beside the 246 of the sweeps and the 122 of the timing probes. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H3 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
+The verify step runs the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3), H3 (5.3, 5.7) and H4 (5.7, 1.3), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 47 transients per event, 237 in all with two retries, beside the 246 of the sweeps and the 761 of the timing probes. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H4 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
 
-The figures below come from `make lib` (`ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) of 2026-12-22 and are reported in full in reports/tt_025C_1v80/held_out.md. The worst error of each event as a share of its bound is listed in the following table.
+The figures below come from `make lib` (`ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) of 2026-12-23 (run by `make sample`) and are reported in full in reports/tt_025C_1v80/held_out.md. The worst error of each event as a share of its bound is listed in the following table.
 
-| Cell | Event | Form | Unused grid points | H1 to H3 | S1 to S3 | Written |
+| Cell | Event | Form | Unused grid points | H1 to H4 | S1 to S3 | Written |
 |------|-------|------|--------------------|----------|----------|---------|
 | clkinv_8 | A | stage model | 0.08 at (2,3), input rising | 0.14 at H3 | 0.10 at S2 | yes |
-| xnor2_1 | A when !B | 5.1 | 0.17 at (5,0) | 0.06 at H2 | 0.10 at S3 | yes |
-| xnor2_1 | A when B | 5.1 | 0.28 at (5,6) | 0.16 at H2 | 0.17 at S1 | yes |
+| xnor2_1 | A when !B | 5.1 | 0.17 at (5,0) | 0.11 at H4 | 0.10 at S3 | yes |
+| xnor2_1 | A when B | 5.1 | 0.28 at (5,6) | 0.21 at H4 | 0.17 at S1 | yes |
 | xnor2_1 | B when !A | 5.1 | 0.15 at (0,1) | 0.07 at H2 | 0.08 at S3 | yes |
 | xnor2_1 | B when A | 5.1 | 0.88 at (0,1) | 0.56 at H2 | 0.48 at S3 | yes |
 
 No event missed the gate, so every event's internal_power group is written. xnor2_1's event A when B missed its unused grid points by up to 0.97 of the bound in the previous build and by 0.28 in this one. The sweeps of this build were simulated again after the power meter gained its zero-volt sense source, and the refit moved that event's exponent n from 60.8 to 63.0 (input rising) and from 147.7 to 54.0 (input falling), with a and k unchanged to the printed digits, so the form's steep cut-off is sensitive to small changes in the swept energies. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 from the written table's own numbers, with bilinear arithmetic of its own rather than the product's lookup.
 
-Delay and slew tables are measured on the kit's grid and then refined from probe points. Every timing group is probed at the centres of the intervals on the last slew row, the last load column and the diagonal (18 probes on a 7 by 7 grid), each probe run by the group's event that is slowest at the interval's corners. A probe whose delay or transition misses the bilinear value of the swept table by more than 5% or 2 ps adds its centre to the grid, at most two points per axis and worst first, and every event of the group is then run on the added rows and columns. Of the five timing groups, only clkinv_8's missed, by up to 1.65 of the bound at slew index 6 and load index 2.5, and it gained slew indices 3.5 and 4.5 and load indices 2.5 and 3.5. The probes and added points cost 122 transients, 50 of them on clkinv_8. Before the refinement, clkinv_8's fall_transition missed H2 by 1.03 of the bound.
+Delay and slew tables are measured on the kit's grid and then refined from probe points. Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges at the largest slew and the largest load, 28 probes on a 7 by 7 grid. Each probe is run by the group's event that is slowest at the probe's corners. A probe whose delay or transition differs from the bilinear value of the group's current table by more than half of 5% or 2 ps adds those of its coordinates that are not yet on their axis, worst first, and every event of the group is then run on the added rows and columns. A second round probes the cells that the additions created. Each axis gains at most as many points as the kit's axis has intervals (six), over both rounds. Every probe is then judged again on the final tables, and one that still misses the full bound leaves its cell out of the library, listed in signoff/pending as left-out:CELL with its error.
 
-The held-out timing gate compares the written delay and transition tables with the largest direct value over each group's events at H1 to H3, with a bound of 5% or 2 ps. The worst of each group is listed in the following table.
+The cap of six replaced the cap of three of the plan's revision 4 after measurement, and the change was reviewed as Section 8 of the design review records. With three, clkinv_8 spent its loads on 2.5, 3.5 and 4.5, and the probe at slew index 6 and load index 5.5 still missed by 1.04 of the bound on the final tables (cell_fall 1023.7 ps direct against 970.3 ps interpolated), because at 1.5 ns its delay is concave in load. The figures below come from `make sample` (`ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) of 2026-12-23, reported in full in reports/tt_025C_1v80/summary.md. The refinement of each group is listed in the following table.
 
-| Cell | Arc | Sense | H1 to H3 | S1 to S3 |
+| Cell | Arc | Sense | Probes (round 1 + 2) | Worst probe of round 1 | Added slews | Added loads | Worst probe, final tables | Transients |
+|------|-----|-------|----------------------|------------------------|-------------|-------------|---------------------------|------------|
+| clkinv_8 | A to Y | negative_unate | 28 + 76 | 2.04 at (5.5, 2.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5 to 5.5 (six) | 0.48 at (5.25, 2.75) | 211 |
+| xnor2_1 | A to Y | positive_unate | 28 + 38 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5, 3.5 | 0.27 at (3.5, 3.25) | 105 |
+| xnor2_1 | A to Y | negative_unate | 28 + 64 | 1.17 at (5.5, 0.5) | 4.5, 5.5 | 0.5 to 5.5 (six) | 0.35 at (5.75, 0.25) | 160 |
+| xnor2_1 | B to Y | positive_unate | 28 + 32 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.28 at (3.5, 3.5) | 93 |
+| xnor2_1 | B to Y | negative_unate | 28 + 70 | 2.05 at (5.5, 0.5) | 3.5, 4.5, 5.5, 5.75 | 0.5 to 5.5 (six) | 0.45 at (5.25, 0.25) | 192 |
+
+The probes and added points cost 761 transients, against 122 under the probes of revision 3, which looked only at the last row, the last column and the diagonal and triggered at the full bound. No cell was left out.
+
+The held-out timing gate compares the written delay and transition tables with the largest direct value over each group's events at H1 to H4, with a bound of 5% or 2 ps. The worst of each group is listed in the following table.
+
+| Cell | Arc | Sense | H1 to H4 | S1 to S3 |
 |------|-----|-------|----------|----------|
-| clkinv_8 | A to Y | negative_unate | 0.85 (fall_transition at H3) | 0.41 (cell_fall at S3) |
-| xnor2_1 | A to Y | negative_unate | 0.46 (cell_fall at H3) | 0.69 (cell_fall at S3) |
-| xnor2_1 | A to Y | positive_unate | 0.18 (cell_fall at H2) | 0.34 (cell_rise at S3) |
-| xnor2_1 | B to Y | negative_unate | 0.49 (cell_fall at H3) | 0.80 (cell_fall at S3) |
-| xnor2_1 | B to Y | positive_unate | 0.19 (cell_rise at H2) | 0.32 (cell_rise at S3) |
+| clkinv_8 | A to Y | negative_unate | 0.33 (fall_transition at H2) | 0.41 (cell_fall at S3) |
+| xnor2_1 | A to Y | negative_unate | 0.30 (cell_fall at H4) | 0.22 (cell_fall at S2) |
+| xnor2_1 | A to Y | positive_unate | 0.21 (cell_rise at H4) | 0.32 (cell_rise at S3) |
+| xnor2_1 | B to Y | negative_unate | 0.20 (cell_fall at H4) | 0.49 (rise_transition at S2) |
+| xnor2_1 | B to Y | positive_unate | 0.22 (cell_rise at H4) | 0.32 (cell_rise at S3) |
+
+A fixed case, tests/cases/xnor2_1_off_grid.txt, holds xnor2_1's event B when !A at 1.1919008 ns and 0.0085546 pF (slew index 5.72, load index 3.46), where a direct run of the revision 3 library missed by 1.12 of the bound (199.204 ps written against 211.045 ps direct, cell_fall). The test tests/off_grid.rs runs the point through the characterisation's testbench and toggle order on the kit's subcircuit and reads the committed library. It now gives 210.362 ps written against 211.045 ps direct, 0.06 of the bound. A case that misses must stand in signoff/pending with its measured error, and one that meets its bound must not.
 
 ## 7 Not Built Yet
 
