@@ -284,3 +284,34 @@ Revision 4 of the plan takes the timing tables from the fit and direct runs, add
      - Section 10 allowed 15 minutes for the faults, signoff and the nine-run build on ten cells, while two cells already took 12.5 to 14 minutes.
      - CI's time pinned to two cores is given in every closing note, and the ss and ff sample narrows first if a projection passes 50 minutes.
      - The closing note of each landing.
+
+8 Review of the Refinement Cap
+==============================
+
+Measurement on clkinv_8 and xnor2_1 showed that the cap of three added points per axis of revision 4 could not serve clkinv_8 (Section 6 of the datasheet), so the cap became the number of intervals of the kit's axis, six on a 7 by 7 grid, over both rounds. A reviewer who had no part in the change received the specification, revision 4 of the plan and the changed text of its Sections 6.1 and 10, and read neither the source nor the datasheet. It built its own testbench and replayed the changed rule on 25 by 25 grids of quarter positions for clkinv_8, xnor2_1, a221oi_1 and mux2i_2 at tt and ss_100C_1v60, with eighth positions and the off-grid points on five of them. Its replay reproduced the change's own figures exactly. The faults it showed are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4A-1
+     - A probe run by the one event that is slowest at its corners misses every table in which another event is the largest. In a221oi_1 A1 to Y, the side state B1=1, B2=0 holds the largest cell_rise and B1=B2=0 the largest cell_fall, and at (6, 0.25) the two differ by about 14% (cell_rise 461.5 against 404.8 ps, cell_fall 105.2 against 122.8 ps). As written, 25 probes end past the bound (worst 3.32) and a221oi_1 is left out, and mux2i_2 A0 to Y is left out with 61 (worst 31.6). Judged against the group's largest value, the worst is 0.46 and 0.43.
+     - high
+     - Each probe is run by every event that holds the largest value of one of the four delay and transition tables at one of its corners, an exact tie choosing all, and each table is judged on the largest value that the probe's runs give for it.
+     - The unit tests of src/library/timing.rs take the review's a221oi_1 values at (6, 0.25) in both orders: both events are chosen, the side state with the larger cell_rise alone misses cell_fall by 3.35 of the bound, and both together miss by nothing. A tie chooses both, and a missing corner or a NaN fails. A tt run of a221oi_1 and mux2i_2 comes with the issue that characterises them.
+   * - R4A-2
+     - Section 10's totals and its projection of 45 minutes no longer hold. a221oi_1's C1 group (nine events) costs 104 + 9 × 107 = 1067 transients at tt, so a221oi_1's worker gains 2100 to 2760 transients, and every ss group measured fills both caps (110 probes and 230 transients for clkinv_8), about 990 to 1870 CPU seconds per ss corner against 730.
+     - high
+     - The budget is restated per group from measured counts in the datasheet as cells are added, and CI's cell sample at each corner is chosen under the rule that a projection past 50 minutes narrows the sample first. The run summary counts the fit, direct, probe and refinement transients of every event.
+     - CI's time pinned to two cores in every closing note. Rows unbuilt:cell:a221oi_1, unbuilt:release:ss_corner and unbuilt:release:ff_corner stand until those parts are built and counted.
+   * - R4A-3
+     - "Until an axis holds its cap" can be read as stopping every addition once one axis is full, which gives other tables than the change's own figures.
+     - An axis that holds its cap takes no more points, and the other axis still does.
+     - The unit test of src/simulation/refine.rs in which the slew axis has one place left and a load is still added.
+
+The reviewer found sound that probe and added positions (quarters) never meet H1 to H4 or S1 to S3 (tenths), that the cells split by round-two additions and never probed stay within 0.49 of the bound at tt and 0.77 at ss, that the kit cells never probed reach at most 0.58 after refinement, that six points per axis served every group it measured at tt (worst 0.43 to 0.48) and at ss (0.27 to 0.75, with no spare on a221oi_1's C1), that the nine-run library's selection picks exactly the events that R4A-1 needs, and that the fixed case of xnor2_1 at (5.72, 3.46) reads 0.06 of the bound on its own replay.

@@ -6,6 +6,7 @@ use anyhow::{bail, Context, Result};
 use clap::{ArgAction, Args, Parser, Subcommand};
 use ebbwatt::kit::files::Kit;
 use ebbwatt::library::{cell_run, liberty};
+use ebbwatt::simulation::direct::Role;
 use ebbwatt::simulation::setup::Setup;
 use ebbwatt::verification::written::WrittenLibrary;
 use ebbwatt::verification::{pending, report, stage_report, verify};
@@ -34,7 +35,7 @@ enum Command {
     #[command(args_override_self = true)]
     Merge(Options),
 
-    /// Direct runs, the held-out gates and the library without events that miss
+    /// The gates on characterised cells and the library without events that miss
     #[command(args_override_self = true)]
     Verify(Options),
 
@@ -85,6 +86,10 @@ struct Options {
     /// Pending list that must name every event left out
     #[arg(long, value_name = "FILE")]
     pending: Option<PathBuf>,
+
+    /// Only these events of each cell, as PIN:WHEN (such as B:!A or A:always)
+    #[arg(long, value_name = "PIN:WHEN,...", value_delimiter = ',', action = ArgAction::Set)]
+    events: Vec<String>,
 }
 
 impl Options {
@@ -138,11 +143,11 @@ fn pool(cells: &[String], jobs: usize, what: &str, work: impl Fn(&str) -> Result
     Ok(())
 }
 
-fn characterize_all(setup: &Setup, cells: &[String], jobs: usize) -> Result<()> {
-    pool(cells, jobs, "characterisation", |cell| {
+fn characterize_all(setup: &Setup, options: &Options) -> Result<()> {
+    pool(&options.cells, options.jobs, "characterisation", |cell| {
         eprintln!("ebbwatt: characterising {cell}");
-        let run = cell_run::characterize(setup, cell)?;
-        let transients: usize = run.events.iter().map(|e| e.transients).sum();
+        let run = cell_run::characterize(setup, cell, &options.events)?;
+        let transients: usize = run.event_counts()?.iter().map(|e| e.total().transients).sum();
         Ok(format!("{} events, {transients} transients", run.events.len()))
     })
 }
@@ -174,28 +179,37 @@ fn write_outputs(setup: &Setup, options: &Options, command: &str, left_out: &[ve
     Ok(())
 }
 
-/// Direct runs of every cell and the held-out gates. Events that miss the energy gate are
-/// left out and the library is written again without them, and the rest must then pass.
+/// The gates of every characterised cell: split agreement, retry budget and the held-out
+/// gates. Events that miss the energy gate are left out and the library is written again
+/// without them, and the rest must then pass.
 fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     write_outputs(setup, options, command, &[])?;
-    pool(&options.cells, options.jobs, "direct runs", |cell| {
-        eprintln!("ebbwatt: direct runs of {cell}");
-        let run = verify::run_direct(setup, cell)?;
-        let transients: usize = run.events.iter().map(|e| e.transients).sum();
-        Ok(format!("{transients} direct transients"))
-    })?;
     let mut cell_runs = Vec::new();
     for cell in &options.cells {
         cell_runs.push(cell_run::load_run(setup, cell)?);
     }
+
+    // both netlists at each event's grid centre
+    let mut agreement = Vec::new();
+    for run in &cell_runs {
+        agreement.extend(verify::split_agreement(run)?);
+    }
+    for worst in verify::worst_agreement(&agreement) {
+        eprintln!("ebbwatt: split agreement, largest difference {}", worst.describe());
+    }
+    verify::agreement_gate(&agreement)?;
+
+    let mut counts = Vec::new();
+    for run in &cell_runs {
+        counts.push((run.cell.clone(), run.event_counts()?));
+    }
+    verify::retry_gate(&counts)?;
+
     let left_out_cells = verify::probe_misses(&cell_runs);
     for cell in &left_out_cells {
         eprintln!("ebbwatt: {} left out of the library, {}", cell.key(), cell.describe());
     }
-    let mut runs = Vec::new();
-    for cell in &options.cells {
-        runs.push(verify::load_direct(setup, cell)?);
-    }
+    let runs: Vec<_> = cell_runs.iter().map(|r| r.direct.clone()).collect();
 
     // judge the whole library, then again without the events that missed
     let judge = |left_out: &[verify::LeftOut]| -> Result<(Vec<verify::EnergyError>, Vec<verify::TimingError>)> {
@@ -232,7 +246,7 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     verify::energy_gate(&errors)?;
     eprintln!("ebbwatt: held-out energy gate passed on {} toggles", errors.len());
     verify::timing_gate(&timing)?;
-    let held = timing.iter().filter(|e| e.role == verify::Role::HeldOut).count();
+    let held = timing.iter().filter(|e| e.role == Role::HeldOut).count();
     eprintln!("ebbwatt: held-out timing gate passed on {held} table values");
     Ok(())
 }
@@ -257,10 +271,10 @@ fn run(command: &Command, line: &str) -> Result<()> {
     match command {
         Command::Lib(options) => {
             let setup = setup(options)?;
-            characterize_all(&setup, &options.cells, options.jobs)?;
+            characterize_all(&setup, options)?;
             verify_all(&setup, options, line)
         }
-        Command::Characterize(options) => characterize_all(&setup(options)?, &options.cells, options.jobs),
+        Command::Characterize(options) => characterize_all(&setup(options)?, options),
         Command::Merge(options) => merge(&setup(options)?, options, line),
         Command::Verify(options) => verify_all(&setup(options)?, options, line),
         Command::Pending { file } => print_pending(file),

@@ -3,7 +3,9 @@
 // ============================================================================
 
 use ebbwatt::simulation::measure::{Edge, PointResult, Toggle, Window};
-use ebbwatt::verification::verify::{self, DirectEvent, DirectPoint, DirectRun, Role};
+use ebbwatt::library::cell_run::CellRun;
+use ebbwatt::simulation::direct::{DirectEvent, DirectPoint, DirectRun, Role};
+use ebbwatt::verification::verify;
 use ebbwatt::verification::written::WrittenLibrary;
 
 const FJ: f64 = 1e-15;
@@ -55,6 +57,8 @@ fn run(points: Vec<DirectPoint>) -> DirectRun {
             when: String::new(),
             outputs: vec![("Y".into(), "negative_unate".into())],
             transients: points.len(),
+            centre: point("(3,3)", Role::Grid, 10.0 * FJ, 100.0 * FJ).result,
+            centre_transients: 1,
             points,
         }],
     }
@@ -133,10 +137,11 @@ fn xnor2_1_error_at_h2_by_hand() {
 
     let text = std::fs::read_to_string("build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib")
         .expect("written library (run `make lib` first)");
-    let direct: DirectRun = serde_json::from_str(
-        &std::fs::read_to_string("build/verify/tt_025C_1v80/xnor2_1.json").expect("direct runs (run `make lib` first)"),
+    let run: CellRun = serde_json::from_str(
+        &std::fs::read_to_string("build/cells/tt_025C_1v80/xnor2_1.json").expect("characterised cell (run `make lib` first)"),
     )
     .unwrap();
+    let direct = run.direct;
     let event = direct.events.iter().find(|e| e.pin == "A" && e.when == "B").unwrap();
     let point = event.points.iter().find(|p| p.label == "H2").unwrap();
     let toggle = &point.result.toggles[0];
@@ -172,7 +177,7 @@ fn xnor2_1_error_at_h2_by_hand() {
     println!("H2, input rising: hand {hand:e} J, gate {:e} J, direct {:e} J", error.written, error.direct);
     assert!((error.written - hand).abs() < 1e-6 * hand.abs(), "gate {:e} J, hand {hand:e} J", error.written);
     assert_eq!(error.direct, toggle.internal_energy);
-    let share = (hand - toggle.internal_energy).abs() / (0.05 * toggle.internal_energy.abs()).max(1e-15);
+    let share = (hand - toggle.internal_energy).abs() / (0.05 * toggle.internal_energy.abs()).max(1e-15_f64);
     assert!((error.share() - share).abs() < 1e-6, "{} against {share}", error.share());
 }
 
@@ -232,11 +237,14 @@ fn refinement(shares: &[(f64, f64)]) -> ebbwatt::library::timing::GroupRefinemen
             slew_position: 6.0,
             load_position: index as f64 + 0.5,
             round: 1,
-            event: 0,
+            runs: vec![ebbwatt::library::timing::ProbeEventRun {
+                event: 0,
+                transients: 1,
+                result: point("probe", Role::Grid, 10.0 * FJ, 100.0 * FJ).result,
+            }],
             share,
             final_share,
             worst_table: "cell_fall".into(),
-            result: point("probe", Role::Grid, 10.0 * FJ, 100.0 * FJ).result,
         })
         .collect();
     ebbwatt::library::timing::GroupRefinement {

@@ -5,6 +5,7 @@
 use anyhow::{bail, Context, Result};
 use ebbwatt::kit::files::{Kit, CELL_PREFIX};
 use ebbwatt::simulation::setup::Setup;
+use ebbwatt::simulation::direct;
 use ebbwatt::verification::verify;
 use ebbwatt::verification::written::WrittenLibrary;
 use std::collections::BTreeMap;
@@ -49,7 +50,7 @@ fn run_case(path: &str, library: &Path) -> Result<(f64, f64, String)> {
     let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("off_grid");
     let setup = Setup::new(Kit::open(&pdk_root, "sky130A", "tt_025C_1v80")?, "ngspice", &folder)?;
-    let result = verify::run_direct_point(&setup, cell, pin, when, slew, load, &folder)?;
+    let result = direct::run_direct_point(&setup, cell, pin, when, slew, load, &folder)?;
     let edge = result
         .toggles
         .iter()

@@ -4,15 +4,17 @@
 
 use crate::library::builder::build_model;
 use crate::library::liberty::CellModel;
-use crate::library::timing::{refine_group, GroupRefinement};
+use crate::library::timing::{grid_event, refine_group, GroupRefinement};
 use crate::models::pairs::{self, EventPairs};
 use crate::models::stage_study::{self, EventStudy};
 use crate::models::surrogate_fit::{fit_event, EventSurrogate};
 use crate::simulation::devices::{self, DeviceParameters};
-use crate::simulation::event_bench::{cell_stages, event_bench, sweep_event, EventRun};
+use crate::simulation::direct::{self, DirectRun};
+use crate::simulation::event_bench::{cell_stages, event_bench, run_fit_points, EventRun};
 use crate::simulation::logic;
 use crate::simulation::logic_run::run_logic;
 use crate::simulation::ngspice::Simulator;
+use crate::simulation::plan::FIT_INDICES;
 use crate::simulation::setup::Setup;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
@@ -24,7 +26,11 @@ pub struct CellRun {
     pub operating_points: usize,
     pub simulated_blocks: usize,
     pub reused_blocks: usize,
+    /// The nine fit points of every event, on the split copy
     pub events: Vec<EventRun>,
+    /// The other grid points, the held-out and selection points and the grid centre of every
+    /// event, on the unmodified subcircuit
+    pub direct: DirectRun,
     pub devices: Vec<DeviceParameters>,
     pub pairs: Vec<EventPairs>,
     pub surrogates: Vec<EventSurrogate>,
@@ -34,7 +40,8 @@ pub struct CellRun {
     pub model: CellModel,
 }
 
-pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
+/// Characterises one cell, or only the events that `keys` name where it names any.
+pub fn characterize(setup: &Setup, short_name: &str, keys: &[String]) -> Result<CellRun> {
     let cell = setup.kit.cell(short_name)?;
     let run_dir = setup.run_dir(short_name);
     std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
@@ -42,32 +49,17 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
     let stages = cell_stages(&cell)?;
     let bench = event_bench(setup, &cell, &stages)?;
     let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &bench, &setup.raw_file(short_name))?;
-    let logic_run = run_logic(&mut session, setup, &cell)?;
+    let mut logic_run = run_logic(&mut session, setup, &cell)?;
+    if !keys.is_empty() {
+        logic_run.logic = logic_run.logic.restricted(keys).with_context(|| format!("events of {}", cell.name))?;
+    }
     let mut events = Vec::new();
     for event in &logic_run.logic.events {
-        let run = sweep_event(&mut session, setup, &cell, &stages, &logic_run, event)?;
+        let run = run_fit_points(&mut session, setup, &cell, &stages, &logic_run, event)?;
         let when = logic::when_label(&event.when);
-        eprintln!("ebbwatt: {short_name} event {} when {when}, {} transients", event.pin, run.transients);
+        eprintln!("ebbwatt: {short_name} event {} when {when}, fit points, {} transients", event.pin, run.transients);
         events.push(run);
     }
-    let mut refinements = Vec::new();
-    for group in &logic_run.logic.timing_groups {
-        let refinement = refine_group(&mut session, setup, &cell, &stages, &logic_run, group, &events)
-            .with_context(|| format!("timing probes of {} {} to {}", cell.name, group.pin, group.output))?;
-        let worst = refinement.probes.iter().map(|p| p.share).fold(0.0, f64::max);
-        eprintln!(
-            "ebbwatt: {short_name} timing {} to {} {}, {} probes, worst {worst:.2} of the bound, {} slews and {} loads added, {} transients",
-            group.pin,
-            group.output,
-            group.sense.liberty(),
-            refinement.probes.len(),
-            refinement.added_slews.len(),
-            refinement.added_loads.len(),
-            refinement.transients
-        );
-        refinements.push(refinement);
-    }
-
     let (simulated, reused) = (session.simulated, session.reused);
     session.finish()?;
 
@@ -129,7 +121,51 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
             .with_context(|| format!("surrogate of {} event {} {}", cell.name, run.pin, run.when))?;
         surrogates.push(fitted);
     }
-    let model = build_model(setup, &cell, &logic_run, &events, &surrogates, &refinements, &models)?;
+    // direct runs, whose edges fill the other grid points and whose session runs the probes
+    let (mut direct_session, mut direct_logic) = direct::open_session(setup, &cell, short_name, &logic_run)?;
+    direct_logic.logic = logic_run.logic.clone();
+    let mut direct_events = Vec::new();
+    for (event, fit) in direct_logic.logic.events.iter().zip(&events) {
+        let centre = fit
+            .points
+            .iter()
+            .find(|p| p.slew_index == FIT_INDICES[1] && p.load_index == FIT_INDICES[1])
+            .context("no fit point at the grid centre")?;
+        let run = direct::run_event(&mut direct_session, setup, &cell, &direct_logic, event, centre)?;
+        let when = logic::when_label(&event.when);
+        eprintln!(
+            "ebbwatt: {short_name} event {} when {when}, direct runs, {} transients and {} at the grid centre",
+            event.pin, run.transients, run.centre_transients
+        );
+        direct_events.push(run);
+    }
+    let mut grid_events = Vec::new();
+    for (fit, direct) in events.iter().zip(&direct_events) {
+        grid_events.push(grid_event(fit, direct)?);
+    }
+    let mut refinements = Vec::new();
+    for group in &direct_logic.logic.timing_groups {
+        let refinement = refine_group(&mut direct_session, setup, &cell, &[], &direct_logic, group, &grid_events)
+            .with_context(|| format!("timing probes of {} {} to {}", cell.name, group.pin, group.output))?;
+        let worst = refinement.probes.iter().map(|p| p.share).fold(0.0, f64::max);
+        eprintln!(
+            "ebbwatt: {short_name} timing {} to {} {}, {} probes, worst {worst:.2} of the bound, {} slews and {} loads added, {} transients",
+            group.pin,
+            group.output,
+            group.sense.liberty(),
+            refinement.probes.len(),
+            refinement.added_slews.len(),
+            refinement.added_loads.len(),
+            refinement.transients
+        );
+        refinements.push(refinement);
+    }
+    let simulated = simulated + direct_session.simulated;
+    let reused = reused + direct_session.reused;
+    direct_session.finish()?;
+    let direct = DirectRun { cell: cell.name.clone(), corner: setup.kit.corner.clone(), events: direct_events };
+
+    let model = build_model(setup, &cell, &logic_run, &grid_events, &surrogates, &refinements, &models)?;
     let run = CellRun {
         cell: cell.name.clone(),
         corner: setup.kit.corner.clone(),
@@ -137,6 +173,7 @@ pub fn characterize(setup: &Setup, short_name: &str) -> Result<CellRun> {
         simulated_blocks: simulated,
         reused_blocks: reused,
         events,
+        direct,
         devices: device_parameters,
         pairs: split,
         surrogates,
@@ -156,4 +193,79 @@ pub fn load_run(setup: &Setup, short_name: &str) -> Result<CellRun> {
     let text = std::fs::read_to_string(&file)
         .with_context(|| format!("no characterisation of {short_name}: cannot read {}", file.display()))?;
     serde_json::from_str(&text).with_context(|| format!("cannot read {}", file.display()))
+}
+
+// ----------------------------------------------------------------------------
+// Transients per event
+// ----------------------------------------------------------------------------
+
+/// Transients that one kind of run of an event spent, and the points they gave; every
+/// transient past one per point is a settle retry.
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Spent {
+    pub transients: usize,
+    pub points: usize,
+}
+
+impl Spent {
+    fn add(&mut self, transients: usize, points: usize) {
+        self.transients += transients;
+        self.points += points;
+    }
+
+    pub fn retries(&self) -> usize {
+        self.transients.saturating_sub(self.points)
+    }
+}
+
+/// Transients of one event by kind of run.
+#[derive(Debug, Clone, PartialEq)]
+pub struct EventCount {
+    pub pin: String,
+    pub when: String,
+    pub fit: Spent,
+    pub direct: Spent,
+    pub probes: Spent,
+    pub refinement: Spent,
+}
+
+impl EventCount {
+    pub fn total(&self) -> Spent {
+        let mut total = Spent::default();
+        for part in [self.fit, self.direct, self.probes, self.refinement] {
+            total.add(part.transients, part.points);
+        }
+        total
+    }
+}
+
+impl CellRun {
+    /// Transients of every event: the fit points, the direct runs with the grid centre, and
+    /// the probes and refinement points that the event ran.
+    pub fn event_counts(&self) -> Result<Vec<EventCount>> {
+        if self.events.len() != self.direct.events.len() {
+            anyhow::bail!("{} has {} fit events and {} direct events", self.cell, self.events.len(), self.direct.events.len());
+        }
+        let mut counts = Vec::new();
+        for (index, (fit, direct)) in self.events.iter().zip(&self.direct.events).enumerate() {
+            let mut count = EventCount {
+                pin: fit.pin.clone(),
+                when: fit.when.clone(),
+                fit: Spent { transients: fit.transients, points: fit.points.len() },
+                direct: Spent { transients: direct.transients + direct.centre_transients, points: direct.points.len() + 1 },
+                probes: Spent::default(),
+                refinement: Spent::default(),
+            };
+            for group in &self.refinements {
+                for run in group.probes.iter().flat_map(|p| &p.runs).filter(|r| r.event == index) {
+                    count.probes.add(run.transients, 1);
+                }
+                for point in group.points.iter().filter(|p| p.event == index) {
+                    count.refinement.add(point.transients, 1);
+                }
+            }
+            counts.push(count);
+        }
+        Ok(counts)
+    }
 }

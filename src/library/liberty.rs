@@ -296,8 +296,8 @@ fn write_cell(out: &mut Out, cell: &CellModel) -> Result<()> {
     }
 
     for pin in &cell.inputs {
-        if pin.rise_capacitance <= 0.0 || pin.fall_capacitance <= 0.0 {
-            bail!("{} pin {} has no positive capacitance", cell.name, pin.name);
+        if !(pin.rise_capacitance > 0.0 && pin.fall_capacitance > 0.0 && pin.max_transition > 0.0) {
+            bail!("{} pin {} has no positive capacitance or max_transition", cell.name, pin.name);
         }
         out.open(&format!("pin ({})", quote(&pin.name)));
         out.attribute("direction", "input");

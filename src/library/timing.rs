@@ -5,7 +5,8 @@
 use crate::kit::files::CellKit;
 use crate::kit::grids::Grid;
 use crate::library::liberty::Table;
-use crate::simulation::event_bench::{expected_slew, loads_at_position, CellStages, EventBench, EventRun};
+use crate::simulation::direct::{DirectEvent, Role};
+use crate::simulation::event_bench::{expected_slew, loads_at_position, EventBench, EventRun};
 use crate::simulation::logic;
 use crate::simulation::logic_run::LogicRun;
 use crate::simulation::measure::{self, PointResult};
@@ -20,7 +21,15 @@ use serde::{Deserialize, Serialize};
 // Probe runs
 // ----------------------------------------------------------------------------
 
-/// One probe run: its position, the round that ran it, the event that ran it and its worst
+/// One event's run at a probe position.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct ProbeEventRun {
+    pub event: usize,
+    pub transients: usize,
+    pub result: PointResult,
+}
+
+/// One probe: its position, the round that ran it, the events that ran it and its worst
 /// error as a share of the timing bound, against the tables of its round and against the
 /// final tables.
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -28,11 +37,10 @@ pub struct ProbeRun {
     pub slew_position: f64,
     pub load_position: f64,
     pub round: usize,
-    pub event: usize,
+    pub runs: Vec<ProbeEventRun>,
     pub share: f64,
     pub final_share: f64,
     pub worst_table: String,
-    pub result: PointResult,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -40,6 +48,7 @@ pub struct RefinedPoint {
     pub event: usize,
     pub slew_position: f64,
     pub load_position: f64,
+    pub transients: usize,
     pub result: PointResult,
 }
 
@@ -69,10 +78,30 @@ impl GroupRefinement {
 
 /// One delay or transition value of a timing group at a fractional grid position.
 pub struct Sample<'a> {
-    event: usize,
-    slew_position: f64,
-    load_position: f64,
-    edge: &'a measure::Edge,
+    pub event: usize,
+    pub slew_position: f64,
+    pub load_position: f64,
+    pub edge: &'a measure::Edge,
+}
+
+/// Every grid point of an event for its timing tables: the fit points from the split copy
+/// and the other grid points from the direct runs. Only the edges of the direct runs are
+/// kept, so their energies cannot reach a table.
+pub fn grid_event(fit: &EventRun, direct: &DirectEvent) -> Result<EventRun> {
+    if fit.pin != direct.pin || fit.when != direct.when {
+        bail!("fit runs of {} {} are joined with direct runs of {} {}", fit.pin, fit.when, direct.pin, direct.when);
+    }
+    let mut points = fit.points.clone();
+    for point in direct.points.iter().filter(|p| p.role == Role::Grid) {
+        let mut result = point.result.clone();
+        result.toggles = result.toggles.iter().map(|t| t.edges_only()).collect();
+        if points.iter().any(|p| p.slew_index == result.slew_index && p.load_index == result.load_index) {
+            bail!("grid point ({},{}) of {} {} is both a fit point and a direct point", result.slew_index, result.load_index, fit.pin, fit.when);
+        }
+        points.push(result);
+    }
+    points.sort_by_key(|p| (p.slew_index, p.load_index));
+    Ok(EventRun { points, ..fit.clone() })
 }
 
 /// Timing samples of a group's output from its events' grid points and the refined points.
@@ -164,45 +193,77 @@ fn neighbours(axis: &[f64], position: f64) -> Vec<f64> {
     vec![below, above]
 }
 
-/// Worst error of a probe's edges on `output` against the group's tables, as a share of the
-/// timing bound, and the table that gives it.
-fn probe_share(tables: &[Table; 4], result: &PointResult, output: &str, slew: f64, load: f64, time_scale: f64) -> Result<(f64, String)> {
-    let [cell_rise, cell_fall, rise_transition, fall_transition] = tables;
-    let mut worst = (0.0, String::new());
-    let mut seen = false;
-    for edge in result.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == output) {
-        let pairs = if edge.rising {
-            [(cell_rise, edge.delay, "cell_rise"), (rise_transition, edge.slew, "rise_transition")]
-        } else {
-            [(cell_fall, edge.delay, "cell_fall"), (fall_transition, edge.slew, "fall_transition")]
-        };
-        for (table, value, name) in pairs {
-            let written = crate::kit::interpolate::lookup(&table.slews, &table.loads, &table.values, slew, load)? * time_scale;
-            let share = (written - value).abs() / refine::bound(value);
-            if !share.is_finite() {
-                bail!("{name} at the probe gives no finite error");
+/// Worst error of a probe against the group's tables, as a share of the timing bound, and
+/// the table that gives it. Each table is judged on the largest value that the probe's
+/// runs give for it, as the table holds the largest value over the group's events.
+fn probe_share(tables: &[Table; 4], results: &[&PointResult], output: &str, slew: f64, load: f64, time_scale: f64) -> Result<(f64, String)> {
+    const NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+    let mut largest = [f64::NAN; 4];
+    for edge in results.iter().flat_map(|r| r.toggles.iter()).flat_map(|t| &t.edges).filter(|e| e.output == output) {
+        let (delay, transition) = if edge.rising { (0, 2) } else { (1, 3) };
+        for (slot, value) in [(delay, edge.delay), (transition, edge.slew)] {
+            if !value.is_finite() {
+                bail!("{} at the probe is not a number", NAMES[slot]);
             }
-            if !seen || share > worst.0 {
-                worst = (share, name.to_string());
+            if largest[slot].is_nan() || value > largest[slot] {
+                largest[slot] = value;
             }
-            seen = true;
         }
     }
-    if !seen {
-        bail!("the probe switched no edge of {output}");
+    let mut worst: Option<(f64, String)> = None;
+    for (slot, table) in tables.iter().enumerate() {
+        if largest[slot].is_nan() {
+            continue;
+        }
+        let written = crate::kit::interpolate::lookup(&table.slews, &table.loads, &table.values, slew, load)? * time_scale;
+        let share = (written - largest[slot]).abs() / refine::bound(largest[slot]);
+        if worst.as_ref().is_none_or(|w| share > w.0) {
+            worst = Some((share, NAMES[slot].to_string()));
+        }
     }
-    Ok(worst)
+    worst.with_context(|| format!("the probe switched no edge of {output}"))
 }
 
-/// Runs the probes of one timing group, each by the group's event that is slowest at the
-/// probe's interval corners. A probe past the trigger adds its midpoints, worst first, and
+/// Every event that holds the largest value of one of the four timing quantities at one of
+/// `points`, in event order. An exact tie selects every event that holds it.
+pub fn largest_events(samples: &[Sample], points: &[(f64, f64)]) -> Result<Vec<usize>> {
+    let mut chosen: Vec<usize> = Vec::new();
+    for &(slew_position, load_position) in points {
+        let here: Vec<&Sample> =
+            samples.iter().filter(|s| s.slew_position == slew_position && s.load_position == load_position).collect();
+        if here.is_empty() {
+            bail!("no event has a value at ({slew_position}, {load_position})");
+        }
+        for rising in [true, false] {
+            let quantities: [fn(&measure::Edge) -> f64; 2] = [|e| e.delay, |e| e.slew];
+            for quantity in quantities {
+                let values: Vec<(usize, f64)> =
+                    here.iter().filter(|s| s.edge.rising == rising).map(|s| (s.event, quantity(s.edge))).collect();
+                if let Some((_, bad)) = values.iter().find(|(_, v)| !v.is_finite()) {
+                    bail!("a value at ({slew_position}, {load_position}) is {bad}");
+                }
+                let top = values.iter().map(|(_, v)| *v).fold(f64::NEG_INFINITY, f64::max);
+                for (event, _) in values.iter().filter(|(_, v)| *v == top) {
+                    if !chosen.contains(event) {
+                        chosen.push(*event);
+                    }
+                }
+            }
+        }
+    }
+    chosen.sort_unstable();
+    Ok(chosen)
+}
+
+/// Runs the probes of one timing group, each by every event of the group that holds the
+/// largest value of a delay or transition table at one of the probe's corners. A probe past the trigger adds its midpoints, worst first, and
 /// every event of the group is run on the added rows and columns; the probes of the new
 /// intervals then make a second round. Every probe is judged again on the final tables.
 pub fn refine_group(
     session: &mut Simulator,
     setup: &Setup,
     cell: &CellKit,
-    stages: &CellStages,
+    stage_nodes: &[String],
     logic_run: &LogicRun,
     group: &logic::TimingGroup,
     events: &[EventRun],
@@ -231,40 +292,40 @@ pub fn refine_group(
             }
             let slews_near = neighbours(&slew_positions, probe.slew_position);
             let loads_near = neighbours(&load_positions, probe.load_position);
+            let corners: Vec<(f64, f64)> = slews_near.iter().flat_map(|s| loads_near.iter().map(move |l| (*s, *l))).collect();
             let samples = group_samples(group, events, &points);
-            let at_corners: Vec<&Sample> = samples
-                .iter()
-                .filter(|s| slews_near.contains(&s.slew_position) && loads_near.contains(&s.load_position))
-                .collect();
-            let slowest = |event: usize| at_corners.iter().filter(|s| s.event == event).map(|s| s.edge.delay).fold(0.0, f64::max);
-            let event_index = *group
-                .events
-                .iter()
-                .max_by(|a, b| slowest(**a).total_cmp(&slowest(**b)))
-                .context("timing group has no events")?;
-            let event = &logic_run.logic.events[event_index];
-            let bench = EventBench::new(setup, cell, logic_run, event, &stages.nodes)?;
+            let chosen = largest_events(&samples, &corners)?;
             let slew = plan::axis_value(&grid.slews, probe.slew_position)? * time_scale;
-            let loads = loads_at_position(setup, cell, event, probe.load_position)?;
-            let expected = at_corners.iter().filter(|s| s.event == event_index).map(|s| s.edge.slew).fold(slew, f64::max);
             let indices = (probe.slew_position.floor() as usize, probe.load_position.floor() as usize);
             let label = format!("probe ({}, {})", probe.slew_position, probe.load_position);
-            let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
-            transients += spent;
+            let mut runs = Vec::new();
+            for event_index in chosen {
+                let event = &logic_run.logic.events[event_index];
+                let bench = EventBench::new(setup, cell, logic_run, event, stage_nodes)?;
+                let loads = loads_at_position(setup, cell, event, probe.load_position)?;
+                let expected = samples
+                    .iter()
+                    .filter(|s| s.event == event_index && corners.contains(&(s.slew_position, s.load_position)))
+                    .map(|s| s.edge.slew)
+                    .fold(slew, f64::max);
+                let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
+                transients += spent;
+                runs.push(ProbeEventRun { event: event_index, transients: spent, result });
+            }
 
             let load_lib = plan::axis_value(&grid.loads, probe.load_position)?;
-            let (share, worst_table) = probe_share(&tables, &result, &group.output, slew / time_scale, load_lib, time_scale)
+            let results: Vec<&PointResult> = runs.iter().map(|r| &r.result).collect();
+            let (share, worst_table) = probe_share(&tables, &results, &group.output, slew / time_scale, load_lib, time_scale)
                 .with_context(|| label.clone())?;
             misses.push((refine::Probe { slew_position: probe.slew_position, load_position: probe.load_position }, share));
             probe_runs.push(ProbeRun {
                 slew_position: probe.slew_position,
                 load_position: probe.load_position,
                 round,
-                event: event_index,
+                runs,
                 share,
                 final_share: share,
                 worst_table,
-                result,
             });
         }
         let room = (
@@ -281,7 +342,7 @@ pub fn refine_group(
         // new rows and columns, every event of the group
         for &event_index in &group.events {
             let event = &logic_run.logic.events[event_index];
-            let bench = EventBench::new(setup, cell, logic_run, event, &stages.nodes)?;
+            let bench = EventBench::new(setup, cell, logic_run, event, stage_nodes)?;
             let mut previous: Option<PointResult> = None;
             for &slew_position in &slew_positions {
                 for &load_position in &load_positions {
@@ -296,7 +357,7 @@ pub fn refine_group(
                     let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
                     transients += spent;
                     previous = Some(result.clone());
-                    points.push(RefinedPoint { event: event_index, slew_position, load_position, result });
+                    points.push(RefinedPoint { event: event_index, slew_position, load_position, transients: spent, result });
                 }
             }
         }
@@ -308,9 +369,10 @@ pub fn refine_group(
     let samples = group_samples(group, events, &points);
     let tables = group_tables(setup, grid, &slew_positions, &load_positions, &samples)?;
     for probe in &mut probe_runs {
-        let slew = probe.result.slew / time_scale;
+        let slew = plan::axis_value(&grid.slews, probe.slew_position)?;
         let load = plan::axis_value(&grid.loads, probe.load_position)?;
-        let (share, table) = probe_share(&tables, &probe.result, &group.output, slew, load, time_scale)?;
+        let results: Vec<&PointResult> = probe.runs.iter().map(|r| &r.result).collect();
+        let (share, table) = probe_share(&tables, &results, &group.output, slew, load, time_scale)?;
         probe.final_share = share;
         probe.worst_table = table;
     }
@@ -378,5 +440,162 @@ mod tests {
         assert!(table.check().is_err());
         largest(&mut table, 1, 1, 0.1).unwrap();
         assert!(table.check().is_ok());
+    }
+
+    // ------------------------------------------------------------------------
+    // Events that run a probe
+    // ------------------------------------------------------------------------
+
+    fn edge(rising: bool, delay: f64, slew: f64) -> measure::Edge {
+        measure::Edge { output: "Y".into(), rising, delay, slew }
+    }
+
+    // Two side states of a221oi_1's A1 to Y at (6, 0.25) as measured in the design review:
+    // one holds the larger cell_rise, the other the larger cell_fall.
+    fn a221oi_edges() -> [[measure::Edge; 2]; 2] {
+        [
+            [edge(true, 461.5e-12, 300e-12), edge(false, 105.2e-12, 90e-12)],
+            [edge(true, 404.8e-12, 290e-12), edge(false, 122.8e-12, 80e-12)],
+        ]
+    }
+
+    #[test]
+    fn events_largest_in_different_tables_are_both_chosen_in_both_orders() {
+        let edges = a221oi_edges();
+        for order in [[0, 1], [1, 0]] {
+            let samples: Vec<Sample> = order
+                .iter()
+                .flat_map(|&event| edges[event].iter().map(move |e| Sample { event: event + 3, slew_position: 6.0, load_position: 0.0, edge: e }))
+                .collect();
+            assert_eq!(largest_events(&samples, &[(6.0, 0.0)]).unwrap(), vec![3, 4]);
+        }
+    }
+
+    #[test]
+    fn an_event_largest_nowhere_is_not_chosen_and_a_tie_chooses_both() {
+        let low = [edge(true, 100e-12, 50e-12), edge(false, 100e-12, 50e-12)];
+        let high = [edge(true, 200e-12, 60e-12), edge(false, 200e-12, 60e-12)];
+        let twin = high.clone();
+        let samples = |sets: &[(usize, &[measure::Edge; 2])]| -> Vec<(usize, measure::Edge)> {
+            sets.iter().flat_map(|(event, edges)| edges.iter().map(move |e| (*event, e.clone()))).collect()
+        };
+        let owned = samples(&[(0, &low), (1, &high)]);
+        let list: Vec<Sample> = owned.iter().map(|(event, e)| Sample { event: *event, slew_position: 1.0, load_position: 2.0, edge: e }).collect();
+        assert_eq!(largest_events(&list, &[(1.0, 2.0)]).unwrap(), vec![1]);
+        let owned = samples(&[(0, &low), (1, &high), (2, &twin)]);
+        let list: Vec<Sample> = owned.iter().map(|(event, e)| Sample { event: *event, slew_position: 1.0, load_position: 2.0, edge: e }).collect();
+        assert_eq!(largest_events(&list, &[(1.0, 2.0)]).unwrap(), vec![1, 2]);
+    }
+
+    #[test]
+    fn a_missing_corner_or_a_value_that_is_not_a_number_fails() {
+        let edges = [edge(true, f64::NAN, 50e-12), edge(false, 100e-12, 50e-12)];
+        let list: Vec<Sample> = edges.iter().map(|e| Sample { event: 0, slew_position: 0.0, load_position: 0.0, edge: e }).collect();
+        assert!(largest_events(&list, &[(0.0, 0.0)]).is_err());
+        let good = [edge(true, 60e-12, 50e-12)];
+        let list: Vec<Sample> = good.iter().map(|e| Sample { event: 0, slew_position: 0.0, load_position: 0.0, edge: e }).collect();
+        assert!(largest_events(&list, &[(0.0, 0.5)]).is_err());
+    }
+
+    fn result(edges: &[measure::Edge; 2]) -> PointResult {
+        let toggle = |index: usize| measure::Toggle {
+            input_rising: index == 1,
+            edges: vec![edges[index].clone()],
+            supply_energy: 0.0,
+            leakage_energy: 0.0,
+            load_energy: 0.0,
+            internal_energy: 0.0,
+            meter_internal_energy: 0.0,
+            input_capacitance: 0.0,
+            stages: vec![],
+        };
+        let window = measure::Window { t1: 0.0, t2: 0.0, t3: 0.0, t4: 0.0, end: 0.0, stop: 1.0, step: 0.0 };
+        PointResult { slew_index: 6, load_index: 0, slew: 1.5e-9, loads: vec![], window, toggles: vec![toggle(0), toggle(1)] }
+    }
+
+    #[test]
+    fn each_table_is_judged_on_the_largest_run_of_the_probe() {
+        // flat tables that hold the group's largest values exactly
+        let flat = |value: f64| Table { slews: vec![1.0, 2.0], loads: vec![0.1, 0.2], values: vec![vec![value / 1e-9; 2]; 2] };
+        let tables = [flat(461.5e-12), flat(122.8e-12), flat(300e-12), flat(90e-12)];
+        let edges = a221oi_edges();
+        let both = [result(&edges[0]), result(&edges[1])];
+        for order in [[0, 1], [1, 0]] {
+            let runs = [&both[order[0]], &both[order[1]]];
+            let (share, _) = probe_share(&tables, &runs, "Y", 1.5, 0.15, 1e-9).unwrap();
+            assert!(share < 1e-9, "{share}");
+        }
+
+        // either run alone misses the other table by about 14%
+        let (share, table) = probe_share(&tables, &[&both[0]], "Y", 1.5, 0.15, 1e-9).unwrap();
+        assert_eq!(table, "cell_fall");
+        assert!((share - (122.8 - 105.2) / (0.05 * 105.2)).abs() < 1e-9, "{share}");
+        let (_, table) = probe_share(&tables, &[&both[1]], "Y", 1.5, 0.15, 1e-9).unwrap();
+        assert_eq!(table, "cell_rise");
+        assert!(probe_share(&tables, &[&both[0]], "Z", 1.5, 0.15, 1e-9).is_err());
+    }
+
+    // ------------------------------------------------------------------------
+    // Grid points from the fit runs and the direct runs
+    // ------------------------------------------------------------------------
+
+    fn grid_point(slew_index: usize, load_index: usize, energy: f64) -> PointResult {
+        let mut point = result(&a221oi_edges()[0]);
+        point.slew_index = slew_index;
+        point.load_index = load_index;
+        for toggle in &mut point.toggles {
+            toggle.internal_energy = energy;
+            toggle.supply_energy = energy;
+        }
+        point
+    }
+
+    fn direct_event(energy: f64) -> DirectEvent {
+        let direct = |label: &str, role: Role, slew_index: usize, load_index: usize| crate::simulation::direct::DirectPoint {
+            label: label.into(),
+            role,
+            slew_position: slew_index as f64,
+            load_position: load_index as f64,
+            result: grid_point(slew_index, load_index, energy),
+        };
+        DirectEvent {
+            pin: "A".into(),
+            when: String::new(),
+            outputs: vec![],
+            transients: 2,
+            points: vec![direct("(0,1)", Role::Grid, 0, 1), direct("H1", Role::HeldOut, 1, 1)],
+            centre: grid_point(3, 3, energy),
+            centre_transients: 1,
+        }
+    }
+
+    fn fit_event() -> EventRun {
+        EventRun { pin: "A".into(), when: String::new(), outputs: vec![], transients: 1, points: vec![grid_point(0, 0, 7e-15)] }
+    }
+
+    #[test]
+    fn direct_energies_never_reach_the_grid_points_of_the_tables() {
+        let first = grid_event(&fit_event(), &direct_event(5e-15)).unwrap();
+        let second = grid_event(&fit_event(), &direct_event(50e-15)).unwrap();
+        assert_eq!(first.points.len(), 2, "the fit point and the unused grid point, not H1");
+        for event in [&first, &second] {
+            let direct = event.points.iter().find(|p| p.load_index == 1).unwrap();
+            for toggle in &direct.toggles {
+                assert!(toggle.internal_energy.is_nan() && toggle.supply_energy.is_nan() && toggle.input_capacitance.is_nan());
+                assert_eq!(toggle.edges, a221oi_edges()[0].iter().filter(|e| e.rising != toggle.input_rising).cloned().collect::<Vec<_>>());
+            }
+            assert_eq!(event.points[0].toggles[0].internal_energy, 7e-15, "the fit point keeps its energy");
+        }
+        assert_eq!(format!("{first:?}"), format!("{second:?}"), "a changed direct energy changes nothing");
+    }
+
+    #[test]
+    fn a_direct_point_on_a_fit_point_or_another_event_fails() {
+        let mut clash = direct_event(5e-15);
+        clash.points[0].result.load_index = 0;
+        assert!(grid_event(&fit_event(), &clash).is_err());
+        let mut other = direct_event(5e-15);
+        other.when = "B".into();
+        assert!(grid_event(&fit_event(), &other).is_err());
     }
 }

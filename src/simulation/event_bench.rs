@@ -1,5 +1,5 @@
 // ============================================================================
-// simulation/event_bench.rs : event testbench, its points and the grid sweep
+// simulation/event_bench.rs : event testbench, its points and the fit runs
 // ============================================================================
 
 use crate::kit::files::CellKit;
@@ -57,7 +57,7 @@ pub fn event_bench(setup: &Setup, cell: &CellKit, stages: &CellStages) -> Result
 }
 
 // ----------------------------------------------------------------------------
-// Event sweeps
+// Fit runs
 // ----------------------------------------------------------------------------
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -161,9 +161,22 @@ impl<'a> EventBench<'a> {
         indices: (usize, usize),
         label: &str,
     ) -> Result<(PointResult, usize)> {
+        self.run_point_settling(session, slew, loads, measure::settle_time(expected_slew), indices, label)
+    }
+
+    /// Runs one point with a given first settling time, as `run_point` does.
+    pub fn run_point_settling(
+        &self,
+        session: &mut Simulator,
+        slew: f64,
+        loads: &[(String, f64)],
+        settle: f64,
+        indices: (usize, usize),
+        label: &str,
+    ) -> Result<(PointResult, usize)> {
         let levels = &self.setup.levels;
         let (cell, event) = (self.cell, self.event);
-        let mut settle = measure::settle_time(expected_slew);
+        let mut settle = settle;
         let mut transients = 0;
         loop {
             let window = Window::new(levels, slew, settle);
@@ -210,7 +223,9 @@ pub fn expected_slew(slew: f64, loads: &[(String, f64)], previous: Option<&Point
     }
 }
 
-pub fn sweep_event(
+/// The nine fit points of an event, slew-major so each point sizes its window from the
+/// one before.
+pub fn run_fit_points(
     session: &mut Simulator,
     setup: &Setup,
     cell: &CellKit,
@@ -224,7 +239,7 @@ pub fn sweep_event(
 
     let mut points: Vec<PointResult> = Vec::new();
     let mut transients = 0;
-    for point in plan::sweep(grid.slews.len(), grid.loads.len()) {
+    for point in plan::sweep(grid.slews.len(), grid.loads.len()).into_iter().filter(|p| p.is_fit_point()) {
         let slew = grid.slews[point.slew_index] * time_scale;
         let loads = loads_at(setup, cell, event, point.load_index)?;
         let expected = expected_slew(slew, &loads, points.last());

@@ -89,6 +89,37 @@ impl Sense {
     }
 }
 
+impl Event {
+    /// Name of the event on the command line and in reports, such as "B:!A" or "A:always".
+    pub fn key(&self) -> String {
+        format!("{}:{}", self.pin, when_label(&self.when))
+    }
+}
+
+impl Logic {
+    /// The logic with only the events that `keys` name, and the timing groups that still
+    /// hold one. Fails when a key names no event, so a misspelt key cannot pass unseen.
+    pub fn restricted(&self, keys: &[String]) -> Result<Logic> {
+        if let Some(key) = keys.iter().find(|k| !self.events.iter().any(|e| e.key() == **k)) {
+            let known: Vec<String> = self.events.iter().map(Event::key).collect();
+            bail!("no event {key}; the events are {}", known.join(", "));
+        }
+        let kept: Vec<usize> = (0..self.events.len()).filter(|&i| keys.contains(&self.events[i].key())).collect();
+        let mut restricted = self.clone();
+        restricted.events = kept.iter().map(|&i| self.events[i].clone()).collect();
+        restricted.timing_groups = self
+            .timing_groups
+            .iter()
+            .filter_map(|group| {
+                let events: Vec<usize> =
+                    group.events.iter().filter_map(|old| kept.iter().position(|k| k == old)).collect();
+                (!events.is_empty()).then(|| TimingGroup { events, ..group.clone() })
+            })
+            .collect();
+        Ok(restricted)
+    }
+}
+
 impl Level {
     fn driven(self) -> Option<bool> {
         match self {
@@ -553,6 +584,29 @@ mod tests {
         let mut assignment = logic.events[1].side.clone();
         assignment.push(("A".to_string(), true));
         assert_eq!(vector_of(&logic.inputs, &assignment).unwrap(), 3);
+    }
+
+    #[test]
+    fn restricted_logic_keeps_the_named_events_and_their_groups() {
+        let table = table_from(&["A", "B"], &["Y"], |x| vec![level(x[0] == x[1])]);
+        let logic = analyse(&table).unwrap();
+        let keys: Vec<String> = logic.events.iter().map(Event::key).collect();
+        assert_eq!(keys, vec!["A:!B", "A:B", "B:!A", "B:A"]);
+
+        let kept = logic.restricted(&["B:!A".to_string()]).unwrap();
+        assert_eq!(kept.events.len(), 1);
+        assert_eq!(kept.events[0].key(), "B:!A");
+        assert_eq!(kept.timing_groups.len(), 1);
+        assert_eq!((kept.timing_groups[0].pin.as_str(), kept.timing_groups[0].sense), ("B", Sense::Negative));
+        assert_eq!(kept.timing_groups[0].events, vec![0]);
+
+        // a group keeps the new index of every event it still holds
+        let two = logic.restricted(&["B:A".to_string(), "A:!B".to_string()]).unwrap();
+        assert_eq!(two.events.iter().map(Event::key).collect::<Vec<_>>(), vec!["A:!B", "B:A"]);
+        assert!(two.timing_groups.iter().all(|g| g.events.len() == 1 && two.events[g.events[0]].pin == g.pin));
+
+        let error = logic.restricted(&["B:!A".to_string(), "C:always".to_string()]).unwrap_err().to_string();
+        assert!(error.contains("no event C:always") && error.contains("A:!B"), "{error}");
     }
 
     #[test]

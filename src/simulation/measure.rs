@@ -188,6 +188,24 @@ pub struct Toggle {
     pub stages: Vec<StageReading>,
 }
 
+impl Toggle {
+    /// The toggle's edges alone, with every energy and charge set to NaN, so that a value
+    /// taken from it by mistake fails the first check that reads it.
+    pub fn edges_only(&self) -> Toggle {
+        Toggle {
+            input_rising: self.input_rising,
+            edges: self.edges.clone(),
+            supply_energy: f64::NAN,
+            leakage_energy: f64::NAN,
+            load_energy: f64::NAN,
+            internal_energy: f64::NAN,
+            meter_internal_energy: f64::NAN,
+            input_capacitance: f64::NAN,
+            stages: Vec::new(),
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct PointResult {
     pub slew_index: usize,

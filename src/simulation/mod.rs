@@ -4,6 +4,7 @@
 
 pub mod deck;
 pub mod devices;
+pub mod direct;
 pub mod event_bench;
 pub mod logic;
 pub mod logic_run;

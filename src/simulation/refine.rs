@@ -220,7 +220,9 @@ mod tests {
         let (new_slews, new_loads) = additions(&misses, &slews, &kit_axis(7), (1, 6)).unwrap();
         assert_eq!(new_slews, vec![5.75], "one slot left, taken by the worse probe");
         assert_eq!(new_loads, vec![1.5]);
-        assert_eq!(additions(&misses, &slews, &kit_axis(7), (0, 6)).unwrap().0, Vec::<f64>::new());
+        let (full_slews, still_loads) = additions(&misses, &slews, &kit_axis(7), (0, 6)).unwrap();
+        assert!(full_slews.is_empty());
+        assert_eq!(still_loads, vec![1.5], "a full slew axis does not stop the load axis");
     }
 
     #[test]

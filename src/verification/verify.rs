@@ -1,171 +1,13 @@
 // ============================================================================
-// verification/verify.rs : direct runs of the kit's subcircuit and the held-out gates
+// verification/verify.rs : held-out, split agreement and retry gates
 // ============================================================================
 
-use crate::kit::files::CellKit;
-use crate::library::cell_run::CellRun;
+use crate::library::cell_run::{CellRun, EventCount};
 use crate::library::timing::GroupRefinement;
-use crate::simulation::deck::{self, BenchSpec};
-use crate::simulation::event_bench::{self, EventBench};
-use crate::simulation::logic_run::run_logic;
+use crate::simulation::direct::{DirectRun, Role};
 use crate::simulation::measure::{energy_bound, PointResult};
-use crate::simulation::ngspice::Simulator;
-use crate::simulation::plan::{self, OffGridPoint};
-use crate::simulation::setup::Setup;
 use crate::verification::written::WrittenLibrary;
 use anyhow::{bail, Context, Result};
-use serde::{Deserialize, Serialize};
-use std::path::PathBuf;
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
-pub enum Role {
-    /// A grid point that no fit uses
-    Grid,
-    HeldOut,
-    Selection,
-}
-
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct DirectPoint {
-    pub label: String,
-    pub role: Role,
-    pub slew_position: f64,
-    pub load_position: f64,
-    pub result: PointResult,
-}
-
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct DirectEvent {
-    pub pin: String,
-    pub when: String,
-    /// Output and Liberty timing sense of every output that the event switches
-    pub outputs: Vec<(String, String)>,
-    pub transients: usize,
-    pub points: Vec<DirectPoint>,
-}
-
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct DirectRun {
-    pub cell: String,
-    pub corner: String,
-    pub events: Vec<DirectEvent>,
-}
-
-// ----------------------------------------------------------------------------
-// Points
-// ----------------------------------------------------------------------------
-
-/// Label, role and fractional position of every direct point of a grid, ordered by slew
-/// and then load so each point can size its window from the one before.
-pub fn direct_points(slews: usize, loads: usize) -> Vec<(String, Role, f64, f64)> {
-    let mut points: Vec<(String, Role, f64, f64)> = plan::sweep(slews, loads)
-        .into_iter()
-        .filter(|p| !p.is_fit_point())
-        .map(|p| (p.label(), Role::Grid, p.slew_index as f64, p.load_index as f64))
-        .collect();
-    let off_grid = |list: &[OffGridPoint], role: Role| -> Vec<(String, Role, f64, f64)> {
-        list.iter().map(|p| (p.name.to_string(), role, p.slew_position, p.load_position)).collect()
-    };
-    points.extend(off_grid(&plan::HELD_OUT, Role::HeldOut));
-    points.extend(off_grid(&plan::SELECTION, Role::Selection));
-    points.sort_by(|a, b| a.2.total_cmp(&b.2).then(a.3.total_cmp(&b.3)));
-    points
-}
-
-// ----------------------------------------------------------------------------
-// Direct runs
-// ----------------------------------------------------------------------------
-
-pub fn direct_file(setup: &Setup, cell: &str) -> PathBuf {
-    setup.build.join("verify").join(&setup.kit.corner).join(format!("{cell}.json"))
-}
-
-/// Testbench of the kit's subcircuit as it is, with no stage split and no stage meters.
-fn direct_bench(setup: &Setup, cell: &CellKit) -> Result<String> {
-    deck::event_bench(&BenchSpec {
-        kit: &setup.kit,
-        cell,
-        inputs: &cell.input_pins,
-        outputs: &cell.output_pins,
-        vdd: setup.levels.vdd,
-        temperature: setup.header.nom_temperature,
-        stages: &[],
-    })
-}
-
-pub fn run_direct(setup: &Setup, short_name: &str) -> Result<DirectRun> {
-    let cell = setup.kit.cell(short_name)?;
-    let time_scale = setup.header.time_scale()?;
-    let run_dir = setup.run_dir(short_name).join("direct");
-    let raw = setup.build.join("raw").join(&setup.kit.corner).join(format!("{short_name}.direct.json"));
-    let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &direct_bench(setup, &cell)?, &raw)?;
-    let logic_run = run_logic(&mut session, setup, &cell)?;
-
-    let mut events = Vec::new();
-    for event in &logic_run.logic.events {
-        let grid = event_bench::event_grid(&cell, event)?;
-        let bench = EventBench::new(setup, &cell, &logic_run, event, &[])?;
-        let mut points: Vec<DirectPoint> = Vec::new();
-        let mut transients = 0;
-        for (label, role, slew_position, load_position) in direct_points(grid.slews.len(), grid.loads.len()) {
-            let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
-            let loads = event_bench::loads_at_position(setup, &cell, event, load_position)?;
-            let previous = points.last().map(|p| &p.result);
-            let expected = event_bench::expected_slew(slew, &loads, previous);
-            let indices = (slew_position.floor() as usize, load_position.floor() as usize);
-            let (result, spent) = bench.run_point(&mut session, slew, &loads, expected, indices, &format!("direct point {label}"))?;
-            transients += spent;
-            points.push(DirectPoint { label, role, slew_position, load_position, result });
-        }
-        let when = crate::simulation::logic::when_label(&event.when);
-        eprintln!("ebbwatt: {short_name} direct runs of event {} when {when}, {transients} transients", event.pin);
-        events.push(DirectEvent {
-            pin: event.pin.clone(),
-            when: event.when.clone(),
-            outputs: event.outputs.iter().map(|(o, s)| (o.clone(), s.liberty().to_string())).collect(),
-            transients,
-            points,
-        });
-    }
-    session.finish()?;
-
-    let run = DirectRun { cell: cell.name.clone(), corner: setup.kit.corner.clone(), events };
-    let file = direct_file(setup, short_name);
-    std::fs::create_dir_all(file.parent().expect("direct file has a folder"))?;
-    std::fs::write(&file, serde_json::to_string_pretty(&run)?).with_context(|| format!("cannot write {}", file.display()))?;
-    Ok(run)
-}
-
-/// One direct run of an event at any slew and load (in seconds and farads), in the
-/// testbench and toggle order of the characterisation, on the kit's subcircuit as it is.
-/// `when` is the event's label, such as "!A" or "always".
-pub fn run_direct_point(setup: &Setup, short_name: &str, pin: &str, when: &str, slew: f64, load: f64, folder: &std::path::Path) -> Result<PointResult> {
-    let cell = setup.kit.cell(short_name)?;
-    let raw = folder.join(format!("{short_name}.raw.json"));
-    let mut session = Simulator::new(&setup.ngspice, folder, "event_tran.sp", &direct_bench(setup, &cell)?, &raw)?;
-    let logic_run = run_logic(&mut session, setup, &cell)?;
-    let event = logic_run
-        .logic
-        .events
-        .iter()
-        .find(|e| e.pin == pin && crate::simulation::logic::when_label(&e.when) == when)
-        .with_context(|| format!("{} has no event on {pin} when {when}", cell.name))?;
-    let bench = EventBench::new(setup, &cell, &logic_run, event, &[])?;
-    let loads: Vec<(String, f64)> = event.outputs.iter().map(|(output, _)| (output.clone(), load)).collect();
-    if cell.output_pins.len() != loads.len() {
-        bail!("{} event on {pin} does not switch every output, so one load cannot serve it", cell.name);
-    }
-    let (result, _) = bench.run_point(&mut session, slew, &loads, slew, (0, 0), "direct point")?;
-    session.finish()?;
-    Ok(result)
-}
-
-pub fn load_direct(setup: &Setup, short_name: &str) -> Result<DirectRun> {
-    let file = direct_file(setup, short_name);
-    let text = std::fs::read_to_string(&file)
-        .with_context(|| format!("no direct runs of {short_name}: cannot read {}", file.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("cannot read {}", file.display()))
-}
 
 // ----------------------------------------------------------------------------
 // Held-out energy
@@ -616,4 +458,167 @@ mod tests {
             assert!(timing_gate(&[timing(Role::HeldOut, past, direct)]).is_err(), "{past:e} against {direct:e}");
         }
     }
+}
+
+// ----------------------------------------------------------------------------
+// Split agreement
+// ----------------------------------------------------------------------------
+
+// The split copy and the kit's subcircuit must agree within 0.1%, or 0.05 ps and 0.05 fJ
+pub const AGREEMENT_SHARE: f64 = 1e-3;
+pub const AGREEMENT_TIME_FLOOR: f64 = 0.05e-12;
+pub const AGREEMENT_ENERGY_FLOOR: f64 = 0.05e-15;
+
+/// One delay, slew or internal energy of an event's grid centre on both netlists.
+#[derive(Debug, Clone, PartialEq)]
+pub struct AgreementError {
+    pub cell: String,
+    pub pin: String,
+    pub when: String,
+    pub quantity: String,
+    pub split: f64,
+    pub unmodified: f64,
+    pub bound: f64,
+}
+
+impl AgreementError {
+    pub fn share(&self) -> f64 {
+        (self.split - self.unmodified).abs() / self.bound
+    }
+
+    pub fn describe(&self) -> String {
+        let (scale, unit) = if self.quantity.ends_with("energy") { (1e15, "fJ") } else { (1e12, "ps") };
+        format!(
+            "{} event {} when {}, {}: split copy {:.4} {unit}, kit subcircuit {:.4} {unit}, {:.2} of the bound",
+            self.cell,
+            self.pin,
+            crate::simulation::logic::when_label(&self.when),
+            self.quantity,
+            self.split * scale,
+            self.unmodified * scale,
+            self.share()
+        )
+    }
+}
+
+/// Delay, slew and internal energy of every toggle of one point on the split copy against
+/// the same point on the unmodified subcircuit.
+pub fn agreement_errors(cell: &str, pin: &str, when: &str, split: &PointResult, unmodified: &PointResult) -> Result<Vec<AgreementError>> {
+    if split.toggles.len() != unmodified.toggles.len() {
+        bail!("{cell} event {pin} {when}: the two netlists give {} and {} toggles", split.toggles.len(), unmodified.toggles.len());
+    }
+    let mut errors = Vec::new();
+    let mut push = |quantity: String, split: f64, unmodified: f64, floor: f64| -> Result<()> {
+        if !split.is_finite() || !unmodified.is_finite() {
+            bail!("{cell} event {pin} {when}: {quantity} is not a number on one netlist");
+        }
+        let bound = (AGREEMENT_SHARE * split.abs().max(unmodified.abs())).max(floor);
+        errors.push(AgreementError { cell: cell.into(), pin: pin.into(), when: when.into(), quantity, split, unmodified, bound });
+        Ok(())
+    };
+    for (ours, theirs) in split.toggles.iter().zip(&unmodified.toggles) {
+        let input = if ours.input_rising { "input rising" } else { "input falling" };
+        if ours.input_rising != theirs.input_rising || ours.edges.len() != theirs.edges.len() {
+            bail!("{cell} event {pin} {when}, {input}: the two netlists switch different edges");
+        }
+        for edge in &ours.edges {
+            let other = theirs
+                .edges
+                .iter()
+                .find(|e| e.output == edge.output && e.rising == edge.rising)
+                .with_context(|| format!("{cell} event {pin} {when}, {input}: {} switches on one netlist only", edge.output))?;
+            let sense = if edge.rising { "rise" } else { "fall" };
+            push(format!("{input}, {} {sense} delay", edge.output), edge.delay, other.delay, AGREEMENT_TIME_FLOOR)?;
+            push(format!("{input}, {} {sense} slew", edge.output), edge.slew, other.slew, AGREEMENT_TIME_FLOOR)?;
+        }
+        push(format!("{input}, internal energy"), ours.internal_energy, theirs.internal_energy, AGREEMENT_ENERGY_FLOOR)?;
+    }
+    Ok(errors)
+}
+
+/// The grid centre of every event of a cell on both netlists.
+pub fn split_agreement(run: &CellRun) -> Result<Vec<AgreementError>> {
+    if run.events.len() != run.direct.events.len() {
+        bail!("{} has {} fit events and {} direct events", run.cell, run.events.len(), run.direct.events.len());
+    }
+    let centre = crate::simulation::plan::FIT_INDICES[1];
+    let mut errors = Vec::new();
+    for (fit, direct) in run.events.iter().zip(&run.direct.events) {
+        if fit.pin != direct.pin || fit.when != direct.when {
+            bail!("{}: fit event {} {} meets direct event {} {}", run.cell, fit.pin, fit.when, direct.pin, direct.when);
+        }
+        let split = fit
+            .points
+            .iter()
+            .find(|p| p.slew_index == centre && p.load_index == centre)
+            .with_context(|| format!("{} event {} {} has no fit point at the grid centre", run.cell, fit.pin, fit.when))?;
+        errors.extend(agreement_errors(&run.cell, &fit.pin, &fit.when, split, &direct.centre)?);
+    }
+    Ok(errors)
+}
+
+/// The largest share of each cell, in the order the cells first appear.
+pub fn worst_agreement(errors: &[AgreementError]) -> Vec<AgreementError> {
+    let mut worst: Vec<AgreementError> = Vec::new();
+    for error in errors {
+        match worst.iter_mut().find(|w| w.cell == error.cell) {
+            Some(slot) if error.share() > slot.share() => *slot = error.clone(),
+            Some(_) => {}
+            None => worst.push(error.clone()),
+        }
+    }
+    worst
+}
+
+/// Fails when any value of the two netlists differs by more than its bound.
+pub fn agreement_gate(errors: &[AgreementError]) -> Result<()> {
+    if errors.is_empty() {
+        bail!("the split agreement gate has no values to judge");
+    }
+    let misses: Vec<String> = errors.iter().filter(|e| !(e.share() <= 1.0)).map(|e| e.describe()).collect();
+    if !misses.is_empty() {
+        bail!("split agreement gate missed:\n{}", misses.join("\n"));
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Retry budget
+// ----------------------------------------------------------------------------
+
+// A run may spend at most one settle retry per this many transients
+pub const TRANSIENTS_PER_RETRY: usize = 50;
+
+/// Fails when the retries of a run pass one per fifty transients, naming every event that
+/// retried. `counts` holds each cell with the transients of its events.
+pub fn retry_gate(counts: &[(String, Vec<EventCount>)]) -> Result<()> {
+    let mut transients = 0;
+    let mut retries = 0;
+    let mut named = Vec::new();
+    for (cell, events) in counts {
+        for event in events {
+            let total = event.total();
+            transients += total.transients;
+            retries += total.retries();
+            if total.retries() > 0 {
+                named.push(format!(
+                    "{cell} event {} when {}: {} retries in {} transients",
+                    event.pin,
+                    crate::simulation::logic::when_label(&event.when),
+                    total.retries(),
+                    total.transients
+                ));
+            }
+        }
+    }
+    if transients == 0 {
+        bail!("the retry budget has no transients to judge");
+    }
+    if retries * TRANSIENTS_PER_RETRY > transients {
+        bail!(
+            "the run spent {retries} settle retries in {transients} transients, more than one per {TRANSIENTS_PER_RETRY}:\n{}",
+            named.join("\n")
+        );
+    }
+    Ok(())
 }

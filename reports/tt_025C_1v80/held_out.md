@@ -21,10 +21,10 @@ The written rise_power and fall_power tables are read back, interpolated as Open
 | Cell | Event pin | when | Unused grid points | H1 to H4 | S1 to S3 |
 |------|-----------|------|--------------------|----------|----------|
 | sky130_fd_sc_hd__clkinv_8 | A | - | 0.08 at (2,3), input rising (-22.644 against -22.730 fJ) | 0.14 at H3, input rising (-19.406 against -19.263 fJ) | 0.10 at S2, input rising (-26.725 against -26.866 fJ) |
-| sky130_fd_sc_hd__xnor2_1 | A | !B | 0.17 at (5,0), input falling (11.324 against 11.151 fJ) | 0.11 at H4, input falling (11.608 against 11.499 fJ) | 0.10 at S3, input rising (-1.054 against -1.158 fJ) |
-| sky130_fd_sc_hd__xnor2_1 | A | B | 0.28 at (5,6), input rising (0.935 against 1.218 fJ) | 0.21 at H4, input rising (1.091 against 0.883 fJ) | 0.17 at S1, input rising (1.180 against 1.348 fJ) |
-| sky130_fd_sc_hd__xnor2_1 | B | !A | 0.15 at (0,1), input rising (-1.653 against -1.804 fJ) | 0.07 at H2, input rising (-1.870 against -1.799 fJ) | 0.08 at S3, input rising (-2.194 against -2.273 fJ) |
-| sky130_fd_sc_hd__xnor2_1 | B | A | 0.88 at (0,1), input falling (13.215 against 14.098 fJ) | 0.56 at H2, input falling (13.261 against 12.696 fJ) | 0.48 at S3, input falling (13.909 against 13.428 fJ) |
+| sky130_fd_sc_hd__xnor2_1 | A | !B | 0.18 at (5,0), input falling (11.335 against 11.151 fJ) | 0.12 at H4, input falling (11.616 against 11.499 fJ) | 0.13 at S1, input falling (11.501 against 11.369 fJ) |
+| sky130_fd_sc_hd__xnor2_1 | A | B | 0.97 at (5,6), input falling (15.919 against 16.885 fJ) | 0.46 at H3, input falling (16.641 against 17.104 fJ) | 0.17 at S1, input rising (1.176 against 1.348 fJ) |
+| sky130_fd_sc_hd__xnor2_1 | B | !A | 0.17 at (0,1), input rising (-1.637 against -1.804 fJ) | 0.06 at H4, input rising (-1.860 against -1.923 fJ) | 0.09 at S3, input rising (-2.180 against -2.273 fJ) |
+| sky130_fd_sc_hd__xnor2_1 | B | A | 0.87 at (0,1), input falling (13.226 against 14.098 fJ) | 0.57 at H2, input falling (13.269 against 12.696 fJ) | 0.49 at S3, input falling (13.913 against 13.428 fJ) |
 
 No event missed the gate, so every event's internal_power group is written.
 
@@ -33,15 +33,15 @@ Held-out energy error of every toggle, as a share of its bound
 ```
 range (share of bound)  count
 [0.0, 0.1)                322  ########################################
-[0.1, 0.2)                 71  #########
-[0.2, 0.3)                 20  ##
-[0.3, 0.4)                  9  #
-[0.4, 0.5)                  3  #
+[0.1, 0.2)                 69  #########
+[0.2, 0.3)                 19  ##
+[0.3, 0.4)                  8  #
+[0.4, 0.5)                  6  #
 [0.5, 0.6)                  6  #
 [0.6, 0.7)                  4  #
 [0.7, 0.8)                  1  #
 [0.8, 0.9)                  4  #
-[0.9, 1.0)                  0
+[0.9, 1.0)                  1  #
 ----------------------  bound 1.0
 [1.0, 1.1)                  0
 [1.1, 1.2)                  0

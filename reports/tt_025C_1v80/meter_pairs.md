@@ -19,11 +19,11 @@ The share is the short-circuit part over the internal energy, each summed over t
 
 | Cell | Event pin | when | Slowest, lightest | Slowest, heaviest | Centre |
 |------|-----------|------|-------------------|-------------------|--------|
-| sky130_fd_sc_hd__clkinv_8 | A | - | 65.8% | -14.0% | -46.1% |
+| sky130_fd_sc_hd__clkinv_8 | A | - | 65.8% | -13.9% | -45.9% |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | 4.8% | -4.2% | -5.9% |
-| sky130_fd_sc_hd__xnor2_1 | A | B | 11.3% | 10.6% | -6.8% |
-| sky130_fd_sc_hd__xnor2_1 | B | !A | 18.5% | -4.4% | -10.4% |
-| sky130_fd_sc_hd__xnor2_1 | B | A | 10.4% | 18.5% | -9.2% |
+| sky130_fd_sc_hd__xnor2_1 | A | B | 11.3% | 10.6% | -7.0% |
+| sky130_fd_sc_hd__xnor2_1 | B | !A | 18.5% | -4.4% | -10.2% |
+| sky130_fd_sc_hd__xnor2_1 | B | A | 10.4% | 18.5% | -9.1% |
 
 ## 3 Stages against the crowbar law
 

@@ -9,15 +9,15 @@ Each toggle series is compared with the direct runs of the kit's subcircuit unde
 | Cell | Event | Input | Class | In use | S1 to S3, 5.1 | S1 to S3, stage | Held-out, 5.1 | Held-out, stage |
 |------|-------|-------|-------|--------|---------------|-----------------|---------------|-----------------|
 | sky130_fd_sc_hd__clkinv_8 | A when always | rising | single-node | stage-model | 0.70 at S1 | 0.07 at S2 | 1.47 at (6,1) | 0.08 at (2,3) |
-| sky130_fd_sc_hd__clkinv_8 | A when always | falling | single-node | stage-model | 0.03 at S2 | 0.01 at S2 | 0.39 at H4 | 0.03 at (2,3) |
-| sky130_fd_sc_hd__xnor2_1 | A when !B | rising | stack-node | crowbar-coupling | 0.09 at S3 | 0.23 at S2 | 0.15 at (5,0) | 0.55 at (5,0) |
-| sky130_fd_sc_hd__xnor2_1 | A when !B | falling | stack-node | crowbar-coupling | 0.09 at S1 | 0.33 at S2 | 0.17 at (5,0) | 0.52 at (5,0) |
-| sky130_fd_sc_hd__xnor2_1 | A when B | rising | multi-stage | crowbar-coupling | 0.16 at S1 | failed at all 3 | 0.28 at (5,6) | failed at all 44 |
-| sky130_fd_sc_hd__xnor2_1 | A when B | falling | multi-stage | crowbar-coupling | 0.15 at S2 | failed at all 3 | 0.25 at (3,4) | failed at all 44 |
-| sky130_fd_sc_hd__xnor2_1 | B when !A | rising | stack-node | crowbar-coupling | 0.06 at S1 | 0.15 at S2 | 0.15 at (0,1) | 0.36 at (5,0) |
-| sky130_fd_sc_hd__xnor2_1 | B when !A | falling | stack-node | crowbar-coupling | 0.05 at S1 | 0.31 at S2 | 0.08 at (5,6) | 0.35 at (4,0) |
+| sky130_fd_sc_hd__clkinv_8 | A when always | falling | single-node | stage-model | 0.04 at S2 | 0.02 at S2 | 0.39 at H4 | 0.03 at (2,3) |
+| sky130_fd_sc_hd__xnor2_1 | A when !B | rising | stack-node | crowbar-coupling | 0.10 at S3 | 0.24 at S2 | 0.13 at (5,0) | 0.56 at (5,0) |
+| sky130_fd_sc_hd__xnor2_1 | A when !B | falling | stack-node | crowbar-coupling | 0.12 at S1 | 0.36 at S2 | 0.18 at (5,0) | 0.54 at (5,0) |
+| sky130_fd_sc_hd__xnor2_1 | A when B | rising | multi-stage | crowbar-coupling | 0.17 at S1 | failed at all 3 | 0.28 at (5,0) | failed at all 44 |
+| sky130_fd_sc_hd__xnor2_1 | A when B | falling | multi-stage | crowbar-coupling | 0.14 at S2 | failed at all 3 | 0.97 at (5,6) | failed at all 44 |
+| sky130_fd_sc_hd__xnor2_1 | B when !A | rising | stack-node | crowbar-coupling | 0.08 at S1 | 0.16 at S2 | 0.17 at (0,1) | 0.37 at (5,0) |
+| sky130_fd_sc_hd__xnor2_1 | B when !A | falling | stack-node | crowbar-coupling | 0.07 at S1 | 0.32 at S2 | 0.05 at (5,6) | 0.36 at (4,0) |
 | sky130_fd_sc_hd__xnor2_1 | B when A | rising | multi-stage | crowbar-coupling | 0.19 at S1 | 0.65 at S3 | 0.93 at H3 | 0.66 at (4,2) |
-| sky130_fd_sc_hd__xnor2_1 | B when A | falling | multi-stage | crowbar-coupling | 0.51 at S3 | 0.50 at S3 | 0.88 at (0,1) | 1.19 at (4,6) |
+| sky130_fd_sc_hd__xnor2_1 | B when A | falling | multi-stage | crowbar-coupling | 0.52 at S3 | 0.51 at S3 | 0.87 at (0,1) | 1.20 at (4,6) |
 
 Series within the bound at every held-out point: 9 of 10 under the form of Section 5.1, 7 of 10 under the stage model.
 
@@ -28,8 +28,8 @@ The worst share at S1 to S3 over every series of the class. A form that could no
 | Class | 5.1 | Stage model | Better on S1 to S3 | In use |
 |-------|-----|-------------|--------------------|--------|
 | single-node | 0.70 | 0.07 | stage-model | stage-model |
-| stack-node | 0.09 | 0.33 | crowbar-coupling | crowbar-coupling |
-| multi-stage | 0.51 | inf | crowbar-coupling | crowbar-coupling |
+| stack-node | 0.12 | 0.36 | crowbar-coupling | crowbar-coupling |
+| multi-stage | 0.52 | inf | crowbar-coupling | crowbar-coupling |
 
 ## 3 The stage model's edges
 
@@ -54,9 +54,9 @@ One DC simulation per event and the eight transients at slew and load indices {0
 
 | Cell | Event | Class | DC points | Fit transients | Worst at the fit transients | Remainder, input rising | Remainder, input falling | Not fitted because |
 |------|-------|-------|-----------|----------------|-----------------------------|-------------------------|--------------------------|--------------------|
-| sky130_fd_sc_hd__clkinv_8 | A when always | single-node | 17545 | 8 | 0.11 | 0.048 fJ + -0.008 fJ/ns·τ | -0.023 fJ + 0.019 fJ/ns·τ | - |
-| sky130_fd_sc_hd__xnor2_1 | A when !B | stack-node | 17545 | 8 | 0.61 | 2.182 fJ + -0.374 fJ/ns·τ | 4.255 fJ + -0.361 fJ/ns·τ | - |
+| sky130_fd_sc_hd__clkinv_8 | A when always | single-node | 17545 | 8 | 0.11 | 0.048 fJ + -0.008 fJ/ns·τ | -0.018 fJ + 0.021 fJ/ns·τ | - |
+| sky130_fd_sc_hd__xnor2_1 | A when !B | stack-node | 17545 | 8 | 0.62 | 2.190 fJ + -0.374 fJ/ns·τ | 4.282 fJ + -0.365 fJ/ns·τ | - |
 | sky130_fd_sc_hd__xnor2_1 | A when B | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.702 V, outside the table's -0.60 to 2.40 V |
-| sky130_fd_sc_hd__xnor2_1 | B when !A | stack-node | 17545 | 8 | 0.45 | -0.837 fJ + -0.195 fJ/ns·τ | 4.805 fJ + -0.171 fJ/ns·τ | - |
-| sky130_fd_sc_hd__xnor2_1 | B when A | multi-stage | 17545 | 8 | 1.12 | -1.774 fJ + 0.730 fJ/ns·τ | 12.865 fJ + 0.835 fJ/ns·τ | - |
+| sky130_fd_sc_hd__xnor2_1 | B when !A | stack-node | 17545 | 8 | 0.46 | -0.828 fJ + -0.193 fJ/ns·τ | 4.814 fJ + -0.169 fJ/ns·τ | - |
+| sky130_fd_sc_hd__xnor2_1 | B when A | multi-stage | 17545 | 8 | 1.11 | -1.774 fJ + 0.730 fJ/ns·τ | 12.871 fJ + 0.832 fJ/ns·τ | - |
 
