@@ -258,8 +258,8 @@ Revision 4 of the plan takes the timing tables from the fit and direct runs, add
      - Covered by
    * - R4-1
      - With timing tables that mix the split copy and the unmodified subcircuit, the long-PMOS fault of ebufn_4 reaches only the fit points, and refinement from unmodified runs hides it from the held-out timing gate.
-     - Not built yet. The split agreement gate comes with the issue that takes the timing tables from the fit and direct runs, and the fault with the ebufn_4 issue.
-     - The ebufn_4_long_pmos [[fault]] entry, when built. Row unbuilt:fault:ebufn_4_long_pmos.
+     - The split agreement gate runs each event's grid centre on the unmodified subcircuit too, in the split copy's window, and requires delay, slew and internal energy to agree within 0.1%, or 0.05 ps and 0.05 fJ. The long-PMOS fault comes with the ebufn_4 issue.
+     - tests/split_agreement.rs: cases just inside and past each limit, and a split copy of clkinv_8 with one nfet twice as wide, which misses by 68.8 of the bound (59.46 against 63.85 ps). The ebufn_4_long_pmos [[fault]] entry, when built (row unbuilt:fault:ebufn_4_long_pmos).
    * - R4-2
      - An ss and ff sample of clkinv_8, xnor2_1 and ebufn_4 holds two cell classes, and abc refuses it.
      - Not built yet. The sample of the corners is clkinv_8, ebufn_4 and the four mapping cells.

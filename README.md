@@ -1,6 +1,6 @@
 # Ebbwatt
 
-Ebbwatt characterises sky130_fd_sc_hd cells with ngspice and writes a Liberty library for OpenSTA and Yosys. One ngspice process per cell loads the kit's combined sky130 models once, finds the cell's logic from DC operating points, and sweeps every input event over the kit's index grid. The internal_power tables come from one of two forms chosen per class of events on selection points: a surrogate fitted to nine of those runs per event, or a stage model that integrates the output node's charge balance over one DC table of the output stage and fits a remainder to eight runs. A verify step checks the written library against direct runs of the kit's subcircuit at points that no fit used, leaving out any event that misses. Units, thresholds, the driver waveform and the index grids are read from the kit's Liberty header and tables of the same corner, and every table value comes from the project's own ngspice runs.
+Ebbwatt characterises sky130_fd_sc_hd cells with ngspice and writes a Liberty library for OpenSTA and Yosys. One ngspice process per cell loads the kit's combined sky130 models once, finds the cell's logic from DC operating points, and runs every input event at nine fit points of the kit's index grid on a metered copy of the cell. The internal_power tables come from one of two forms chosen per class of events on selection points: a surrogate fitted to those nine runs per event, or a stage model that integrates the output node's charge balance over one DC table of the output stage and fits a remainder to eight runs. The kit's subcircuit is then run as it is at the other grid points, whose edges complete the timing tables, and at held-out points. A verify step checks the written library against those direct runs at points that no fit used, leaving out any event that misses. Units, thresholds, the driver waveform and the index grids are read from the kit's Liberty header and tables of the same corner, and every table value comes from the project's own ngspice runs.
 
 The method and its measured results are given in doc/datasheet.md, and the review of the plan in doc/design_review.rst.
 

@@ -6,6 +6,10 @@ Ebbwatt characterises sky130_fd_sc_hd cells at transistor level and writes a Lib
 
 The logic step runs three DC operating points per input vector: the outputs under a 1 Mohm pull to ground, under a 1 Mohm pull to VDD, and the supply current with the pulls removed. An output within 10% of the same rail under both pulls is driven, and one that follows the pull is three-state. The truth table gives each output's function as a minimal sum of products, and the input events. An input event is one input pin and one assignment of the other inputs under which toggling the pin toggles an output. Its `when` is that assignment.
 
+Each input event is run at the nine fit points of the kit's grid (slew and load indices 0, 3 and 6) on the metered split copy of Section 5, which give the energy forms of Section 6 their data. A second ngspice process of the cell's worker then runs the kit's subcircuit as it is at the other 40 grid points, at the held-out and selection points of Section 6, and at the grid's centre once more. The delay and transition tables take their values from the split copy at the nine fit points and from the direct runs at the other 40, so no separate sweep is run. The direct runs keep only their edges for the tables, and their energies reach only the held-out gate. The timing probes of Section 6 run in the same process as the direct runs.
+
+Tables that mix the two netlists are sound only while the two agree. The split agreement gate therefore requires every delay, slew and internal energy of each event's grid centre to agree on both netlists within 0.1% of the larger value, or 0.05 ps and 0.05 fJ where those are larger. The direct run of the centre uses the split copy's window, so both are integrated over the same time steps. Run in a window sized from another point, the same two netlists differed by up to 0.43 ps in delay and 0.08 fJ in energy on xnor2_1 (2.2 times the bound). A run may also spend at most one settle retry per 50 transients, counted over every kind of run of every event, and a run that spends more fails with the events named.
+
 ## 2 Testbench
 
 One transient per grid point covers both toggles of an event. The input ramps up over slew/0.6, the cell settles, the input ramps down and the cell settles again. The falling toggle therefore always follows the rising one, and it is never started from a DC state. This matters because internal nodes keep their history. The node between xnor2_1's two series PMOS starts B's falling toggle (A high) at 0.772 V after the rising toggle, but at 1.800 V from the DC state, and at slew index 1 and load index 2 the delay is 73.73 ps against 76.08 ps (2.36 ps, 3.2%). The test tests/history.rs measures this pair on every run. Every direct run of the held-out gates must use the same sequence. The bench parameters are listed in the following table.
@@ -31,14 +35,19 @@ The library repeats the kit header's units, thresholds, operating conditions, vo
 
 ## 4 Results at tt_025C_1v80
 
-The figures in this section come from one `make check` on 2026-12-22, that is its `make lib` (the command `ebbwatt lib --corner tt_025C_1v80`) and the `signoff run signoff/ebbwatt.toml` that followed. The testbench held the split copies of the kit's plain netlists. The simulation counts are listed in the following table.
+The figures in this section come from `make sample` (the command `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) on 2026-12-23, unless a paragraph names another run. The testbench held the split copies and the unmodified subcircuits of the kit's plain netlists. The transients of every event are listed in the following table, with those of the flow before the timing tables were taken from the fit and direct runs (commit b7bd7f7, which swept all 49 grid points on the split copy and then ran the direct points again).
 
-| Cell | Events | Transients | Retries | DC operating points |
-|------|--------|------------|---------|---------------------|
-| clkinv_8 | 1 | 49 | 0 | 6 |
-| xnor2_1 | 4 | 197 | 1 | 12 |
+| Cell | Event | Fit | Direct and centre | Probes | Refinement | Total | Before |
+|------|-------|-----|-------------------|--------|------------|-------|--------|
+| clkinv_8 | A | 9 | 48 | 104 | 107 | 268 | 307 |
+| xnor2_1 | A when !B | 9 | 48 | 92 | 68 | 217 | 256 |
+| xnor2_1 | A when B | 9 | 49 | 66 | 39 | 163 | 202 |
+| xnor2_1 | B when !A | 9 | 48 | 98 | 94 | 249 | 288 |
+| xnor2_1 | B when A | 10 | 49 | 60 | 33 | 152 | 191 |
 
-One point needed a longer settling window. On xnor2_1's event B when A at slew index 3 and load index 0, VNB still carried 1.3% of its excursion at the end of the first toggle, and the doubled window passed. The worst meter disagreement was 0.074 fJ on -22.73 fJ (clkinv_8, A rising, slew index 2, load index 3), 65% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck, every model file that the deck loads and the exact block sent, so a rerun simulates only changed blocks and the stage model's DC tables (Section 6). An `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` into an empty build folder, which simulated every block afresh, took 198.6 s of wall time on six cores on 2026-12-22, with one ngspice process per cell at a time, and xnor2_1's worker set that time. The commit before the stage model (295054e) took 174.5 s on the same cores in the same hour, so the stage model costs 1.14 times the wall time, and xnor2_1's four DC tables took 30 s in another run of this build. Wall times on this machine vary from run to run: that other run of the same command took 254 s on eight cores. Each cell's device sizes were also swept in DC, 73 points per size, two sizes per cell.
+The run spent 1049 transients, against 1244 before (0.84), with 5 settle retries (limit 20). Every group of these two cells holds one event, so the probes cost the same in both flows. From empty build folders on the same two cores in the same hour, two runs of each gave a median wall time of 242.0 s against 267.9 s (ratio 0.90 pair by pair) and 397 CPU seconds against 414 (0.96), and the largest process held 104 MB. The split agreement gate's largest difference was below 0.01 of its bound on both cells (clkinv_8 63.8534 ps in both fall delays, xnor2_1 51.9232 against 51.9231 ps in a fall slew). Against the library of commit b7bd7f7, compared at its own index points, the largest change of a delay was 0.29 ps (0.15%, xnor2_1 A to Y cell_rise), of a slew 0.06 ps, and of an energy 1.03 fJ (6.1%, xnor2_1 A when B fall_power at 0.651 ns and 69.6 fF). The energies moved because the fit points are now run one after another, so each point's window is sized from another point than in the full sweep, and the steep cut-off of that event's form follows small changes in its nine energies.
+
+Five transients of the run were retries, each a point run again with a doubled settling window after the first window missed the settle or residual rule. The worst meter disagreement over the fit points was 0.077 fJ on -26.74 fJ (clkinv_8, A rising, slew index 3, load index 0), 57% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck, every model file that the deck loads and the exact block sent, so a rerun simulates only changed blocks and the stage model's DC tables (Section 6). An `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` into an empty build folder, which simulated every block afresh, took 198.6 s of wall time on six cores on 2026-12-22, with one ngspice process per cell at a time, and xnor2_1's worker set that time. The commit before the stage model (295054e) took 174.5 s on the same cores in the same hour, so the stage model costs 1.14 times the wall time, and xnor2_1's four DC tables took 30 s in another run of this build. Wall times on this machine vary from run to run: that other run of the same command took 254 s on eight cores. Each cell's device sizes were also swept in DC, 73 points per size, two sizes per cell.
 
 A probe program outside the repository, which reran every point of both cells through the flow's own testbench and reading code with four times the settle time, found that the longer windows moved xnor2_1's internal energies by up to 0.157 fJ (event A when !B, falling input) and clkinv_8's by up to 0.057 fJ. The xnor2_1 part comes from a slow drift of an internal node that neither settle rule sees, and it stands on signoff/pending as measure:settle_rule.
 
@@ -130,23 +139,23 @@ Nine of the ten series are within the bound at every held-out point under the fo
 
 The stage model's edges were compared with the same direct runs, and no gate reads them yet. On clkinv_8 the worst delay error is 0.10 ps with the input rising and 0.14 ps with it falling at the held-out points, and the worst slew error 3.0% and 2.0%. On xnor2_1's stack-node events the edges are off by up to 51.66 ps (13.0 times the timing bound) and 31.5% in slew, because the stack nodes' charge is attributed to the rail and not to the output's side. In a probe run of this build, attributing the stack nodes' charge to the output instead brought xnor2_1's A when !B delays within about 10 ps of the direct runs on its 49 grid points, with energy errors of the same size (0.64 of the bound at the fit points), but made B when !A overshoot the table at 10 ps and 0.5 fF. The product keeps the plan's rule.
 
-The verify step runs the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3), H3 (5.3, 5.7) and H4 (5.7, 1.3), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 47 transients per event, 237 in all with two retries, beside the 246 of the sweeps and the 761 of the timing probes. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H4 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
+The direct runs use the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3), H3 (5.3, 5.7) and H4 (5.7, 1.3), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 47 transients per event, and one more runs the grid centre for the split agreement gate of Section 1. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H4 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
 
-The figures below come from `make lib` (`ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) of 2026-12-23 (run by `make sample`) and are reported in full in reports/tt_025C_1v80/held_out.md. The worst error of each event as a share of its bound is listed in the following table.
+The figures below come from the run of Section 4 and are reported in full in reports/tt_025C_1v80/held_out.md. The worst error of each event as a share of its bound is listed in the following table.
 
 | Cell | Event | Form | Unused grid points | H1 to H4 | S1 to S3 | Written |
 |------|-------|------|--------------------|----------|----------|---------|
 | clkinv_8 | A | stage model | 0.08 at (2,3), input rising | 0.14 at H3 | 0.10 at S2 | yes |
-| xnor2_1 | A when !B | 5.1 | 0.17 at (5,0) | 0.11 at H4 | 0.10 at S3 | yes |
-| xnor2_1 | A when B | 5.1 | 0.28 at (5,6) | 0.21 at H4 | 0.17 at S1 | yes |
-| xnor2_1 | B when !A | 5.1 | 0.15 at (0,1) | 0.07 at H2 | 0.08 at S3 | yes |
-| xnor2_1 | B when A | 5.1 | 0.88 at (0,1) | 0.56 at H2 | 0.48 at S3 | yes |
+| xnor2_1 | A when !B | 5.1 | 0.18 at (5,0) | 0.12 at H4 | 0.13 at S1 | yes |
+| xnor2_1 | A when B | 5.1 | 0.97 at (5,6), input falling | 0.46 at H3 | 0.17 at S1 | yes |
+| xnor2_1 | B when !A | 5.1 | 0.17 at (0,1) | 0.06 at H4 | 0.09 at S3 | yes |
+| xnor2_1 | B when A | 5.1 | 0.87 at (0,1) | 0.57 at H2 | 0.49 at S3 | yes |
 
-No event missed the gate, so every event's internal_power group is written. xnor2_1's event A when B missed its unused grid points by up to 0.97 of the bound in the previous build and by 0.28 in this one. The sweeps of this build were simulated again after the power meter gained its zero-volt sense source, and the refit moved that event's exponent n from 60.8 to 63.0 (input rising) and from 147.7 to 54.0 (input falling), with a and k unchanged to the printed digits, so the form's steep cut-off is sensitive to small changes in the swept energies. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 from the written table's own numbers, with bilinear arithmetic of its own rather than the product's lookup.
+No event missed the gate, so every event's internal_power group is written. xnor2_1's event A when B passes with little margin. Its worst unused grid point moved from 0.97 of the bound to 0.28 when the sweeps were simulated again after the power meter gained its zero-volt sense source, and back to 0.97 (15.919 fJ written against 16.885 fJ direct at slew index 5 and load index 6) when the fit points came to be run without the sweep around them, which moves each point's window. The form's steep cut-off follows such small changes of its nine energies, and a refit of an earlier build moved its exponent n from 147.7 to 54.0 with a and k unchanged to the printed digits. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 from the written table's own numbers, with bilinear arithmetic of its own rather than the product's lookup.
 
-Delay and slew tables are measured on the kit's grid and then refined from probe points. Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges at the largest slew and the largest load, 28 probes on a 7 by 7 grid. Each probe is run by the group's event that is slowest at the probe's corners. A probe whose delay or transition differs from the bilinear value of the group's current table by more than half of 5% or 2 ps adds those of its coordinates that are not yet on their axis, worst first, and every event of the group is then run on the added rows and columns. A second round probes the cells that the additions created. Each axis gains at most as many points as the kit's axis has intervals (six), over both rounds. Every probe is then judged again on the final tables, and one that still misses the full bound leaves its cell out of the library, listed in signoff/pending as left-out:CELL with its error.
+Delay and slew tables are measured on the kit's grid, at the fit points on the split copy and elsewhere by the direct runs, and then refined from probe points on the kit's subcircuit. Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges at the largest slew and the largest load, 28 probes on a 7 by 7 grid. Each probe is run by every event of the group that holds the largest value of one of the four delay and transition tables at one of the probe's corners, and each table is judged on the largest value of those runs (Section 8 of the design review shows why one event is not enough). A probe whose delay or transition differs from the bilinear value of the group's current table by more than half of 5% or 2 ps adds those of its coordinates that are not yet on their axis, worst first, and every event of the group is then run on the added rows and columns. A second round probes the cells that the additions created. Each axis gains at most as many points as the kit's axis has intervals (six), over both rounds. Every probe is then judged again on the final tables, and one that still misses the full bound leaves its cell out of the library, listed in signoff/pending as left-out:CELL with its error.
 
-The cap of six replaced the cap of three of the plan's revision 4 after measurement, and the change was reviewed as Section 8 of the design review records. With three, clkinv_8 spent its loads on 2.5, 3.5 and 4.5, and the probe at slew index 6 and load index 5.5 still missed by 1.04 of the bound on the final tables (cell_fall 1023.7 ps direct against 970.3 ps interpolated), because at 1.5 ns its delay is concave in load. The figures below come from `make sample` (`ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) of 2026-12-23, reported in full in reports/tt_025C_1v80/summary.md. The refinement of each group is listed in the following table.
+The cap of six replaced the cap of three of the plan's revision 4 after measurement, and the change was reviewed as Section 8 of the design review records. With three, clkinv_8 spent its loads on 2.5, 3.5 and 4.5, and the probe at slew index 6 and load index 5.5 still missed by 1.04 of the bound on the final tables (cell_fall 1023.7 ps direct against 970.3 ps interpolated), because at 1.5 ns its delay is concave in load. The figures below come from the run of Section 4, reported in full in reports/tt_025C_1v80/summary.md. The refinement of each group is listed in the following table.
 
 | Cell | Arc | Sense | Probes (round 1 + 2) | Worst probe of round 1 | Added slews | Added loads | Worst probe, final tables | Transients |
 |------|-----|-------|----------------------|------------------------|-------------|-------------|---------------------------|------------|
