@@ -8,13 +8,17 @@ EBBWATT := target/release/ebbwatt
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: build lib sample check
+.PHONY: build lib lib-nine sample check
 
 build:
 	$(CARGO) build --release --locked
 
 lib: build
 	$(EBBWATT) lib --corner $(CORNER) --pending signoff/pending
+
+# energy tables without the held-out runs, in build/nine, sharing build/raw
+lib-nine: build
+	$(EBBWATT) lib --nine-runs --corner $(CORNER) --pending signoff/pending
 
 # committed library sample and reports, which signoff holds equal to a fresh build
 sample: lib
@@ -24,6 +28,9 @@ sample: lib
 	cp build/reports/$(CORNER)/* reports/$(CORNER)/
 
 check: lib
+	$(MAKE) lib-nine
 	$(CARGO) test --release --locked
 	$(EBBWATT) pending signoff/pending
+	$(EBBWATT) compare build/lib/$(CORNER)/ebbwatt_$(CORNER).lib build/nine/lib/$(CORNER)/ebbwatt_$(CORNER).lib
 	signoff run signoff/ebbwatt.toml
+	signoff run signoff/ebbwatt-nine.toml

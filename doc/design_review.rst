@@ -90,7 +90,7 @@ A second reading of the plan raised four cases, found without simulation. Each h
      - Every event needs a 49-point sweep, so a user of a221oi_1 spends 1029 transients where nine per event would be 189, and no gate counts the runs a user needs.
      - medium
      - An energy-only mode simulates just the nine fit points per event and writes the power tables. CI keeps the sweeps.
-     - Not built yet. Row unbuilt:surrogate:energy_only_mode.
+     - Built as the nine-run library of Section 6.2 of the plan (revision 4), which also runs the timing points of the events that its groups select. Its transients per event stand beside the verified flow's in the nine-run report, and CI compares the two libraries.
    * - 13
      - Refining the grid through a held-out point that missed turns it into a table point, which then compares with itself.
      - medium
@@ -140,7 +140,7 @@ The changes of Sections 2 and 3 (leakage from the DC state, the unmetered disabl
      - A library without timing arcs makes OpenSTA use zero slews, so a two-inverter chain's internal power fell from 2.73e-6 W to 1.64e-8 W with no warning.
      - medium
      - The energy-only mode writes 3 by 3 delay and slew tables from the nine fit runs and marks the library as ungated.
-     - Not built yet. Row unbuilt:surrogate:energy_only_mode.
+     - Replaced by the nine-run library, whose timing tables hold every grid point of the kit (run by the selected events) and the probes' added points, and whose header and report say that no held-out run verified it. CI compares its timing with the verified library's within half of 5% or 2 ps.
    * - 19
      - clkinv_8's falling-output energy misses 5.4% (1.07 fJ) at the interval centre (5.5, 3.5), off the diagonal, where probes on the diagonal and at (5.5, 5.5) see nothing. Two added points per axis also cost 1760 transients against the 200 budgeted.
      - medium
@@ -266,12 +266,12 @@ Revision 4 of the plan takes the timing tables from the fit and direct runs, add
      - synth/map.ys on the ss and ff libraries, when built. Rows unbuilt:release:ss_corner and unbuilt:release:ff_corner.
    * - R4-3
      - A tie margin in the nine-run selection selects nearly every side state of a221oi_1's C1.
-     - Not built yet (nine-run library issue). An event is selected only where it is the largest at a fit point.
-     - The nine-run comparison in CI, when built. Row unbuilt:surrogate:energy_only_mode.
+     - An event is selected only where it holds the largest value of one of a group's four delay and transition tables at one of the nine fit points, an exact tie selecting all.
+     - `ebbwatt compare` in CI between the verified and the nine-run library, and tests/nine_runs.rs, whose constructed library hides a slower event between the fit points (caught, 200 against 180 ps). The unit tests of src/library/timing.rs test the selection in both orders, a tie, a NaN and a missing point.
    * - R4-4
      - The nine-run mode had no rule for events that the verified run leaves out.
-     - Not built yet (nine-run library issue).
-     - A comparison with a planted held-out miss, when built. Row unbuilt:surrogate:energy_only_mode.
+     - The nine-run mode leaves out every event and cell that the pending list names as left out, and its report lists the events that no verified run has judged.
+     - tests/nine_runs.rs doubles one xnor2_1 event's direct energies in a copy: the verified library leaves the event out by its gate, the nine-run library by the pending row, and the two compare equal.
    * - R4-5
      - Input-power held-out slews at 1.3 and 4.7 never test the last interval.
      - Not built yet (input power issue). The held-out slews are 1.3 and 5.3.

@@ -5,11 +5,12 @@
 use anyhow::{bail, Context, Result};
 use clap::{ArgAction, Args, Parser, Subcommand};
 use ebbwatt::kit::files::Kit;
-use ebbwatt::library::{cell_run, liberty};
+use ebbwatt::library::cell_run::{self, Mode};
+use ebbwatt::library::liberty;
 use ebbwatt::simulation::direct::Role;
 use ebbwatt::simulation::setup::Setup;
 use ebbwatt::verification::written::WrittenLibrary;
-use ebbwatt::verification::{pending, report, stage_report, verify};
+use ebbwatt::verification::{compare, nine_report, pending, report, stage_report, verify};
 use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex};
 
@@ -38,6 +39,14 @@ enum Command {
     /// The gates on characterised cells and the library without events that miss
     #[command(args_override_self = true)]
     Verify(Options),
+
+    /// Compare a nine-run library with the verified library of the same cells
+    Compare {
+        /// Verified library
+        verified: PathBuf,
+        /// Nine-run library
+        nine: PathBuf,
+    },
 
     /// Print the pending list, refuse accuracy gates on it
     Pending {
@@ -90,11 +99,36 @@ struct Options {
     /// Only these events of each cell, as PIN:WHEN (such as B:!A or A:always)
     #[arg(long, value_name = "PIN:WHEN,...", value_delimiter = ',', action = ArgAction::Set)]
     events: Vec<String>,
+
+    /// Nine fit points per event and only the timing points its groups need, into BUILD/nine
+    #[arg(long)]
+    nine_runs: bool,
 }
 
 impl Options {
+    /// BUILD, or BUILD/nine for the nine-run mode, which shares BUILD/raw.
+    fn output_folder(&self) -> PathBuf {
+        if self.nine_runs {
+            self.build.join("nine")
+        } else {
+            self.build.clone()
+        }
+    }
+
     fn report_folder(&self) -> PathBuf {
-        self.reports.clone().unwrap_or_else(|| self.build.join("reports"))
+        self.reports.clone().unwrap_or_else(|| self.output_folder().join("reports"))
+    }
+
+    fn mode(&self) -> Mode {
+        if self.nine_runs {
+            Mode::NineRuns
+        } else {
+            Mode::Verified
+        }
+    }
+
+    fn short_cells(&self) -> Vec<String> {
+        self.cells.iter().map(|c| c.strip_prefix(ebbwatt::kit::files::CELL_PREFIX).unwrap_or(c).to_string()).collect()
     }
 }
 
@@ -113,7 +147,8 @@ fn jobs(text: &str) -> Result<usize, String> {
 fn setup(options: &Options) -> Result<Setup> {
     let pdk_root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?;
     let kit = Kit::open(&PathBuf::from(pdk_root), &options.kit, &options.corner)?;
-    Setup::new(kit, &options.ngspice, &options.build)
+    let setup = Setup::new(kit, &options.ngspice, &options.build)?;
+    Ok(if options.nine_runs { setup.sharing_cache(&options.output_folder()) } else { setup })
 }
 
 /// Runs `work` for every cell on a pool of workers, one ngspice process each.
@@ -146,29 +181,42 @@ fn pool(cells: &[String], jobs: usize, what: &str, work: impl Fn(&str) -> Result
 fn characterize_all(setup: &Setup, options: &Options) -> Result<()> {
     pool(&options.cells, options.jobs, "characterisation", |cell| {
         eprintln!("ebbwatt: characterising {cell}");
-        let run = cell_run::characterize(setup, cell, &options.events)?;
+        let run = cell_run::characterize(setup, cell, &options.events, options.mode())?;
         let transients: usize = run.event_counts()?.iter().map(|e| e.total().transients).sum();
         Ok(format!("{} events, {transients} transients", run.events.len()))
     })
 }
 
+/// An internal_power group left out of the library: cell, related pin and `when`.
+type Omitted = (String, String, String);
+
 /// Writes the library and the run reports from the characterised cells, leaving out the
-/// internal_power groups of the events in `left_out` and every cell whose timing probes
-/// still miss after refinement.
-fn write_outputs(setup: &Setup, options: &Options, command: &str, left_out: &[verify::LeftOut]) -> Result<()> {
+/// internal_power groups of the events in `omitted`, the cells in `omitted_cells` (short
+/// names) and every cell whose timing probes still miss after refinement.
+fn write_outputs(
+    setup: &Setup,
+    options: &Options,
+    command: &str,
+    omitted: &[Omitted],
+    omitted_cells: &[String],
+    notes: &[String],
+) -> Result<()> {
     let mut runs = Vec::new();
     for cell in &options.cells {
         runs.push(cell_run::load_run(setup, cell)?);
     }
     let left_out_cells = verify::probe_misses(&runs);
-    let mut models: Vec<_> =
-        runs.iter().filter(|r| !left_out_cells.iter().any(|c| c.cell == r.cell)).map(|r| r.model.clone()).collect();
+    let kept = |run: &&cell_run::CellRun| {
+        let short = run.cell.strip_prefix(ebbwatt::kit::files::CELL_PREFIX).unwrap_or(&run.cell);
+        !left_out_cells.iter().any(|c| c.cell == run.cell) && !omitted_cells.iter().any(|c| c == short)
+    };
+    let mut models: Vec<_> = runs.iter().filter(kept).map(|r| r.model.clone()).collect();
     for model in &mut models {
         for output in &mut model.outputs {
-            output.power.retain(|group| !left_out.iter().any(|l| l.is_event(&model.name, &group.related, &group.when)));
+            output.power.retain(|group| !omitted.iter().any(|(cell, pin, when)| *cell == model.name && *pin == group.related && *when == group.when));
         }
     }
-    let text = liberty::write_library(&setup.kit.corner, &setup.header, &models, command)?;
+    let text = liberty::write_library(&setup.kit.corner, &setup.header, &models, command, notes)?;
     let file = liberty::library_file(&setup.build, &setup.kit.corner);
     std::fs::create_dir_all(file.parent().expect("library folder"))?;
     std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))?;
@@ -179,19 +227,11 @@ fn write_outputs(setup: &Setup, options: &Options, command: &str, left_out: &[ve
     Ok(())
 }
 
-/// The gates of every characterised cell: split agreement, retry budget and the held-out
-/// gates. Events that miss the energy gate are left out and the library is written again
-/// without them, and the rest must then pass.
-fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
-    write_outputs(setup, options, command, &[])?;
-    let mut cell_runs = Vec::new();
-    for cell in &options.cells {
-        cell_runs.push(cell_run::load_run(setup, cell)?);
-    }
-
-    // both netlists at each event's grid centre
+/// The gates that every characterised cell must pass in both modes: the two netlists at
+/// each event's grid centre, and the retry budget.
+fn flow_gates(cell_runs: &[cell_run::CellRun]) -> Result<()> {
     let mut agreement = Vec::new();
-    for run in &cell_runs {
+    for run in cell_runs {
         agreement.extend(verify::split_agreement(run)?);
     }
     for worst in verify::worst_agreement(&agreement) {
@@ -200,10 +240,31 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     verify::agreement_gate(&agreement)?;
 
     let mut counts = Vec::new();
-    for run in &cell_runs {
+    for run in cell_runs {
         counts.push((run.cell.clone(), run.event_counts()?));
     }
-    verify::retry_gate(&counts)?;
+    verify::retry_gate(&counts)
+}
+
+fn load_runs(setup: &Setup, options: &Options) -> Result<Vec<cell_run::CellRun>> {
+    let mut runs = Vec::new();
+    for cell in &options.cells {
+        let run = cell_run::load_run(setup, cell)?;
+        if run.mode != options.mode() {
+            bail!("{cell} was characterised in the {:?} mode, not in the {:?} mode of this command", run.mode, options.mode());
+        }
+        runs.push(run);
+    }
+    Ok(runs)
+}
+
+/// The gates of every characterised cell: split agreement, retry budget and the held-out
+/// gates. Events that miss the energy gate are left out and the library is written again
+/// without them, and the rest must then pass.
+fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
+    write_outputs(setup, options, command, &[], &[], &[])?;
+    let cell_runs = load_runs(setup, options)?;
+    flow_gates(&cell_runs)?;
 
     let left_out_cells = verify::probe_misses(&cell_runs);
     for cell in &left_out_cells {
@@ -228,7 +289,8 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
         eprintln!("ebbwatt: {} left out of the library, {}", event.key(), event.figure());
     }
     if !left_out.is_empty() {
-        write_outputs(setup, options, command, &left_out)?;
+        let omitted: Vec<Omitted> = left_out.iter().map(|l| (l.worst.cell.clone(), l.worst.pin.clone(), l.worst.when.clone())).collect();
+        write_outputs(setup, options, command, &omitted, &[], &[])?;
     }
     let (errors, timing) = judge(&left_out)?;
 
@@ -236,12 +298,7 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     stage_report::write(&reports, &setup.levels, &setup.kit.corner, &cell_runs, &runs, command)?;
     report::write_held_out(&reports, &setup.kit.corner, &runs, &first, &left_out, &timing, command)?;
     if let Some(path) = &options.pending {
-        let cells: Vec<String> = options
-            .cells
-            .iter()
-            .map(|c| c.strip_prefix(ebbwatt::kit::files::CELL_PREFIX).unwrap_or(c).to_string())
-            .collect();
-        verify::check_left_out_rows(&pending::check_file(path)?, &left_out, &left_out_cells, &cells)?;
+        verify::check_left_out_rows(&pending::check_file(path)?, &left_out, &left_out_cells, &options.short_cells())?;
     }
     verify::energy_gate(&errors)?;
     eprintln!("ebbwatt: held-out energy gate passed on {} toggles", errors.len());
@@ -251,9 +308,59 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     Ok(())
 }
 
+/// The nine-run library: the flow's own gates, the events and cells that the pending list
+/// names as left out by a verified run, and a header and report that say what was not run.
+fn nine_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
+    let runs = load_runs(setup, options)?;
+    flow_gates(&runs)?;
+
+    let cells = options.short_cells();
+    let (omitted_events, omitted_cells) = match &options.pending {
+        Some(path) => verify::left_out_in_pending(&pending::check_file(path)?, &cells)?,
+        None => (Vec::new(), Vec::new()),
+    };
+    let omitted: Vec<Omitted> = omitted_events
+        .iter()
+        .map(|(cell, pin, when)| -> Result<Omitted> {
+            let run = runs.iter().find(|r| r.cell.ends_with(&format!("__{cell}"))).context("left-out cell not in the run")?;
+            let event = run
+                .events
+                .iter()
+                .find(|e| e.pin == *pin && ebbwatt::simulation::logic::when_label(&e.when) == when)
+                .with_context(|| format!("the pending list leaves out {cell} event {pin} when {when}, which the cell does not have"))?;
+            Ok((run.cell.clone(), event.pin.clone(), event.when.clone()))
+        })
+        .collect::<Result<_>>()?;
+
+    // the verified run whose gates the power tables share
+    let verified_library = liberty::library_file(&options.build, &setup.kit.corner);
+    let verified_setup = Setup { build: options.build.clone(), shared_cache: false, ..setup.clone() };
+    let mut verified = Vec::new();
+    for cell in &options.cells {
+        verified.push(cell_run::load_run(&verified_setup, cell).ok().filter(|r| r.mode == Mode::Verified));
+    }
+    let shared = match std::fs::read_to_string(&verified_library) {
+        Ok(text) if verified.iter().all(Option::is_some) => format!(
+            "Its internal_power tables come from the same fit points as the verified library {}, {}",
+            verified_library.display(),
+            text.lines().next().unwrap_or("").trim_start_matches("/* ").trim_end_matches(" */")
+        ),
+        _ => "No verified run of every one of its cells was found, so no gate has judged its tables".to_string(),
+    };
+    let notes = vec![
+        "Nine-run library: each event ran its nine fit points and the timing points that its groups need, and no held-out direct run".to_string(),
+        shared.replace("*/", "* /"),
+    ];
+    write_outputs(setup, options, command, &omitted, &omitted_cells, &notes)?;
+    let reports = options.report_folder().join(&setup.kit.corner);
+    nine_report::write(&reports, &setup.kit.corner, &runs, &verified, &omitted, &omitted_cells, &notes, command)?;
+    eprintln!("ebbwatt: the nine-run library is not verified by held-out runs; {}", notes[1]);
+    Ok(())
+}
+
 /// Writes the library of every characterised cell without verifying it.
 fn merge(setup: &Setup, options: &Options, command: &str) -> Result<()> {
-    write_outputs(setup, options, command, &[])?;
+    write_outputs(setup, options, command, &[], &[], &[])?;
     eprintln!("ebbwatt: the merged library is not verified; `ebbwatt verify` runs the held-out gates");
     Ok(())
 }
@@ -272,11 +379,19 @@ fn run(command: &Command, line: &str) -> Result<()> {
         Command::Lib(options) => {
             let setup = setup(options)?;
             characterize_all(&setup, options)?;
-            verify_all(&setup, options, line)
+            if options.nine_runs {
+                nine_all(&setup, options, line)
+            } else {
+                verify_all(&setup, options, line)
+            }
         }
         Command::Characterize(options) => characterize_all(&setup(options)?, options),
         Command::Merge(options) => merge(&setup(options)?, options, line),
+        Command::Verify(options) if options.nine_runs => nine_all(&setup(options)?, options, line),
         Command::Verify(options) => verify_all(&setup(options)?, options, line),
+        Command::Compare { verified, nine } => compare::compare_files(verified, nine).map(|found| {
+            println!("{found}");
+        }),
         Command::Pending { file } => print_pending(file),
     }
 }

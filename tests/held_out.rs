@@ -388,3 +388,15 @@ fn timing_takes_the_largest_event_of_a_sense_in_both_orders() {
         assert_eq!(rise[0].direct, 0.3e-9);
     }
 }
+
+#[test]
+fn left_out_rows_of_the_run_are_read_back_as_events_and_cells() {
+    let rows = rows("left-out:xnor2_1:A:B  0.97 of the bound\nleft-out:clkinv_8  1.04 of the bound\nleft-out:fa_1:A:B&!CIN  1.2 of the bound\nunbuilt:cell:fa_1  not yet\n");
+    let cells = vec!["xnor2_1".to_string(), "clkinv_8".to_string()];
+    let (events, left_cells) = verify::left_out_in_pending(&rows, &cells).unwrap();
+    assert_eq!(events, vec![("xnor2_1".to_string(), "A".to_string(), "B".to_string())]);
+    assert_eq!(left_cells, vec!["clkinv_8".to_string()]);
+    for garbled in ["left-out:xnor2_1:A  no when", "left-out:xnor2_1:A:B:C  too many parts", "left-out:xnor2_1::B  no pin"] {
+        assert!(verify::left_out_in_pending(&self::rows(garbled), &cells).is_err(), "{garbled}");
+    }
+}

@@ -20,11 +20,20 @@ fn cell(rise: f64, fall: f64, max_transition: f64) -> CellModel {
 
 #[test]
 fn input_pin_values_must_be_positive_numbers() {
-    let write = |model: CellModel| write_library("tt_025C_1v80", &header(), &[model], "ebbwatt lib");
+    let write = |model: CellModel| write_library("tt_025C_1v80", &header(), &[model], "ebbwatt lib", &[]);
     let text = write(cell(0.0017, 0.0018, 1.5)).unwrap();
     assert!(text.contains("rise_capacitance : 0.0017") && text.contains("fall_capacitance : 0.0018"), "{text}");
     for (rise, fall, transition) in [(f64::NAN, 0.0018, 1.5), (0.0017, f64::NAN, 1.5), (0.0017, 0.0018, f64::NAN), (0.0, 0.0018, 1.5), (0.0017, -1e-9, 1.5)] {
         let error = format!("{:#}", write(cell(rise, fall, transition)).unwrap_err());
         assert!(error.contains("pin A has no positive capacitance"), "{error}");
     }
+}
+
+#[test]
+fn header_notes_are_comment_lines_and_may_not_close_one() {
+    let notes = vec!["Nine-run library, not verified by held-out runs.".to_string()];
+    let text = write_library("tt_025C_1v80", &header(), &[cell(0.0017, 0.0018, 1.5)], "ebbwatt lib --nine-runs", &notes).unwrap();
+    assert_eq!(text.lines().nth(2), Some("/* Nine-run library, not verified by held-out runs. */"));
+    let bad = vec!["closes */ early".to_string()];
+    assert!(write_library("tt_025C_1v80", &header(), &[cell(0.0017, 0.0018, 1.5)], "ebbwatt lib", &bad).is_err());
 }

@@ -25,7 +25,7 @@ fn setup() -> Setup {
 /// One characterisation of clkinv_8, shared by the tests of this file.
 fn run() -> &'static CellRun {
     static RUN: OnceLock<CellRun> = OnceLock::new();
-    RUN.get_or_init(|| cell_run::characterize(&setup(), "clkinv_8", &[]).unwrap())
+    RUN.get_or_init(|| cell_run::characterize(&setup(), "clkinv_8", &[], cell_run::Mode::Verified).unwrap())
 }
 
 fn parameters(channel: Channel) -> &'static DeviceParameters {

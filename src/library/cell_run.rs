@@ -4,16 +4,15 @@
 
 use crate::library::builder::build_model;
 use crate::library::liberty::CellModel;
-use crate::library::timing::{grid_event, refine_group, GroupRefinement};
+use crate::library::timing::{grid_event, group_samples, largest_events_why, refine_group, GroupRefinement};
 use crate::models::pairs::{self, EventPairs};
 use crate::models::stage_study::{self, EventStudy};
 use crate::models::surrogate_fit::{fit_event, EventSurrogate};
 use crate::simulation::devices::{self, DeviceParameters};
-use crate::simulation::direct::{self, DirectRun};
+use crate::simulation::direct::{self, DirectRun, Role};
 use crate::simulation::event_bench::{cell_stages, event_bench, run_fit_points, EventRun};
 use crate::simulation::logic;
 use crate::simulation::logic_run::run_logic;
-use crate::simulation::ngspice::Simulator;
 use crate::simulation::plan::FIT_INDICES;
 use crate::simulation::setup::Setup;
 use anyhow::{Context, Result};
@@ -26,11 +25,14 @@ pub struct CellRun {
     pub operating_points: usize,
     pub simulated_blocks: usize,
     pub reused_blocks: usize,
+    pub mode: Mode,
     /// The nine fit points of every event, on the split copy
     pub events: Vec<EventRun>,
     /// The other grid points, the held-out and selection points and the grid centre of every
     /// event, on the unmodified subcircuit
     pub direct: DirectRun,
+    /// The events that ran each timing group's grid points, with the reasons
+    pub selections: Vec<GroupSelection>,
     pub devices: Vec<DeviceParameters>,
     pub pairs: Vec<EventPairs>,
     pub surrogates: Vec<EventSurrogate>,
@@ -40,15 +42,34 @@ pub struct CellRun {
     pub model: CellModel,
 }
 
+/// How a cell is characterised: the verified flow with every direct run, or the nine-run
+/// mode with the fit points and only the timing points that its groups need.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Mode {
+    Verified,
+    NineRuns,
+}
+
+/// The events that ran a timing group's grid points, each with why it was chosen.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct GroupSelection {
+    pub output: String,
+    pub pin: String,
+    pub sense: String,
+    /// Each event's key with the tables and fit points at which it is the largest (none in
+    /// the verified flow, which runs every event)
+    pub events: Vec<(String, Vec<(String, Vec<String>)>)>,
+}
+
 /// Characterises one cell, or only the events that `keys` name where it names any.
-pub fn characterize(setup: &Setup, short_name: &str, keys: &[String]) -> Result<CellRun> {
+pub fn characterize(setup: &Setup, short_name: &str, keys: &[String], mode: Mode) -> Result<CellRun> {
     let cell = setup.kit.cell(short_name)?;
     let run_dir = setup.run_dir(short_name);
     std::fs::create_dir_all(&run_dir).with_context(|| format!("cannot create {}", run_dir.display()))?;
 
     let stages = cell_stages(&cell)?;
     let bench = event_bench(setup, &cell, &stages)?;
-    let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &bench, &setup.raw_file(short_name))?;
+    let mut session = setup.simulator(&run_dir, "event_tran.sp", &bench, &setup.raw_file(short_name))?;
     let mut logic_run = run_logic(&mut session, setup, &cell)?;
     if !keys.is_empty() {
         logic_run.logic = logic_run.logic.restricted(keys).with_context(|| format!("events of {}", cell.name))?;
@@ -66,13 +87,8 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String]) -> Result<
     // The stage model's DC tables run in a process of their own, always in event order
     // and never from the cache, so each table is the same whether or not the transients
     // above came from the cache: a DC solution starts from the state the process left.
-    let mut table_session = Simulator::new(
-        &setup.ngspice,
-        &run_dir.join("tables"),
-        "event_tran.sp",
-        &bench,
-        &setup.build.join("raw").join(&setup.kit.corner).join(format!("{short_name}.tables.json")),
-    )?;
+    let mut table_session =
+        setup.simulator(&run_dir.join("tables"), "event_tran.sp", &bench, &setup.session_raw_file(short_name, "tables"))?;
     let mut models = Vec::new();
     for (event, run) in logic_run.logic.events.iter().zip(&events) {
         let when = logic::when_label(&event.when);
@@ -96,13 +112,8 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String]) -> Result<
     let sizes = devices::distinct_sizes(&stages.circuit.devices);
     let device_deck =
         devices::device_bench(&setup.kit, &cell.name, &sizes, setup.levels.vdd, setup.header.nom_temperature)?;
-    let mut device_session = Simulator::new(
-        &setup.ngspice,
-        &run_dir.join("devices"),
-        "device_dc.sp",
-        &device_deck,
-        &setup.device_raw_file(short_name),
-    )?;
+    let mut device_session =
+        setup.simulator(&run_dir.join("devices"), "device_dc.sp", &device_deck, &setup.device_raw_file(short_name))?;
     let device_parameters = devices::run_devices(&mut device_session, &sizes, setup.levels.vdd)
         .with_context(|| format!("device sweeps of {}", cell.name))?;
     device_session.finish()?;
@@ -121,17 +132,46 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String]) -> Result<
             .with_context(|| format!("surrogate of {} event {} {}", cell.name, run.pin, run.when))?;
         surrogates.push(fitted);
     }
+    // Timing groups and the events that run their grid points. The verified flow runs every
+    // event; the nine-run mode only those that are the largest at a fit point of a group.
+    let mut selections = Vec::new();
+    let mut groups = Vec::new();
+    for group in &logic_run.logic.timing_groups {
+        let chosen = match mode {
+            Mode::Verified => group.events.iter().map(|&e| (e, Vec::new())).collect(),
+            Mode::NineRuns => {
+                let samples = group_samples(group, &events, &[]);
+                let fit_points: Vec<(f64, f64)> =
+                    FIT_INDICES.iter().flat_map(|&s| FIT_INDICES.iter().map(move |&l| (s as f64, l as f64))).collect();
+                largest_events_why(&samples, &fit_points)
+                    .with_context(|| format!("selection of {} {} to {}", cell.name, group.pin, group.output))?
+            }
+        };
+        selections.push(GroupSelection {
+            output: group.output.clone(),
+            pin: group.pin.clone(),
+            sense: group.sense.liberty().to_string(),
+            events: chosen.iter().map(|(e, why)| (logic_run.logic.events[*e].key(), why.clone())).collect(),
+        });
+        groups.push(logic::TimingGroup { events: chosen.iter().map(|(e, _)| *e).collect(), ..group.clone() });
+    }
+    let roles: &[Role] = match mode {
+        Mode::Verified => &[Role::Grid, Role::HeldOut, Role::Selection],
+        Mode::NineRuns => &[Role::Grid],
+    };
+
     // direct runs, whose edges fill the other grid points and whose session runs the probes
     let (mut direct_session, mut direct_logic) = direct::open_session(setup, &cell, short_name, &logic_run)?;
     direct_logic.logic = logic_run.logic.clone();
     let mut direct_events = Vec::new();
-    for (event, fit) in direct_logic.logic.events.iter().zip(&events) {
+    for (index, (event, fit)) in direct_logic.logic.events.iter().zip(&events).enumerate() {
         let centre = fit
             .points
             .iter()
             .find(|p| p.slew_index == FIT_INDICES[1] && p.load_index == FIT_INDICES[1])
             .context("no fit point at the grid centre")?;
-        let run = direct::run_event(&mut direct_session, setup, &cell, &direct_logic, event, centre)?;
+        let selected = groups.iter().any(|g| g.events.contains(&index));
+        let run = direct::run_event(&mut direct_session, setup, &cell, &direct_logic, event, centre, if selected { roles } else { &[] })?;
         let when = logic::when_label(&event.when);
         eprintln!(
             "ebbwatt: {short_name} event {} when {when}, direct runs, {} transients and {} at the grid centre",
@@ -144,7 +184,7 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String]) -> Result<
         grid_events.push(grid_event(fit, direct)?);
     }
     let mut refinements = Vec::new();
-    for group in &direct_logic.logic.timing_groups {
+    for group in &groups {
         let refinement = refine_group(&mut direct_session, setup, &cell, &[], &direct_logic, group, &grid_events)
             .with_context(|| format!("timing probes of {} {} to {}", cell.name, group.pin, group.output))?;
         let worst = refinement.probes.iter().map(|p| p.share).fold(0.0, f64::max);
@@ -172,8 +212,10 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String]) -> Result<
         operating_points: logic_run.operating_points,
         simulated_blocks: simulated,
         reused_blocks: reused,
+        mode,
         events,
         direct,
+        selections,
         devices: device_parameters,
         pairs: split,
         surrogates,

@@ -227,7 +227,13 @@ fn probe_share(tables: &[Table; 4], results: &[&PointResult], output: &str, slew
 /// Every event that holds the largest value of one of the four timing quantities at one of
 /// `points`, in event order. An exact tie selects every event that holds it.
 pub fn largest_events(samples: &[Sample], points: &[(f64, f64)]) -> Result<Vec<usize>> {
-    let mut chosen: Vec<usize> = Vec::new();
+    Ok(largest_events_why(samples, points)?.into_iter().map(|(event, _)| event).collect())
+}
+
+/// `largest_events` with the tables and points at which each event is the largest, as
+/// ("cell_rise", ["(0,3)", ...]) in the order found.
+pub fn largest_events_why(samples: &[Sample], points: &[(f64, f64)]) -> Result<Vec<(usize, Vec<(String, Vec<String>)>)>> {
+    let mut chosen: Vec<(usize, Vec<(String, Vec<String>)>)> = Vec::new();
     for &(slew_position, load_position) in points {
         let here: Vec<&Sample> =
             samples.iter().filter(|s| s.slew_position == slew_position && s.load_position == load_position).collect();
@@ -235,8 +241,9 @@ pub fn largest_events(samples: &[Sample], points: &[(f64, f64)]) -> Result<Vec<u
             bail!("no event has a value at ({slew_position}, {load_position})");
         }
         for rising in [true, false] {
-            let quantities: [fn(&measure::Edge) -> f64; 2] = [|e| e.delay, |e| e.slew];
-            for quantity in quantities {
+            let quantities: [(&str, fn(&measure::Edge) -> f64); 2] =
+                [(if rising { "cell_rise" } else { "cell_fall" }, |e| e.delay), (if rising { "rise_transition" } else { "fall_transition" }, |e| e.slew)];
+            for (table, quantity) in quantities {
                 let values: Vec<(usize, f64)> =
                     here.iter().filter(|s| s.edge.rising == rising).map(|s| (s.event, quantity(s.edge))).collect();
                 if let Some((_, bad)) = values.iter().find(|(_, v)| !v.is_finite()) {
@@ -244,14 +251,24 @@ pub fn largest_events(samples: &[Sample], points: &[(f64, f64)]) -> Result<Vec<u
                 }
                 let top = values.iter().map(|(_, v)| *v).fold(f64::NEG_INFINITY, f64::max);
                 for (event, _) in values.iter().filter(|(_, v)| *v == top) {
-                    if !chosen.contains(event) {
-                        chosen.push(*event);
+                    let point = format!("({slew_position},{load_position})");
+                    let slot = match chosen.iter().position(|(e, _)| e == event) {
+                        Some(slot) => slot,
+                        None => {
+                            chosen.push((*event, Vec::new()));
+                            chosen.len() - 1
+                        }
+                    };
+                    let reasons = &mut chosen[slot].1;
+                    match reasons.iter_mut().find(|(t, _)| t == table) {
+                        Some((_, at)) => at.push(point),
+                        None => reasons.push((table.to_string(), vec![point])),
                     }
                 }
             }
         }
     }
-    chosen.sort_unstable();
+    chosen.sort_by_key(|(event, _)| *event);
     Ok(chosen)
 }
 

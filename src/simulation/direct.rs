@@ -93,8 +93,8 @@ pub fn direct_bench(setup: &Setup, cell: &CellKit) -> Result<String> {
 /// equal the split copy's.
 pub fn open_session(setup: &Setup, cell: &CellKit, short_name: &str, split_logic: &LogicRun) -> Result<(Simulator, LogicRun)> {
     let run_dir = setup.run_dir(short_name).join("direct");
-    let raw = setup.build.join("raw").join(&setup.kit.corner).join(format!("{short_name}.direct.json"));
-    let mut session = Simulator::new(&setup.ngspice, &run_dir, "event_tran.sp", &direct_bench(setup, cell)?, &raw)?;
+    let raw = setup.session_raw_file(short_name, "direct");
+    let mut session = setup.simulator(&run_dir, "event_tran.sp", &direct_bench(setup, cell)?, &raw)?;
     let logic_run = run_logic(&mut session, setup, cell)?;
     if logic_run.table != split_logic.table {
         bail!("{}: the kit's subcircuit and its split copy have different truth tables", cell.name);
@@ -125,7 +125,9 @@ pub fn run_centre(
     bench.run_point_settling(session, split_centre.slew, &split_centre.loads, settle, (centre, centre), "grid centre")
 }
 
-/// The direct points of one event and its grid centre (see `run_centre`).
+/// The direct points of one event whose role is one of `roles`, and its grid centre (see
+/// `run_centre`). A point is run in the same window whatever `roles` holds, because each
+/// window is sized from the point before it at the same slew, which is a grid point.
 pub fn run_event(
     session: &mut Simulator,
     setup: &Setup,
@@ -133,6 +135,7 @@ pub fn run_event(
     logic_run: &LogicRun,
     event: &Event,
     split_centre: &PointResult,
+    roles: &[Role],
 ) -> Result<DirectEvent> {
     let time_scale = setup.header.time_scale()?;
     let grid = event_bench::event_grid(cell, event)?;
@@ -141,7 +144,8 @@ pub fn run_event(
 
     let mut points: Vec<DirectPoint> = Vec::new();
     let mut transients = 0;
-    for (label, role, slew_position, load_position) in direct_points(grid.slews.len(), grid.loads.len()) {
+    let chosen = direct_points(grid.slews.len(), grid.loads.len()).into_iter().filter(|p| roles.contains(&p.1));
+    for (label, role, slew_position, load_position) in chosen {
         let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
         let loads = event_bench::loads_at_position(setup, cell, event, load_position)?;
         let previous = points.last().map(|p| &p.result);
@@ -168,7 +172,7 @@ pub fn run_event(
 pub fn run_direct_point(setup: &Setup, short_name: &str, pin: &str, when: &str, slew: f64, load: f64, folder: &std::path::Path) -> Result<PointResult> {
     let cell = setup.kit.cell(short_name)?;
     let raw = folder.join(format!("{short_name}.raw.json"));
-    let mut session = Simulator::new(&setup.ngspice, folder, "event_tran.sp", &direct_bench(setup, &cell)?, &raw)?;
+    let mut session = setup.simulator(folder, "event_tran.sp", &direct_bench(setup, &cell)?, &raw)?;
     let logic_run = run_logic(&mut session, setup, &cell)?;
     let event = logic_run
         .logic

@@ -200,6 +200,7 @@ pub struct Simulator {
     cache: RawCache,
     used: RawCache,
     cache_file: PathBuf,
+    keep_unused: bool,
     pub simulated: usize,
     pub reused: usize,
 }
@@ -241,6 +242,7 @@ impl Simulator {
             cache,
             used: RawCache::default(),
             cache_file: cache_file.to_path_buf(),
+            keep_unused: false,
             simulated: 0,
             reused: 0,
         })
@@ -282,7 +284,14 @@ impl Simulator {
         Ok(answer)
     }
 
-    /// Ends ngspice and keeps the answers that this run used.
+    /// Keeps every answer of the cache when the session finishes, not only those it used,
+    /// for a cache that another run shares.
+    pub fn keep_unused(&mut self) {
+        self.keep_unused = true;
+    }
+
+    /// Ends ngspice and keeps the answers that this run used, or every answer where the
+    /// cache is shared.
     pub fn finish(mut self) -> Result<()> {
         if let Some(session) = self.session.take() {
             std::fs::write(self.run_dir.join("control.txt"), &session.sent).ok();
@@ -291,7 +300,9 @@ impl Simulator {
         if let Some(folder) = self.cache_file.parent() {
             std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
         }
-        std::fs::write(&self.cache_file, serde_json::to_string(&self.used)?)
+        let mut kept = if self.keep_unused { std::mem::take(&mut self.cache) } else { RawCache::default() };
+        kept.entries.extend(std::mem::take(&mut self.used.entries));
+        std::fs::write(&self.cache_file, serde_json::to_string(&kept)?)
             .with_context(|| format!("cannot write {}", self.cache_file.display()))
     }
 }

@@ -2,7 +2,9 @@
 // verification/mod.rs : direct runs, gates, reports and the pending list
 // ============================================================================
 
+pub mod compare;
 pub mod histogram;
+pub mod nine_report;
 pub mod pending;
 pub mod report;
 pub mod stage_report;

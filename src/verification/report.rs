@@ -500,6 +500,8 @@ mod tests {
             operating_points: 0,
             simulated_blocks: 0,
             reused_blocks: 0,
+            mode: crate::library::cell_run::Mode::Verified,
+            selections: vec![],
             events: vec![EventRun { pin: "A".into(), when: String::new(), outputs: vec![], transients: 0, points }],
             direct: DirectRun { cell: "sky130_fd_sc_hd__demo".into(), corner: "tt_025C_1v80".into(), events: vec![] },
             devices: vec![],

@@ -335,6 +335,25 @@ pub fn check_left_out_rows(
     Ok(())
 }
 
+/// The events (cell, pin and `when` label) and the cells that the pending list names as
+/// left out, for the cells of this run (`cells` holds short names).
+pub fn left_out_in_pending(rows: &[crate::verification::pending::Row], cells: &[String]) -> Result<(Vec<(String, String, String)>, Vec<String>)> {
+    let mut events = Vec::new();
+    let mut left_cells = Vec::new();
+    for row in rows.iter().filter(|row| row.key.starts_with("left-out:")) {
+        let parts: Vec<&str> = row.key.split(':').collect();
+        if !cells.iter().any(|c| c == parts[1]) {
+            continue;
+        }
+        match parts.as_slice() {
+            [_, cell] => left_cells.push(cell.to_string()),
+            [_, cell, pin, when] if !pin.is_empty() && !when.is_empty() => events.push((cell.to_string(), pin.to_string(), when.to_string())),
+            _ => bail!("line {}: {} is neither left-out:CELL nor left-out:CELL:PIN:WHEN", row.line, row.key),
+        }
+    }
+    Ok((events, left_cells))
+}
+
 /// Fails when a written delay or transition table misses its bound at H1 to H4.
 pub fn timing_gate(errors: &[TimingError]) -> Result<()> {
     let held: Vec<&TimingError> = errors.iter().filter(|e| e.role == Role::HeldOut).collect();

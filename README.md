@@ -11,13 +11,15 @@ Two commands do all the work on a fresh machine of the project's kind.
 | Command | Does |
 |---------|------|
 | `make lib` | builds the tool, characterises the default cells at tt_025C_1v80 from `$PDK_ROOT` (default /opt/pdk) and verifies them, writing build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib and the reports in build/reports/tt_025C_1v80/ |
-| `make check` | runs `make lib`, the Rust tests, the pending-list check and `signoff run signoff/ebbwatt.toml` |
+| `make check` | runs `make lib` and `make lib-nine`, the Rust tests, the pending-list check, the comparison of the two libraries, and `signoff run` on signoff/ebbwatt.toml and signoff/ebbwatt-nine.toml |
 
 CI runs .ci/run, which installs what is missing and calls `make check`.
 
+`make lib-nine` (`ebbwatt lib --nine-runs`) writes the nine-run library for a user who needs the energy tables without the held-out runs. Each event runs its nine fit points, and a timing group's other grid points are run only by the events that are the largest at one of its fit points. Its internal_power tables equal the verified library's to every printed digit. It writes build/nine/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib and build/nine/reports/, shares the answers in build/raw/ with the verified flow, and leaves out every event and cell that the pending list names as left out. Its header and its report nine_runs.md say that no held-out run verified it. `ebbwatt compare VERIFIED NINE` requires both libraries to hold the same groups and equal power tables, and every delay and slew of the verified library within half of 5% or 2 ps of the nine-run table.
+
 ## 2 Sign-off
 
-The library is judged by `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. It re-reads the library with OpenSTA and Yosys, re-simulates delays and slews against ngspice, compares them with the kit's tables and compares energies and capacitances roughly. Only a last line of `SIGNOFF PASS` is signed off. Parts of the specification that are not built yet, and figures not met yet, stand in signoff/pending, which CI prints. An accuracy gate never stands there.
+The library is judged by `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. It re-reads the library with OpenSTA and Yosys, re-simulates delays and slews against ngspice, compares them with the kit's tables and compares energies and capacitances roughly. Only a last line of `SIGNOFF PASS` is signed off, for each of the two configurations. Parts of the specification that are not built yet, and figures not met yet, stand in signoff/pending, which CI prints. An accuracy gate never stands there.
 
 ## 3 Tools
 
