@@ -179,6 +179,14 @@ The held-out timing gate compares the written delay and transition tables with t
 
 A fixed case, tests/cases/xnor2_1_off_grid.txt, holds xnor2_1's event B when !A at 1.1919008 ns and 0.0085546 pF (slew index 5.72, load index 3.46), where a direct run of the revision 3 library missed by 1.12 of the bound (199.204 ps written against 211.045 ps direct, cell_fall). The test tests/off_grid.rs runs the point through the characterisation's testbench and toggle order on the kit's subcircuit and reads the committed library. It now gives 210.362 ps written against 211.045 ps direct, 0.06 of the bound. A case that misses must stand in signoff/pending with its measured error, and one that meets its bound must not.
 
-## 7 Not Built Yet
+## 7 Nine-Run Library
 
-Every part of the specification that is not built yet stands on signoff/pending, among them the kit energy median, the timing and kit histograms, report_power, timed paths, the long-PMOS fault of ebufn_4, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
+`ebbwatt lib --nine-runs` (`make lib-nine`) writes a second library for a user who needs the energy tables without the held-out runs. Each event runs its nine fit points on the split copy and its stage model's DC table, exactly as the verified flow does, so the internal_power tables of both libraries are equal to every printed digit. Each timing group then runs its other 40 grid points only by the events that hold the largest value of one of its four delay and transition tables at one of its nine fit points, an exact tie selecting all, and its probes and added points only by those events. The grid centre of every event is still run on the kit's subcircuit for the split agreement gate, and the retry budget applies. The mode runs no held-out or selection point. It writes into build/nine/ and shares build/raw/ with the verified flow, whose answers it keeps, so after a verified run it simulates only the DC tables. Events and cells that the pending list names as left out are left out of it too, and its header and its report nine_runs.md say that no held-out run verified it, name the verified library whose gates its power tables share, and list the events that no verified run has judged.
+
+CI writes both libraries, and `ebbwatt compare` requires them to hold the same groups, equal power tables, and every delay and slew of the verified library within half of 5% or 2 ps of the nine-run table read at the same point. A larger difference means that the selection dropped a slower event, and it fails CI with the group, the point and both values.
+
+Every timing group of clkinv_8 and xnor2_1 holds one event, so the mode saves only the held-out and selection points. In the run of Section 4 it spent 1012 transients against 1049 (0.96), 261 against 268 on clkinv_8 and 751 against 781 on xnor2_1. From empty build folders on the same two cores in the same hour, two runs of each gave a median wall time of 218.1 s against 227.1 s (0.96 pair by pair) and equal CPU time (1.00), because the DC tables and the probes, which both modes run, take most of it. The saving grows with the events that no fit point selects, and cells with several side states per group (a221oi_1) are not characterised yet.
+
+## 8 Not Built Yet
+
+Every part of the specification that is not built yet stands on signoff/pending, among them the kit energy median and its histograms, Yosys mapping, report_power, timed paths, the long-PMOS fault of ebufn_4, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
