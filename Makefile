@@ -26,6 +26,7 @@ sample: lib
 	mkdir -p reports/$(CORNER)
 	rm -f reports/$(CORNER)/*
 	cp build/reports/$(CORNER)/* reports/$(CORNER)/
+	rm -f reports/$(CORNER)/wall_times.md
 
 check: lib
 	$(MAKE) lib-nine

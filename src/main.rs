@@ -12,7 +12,9 @@ use ebbwatt::simulation::setup::Setup;
 use ebbwatt::verification::written::WrittenLibrary;
 use ebbwatt::verification::{compare, nine_report, pending, report, stage_report, verify};
 use std::path::{Path, PathBuf};
+use std::collections::VecDeque;
 use std::sync::{Arc, Mutex};
+use std::time::Instant;
 
 #[derive(Parser)]
 #[command(name = "ebbwatt", version, about, subcommand_required = true, arg_required_else_help = true)]
@@ -151,9 +153,10 @@ fn setup(options: &Options) -> Result<Setup> {
     Ok(if options.nine_runs { setup.sharing_cache(&options.output_folder()) } else { setup })
 }
 
-/// Runs `work` for every cell on a pool of workers, one ngspice process each.
+/// Runs `work` for every cell on a pool of workers, one ngspice process each, taking the
+/// cells in the order given so that the largest cell, placed first, starts first.
 fn pool(cells: &[String], jobs: usize, what: &str, work: impl Fn(&str) -> Result<String> + Sync) -> Result<()> {
-    let queue = Arc::new(Mutex::new(cells.to_vec()));
+    let queue = Arc::new(Mutex::new(cells.iter().cloned().collect::<VecDeque<String>>()));
     let failures = Arc::new(Mutex::new(Vec::new()));
     std::thread::scope(|scope| {
         for _ in 0..jobs.min(cells.len()) {
@@ -161,7 +164,7 @@ fn pool(cells: &[String], jobs: usize, what: &str, work: impl Fn(&str) -> Result
             let failures = Arc::clone(&failures);
             let work = &work;
             scope.spawn(move || loop {
-                let Some(cell) = queue.lock().expect("queue").pop() else {
+                let Some(cell) = queue.lock().expect("queue").pop_front() else {
                     break;
                 };
                 match work(&cell) {
@@ -178,13 +181,24 @@ fn pool(cells: &[String], jobs: usize, what: &str, work: impl Fn(&str) -> Result
     Ok(())
 }
 
+/// Characterises every cell, and writes the wall time of each beside the run's reports.
+/// The times are kept out of the summary, which must be the same on every run.
 fn characterize_all(setup: &Setup, options: &Options) -> Result<()> {
+    let started = Instant::now();
+    let times = Mutex::new(Vec::new());
     pool(&options.cells, options.jobs, "characterisation", |cell| {
         eprintln!("ebbwatt: characterising {cell}");
+        let begun = Instant::now();
         let run = cell_run::characterize(setup, cell, &options.events, options.mode())?;
         let transients: usize = run.event_counts()?.iter().map(|e| e.total().transients).sum();
-        Ok(format!("{} events, {transients} transients", run.events.len()))
-    })
+        let seconds = begun.elapsed().as_secs_f64();
+        times.lock().expect("times").push((cell.to_string(), run.events.len(), transients, seconds));
+        Ok(format!("{} events, {transients} transients, {seconds:.0} s", run.events.len()))
+    })?;
+    let mut times = times.into_inner().expect("times");
+    times.sort_by(|a, b| b.3.total_cmp(&a.3));
+    let folder = options.report_folder().join(&setup.kit.corner);
+    report::write_wall_times(&folder, &times, started.elapsed().as_secs_f64(), options.jobs)
 }
 
 /// An internal_power group left out of the library: cell, related pin and `when`.
