@@ -28,6 +28,7 @@ sample: lib
 	cp build/reports/$(CORNER)/* reports/$(CORNER)/
 
 check: lib
+	$(EBBWATT) map --library build/lib/$(CORNER)/ebbwatt_$(CORNER).lib
 	$(MAKE) lib-nine
 	$(CARGO) test --release --locked
 	$(EBBWATT) pending signoff/pending

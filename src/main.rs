@@ -10,7 +10,7 @@ use ebbwatt::library::liberty;
 use ebbwatt::simulation::direct::Role;
 use ebbwatt::simulation::setup::Setup;
 use ebbwatt::verification::written::WrittenLibrary;
-use ebbwatt::verification::{compare, nine_report, pending, report, stage_report, verify};
+use ebbwatt::verification::{compare, mapping, nine_report, pending, report, stage_report, verify};
 use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex};
 
@@ -52,6 +52,22 @@ enum Command {
     Pending {
         /// Pending list
         file: PathBuf,
+    },
+
+    /// Map the demo design onto a written library with Yosys and prove it equal to the RTL
+    #[command(args_override_self = true)]
+    Map {
+        /// Written library
+        #[arg(long, value_name = "FILE")]
+        library: PathBuf,
+
+        /// Build folder
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        build: PathBuf,
+
+        /// Yosys program
+        #[arg(long, value_name = "PATH", default_value = "yosys")]
+        yosys: String,
     },
 }
 
@@ -393,6 +409,12 @@ fn run(command: &Command, line: &str) -> Result<()> {
             println!("{found}");
         }),
         Command::Pending { file } => print_pending(file),
+        Command::Map { library, build, yosys } => {
+            let mapped = mapping::map(yosys, library, build, line)?;
+            println!("{} mapped onto {}: {}", mapping::TOP, library.display(), mapped.statistics.describe());
+            eprintln!("ebbwatt: wrote {} and {}", mapped.netlist.display(), mapped.report.display());
+            Ok(())
+        }
     }
 }
 

@@ -46,7 +46,7 @@ fn scratch(name: &str) -> PathBuf {
 
 #[test]
 fn help_of_every_command() {
-    let cases: [(&[&str], &str); 8] = [
+    let cases: [(&[&str], &str); 9] = [
         (&["--help"], "Usage: ebbwatt <COMMAND>"),
         (&["-h"], "Usage: ebbwatt <COMMAND>"),
         (&["lib", "--help"], "Usage: ebbwatt lib [OPTIONS]"),
@@ -55,6 +55,7 @@ fn help_of_every_command() {
         (&["merge", "--help"], "Usage: ebbwatt merge [OPTIONS]"),
         (&["verify", "--help"], "Usage: ebbwatt verify [OPTIONS]"),
         (&["pending", "--help"], "Usage: ebbwatt pending <FILE>"),
+        (&["map", "--help"], "Usage: ebbwatt map [OPTIONS] --library <FILE>"),
     ];
     for (args, usage) in cases {
         let outcome = ebbwatt(args);
@@ -66,7 +67,7 @@ fn help_of_every_command() {
 #[test]
 fn top_help_names_every_command() {
     let help = ebbwatt(&["--help"]).stdout;
-    for command in ["lib", "characterize", "merge", "verify", "pending"] {
+    for command in ["lib", "characterize", "merge", "verify", "pending", "map"] {
         assert!(help.contains(&format!("  {command} ")), "{command}\n{help}");
     }
 }
@@ -187,4 +188,14 @@ fn garbled_or_missing_pending_fails() {
     assert!(message.contains("line 4 has a key and no reason"), "{message}");
     let message = fails(&["pending", "tests/cases/no_such_pending"]);
     assert!(message.contains("no_such_pending"), "{message}");
+}
+
+// ----------------------------------------------------------------------------
+// Mapping
+// ----------------------------------------------------------------------------
+
+#[test]
+fn map_without_a_library_fails() {
+    let message = fails(&["map"]);
+    assert!(message.contains("--library <FILE>"), "{message}");
 }

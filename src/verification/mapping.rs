@@ -1,0 +1,523 @@
+// ============================================================================
+// verification/mapping.rs : Yosys mapping of the demo design
+// ============================================================================
+
+use crate::kit::files::CELL_PREFIX;
+use crate::verification::written::WrittenLibrary;
+use anyhow::{bail, Context, Result};
+use std::os::unix::process::ExitStatusExt;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+use std::time::{Duration, Instant};
+
+pub const SCRIPT: &str = include_str!("../../synth/map.ys");
+pub const DESIGN: &str = include_str!("../../tests/cases/power_demo.v");
+
+// Without these four, abc cannot map the demo on the written library
+pub const MAPPING_CELLS: [&str; 4] = ["inv_1", "buf_1", "nand2_1", "nor2_1"];
+
+pub const TOP: &str = "power_demo";
+
+// files of the mapping folder
+const DESIGN_FILE:  &str = "power_demo.v";
+const NETLIST_FILE: &str = "power_demo_mapped.v";
+const SCRIPT_FILE:  &str = "map.ys";
+const LOG_FILE:     &str = "yosys.log";
+const REPORT_FILE:  &str = "mapping.md";
+
+// outcomes of `sat -prove` in the log
+const PROOF_PASSED:  &str = "SAT proof finished - no model found: SUCCESS!";
+const PROOF_FAILED:  &str = "SAT proof finished - model found: FAIL!";
+const PROOF_TIMEOUT: &str = "Interrupted SAT solver: TIMEOUT!";
+
+// a hung abc would otherwise hold CI until its own timeout
+const YOSYS_LIMIT: Duration = Duration::from_secs(600);
+
+// ----------------------------------------------------------------------------
+// Results
+// ----------------------------------------------------------------------------
+
+/// Instances of one library cell in the mapped netlist, with their area.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellUse {
+    pub cell:  String,
+    pub count: usize,
+    pub area:  f64,
+}
+
+/// The `stat -liberty` figures of the mapped design.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Statistics {
+    pub cells: usize,
+    pub area:  f64,
+    pub used:  Vec<CellUse>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Mapping {
+    pub statistics: Statistics,
+    pub netlist:    PathBuf,
+    pub report:     PathBuf,
+}
+
+impl Statistics {
+    /// Cell count, area and the count of every cell, one line each.
+    pub fn describe(&self) -> String {
+        let mut lines = vec![format!("{} cells, area {:.3} um^2", self.cells, self.area)];
+        for used in &self.used {
+            lines.push(format!("  {:<32} {:>4} {:>10.3}", used.cell, used.count, used.area));
+        }
+        lines.join("\n")
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Library
+// ----------------------------------------------------------------------------
+
+/// Full names of the mapping cells that `cells` lacks, in the order of MAPPING_CELLS.
+pub fn missing_mapping_cells(cells: &[String]) -> Vec<String> {
+    MAPPING_CELLS
+        .iter()
+        .map(|short| format!("{CELL_PREFIX}{short}"))
+        .filter(|name| !cells.contains(name))
+        .collect()
+}
+
+pub fn check_mapping_cells(cells: &[String]) -> Result<()> {
+    let missing = missing_mapping_cells(cells);
+    let noun = if missing.len() == 1 { "cell" } else { "cells" };
+    if !missing.is_empty() {
+        bail!("synthesis stopped: the library lacks the mapping {noun} {}, without which abc cannot map {TOP}", missing.join(", "));
+    }
+    Ok(())
+}
+
+fn library_cells(library: &WrittenLibrary) -> Result<Vec<String>> {
+    library
+        .root
+        .groups("cell")
+        .map(|cell| cell.name().map(str::to_string).with_context(|| format!("line {}: cell without a name", cell.line)))
+        .collect()
+}
+
+// ----------------------------------------------------------------------------
+// Log
+// ----------------------------------------------------------------------------
+
+/// Lines that Yosys marks as a warning or an error, its closing count of warnings
+/// included. ABC's own output carries an `ABC: ` prefix and is not marked.
+pub fn marked_lines(log: &str) -> Vec<&str> {
+    log.lines().filter(|line| line.starts_with("Warning") || line.starts_with("ERROR")).collect()
+}
+
+/// The script's one SAT proof must have finished without a model.
+pub fn check_proof(log: &str) -> Result<()> {
+    let count = |marker: &str| log.lines().filter(|line| line.trim() == marker).count();
+    if count(PROOF_FAILED) > 0 {
+        bail!("the equivalence proof failed: the mapped netlist differs from the RTL");
+    }
+    if count(PROOF_TIMEOUT) > 0 {
+        bail!("the equivalence proof is undecided: the SAT solver timed out");
+    }
+    match count(PROOF_PASSED) {
+        1 => Ok(()),
+        0 => bail!("the equivalence proof is undecided: the log holds no finished proof"),
+        found => bail!("the log holds {found} finished proofs, and the script runs one"),
+    }
+}
+
+fn count_of(text: &str, line: &str) -> Result<usize> {
+    text.parse::<usize>().ok().with_context(|| format!("stat: count `{text}` is not a number in `{}`", line.trim()))
+}
+
+fn area_of(text: &str, line: &str) -> Result<f64> {
+    text.parse::<f64>()
+        .ok()
+        .filter(|area| area.is_finite() && *area >= 0.0)
+        .with_context(|| format!("stat: area `{text}` is not a number in `{}`", line.trim()))
+}
+
+/// Cell count, area and cells per type of the last `stat -liberty` section of the log.
+pub fn statistics(log: &str) -> Result<Statistics> {
+    let lines: Vec<&str> = log.lines().collect();
+    let start = lines
+        .iter()
+        .rposition(|line| line.trim_end().ends_with("Printing statistics."))
+        .context("the log holds no stat section")?;
+    let section = &lines[start + 1..];
+    let header = format!("=== {TOP} ===");
+    let first = section
+        .iter()
+        .position(|line| line.trim() == header)
+        .with_context(|| format!("the last stat section of the log holds no module {TOP}"))?;
+    let body = &section[first + 1..];
+
+    // the cells row, then one row per cell type up to a blank line
+    let row = body
+        .iter()
+        .position(|line| line.split_whitespace().last() == Some("cells"))
+        .with_context(|| format!("the stat section of {TOP} holds no cells row"))?;
+    let fields: Vec<&str> = body[row].split_whitespace().collect();
+    let [count, _, _] = fields.as_slice() else {
+        bail!("stat: `{}` gives no area, so stat ran without -liberty", body[row].trim());
+    };
+    let cells = count_of(count, body[row])?;
+
+    let mut used = Vec::new();
+    for line in body[row + 1..].iter().take_while(|line| !line.trim().is_empty()) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let [count, area, cell] = fields.as_slice() else {
+            bail!("stat: `{}` is not a row of count, area and cell", line.trim());
+        };
+        used.push(CellUse { cell: cell.to_string(), count: count_of(count, line)?, area: area_of(area, line)? });
+    }
+
+    let chip = format!("Chip area for module '\\{TOP}':");
+    let area_line = body
+        .iter()
+        .find(|line| line.trim_start().starts_with(&chip))
+        .with_context(|| format!("the stat section of {TOP} gives no chip area, so stat ran without -liberty"))?;
+    let area = area_of(area_line.trim_start()[chip.len()..].trim(), area_line)?;
+
+    if used.is_empty() {
+        bail!("stat: the mapped {TOP} holds no cells");
+    }
+    let total: usize = used.iter().map(|u| u.count).sum();
+    if total != cells {
+        bail!("stat: the cell types add up to {total} cells, and the cells row gives {cells}");
+    }
+    Ok(Statistics { cells, area, used })
+}
+
+/// Every check on the log of a finished run: no marked line, a proof that passed, a
+/// stat section, and no cell outside the written library.
+pub fn judge_log(log: &str, library_cells: &[String]) -> Result<Statistics> {
+    let marked = marked_lines(log);
+    if !marked.is_empty() {
+        bail!("Yosys reported {} warnings or errors:\n{}", marked.len(), marked.join("\n"));
+    }
+    check_proof(log)?;
+    let statistics = statistics(log)?;
+    let foreign: Vec<&str> =
+        statistics.used.iter().map(|u| u.cell.as_str()).filter(|cell| !library_cells.iter().any(|c| c == cell)).collect();
+    if !foreign.is_empty() {
+        bail!("the mapped netlist uses cells that the written library does not hold: {}", foreign.join(", "));
+    }
+    Ok(statistics)
+}
+
+/// The mapped netlist must define the top module and drive no net from a constant,
+/// because the library holds no tie cell.
+pub fn check_netlist(text: &str) -> Result<()> {
+    if !text.contains(&format!("module {TOP}(")) || !text.contains("endmodule") {
+        bail!("the mapped netlist holds no complete module {TOP}");
+    }
+    for (number, line) in text.lines().enumerate() {
+        let bytes = line.as_bytes();
+        let constant = bytes.windows(3).any(|w| w[0].is_ascii_digit() && w[1] == b'\'' && b"bhdo".contains(&w[2]));
+        if constant {
+            bail!("mapped netlist line {}: `{}` drives a net from a constant", number + 1, line.trim());
+        }
+    }
+    Ok(())
+}
+
+// ----------------------------------------------------------------------------
+// Run
+// ----------------------------------------------------------------------------
+
+/// Runs `program` on the script in `folder` with its log there, stopping it after `limit`.
+/// abc hangs where TERM is unset or TMPDIR is long, so both are set here.
+fn run_yosys(program: &str, folder: &Path, limit: Duration) -> Result<()> {
+    let output = |name: &str| -> Result<std::fs::File> {
+        let path = folder.join(name);
+        std::fs::File::create(&path).with_context(|| format!("cannot write {}", path.display()))
+    };
+    let mut child = Command::new(program)
+        .args(["-q", "-l", LOG_FILE, "-s", SCRIPT_FILE])
+        .current_dir(folder)
+        .env("TMPDIR", "/tmp")
+        .env("TERM", "dumb")
+        .stdin(Stdio::null())
+        .stdout(output("yosys.stdout")?)
+        .stderr(output("yosys.stderr")?)
+        .spawn()
+        .with_context(|| format!("cannot start {program}"))?;
+
+    let started = Instant::now();
+    let status = loop {
+        if let Some(status) = child.try_wait().context("waiting for yosys")? {
+            break status;
+        }
+        if started.elapsed() > limit {
+            child.kill().ok();
+            child.wait().ok();
+            bail!("{program} ran longer than {} s and was stopped", limit.as_secs_f64());
+        }
+        std::thread::sleep(Duration::from_millis(50));
+    };
+
+    if let Some(signal) = status.signal() {
+        bail!("{program} crashed with signal {signal}");
+    }
+    if !status.success() {
+        let log = std::fs::read_to_string(folder.join(LOG_FILE)).unwrap_or_default();
+        let stderr = std::fs::read_to_string(folder.join("yosys.stderr")).unwrap_or_default();
+        let marked = marked_lines(&log);
+        let shown = if marked.is_empty() { stderr.lines().rev().take(10).collect::<Vec<_>>().into_iter().rev().collect() } else { marked };
+        bail!("{program} failed with {status}:\n{}", shown.join("\n"));
+    }
+    Ok(())
+}
+
+/// Maps the demo onto `library` in BUILD/mapping/CORNER, checks the log and the mapped
+/// netlist, and writes the report there.
+pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<Mapping> {
+    let written = WrittenLibrary::read(library)?;
+    let cells = library_cells(&written)?;
+    check_mapping_cells(&cells).with_context(|| format!("library {}", library.display()))?;
+
+    let corner = written.header.operating_conditions.name.clone();
+    let folder = build.join("mapping").join(&corner);
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    for stale in [LOG_FILE, NETLIST_FILE, REPORT_FILE] {
+        match std::fs::remove_file(folder.join(stale)) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("cannot remove {}", folder.join(stale).display()));
+            }
+            _ => {}
+        }
+    }
+
+    // the script runs in the mapping folder, so the library path is made absolute
+    let absolute = std::fs::canonicalize(library).with_context(|| format!("cannot resolve {}", library.display()))?;
+    let path_text = absolute.to_str().with_context(|| format!("{} is not valid UTF-8", absolute.display()))?;
+    if path_text.contains('"') || path_text.contains('\n') {
+        bail!("library path {path_text} holds a quote or a line break, which a Yosys script cannot take");
+    }
+    let script = SCRIPT.replace("{{liberty}}", path_text);
+    std::fs::write(folder.join(SCRIPT_FILE), script).context("cannot write the Yosys script")?;
+    std::fs::write(folder.join(DESIGN_FILE), DESIGN).context("cannot write the demo design")?;
+
+    // a program path is taken from here, not from the mapping folder
+    let program = if yosys.contains('/') {
+        std::fs::canonicalize(yosys).with_context(|| format!("cannot find {yosys}"))?.display().to_string()
+    } else {
+        yosys.to_string()
+    };
+    run_yosys(&program, &folder, YOSYS_LIMIT)?;
+
+    let log_path = folder.join(LOG_FILE);
+    let log = std::fs::read_to_string(&log_path).with_context(|| format!("{yosys} wrote no log {}", log_path.display()))?;
+    let statistics = judge_log(&log, &cells).with_context(|| format!("Yosys log {}", log_path.display()))?;
+    let netlist = folder.join(NETLIST_FILE);
+    let netlist_text =
+        std::fs::read_to_string(&netlist).with_context(|| format!("{yosys} wrote no mapped netlist {}", netlist.display()))?;
+    check_netlist(&netlist_text).with_context(|| format!("netlist {}", netlist.display()))?;
+
+    let report = folder.join(REPORT_FILE);
+    let text = report_text(&corner, library, &netlist, &statistics, &log, command);
+    std::fs::write(&report, text).with_context(|| format!("cannot write {}", report.display()))?;
+    Ok(Mapping { statistics, netlist, report })
+}
+
+// ----------------------------------------------------------------------------
+// Report
+// ----------------------------------------------------------------------------
+
+pub fn report_text(corner: &str, library: &Path, netlist: &Path, statistics: &Statistics, log: &str, command: &str) -> String {
+    let version = log.lines().rev().find(|line| line.starts_with("Yosys ")).unwrap_or("Yosys");
+    let mut text = format!("# Ebbwatt mapping of {TOP}, {corner}\n\n");
+    text += &format!("Generated by `{command}`. Every figure below comes from that run.\n\n");
+    text += "## 1 Flow\n\n";
+    text += &format!(
+        "{version} ran synth/map.ys on tests/cases/power_demo.v and the library {}. \
+         The design was mapped with `abc -liberty` and the mapped netlist {} was proved equal to the RTL \
+         with a SAT miter (`miter -equiv -flatten`, `sat -verify -prove trigger 0`). \
+         The log holds no warning and no error.\n\n",
+        library.display(),
+        netlist.display()
+    );
+    let abc: Vec<&str> = log.lines().filter(|line| line.starts_with("ABC: Warning")).collect();
+    if !abc.is_empty() {
+        text += "ABC printed the following warnings of its own, which Yosys passes on without marking them.\n\n";
+        let mut seen: Vec<&str> = Vec::new();
+        for line in abc {
+            if !seen.contains(&line) {
+                text += &format!("- `{}`\n", line.trim_start_matches("ABC: "));
+                seen.push(line);
+            }
+        }
+        text += "\n";
+    }
+    text += "## 2 Cells\n\nThe cells of the mapped netlist are listed in the following table, with their area from `stat -liberty`.\n\n";
+    text += "| Cell | Count | Area (um^2) |\n|------|-------|-------------|\n";
+    for used in &statistics.used {
+        text += &format!("| {} | {} | {:.3} |\n", used.cell, used.count, used.area);
+    }
+    text += &format!("| Total | {} | {:.3} |\n", statistics.cells, statistics.area);
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(short: &[&str]) -> Vec<String> {
+        short.iter().map(|s| format!("{CELL_PREFIX}{s}")).collect()
+    }
+
+    fn stat(rows: &[&str], area: &str) -> String {
+        let mut text = String::from("10. Printing statistics.\n\n=== power_demo ===\n\n");
+        text += "        +----------Local Count, excluding submodules.\n        |        +-Local Area, excluding submodules.\n        | \n";
+        text += "       28        - wires\n       12        - ports\n";
+        text += &rows.join("\n");
+        text += &format!("\n\n   Chip area for module '\\power_demo': {area}\n     of which used for sequential elements: 0.000000 (0.00%)\n");
+        text
+    }
+
+    #[test]
+    fn mapping_cells_named_in_full() {
+        assert!(missing_mapping_cells(&names(&["inv_1", "buf_1", "nand2_1", "nor2_1", "xnor2_1"])).is_empty());
+        assert_eq!(missing_mapping_cells(&names(&["inv_1", "buf_1", "nor2_1"])), ["sky130_fd_sc_hd__nand2_1"]);
+        let error = check_mapping_cells(&names(&["clkinv_8", "buf_1"])).unwrap_err().to_string();
+        for cell in ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor2_1"] {
+            assert!(error.contains(cell), "{error}");
+        }
+        assert!(!error.contains("buf_1"), "{error}");
+    }
+
+    #[test]
+    fn two_cell_types_in_both_orders() {
+        let a = "        4   45.043   sky130_fd_sc_hd__mux2i_2";
+        let b = "        7   61.309   sky130_fd_sc_hd__xnor2_1";
+        for rows in [[a, b], [b, a]] {
+            let log = stat(&["       11  106.352 cells", rows[0], rows[1]], "106.352000");
+            let found = statistics(&log).unwrap();
+            assert_eq!(found.cells, 11);
+            assert_eq!(found.area, 106.352);
+            let count = |cell: &str| found.used.iter().find(|u| u.cell == cell).map(|u| (u.count, u.area));
+            assert_eq!(count("sky130_fd_sc_hd__mux2i_2"), Some((4, 45.043)));
+            assert_eq!(count("sky130_fd_sc_hd__xnor2_1"), Some((7, 61.309)));
+        }
+    }
+
+    #[test]
+    fn last_stat_section_counts() {
+        let early = "3.27. Printing statistics.\n\n=== power_demo ===\n\n       19 cells\n        4   $_AND_\n\n";
+        let log = format!("{early}{}", stat(&["        1    3.754 cells", "        1    3.754   sky130_fd_sc_hd__inv_1"], "3.754000"));
+        assert_eq!(statistics(&log).unwrap().cells, 1);
+        assert!(statistics(early).unwrap_err().to_string().contains("without -liberty"));
+    }
+
+    #[test]
+    fn missing_stat_fails() {
+        assert!(statistics("").unwrap_err().to_string().contains("no stat section"));
+        let other = stat(&["        1    3.754 cells", "        1    3.754   sky130_fd_sc_hd__inv_1"], "3.754000").replace("=== power_demo ===", "=== other ===");
+        assert!(statistics(&other).is_err());
+        let no_chip = stat(&["        1    3.754 cells", "        1    3.754   sky130_fd_sc_hd__inv_1"], "3.754000").replace("Chip area", "Area");
+        assert!(statistics(&no_chip).unwrap_err().to_string().contains("chip area"));
+        assert!(statistics(&stat(&["        0        0 cells"], "0")).unwrap_err().to_string().contains("no cells"));
+    }
+
+    #[test]
+    fn garbled_numbers_fail() {
+        let inv = "        1    3.754   sky130_fd_sc_hd__inv_1";
+        for (rows, area) in [
+            (["        1x   3.754 cells", inv], "3.754000"),
+            (["        1    3.754 cells", "        1    3.7.4   sky130_fd_sc_hd__inv_1"], "3.754000"),
+            (["        1    3.754 cells", "        -1   3.754   sky130_fd_sc_hd__inv_1"], "3.754000"),
+            (["        1    3.754 cells", "        1    nan   sky130_fd_sc_hd__inv_1"], "3.754000"),
+            (["        1    3.754 cells", inv], "3.75.4"),
+            (["        1    3.754 cells", inv], ""),
+            (["        1    3.754 cells", "        1    sky130_fd_sc_hd__inv_1"], "3.754000"),
+        ] {
+            assert!(statistics(&stat(&rows, area)).is_err(), "{rows:?} {area}");
+        }
+    }
+
+    #[test]
+    fn counts_must_add_up() {
+        let log = stat(&["        3    7.508 cells", "        1    3.754   sky130_fd_sc_hd__inv_1"], "7.508000");
+        assert!(statistics(&log).unwrap_err().to_string().contains("add up"));
+    }
+
+    #[test]
+    fn warning_and_error_lines_fail() {
+        let good = format!("{}\n{PROOF_PASSED}\n", stat(&["        1    3.754 cells", "        1    3.754   sky130_fd_sc_hd__inv_1"], "3.754000"));
+        let cells = names(&["inv_1"]);
+        assert!(judge_log(&good, &cells).is_ok());
+        assert!(judge_log(&format!("ABC: Warning: The network is combinational.\n{good}"), &cells).is_ok());
+        for marked in ["Warning: Wire power_demo.\\x is used but has no driver.", "ERROR: Assertion failed: selection is not empty: t:$*", "Warnings: 1 unique messages, 1 total"] {
+            let error = judge_log(&format!("{good}{marked}\n"), &cells).unwrap_err().to_string();
+            assert!(error.contains(marked), "{error}");
+        }
+    }
+
+    #[test]
+    fn proof_must_pass_once() {
+        assert!(check_proof(&format!("x\n{PROOF_PASSED}\n")).is_ok());
+        assert!(check_proof("").unwrap_err().to_string().contains("undecided"));
+        assert!(check_proof(&format!("{PROOF_TIMEOUT}\n")).unwrap_err().to_string().contains("undecided"));
+        assert!(check_proof(&format!("{PROOF_FAILED}\n")).unwrap_err().to_string().contains("failed"));
+        assert!(check_proof(&format!("{PROOF_PASSED}\n{PROOF_FAILED}\n")).is_err());
+        assert!(check_proof(&format!("{PROOF_PASSED}\n{PROOF_PASSED}\n")).is_err());
+    }
+
+    #[test]
+    fn cell_outside_the_written_library_fails() {
+        let log = format!(
+            "{}\n{PROOF_PASSED}\n",
+            stat(&["        2   15.014 cells", "        1   11.260   sky130_fd_sc_hd__mux2_1", "        1    3.754   sky130_fd_sc_hd__inv_1"], "15.014000")
+        );
+        let error = judge_log(&log, &names(&["inv_1"])).unwrap_err().to_string();
+        assert!(error.contains("sky130_fd_sc_hd__mux2_1") && !error.contains("inv_1"), "{error}");
+        assert!(judge_log(&log, &names(&["inv_1", "mux2_1"])).is_ok());
+    }
+
+    #[test]
+    fn netlist_without_constants() {
+        let good = "module power_demo(a, y);\n  sky130_fd_sc_hd__inv_1 _0_ (\n    .A(a),\n    .Y(y)\n  );\nendmodule\n";
+        assert!(check_netlist(good).is_ok());
+        assert!(check_netlist(&good.replace(".A(a)", ".A(1'h0)")).unwrap_err().to_string().contains("constant"));
+        assert!(check_netlist(&good.replace("endmodule", "")).is_err());
+        assert!(check_netlist("").is_err());
+    }
+
+    fn fake_yosys(name: &str, body: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("ebbwatt_mapping_{name}_{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let program = folder.join("yosys.sh");
+        std::fs::write(&program, format!("#!/bin/sh\n{body}\n")).unwrap();
+        Command::new("chmod").arg("+x").arg(&program).status().unwrap();
+        program
+    }
+
+    #[test]
+    fn run_time_limit() {
+        let quick = fake_yosys("quick", "exit 0");
+        assert!(run_yosys(quick.to_str().unwrap(), quick.parent().unwrap(), Duration::from_secs(20)).is_ok());
+        let slow = fake_yosys("slow", "sleep 3");
+        let error = run_yosys(slow.to_str().unwrap(), slow.parent().unwrap(), Duration::from_millis(300)).unwrap_err().to_string();
+        assert!(error.contains("ran longer than 0.3 s"), "{error}");
+        for program in [quick, slow] {
+            std::fs::remove_dir_all(program.parent().unwrap()).ok();
+        }
+    }
+
+    #[test]
+    fn failed_run_shows_its_error() {
+        let failing = fake_yosys("failing", "echo 'ERROR: Called with -verify and proof did fail!' > yosys.log\nexit 1");
+        let error = run_yosys(failing.to_str().unwrap(), failing.parent().unwrap(), Duration::from_secs(20)).unwrap_err().to_string();
+        assert!(error.contains("proof did fail"), "{error}");
+        std::fs::remove_dir_all(failing.parent().unwrap()).ok();
+    }
+
+    #[test]
+    fn script_takes_the_library() {
+        assert!(SCRIPT.matches("\"{{liberty}}\"").count() >= 3);
+        assert!(SCRIPT.contains(DESIGN_FILE) && SCRIPT.contains(NETLIST_FILE));
+        assert!(DESIGN.contains(&format!("module {TOP}")));
+    }
+}

@@ -1,0 +1,126 @@
+// ============================================================================
+// mapping.rs : Yosys mapping of the demo onto the written library
+// ============================================================================
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const LIBRARY: &str = "build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib";
+
+struct Outcome {
+    passed: bool,
+    stdout: String,
+    stderr: String,
+}
+
+fn ebbwatt(args: &[&str]) -> Outcome {
+    let output = Command::new(env!("CARGO_BIN_EXE_ebbwatt"))
+        .args(args)
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap();
+    Outcome {
+        passed: output.status.success(),
+        stdout: String::from_utf8_lossy(&output.stdout).to_string(),
+        stderr: String::from_utf8_lossy(&output.stderr).to_string(),
+    }
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    std::fs::remove_dir_all(&folder).ok();
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn library_text() -> String {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(LIBRARY);
+    std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}; `make lib` writes it", path.display()))
+}
+
+/// The library text without the cell group of `cell`, found by its braces.
+fn without_cell(text: &str, cell: &str) -> String {
+    let start = text.find(&format!("cell (\"{cell}\")")).unwrap_or_else(|| panic!("{cell} is not in the library"));
+    let start = text[..start].rfind('\n').map_or(0, |line| line + 1);
+    let mut depth = 0;
+    for (offset, byte) in text[start..].bytes().enumerate() {
+        match byte {
+            b'{' => depth += 1,
+            b'}' if depth == 1 => {
+                let end = start + offset + 1;
+                let end = text[end..].find('\n').map_or(text.len(), |line| end + line + 1);
+                return format!("{}{}", &text[..start], &text[end..]);
+            }
+            b'}' => depth -= 1,
+            _ => {}
+        }
+    }
+    panic!("{cell} group is not closed");
+}
+
+// ----------------------------------------------------------------------------
+// Written library
+// ----------------------------------------------------------------------------
+
+#[test]
+fn full_library_maps_and_proves() {
+    library_text();
+    let build = scratch("mapping_full");
+    let build_text = build.to_str().unwrap();
+    let outcome = ebbwatt(&["map", "--library", LIBRARY, "--build", build_text]);
+    assert!(outcome.passed, "{}", outcome.stderr);
+    assert!(outcome.stdout.contains("cells, area"), "{}", outcome.stdout);
+
+    let folder = build.join("mapping/tt_025C_1v80");
+    let report = std::fs::read_to_string(folder.join("mapping.md")).unwrap();
+    assert!(report.contains(&format!("ebbwatt map --library {LIBRARY} --build {build_text}")), "{report}");
+    assert!(report.contains("| Total |"), "{report}");
+    let netlist = std::fs::read_to_string(folder.join("power_demo_mapped.v")).unwrap();
+    assert!(netlist.contains("sky130_fd_sc_hd__"), "{netlist}");
+}
+
+#[test]
+fn library_without_nand2_1_stops_synthesis() {
+    let text = without_cell(&library_text(), "sky130_fd_sc_hd__nand2_1");
+    assert!(!text.contains("sky130_fd_sc_hd__nand2_1"));
+    let build = scratch("mapping_no_nand2_1");
+    let copy = build.join("without_nand2_1.lib");
+    std::fs::write(&copy, text).unwrap();
+
+    let outcome = ebbwatt(&["map", "--library", copy.to_str().unwrap(), "--build", build.to_str().unwrap()]);
+    assert!(!outcome.passed, "{}", outcome.stdout);
+    assert!(outcome.stderr.contains("sky130_fd_sc_hd__nand2_1"), "{}", outcome.stderr);
+    for kept in ["inv_1", "buf_1", "nor2_1"] {
+        assert!(!outcome.stderr.contains(&format!("sky130_fd_sc_hd__{kept}")), "{}", outcome.stderr);
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Failed Yosys runs
+// ----------------------------------------------------------------------------
+
+#[test]
+fn yosys_crash_fails() {
+    library_text();
+    let build = scratch("mapping_crash");
+    let outcome = ebbwatt(&["map", "--library", LIBRARY, "--build", build.to_str().unwrap(), "--yosys", "tests/cases/fake_yosys_crashes.sh"]);
+    assert!(!outcome.passed, "{}", outcome.stdout);
+    assert!(outcome.stderr.contains("crashed with signal 11"), "{}", outcome.stderr);
+}
+
+#[test]
+fn missing_output_fails() {
+    library_text();
+    let build = scratch("mapping_silent");
+    let outcome = ebbwatt(&["map", "--library", LIBRARY, "--build", build.to_str().unwrap(), "--yosys", "tests/cases/fake_yosys_silent.sh"]);
+    assert!(!outcome.passed, "{}", outcome.stdout);
+    assert!(outcome.stderr.contains("wrote no log"), "{}", outcome.stderr);
+}
+
+#[test]
+fn missing_library_fails() {
+    let build = scratch("mapping_no_library");
+    let outcome = ebbwatt(&["map", "--library", "build/lib/none.lib", "--build", build.to_str().unwrap()]);
+    assert!(!outcome.passed);
+    assert!(outcome.stderr.contains("build/lib/none.lib"), "{}", outcome.stderr);
+}
