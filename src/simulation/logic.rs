@@ -648,6 +648,175 @@ mod tests {
         assert_function_matches(&table, &logic);
     }
 
+    /// True where `when` holds for the levels in `assignment`. The syntax is the one that
+    /// `when_of` writes: literals joined by `&`, each a pin name with an optional `!`, and the
+    /// empty string for an event without side inputs.
+    fn when_holds(when: &str, assignment: &[(String, bool)]) -> bool {
+        if when.is_empty() {
+            return true;
+        }
+        when.split('&').all(|literal| {
+            let (name, want) = match literal.strip_prefix('!') {
+                Some(name) => (name, false),
+                None       => (literal, true),
+            };
+            let level = assignment.iter().find(|(pin, _)| pin == name);
+            level.unwrap_or_else(|| panic!("`{when}` names {name}, which is not a side input")).1 == want
+        })
+    }
+
+    /// Events found by toggling each pin under every level of the others, as
+    /// (pin, side levels in input order, sense), without `analyse`.
+    fn brute_force_events(table: &TruthTable) -> Vec<(String, Vec<bool>, Sense)> {
+        let width = table.inputs.len();
+        let mut found = Vec::new();
+        for (i, pin) in table.inputs.iter().enumerate() {
+            for others in 0..1usize << (width - 1) {
+                let low = (others & ((1 << i) - 1)) | ((others >> i) << (i + 1));
+                let high = low | 1 << i;
+                let (before, after) = (table.rows[low][0], table.rows[high][0]);
+                if before == after {
+                    continue;
+                }
+                let sense = if after == High { Sense::Positive } else { Sense::Negative };
+                let side = (0..width).filter(|&k| k != i).map(|k| low >> k & 1 == 1).collect();
+                found.push((pin.clone(), side, sense));
+            }
+        }
+        found.sort_by_key(event_order);
+        found
+    }
+
+    fn event_order(event: &(String, Vec<bool>, Sense)) -> (String, Vec<bool>, bool) {
+        (event.0.clone(), event.1.clone(), event.2 == Sense::Positive)
+    }
+
+    /// Checks the events and timing groups of a one-output table against the brute force,
+    /// each `when` against every level of the side inputs, and returns the logic.
+    fn assert_events_match_brute_force(table: &TruthTable, count: usize) -> Logic {
+        let logic = analyse(table).unwrap();
+        let expected = brute_force_events(table);
+        assert_eq!(expected.len(), count);
+        assert_function_matches(table, &logic);
+
+        // side levels that each `when` holds on, over all levels of the side inputs
+        let width = table.inputs.len();
+        let mut seen = Vec::new();
+        for event in &logic.events {
+            assert_eq!(event.outputs.len(), 1, "{}", event.key());
+            let i = table.inputs.iter().position(|name| *name == event.pin).unwrap();
+            let side_names: Vec<&String> = table.inputs.iter().filter(|name| **name != event.pin).collect();
+            let holding: Vec<Vec<bool>> = (0..1usize << (width - 1))
+                .map(|others| (0..width - 1).map(|k| others >> k & 1 == 1).collect::<Vec<bool>>())
+                .filter(|levels| {
+                    let assignment: Vec<(String, bool)> =
+                        side_names.iter().map(|name| name.to_string()).zip(levels.iter().copied()).collect();
+                    when_holds(&event.when, &assignment)
+                })
+                .collect();
+            assert_eq!(holding.len(), 1, "`{}` of {} holds on {} side states", event.when, event.pin, holding.len());
+            let levels = holding[0].clone();
+
+            // the side field names the same levels, the toggled pin excluded
+            let side: Vec<(String, bool)> =
+                side_names.iter().map(|name| name.to_string()).zip(levels.iter().copied()).collect();
+            assert_eq!(event.side, side, "{}", event.key());
+            assert!(event.side.iter().all(|(name, _)| *name != table.inputs[i]));
+            seen.push((event.pin.clone(), levels, event.outputs[0].1));
+        }
+        seen.sort_by_key(event_order);
+        assert_eq!(seen, expected);
+
+        // one group per pin and sense that has an event, holding exactly those events
+        let mut pairs: Vec<(String, Sense)> = expected.iter().map(|(pin, _, sense)| (pin.clone(), *sense)).collect();
+        pairs.sort_by_key(|(pin, sense)| (pin.clone(), *sense == Sense::Positive));
+        pairs.dedup();
+        assert_eq!(logic.timing_groups.len(), pairs.len());
+        for group in &logic.timing_groups {
+            assert!(pairs.contains(&(group.pin.clone(), group.sense)), "{group:?}");
+            let members: Vec<usize> = (0..logic.events.len())
+                .filter(|&k| logic.events[k].pin == group.pin && logic.events[k].outputs[0].1 == group.sense)
+                .collect();
+            assert_eq!(group.events, members, "{group:?}");
+        }
+        logic
+    }
+
+    #[test]
+    fn when_evaluator_reads_literals_and_the_empty_when() {
+        let side = vec![("A".to_string(), true), ("B".to_string(), false)];
+        assert!(when_holds("A&!B", &side));
+        assert!(!when_holds("!A&!B", &side));
+        assert!(!when_holds("A&B", &side));
+        assert!(when_holds("", &side));
+    }
+
+    #[test]
+    #[should_panic(expected = "names C, which is not a side input")]
+    fn when_evaluator_rejects_an_unknown_pin() {
+        when_holds("A&C", &[("A".to_string(), true), ("B".to_string(), false)]);
+    }
+
+    #[test]
+    fn a221oi_1_events_against_brute_force() {
+        let table = table_from(&["A1", "A2", "B1", "B2", "C1"], &["Y"], |x| {
+            vec![level(!((x[0] && x[1]) || (x[2] && x[3]) || x[4]))]
+        });
+        let logic = assert_events_match_brute_force(&table, 21);
+        assert_eq!(logic.events.len(), 21);
+
+        let groups: Vec<(&str, &str)> =
+            logic.timing_groups.iter().map(|g| (g.pin.as_str(), g.sense.liberty())).collect();
+        assert_eq!(
+            groups,
+            vec![
+                ("A1", "negative_unate"),
+                ("A2", "negative_unate"),
+                ("B1", "negative_unate"),
+                ("B2", "negative_unate"),
+                ("C1", "negative_unate"),
+            ]
+        );
+        let sizes: Vec<usize> = logic.timing_groups.iter().map(|g| g.events.len()).collect();
+        assert_eq!(sizes, vec![3, 3, 3, 3, 9]);
+
+        // C1 toggles Y exactly while neither AND term is high
+        let c1: Vec<&Event> = logic.events.iter().filter(|e| e.pin == "C1").collect();
+        for event in &c1 {
+            let high = |name: &str| event.side.iter().any(|(pin, level)| pin == name && *level);
+            assert!(!(high("A1") && high("A2")) && !(high("B1") && high("B2")), "{}", event.key());
+        }
+    }
+
+    #[test]
+    fn mux2i_2_events_against_brute_force() {
+        let table = table_from(&["A0", "A1", "S"], &["Y"], |x| {
+            vec![level(!((x[0] && !x[2]) || (x[1] && x[2])))]
+        });
+        let logic = assert_events_match_brute_force(&table, 6);
+        assert_eq!(logic.outputs[0].function, "(!A0&!S) | (!A1&S)");
+
+        let groups: Vec<(&str, &str, usize)> = logic
+            .timing_groups
+            .iter()
+            .map(|g| (g.pin.as_str(), g.sense.liberty(), g.events.len()))
+            .collect();
+        assert_eq!(
+            groups,
+            vec![
+                ("A0", "negative_unate", 2),
+                ("A1", "negative_unate", 2),
+                ("S",  "positive_unate", 1),
+                ("S",  "negative_unate", 1),
+            ]
+        );
+
+        // S is non-unate: Y follows S while A0 is high and A1 low, and opposes it otherwise
+        let select: Vec<(&str, Sense)> =
+            logic.events.iter().filter(|e| e.pin == "S").map(|e| (e.when.as_str(), e.outputs[0].1)).collect();
+        assert_eq!(select, vec![("A0&!A1", Sense::Positive), ("!A0&A1", Sense::Negative)]);
+    }
+
     #[test]
     fn full_adder_shared_events() {
         let table = table_from(&["A", "B", "CIN"], &["COUT", "SUM"], |x| {
