@@ -26,7 +26,6 @@ sample: lib
 	mkdir -p reports/$(CORNER)
 	rm -f reports/$(CORNER)/*
 	cp build/reports/$(CORNER)/* reports/$(CORNER)/
-	rm -f reports/$(CORNER)/wall_times.md
 
 check: lib
 	$(EBBWATT) map --library build/lib/$(CORNER)/ebbwatt_$(CORNER).lib

@@ -83,14 +83,14 @@ struct Options {
     #[arg(long, value_name = "NAME", default_value = "tt_025C_1v80")]
     corner: String,
 
-    /// Cells, short names
+    /// Cells, short names, the largest first
     #[arg(
         long,
         visible_alias = "cell",
         value_name = "A,B",
         value_delimiter = ',',
         action = ArgAction::Set,
-        default_value = "clkinv_8,xnor2_1"
+        default_value = "a221oi_1,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1"
     )]
     cells: Vec<String>,
 
@@ -213,8 +213,9 @@ fn characterize_all(setup: &Setup, options: &Options) -> Result<()> {
     })?;
     let mut times = times.into_inner().expect("times");
     times.sort_by(|a, b| b.3.total_cmp(&a.3));
-    let folder = options.report_folder().join(&setup.kit.corner);
-    report::write_wall_times(&folder, &times, started.elapsed().as_secs_f64(), options.jobs)
+    // beside the corner's folder, whose files must equal the committed reports
+    let file = options.report_folder().join(format!("wall_times_{}.md", setup.kit.corner));
+    report::write_wall_times(&file, &times, started.elapsed().as_secs_f64(), options.jobs)
 }
 
 /// An internal_power group left out of the library: cell, related pin and `when`.
@@ -472,7 +473,7 @@ mod tests {
         let options = options(&[]);
         assert_eq!(options.kit, "sky130A");
         assert_eq!(options.corner, "tt_025C_1v80");
-        assert_eq!(options.cells, ["clkinv_8", "xnor2_1"]);
+        assert_eq!(options.cells, ["a221oi_1", "mux2i_2", "xnor2_1", "clkinv_8", "nand2_1", "nor2_1", "inv_1", "buf_1"]);
         assert_eq!(options.jobs, cores());
         assert_eq!(options.build, Path::new("build"));
         assert_eq!(options.report_folder(), Path::new("build/reports"));

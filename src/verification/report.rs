@@ -49,7 +49,7 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> Result<String> 
     let operating: usize = runs.iter().map(|r| r.operating_points).sum();
     let tables: usize = runs.iter().map(|r| r.studies.len()).sum();
     let table_points: usize = runs.iter().flat_map(|r| &r.studies).map(|s| s.dc_points).sum();
-    writeln!(text, "The run spent {total} transients and {operating} DC operating points of the split copy, and {tables} DC simulations of {table_points} points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file. The wall time of each cell is written to wall_times.md on every run and kept out of this summary, because it changes from run to run.\n").ok();
+    writeln!(text, "The run spent {total} transients and {operating} DC operating points of the split copy, and {tables} DC simulations of {table_points} points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file. The wall time of each cell is written to wall_times_{corner}.md in the folder above on every run and kept out of this summary, because it changes from run to run.\n").ok();
 
     writeln!(text, "## 2 Timing probes\n").ok();
     writeln!(text, "Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges, 28 probes on a 7 by 7 grid. Each probe is run by the group's event that is slowest at its corners. A probe whose delay or transition misses the group's bilinear table value by more than half of 5% or 2 ps adds its midpoints to the grid, worst first, and every event of the group is run on the added rows and columns. A second round probes the new cells. Each axis gains at most as many points as the kit's axis has intervals, and a probe that still misses the full bound on the final tables leaves its cell out. The probes are listed in the following table, with positions counted in kit grid indices and the final column judged on the written tables.\n").ok();
@@ -630,7 +630,7 @@ mod tests {
 /// Wall time of every cell of a characterisation run, largest first: cell, events,
 /// transients and seconds. The file is written on every run and never committed, because
 /// its figures change from run to run.
-pub fn write_wall_times(folder: &Path, cells: &[(String, usize, usize, f64)], total: f64, jobs: usize) -> Result<()> {
+pub fn write_wall_times(file: &Path, cells: &[(String, usize, usize, f64)], total: f64, jobs: usize) -> Result<()> {
     let mut text = String::new();
     writeln!(text, "# Ebbwatt wall times\n").ok();
     writeln!(text, "The characterisation ran {} cells on at most {jobs} ngspice processes at once and took {total:.1} s of wall time. Each cell ran in one process, and its wall time is listed in the following table, largest first.\n", cells.len()).ok();
@@ -639,7 +639,8 @@ pub fn write_wall_times(folder: &Path, cells: &[(String, usize, usize, f64)], to
     for (cell, events, transients, seconds) in cells {
         writeln!(text, "| {cell} | {events} | {transients} | {seconds:.1} | {:.0}% |", 100.0 * seconds / total.max(f64::MIN_POSITIVE)).ok();
     }
-    std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    let file = folder.join("wall_times.md");
-    std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))
+    if let Some(folder) = file.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    std::fs::write(file, text).with_context(|| format!("cannot write {}", file.display()))
 }

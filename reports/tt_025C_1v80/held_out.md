@@ -8,11 +8,44 @@ Direct runs use the kit's subcircuit as it is, with no stage split and no stage 
 
 | Cell | Event pin | when | Points | Transients |
 |------|-----------|------|--------|------------|
-| sky130_fd_sc_hd__clkinv_8 | A | - | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | 47 | 48 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | 47 | 49 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | 47 | 49 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | 47 | 49 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&B1&!B2 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | 47 | 49 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 47 | 48 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | 47 | 47 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 47 | 48 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | 47 | 47 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | 47 | 48 |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | 47 | 47 |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | 47 | 47 |
 | sky130_fd_sc_hd__xnor2_1 | A | B | 47 | 48 |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | 47 | 47 |
 | sky130_fd_sc_hd__xnor2_1 | B | A | 47 | 48 |
+| sky130_fd_sc_hd__clkinv_8 | A | - | 47 | 47 |
+| sky130_fd_sc_hd__nand2_1 | A | B | 47 | 48 |
+| sky130_fd_sc_hd__nand2_1 | B | A | 47 | 48 |
+| sky130_fd_sc_hd__nor2_1 | A | !B | 47 | 48 |
+| sky130_fd_sc_hd__nor2_1 | B | !A | 47 | 48 |
+| sky130_fd_sc_hd__inv_1 | A | - | 47 | 48 |
+| sky130_fd_sc_hd__buf_1 | A | - | 47 | 49 |
 
 ## 2 Held-out energy
 
@@ -20,30 +53,65 @@ The written rise_power and fall_power tables are read back, interpolated as Open
 
 | Cell | Event pin | when | Unused grid points | H1 to H4 | S1 to S3 |
 |------|-----------|------|--------------------|----------|----------|
-| sky130_fd_sc_hd__clkinv_8 | A | - | 0.08 at (2,3), input rising (-22.644 against -22.730 fJ) | 0.14 at H3, input rising (-19.406 against -19.263 fJ) | 0.10 at S2, input rising (-26.725 against -26.866 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | 0.34 at (0,1), input falling (12.714 against 12.371 fJ) | 0.19 at H1, input falling (12.410 against 12.218 fJ) | 0.27 at S1, input falling (12.692 against 12.424 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | 0.34 at (0,1), input falling (13.785 against 13.449 fJ) | 0.19 at H1, input falling (13.479 against 13.284 fJ) | 0.32 at S1, input falling (13.738 against 13.417 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.26 at (0,1), input falling (11.171 against 10.914 fJ) | 0.14 at H1, input falling (10.882 against 10.740 fJ) | 0.21 at S1, input falling (11.152 against 10.947 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | 0.37 at (0,1), input falling (14.940 against 14.566 fJ) | 0.25 at H1, input falling (14.749 against 14.499 fJ) | 0.38 at S1, input falling (14.912 against 14.535 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | 0.40 at (0,1), input falling (15.930 against 15.529 fJ) | 0.27 at H1, input falling (15.739 against 15.469 fJ) | 0.45 at S1, input falling (15.891 against 15.446 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | 0.29 at (0,1), input falling (13.394 against 13.107 fJ) | 0.20 at H1, input falling (13.216 against 13.019 fJ) | 0.32 at S1, input falling (13.368 against 13.048 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | 0.17 at (5,0), input falling (8.632 against 8.459 fJ) | 0.12 at H4, input falling (8.892 against 8.770 fJ) | 0.13 at S3, input rising (-0.074 against -0.208 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | 0.37 at (4,0), input rising (0.043 against -0.327 fJ) | 0.17 at H3, input rising (0.399 against 0.234 fJ) | 0.30 at S3, input rising (0.175 against -0.124 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | 0.16 at (5,0), input falling (8.607 against 8.443 fJ) | 0.12 at H4, input falling (8.844 against 8.725 fJ) | 0.15 at S3, input rising (0.029 against -0.124 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | 0.16 at (5,0), input falling (11.129 against 10.969 fJ) | 0.11 at H4, input falling (11.353 against 11.240 fJ) | 0.14 at S3, input rising (-0.064 against -0.202 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | 0.33 at (5,0), input rising (0.087 against -0.247 fJ) | 0.15 at H1, input falling (13.712 against 13.563 fJ) | 0.23 at S3, input rising (0.105 against -0.123 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.15 at (5,0), input falling (11.111 against 10.958 fJ) | 0.11 at H4, input falling (11.314 against 11.203 fJ) | 0.16 at S3, input rising (0.034 against -0.123 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | 0.18 at (5,0), input rising (-1.724 against -1.548 fJ) | 0.08 at H2, input rising (-1.509 against -1.434 fJ) | 0.10 at S3, input rising (-1.680 against -1.785 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | 0.67 at (4,0), input rising (-1.314 against -1.984 fJ) | 0.18 at H4, input rising (-0.713 against -0.890 fJ) | 0.45 at S2, input rising (-1.379 against -1.826 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | 0.21 at (4,6), input rising (-1.270 against -1.057 fJ) | 0.12 at H2, input rising (-1.455 against -1.336 fJ) | 0.10 at S3, input rising (-1.614 against -1.710 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | 0.64 at (6,4), input rising (-0.428 against -1.066 fJ) | 0.25 at H3, input rising (-1.494 against -1.243 fJ) | 0.27 at S2, input rising (-1.513 against -1.787 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&B1&!B2 | 0.44 at (6,5), input rising (-0.693 against -1.132 fJ) | 0.21 at H2, input rising (-1.448 against -1.234 fJ) | 0.27 at S3, input rising (-1.379 against -1.646 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | 0.46 at (6,5), input rising (-0.675 against -1.132 fJ) | 0.19 at H2, input rising (-1.421 against -1.234 fJ) | 0.29 at S3, input rising (-1.353 against -1.646 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | 0.18 at (5,0), input rising (-1.733 against -1.553 fJ) | 0.09 at H2, input rising (-1.410 against -1.316 fJ) | 0.11 at S3, input rising (-1.601 against -1.715 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.46 at (6,5), input rising (-0.675 against -1.132 fJ) | 0.19 at H2, input rising (-1.421 against -1.234 fJ) | 0.29 at S3, input rising (-1.353 against -1.646 fJ) |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | 0.22 at (4,6), input rising (-1.184 against -0.966 fJ) | 0.13 at H2, input rising (-1.365 against -1.234 fJ) | 0.11 at S3, input rising (-1.540 against -1.646 fJ) |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 0.48 at (4,6), input falling (15.964 against 16.446 fJ) | 0.17 at H1, input falling (15.594 against 15.423 fJ) | 0.37 at S3, input rising (0.857 against 0.486 fJ) |
+| sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | 0.61 at (5,0), input rising (-2.684 against -2.074 fJ) | 0.33 at H4, input rising (-0.944 against -0.609 fJ) | 0.32 at S2, input rising (-2.464 against -2.783 fJ) |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 0.50 at (4,6), input falling (16.249 against 16.746 fJ) | 0.19 at H1, input falling (15.875 against 15.690 fJ) | 0.37 at S3, input rising (0.564 against 0.195 fJ) |
+| sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | 0.63 at (5,0), input rising (-2.706 against -2.075 fJ) | 0.34 at H4, input rising (-0.953 against -0.609 fJ) | 0.32 at S2, input rising (-2.462 against -2.786 fJ) |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | 0.59 at (4,6), input rising (13.819 against 13.233 fJ) | 0.34 at H3, input rising (13.973 against 13.631 fJ) | 0.26 at S3, input rising (13.086 against 12.827 fJ) |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | 0.60 at (4,6), input rising (5.442 against 4.841 fJ) | 0.51 at H2, input rising (5.018 against 4.506 fJ) | 0.59 at S3, input rising (4.995 against 4.404 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | 0.18 at (5,0), input falling (11.335 against 11.151 fJ) | 0.12 at H4, input falling (11.616 against 11.499 fJ) | 0.13 at S1, input falling (11.501 against 11.369 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | A | B | 0.97 at (5,6), input falling (15.919 against 16.885 fJ) | 0.46 at H3, input falling (16.641 against 17.104 fJ) | 0.17 at S1, input rising (1.176 against 1.348 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | 0.17 at (0,1), input rising (-1.637 against -1.804 fJ) | 0.06 at H4, input rising (-1.860 against -1.923 fJ) | 0.09 at S3, input rising (-2.180 against -2.273 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | B | A | 0.87 at (0,1), input falling (13.226 against 14.098 fJ) | 0.57 at H2, input falling (13.269 against 12.696 fJ) | 0.49 at S3, input falling (13.913 against 13.428 fJ) |
+| sky130_fd_sc_hd__clkinv_8 | A | - | 0.08 at (2,3), input rising (-22.644 against -22.730 fJ) | 0.14 at H3, input rising (-19.406 against -19.263 fJ) | 0.10 at S2, input rising (-26.725 against -26.866 fJ) |
+| sky130_fd_sc_hd__nand2_1 | A | B | 0.20 at (6,1), input rising (0.207 against 0.411 fJ) | 0.09 at H2, input falling (5.388 against 5.482 fJ) | 0.09 at S2, input rising (-1.471 against -1.561 fJ) |
+| sky130_fd_sc_hd__nand2_1 | B | A | 0.11 at (6,1), input rising (-0.440 against -0.326 fJ) | 0.07 at H1, input falling (7.677 against 7.609 fJ) | 0.08 at S3, input falling (7.676 against 7.597 fJ) |
+| sky130_fd_sc_hd__nor2_1 | A | !B | 0.21 at (5,0), input falling (7.753 against 7.538 fJ) | 0.13 at H4, input falling (8.076 against 7.946 fJ) | 0.13 at S3, input rising (-0.501 against -0.629 fJ) |
+| sky130_fd_sc_hd__nor2_1 | B | !A | 0.21 at (6,1), input rising (-0.346 against -0.133 fJ) | 0.10 at H4, input rising (-0.914 against -0.812 fJ) | 0.14 at S3, input rising (-1.617 against -1.753 fJ) |
+| sky130_fd_sc_hd__inv_1 | A | - | 0.01 at (6,5), input falling (5.257 against 5.270 fJ) | 0.07 at H4, input rising (-0.624 against -0.699 fJ) | 0.04 at S3, input rising (-1.847 against -1.888 fJ) |
+| sky130_fd_sc_hd__buf_1 | A | - | 0.61 at (5,6), input falling (7.853 against 8.465 fJ) | 1.01 at H3, input falling (7.756 against 8.763 fJ) | 0.14 at S3, input rising (2.693 against 2.549 fJ) |
 
-No event missed the gate, so every event's internal_power group is written.
+The events in the following list missed the gate. Their internal_power groups are left out of the written library, and each stands in signoff/pending under its key.
+
+- left-out:buf_1:A:always (1.01 of the bound)
 
 Held-out energy error of every toggle, as a share of its bound
 
 ```
 range (share of bound)  count
-[0.0, 0.1)                322  ########################################
-[0.1, 0.2)                 69  #########
-[0.2, 0.3)                 19  ##
-[0.3, 0.4)                  8  #
-[0.4, 0.5)                  6  #
-[0.5, 0.6)                  6  #
-[0.6, 0.7)                  4  #
+[0.0, 0.1)               2432  ########################################
+[0.1, 0.2)                543  #########
+[0.2, 0.3)                196  ###
+[0.3, 0.4)                102  ##
+[0.4, 0.5)                 32  #
+[0.5, 0.6)                 21  #
+[0.6, 0.7)                 11  #
 [0.7, 0.8)                  1  #
 [0.8, 0.9)                  4  #
 [0.9, 1.0)                  1  #
 ----------------------  bound 1.0
-[1.0, 1.1)                  0
+[1.0, 1.1)                  1  #
 [1.1, 1.2)                  0
 [1.2, 1.3)                  0
 [1.3, 1.4)                  0
@@ -56,20 +124,35 @@ The written delay and transition tables, refined from probe points, are compared
 
 | Cell | Arc | Sense | H1 to H4 | S1 to S3 |
 |------|-----|-------|----------|----------|
-| sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 0.33 (fall_transition at H2, 143.38 against 141.07 ps) | 0.41 (cell_fall at S3, 128.01 against 130.72 ps) |
+| sky130_fd_sc_hd__a221oi_1 | A1 to Y | negative_unate | 0.29 (cell_rise at H1, 163.57 against 161.25 ps) | 0.43 (cell_fall at S2, 49.53 against 50.61 ps) |
+| sky130_fd_sc_hd__a221oi_1 | A2 to Y | negative_unate | 0.28 (fall_transition at H2, 143.68 against 141.73 ps) | 0.30 (cell_rise at S1, 211.87 against 208.75 ps) |
+| sky130_fd_sc_hd__a221oi_1 | B1 to Y | negative_unate | 0.30 (cell_fall at H4, 94.57 against 96.02 ps) | 0.21 (cell_fall at S3, 170.92 against 172.71 ps) |
+| sky130_fd_sc_hd__a221oi_1 | B2 to Y | negative_unate | 0.30 (fall_transition at H2, 137.12 against 135.12 ps) | 0.25 (cell_fall at S2, 47.34 against 47.94 ps) |
+| sky130_fd_sc_hd__a221oi_1 | C1 to Y | negative_unate | 0.23 (cell_fall at H3, 411.70 against 416.57 ps) | 0.26 (cell_fall at S3, 117.71 against 119.29 ps) |
+| sky130_fd_sc_hd__mux2i_2 | A0 to Y | negative_unate | 0.34 (cell_fall at H4, 71.25 against 72.48 ps) | 0.22 (cell_fall at S3, 145.64 against 147.27 ps) |
+| sky130_fd_sc_hd__mux2i_2 | A1 to Y | negative_unate | 0.34 (cell_fall at H4, 71.24 against 72.47 ps) | 0.22 (cell_fall at S3, 145.63 against 147.26 ps) |
+| sky130_fd_sc_hd__mux2i_2 | S to Y | positive_unate | 0.19 (cell_fall at H2, 236.98 against 239.22 ps) | 0.29 (cell_fall at S3, 286.79 against 291.03 ps) |
+| sky130_fd_sc_hd__mux2i_2 | S to Y | negative_unate | 0.31 (cell_fall at H4, 81.73 against 82.99 ps) | 0.28 (rise_transition at S2, 51.75 against 51.03 ps) |
 | sky130_fd_sc_hd__xnor2_1 | A to Y | negative_unate | 0.30 (cell_fall at H4, 96.84 against 98.32 ps) | 0.22 (cell_fall at S2, 46.17 against 46.69 ps) |
 | sky130_fd_sc_hd__xnor2_1 | A to Y | positive_unate | 0.21 (cell_rise at H4, 130.94 against 132.36 ps) | 0.32 (cell_rise at S3, 173.05 against 175.89 ps) |
 | sky130_fd_sc_hd__xnor2_1 | B to Y | negative_unate | 0.20 (cell_fall at H4, 52.06 against 52.57 ps) | 0.49 (rise_transition at S2, 58.57 against 57.16 ps) |
 | sky130_fd_sc_hd__xnor2_1 | B to Y | positive_unate | 0.22 (cell_rise at H4, 120.65 against 122.00 ps) | 0.32 (cell_rise at S3, 166.26 against 168.97 ps) |
+| sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 0.33 (fall_transition at H2, 143.38 against 141.07 ps) | 0.41 (cell_fall at S3, 128.01 against 130.72 ps) |
+| sky130_fd_sc_hd__nand2_1 | A to Y | negative_unate | 0.31 (cell_fall at H4, 45.85 against 46.58 ps) | 0.29 (cell_fall at S3, 206.17 against 209.20 ps) |
+| sky130_fd_sc_hd__nand2_1 | B to Y | negative_unate | 0.24 (cell_fall at H4, 58.35 against 59.07 ps) | 0.32 (cell_fall at S2, 35.86 against 36.50 ps) |
+| sky130_fd_sc_hd__nor2_1 | A to Y | negative_unate | 0.24 (cell_fall at H3, 521.56 against 527.85 ps) | 0.25 (cell_fall at S3, 144.19 against 146.03 ps) |
+| sky130_fd_sc_hd__nor2_1 | B to Y | negative_unate | 0.27 (cell_fall at H4, 10.48 against 11.02 ps) | 0.29 (cell_fall at S3, 130.92 against 132.86 ps) |
+| sky130_fd_sc_hd__inv_1 | A to Y | negative_unate | 0.40 (cell_fall at H4, 13.09 against 13.89 ps) | 0.32 (cell_fall at S3, 163.97 against 166.66 ps) |
+| sky130_fd_sc_hd__buf_1 | A to X | positive_unate | 0.28 (cell_rise at H4, 92.94 against 94.28 ps) | 0.28 (cell_fall at S3, 244.51 against 248.04 ps) |
 
 Held-out timing error of every table at H1 to H4, as a share of its bound
 
 ```
 range (share of bound)  count
-[0.0, 0.1)                 54  ########################################
-[0.1, 0.2)                 16  ############
-[0.2, 0.3)                  7  #####
-[0.3, 0.4)                  3  ##
+[0.0, 0.1)                213  ########################################
+[0.1, 0.2)                 62  ############
+[0.2, 0.3)                 35  #######
+[0.3, 0.4)                 10  ##
 [0.4, 0.5)                  0
 [0.5, 0.6)                  0
 [0.6, 0.7)                  0

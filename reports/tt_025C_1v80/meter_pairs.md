@@ -8,10 +8,22 @@ K' and |V_t| of every device size were extracted from DC sweeps at |V_ds| = V_dd
 
 | Cell | Model | W (um) | L (um) | K' (uA/V^2) | \|V_t\| (V) |
 |------|-------|--------|--------|-------------|-----------|
-| sky130_fd_sc_hd__clkinv_8 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
-| sky130_fd_sc_hd__clkinv_8 | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 158.0 | 0.659 |
+| sky130_fd_sc_hd__a221oi_1 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
+| sky130_fd_sc_hd__a221oi_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
+| sky130_fd_sc_hd__mux2i_2 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
+| sky130_fd_sc_hd__mux2i_2 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
 | sky130_fd_sc_hd__xnor2_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
 | sky130_fd_sc_hd__xnor2_1 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
+| sky130_fd_sc_hd__clkinv_8 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
+| sky130_fd_sc_hd__clkinv_8 | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 158.0 | 0.659 |
+| sky130_fd_sc_hd__nand2_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
+| sky130_fd_sc_hd__nand2_1 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
+| sky130_fd_sc_hd__nor2_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
+| sky130_fd_sc_hd__nor2_1 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
+| sky130_fd_sc_hd__inv_1 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
+| sky130_fd_sc_hd__inv_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
+| sky130_fd_sc_hd__buf_1 | sky130_fd_pr__nfet_01v8 | 0.520 | 0.150 | 152.7 | 0.655 |
+| sky130_fd_sc_hd__buf_1 | sky130_fd_pr__pfet_01v8_hvt | 0.790 | 0.150 | 40.2 | 0.772 |
 
 ## 2 Short-circuit share per event
 
@@ -19,11 +31,44 @@ The share is the short-circuit part over the internal energy, each summed over t
 
 | Cell | Event pin | when | Slowest, lightest | Slowest, heaviest | Centre |
 |------|-----------|------|-------------------|-------------------|--------|
-| sky130_fd_sc_hd__clkinv_8 | A | - | 65.8% | -13.9% | -45.9% |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | -0.3% | -7.3% | -6.8% |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | -0.8% | -6.8% | -6.6% |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | 0.8% | -8.2% | -8.1% |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | -2.1% | -3.9% | -3.6% |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | -1.7% | -3.7% | -3.6% |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | -1.6% | -4.3% | -4.3% |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | 7.6% | -10.1% | -11.5% |
+| sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | 2.2% | -7.6% | -8.0% |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | 5.8% | -9.7% | -10.5% |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | 1.7% | -4.5% | -5.3% |
+| sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | -0.3% | -3.5% | -3.8% |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | 0.5% | -4.3% | -4.8% |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | 39.5% | -6.1% | -19.7% |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | 25.1% | -3.5% | -11.4% |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | 37.9% | -5.0% | -17.9% |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | 24.2% | -4.5% | -11.9% |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&B1&!B2 | 16.4% | -2.9% | -8.2% |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | 23.0% | -3.7% | -11.0% |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | 36.8% | -6.3% | -18.3% |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | 23.0% | -3.7% | -11.0% |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | 35.3% | -5.3% | -16.7% |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 22.2% | -8.2% | -14.5% |
+| sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | 23.3% | -9.1% | -17.5% |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 22.1% | -8.3% | -14.6% |
+| sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | 23.2% | -9.2% | -17.7% |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | 4.9% | 5.5% | -3.7% |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | 9.9% | 4.5% | -6.6% |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | 4.8% | -4.2% | -5.9% |
 | sky130_fd_sc_hd__xnor2_1 | A | B | 11.3% | 10.6% | -7.0% |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | 18.5% | -4.4% | -10.2% |
 | sky130_fd_sc_hd__xnor2_1 | B | A | 10.4% | 18.5% | -9.1% |
+| sky130_fd_sc_hd__clkinv_8 | A | - | 65.8% | -13.9% | -45.9% |
+| sky130_fd_sc_hd__nand2_1 | A | B | 49.6% | -12.7% | -26.8% |
+| sky130_fd_sc_hd__nand2_1 | B | A | 27.7% | -4.4% | -11.1% |
+| sky130_fd_sc_hd__nor2_1 | A | !B | 18.8% | -7.7% | -11.3% |
+| sky130_fd_sc_hd__nor2_1 | B | !A | 45.4% | -9.9% | -23.9% |
+| sky130_fd_sc_hd__inv_1 | A | - | 62.0% | -12.6% | -31.3% |
+| sky130_fd_sc_hd__buf_1 | A | - | 19.8% | 18.6% | -11.7% |
 
 ## 3 Stages against the crowbar law
 
@@ -31,8 +76,64 @@ Each switching stage of each toggle is listed in the following table at the slow
 
 | Cell | Event pin | when | Input | Stage | Stage output | Pair | Coupling | Short circuit | Law | Ratio |
 |------|-----------|------|-------|-------|--------------|------|----------|---------------|-----|-------|
-| sky130_fd_sc_hd__clkinv_8 | A | - | rises | S0 | falls | -5.18 | -24.67 | 19.50 | 16.03 | 1.22 |
-| sky130_fd_sc_hd__clkinv_8 | A | - | falls | S0 | rises | 11.75 | -12.21 | 23.97 | 16.03 | 1.50 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | rises | S0 | falls | -1.20 | -1.52 | 0.33 | 0.88 | 0.37 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | falls | S0 | rises | -1.84 | -1.47 | -0.37 | 0.88 | -0.42 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | rises | S0 | falls | -1.15 | -1.59 | 0.44 | 0.79 | 0.56 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | falls | S0 | rises | -1.85 | -1.29 | -0.56 | 0.79 | -0.71 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | rises | S0 | falls | -1.15 | -1.58 | 0.43 | 0.79 | 0.55 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | falls | S0 | rises | -1.80 | -1.47 | -0.33 | 0.79 | -0.42 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | rises | S0 | falls | -1.60 | -1.52 | -0.08 | 0.88 | -0.09 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | falls | S0 | rises | -1.89 | -1.60 | -0.29 | 0.88 | -0.33 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | rises | S0 | falls | -1.58 | -1.59 | 0.01 | 0.79 | 0.01 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | falls | S0 | rises | -1.88 | -1.57 | -0.31 | 0.79 | -0.40 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | rises | S0 | falls | -1.58 | -1.59 | 0.01 | 0.79 | 0.01 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | falls | S0 | rises | -1.86 | -1.60 | -0.26 | 0.79 | -0.33 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | rises | S0 | falls | -0.84 | -1.48 | 0.63 | 0.88 | 0.72 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | falls | S0 | rises | -1.33 | -1.46 | 0.14 | 0.88 | 0.15 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | rises | S0 | falls | -0.90 | -1.41 | 0.52 | 0.79 | 0.66 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | falls | S0 | rises | -1.54 | -1.29 | -0.25 | 0.79 | -0.32 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | rises | S0 | falls | -0.89 | -1.41 | 0.52 | 0.79 | 0.66 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | falls | S0 | rises | -1.41 | -1.46 | 0.06 | 0.79 | 0.07 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | rises | S0 | falls | -1.39 | -1.47 | 0.08 | 0.88 | 0.09 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | falls | S0 | rises | -1.48 | -1.60 | 0.12 | 0.88 | 0.14 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | rises | S0 | falls | -1.40 | -1.40 | -0.00 | 0.79 | -0.00 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | falls | S0 | rises | -1.62 | -1.57 | -0.05 | 0.79 | -0.06 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | rises | S0 | falls | -1.40 | -1.40 | -0.00 | 0.79 | -0.00 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | falls | S0 | rises | -1.54 | -1.60 | 0.06 | 0.79 | 0.07 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | rises | S0 | falls | -0.08 | -1.60 | 1.52 | 1.30 | 1.17 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | falls | S0 | rises | -0.05 | -1.83 | 1.78 | 1.30 | 1.37 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | rises | S0 | falls | -0.23 | -1.60 | 1.37 | 1.11 | 1.24 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | falls | S0 | rises | -0.42 | -1.65 | 1.24 | 1.11 | 1.12 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | rises | S0 | falls | -0.17 | -1.60 | 1.43 | 1.11 | 1.29 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | falls | S0 | rises | -0.17 | -1.83 | 1.66 | 1.11 | 1.50 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | rises | S0 | falls | -0.24 | -1.52 | 1.29 | 1.11 | 1.16 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | falls | S0 | rises | -0.44 | -1.65 | 1.21 | 1.11 | 1.09 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&B1&!B2 | rises | S0 | falls | -0.35 | -1.52 | 1.17 | 0.97 | 1.21 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&B1&!B2 | falls | S0 | rises | -0.67 | -1.55 | 0.89 | 0.97 | 0.91 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | rises | S0 | falls | -0.31 | -1.52 | 1.21 | 0.97 | 1.25 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | falls | S0 | rises | -0.52 | -1.65 | 1.13 | 0.97 | 1.16 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | rises | S0 | falls | -0.17 | -1.53 | 1.35 | 1.11 | 1.22 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | falls | S0 | rises | -0.20 | -1.83 | 1.63 | 1.11 | 1.47 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | rises | S0 | falls | -0.31 | -1.52 | 1.21 | 0.97 | 1.25 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | falls | S0 | rises | -0.52 | -1.65 | 1.13 | 0.97 | 1.16 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | rises | S0 | falls | -0.25 | -1.52 | 1.27 | 0.97 | 1.31 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | falls | S0 | rises | -0.30 | -1.83 | 1.53 | 0.97 | 1.57 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | rises | S0 | falls | -1.18 | -2.78 | 1.60 | 2.03 | 0.79 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | falls | S0 | rises | -0.10 | -3.47 | 3.37 | 2.03 | 1.66 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | rises | S0 | falls | -0.51 | -3.16 | 2.65 | 2.03 | 1.30 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | falls | S0 | rises | -0.66 | -2.87 | 2.21 | 2.03 | 1.08 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | rises | S0 | falls | -1.18 | -2.75 | 1.57 | 2.03 | 0.77 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | falls | S0 | rises | -0.10 | -3.47 | 3.37 | 2.03 | 1.66 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | rises | S0 | falls | -0.51 | -3.14 | 2.63 | 2.03 | 1.29 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | falls | S0 | rises | -0.66 | -2.88 | 2.22 | 2.03 | 1.09 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | rises | S0 | rises | 0.78 | 1.33 | -0.55 | n/a, gates a_27_47# and S switch together | - |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | rises | S1 | falls | -0.41 | -1.53 | 1.13 | 2.03 | 0.55 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | falls | S0 | falls | 0.68 | 0.67 | 0.02 | n/a, gates a_27_47# and S switch together | - |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | falls | S1 | rises | -0.19 | -1.54 | 1.35 | 2.03 | 0.67 |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | rises | S0 | falls | 2.82 | 2.20 | 0.62 | n/a, gates a_27_47# and S switch together | - |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | rises | S1 | falls | -0.41 | -1.54 | 1.13 | 2.03 | 0.56 |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | falls | S0 | rises | 1.70 | 0.71 | 0.99 | n/a, gates a_27_47# and S switch together | - |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | falls | S1 | rises | -0.19 | -1.55 | 1.36 | 2.03 | 0.67 |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | rises | S0 | falls | -1.43 | -1.64 | 0.21 | 1.02 | 0.21 |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | falls | S0 | rises | -1.29 | -1.63 | 0.34 | 1.02 | 0.33 |
 | sky130_fd_sc_hd__xnor2_1 | A | B | rises | S0 | rises | 0.32 | 0.37 | -0.06 | n/a, gates A and a_47_47# switch together | - |
@@ -45,3 +146,19 @@ Each switching stage of each toggle is listed in the following table at the slow
 | sky130_fd_sc_hd__xnor2_1 | B | A | rises | S1 | falls | -0.34 | -1.66 | 1.33 | 1.51 | 0.88 |
 | sky130_fd_sc_hd__xnor2_1 | B | A | falls | S0 | falls | -0.22 | 0.38 | -0.60 | n/a, gates B and a_47_47# switch together | - |
 | sky130_fd_sc_hd__xnor2_1 | B | A | falls | S1 | rises | -0.04 | -1.50 | 1.46 | 1.51 | 0.97 |
+| sky130_fd_sc_hd__clkinv_8 | A | - | rises | S0 | falls | -5.18 | -24.67 | 19.50 | 16.03 | 1.22 |
+| sky130_fd_sc_hd__clkinv_8 | A | - | falls | S0 | rises | 11.75 | -12.21 | 23.97 | 16.03 | 1.50 |
+| sky130_fd_sc_hd__nand2_1 | A | B | rises | S0 | falls | 0.03 | -1.81 | 1.84 | 1.51 | 1.22 |
+| sky130_fd_sc_hd__nand2_1 | A | B | falls | S0 | rises | 0.36 | -1.78 | 2.14 | 1.51 | 1.42 |
+| sky130_fd_sc_hd__nand2_1 | B | A | rises | S0 | falls | -0.79 | -1.70 | 0.90 | 1.51 | 0.60 |
+| sky130_fd_sc_hd__nand2_1 | B | A | falls | S0 | rises | 0.00 | -1.70 | 1.70 | 1.51 | 1.13 |
+| sky130_fd_sc_hd__nor2_1 | A | !B | rises | S0 | falls | -0.59 | -1.65 | 1.07 | 1.30 | 0.82 |
+| sky130_fd_sc_hd__nor2_1 | A | !B | falls | S0 | rises | -1.02 | -1.72 | 0.70 | 1.30 | 0.54 |
+| sky130_fd_sc_hd__nor2_1 | B | !A | rises | S0 | falls | -0.00 | -1.57 | 1.57 | 1.30 | 1.21 |
+| sky130_fd_sc_hd__nor2_1 | B | !A | falls | S0 | rises | 0.02 | -1.90 | 1.91 | 1.30 | 1.48 |
+| sky130_fd_sc_hd__inv_1 | A | - | rises | S0 | falls | 0.36 | -1.88 | 2.24 | 2.03 | 1.10 |
+| sky130_fd_sc_hd__inv_1 | A | - | falls | S0 | rises | 0.55 | -2.00 | 2.55 | 2.03 | 1.25 |
+| sky130_fd_sc_hd__buf_1 | A | - | rises | S0 | rises | -1.68 | -1.55 | -0.13 | n/a, driven by a_27_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__buf_1 | A | - | rises | S1 | falls | 0.02 | -1.33 | 1.35 | 1.72 | 0.79 |
+| sky130_fd_sc_hd__buf_1 | A | - | falls | S0 | falls | -1.78 | -1.63 | -0.15 | n/a, driven by a_27_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__buf_1 | A | - | falls | S1 | rises | 0.10 | -1.38 | 1.48 | 1.72 | 0.86 |

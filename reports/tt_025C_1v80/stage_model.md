@@ -8,8 +8,60 @@ Each toggle series is compared with the direct runs of the kit's subcircuit unde
 
 | Cell | Event | Input | Class | In use | S1 to S3, 5.1 | S1 to S3, stage | Held-out, 5.1 | Held-out, stage |
 |------|-------|-------|-------|--------|---------------|-----------------|---------------|-----------------|
-| sky130_fd_sc_hd__clkinv_8 | A when always | rising | single-node | stage-model | 0.70 at S1 | 0.07 at S2 | 1.47 at (6,1) | 0.08 at (2,3) |
-| sky130_fd_sc_hd__clkinv_8 | A when always | falling | single-node | stage-model | 0.04 at S2 | 0.02 at S2 | 0.39 at H4 | 0.03 at (2,3) |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | rising | stack-node | crowbar-coupling | 0.18 at S3 | 0.24 at S3 | 0.25 at (5,0) | 0.48 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | falling | stack-node | crowbar-coupling | 0.25 at S1 | 0.36 at S1 | 0.34 at (0,1) | 0.47 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | rising | stack-node | crowbar-coupling | 0.16 at S3 | 0.25 at S3 | 0.23 at (5,0) | 0.47 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | falling | stack-node | crowbar-coupling | 0.30 at S1 | 0.37 at S1 | 0.34 at (0,1) | 0.44 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | rising | stack-node | crowbar-coupling | 0.16 at S3 | 0.29 at S2 | 0.23 at (5,0) | 0.46 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | falling | stack-node | crowbar-coupling | 0.19 at S1 | 0.28 at S1 | 0.26 at (0,1) | 0.44 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&!B2&!C1 | rising | stack-node | crowbar-coupling | 0.18 at S1 | 0.31 at S2 | 0.24 at (5,0) | 0.53 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&!B2&!C1 | falling | stack-node | crowbar-coupling | 0.36 at S1 | 0.47 at S2 | 0.37 at (0,1) | 0.52 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&B1&!B2&!C1 | rising | stack-node | crowbar-coupling | 0.17 at S1 | 0.33 at S2 | 0.24 at (5,0) | 0.53 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&B1&!B2&!C1 | falling | stack-node | crowbar-coupling | 0.43 at S1 | 0.50 at S1 | 0.40 at (0,1) | 0.49 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&B2&!C1 | rising | stack-node | crowbar-coupling | 0.17 at S1 | 0.32 at S2 | 0.23 at (5,0) | 0.52 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&B2&!C1 | falling | stack-node | crowbar-coupling | 0.31 at S1 | 0.42 at S2 | 0.29 at (0,1) | 0.49 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&!A2&B2&!C1 | rising | stack-node | crowbar-coupling | 0.11 at S3 | 0.28 at S3 | 0.11 at (5,3) | 0.50 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&!A2&B2&!C1 | falling | stack-node | crowbar-coupling | 0.05 at S1 | 0.14 at S2 | 0.17 at (5,0) | 0.34 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | rising | stack-node | crowbar-coupling | 0.29 at S3 | 0.28 at S3 | 0.37 at (4,0) | 0.53 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | falling | stack-node | crowbar-coupling | 0.07 at S3 | 0.16 at S2 | 0.18 at (0,1) | 0.31 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | rising | stack-node | crowbar-coupling | 0.14 at S3 | 0.27 at S3 | 0.13 at (5,4) | 0.53 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | falling | stack-node | crowbar-coupling | 0.07 at S1 | 0.12 at S2 | 0.16 at (5,0) | 0.33 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | rising | stack-node | crowbar-coupling | 0.12 at S3 | 0.28 at S3 | 0.13 at (5,3) | 0.61 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | falling | stack-node | crowbar-coupling | 0.13 at S1 | 0.29 at S2 | 0.16 at (5,0) | 0.45 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | rising | stack-node | crowbar-coupling | 0.22 at S3 | 0.29 at S3 | 0.33 at (5,0) | 0.65 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | falling | stack-node | crowbar-coupling | 0.09 at S3 | 0.34 at S2 | 0.22 at (0,1) | 0.43 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&A2&B1&!C1 | rising | stack-node | crowbar-coupling | 0.15 at S3 | 0.28 at S3 | 0.15 at (5,3) | 0.65 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&A2&B1&!C1 | falling | stack-node | crowbar-coupling | 0.06 at S3 | 0.30 at S2 | 0.15 at (5,0) | 0.45 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&!B2 | rising | stack-node | crowbar-coupling | 0.08 at S3 | 0.03 at S2 | 0.18 at (5,0) | 0.16 at (4,6) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&!B2 | falling | stack-node | crowbar-coupling | 0.01 at S3 | 0.01 at S2 | 0.06 at (5,6) | 0.01 at (2,0) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&!B2 | rising | stack-node | crowbar-coupling | 0.45 at S2 | 0.03 at S1 | 0.67 at (4,0) | 0.21 at (4,6) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&!B2 | falling | stack-node | crowbar-coupling | 0.07 at S1 | 0.07 at S1 | 0.09 at (0,1) | 0.07 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&!B2 | rising | stack-node | crowbar-coupling | 0.07 at S3 | 0.03 at S1 | 0.21 at (4,6) | 0.21 at (4,6) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&!B2 | falling | stack-node | crowbar-coupling | 0.02 at S3 | 0.01 at S2 | 0.06 at (4,6) | 0.01 at (3,1) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&B1&!B2 | rising | stack-node | crowbar-coupling | 0.27 at S2 | 0.04 at S2 | 0.64 at (6,4) | 0.19 at (4,6) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&B1&!B2 | falling | stack-node | crowbar-coupling | 0.06 at S1 | 0.06 at S1 | 0.09 at (0,1) | 0.07 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&B1&!B2 | rising | stack-node | crowbar-coupling | 0.26 at S3 | 0.03 at S2 | 0.44 at (6,5) | 0.23 at (4,6) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&B1&!B2 | falling | stack-node | crowbar-coupling | 0.05 at S1 | 0.06 at S2 | 0.17 at (0,1) | 0.11 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&B1&!B2 | rising | stack-node | crowbar-coupling | 0.29 at S3 | 0.03 at S2 | 0.46 at (6,5) | 0.23 at (4,6) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&B1&!B2 | falling | stack-node | crowbar-coupling | 0.03 at S1 | 0.03 at S2 | 0.10 at (0,1) | 0.07 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&B2 | rising | stack-node | crowbar-coupling | 0.09 at S3 | 0.04 at S3 | 0.18 at (5,0) | 0.19 at (4,6) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&B2 | falling | stack-node | crowbar-coupling | 0.01 at S3 | 0.01 at S2 | 0.06 at (4,6) | 0.01 at (3,1) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&B2 | rising | stack-node | crowbar-coupling | 0.29 at S3 | 0.03 at S2 | 0.46 at (6,5) | 0.23 at (4,6) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&B2 | falling | stack-node | crowbar-coupling | 0.03 at S1 | 0.03 at S2 | 0.10 at (0,1) | 0.07 at (6,1) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | rising | stack-node | crowbar-coupling | 0.08 at S3 | 0.03 at S2 | 0.22 at (4,6) | 0.23 at (4,6) |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | falling | stack-node | crowbar-coupling | 0.02 at S3 | 0.01 at S1 | 0.06 at (4,6) | 0.01 at (3,1) |
+| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | rising | stack-node | crowbar-coupling | 0.32 at S3 | 0.14 at S1 | 0.34 at (5,3) | 0.34 at (6,1) |
+| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | stack-node | crowbar-coupling | 0.08 at S3 | 0.31 at S2 | 0.48 at (4,6) | 0.37 at (2,0) |
+| sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | rising | stack-node | crowbar-coupling | 0.26 at S2 | 0.19 at S2 | 0.61 at (5,0) | 0.27 at (4,0) |
+| sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | falling | stack-node | crowbar-coupling | 0.08 at S1 | 0.31 at S2 | 0.19 at (0,1) | 0.40 at (4,0) |
+| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | rising | stack-node | crowbar-coupling | 0.32 at S3 | 0.14 at S3 | 0.33 at (5,3) | 0.33 at (6,1) |
+| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | falling | stack-node | crowbar-coupling | 0.08 at S2 | 0.32 at S2 | 0.50 at (4,6) | 0.38 at (2,0) |
+| sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | rising | stack-node | crowbar-coupling | 0.27 at S2 | 0.20 at S2 | 0.63 at (5,0) | 0.28 at (4,1) |
+| sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | falling | stack-node | crowbar-coupling | 0.08 at S1 | 0.30 at S2 | 0.19 at (0,1) | 0.40 at (4,0) |
+| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | rising | multi-stage | crowbar-coupling | 0.23 at S3 | 0.93 at S3 | 0.59 at (4,6) | 1.11 at (4,0) |
+| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | falling | multi-stage | crowbar-coupling | 0.21 at S1 | 0.50 at S3 | 0.22 at (0,1) | 0.74 at (4,0) |
+| sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | rising | multi-stage | crowbar-coupling | 0.55 at S3 | 1.17 at S3 | 0.60 at (4,6) | 1.65 at (5,0) |
+| sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | falling | multi-stage | crowbar-coupling | 0.26 at S3 | 0.61 at S3 | 0.36 at (5,0) | 0.91 at (5,0) |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | rising | stack-node | crowbar-coupling | 0.10 at S3 | 0.24 at S2 | 0.13 at (5,0) | 0.56 at (5,0) |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | falling | stack-node | crowbar-coupling | 0.12 at S1 | 0.36 at S2 | 0.18 at (5,0) | 0.54 at (5,0) |
 | sky130_fd_sc_hd__xnor2_1 | A when B | rising | multi-stage | crowbar-coupling | 0.17 at S1 | failed at all 3 | 0.28 at (5,0) | failed at all 44 |
@@ -18,8 +70,22 @@ Each toggle series is compared with the direct runs of the kit's subcircuit unde
 | sky130_fd_sc_hd__xnor2_1 | B when !A | falling | stack-node | crowbar-coupling | 0.07 at S1 | 0.32 at S2 | 0.05 at (5,6) | 0.36 at (4,0) |
 | sky130_fd_sc_hd__xnor2_1 | B when A | rising | multi-stage | crowbar-coupling | 0.19 at S1 | 0.65 at S3 | 0.93 at H3 | 0.66 at (4,2) |
 | sky130_fd_sc_hd__xnor2_1 | B when A | falling | multi-stage | crowbar-coupling | 0.52 at S3 | 0.51 at S3 | 0.87 at (0,1) | 1.20 at (4,6) |
+| sky130_fd_sc_hd__clkinv_8 | A when always | rising | single-node | stage-model | 0.70 at S1 | 0.07 at S2 | 1.47 at (6,1) | 0.08 at (2,3) |
+| sky130_fd_sc_hd__clkinv_8 | A when always | falling | single-node | stage-model | 0.04 at S2 | 0.02 at S2 | 0.39 at H4 | 0.03 at (2,3) |
+| sky130_fd_sc_hd__nand2_1 | A when B | rising | stack-node | crowbar-coupling | 0.08 at S2 | 0.01 at S2 | 0.20 at (6,1) | 0.01 at (6,5) |
+| sky130_fd_sc_hd__nand2_1 | A when B | falling | stack-node | crowbar-coupling | 0.05 at S2 | 0.16 at S2 | 0.13 at (3,4) | 0.16 at (2,0) |
+| sky130_fd_sc_hd__nand2_1 | B when A | rising | stack-node | crowbar-coupling | 0.06 at S2 | 0.03 at S3 | 0.11 at (6,1) | 0.26 at (5,0) |
+| sky130_fd_sc_hd__nand2_1 | B when A | falling | stack-node | crowbar-coupling | 0.07 at S1 | 0.31 at S2 | 0.09 at (6,5) | 0.38 at (4,0) |
+| sky130_fd_sc_hd__nor2_1 | A when !B | rising | stack-node | crowbar-coupling | 0.11 at S3 | 0.22 at S2 | 0.10 at (5,4) | 0.44 at (5,0) |
+| sky130_fd_sc_hd__nor2_1 | A when !B | falling | stack-node | crowbar-coupling | 0.06 at S1 | 0.05 at S1 | 0.22 at (5,0) | 0.28 at (5,0) |
+| sky130_fd_sc_hd__nor2_1 | B when !A | rising | stack-node | crowbar-coupling | 0.12 at S3 | 0.08 at S2 | 0.21 at (6,1) | 0.14 at (4,0) |
+| sky130_fd_sc_hd__nor2_1 | B when !A | falling | stack-node | crowbar-coupling | 0.02 at S3 | 0.01 at S2 | 0.07 at (2,4) | 0.01 at (6,5) |
+| sky130_fd_sc_hd__inv_1 | A when always | rising | single-node | stage-model | 0.11 at S3 | 0.00 at S3 | 0.27 at (6,1) | 0.01 at (2,0) |
+| sky130_fd_sc_hd__inv_1 | A when always | falling | single-node | stage-model | 0.02 at S2 | 0.01 at S2 | 0.10 at (6,1) | 0.01 at (6,5) |
+| sky130_fd_sc_hd__buf_1 | A when always | rising | multi-stage | crowbar-coupling | 0.13 at S1 | failed at all 3 | 0.24 at (5,5) | failed at all 44 |
+| sky130_fd_sc_hd__buf_1 | A when always | falling | multi-stage | crowbar-coupling | 0.08 at S1 | failed at all 3 | 1.07 at H3 | failed at all 44 |
 
-Series within the bound at every held-out point: 9 of 10 under the form of Section 5.1, 7 of 10 under the stage model.
+Series within the bound at every held-out point: 74 of 76 under the form of Section 5.1, 69 of 76 under the stage model.
 
 ## 2 Choice per class
 
@@ -28,8 +94,8 @@ The worst share at S1 to S3 over every series of the class. A form that could no
 | Class | 5.1 | Stage model | Better on S1 to S3 | In use |
 |-------|-----|-------------|--------------------|--------|
 | single-node | 0.70 | 0.07 | stage-model | stage-model |
-| stack-node | 0.12 | 0.36 | crowbar-coupling | crowbar-coupling |
-| multi-stage | 0.52 | inf | crowbar-coupling | crowbar-coupling |
+| stack-node | 0.45 | 0.50 | crowbar-coupling | crowbar-coupling |
+| multi-stage | 0.55 | inf | crowbar-coupling | crowbar-coupling |
 
 ## 3 The stage model's edges
 
@@ -37,8 +103,60 @@ Delay and slew of the stage model against the direct runs: the worst delay error
 
 | Cell | Event | Input | Delay, S1 to S3 | Delay, held-out | Slew, S1 to S3 | Slew, held-out |
 |------|-------|-------|-----------------|-----------------|----------------|----------------|
-| sky130_fd_sc_hd__clkinv_8 | A when always | rising | 0.07 ps (0.03) | 0.10 ps (0.05) | 2.5% | 3.0% |
-| sky130_fd_sc_hd__clkinv_8 | A when always | falling | 0.13 ps (0.07) | 0.14 ps (0.07) | 1.7% | 2.0% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | rising | 14.30 ps (5.65) | 108.82 ps (15.84) | 33.2% | 44.3% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | falling | 47.07 ps (8.08) | 39.65 ps (9.03) | 16.6% | 21.1% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | rising | 12.60 ps (5.09) | 89.27 ps (14.84) | 35.8% | 50.1% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | falling | 66.40 ps (8.75) | 59.52 ps (9.57) | 26.0% | 29.6% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | rising | 12.49 ps (5.12) | 88.05 ps (15.18) | 27.8% | 38.6% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | falling | 43.70 ps (7.26) | 37.81 ps (8.09) | 14.0% | 17.4% |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&!B2&!C1 | rising | 18.06 ps (7.33) | 110.74 ps (15.41) | 33.0% | 44.7% |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&!B2&!C1 | falling | 67.40 ps (9.75) | 62.72 ps (11.29) | 27.1% | 31.4% |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&B1&!B2&!C1 | rising | 17.04 ps (6.91) | 93.26 ps (14.55) | 35.6% | 50.9% |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&B1&!B2&!C1 | falling | 91.14 ps (10.25) | 86.34 ps (11.46) | 33.7% | 37.2% |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&B2&!C1 | rising | 16.89 ps (6.94) | 92.67 ps (14.82) | 27.6% | 38.4% |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&B2&!C1 | falling | 70.30 ps (9.46) | 65.42 ps (10.79) | 25.9% | 29.6% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&!A2&B2&!C1 | rising | 9.76 ps (4.24) | 45.67 ps (12.55) | 13.9% | 22.3% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&!A2&B2&!C1 | falling | 22.73 ps (4.81) | 20.84 ps (5.97) | 10.1% | 13.2% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | rising | 10.18 ps (4.33) | 47.96 ps (12.58) | 24.3% | 37.9% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | falling | 47.54 ps (6.93) | 46.62 ps (8.25) | 26.3% | 29.6% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | rising | 10.17 ps (4.37) | 46.79 ps (13.00) | 13.9% | 22.3% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | falling | 27.18 ps (5.03) | 24.94 ps (6.07) | 14.5% | 17.4% |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | rising | 15.21 ps (6.47) | 54.53 ps (12.64) | 13.9% | 22.4% |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | falling | 44.35 ps (7.54) | 43.22 ps (9.36) | 23.0% | 27.0% |
+| sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | rising | 15.67 ps (6.54) | 56.54 ps (12.66) | 24.3% | 38.8% |
+| sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | falling | 73.94 ps (8.96) | 73.44 ps (10.55) | 33.8% | 37.2% |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&A2&B1&!C1 | rising | 15.62 ps (6.59) | 55.95 ps (12.99) | 13.9% | 22.5% |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&A2&B1&!C1 | falling | 53.11 ps (7.82) | 52.53 ps (9.56) | 26.0% | 29.6% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&!B2 | rising | 0.42 ps (0.21) | 0.88 ps (0.44) | 0.5% | 1.1% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&!B2 | falling | 4.53 ps (1.19) | 4.21 ps (2.11) | 5.2% | 6.7% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&!B2 | rising | 0.48 ps (0.24) | 3.13 ps (1.56) | 17.2% | 19.3% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&!B2 | falling | 4.98 ps (1.15) | 32.59 ps (2.54) | 20.5% | 25.6% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&!B2 | rising | 0.45 ps (0.22) | 1.36 ps (0.68) | 0.7% | 1.8% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&!B2 | falling | 9.32 ps (2.84) | 10.35 ps (5.17) | 7.3% | 7.9% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&B1&!B2 | rising | 0.63 ps (0.32) | 2.98 ps (1.49) | 16.6% | 19.0% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&B1&!B2 | falling | 12.37 ps (2.62) | 12.94 ps (3.66) | 22.2% | 26.4% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&B1&!B2 | rising | 0.69 ps (0.34) | 6.20 ps (3.10) | 27.0% | 35.3% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&B1&!B2 | falling | 32.06 ps (4.82) | 32.72 ps (5.98) | 33.2% | 36.9% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&B1&!B2 | rising | 0.68 ps (0.34) | 3.41 ps (1.71) | 16.6% | 18.8% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&B1&!B2 | falling | 11.23 ps (2.17) | 11.67 ps (2.94) | 24.1% | 28.3% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&B2 | rising | 0.60 ps (0.30) | 1.20 ps (0.60) | 0.8% | 1.8% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&B2 | falling | 3.99 ps (1.13) | 4.09 ps (1.77) | 7.3% | 10.1% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&B2 | rising | 0.68 ps (0.34) | 3.41 ps (1.71) | 16.6% | 18.8% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&B2 | falling | 11.23 ps (2.17) | 11.67 ps (2.94) | 24.1% | 28.3% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | rising | 0.65 ps (0.33) | 1.63 ps (0.82) | 0.9% | 2.2% |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | falling | 8.60 ps (2.29) | 8.98 ps (3.63) | 8.6% | 11.4% |
+| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | rising | 6.26 ps (2.90) | 38.44 ps (14.72) | 14.6% | 22.4% |
+| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | 0.90 ps (0.27) | 1.40 ps (0.49) | 25.7% | 28.9% |
+| sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | rising | 0.78 ps (0.39) | 3.58 ps (1.79) | 23.2% | 31.2% |
+| sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | falling | 15.15 ps (3.54) | 14.50 ps (4.94) | 19.7% | 26.0% |
+| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | rising | 6.31 ps (2.92) | 38.43 ps (14.72) | 14.7% | 23.0% |
+| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | falling | 0.69 ps (0.21) | 1.15 ps (0.40) | 25.6% | 28.8% |
+| sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | rising | 0.85 ps (0.43) | 3.58 ps (1.79) | 23.4% | 31.7% |
+| sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | falling | 15.04 ps (3.52) | 14.34 ps (4.90) | 19.8% | 26.3% |
+| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | rising | 87.31 ps (15.37) | 261.72 ps (29.46) | 24.4% | 27.5% |
+| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | falling | 87.23 ps (16.21) | 71.93 ps (16.77) | 34.6% | 44.6% |
+| sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | rising | 14.18 ps (6.55) | 49.63 ps (15.05) | 14.8% | 22.2% |
+| sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | falling | 32.93 ps (7.30) | 31.76 ps (9.27) | 19.8% | 26.4% |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | rising | 16.13 ps (6.91) | 51.66 ps (13.02) | 14.3% | 23.2% |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | falling | 35.90 ps (7.53) | 34.48 ps (9.74) | 23.6% | 31.5% |
 | sky130_fd_sc_hd__xnor2_1 | A when B | rising | - | - | - | - |
@@ -47,6 +165,20 @@ Delay and slew of the stage model against the direct runs: the worst delay error
 | sky130_fd_sc_hd__xnor2_1 | B when !A | falling | 19.49 ps (4.69) | 20.62 ps (6.97) | 21.2% | 31.3% |
 | sky130_fd_sc_hd__xnor2_1 | B when A | rising | 56.50 ps (15.93) | 194.83 ps (35.62) | 16.3% | 37.3% |
 | sky130_fd_sc_hd__xnor2_1 | B when A | falling | 59.90 ps (14.32) | 45.36 ps (14.80) | 44.2% | 49.8% |
+| sky130_fd_sc_hd__clkinv_8 | A when always | rising | 0.07 ps (0.03) | 0.10 ps (0.05) | 2.5% | 3.0% |
+| sky130_fd_sc_hd__clkinv_8 | A when always | falling | 0.13 ps (0.07) | 0.14 ps (0.07) | 1.7% | 2.0% |
+| sky130_fd_sc_hd__nand2_1 | A when B | rising | 0.25 ps (0.12) | 0.43 ps (0.22) | 2.1% | 5.0% |
+| sky130_fd_sc_hd__nand2_1 | A when B | falling | 0.92 ps (0.33) | 0.94 ps (0.43) | 0.2% | 0.5% |
+| sky130_fd_sc_hd__nand2_1 | B when A | rising | 7.12 ps (3.56) | 12.51 ps (6.26) | 1.7% | 6.3% |
+| sky130_fd_sc_hd__nand2_1 | B when A | falling | 8.82 ps (3.03) | 9.21 ps (4.60) | 7.2% | 20.4% |
+| sky130_fd_sc_hd__nor2_1 | A when !B | rising | 6.09 ps (3.04) | 32.57 ps (16.29) | 9.4% | 17.0% |
+| sky130_fd_sc_hd__nor2_1 | A when !B | falling | 15.91 ps (4.24) | 13.82 ps (5.54) | 3.1% | 8.7% |
+| sky130_fd_sc_hd__nor2_1 | B when !A | rising | 0.48 ps (0.24) | 0.82 ps (0.41) | 1.3% | 2.4% |
+| sky130_fd_sc_hd__nor2_1 | B when !A | falling | 0.29 ps (0.07) | 0.43 ps (0.19) | 5.2% | 8.0% |
+| sky130_fd_sc_hd__inv_1 | A when always | rising | 0.06 ps (0.03) | 0.14 ps (0.07) | 1.8% | 1.2% |
+| sky130_fd_sc_hd__inv_1 | A when always | falling | 0.15 ps (0.05) | 0.15 ps (0.07) | 0.1% | 0.5% |
+| sky130_fd_sc_hd__buf_1 | A when always | rising | - | - | - | - |
+| sky130_fd_sc_hd__buf_1 | A when always | falling | - | - | - | - |
 
 ## 4 Simulations and remainders per event
 
@@ -54,9 +186,42 @@ One DC simulation per event and the eight transients at slew and load indices {0
 
 | Cell | Event | Class | DC points | Fit transients | Worst at the fit transients | Remainder, input rising | Remainder, input falling | Not fitted because |
 |------|-------|-------|-----------|----------------|-----------------------------|-------------------------|--------------------------|--------------------|
-| sky130_fd_sc_hd__clkinv_8 | A when always | single-node | 17545 | 8 | 0.11 | 0.048 fJ + -0.008 fJ/ns·τ | -0.018 fJ + 0.021 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | stack-node | 17545 | 8 | 0.67 | 10.382 fJ + -0.303 fJ/ns·τ | -0.328 fJ + -0.337 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | stack-node | 17545 | 8 | 0.63 | 8.123 fJ + -0.279 fJ/ns·τ | 1.654 fJ + -0.342 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | stack-node | 17545 | 8 | 0.63 | 8.111 fJ + -0.276 fJ/ns·τ | -0.203 fJ + -0.351 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&!B2&!C1 | stack-node | 17545 | 8 | 0.75 | 10.381 fJ + -0.385 fJ/ns·τ | 2.083 fJ + -0.404 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&B1&!B2&!C1 | stack-node | 17545 | 8 | 0.71 | 8.121 fJ + -0.366 fJ/ns·τ | 4.039 fJ + -0.398 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&B2&!C1 | stack-node | 17545 | 8 | 0.72 | 8.112 fJ + -0.364 fJ/ns·τ | 2.207 fJ + -0.421 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&!A2&B2&!C1 | stack-node | 17545 | 8 | 0.41 | 3.989 fJ + -0.272 fJ/ns·τ | 0.076 fJ + -0.276 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | stack-node | 17545 | 8 | 0.45 | 4.083 fJ + -0.279 fJ/ns·τ | 1.934 fJ + -0.278 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | stack-node | 17545 | 8 | 0.45 | 4.080 fJ + -0.279 fJ/ns·τ | 0.081 fJ + -0.275 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | stack-node | 17545 | 8 | 0.61 | 3.987 fJ + -0.389 fJ/ns·τ | 2.481 fJ + -0.360 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | stack-node | 17545 | 8 | 0.65 | 4.081 fJ + -0.392 fJ/ns·τ | 4.315 fJ + -0.342 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&A2&B1&!C1 | stack-node | 17545 | 8 | 0.65 | 4.078 fJ + -0.392 fJ/ns·τ | 2.487 fJ + -0.357 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&!B2 | stack-node | 17545 | 8 | 0.16 | 0.152 fJ + -0.024 fJ/ns·τ | -0.000 fJ + 0.002 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&!B2 | stack-node | 17545 | 8 | 0.20 | 0.164 fJ + -0.018 fJ/ns·τ | 1.843 fJ + -0.014 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&!B2 | stack-node | 17545 | 8 | 0.20 | 0.162 fJ + -0.011 fJ/ns·τ | 0.001 fJ + 0.007 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&B1&!B2 | stack-node | 17545 | 8 | 0.19 | 0.219 fJ + -0.042 fJ/ns·τ | 1.844 fJ + -0.019 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&B1&!B2 | stack-node | 17545 | 8 | 0.22 | 0.229 fJ + -0.035 fJ/ns·τ | 3.677 fJ + -0.016 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&B1&!B2 | stack-node | 17545 | 8 | 0.22 | 0.229 fJ + -0.031 fJ/ns·τ | 1.847 fJ + -0.016 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&B2 | stack-node | 17545 | 8 | 0.19 | 0.217 fJ + -0.035 fJ/ns·τ | 0.000 fJ + 0.001 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&B2 | stack-node | 17545 | 8 | 0.22 | 0.229 fJ + -0.031 fJ/ns·τ | 1.847 fJ + -0.016 fJ/ns·τ | - |
+| sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | stack-node | 17545 | 8 | 0.22 | 0.228 fJ + -0.024 fJ/ns·τ | 0.000 fJ + 0.004 fJ/ns·τ | - |
+| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | stack-node | 17545 | 8 | 0.44 | 5.282 fJ + -0.172 fJ/ns·τ | -0.150 fJ + -0.101 fJ/ns·τ | - |
+| sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | stack-node | 17545 | 8 | 0.38 | 0.415 fJ + -0.116 fJ/ns·τ | 4.094 fJ + -0.202 fJ/ns·τ | - |
+| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | stack-node | 17545 | 8 | 0.43 | 5.010 fJ + -0.187 fJ/ns·τ | 0.136 fJ + -0.092 fJ/ns·τ | - |
+| sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | stack-node | 17545 | 8 | 0.37 | 0.430 fJ + -0.122 fJ/ns·τ | 4.090 fJ + -0.200 fJ/ns·τ | - |
+| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | multi-stage | 17545 | 8 | 0.85 | 3.745 fJ + 0.342 fJ/ns·τ | 23.781 fJ + 0.544 fJ/ns·τ | - |
+| sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | multi-stage | 17545 | 8 | 1.16 | 4.806 fJ + -0.190 fJ/ns·τ | 21.709 fJ + -0.058 fJ/ns·τ | - |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | stack-node | 17545 | 8 | 0.62 | 2.190 fJ + -0.374 fJ/ns·τ | 4.282 fJ + -0.365 fJ/ns·τ | - |
 | sky130_fd_sc_hd__xnor2_1 | A when B | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.702 V, outside the table's -0.60 to 2.40 V |
 | sky130_fd_sc_hd__xnor2_1 | B when !A | stack-node | 17545 | 8 | 0.46 | -0.828 fJ + -0.193 fJ/ns·τ | 4.814 fJ + -0.169 fJ/ns·τ | - |
 | sky130_fd_sc_hd__xnor2_1 | B when A | multi-stage | 17545 | 8 | 1.11 | -1.774 fJ + 0.730 fJ/ns·τ | 12.871 fJ + 0.832 fJ/ns·τ | - |
+| sky130_fd_sc_hd__clkinv_8 | A when always | single-node | 17545 | 8 | 0.11 | 0.048 fJ + -0.008 fJ/ns·τ | -0.018 fJ + 0.021 fJ/ns·τ | - |
+| sky130_fd_sc_hd__nand2_1 | A when B | stack-node | 17545 | 8 | 0.16 | 0.001 fJ + -0.000 fJ/ns·τ | 0.189 fJ + -0.054 fJ/ns·τ | - |
+| sky130_fd_sc_hd__nand2_1 | B when A | stack-node | 17545 | 8 | 0.36 | -0.000 fJ + -0.143 fJ/ns·τ | 2.606 fJ + -0.152 fJ/ns·τ | - |
+| sky130_fd_sc_hd__nor2_1 | A when !B | stack-node | 17545 | 8 | 0.37 | 3.275 fJ + -0.223 fJ/ns·τ | -0.067 fJ + -0.188 fJ/ns·τ | - |
+| sky130_fd_sc_hd__nor2_1 | B when !A | stack-node | 17545 | 8 | 0.13 | 0.213 fJ + -0.043 fJ/ns·τ | 0.000 fJ + -0.001 fJ/ns·τ | - |
+| sky130_fd_sc_hd__inv_1 | A when always | single-node | 17545 | 8 | 0.01 | 0.003 fJ + -0.000 fJ/ns·τ | -0.001 fJ + 0.002 fJ/ns·τ | - |
+| sky130_fd_sc_hd__buf_1 | A when always | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.701 V, outside the table's -0.60 to 2.40 V |
 

@@ -8,13 +8,46 @@ The transients of every input event are listed in the following table. One trans
 
 | Cell | Event pin | when | Outputs | Fit | Direct | Probes | Refinement | Total | Retries |
 |------|-----------|------|---------|-----|--------|--------|------------|-------|---------|
-| sky130_fd_sc_hd__clkinv_8 | A | - | Y negative_unate | 9 | 48 | 104 | 107 | 268 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | Y negative_unate | 9 | 49 | 98 | 81 | 237 | 1 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | Y negative_unate | 9 | 51 | 98 | 81 | 239 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 81 | 140 | 2 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | Y negative_unate | 9 | 48 | 92 | 68 | 217 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | Y negative_unate | 9 | 50 | 92 | 68 | 219 | 2 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 68 | 127 | 2 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | Y negative_unate | 9 | 48 | 0 | 94 | 151 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | Y negative_unate | 9 | 51 | 104 | 94 | 258 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | Y negative_unate | 9 | 51 | 0 | 94 | 154 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | Y negative_unate | 9 | 48 | 0 | 68 | 125 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | Y negative_unate | 9 | 51 | 92 | 68 | 220 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | Y negative_unate | 9 | 51 | 0 | 68 | 128 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&B1&!B2 | Y negative_unate | 9 | 51 | 104 | 107 | 271 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | Y negative_unate | 9 | 51 | 0 | 107 | 167 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | Y negative_unate | 9 | 51 | 0 | 107 | 167 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | Y negative_unate | 9 | 50 | 0 | 107 | 166 | 2 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | Y negative_unate | 9 | 49 | 104 | 94 | 256 | 1 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | Y negative_unate | 9 | 48 | 104 | 94 | 255 | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | Y negative_unate | 9 | 49 | 104 | 96 | 258 | 3 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | Y negative_unate | 9 | 48 | 104 | 94 | 255 | 0 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | Y positive_unate | 10 | 49 | 54 | 24 | 137 | 3 |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | Y negative_unate | 9 | 48 | 98 | 81 | 236 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | Y negative_unate | 9 | 48 | 92 | 68 | 217 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | A | B | Y positive_unate | 9 | 49 | 66 | 39 | 163 | 1 |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | Y negative_unate | 9 | 48 | 98 | 94 | 249 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | B | A | Y positive_unate | 10 | 49 | 60 | 33 | 152 | 4 |
+| sky130_fd_sc_hd__clkinv_8 | A | - | Y negative_unate | 9 | 48 | 104 | 107 | 268 | 0 |
+| sky130_fd_sc_hd__nand2_1 | A | B | Y negative_unate | 9 | 49 | 104 | 107 | 269 | 1 |
+| sky130_fd_sc_hd__nand2_1 | B | A | Y negative_unate | 9 | 49 | 98 | 94 | 250 | 1 |
+| sky130_fd_sc_hd__nor2_1 | A | !B | Y negative_unate | 9 | 49 | 104 | 107 | 269 | 1 |
+| sky130_fd_sc_hd__nor2_1 | B | !A | Y negative_unate | 9 | 49 | 104 | 120 | 282 | 1 |
+| sky130_fd_sc_hd__inv_1 | A | - | Y negative_unate | 9 | 49 | 104 | 120 | 282 | 1 |
+| sky130_fd_sc_hd__buf_1 | A | - | X positive_unate | 9 | 50 | 61 | 31 | 151 | 3 |
 
-The run spent 1049 transients and 18 DC operating points of the split copy, and 5 DC simulations of 87725 points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file.
+The run spent 7755 transients and 174 DC operating points of the split copy, and 38 DC simulations of 666710 points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file. The wall time of each cell is written to wall_times_tt_025C_1v80.md in the folder above on every run and kept out of this summary, because it changes from run to run.
 
 ## 2 Timing probes
 
@@ -22,13 +55,28 @@ Every timing group is probed at the centres of the cells in the kit's last slew 
 
 | Cell | Arc | Sense | Probes (round 1 + 2) | Worst probe of its round | Added slews | Added loads | Worst probe, final tables | Transients |
 |------|-----|-------|----------------------|--------------------------|-------------|-------------|---------------------------|------------|
-| sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 28 + 76 | 2.04 at (5.5, 2.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 2.75), cell_fall | 211 |
+| sky130_fd_sc_hd__a221oi_1 | A1 to Y | negative_unate | 28 + 70 | 0.93 at (5.5, 0.5) | 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.46 at (2.5, 2.25), fall_transition | 439 |
+| sky130_fd_sc_hd__a221oi_1 | A2 to Y | negative_unate | 28 + 64 | 0.91 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.34 at (3.5, 3.75), fall_transition | 388 |
+| sky130_fd_sc_hd__a221oi_1 | B1 to Y | negative_unate | 28 + 76 | 1.17 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (5.75, 0.25), cell_fall | 386 |
+| sky130_fd_sc_hd__a221oi_1 | B2 to Y | negative_unate | 28 + 64 | 1.10 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (2.5, 2.25), fall_transition | 296 |
+| sky130_fd_sc_hd__a221oi_1 | C1 to Y | negative_unate | 28 + 76 | 2.28 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 1.25), cell_fall | 1067 |
+| sky130_fd_sc_hd__mux2i_2 | A0 to Y | negative_unate | 28 + 76 | 1.29 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.43 at (5.75, 0.25), cell_fall | 396 |
+| sky130_fd_sc_hd__mux2i_2 | A1 to Y | negative_unate | 28 + 76 | 1.29 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.43 at (5.75, 0.25), cell_fall | 398 |
+| sky130_fd_sc_hd__mux2i_2 | S to Y | positive_unate | 28 + 26 | 0.57 at (5.5, 0.5) | 5.5 | 0.5, 1.5 | 0.29 at (4.5, 4.5), cell_fall | 78 |
+| sky130_fd_sc_hd__mux2i_2 | S to Y | negative_unate | 28 + 70 | 1.18 at (5.5, 0.5) | 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (2.5, 2.75), fall_transition | 179 |
 | sky130_fd_sc_hd__xnor2_1 | A to Y | positive_unate | 28 + 38 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5, 3.5 | 0.27 at (3.5, 3.25), cell_fall | 105 |
 | sky130_fd_sc_hd__xnor2_1 | A to Y | negative_unate | 28 + 64 | 1.17 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.35 at (5.75, 0.25), cell_fall | 160 |
 | sky130_fd_sc_hd__xnor2_1 | B to Y | positive_unate | 28 + 32 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.28 at (3.5, 3.5), cell_fall | 93 |
 | sky130_fd_sc_hd__xnor2_1 | B to Y | negative_unate | 28 + 70 | 2.05 at (5.5, 0.5) | 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.45 at (5.25, 0.25), cell_fall | 192 |
+| sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 28 + 76 | 2.04 at (5.5, 2.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 2.75), cell_fall | 211 |
+| sky130_fd_sc_hd__nand2_1 | A to Y | negative_unate | 28 + 76 | 1.96 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 0.75), cell_fall | 211 |
+| sky130_fd_sc_hd__nand2_1 | B to Y | negative_unate | 28 + 70 | 1.90 at (5.5, 0.5) | 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.43 at (2.5, 2.25), rise_transition | 192 |
+| sky130_fd_sc_hd__nor2_1 | A to Y | negative_unate | 28 + 76 | 1.96 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.41 at (5.25, 0.25), cell_fall | 211 |
+| sky130_fd_sc_hd__nor2_1 | B to Y | negative_unate | 28 + 76 | 2.62 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.25, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.38 at (6, 2.25), cell_fall | 224 |
+| sky130_fd_sc_hd__inv_1 | A to Y | negative_unate | 28 + 76 | 3.13 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.25, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.56 at (6, 1.75), cell_fall | 224 |
+| sky130_fd_sc_hd__buf_1 | A to X | positive_unate | 28 + 32 | 1.05 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.32 at (5.75, 0.75), cell_rise | 92 |
 
-The probes and added points spent 761 transients.
+The probes and added points spent 5542 transients.
 
 ## 3 Surrogate
 
@@ -36,8 +84,60 @@ Each toggle series is fitted to its event's nine fit points with E = a + k·τ·
 
 | Cell | Event pin | when | Input | a (fJ) | k (J/s) | n | α | q (fJ) | β | k start (J/s) | Fit points |
 |------|-----------|------|-------|--------|---------|---|---|--------|---|---------------|------------|
-| sky130_fd_sc_hd__clkinv_8 | A | - | rises | -32.100 | 1.956e-5 | 1.209 | 4.512e-2 | 16.660 | 2.802e-1 | 6.411e-6 | 0.36 |
-| sky130_fd_sc_hd__clkinv_8 | A | - | falls | 43.749 | 1.916e-5 | 1.174 | 5.223e-2 | 8.843 | 5.294e-1 | 6.411e-6 | 0.24 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | rises | 2.036 | 2.348e8 | 0.554 | 1.686e-28 | 0.888 | 1.547e0 | 3.539e-7 | 0.14 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | falls | 11.889 | 2.012e-7 | 25.438 | 3.013e1 | 1.586 | 4.224e0 | 3.539e-7 | 0.33 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | rises | 1.447 | 8.920e7 | 0.690 | 1.555e-22 | 0.894 | 1.565e0 | 3.145e-7 | 0.15 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | falls | 12.900 | 1.661e-7 | 2748.241 | 7.076e1 | 1.488 | 4.580e0 | 3.145e-7 | 0.29 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | rises | 1.415 | 5.562e-6 | 0.638 | 1.632e-3 | 0.903 | 1.251e0 | 3.145e-7 | 0.13 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | falls | 10.357 | 3.882e4 | 0.035 | 3.508e-322 | 1.490 | 4.492e0 | 3.145e-7 | 0.24 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | rises | 2.171 | 4.368e6 | 0.294 | 3.264e-47 | 0.779 | 2.041e0 | 3.539e-7 | 0.14 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | falls | 14.450 | 1.937e-7 | 477.616 | 1.814e1 | 0.987 | 5.762e0 | 3.539e-7 | 0.32 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | rises | 1.586 | 4.970e7 | 0.395 | 3.817e-38 | 0.778 | 2.103e0 | 3.145e-7 | 0.15 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | falls | 15.436 | 1.744e-7 | 795.030 | 1.622e1 | 0.946 | 7.368e0 | 3.145e-7 | 0.35 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | rises | 1.564 | 6.454e8 | 0.379 | 1.185e-42 | 0.778 | 1.682e0 | 3.145e-7 | 0.13 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | falls | 12.913 | 1.620e-7 | 29.040 | 3.898e1 | 0.895 | 5.811e0 | 3.145e-7 | 0.24 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | rises | -2.564 | 1.533e-6 | 1.517 | 6.247e-2 | 2.919 | 5.183e-2 | 3.539e-7 | 0.02 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | falls | 8.293 | 7.738e7 | 0.671 | 3.007e-23 | 1.324 | 2.307e0 | 3.539e-7 | 0.11 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | rises | -0.163 | 2.929e-7 | 4591944462233146118518147809877929771568048635904.000 | 2.506e137 | 0.705 | 1.303e0 | 3.145e-7 | 0.32 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | falls | 10.840 | 1.890e7 | 0.400 | 1.724e-36 | 1.337 | 3.133e0 | 3.145e-7 | 0.15 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | rises | -12.109 | 3.464e-6 | 1.367 | 2.645e-2 | 12.539 | 8.967e-3 | 3.145e-7 | 0.07 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | falls | 8.303 | 7.214e13 | 0.607 | 2.226e-35 | 1.328 | 2.955e0 | 3.145e-7 | 0.13 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | rises | -1.742 | 4.824e-6 | 1.107 | 7.136e-3 | 2.095 | 5.559e-2 | 3.539e-7 | 0.04 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | falls | 10.854 | 2.856e7 | 0.472 | 1.735e-31 | 0.720 | 2.374e0 | 3.539e-7 | 0.09 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | rises | -0.165 | 1.585e-7 | 6.530 | 3.198e8 | 0.665 | 6.708e-1 | 3.145e-7 | 0.13 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | falls | 13.410 | 2.902e6 | 0.222 | 4.840e-61 | 0.757 | 5.058e0 | 3.145e-7 | 0.18 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | rises | -6.160 | 1.580e8 | 1.226 | 8.299e-14 | 6.595 | 1.323e-2 | 3.145e-7 | 0.08 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | falls | 10.863 | 1.052e7 | 0.415 | 1.158e-34 | 0.724 | 3.069e0 | 3.145e-7 | 0.10 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | rises | -8.524 | 6.176e-6 | 1.482 | 2.098e-2 | 7.427 | 1.906e-2 | 5.182e-7 | 0.14 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | falls | 6.062 | 1.416e-6 | 1.075 | 1.185e-1 | 1.158 | 2.367e0 | 5.182e-7 | 0.05 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | rises | 15.487 | 1.804e39 | 2.382 | 5.401e-21 | -16.870 | 1.274e-19 | 4.432e-7 | 0.62 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | falls | 8.581 | 1.154e-6 | 0.959 | 1.703e-1 | 1.178 | 3.137e0 | 4.432e-7 | 0.07 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | rises | -10.035 | 1.646e106 | 1.267 | 1.541e-90 | 8.949 | 1.423e-2 | 4.432e-7 | 0.19 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | falls | 6.074 | 1.389e-6 | 0.964 | 1.200e-1 | 1.146 | 3.074e0 | 4.432e-7 | 0.05 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | rises | -1.927 | 4.939e-7 | 147141.153 | 1.251e-1 | 0.932 | 2.867e-1 | 4.432e-7 | 0.41 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | falls | 8.575 | 1.139e-6 | 0.966 | 1.725e-1 | 1.179 | 3.009e0 | 4.432e-7 | 0.07 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&B1&!B2 | rises | -1.916 | 4.207e-7 | 43.382 | 5.461e0 | 0.988 | 7.255e-1 | 3.885e-7 | 0.48 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&B1&!B2 | falls | 11.109 | 1.073e-6 | 0.794 | 1.938e-1 | 1.213 | 4.362e0 | 3.885e-7 | 0.14 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | rises | -1.870 | 4.118e-7 | 41.344 | 3.904e0 | 0.948 | 6.958e-1 | 3.885e-7 | 0.52 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | falls | 8.586 | 1.113e-6 | 0.881 | 1.801e-1 | 1.182 | 3.872e0 | 3.885e-7 | 0.08 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | rises | -14.775 | 2.889e7 | 1.347 | 6.270e-12 | 13.752 | 9.368e-3 | 4.432e-7 | 0.16 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | falls | 6.074 | 1.372e-6 | 0.964 | 1.209e-1 | 1.145 | 3.102e0 | 4.432e-7 | 0.06 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | rises | -1.870 | 4.118e-7 | 541206365816253366424116778121066336081936557730028349176336322492391005536772447230302079106241685590295289731004741189632.000 | 2.436e0 | 0.948 | 6.958e-1 | 3.885e-7 | 0.52 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | falls | 8.588 | 1.113e-6 | 0.881 | 1.797e-1 | 1.180 | 3.867e0 | 3.885e-7 | 0.08 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | rises | -14.855 | 6.187e7 | 1.300 | 1.441e-12 | 13.848 | 8.642e-3 | 3.885e-7 | 0.20 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | falls | 6.078 | 1.335e-6 | 0.887 | 1.241e-1 | 1.147 | 3.888e0 | 3.885e-7 | 0.06 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | rises | -1.640 | 4.502e-6 | 1.101 | 2.999e-2 | 3.751 | 1.456e-1 | 8.134e-7 | 0.28 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | falls | 14.478 | 4.336e9 | 0.724 | 5.641e-23 | 3.104 | 2.926e0 | 8.134e-7 | 0.45 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | rises | -12.622 | 4.822e12 | 1.325 | 1.180e-15 | 11.666 | 4.395e-2 | 8.134e-7 | 0.41 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | falls | 15.884 | 2.287e-6 | 1.127 | 1.613e-1 | 3.026 | 1.675e0 | 8.134e-7 | 0.15 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | rises | -2.047 | 4.127e-6 | 1.168 | 3.504e-2 | 3.873 | 1.361e-1 | 8.134e-7 | 0.25 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | falls | 14.768 | 3.713e8 | 0.711 | 7.586e-22 | 3.123 | 2.990e0 | 8.134e-7 | 0.48 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | rises | -12.979 | 7.318e42 | 1.329 | 2.588e-38 | 12.040 | 4.293e-2 | 8.134e-7 | 0.40 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | falls | 15.889 | 2.290e-6 | 1.124 | 1.609e-1 | 3.016 | 1.689e0 | 8.134e-7 | 0.16 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | rises | 12.104 | 7.960e-7 | 3579723353361228.500 | 4.925e0 | 1.864 | 9.505e-1 | 8.134e-7 | 0.32 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | falls | 23.058 | 9.488e-7 | 40.906 | 5.174e-1 | 1.619 | 2.654e-1 | 8.134e-7 | 0.21 |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | rises | 2.057 | 2.569e-6 | 0.957 | 1.141e-1 | 3.696 | 1.259e-1 | 8.134e-7 | 0.57 |
+| sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | falls | 29.745 | 1.766e-6 | 0.933 | 6.436e-1 | 2.293 | 1.173e0 | 8.134e-7 | 0.23 |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | rises | -1.901 | 1.434e-6 | 1.143 | 2.331e-2 | 1.205 | 1.052e-1 | 4.067e-7 | 0.07 |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | falls | 10.994 | 1.358e7 | 0.525 | 9.426e-28 | 0.860 | 2.634e0 | 4.067e-7 | 0.07 |
 | sky130_fd_sc_hd__xnor2_1 | A | B | rises | -0.232 | 6.060e-7 | 61.943 | 6.188e-1 | 1.680 | 2.952e-1 | 6.030e-7 | 0.21 |
@@ -46,6 +146,20 @@ Each toggle series is fitted to its event's nine fit points with E = a + k·τ·
 | sky130_fd_sc_hd__xnor2_1 | B | !A | falls | 9.297 | 1.203e-6 | 1.059 | 1.573e-1 | 0.957 | 1.336e0 | 4.067e-7 | 0.04 |
 | sky130_fd_sc_hd__xnor2_1 | B | A | rises | 1.283 | 9.970e-7 | 16.628 | 3.480e-1 | 1.773 | 2.374e-1 | 6.030e-7 | 0.27 |
 | sky130_fd_sc_hd__xnor2_1 | B | A | falls | 13.286 | 7.854e-7 | 83.465 | 2.073e-1 | -0.901 | 2.205e1 | 6.030e-7 | 0.98 |
+| sky130_fd_sc_hd__clkinv_8 | A | - | rises | -32.100 | 1.956e-5 | 1.209 | 4.512e-2 | 16.660 | 2.802e-1 | 6.411e-6 | 0.36 |
+| sky130_fd_sc_hd__clkinv_8 | A | - | falls | 43.749 | 1.916e-5 | 1.174 | 5.223e-2 | 8.843 | 5.294e-1 | 6.411e-6 | 0.24 |
+| sky130_fd_sc_hd__nand2_1 | A | B | rises | -2.601 | 6.864e-6 | 1.075 | 1.182e-2 | 1.893 | 1.626e-1 | 6.030e-7 | 0.06 |
+| sky130_fd_sc_hd__nand2_1 | A | B | falls | 4.527 | 3.423e-6 | 0.902 | 2.533e-2 | 1.567 | 9.018e-1 | 6.030e-7 | 0.09 |
+| sky130_fd_sc_hd__nand2_1 | B | A | rises | -2.642 | 5.434e8 | 1.275 | 1.179e-13 | 1.930 | 1.032e-1 | 6.030e-7 | 0.05 |
+| sky130_fd_sc_hd__nand2_1 | B | A | falls | 6.912 | 1.517e-6 | 1.211 | 1.044e-1 | 1.096 | 4.290e-1 | 6.030e-7 | 0.02 |
+| sky130_fd_sc_hd__nor2_1 | A | !B | rises | -23.078 | 1.898e-6 | 1.798 | 5.728e-2 | 22.880 | 3.784e-3 | 5.182e-7 | 0.07 |
+| sky130_fd_sc_hd__nor2_1 | A | !B | falls | 7.336 | 1.885e8 | 0.803 | 4.158e-20 | 0.999 | 2.156e0 | 5.182e-7 | 0.08 |
+| sky130_fd_sc_hd__nor2_1 | B | !A | rises | -7.387 | 3.049e-5 | 1.304 | 4.588e-3 | 6.374 | 2.415e-2 | 5.182e-7 | 0.09 |
+| sky130_fd_sc_hd__nor2_1 | B | !A | falls | 5.213 | 1.631e-6 | 0.939 | 9.013e-2 | 1.176 | 2.468e0 | 5.182e-7 | 0.06 |
+| sky130_fd_sc_hd__inv_1 | A | - | rises | -4.248 | 4.604e-6 | 1.388 | 2.487e-2 | 2.958 | 5.683e-2 | 8.134e-7 | 0.00 |
+| sky130_fd_sc_hd__inv_1 | A | - | falls | 4.323 | 2.226e-6 | 1.046 | 5.845e-2 | 1.222 | 1.104e0 | 8.134e-7 | 0.05 |
+| sky130_fd_sc_hd__buf_1 | A | - | rises | 1.622 | 8.642e-7 | 3.597 | 1.333e0 | 1.447 | 5.886e-1 | 6.871e-7 | 0.29 |
+| sky130_fd_sc_hd__buf_1 | A | - | falls | 6.819 | 9.007e-7 | 142.235 | 2.930e-1 | 1.414 | 2.316e-1 | 6.871e-7 | 0.18 |
 
 ## 4 Meter agreement
 
