@@ -10,7 +10,7 @@ use ebbwatt::library::liberty;
 use ebbwatt::simulation::direct::Role;
 use ebbwatt::simulation::setup::Setup;
 use ebbwatt::verification::written::WrittenLibrary;
-use ebbwatt::verification::{compare, mapping, nine_report, pending, report, stage_report, verify};
+use ebbwatt::verification::{compare, kit_energy, mapping, nine_report, pending, report, stage_report, verify};
 use std::path::{Path, PathBuf};
 use std::collections::VecDeque;
 use std::sync::{Arc, Mutex};
@@ -319,23 +319,53 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     for event in &left_out {
         eprintln!("ebbwatt: {} left out of the library, {}", event.key(), event.figure());
     }
+    let mut omitted: Vec<Omitted> = left_out.iter().map(|l| (l.worst.cell.clone(), l.worst.pin.clone(), l.worst.when.clone())).collect();
     if !left_out.is_empty() {
-        let omitted: Vec<Omitted> = left_out.iter().map(|l| (l.worst.cell.clone(), l.worst.pin.clone(), l.worst.when.clone())).collect();
         write_outputs(setup, options, command, &omitted, &[], &[])?;
     }
     let (errors, timing) = judge(&left_out)?;
 
+    // the written energy against the kit's tables, which may leave out whole cells' energy
+    let library_file = liberty::library_file(&setup.build, &setup.kit.corner);
+    let judged: Vec<String> =
+        cell_runs.iter().filter(|r| !left_out_cells.iter().any(|c| c.cell == r.cell)).map(|r| r.cell.clone()).collect();
+    let kit = WrittenLibrary::from_group(setup.kit.cells_library(&judged)?)?;
+    let kit_points = kit_energy::kit_points(&WrittenLibrary::read(&library_file)?, &kit, &judged)?;
+
+    // A kit gate with nothing to judge reports after the held-out gates, whose misses can
+    // be the reason that nothing is left.
+    let kit_judged = kit_energy::judge(&kit_points);
+    let kit_left_out = kit_judged.as_ref().map(|r| r.left_out.clone()).unwrap_or_default();
+    for (cell, median) in &kit_left_out {
+        eprintln!("ebbwatt: {} left out of the library, {}", kit_energy::left_out_key(cell), kit_energy::left_out_figure(*median));
+        let run = cell_runs.iter().find(|r| r.cell == *cell).context("a left-out cell is not in the run")?;
+        omitted.extend(run.events.iter().map(|e| (run.cell.clone(), e.pin.clone(), e.when.clone())));
+    }
+    if !kit_left_out.is_empty() {
+        write_outputs(setup, options, command, &omitted, &[], &[])?;
+    }
+
     let reports = options.report_folder().join(&setup.kit.corner);
+    if let Ok(kit_result) = &kit_judged {
+        kit_energy::write(&reports, &setup.kit.corner, &kit_points, kit_result, command)?;
+    }
     stage_report::write(&reports, &setup.levels, &setup.kit.corner, &cell_runs, &runs, command)?;
     report::write_held_out(&reports, &setup.kit.corner, &runs, &first, &left_out, &timing, command)?;
     if let Some(path) = &options.pending {
-        verify::check_left_out_rows(&pending::check_file(path)?, &left_out, &left_out_cells, &options.short_cells())?;
+        verify::check_left_out_rows(&pending::check_file(path)?, &left_out, &left_out_cells, &kit_left_out, &options.short_cells())?;
     }
     verify::energy_gate(&errors)?;
     eprintln!("ebbwatt: held-out energy gate passed on {} toggles", errors.len());
     verify::timing_gate(&timing)?;
     let held = timing.iter().filter(|e| e.role == Role::HeldOut).count();
     eprintln!("ebbwatt: held-out timing gate passed on {held} table values");
+    let kit_result = kit_judged?;
+    eprintln!(
+        "ebbwatt: kit energy median gate passed, {:.1}% over {} points of the cells written (limit {:.0}%)",
+        100.0 * kit_result.library,
+        kit_result.points,
+        100.0 * kit_energy::MEDIAN_LIMIT
+    );
     Ok(())
 }
 
@@ -346,22 +376,26 @@ fn nine_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     flow_gates(&runs)?;
 
     let cells = options.short_cells();
-    let (omitted_events, omitted_cells) = match &options.pending {
+    let listed = match &options.pending {
         Some(path) => verify::left_out_in_pending(&pending::check_file(path)?, &cells)?,
-        None => (Vec::new(), Vec::new()),
+        None => verify::ListedLeftOut::default(),
     };
-    let omitted: Vec<Omitted> = omitted_events
-        .iter()
-        .map(|(cell, pin, when)| -> Result<Omitted> {
-            let run = runs.iter().find(|r| r.cell.ends_with(&format!("__{cell}"))).context("left-out cell not in the run")?;
-            let event = run
-                .events
-                .iter()
-                .find(|e| e.pin == *pin && ebbwatt::simulation::logic::when_label(&e.when) == when)
-                .with_context(|| format!("the pending list leaves out {cell} event {pin} when {when}, which the cell does not have"))?;
-            Ok((run.cell.clone(), event.pin.clone(), event.when.clone()))
-        })
-        .collect::<Result<_>>()?;
+    let run_of = |cell: &str| runs.iter().find(|r| r.cell.ends_with(&format!("__{cell}"))).context("left-out cell not in the run");
+    let mut omitted: Vec<Omitted> = Vec::new();
+    for (cell, pin, when) in &listed.events {
+        let run = run_of(cell)?;
+        let event = run
+            .events
+            .iter()
+            .find(|e| e.pin == *pin && ebbwatt::simulation::logic::when_label(&e.when) == when)
+            .with_context(|| format!("the pending list leaves out {cell} event {pin} when {when}, which the cell does not have"))?;
+        omitted.push((run.cell.clone(), event.pin.clone(), event.when.clone()));
+    }
+    for cell in &listed.energy_cells {
+        let run = run_of(cell)?;
+        omitted.extend(run.events.iter().map(|e| (run.cell.clone(), e.pin.clone(), e.when.clone())));
+    }
+    let omitted_cells = listed.cells.clone();
 
     // the verified run whose gates the power tables share
     let verified_library = liberty::library_file(&options.build, &setup.kit.corner);

@@ -10,7 +10,6 @@ use std::sync::OnceLock;
 
 mod common;
 
-const LIBRARY: &str = "build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib";
 const DECK:    &str = "a221oi_1_energy.sp";
 const CELL:    &str = "sky130_fd_sc_hd__a221oi_1";
 const VDD:     f64  = 1.8;
@@ -112,9 +111,11 @@ fn slowest(states: &[SideState]) -> &SideState {
 // Written library
 // ----------------------------------------------------------------------------
 
+/// The written library, or the merged one where the verify step left a221oi_1's energy out.
 fn read_library() -> String {
-    std::fs::read_to_string(LIBRARY)
-        .with_context(|| format!("cannot read the written library {LIBRARY} (run `make lib` first)"))
+    let path = common::library_with_energy_of("a221oi_1");
+    std::fs::read_to_string(&path)
+        .with_context(|| format!("cannot read the written library {} (run `make lib` first)", path.display()))
         .unwrap_or_else(|error| panic!("{error:#}"))
 }
 

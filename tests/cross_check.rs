@@ -11,7 +11,6 @@ use std::sync::OnceLock;
 
 mod common;
 
-const LIBRARY: &str = "build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib";
 const VDD:     f64  = 1.8;
 
 /// One internal_power group and the second deck that simulates it at one point, in SI units.
@@ -232,8 +231,16 @@ fn comparison_error(case: &Case, text: &str) -> String {
 // Tests
 // ----------------------------------------------------------------------------
 
+/// The written library, or the merged one where the verify step left the case's energy out.
+fn library_of(case: &Case) -> String {
+    let short = case.cell.strip_prefix("sky130_fd_sc_hd__").unwrap();
+    let path = common::library_with_energy_of(short);
+    println!("library read: {}", path.display());
+    read_library(&path).unwrap_or_else(|error| panic!("{error:#}"))
+}
+
 fn internal_energy_at_one_point(case: &Case) {
-    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
+    let text = library_of(case);
     let (written, deck) = cross_check(case, &text).unwrap_or_else(|error| panic!("{error:#}"));
 
     println!("output fall: written {:.6e} J, second deck {:.6e} J", written.output_falls, deck.output_falls);
@@ -241,7 +248,7 @@ fn internal_energy_at_one_point(case: &Case) {
 }
 
 fn writer_faults_fail(case: &Case) {
-    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
+    let text = library_of(case);
     cross_check(case, &text).unwrap_or_else(|error| panic!("unfaulted library: {error:#}"));
 
     let exchanged = comparison_error(case, &edit_power_group(case, &text, exchange_tables));
@@ -252,7 +259,7 @@ fn writer_faults_fail(case: &Case) {
 }
 
 fn missing_group_is_named(case: &Case) {
-    let text = read_library(Path::new(LIBRARY)).unwrap_or_else(|error| panic!("{error:#}"));
+    let text = library_of(case);
     let copy = edit_power_group(case, &text, |_| String::new());
 
     let error = format!("{:#}", cross_check(case, &copy).unwrap_err());

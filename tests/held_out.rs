@@ -8,6 +8,8 @@ use ebbwatt::simulation::direct::{DirectEvent, DirectPoint, DirectRun, Role};
 use ebbwatt::verification::verify;
 use ebbwatt::verification::written::WrittenLibrary;
 
+mod common;
+
 const FJ: f64 = 1e-15;
 
 // The small library's rise_power is 100 fJ and its fall_power 10 fJ everywhere.
@@ -135,8 +137,7 @@ fn held_out_point_on_a_written_index_fails() {
 fn xnor2_1_error_at_h2_by_hand() {
     use ebbwatt::kit::liberty_reader::parse_liberty;
 
-    let text = std::fs::read_to_string("build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib")
-        .expect("written library (run `make lib` first)");
+    let text = std::fs::read_to_string(common::library_with_energy_of("xnor2_1")).expect("written library (run `make lib` first)");
     let run: CellRun = serde_json::from_str(
         &std::fs::read_to_string("build/cells/tt_025C_1v80/xnor2_1.json").expect("characterised cell (run `make lib` first)"),
     )
@@ -211,7 +212,7 @@ fn missed_event_is_named_with_its_error() {
 #[test]
 fn pending_list_must_name_exactly_the_events_left_out() {
     let cells = vec!["small_inv".to_string()];
-    let check = |text: &str, left_out: &[verify::LeftOut], cells: &[String]| verify::check_left_out_rows(&rows(text), left_out, &[], cells);
+    let check = |text: &str, left_out: &[verify::LeftOut], cells: &[String]| verify::check_left_out_rows(&rows(text), left_out, &[], &[], cells);
     let listed = "left-out:small_inv:A:always  misses at (6,1), 1.30 of the bound\n";
     assert!(check(listed, &left_out(), &cells).is_ok());
 
@@ -283,10 +284,21 @@ fn a_probe_past_the_bound_on_the_final_tables_leaves_the_cell_out() {
 }
 
 #[test]
+fn pending_list_must_name_exactly_the_cells_whose_energy_the_kit_median_leaves_out() {
+    let cells = vec!["xnor2_1".to_string()];
+    let kit = vec![("sky130_fd_sc_hd__xnor2_1".to_string(), 0.4761)];
+    let check = |text: &str, kit: &[(String, f64)]| verify::check_left_out_rows(&rows(text), &[], &[], kit, &cells);
+    assert!(check("left-out:xnor2_1:kit-energy  plain netlist, median 47.6%\n", &kit).is_ok());
+    assert!(check("", &kit).unwrap_err().to_string().contains("left-out:xnor2_1:kit-energy"));
+    assert!(format!("{:#}", check("left-out:xnor2_1:kit-energy  median 46%\n", &kit).unwrap_err()).contains("must quote"));
+    assert!(format!("{:#}", check("left-out:xnor2_1:kit-energy  median 47.6%\n", &[]).unwrap_err()).contains("was not left out"));
+}
+
+#[test]
 fn pending_list_must_name_exactly_the_cells_left_out() {
     let cells = vec!["small_inv".to_string()];
     let miss = verify::probe_miss("small_inv", &[refinement(&[(0.0, 1.25)])]).unwrap();
-    let check = |text: &str, left_out: &[verify::LeftOutCell]| verify::check_left_out_rows(&rows(text), &[], left_out, &cells);
+    let check = |text: &str, left_out: &[verify::LeftOutCell]| verify::check_left_out_rows(&rows(text), &[], left_out, &[], &cells);
     assert!(check("left-out:small_inv  probe at (6, 0.5) misses, 1.25 of the bound\n", &[miss.clone()]).is_ok());
     let error = format!("{:#}", check("unbuilt:cell:x  not yet\n", &[miss.clone()]).unwrap_err());
     assert!(error.contains("left-out:small_inv") && error.contains("does not name it"), "{error}");
@@ -391,11 +403,12 @@ fn timing_takes_the_largest_event_of_a_sense_in_both_orders() {
 
 #[test]
 fn left_out_rows_of_the_run_are_read_back_as_events_and_cells() {
-    let rows = rows("left-out:xnor2_1:A:B  0.97 of the bound\nleft-out:clkinv_8  1.04 of the bound\nleft-out:fa_1:A:B&!CIN  1.2 of the bound\nunbuilt:cell:fa_1  not yet\n");
+    let rows = rows("left-out:xnor2_1:A:B  0.97 of the bound\nleft-out:clkinv_8  1.04 of the bound\nleft-out:fa_1:A:B&!CIN  1.2 of the bound\nunbuilt:cell:fa_1  not yet\nleft-out:xnor2_1:kit-energy  median 47.6%\n");
     let cells = vec!["xnor2_1".to_string(), "clkinv_8".to_string()];
-    let (events, left_cells) = verify::left_out_in_pending(&rows, &cells).unwrap();
-    assert_eq!(events, vec![("xnor2_1".to_string(), "A".to_string(), "B".to_string())]);
-    assert_eq!(left_cells, vec!["clkinv_8".to_string()]);
+    let listed = verify::left_out_in_pending(&rows, &cells).unwrap();
+    assert_eq!(listed.events, vec![("xnor2_1".to_string(), "A".to_string(), "B".to_string())]);
+    assert_eq!(listed.cells, vec!["clkinv_8".to_string()]);
+    assert_eq!(listed.energy_cells, vec!["xnor2_1".to_string()]);
     for garbled in ["left-out:xnor2_1:A  no when", "left-out:xnor2_1:A:B:C  too many parts", "left-out:xnor2_1::B  no pin"] {
         assert!(verify::left_out_in_pending(&self::rows(garbled), &cells).is_err(), "{garbled}");
     }

@@ -95,6 +95,28 @@ fn library_without_nand2_1_stops_synthesis() {
     }
 }
 
+#[test]
+fn cells_without_internal_power_are_not_mapped() {
+    // nand2_1's internal_power groups renamed, so the library leaves its energy out
+    let text = library_text();
+    let start = text.find("cell (\"sky130_fd_sc_hd__nand2_1\")").unwrap();
+    let end = start + text[start..].find("\n    cell (").unwrap_or(text.len() - start);
+    let cell = text[start..end].replace("internal_power ()", "internal_power_x ()");
+    let copy_text = format!("{}{cell}{}", &text[..start], &text[end..]);
+    let library = ebbwatt::verification::written::WrittenLibrary::parse(&copy_text).unwrap();
+    let powerless = ebbwatt::verification::mapping::cells_without_power(&library);
+    assert!(powerless.contains(&"sky130_fd_sc_hd__nand2_1".to_string()), "{powerless:?}");
+    assert!(!powerless.contains(&"sky130_fd_sc_hd__nor2_1".to_string()), "{powerless:?}");
+
+    // a mapping cell stays usable for abc, and one in the result fails the check
+    let build = scratch("mapping_powerless_nand2_1");
+    let copy = build.join("powerless_nand2_1.lib");
+    std::fs::write(&copy, copy_text).unwrap();
+    let outcome = ebbwatt(&["map", "--library", copy.to_str().unwrap(), "--build", build.to_str().unwrap()]);
+    assert!(!outcome.passed, "{}", outcome.stdout);
+    assert!(outcome.stderr.contains("uses sky130_fd_sc_hd__nand2_1, whose internal power"), "{}", outcome.stderr);
+}
+
 // ----------------------------------------------------------------------------
 // Failed Yosys runs
 // ----------------------------------------------------------------------------

@@ -120,8 +120,8 @@ fn a_planted_held_out_miss_is_left_out_of_both_libraries() {
         copy_folder(&from, &build.join(folder).join(corner));
     }
 
-    // every direct energy of xnor2_1's event A when B doubled in the copy
-    let file = build.join("cells").join(corner).join("xnor2_1.json");
+    // every direct energy of nand2_1's event A when B doubled in the copy
+    let file = build.join("cells").join(corner).join("nand2_1.json");
     let mut run: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&file).unwrap()).unwrap();
     let events = run["direct"]["events"].as_array_mut().unwrap();
     let event = events.iter_mut().find(|e| e["pin"] == "A" && e["when"] == "B").unwrap();
@@ -134,21 +134,24 @@ fn a_planted_held_out_miss_is_left_out_of_both_libraries() {
     std::fs::write(&file, serde_json::to_string(&run).unwrap()).unwrap();
 
     let build_text = build.display().to_string();
-    let verified = ebbwatt(&["verify", "--cells", "clkinv_8,xnor2_1", "--build", &build_text]);
+    let cells = "a221oi_1,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1";
+    let verified = ebbwatt(&["verify", "--cells", cells, "--build", &build_text]);
     let said = String::from_utf8_lossy(&verified.stderr).to_string();
-    assert!(said.contains("left-out:xnor2_1:A:B left out of the library"), "{said}");
+    assert!(said.contains("left-out:nand2_1:A:B left out of the library"), "{said}");
 
+    // the project's own rows, for what the verified run leaves out besides, and the planted one
     let pending = build.join("pending");
-    std::fs::write(&pending, "left-out:xnor2_1:A:B  planted held-out miss of the test\n").unwrap();
-    let nine = ebbwatt(&["verify", "--nine-runs", "--cells", "clkinv_8,xnor2_1", "--build", &build_text, "--pending", &pending.display().to_string()]);
+    let rows = std::fs::read_to_string("signoff/pending").unwrap();
+    std::fs::write(&pending, format!("{rows}\nleft-out:nand2_1:A:B  planted held-out miss of the test\n")).unwrap();
+    let nine = ebbwatt(&["verify", "--nine-runs", "--cells", cells, "--build", &build_text, "--pending", &pending.display().to_string()]);
     assert!(nine.status.success(), "{}", String::from_utf8_lossy(&nine.stderr));
 
     let library = |folder: &Path| folder.join("lib").join(corner).join(format!("ebbwatt_{corner}.lib"));
     let (verified_file, nine_file) = (library(&build), library(&build.join("nine")));
     for file in [&verified_file, &nine_file] {
         let written = WrittenLibrary::read(file).unwrap();
-        assert!(written.power_table("sky130_fd_sc_hd__xnor2_1", "Y", "A", "B", "rise_power").is_err(), "{}", file.display());
-        assert!(written.power_table("sky130_fd_sc_hd__xnor2_1", "Y", "A", "!B", "rise_power").is_ok(), "{}", file.display());
+        assert!(written.power_table("sky130_fd_sc_hd__nand2_1", "Y", "A", "B", "rise_power").is_err(), "{}", file.display());
+        assert!(written.power_table("sky130_fd_sc_hd__nand2_1", "Y", "B", "A", "rise_power").is_ok(), "{}", file.display());
     }
     let found = compare::compare_files(&verified_file, &nine_file).unwrap();
     println!("measured note: {found}");

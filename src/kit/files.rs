@@ -4,7 +4,7 @@
 
 use crate::kit::grids::{cell_pins, ArcGrids};
 use crate::kit::header::Header;
-use crate::kit::liberty_reader::{parse_selected, Select};
+use crate::kit::liberty_reader::{parse_selected, Group, Select};
 use anyhow::{anyhow, bail, Result};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -73,6 +73,13 @@ impl Kit {
     pub fn header(&self) -> Result<Header> {
         let text = read(&self.liberty)?;
         Header::parse(&text).map_err(|error| in_file(&self.liberty, error))
+    }
+
+    /// The kit's Liberty file with only the named cells (full names), for comparisons with
+    /// its tables.
+    pub fn cells_library(&self, cells: &[String]) -> Result<Group> {
+        let text = read(&self.liberty)?;
+        parse_selected(&text, Select::Cells(cells)).map_err(|error| in_file(&self.liberty, error))
     }
 
     /// `cell` is the short name, e.g. "clkinv_8".

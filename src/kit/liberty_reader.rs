@@ -122,12 +122,14 @@ pub fn parse_liberty(text: &str) -> Result<Group> {
     parse_selected(text, Select::All)
 }
 
-/// How much to build: every group, the header before the first cell, or one named cell.
+/// How much to build: every group, the header before the first cell, one named cell, or
+/// the named cells.
 #[derive(Clone, Copy)]
 pub(crate) enum Select<'a> {
     All,
     Header,
     Cell(&'a str),
+    Cells(&'a [String]),
 }
 
 pub(crate) fn parse_selected(text: &str, select: Select) -> Result<Group> {
@@ -355,7 +357,8 @@ impl<'a> Parser<'a> {
                                     Select::All => {}
                                     Select::Header => return Ok(true),
                                     Select::Cell(wanted) if child.name() == Some(wanted) => {}
-                                    Select::Cell(_) => {
+                                    Select::Cells(wanted) if wanted.iter().any(|w| child.name() == Some(w.as_str())) => {}
+                                    Select::Cell(_) | Select::Cells(_) => {
                                         self.skip(&child)?;
                                         continue;
                                     }

@@ -93,6 +93,17 @@ pub fn check_mapping_cells(cells: &[String]) -> Result<()> {
     Ok(())
 }
 
+/// Cells of the library that hold no internal_power group on any pin, whose energy the
+/// library leaves out.
+pub fn cells_without_power(library: &WrittenLibrary) -> Vec<String> {
+    library
+        .root
+        .groups("cell")
+        .filter(|cell| !cell.groups("pin").any(|pin| pin.groups("internal_power").next().is_some()))
+        .filter_map(|cell| cell.name().map(str::to_string))
+        .collect()
+}
+
 fn library_cells(library: &WrittenLibrary) -> Result<Vec<String>> {
     library
         .root
@@ -275,8 +286,14 @@ fn run_yosys(program: &str, folder: &Path, limit: Duration) -> Result<()> {
 /// netlist, and writes the report there.
 pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<Mapping> {
     let written = WrittenLibrary::read(library)?;
-    let cells = library_cells(&written)?;
-    check_mapping_cells(&cells).with_context(|| format!("library {}", library.display()))?;
+    let all_cells = library_cells(&written)?;
+    check_mapping_cells(&all_cells).with_context(|| format!("library {}", library.display()))?;
+    // abc fails with no buffer to use, so a mapping cell stays usable and must then not be
+    // in the result
+    let powerless = cells_without_power(&written);
+    let unused: Vec<String> =
+        powerless.iter().filter(|c| !MAPPING_CELLS.iter().any(|m| c.ends_with(&format!("__{m}")))).cloned().collect();
+    let cells: Vec<String> = all_cells.into_iter().filter(|c| !unused.contains(c)).collect();
 
     let corner = written.header.operating_conditions.name.clone();
     let folder = build.join("mapping").join(&corner);
@@ -296,7 +313,8 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
     if path_text.contains('"') || path_text.contains('\n') {
         bail!("library path {path_text} holds a quote or a line break, which a Yosys script cannot take");
     }
-    let script = SCRIPT.replace("{{liberty}}", path_text);
+    let dont_use: Vec<String> = unused.iter().map(|cell| format!("-dont_use {cell}")).collect();
+    let script = SCRIPT.replace("{{liberty}}", path_text).replace("{{dont_use}}", &dont_use.join(" "));
     std::fs::write(folder.join(SCRIPT_FILE), script).context("cannot write the Yosys script")?;
     std::fs::write(folder.join(DESIGN_FILE), DESIGN).context("cannot write the demo design")?;
 
@@ -311,13 +329,23 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
     let log_path = folder.join(LOG_FILE);
     let log = std::fs::read_to_string(&log_path).with_context(|| format!("{yosys} wrote no log {}", log_path.display()))?;
     let statistics = judge_log(&log, &cells).with_context(|| format!("Yosys log {}", log_path.display()))?;
+    if let Some(used) = statistics.used.iter().find(|used| powerless.contains(&used.cell)) {
+        let cell = &used.cell;
+        bail!("the mapped demo uses {cell}, whose internal power the written library leaves out, so report_power would miss it");
+    }
     let netlist = folder.join(NETLIST_FILE);
     let netlist_text =
         std::fs::read_to_string(&netlist).with_context(|| format!("{yosys} wrote no mapped netlist {}", netlist.display()))?;
     check_netlist(&netlist_text).with_context(|| format!("netlist {}", netlist.display()))?;
 
     let report = folder.join(REPORT_FILE);
-    let text = report_text(&corner, library, &netlist, &statistics, &log, command);
+    let mut text = report_text(&corner, library, &netlist, &statistics, &log, command);
+    if !unused.is_empty() {
+        text += &format!(
+            "\nThe written library holds no internal power for {}, so abc was told not to use them and report_power counts the energy of every mapped cell.\n",
+            unused.join(", ")
+        );
+    }
     std::fs::write(&report, text).with_context(|| format!("cannot write {}", report.display()))?;
     Ok(Mapping { statistics, netlist, report })
 }

@@ -4,6 +4,7 @@
 
 pub mod compare;
 pub mod histogram;
+pub mod kit_energy;
 pub mod mapping;
 pub mod nine_report;
 pub mod pending;

@@ -300,10 +300,13 @@ pub fn probe_miss(cell: &str, refinements: &[GroupRefinement]) -> Option<LeftOut
 /// The pending list must hold a left-out row for exactly the events and cells left out,
 /// each quoting the measured error of this run. Rows of cells that this run did not
 /// characterise (`cells` holds short names) are not judged.
+/// `kit_left_out` holds the cells whose energy the kit energy median leaves out, with their
+/// own medians.
 pub fn check_left_out_rows(
     rows: &[crate::verification::pending::Row],
     left_out: &[LeftOut],
     left_out_cells: &[LeftOutCell],
+    kit_left_out: &[(String, f64)],
     cells: &[String],
 ) -> Result<()> {
     let mut expected: Vec<(String, String, &str)> = Vec::new();
@@ -312,6 +315,13 @@ pub fn check_left_out_rows(
     }
     for cell in left_out_cells {
         expected.push((cell.key(), cell.figure(), "has a timing probe past the bound after refinement"));
+    }
+    for (cell, median) in kit_left_out {
+        expected.push((
+            crate::verification::kit_energy::left_out_key(cell),
+            crate::verification::kit_energy::left_out_figure(*median),
+            "has the largest median against the kit's energy tables",
+        ));
     }
     let mut problems = Vec::new();
     for (key, figure, why) in &expected {
@@ -335,23 +345,33 @@ pub fn check_left_out_rows(
     Ok(())
 }
 
-/// The events (cell, pin and `when` label) and the cells that the pending list names as
-/// left out, for the cells of this run (`cells` holds short names).
-pub fn left_out_in_pending(rows: &[crate::verification::pending::Row], cells: &[String]) -> Result<(Vec<(String, String, String)>, Vec<String>)> {
-    let mut events = Vec::new();
-    let mut left_cells = Vec::new();
+/// What the pending list names as left out for the cells of this run (`cells` holds short
+/// names): events as (cell, pin, `when` label), whole cells, and cells whose energy the
+/// kit energy median leaves out.
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct ListedLeftOut {
+    pub events: Vec<(String, String, String)>,
+    pub cells: Vec<String>,
+    pub energy_cells: Vec<String>,
+}
+
+pub fn left_out_in_pending(rows: &[crate::verification::pending::Row], cells: &[String]) -> Result<ListedLeftOut> {
+    let mut listed = ListedLeftOut::default();
     for row in rows.iter().filter(|row| row.key.starts_with("left-out:")) {
         let parts: Vec<&str> = row.key.split(':').collect();
         if !cells.iter().any(|c| c == parts[1]) {
             continue;
         }
         match parts.as_slice() {
-            [_, cell] => left_cells.push(cell.to_string()),
-            [_, cell, pin, when] if !pin.is_empty() && !when.is_empty() => events.push((cell.to_string(), pin.to_string(), when.to_string())),
-            _ => bail!("line {}: {} is neither left-out:CELL nor left-out:CELL:PIN:WHEN", row.line, row.key),
+            [_, cell] => listed.cells.push(cell.to_string()),
+            [_, cell, "kit-energy"] => listed.energy_cells.push(cell.to_string()),
+            [_, cell, pin, when] if !pin.is_empty() && !when.is_empty() => {
+                listed.events.push((cell.to_string(), pin.to_string(), when.to_string()))
+            }
+            _ => bail!("line {}: {} is neither left-out:CELL, left-out:CELL:kit-energy nor left-out:CELL:PIN:WHEN", row.line, row.key),
         }
     }
-    Ok((events, left_cells))
+    Ok(listed)
 }
 
 /// Fails when a written delay or transition table misses its bound at H1 to H4.

@@ -47,11 +47,77 @@ impl WrittenLibrary {
     }
 
     pub fn parse(text: &str) -> Result<WrittenLibrary> {
-        let root = parse_liberty(text).context("library does not parse")?;
+        WrittenLibrary::from_group(parse_liberty(text).context("library does not parse")?)
+    }
+
+    /// A library already parsed, such as the kit's own with selected cells.
+    pub fn from_group(root: Group) -> Result<WrittenLibrary> {
         let header = Header::from_library(&root)?;
         Ok(WrittenLibrary { root, header })
     }
 
+    /// rise_power and fall_power of every internal_power group of `output` from `related`,
+    /// whatever its `when`, in joules, with the group's `when` (empty for none).
+    pub fn power_groups(&self, cell: &str, output: &str, related: &str) -> Result<Vec<(String, SiTable, SiTable)>> {
+        let pin = self.output_pin(cell, output)?;
+        let energy_scale = self.header.cap_scale()? * self.header.voltage_scale()?.powi(2);
+        let mut found = Vec::new();
+        for group in pin.groups("internal_power") {
+            if !group.text("related_pin").is_ok_and(|pins| pins.split_whitespace().any(|p| p == related)) {
+                continue;
+            }
+            let when = group.attribute("when").and_then(|a| a.values.first()).map(|v| v.text.clone()).unwrap_or_default();
+            let label = || format!("{cell} pin {output} internal_power from {related} when \"{when}\"");
+            let rise = self.table(group, "rise_power", POWER_VARIABLES, energy_scale).with_context(label)?;
+            let fall = self.table(group, "fall_power", POWER_VARIABLES, energy_scale).with_context(label)?;
+            found.push((when.clone(), rise, fall));
+        }
+        Ok(found)
+    }
+
+    /// rise_power and fall_power of every internal_power group of the input `pin`, tables
+    /// over the input transition alone, in joules, each held as a table of one load column.
+    pub fn input_power_groups(&self, cell: &str, pin: &str) -> Result<Vec<(SiTable, SiTable)>> {
+        let input = self.output_pin(cell, pin)?;
+        let energy_scale = self.header.cap_scale()? * self.header.voltage_scale()?.powi(2);
+        let time_scale = self.header.time_scale()?;
+        let mut found = Vec::new();
+        for group in input.groups("internal_power") {
+            let mut pair = Vec::new();
+            for kind in ["rise_power", "fall_power"] {
+                let tables: Vec<&Group> = group.groups(kind).collect();
+                let [table] = tables.as_slice() else {
+                    bail!("line {}: {} {kind} tables on input {pin} of {cell}, not one", group.line, tables.len());
+                };
+                let template = self
+                    .root
+                    .children
+                    .iter()
+                    .filter(|t| t.kind == "power_lut_template")
+                    .find(|t| t.name().is_some() && t.name() == table.name())
+                    .ok_or_else(|| anyhow!("line {}: {kind} names no table template", table.line))?;
+                if template.text("variable_1")? != POWER_VARIABLES.0 || template.attribute("variable_2").is_some() {
+                    bail!("line {}: the input-pin template of {kind} is not a table over {} alone", template.line, POWER_VARIABLES.0);
+                }
+                let slews: Vec<f64> = table.numbers("index_1")?.iter().map(|s| s * time_scale).collect();
+                let rows = table.table("values")?;
+                let [row] = rows.as_slice() else {
+                    bail!("line {}: {kind} on input {pin} holds {} rows, not one", table.line, rows.len());
+                };
+                if row.len() != slews.len() {
+                    bail!("line {}: {kind} on input {pin} holds {} values for {} slews", table.line, row.len(), slews.len());
+                }
+                let values = row.iter().map(|v| vec![v * energy_scale]).collect();
+                pair.push(SiTable { slews, loads: vec![0.0], values, line: table.line });
+            }
+            let fall = pair.pop().expect("two tables");
+            let rise = pair.pop().expect("two tables");
+            found.push((rise, fall));
+        }
+        Ok(found)
+    }
+
+    /// The pin group of `cell` named `output` (any pin, despite the name).
     fn output_pin(&self, cell: &str, output: &str) -> Result<&Group> {
         let cell_group = self
             .root

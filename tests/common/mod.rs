@@ -39,3 +39,45 @@ pub fn run_deck(name: &str, text: &str) -> Result<BTreeMap<String, f64>> {
     let lines: Vec<String> = String::from_utf8_lossy(&output.stdout).lines().map(str::to_string).collect();
     parse_values(&lines)
 }
+
+/// The written library of `make lib`, or, where its verify step left the energy of `cell`
+/// out, a library merged from the same characterised cells, which holds every table. The
+/// pending list must then name the cell's left-out row.
+pub fn library_with_energy_of(cell: &str) -> PathBuf {
+    const VERIFIED: &str = "build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib";
+    let text = std::fs::read_to_string(VERIFIED).unwrap_or_else(|error| panic!("{VERIFIED}: {error}; run `make lib` first"));
+    let start = text.find(&format!("cell (\"sky130_fd_sc_hd__{cell}\")")).unwrap_or_else(|| panic!("{cell} is not in {VERIFIED}"));
+    let end = text[start + 1..].find("\n    cell (").map_or(text.len(), |offset| start + 1 + offset);
+    if text[start..end].contains("internal_power") {
+        return PathBuf::from(VERIFIED);
+    }
+    let pending = std::fs::read_to_string("signoff/pending").expect("signoff/pending");
+    let key = format!("left-out:{cell}:kit-energy");
+    assert!(pending.lines().any(|line| line.starts_with(&key)), "{VERIFIED} holds no energy of {cell} and signoff/pending has no {key}");
+    merged_library()
+}
+
+/// A library merged from the characterised cells of `make lib` in a folder of its own.
+pub fn merged_library() -> PathBuf {
+    static MERGED: std::sync::OnceLock<PathBuf> = std::sync::OnceLock::new();
+    MERGED
+        .get_or_init(|| {
+            let build = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("merged_{}", std::process::id()));
+            let cells = build.join("cells").join("tt_025C_1v80");
+            std::fs::create_dir_all(&cells).unwrap();
+            let mut names = Vec::new();
+            for entry in std::fs::read_dir("build/cells/tt_025C_1v80").expect("build/cells (run `make lib` first)") {
+                let path = entry.unwrap().path();
+                std::fs::copy(&path, cells.join(path.file_name().unwrap())).unwrap();
+                names.push(path.file_stem().unwrap().to_string_lossy().to_string());
+            }
+            let output = Command::new(env!("CARGO_BIN_EXE_ebbwatt"))
+                .args(["merge", "--cells", &names.join(","), "--build"])
+                .arg(&build)
+                .output()
+                .expect("cannot start ebbwatt");
+            assert!(output.status.success(), "merge failed: {}", String::from_utf8_lossy(&output.stderr));
+            build.join("lib").join("tt_025C_1v80").join("ebbwatt_tt_025C_1v80.lib")
+        })
+        .clone()
+}
