@@ -47,14 +47,14 @@ The repository is laid out as listed in the following table.
 | src/simulation/ | the setup, the logic step's operating points, the fit, held-out and probe points, the testbenches, the ngspice sessions, the fit runs on the split copy, the direct runs of the kit's subcircuit, the device sweeps and the measurement of every point |
 | src/models/ | the surrogate and its fit, the stage model with its DC table, the meter-pair split and the energy tables |
 | src/library/ | the timing tables and their probes, the cell model, the run of one cell from kit to cell model and the Liberty writer |
-| src/verification/ | the held-out, split agreement and retry gates, the written library read back, the pending list, the Yosys mapping check, and the reports with their histograms |
+| src/verification/ | the held-out, split agreement, retry and kit energy median gates, the written library read back, the comparison of the two libraries, the Yosys mapping check, the pending list, and the reports with their histograms |
 | decks/ | SPICE deck templates |
 | synth/ | map.ys, the Yosys script of `ebbwatt map`, with the library path filled in by the tool |
 | models/ | forms.txt, the form chosen for each class of input events, with its evidence |
 | signoff/ | ebbwatt.toml, the locked ebbwatt.limits.toml and ebbwatt-nine.limits.toml, and pending |
 | tests/ | Rust tests, tests/cases/ (the project's own inputs), tests/fixtures/ (files from elsewhere) |
 | lib/ | the written library of the default cells, copied from build/lib/ by `make sample` and held equal to the fresh build by signoff's rebuilt check |
-| reports/ | run summaries of the default cells, copied from build/reports/ by `make sample` and held equal to the fresh build by signoff's rebuilt check |
+| reports/ | run summaries of the default cells, copied from build/reports/ by `make sample` and held equal to the fresh build by signoff's rebuilt check. The wall time of each cell is written beside them to build/reports/wall_times_CORNER.md on every run and not committed, because it changes from run to run |
 | doc/ | datasheet and design review |
 
 The folders of src/ are listed in the order of the steps. A module uses only modules of its own folder or of the folders listed above it, and no module imports one that imports it back.

@@ -59,18 +59,21 @@ The comparison of delays and slews with the kit's shipped tables, from signoff's
 | xnor2_1 | 784 | 13.0% |
 | Library | 980 | 14.5% (limit 25%) |
 
-The cross-check test (tests/cross_check.rs) runs a second ngspice deck, written independently of the testbench template with fixed 5 ns windows, and compares it with the written library read back and interpolated. Its two cases gave the results in the following table, in the run of `cargo test --release` after `make lib` on 2026-12-22. The clkinv_8 case is event A at 0.1224745 ns and 0.0262825 pF, between grid points, where the written table holds the stage model's prediction. The xnor2_1 case is event A when B at slew index 2 and load index 4 (0.0531329 ns, 0.0134283 pF), a grid point that no fit uses, where the table holds the surrogate of Section 5.1.
+The cross-check tests (tests/cross_check.rs and tests/a221oi_1.rs) run second ngspice decks, written independently of the testbench template with fixed windows, and compare them with the written library read back and interpolated. Their cases gave the results in the following table, in a run of both tests after the `make lib` of this section on 2026-12-23. The clkinv_8 case is event A at 0.1224745 ns and 0.0262825 pF, between grid points, where the written table holds the stage model's prediction. The xnor2_1 case is event A when B at slew index 2 and load index 4 (0.0531329 ns, 0.0134283 pF), a grid point that no fit uses, where the table holds the surrogate of Section 5.1. The a221oi_1 case is C1 with the side state A1&!A2&B1&!B2, the slowest of C1's nine at 0.122474 ns and 2.39486 fF (slew index 4, load index 2), 190.31 ps against 161.09 ps for the next two. Its delay is compared with the written cell_rise of C1 to Y, which holds the largest over the nine states. The verified library leaves the energy of xnor2_1 and a221oi_1 out (Section 8), so those two cases read the library that `ebbwatt merge` writes from the same characterised cells.
 
-| Case | Toggle | Written library | Second deck |
-|------|--------|-----------------|-------------|
+| Case | Value | Written library | Second deck |
+|------|-------|-----------------|-------------|
 | clkinv_8 A | A rises, Y falls (fall_power) | -24.726 fJ | -24.782 fJ |
-| clkinv_8 A | A falls, Y rises (rise_power) | 47.283 fJ | 47.327 fJ |
-| xnor2_1 A when B | A falls, Y falls (fall_power) | 16.297 fJ | 16.448 fJ |
-| xnor2_1 A when B | A rises, Y rises (rise_power) | 1.196 fJ | 1.230 fJ |
+| clkinv_8 A | A falls, Y rises (rise_power) | 47.288 fJ | 47.327 fJ |
+| xnor2_1 A when B | A falls, Y falls (fall_power) | 16.307 fJ | 16.448 fJ |
+| xnor2_1 A when B | A rises, Y rises (rise_power) | 1.192 fJ | 1.230 fJ |
+| a221oi_1 C1 when A1&!A2&B1&!B2 | C1 falls, Y rises (cell_rise) | 190.309 ps | 190.309 ps |
+| a221oi_1 C1 when A1&!A2&B1&!B2 | C1 rises, Y falls (fall_power) | -1.599 fJ | -1.649 fJ |
+| a221oi_1 C1 when A1&!A2&B1&!B2 | C1 falls, Y rises (rise_power) | 11.358 fJ | 11.427 fJ |
 
-The clkinv_8 case allows 2% or 0.2 fJ, the bound it had when its table held the swept energies. The xnor2_1 case allows the held-out bound of 5% or 1 fJ, because its written value is a prediction. Copies of the library with rise_power and fall_power exchanged, or with the values scaled by 1e-3, fail both cases.
+The clkinv_8 case allows 2% or 0.2 fJ, the bound it had when its table held the swept energies. The other energies allow the held-out bound of 5% or 1 fJ, because the written values are predictions, and the delay 5% or 2 ps. The a221oi_1 delay agrees to the printed digit because the written value at a grid point that no fit uses is a direct run of the same subcircuit, so that case checks the stimulus, thresholds, units and the choice of the slowest state rather than interpolation. Copies of the library with rise_power and fall_power exchanged, or with the values scaled by 1e-3, fail every energy case, and a copy with the a221oi_1 delay doubled fails its delay.
 
-Plain netlists carry no junction capacitance, so their energies run below the kit's. At the lightest point (10 ps, 0.5 fF) the swept internal energies of clkinv_8's two toggles sum to 22.6 fJ, against 40.1 fJ for rise_power plus fall_power in the kit's table. The kit energy median gate is not built yet.
+Plain netlists carry no junction capacitance, so their energies run below the kit's (Section 8).
 
 ## 5 Meter-Pair Split
 
@@ -187,6 +190,34 @@ CI writes both libraries, and `ebbwatt compare` requires them to hold the same g
 
 Every timing group of clkinv_8 and xnor2_1 holds one event, so the mode saves only the held-out and selection points. In the run of Section 4 it spent 1012 transients against 1049 (0.96), 261 against 268 on clkinv_8 and 751 against 781 on xnor2_1. From empty build folders on the same two cores in the same hour, two runs of each gave a median wall time of 218.1 s against 227.1 s (0.96 pair by pair) and equal CPU time (1.00), because the DC tables and the probes, which both modes run, take most of it. The saving grows with the events that no fit point selects, and cells with several side states per group (a221oi_1) are not characterised yet.
 
-## 8 Not Built Yet
+## 8 Energy Against the Kit's Tables
 
-Every part of the specification that is not built yet stands on signoff/pending, among them the kit energy median and its histograms, Yosys mapping, report_power, timed paths, the long-PMOS fault of ebufn_4, four target cells, the four mapping cells and the later release's leakage by state, input power and ss and ff corners.
+The written energy is compared with the kit's shipped tables of the same corner at every point of the kit's power index. Each point is one arc of the written library, an output and its related pin. The written side is rise_power plus fall_power, read back from the written library and averaged over the arc's side states. The kit side is the kit's rise_power plus fall_power of the same arc, averaged over its groups (the kit writes one group per arc for these cells, without `when`), plus the rise_power plus fall_power of the related pin's own internal_power groups at the same slew, because the kit keeps the energy of input stages on the input pin (a221oi_1, mux2i_2, nand2_1 and nor2_1 have such groups, clkinv_8, inv_1, buf_1 and xnor2_1 have none). The kit splits the load's energy as ½·C·V_dd² of opposite signs between the two edges, so only the sum of both edges is comparable, and the sum holds no load energy on either side. The error of a point is the difference as a share of the kit's value, and the library median over the points of the cells written may be at most 40%. While it is past that, the cell with the largest own median has its internal_power groups left out and stands in signoff/pending with its median, and the rest are judged again. This definition is fixed and does not move with the result.
+
+The plain netlists carry no junction or wiring capacitance, so the written energies run below the kit's, at 760 of the 784 points, mostly by a third to a half (xnor2_1's A to Y at the fastest slew and lightest load, 13.95 fJ against 25.91 fJ). The medians of the run of Section 4 are listed in the following table, and reports/tt_025C_1v80/kit_energy.md holds them with a text histogram for the library and one for each cell, beside the SVG histogram kit_energy.svg.
+
+| Cell | Points | Median error | Energy written |
+|------|--------|--------------|----------------|
+| xnor2_1 | 98 | 47.6% | left out |
+| a221oi_1 | 245 | 44.7% | left out |
+| inv_1 | 49 | 44.5% | yes |
+| mux2i_2 | 147 | 41.1% | yes |
+| clkinv_8 | 49 | 34.4% | yes |
+| nor2_1 | 98 | 32.8% | yes |
+| nand2_1 | 98 | 29.7% | yes |
+| Library of all seven | 784 | 42.2% | |
+| Library of the cells written | 441 | 35.4% (limit 40%) | |
+
+buf_1 has no internal_power group to compare, because the held-out energy gate left it out (Section 6). With all seven cells the median was 42.2%, past the limit, so xnor2_1 (47.6%) was left out, then a221oi_1 (44.7%) at 40.4%, and the five cells written give 35.4%. An independent probe of the ten cells of the specification on plain netlists had found 42.0% over 1176 points, and with drain and source areas assumed in the netlists, inv_1, nand2_1 and nor2_1 fell to 16%, 11% and 5%. A library characterised on the kit's extracted netlists is not built. The unit tests of src/verification/kit_energy.rs cover an even and an odd count, a median exactly at 40% and just past it, unequal cells in both orders and a case where every cell misses, and tests/held_out.rs the pending rows of the cells left out.
+
+The cross-checks of Section 4 read the written library, or, for xnor2_1 and a221oi_1, whose energy it leaves out, a library that `ebbwatt merge` writes from the same characterised cells in a folder of the test's own, after checking that signoff/pending names the cell.
+
+## 9 Mapping
+
+`ebbwatt map` maps tests/cases/power_demo.v, a 4-bit inverting 2 to 1 multiplexer bank, an 8-input parity tree and two and-or-invert terms, onto the written library with Yosys (synth/map.ys: `synth -flatten`, then `abc -liberty`), and proves the mapped netlist equal to the RTL with a SAT miter on the cells' own `function` attributes. Any line that Yosys marks as a warning or an error, a cell outside the written library, a constant left in the netlist or a proof that fails or times out fails the check. ABC prints "The network is combinational" as its own warning on every run of this design. It is not a Yosys warning, and the report lists it. Cells whose internal_power the written library leaves out are given to abc as `-dont_use`, so that report_power counts the energy of every mapped cell, except a mapping cell, because abc fails with no buffer in its library. A mapped netlist that then uses such a cell fails the check. A library without one of the mapping cells inv_1, buf_1, nand2_1 and nor2_1 stops the check before Yosys runs, with the cell named.
+
+On the library of Section 4, with xnor2_1, a221oi_1 and buf_1 without internal power, the demo maps onto 55 cells of area 246.486 µm²: 12 inv_1, 4 mux2i_2, 23 nand2_1 and 16 nor2_1. With every cell's energy written it had mapped onto 14 cells of area 137.632 µm², using xnor2_1 for the parity tree and a221oi_1 for the and-or-invert terms.
+
+## 10 Not Built Yet
+
+Every part of the specification that is not built yet stands on signoff/pending, among them report_power on the mapped demo, timed paths, the long-PMOS fault of ebufn_4, the target cells fa_1 and ebufn_4, the stage model's second state, and the later release's leakage by state, input power and ss and ff corners.
