@@ -86,9 +86,9 @@ pub fn build_model(
             let Some(sense) = event.outputs.iter().find(|(o, _)| o == name).map(|(_, sense)| *sense) else {
                 continue;
             };
-            if event.outputs.len() != 1 {
-                bail!("{} event on {} switches {} outputs; surrogate tables of such toggles are not built", cell.name, event.pin, event.outputs.len());
-            }
+            // A toggle that switches two outputs has its internal energy split equally between
+            // their groups, so the sum that OpenSTA forms for the toggle is the energy measured.
+            let share = 1.0 / event.outputs.len() as f64;
             let sweep_grid = &cell.arc(name, &event.pin)?.timing;
             let grid = power_grid(cell, name, &event.pin, sweep_grid)?;
             let context = || format!("{} power {} to {name}", cell.name, event.pin);
@@ -105,7 +105,7 @@ pub fn build_model(
                     } else {
                         bail!("form {form} is not built");
                     };
-                    Ok(energy / energy_scale)
+                    Ok(share * energy / energy_scale)
                 };
                 let bound = |value: f64| measure::energy_bound(value * energy_scale) / energy_scale;
                 let (slews, loads) = energy_tables::refine(&grid.slews, &grid.loads, &value, &bound).with_context(context)?;

@@ -27,7 +27,9 @@ use serde::{Deserialize, Serialize};
 pub const SINGLE_NODE: &str = "single-node";
 pub const STACK_NODE: &str = "stack-node";
 pub const MULTI_STAGE: &str = "multi-stage";
-pub const CLASSES: [&str; 3] = [SINGLE_NODE, STACK_NODE, MULTI_STAGE];
+/// An event that switches two outputs, which the stage model does not serve.
+pub const MULTI_OUTPUT: &str = "multi-output";
+pub const CLASSES: [&str; 4] = [SINGLE_NODE, STACK_NODE, MULTI_STAGE, MULTI_OUTPUT];
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct StudyToggle {
@@ -66,7 +68,8 @@ pub struct EventStudy {
 /// The model of one event as the library writer uses it.
 pub struct EventModel {
     pub study: EventStudy,
-    pub table: StageTable,
+    /// The DC table, none for an event that the model does not serve
+    pub table: Option<StageTable>,
     pub output_rising: [bool; 2],
 }
 
@@ -76,7 +79,8 @@ impl EventModel {
         if let Some(failure) = &self.study.failure {
             bail!("the stage model of event {} was not fitted: {failure}", self.study.pin);
         }
-        let outcomes = stage::evaluate(&self.table, &setup.levels, self.output_rising, slew, load)?;
+        let table = self.table.as_ref().with_context(|| format!("event {} has no stage table", self.study.pin))?;
+        let outcomes = stage::evaluate(table, &setup.levels, self.output_rising, slew, load)?;
         let ramp = slew / setup.levels.ramp_share;
         Ok(outcomes[toggle].internal_energy + self.study.remainders[toggle].energy(ramp))
     }
@@ -104,6 +108,22 @@ pub fn study_event(
     event: &Event,
     run: &EventRun,
 ) -> Result<EventModel> {
+    // The balance holds one output node, so an event that switches two is served by the
+    // form of Section 5.1 alone and runs no DC table.
+    if event.outputs.len() != 1 {
+        let study = EventStudy {
+            pin: event.pin.clone(),
+            when: event.when.clone(),
+            class: MULTI_OUTPUT.to_string(),
+            dc_points: 0,
+            fit_transients: 0,
+            remainders: Vec::new(),
+            fit_share: None,
+            points: Vec::new(),
+            failure: Some(format!("the stage model serves events that switch one output; this one switches {}", event.outputs.len())),
+        };
+        return Ok(EventModel { study, table: None, output_rising: [false, false] });
+    }
     let levels = &setup.levels;
     let time_scale = setup.header.time_scale()?;
     let stage = stage_dc::event_stage(&stages.circuit, &stages.stages, &stages.nodes, event)?;
@@ -170,7 +190,7 @@ pub fn study_event(
         points,
         failure,
     };
-    Ok(EventModel { study, table, output_rising })
+    Ok(EventModel { study, table: Some(table), output_rising })
 }
 
 /// The model's outcomes at one study point: label, slew and load positions, full input
