@@ -29,6 +29,7 @@ sample: lib
 
 check: lib
 	$(EBBWATT) map --library build/lib/$(CORNER)/ebbwatt_$(CORNER).lib
+	$(EBBWATT) power --library build/lib/$(CORNER)/ebbwatt_$(CORNER).lib --netlist build/mapping/$(CORNER)/power_demo_mapped.v
 	$(MAKE) lib-nine
 	$(CARGO) test --release --locked
 	$(EBBWATT) pending signoff/pending

@@ -10,7 +10,7 @@ use ebbwatt::library::liberty;
 use ebbwatt::simulation::direct::Role;
 use ebbwatt::simulation::setup::Setup;
 use ebbwatt::verification::written::WrittenLibrary;
-use ebbwatt::verification::{compare, mapping, nine_report, pending, report, stage_report, verify};
+use ebbwatt::verification::{compare, mapping, nine_report, pending, power_check, report, stage_report, verify};
 use std::path::{Path, PathBuf};
 use std::collections::VecDeque;
 use std::sync::{Arc, Mutex};
@@ -70,6 +70,34 @@ enum Command {
         /// Yosys program
         #[arg(long, value_name = "PATH", default_value = "yosys")]
         yosys: String,
+    },
+
+    /// Compare OpenSTA's report_power of a mapped netlist with a transistor-level run
+    #[command(args_override_self = true)]
+    Power {
+        /// Written library
+        #[arg(long, value_name = "FILE")]
+        library: PathBuf,
+
+        /// Mapped netlist, as `ebbwatt map` writes it
+        #[arg(long, value_name = "FILE")]
+        netlist: PathBuf,
+
+        /// Build folder
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        build: PathBuf,
+
+        /// Process kit under $PDK_ROOT
+        #[arg(long, value_name = "NAME", default_value = "sky130A")]
+        kit: String,
+
+        /// OpenSTA program
+        #[arg(long, value_name = "PATH", default_value = "sta")]
+        sta: String,
+
+        /// ngspice program
+        #[arg(long, value_name = "PATH", default_value = "ngspice")]
+        ngspice: String,
     },
 }
 
@@ -429,6 +457,33 @@ fn run(command: &Command, line: &str) -> Result<()> {
             println!("{} mapped onto {}: {}", mapping::TOP, library.display(), mapped.statistics.describe());
             eprintln!("ebbwatt: wrote {} and {}", mapped.netlist.display(), mapped.report.display());
             Ok(())
+        }
+        Command::Power { library, netlist, build, kit, sta, ngspice } => {
+            let pdk_root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?;
+            let request = power_check::Request {
+                library: library.clone(),
+                netlist: netlist.clone(),
+                build: build.clone(),
+                pdk_root: PathBuf::from(pdk_root),
+                kit: kit.clone(),
+                sta: sta.clone(),
+                ngspice: ngspice.clone(),
+            };
+            let outcome = power_check::check(&request, line)?;
+            let compared = &outcome.comparison;
+            println!(
+                "report_power: internal {:.6e} W, switching {:.6e} W, leakage {:.6e} W, total {:.6e} W",
+                compared.sta.internal, compared.sta.switching, compared.sta.leakage, compared.sta.total
+            );
+            println!(
+                "ngspice: dynamic {:.6e} W, leakage {:.6e} W; dynamic difference {:+.3}% (bound {}%)",
+                compared.spice_dynamic,
+                compared.spice_leakage,
+                100.0 * compared.difference(),
+                100.0 * power_check::DYNAMIC_SHARE
+            );
+            eprintln!("ebbwatt: wrote {}", outcome.report.display());
+            outcome.verdict.map_err(|miss| anyhow::anyhow!("report_power check failed:\n{miss}"))
         }
     }
 }

@@ -46,7 +46,7 @@ fn scratch(name: &str) -> PathBuf {
 
 #[test]
 fn help_of_every_command() {
-    let cases: [(&[&str], &str); 9] = [
+    let cases: [(&[&str], &str); 10] = [
         (&["--help"], "Usage: ebbwatt <COMMAND>"),
         (&["-h"], "Usage: ebbwatt <COMMAND>"),
         (&["lib", "--help"], "Usage: ebbwatt lib [OPTIONS]"),
@@ -56,6 +56,7 @@ fn help_of_every_command() {
         (&["verify", "--help"], "Usage: ebbwatt verify [OPTIONS]"),
         (&["pending", "--help"], "Usage: ebbwatt pending <FILE>"),
         (&["map", "--help"], "Usage: ebbwatt map [OPTIONS] --library <FILE>"),
+        (&["power", "--help"], "Usage: ebbwatt power [OPTIONS] --library <FILE> --netlist <FILE>"),
     ];
     for (args, usage) in cases {
         let outcome = ebbwatt(args);
@@ -67,7 +68,7 @@ fn help_of_every_command() {
 #[test]
 fn top_help_names_every_command() {
     let help = ebbwatt(&["--help"]).stdout;
-    for command in ["lib", "characterize", "merge", "verify", "pending", "map"] {
+    for command in ["lib", "characterize", "merge", "verify", "pending", "map", "power"] {
         assert!(help.contains(&format!("  {command} ")), "{command}\n{help}");
     }
 }
@@ -198,4 +199,21 @@ fn garbled_or_missing_pending_fails() {
 fn map_without_a_library_fails() {
     let message = fails(&["map"]);
     assert!(message.contains("--library <FILE>"), "{message}");
+}
+
+// ----------------------------------------------------------------------------
+// report_power check
+// ----------------------------------------------------------------------------
+
+#[test]
+fn power_without_a_netlist_fails() {
+    let message = fails(&["power", "--library", "build/lib/none.lib"]);
+    assert!(message.contains("--netlist <FILE>"), "{message}");
+}
+
+#[test]
+fn power_with_a_missing_library_names_it() {
+    let build = scratch("power_no_library");
+    let message = fails(&["power", "--library", "build/lib/none.lib", "--netlist", "none.v", "--build", build.to_str().unwrap()]);
+    assert!(message.contains("build/lib/none.lib"), "{message}");
 }

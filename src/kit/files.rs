@@ -75,6 +75,13 @@ impl Kit {
         Header::parse(&text).map_err(|error| in_file(&self.liberty, error))
     }
 
+    /// Ports and text of a cell's subcircuit in the kit's SPICE netlist, by short or full name.
+    pub fn subcircuit(&self, cell: &str) -> Result<(Vec<String>, String)> {
+        let short = cell.strip_prefix(CELL_PREFIX).unwrap_or(cell);
+        let netlist = read(&self.netlist)?;
+        subcircuit(&netlist, &format!("{CELL_PREFIX}{short}")).map_err(|error| in_file(&self.netlist, error))
+    }
+
     /// `cell` is the short name, e.g. "clkinv_8".
     pub fn cell(&self, cell: &str) -> Result<CellKit> {
         let short = cell.strip_prefix(CELL_PREFIX).unwrap_or(cell);

@@ -3,10 +3,12 @@
 // ============================================================================
 
 pub mod compare;
+pub mod gate_netlist;
 pub mod histogram;
 pub mod mapping;
 pub mod nine_report;
 pub mod pending;
+pub mod power_check;
 pub mod report;
 pub mod stage_report;
 pub mod verify;

@@ -1,0 +1,831 @@
+// ============================================================================
+// verification/gate_netlist.rs : mapped Verilog netlist and its logic
+// ============================================================================
+
+use crate::kit::liberty_reader::Group;
+use crate::verification::written::WrittenLibrary;
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::{BTreeMap, BTreeSet};
+
+// ----------------------------------------------------------------------------
+// Structural Verilog
+// ----------------------------------------------------------------------------
+
+/// One cell instance with its pin connections in the order written.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub pins: Vec<(String, String)>,
+    pub line: usize,
+}
+
+/// A flat netlist of cell instances. Ports are listed one bit each, as `name` or
+/// `name[index]`, in the order of the module header and then of ascending index.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Netlist {
+    pub top: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub instances: Vec<Instance>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Token {
+    Word(String),
+    Number(i64),
+    Symbol(char),
+}
+
+#[derive(Debug, Clone, PartialEq)]
+struct Lexed {
+    token: Token,
+    line: usize,
+}
+
+fn describe(token: &Token) -> String {
+    match token {
+        Token::Word(word) => format!("`{word}`"),
+        Token::Number(number) => format!("`{number}`"),
+        Token::Symbol(symbol) => format!("`{symbol}`"),
+    }
+}
+
+/// Tokens of the subset that `write_verilog -noattr` writes for a mapped design.
+fn lex(text: &str) -> Result<Vec<Lexed>> {
+    let chars: Vec<char> = text.chars().collect();
+    let mut tokens = Vec::new();
+    let mut line = 1;
+    let mut at = 0;
+    while at < chars.len() {
+        let c = chars[at];
+        let next = chars.get(at + 1).copied();
+        if c == '\n' {
+            line += 1;
+            at += 1;
+        } else if c.is_whitespace() {
+            at += 1;
+        } else if c == '/' && next == Some('/') {
+            while at < chars.len() && chars[at] != '\n' {
+                at += 1;
+            }
+        } else if c == '/' && next == Some('*') {
+            let opened = line;
+            at += 2;
+            loop {
+                match (chars.get(at), chars.get(at + 1)) {
+                    (Some('*'), Some('/')) => break,
+                    (Some(inside), _) => {
+                        if *inside == '\n' {
+                            line += 1;
+                        }
+                        at += 1;
+                    }
+                    (None, _) => bail!("line {opened}: comment is not closed"),
+                }
+            }
+            at += 2;
+        } else if c == '(' && next == Some('*') {
+            bail!("line {line}: attribute found, and the netlist must be written with write_verilog -noattr");
+        } else if c == '\\' {
+            bail!("line {line}: escaped identifier found, which the reader does not take");
+        } else if c.is_ascii_alphabetic() || c == '_' {
+            let start = at;
+            while at < chars.len() && (chars[at].is_ascii_alphanumeric() || chars[at] == '_' || chars[at] == '$') {
+                at += 1;
+            }
+            tokens.push(Lexed { token: Token::Word(chars[start..at].iter().collect()), line });
+        } else if c.is_ascii_digit() {
+            let start = at;
+            while at < chars.len() && chars[at].is_ascii_digit() {
+                at += 1;
+            }
+            let digits: String = chars[start..at].iter().collect();
+            if at < chars.len() && (chars[at] == '\'' || chars[at].is_ascii_alphabetic()) {
+                bail!("line {line}: constant or malformed number after `{digits}`");
+            }
+            let number = digits.parse::<i64>().map_err(|_| anyhow!("line {line}: number `{digits}` is out of range"))?;
+            tokens.push(Lexed { token: Token::Number(number), line });
+        } else if "()[]:;,.=".contains(c) {
+            tokens.push(Lexed { token: Token::Symbol(c), line });
+            at += 1;
+        } else {
+            bail!("line {line}: unexpected character `{c}`");
+        }
+    }
+    Ok(tokens)
+}
+
+struct Parser {
+    tokens: Vec<Lexed>,
+    at: usize,
+}
+
+impl Parser {
+    fn line(&self) -> usize {
+        self.tokens.get(self.at).or(self.tokens.last()).map_or(1, |t| t.line)
+    }
+
+    fn peek(&self) -> Option<&Token> {
+        self.tokens.get(self.at).map(|t| &t.token)
+    }
+
+    fn next(&mut self, what: &str) -> Result<Token> {
+        let token = self.tokens.get(self.at).ok_or_else(|| anyhow!("line {}: netlist ends where {what} was expected", self.line()))?;
+        self.at += 1;
+        Ok(token.token.clone())
+    }
+
+    fn word(&mut self, what: &str) -> Result<String> {
+        let line = self.line();
+        match self.next(what)? {
+            Token::Word(word) => Ok(word),
+            other => bail!("line {line}: {what} expected, found {}", describe(&other)),
+        }
+    }
+
+    fn number(&mut self, what: &str) -> Result<i64> {
+        let line = self.line();
+        match self.next(what)? {
+            Token::Number(number) => Ok(number),
+            other => bail!("line {line}: {what} expected, found {}", describe(&other)),
+        }
+    }
+
+    fn symbol(&mut self, symbol: char) -> Result<()> {
+        let line = self.line();
+        match self.next(&format!("`{symbol}`"))? {
+            Token::Symbol(found) if found == symbol => Ok(()),
+            other => bail!("line {line}: `{symbol}` expected, found {}", describe(&other)),
+        }
+    }
+
+    fn accept(&mut self, symbol: char) -> bool {
+        if self.peek() == Some(&Token::Symbol(symbol)) {
+            self.at += 1;
+            true
+        } else {
+            false
+        }
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Direction {
+    Input,
+    Output,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+struct Declaration {
+    range: Option<(i64, i64)>,
+    direction: Option<Direction>,
+    line: usize,
+}
+
+impl Declaration {
+    /// Bit names in ascending index.
+    fn bits(&self, name: &str) -> Vec<String> {
+        match self.range {
+            None => vec![name.to_string()],
+            Some((left, right)) => (left.min(right)..=left.max(right)).map(|index| format!("{name}[{index}]")).collect(),
+        }
+    }
+}
+
+/// Reads the one module of a mapped netlist. Anything outside the subset fails with
+/// its line: attributes, escaped names, constants, assign statements, positional or
+/// empty connections, undeclared nets and a second module.
+pub fn read_netlist(text: &str) -> Result<Netlist> {
+    let mut parser = Parser { tokens: lex(text)?, at: 0 };
+    let keyword = parser.word("`module`")?;
+    if keyword != "module" {
+        bail!("line {}: `module` expected, found `{keyword}`", parser.tokens[0].line);
+    }
+    let top = parser.word("module name")?;
+
+    // header ports
+    let mut ports = Vec::new();
+    parser.symbol('(')?;
+    if !parser.accept(')') {
+        loop {
+            ports.push(parser.word("port name")?);
+            if parser.accept(')') {
+                break;
+            }
+            parser.symbol(',')?;
+        }
+    }
+    parser.symbol(';')?;
+
+    let mut declarations: BTreeMap<String, Declaration> = BTreeMap::new();
+    let mut instances: Vec<Instance> = Vec::new();
+    loop {
+        let line = parser.line();
+        let word = parser.word("a declaration, an instance or `endmodule`")?;
+        match word.as_str() {
+            "endmodule" => break,
+            "input" | "output" | "wire" => declare(&mut parser, &word, line, &mut declarations)?,
+            "assign" => bail!("line {line}: assign statements are not taken, only cell instances"),
+            "module" => bail!("line {line}: module inside module {top}"),
+            "inout" | "reg" | "always" | "initial" | "parameter" | "localparam" | "supply0" | "supply1" => {
+                bail!("line {line}: `{word}` is not part of a mapped netlist")
+            }
+            _ => {
+                let instance = read_instance(&mut parser, word, line, &declarations)?;
+                if instances.iter().any(|other| other.name == instance.name) {
+                    bail!("line {line}: instance {} is written twice", instance.name);
+                }
+                instances.push(instance);
+            }
+        }
+    }
+    if let Some(extra) = parser.tokens.get(parser.at) {
+        bail!("line {}: text after endmodule; the reader takes one module", extra.line);
+    }
+
+    // ports against their declarations
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    let listed: BTreeSet<&String> = ports.iter().collect();
+    if listed.len() != ports.len() {
+        bail!("module {top} lists a port twice");
+    }
+    for port in &ports {
+        let declaration = declarations.get(port).ok_or_else(|| anyhow!("port {port} of module {top} is not declared"))?;
+        match declaration.direction {
+            Some(Direction::Input) => inputs.extend(declaration.bits(port)),
+            Some(Direction::Output) => outputs.extend(declaration.bits(port)),
+            None => bail!("line {}: port {port} is declared without a direction", declaration.line),
+        }
+    }
+    for (name, declaration) in &declarations {
+        if declaration.direction.is_some() && !listed.contains(name) {
+            bail!("line {}: {name} has a direction and is not a port of {top}", declaration.line);
+        }
+    }
+    Ok(Netlist { top, inputs, outputs, instances })
+}
+
+fn declare(parser: &mut Parser, keyword: &str, line: usize, declarations: &mut BTreeMap<String, Declaration>) -> Result<()> {
+    let range = if parser.accept('[') {
+        let left = parser.number("range bound")?;
+        parser.symbol(':')?;
+        let right = parser.number("range bound")?;
+        parser.symbol(']')?;
+        Some((left, right))
+    } else {
+        None
+    };
+    let direction = match keyword {
+        "input" => Some(Direction::Input),
+        "output" => Some(Direction::Output),
+        _ => None,
+    };
+    loop {
+        let name = parser.word("net name")?;
+        match declarations.get_mut(&name) {
+            None => {
+                declarations.insert(name, Declaration { range, direction, line });
+            }
+            Some(known) => {
+                if known.range != range {
+                    bail!("line {line}: {name} is declared again with another range");
+                }
+                match (known.direction, direction) {
+                    (Some(_), Some(_)) => bail!("line {line}: {name} has two directions"),
+                    (None, Some(_)) => known.direction = direction,
+                    (_, None) if keyword == "wire" && known.direction.is_none() => bail!("line {line}: wire {name} is declared twice"),
+                    _ => {}
+                }
+            }
+        }
+        if parser.accept(';') {
+            return Ok(());
+        }
+        parser.symbol(',')?;
+    }
+}
+
+fn read_instance(parser: &mut Parser, cell: String, line: usize, declarations: &BTreeMap<String, Declaration>) -> Result<Instance> {
+    let name = parser.word("instance name")?;
+    parser.symbol('(')?;
+    let mut pins: Vec<(String, String)> = Vec::new();
+    if !parser.accept(')') {
+        loop {
+            if parser.peek() != Some(&Token::Symbol('.')) {
+                bail!("line {}: instance {name} connects by position; only named connections are taken", parser.line());
+            }
+            parser.symbol('.')?;
+            let pin = parser.word("pin name")?;
+            parser.symbol('(')?;
+            if parser.accept(')') {
+                bail!("line {}: pin {pin} of instance {name} is left unconnected", parser.line());
+            }
+            let net = net_reference(parser, declarations)?;
+            parser.symbol(')')?;
+            if pins.iter().any(|(known, _)| *known == pin) {
+                bail!("line {}: pin {pin} of instance {name} is connected twice", parser.line());
+            }
+            pins.push((pin, net));
+            if parser.accept(')') {
+                break;
+            }
+            parser.symbol(',')?;
+        }
+    }
+    parser.symbol(';')?;
+    Ok(Instance { name, cell, pins, line })
+}
+
+/// `name` of a scalar net or `name[index]` of one bit of a vector.
+fn net_reference(parser: &mut Parser, declarations: &BTreeMap<String, Declaration>) -> Result<String> {
+    let line = parser.line();
+    let name = parser.word("net name")?;
+    let declaration = declarations.get(&name).ok_or_else(|| anyhow!("line {line}: net {name} is not declared"))?;
+    let index = if parser.accept('[') {
+        let index = parser.number("bit index")?;
+        parser.symbol(']')?;
+        Some(index)
+    } else {
+        None
+    };
+    match (declaration.range, index) {
+        (None, None) => Ok(name),
+        (Some((left, right)), Some(index)) if index >= left.min(right) && index <= left.max(right) => Ok(format!("{name}[{index}]")),
+        (Some(_), Some(index)) => bail!("line {line}: bit {index} of {name} is outside its range"),
+        (Some(_), None) => bail!("line {line}: vector {name} is connected whole to a one-bit pin"),
+        (None, Some(_)) => bail!("line {line}: scalar {name} is indexed"),
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Liberty functions
+// ----------------------------------------------------------------------------
+
+/// A pin function: `!` and postfix `'` invert, then `^`, then `&` or `*`, then `|` or `+`.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Expression {
+    Pin(String),
+    Constant(bool),
+    Not(Box<Expression>),
+    And(Box<Expression>, Box<Expression>),
+    Or(Box<Expression>, Box<Expression>),
+    Xor(Box<Expression>, Box<Expression>),
+}
+
+impl Expression {
+    pub fn parse(text: &str) -> Result<Expression> {
+        let tokens = function_tokens(text)?;
+        let mut at = 0;
+        let expression = parse_or(&tokens, &mut at)?;
+        if at != tokens.len() {
+            bail!("function \"{text}\": unexpected `{}`", tokens[at]);
+        }
+        Ok(expression)
+    }
+
+    pub fn evaluate(&self, value: &dyn Fn(&str) -> bool) -> bool {
+        match self {
+            Expression::Pin(pin) => value(pin),
+            Expression::Constant(level) => *level,
+            Expression::Not(inner) => !inner.evaluate(value),
+            Expression::And(left, right) => left.evaluate(value) && right.evaluate(value),
+            Expression::Or(left, right) => left.evaluate(value) || right.evaluate(value),
+            Expression::Xor(left, right) => left.evaluate(value) != right.evaluate(value),
+        }
+    }
+
+    pub fn pins(&self) -> BTreeSet<String> {
+        let mut pins = BTreeSet::new();
+        self.collect(&mut pins);
+        pins
+    }
+
+    fn collect(&self, pins: &mut BTreeSet<String>) {
+        match self {
+            Expression::Pin(pin) => {
+                pins.insert(pin.clone());
+            }
+            Expression::Constant(_) => {}
+            Expression::Not(inner) => inner.collect(pins),
+            Expression::And(left, right) | Expression::Or(left, right) | Expression::Xor(left, right) => {
+                left.collect(pins);
+                right.collect(pins);
+            }
+        }
+    }
+}
+
+fn function_tokens(text: &str) -> Result<Vec<String>> {
+    let mut tokens = Vec::new();
+    let chars: Vec<char> = text.chars().collect();
+    let mut at = 0;
+    while at < chars.len() {
+        let c = chars[at];
+        if c.is_whitespace() {
+            at += 1;
+        } else if c.is_ascii_alphanumeric() || c == '_' {
+            let start = at;
+            while at < chars.len() && (chars[at].is_ascii_alphanumeric() || chars[at] == '_') {
+                at += 1;
+            }
+            tokens.push(chars[start..at].iter().collect());
+        } else if "!'^&*|+()".contains(c) {
+            tokens.push(c.to_string());
+            at += 1;
+        } else {
+            bail!("function \"{text}\": unexpected character `{c}`");
+        }
+    }
+    if tokens.is_empty() {
+        bail!("function is empty");
+    }
+    Ok(tokens)
+}
+
+fn parse_or(tokens: &[String], at: &mut usize) -> Result<Expression> {
+    let mut left = parse_and(tokens, at)?;
+    while matches!(tokens.get(*at).map(String::as_str), Some("|" | "+")) {
+        *at += 1;
+        left = Expression::Or(Box::new(left), Box::new(parse_and(tokens, at)?));
+    }
+    Ok(left)
+}
+
+fn parse_and(tokens: &[String], at: &mut usize) -> Result<Expression> {
+    let mut left = parse_xor(tokens, at)?;
+    while matches!(tokens.get(*at).map(String::as_str), Some("&" | "*")) {
+        *at += 1;
+        left = Expression::And(Box::new(left), Box::new(parse_xor(tokens, at)?));
+    }
+    Ok(left)
+}
+
+fn parse_xor(tokens: &[String], at: &mut usize) -> Result<Expression> {
+    let mut left = parse_unary(tokens, at)?;
+    while tokens.get(*at).map(String::as_str) == Some("^") {
+        *at += 1;
+        left = Expression::Xor(Box::new(left), Box::new(parse_unary(tokens, at)?));
+    }
+    Ok(left)
+}
+
+fn parse_unary(tokens: &[String], at: &mut usize) -> Result<Expression> {
+    let token = tokens.get(*at).ok_or_else(|| anyhow!("function ends where a pin was expected"))?;
+    *at += 1;
+    let mut expression = match token.as_str() {
+        "!" => return Ok(Expression::Not(Box::new(parse_unary(tokens, at)?))),
+        "(" => {
+            let inner = parse_or(tokens, at)?;
+            if tokens.get(*at).map(String::as_str) != Some(")") {
+                bail!("function has an unclosed parenthesis");
+            }
+            *at += 1;
+            inner
+        }
+        "0" => Expression::Constant(false),
+        "1" => Expression::Constant(true),
+        word if word.starts_with(|c: char| c.is_ascii_alphabetic() || c == '_') => Expression::Pin(word.to_string()),
+        other => bail!("function has `{other}` where a pin was expected"),
+    };
+    while tokens.get(*at).map(String::as_str) == Some("'") {
+        *at += 1;
+        expression = Expression::Not(Box::new(expression));
+    }
+    Ok(expression)
+}
+
+// ----------------------------------------------------------------------------
+// Cells of the written library
+// ----------------------------------------------------------------------------
+
+/// The input pins, the one output pin and its function of a library cell.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellLogic {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub output: String,
+    pub function: Expression,
+}
+
+pub fn cell_logic(library: &WrittenLibrary, cell: &str) -> Result<CellLogic> {
+    let group = library
+        .root
+        .groups("cell")
+        .find(|group| group.name() == Some(cell))
+        .ok_or_else(|| anyhow!("the written library holds no cell {cell}"))?;
+    logic_of_group(group).with_context(|| format!("cell {cell} of the written library"))
+}
+
+fn logic_of_group(group: &Group) -> Result<CellLogic> {
+    let name = group.name().unwrap_or_default().to_string();
+    let mut inputs = Vec::new();
+    let mut outputs = Vec::new();
+    for pin in group.groups("pin") {
+        let pin_name = pin.name().ok_or_else(|| anyhow!("line {}: pin without a name", pin.line))?.to_string();
+        match pin.text("direction")? {
+            "input" => inputs.push(pin_name),
+            "output" => outputs.push((pin_name, pin)),
+            other => bail!("line {}: pin {pin_name} has direction {other}, which the check does not take", pin.line),
+        }
+    }
+    let [(output, pin)] = outputs.as_slice() else {
+        bail!("{} output pins, and the check takes cells with one", outputs.len());
+    };
+    let function = Expression::parse(pin.text("function")?).with_context(|| format!("line {}: pin {output}", pin.line))?;
+    for used in function.pins() {
+        if !inputs.contains(&used) {
+            bail!("line {}: the function of {output} names {used}, which is not an input pin", pin.line);
+        }
+    }
+    Ok(CellLogic { name, inputs, output: output.clone(), function })
+}
+
+// ----------------------------------------------------------------------------
+// Bound design
+// ----------------------------------------------------------------------------
+
+/// One instance bound to its cell, with its pins on net indices.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Gate {
+    pub instance: String,
+    pub cell: String,
+    pub inputs: Vec<(String, usize)>,
+    pub output_pin: String,
+    pub output: usize,
+    function: Expression,
+}
+
+impl Gate {
+    pub fn evaluate(&self, levels: &[bool]) -> bool {
+        self.function.evaluate(&|pin: &str| {
+            let (_, net) = self.inputs.iter().find(|(name, _)| name == pin).expect("function pins are input pins");
+            levels[*net]
+        })
+    }
+}
+
+/// A netlist bound to the library: every net once, the gates in an order where each
+/// gate follows the gates that drive it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Design {
+    pub top: String,
+    pub nets: Vec<String>,
+    pub inputs: Vec<usize>,
+    pub outputs: Vec<usize>,
+    pub gates: Vec<Gate>,
+}
+
+impl Design {
+    pub fn bind(netlist: &Netlist, cells: &[CellLogic]) -> Result<Design> {
+        let mut nets: Vec<String> = Vec::new();
+        let index_of = |net: &str, nets: &mut Vec<String>| -> usize {
+            match nets.iter().position(|known| known == net) {
+                Some(index) => index,
+                None => {
+                    nets.push(net.to_string());
+                    nets.len() - 1
+                }
+            }
+        };
+        let inputs: Vec<usize> = netlist.inputs.iter().map(|net| index_of(net, &mut nets)).collect();
+        let outputs: Vec<usize> = netlist.outputs.iter().map(|net| index_of(net, &mut nets)).collect();
+
+        let mut gates = Vec::new();
+        for instance in &netlist.instances {
+            let cell = cells
+                .iter()
+                .find(|cell| cell.name == instance.cell)
+                .ok_or_else(|| anyhow!("line {}: instance {} is of cell {}, which the written library does not hold", instance.line, instance.name, instance.cell))?;
+            let mut connected = Vec::new();
+            for (pin, net) in &instance.pins {
+                if *pin != cell.output && !cell.inputs.contains(pin) {
+                    bail!("line {}: instance {} connects pin {pin}, which {} does not have", instance.line, instance.name, cell.name);
+                }
+                connected.push((pin.clone(), index_of(net, &mut nets)));
+            }
+            let net_of = |pin: &str| -> Result<usize> {
+                connected
+                    .iter()
+                    .find(|(name, _)| name == pin)
+                    .map(|(_, net)| *net)
+                    .ok_or_else(|| anyhow!("line {}: pin {pin} of instance {} is not connected", instance.line, instance.name))
+            };
+            let gate_inputs = cell.inputs.iter().map(|pin| Ok((pin.clone(), net_of(pin)?))).collect::<Result<Vec<_>>>()?;
+            gates.push(Gate {
+                instance: instance.name.clone(),
+                cell: cell.name.clone(),
+                inputs: gate_inputs,
+                output_pin: cell.output.clone(),
+                output: net_of(&cell.output)?,
+                function: cell.function.clone(),
+            });
+        }
+
+        // one driver per net
+        let mut driver: Vec<Option<String>> = vec![None; nets.len()];
+        for &input in &inputs {
+            driver[input] = Some(format!("input port {}", nets[input]));
+        }
+        for gate in &gates {
+            if let Some(other) = &driver[gate.output] {
+                bail!("net {} is driven by instance {} and by {other}", nets[gate.output], gate.instance);
+            }
+            driver[gate.output] = Some(format!("instance {}", gate.instance));
+        }
+        for gate in &gates {
+            for (pin, net) in &gate.inputs {
+                if driver[*net].is_none() {
+                    bail!("net {} at pin {pin} of instance {} has no driver", nets[*net], gate.instance);
+                }
+            }
+        }
+        for &output in &outputs {
+            if driver[output].is_none() {
+                bail!("output port {} has no driver", nets[output]);
+            }
+            if inputs.contains(&output) {
+                bail!("net {} is both an input and an output port", nets[output]);
+            }
+        }
+
+        let gates = levelized(gates, &nets)?;
+        Ok(Design { top: netlist.top.clone(), nets, inputs, outputs, gates })
+    }
+
+    /// Levels of every net after the inputs take `inputs`, in the order of `self.inputs`.
+    pub fn settle(&self, inputs: &[bool]) -> Vec<bool> {
+        let mut levels = vec![false; self.nets.len()];
+        for (net, level) in self.inputs.iter().zip(inputs) {
+            levels[*net] = *level;
+        }
+        for gate in &self.gates {
+            levels[gate.output] = gate.evaluate(&levels);
+        }
+        levels
+    }
+}
+
+/// Gates sorted so that every gate comes after the drivers of its inputs.
+fn levelized(gates: Vec<Gate>, nets: &[String]) -> Result<Vec<Gate>> {
+    let mut ready = vec![true; nets.len()];
+    for gate in &gates {
+        ready[gate.output] = false;
+    }
+    let mut pending = gates;
+    let mut sorted = Vec::new();
+    while !pending.is_empty() {
+        let (now, later): (Vec<Gate>, Vec<Gate>) = pending.into_iter().partition(|gate| gate.inputs.iter().all(|(_, net)| ready[*net]));
+        if now.is_empty() {
+            let names: Vec<&str> = later.iter().map(|gate| gate.instance.as_str()).collect();
+            bail!("combinational loop through instances {}", names.join(", "));
+        }
+        for gate in &now {
+            ready[gate.output] = true;
+        }
+        sorted.extend(now);
+        pending = later;
+    }
+    Ok(sorted)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SMALL: &str = r#"/* Generated by Yosys */
+
+module demo(a, b, y);
+  input [1:0] a;
+  wire [1:0] a;
+  input b;
+  wire b;
+  output y;
+  wire y;
+  wire _0_;
+  sky130_fd_sc_hd__xnor2_1 _1_ (
+    .A(a[0]),
+    .B(a[1]),
+    .Y(_0_)
+  );
+  sky130_fd_sc_hd__nand2_1 _2_ (
+    .A(_0_),
+    .B(b),
+    .Y(y)
+  );
+endmodule
+"#;
+
+    fn cells() -> Vec<CellLogic> {
+        let cell = |name: &str, inputs: &[&str], function: &str| CellLogic {
+            name: name.to_string(),
+            inputs: inputs.iter().map(|pin| pin.to_string()).collect(),
+            output: "Y".to_string(),
+            function: Expression::parse(function).unwrap(),
+        };
+        vec![
+            cell("sky130_fd_sc_hd__xnor2_1", &["A", "B"], "(!A&!B) | (A&B)"),
+            cell("sky130_fd_sc_hd__nand2_1", &["A", "B"], "(!A) | (!B)"),
+        ]
+    }
+
+    #[test]
+    fn small_netlist_reads_and_binds() {
+        let netlist = read_netlist(SMALL).unwrap();
+        assert_eq!(netlist.top, "demo");
+        assert_eq!(netlist.inputs, ["a[0]", "a[1]", "b"]);
+        assert_eq!(netlist.outputs, ["y"]);
+        assert_eq!(netlist.instances.len(), 2);
+        assert_eq!(netlist.instances[1].pins[1], ("B".to_string(), "b".to_string()));
+
+        let design = Design::bind(&netlist, &cells()).unwrap();
+        assert_eq!(design.gates.iter().map(|g| g.instance.as_str()).collect::<Vec<_>>(), ["_1_", "_2_"]);
+        let y = design.outputs[0];
+        for a0 in [false, true] {
+            for a1 in [false, true] {
+                for b in [false, true] {
+                    let levels = design.settle(&[a0, a1, b]);
+                    assert_eq!(levels[y], !((a0 == a1) && b), "{a0} {a1} {b}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn gates_are_sorted_by_their_drivers() {
+        let mut netlist = read_netlist(SMALL).unwrap();
+        netlist.instances.reverse();
+        let design = Design::bind(&netlist, &cells()).unwrap();
+        assert_eq!(design.gates[0].instance, "_1_");
+    }
+
+    #[test]
+    fn garbled_netlists_fail() {
+        let cases = [
+            (SMALL.replace(".B(b),", ".B(1'h0),"), "constant"),
+            (SMALL.replace(".B(b),", ".B(c),"), "not declared"),
+            (SMALL.replace(".B(b),", ".B(),"), "unconnected"),
+            (SMALL.replace(".B(b),", "b,"), "by position"),
+            (SMALL.replace(".A(a[0]),", ".A(a[2]),"), "outside its range"),
+            (SMALL.replace(".A(a[0]),", ".A(a),"), "connected whole"),
+            (SMALL.replace("endmodule", ""), "ends where"),
+            (SMALL.replace("  wire _0_;\n", ""), "_0_ is not declared"),
+            (SMALL.replace(");\n  sky130_fd_sc_hd__nand2_1", ")\n  sky130_fd_sc_hd__nand2_1"), "`;` expected"),
+            (SMALL.replace("wire y;", "wire y;\n  assign y = b;"), "assign"),
+            (SMALL.replace("wire y;", "(* keep *) wire y;"), "-noattr"),
+            (SMALL.replace("wire _0_;", "wire \\_0_ ;"), "escaped"),
+            (format!("{SMALL}module other(a);\nendmodule\n"), "one module"),
+            (SMALL.replace("/* Generated by Yosys */", "/* Generated by Yosys"), "not closed"),
+            (SMALL.replace(".Y(y)", ".Y(y) @"), "unexpected character"),
+            (SMALL.replace("input b;", "input b;\n  input b;"), "two directions"),
+            (SMALL.replace("wire [1:0] a;", "wire [2:0] a;"), "another range"),
+            (SMALL.replace("module demo(a, b, y);", "module demo(a, b, y, z);"), "z of module demo is not declared"),
+            (SMALL.replace(".B(b),\n", ".B(b),\n.B(b),\n"), "connected twice"),
+        ];
+        for (text, says) in cases {
+            let error = read_netlist(&text).unwrap_err().to_string();
+            assert!(error.contains(says), "{says}: {error}");
+        }
+    }
+
+    #[test]
+    fn netlists_that_do_not_bind_fail() {
+        let cases = [
+            (SMALL.replace("nand2_1", "nand3_1"), "does not hold"),
+            (SMALL.replace(".B(b),", ".B(b),\n    .C(b),"), "pin C"),
+            (SMALL.replace("    .B(a[1]),\n", ""), "pin B of instance _1_ is not connected"),
+            (SMALL.replace(".Y(y)", ".Y(_0_)"), "driven by instance"),
+            (SMALL.replace(".Y(y)", ".Y(b)"), "driven by instance"),
+            (SMALL.replace(".B(a[1])", ".B(y)"), "loop through instances _1_, _2_"),
+            (SMALL.replace(".B(b),", ".B(_3_),").replace("wire _0_;", "wire _0_;\n  wire _3_;"), "_3_ at pin B of instance _2_ has no driver"),
+        ];
+        for (text, says) in cases {
+            let netlist = read_netlist(&text).unwrap_or_else(|error| panic!("{says}: {error}"));
+            let error = Design::bind(&netlist, &cells()).unwrap_err().to_string();
+            assert!(error.contains(says), "{says}: {error}");
+        }
+    }
+
+    #[test]
+    fn functions_in_liberty_syntax() {
+        let levels = |a: bool, b: bool| move |pin: &str| if pin == "A" { a } else { b };
+        for (text, truth) in [
+            ("(!A&!B) | (A&B)", [true, false, false, true]),
+            ("A ^ B", [false, true, true, false]),
+            ("A' + B'", [true, true, true, false]),
+            ("!(A * B)", [true, true, true, false]),
+            ("!A&B", [false, true, false, false]),
+            ("A | B & 0", [false, false, true, true]),
+            ("1", [true; 4]),
+        ] {
+            let function = Expression::parse(text).unwrap();
+            for (index, (a, b)) in [(false, false), (false, true), (true, false), (true, true)].into_iter().enumerate() {
+                assert_eq!(function.evaluate(&levels(a, b)), truth[index], "{text} at {a} {b}");
+            }
+        }
+        for garbled in ["", "(A&B", "A&", "A B", "A % B", "&A"] {
+            assert!(Expression::parse(garbled).is_err(), "{garbled}");
+        }
+    }
+}

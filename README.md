@@ -11,11 +11,13 @@ Two commands do all the work on a fresh machine of the project's kind.
 | Command | Does |
 |---------|------|
 | `make lib` | builds the tool, characterises the default cells at tt_025C_1v80 from `$PDK_ROOT` (default /opt/pdk) and verifies them, writing build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib and the reports in build/reports/tt_025C_1v80/ |
-| `make check` | runs `make lib`, the mapping check `ebbwatt map`, `make lib-nine`, the Rust tests, the pending-list check, the comparison of the two libraries, and `signoff run` on signoff/ebbwatt.toml and signoff/ebbwatt-nine.toml |
+| `make check` | runs `make lib`, the mapping check `ebbwatt map`, the report_power check `ebbwatt power`, `make lib-nine`, the Rust tests, the pending-list check, the comparison of the two libraries, and `signoff run` on signoff/ebbwatt.toml and signoff/ebbwatt-nine.toml |
 
 CI runs .ci/run, which installs what is missing and calls `make check`.
 
 `ebbwatt map --library FILE` maps tests/cases/power_demo.v (an inverting multiplexer bank, a parity tree and AND-OR-invert terms) onto a written library with Yosys and synth/map.ys. The library must hold the mapping cells inv_1, buf_1, nand2_1 and nor2_1, and synthesis stops with the name of each one that is missing. abc maps the design onto the given library and no other, and a SAT miter proves the mapped netlist equal to the RTL. The check fails on any warning or error in the Yosys log, on a mapped cell that the library does not hold, on a proof that failed or was left undecided, and on a missing output. It prints the cell count, the area and the cells of each type, and writes the mapped netlist, the log and mapping.md to build/mapping/CORNER/.
+
+`ebbwatt power --library FILE --netlist FILE` compares OpenSTA's report_power of the mapped demo with a transistor-level ngspice run of the same netlist. OpenSTA runs sta/report_power.tcl through a small wrapper that the tool writes, which sets the library, the netlist, the clock period, the input slew, the output load and the activities. ngspice runs the kit's subcircuits of the mapped cells with the same load of 5 fF on each output, and its inputs are linear ramps of the same slew. OpenSTA reads set_input_transition against the library's slew thresholds (20% and 80%, with a derate of 1), so a slew of 0.1 ns is a full swing of 0.1/0.6 ns. Internal nets have no load of their own, so OpenSTA loads them with the library's pin capacitances and ngspice with the gates of the next cells. The inputs toggle one at a time, 2 ns apart, in an order drawn from a fixed seed, and every input toggles once per clock period with duty 0.5, so the period is one round of the sequence (54 ns on the demo). Every net that a cell drives is given its own toggle count per period, and the run fails when a transistor-level net toggles a different number of times. The dynamic power of report_power (internal plus switching) must agree within 2% with ngspice's supply energy less leakage, per period. Leakage is the DC supply current of every state that the sequence visits, over the time that the state holds, and report_power's leakage may differ from it by at most 0.2% of ngspice's dynamic power, a tenth of the dynamic tolerance. Any warning or error of OpenSTA, and a missing or garbled report_power row, fail the check. It writes the runs and report_power.md to build/power/CORNER/.
 
 `make lib-nine` (`ebbwatt lib --nine-runs`) writes the nine-run library for a user who needs the energy tables without the held-out runs. Each event runs its nine fit points, and a timing group's other grid points are run only by the events that are the largest at one of its fit points. Its internal_power tables equal the verified library's to every printed digit. It writes build/nine/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib and build/nine/reports/, shares the answers in build/raw/ with the verified flow, and leaves out every event and cell that the pending list names as left out. Its header and its report nine_runs.md say that no held-out run verified it. `ebbwatt compare VERIFIED NINE` requires both libraries to hold the same groups and equal power tables, and every delay and slew of the verified library within half of 5% or 2 ps of the nine-run table.
 
@@ -30,7 +32,7 @@ The following tools are used where the machine image installs them.
 | Tool | Use |
 |------|-----|
 | ngspice 45 | every simulation |
-| OpenSTA (sta), Yosys | read the written library inside `signoff`, and Yosys maps the demo design in `ebbwatt map` |
+| OpenSTA (sta), Yosys | read the written library inside `signoff`, Yosys maps the demo design in `ebbwatt map`, and OpenSTA reports its power in `ebbwatt power` |
 | signoff | sign-off of the written library |
 | Rust (cargo) | the tool itself, with the crates anyhow, clap (the command line), serde, serde_json, sha2 (the raw cache key), levenberg-marquardt and nalgebra (the surrogate fit) and plotters (SVG histograms) |
 
@@ -47,9 +49,10 @@ The repository is laid out as listed in the following table.
 | src/simulation/ | the setup, the logic step's operating points, the fit, held-out and probe points, the testbenches, the ngspice sessions, the fit runs on the split copy, the direct runs of the kit's subcircuit, the device sweeps and the measurement of every point |
 | src/models/ | the surrogate and its fit, the stage model with its DC table, the meter-pair split and the energy tables |
 | src/library/ | the timing tables and their probes, the cell model, the run of one cell from kit to cell model and the Liberty writer |
-| src/verification/ | the held-out, split agreement and retry gates, the written library read back, the pending list, the Yosys mapping check, and the reports with their histograms |
+| src/verification/ | the held-out, split agreement and retry gates, the written library read back, the pending list, the Yosys mapping check, the report_power check with its reader of the mapped netlist, and the reports with their histograms |
 | decks/ | SPICE deck templates |
 | synth/ | map.ys, the Yosys script of `ebbwatt map`, with the library path filled in by the tool |
+| sta/ | report_power.tcl, the OpenSTA script of `ebbwatt power`, whose inputs the tool sets in a wrapper |
 | models/ | forms.txt, the form chosen for each class of input events, with its evidence |
 | signoff/ | ebbwatt.toml, the locked ebbwatt.limits.toml and ebbwatt-nine.limits.toml, and pending |
 | tests/ | Rust tests, tests/cases/ (the project's own inputs), tests/fixtures/ (files from elsewhere) |
