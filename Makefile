@@ -29,6 +29,7 @@ sample: lib
 
 check: lib
 	$(EBBWATT) map --library build/lib/$(CORNER)/ebbwatt_$(CORNER).lib
+	$(EBBWATT) paths --library build/lib/$(CORNER)/ebbwatt_$(CORNER).lib
 	$(MAKE) lib-nine
 	$(CARGO) test --release --locked
 	$(EBBWATT) pending signoff/pending

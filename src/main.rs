@@ -10,7 +10,7 @@ use ebbwatt::library::liberty;
 use ebbwatt::simulation::direct::Role;
 use ebbwatt::simulation::setup::Setup;
 use ebbwatt::verification::written::WrittenLibrary;
-use ebbwatt::verification::{compare, kit_energy, mapping, nine_report, pending, report, stage_report, verify};
+use ebbwatt::verification::{compare, kit_energy, mapping, nine_report, paths, pending, report, stage_report, verify};
 use std::path::{Path, PathBuf};
 use std::collections::VecDeque;
 use std::sync::{Arc, Mutex};
@@ -70,6 +70,30 @@ enum Command {
         /// Yosys program
         #[arg(long, value_name = "PATH", default_value = "yosys")]
         yosys: String,
+    },
+
+    /// Time a chain of the library's cells with OpenSTA against its transistor twin in ngspice
+    #[command(args_override_self = true)]
+    Paths {
+        /// Written library
+        #[arg(long, value_name = "FILE")]
+        library: PathBuf,
+
+        /// Build folder
+        #[arg(long, value_name = "DIR", default_value = "build")]
+        build: PathBuf,
+
+        /// Process kit under $PDK_ROOT
+        #[arg(long, value_name = "NAME", default_value = "sky130A")]
+        kit: String,
+
+        /// OpenSTA program
+        #[arg(long, value_name = "PATH", default_value = "sta")]
+        sta: String,
+
+        /// ngspice program
+        #[arg(long, value_name = "PATH", default_value = "ngspice")]
+        ngspice: String,
     },
 }
 
@@ -462,6 +486,17 @@ fn run(command: &Command, line: &str) -> Result<()> {
             let mapped = mapping::map(yosys, library, build, line)?;
             println!("{} mapped onto {}: {}", mapping::TOP, library.display(), mapped.statistics.describe());
             eprintln!("ebbwatt: wrote {} and {}", mapped.netlist.display(), mapped.report.display());
+            Ok(())
+        }
+        Command::Paths { library, build, kit, sta, ngspice } => {
+            let pdk_root = PathBuf::from(std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?);
+            let options = paths::Options { library, build, pdk_root: &pdk_root, kit, sta, ngspice, command: line };
+            let outcome = paths::run(&options)?;
+            println!("{}", paths::summary(&outcome));
+            eprintln!("ebbwatt: wrote {}", outcome.report.display());
+            paths::gate(&outcome.launches)?;
+            let worst = paths::worst(&outcome.launches).context("no launch")?;
+            eprintln!("ebbwatt: timed-paths gate passed, worst {} (limit {:.0}%)", worst.describe(), 100.0 * paths::LIMIT);
             Ok(())
         }
     }

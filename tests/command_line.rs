@@ -46,7 +46,7 @@ fn scratch(name: &str) -> PathBuf {
 
 #[test]
 fn help_of_every_command() {
-    let cases: [(&[&str], &str); 9] = [
+    let cases: [(&[&str], &str); 10] = [
         (&["--help"], "Usage: ebbwatt <COMMAND>"),
         (&["-h"], "Usage: ebbwatt <COMMAND>"),
         (&["lib", "--help"], "Usage: ebbwatt lib [OPTIONS]"),
@@ -56,6 +56,7 @@ fn help_of_every_command() {
         (&["verify", "--help"], "Usage: ebbwatt verify [OPTIONS]"),
         (&["pending", "--help"], "Usage: ebbwatt pending <FILE>"),
         (&["map", "--help"], "Usage: ebbwatt map [OPTIONS] --library <FILE>"),
+        (&["paths", "--help"], "Usage: ebbwatt paths [OPTIONS] --library <FILE>"),
     ];
     for (args, usage) in cases {
         let outcome = ebbwatt(args);
@@ -67,7 +68,7 @@ fn help_of_every_command() {
 #[test]
 fn top_help_names_every_command() {
     let help = ebbwatt(&["--help"]).stdout;
-    for command in ["lib", "characterize", "merge", "verify", "pending", "map"] {
+    for command in ["lib", "characterize", "merge", "verify", "pending", "map", "paths"] {
         assert!(help.contains(&format!("  {command} ")), "{command}\n{help}");
     }
 }
@@ -198,4 +199,22 @@ fn garbled_or_missing_pending_fails() {
 fn map_without_a_library_fails() {
     let message = fails(&["map"]);
     assert!(message.contains("--library <FILE>"), "{message}");
+}
+
+// ----------------------------------------------------------------------------
+// Timed paths
+// ----------------------------------------------------------------------------
+
+#[test]
+fn paths_without_a_library_fails() {
+    let message = fails(&["paths"]);
+    assert!(message.contains("--library <FILE>"), "{message}");
+}
+
+#[test]
+fn paths_help_names_every_option() {
+    let help = ebbwatt(&["paths", "--help"]).stdout;
+    for name in ["--library", "--build", "--kit", "--sta", "--ngspice"] {
+        assert!(help.contains(name), "{name}\n{help}");
+    }
 }

@@ -113,6 +113,14 @@ impl Kit {
             output_pins: pins.outputs,
         })
     }
+
+    /// Ports of the kit's subcircuit of `cell` (short or full name), in netlist order.
+    pub fn ports(&self, cell: &str) -> Result<Vec<String>> {
+        let short = cell.strip_prefix(CELL_PREFIX).unwrap_or(cell);
+        let netlist = read(&self.netlist)?;
+        let (ports, _) = subcircuit(&netlist, &format!("{CELL_PREFIX}{short}")).map_err(|error| in_file(&self.netlist, error))?;
+        Ok(ports)
+    }
 }
 
 fn read(path: &Path) -> Result<String> {

@@ -7,6 +7,7 @@ pub mod histogram;
 pub mod kit_energy;
 pub mod mapping;
 pub mod nine_report;
+pub mod paths;
 pub mod pending;
 pub mod report;
 pub mod stage_report;

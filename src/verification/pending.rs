@@ -33,7 +33,7 @@ pub const GATES: [Gate; 5] = [
     Gate { name: "held-out-energy",   built: true  },
     Gate { name: "held-out-timing",   built: true  },
     Gate { name: "kit-energy-median", built: false },
-    Gate { name: "timed-paths",       built: false },
+    Gate { name: "timed-paths",       built: true  },
 ];
 
 /// A key names a gate when one of its colon-separated parts equals the gate's

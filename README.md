@@ -11,11 +11,13 @@ Two commands do all the work on a fresh machine of the project's kind.
 | Command | Does |
 |---------|------|
 | `make lib` | builds the tool, characterises the default cells at tt_025C_1v80 from `$PDK_ROOT` (default /opt/pdk) and verifies them, writing build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib and the reports in build/reports/tt_025C_1v80/ |
-| `make check` | runs `make lib`, the mapping check `ebbwatt map`, `make lib-nine`, the Rust tests, the pending-list check, the comparison of the two libraries, and `signoff run` on signoff/ebbwatt.toml and signoff/ebbwatt-nine.toml |
+| `make check` | runs `make lib`, the mapping check `ebbwatt map`, the timed-paths gate `ebbwatt paths`, `make lib-nine`, the Rust tests, the pending-list check, the comparison of the two libraries, and `signoff run` on signoff/ebbwatt.toml and signoff/ebbwatt-nine.toml |
 
 CI runs .ci/run, which installs what is missing and calls `make check`.
 
 `ebbwatt map --library FILE` maps tests/cases/power_demo.v (an inverting multiplexer bank, a parity tree and AND-OR-invert terms) onto a written library with Yosys and synth/map.ys. The library must hold the mapping cells inv_1, buf_1, nand2_1 and nor2_1, and synthesis stops with the name of each one that is missing. abc maps the design onto the given library and no other, and a SAT miter proves the mapped netlist equal to the RTL. The check fails on any warning or error in the Yosys log, on a mapped cell that the library does not hold, on a proof that failed or was left undecided, and on a missing output. It prints the cell count, the area and the cells of each type, and writes the mapped netlist, the log and mapping.md to build/mapping/CORNER/.
+
+`ebbwatt paths --library FILE` is the timed-paths gate. OpenSTA times tests/cases/path_chain.v with sta/path.tcl, a chain from the input port `in` through clkinv_8, xnor2_1, a221oi_1, mux2i_2 and fa_1 to `out`, and ngspice runs its transistor twin tests/cases/path_chain.sp on the kit's unmodified subcircuits. The tool writes both from one stage table in src/verification/paths.rs into build/paths/CORNER/, and a cell that the library does not hold drops its stage, which the report names. The committed files are the full chain, and a test holds them equal to the tool's output. Side inputs come from tie ports that set_case_analysis holds constant and sit at the rails in the twin. Each stage is held in the side state whose rising and falling delays in the chain sum largest, because a written table holds the largest delay over the side states. Every internal net carries the next stage's input and 2 fF of wire, `out` carries 5 fF, and the input is an ideal ramp of 100 ps between the slew thresholds. For a rising and a falling launch, OpenSTA's arrival at `out` must be within 10% of ngspice's. The gate fails on any OpenSTA warning or error, a missing arrival or garbled report line, a missing ngspice measurement and a stage that does not end its launch at the rail of its edge. It prints both arrivals with their errors and the delay of every stage from both tools, and writes paths.md beside the runs.
 
 `make lib-nine` (`ebbwatt lib --nine-runs`) writes the nine-run library for a user who needs the energy tables without the held-out runs. Each event runs its nine fit points, and a timing group's other grid points are run only by the events that are the largest at one of its fit points. Its internal_power tables equal the verified library's to every printed digit. It writes build/nine/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib and build/nine/reports/, shares the answers in build/raw/ with the verified flow, and leaves out every event and cell that the pending list names as left out. Its header and its report nine_runs.md say that no held-out run verified it. `ebbwatt compare VERIFIED NINE` requires both libraries to hold the same groups and equal power tables, and every delay and slew of the verified library within half of 5% or 2 ps of the nine-run table.
 
@@ -30,7 +32,7 @@ The following tools are used where the machine image installs them.
 | Tool | Use |
 |------|-----|
 | ngspice 45 | every simulation |
-| OpenSTA (sta), Yosys | read the written library inside `signoff`, and Yosys maps the demo design in `ebbwatt map` |
+| OpenSTA (sta), Yosys | read the written library inside `signoff`, OpenSTA times the chain of `ebbwatt paths`, and Yosys maps the demo design in `ebbwatt map` |
 | signoff | sign-off of the written library |
 | Rust (cargo) | the tool itself, with the crates anyhow, clap (the command line), serde, serde_json, sha2 (the raw cache key), levenberg-marquardt and nalgebra (the surrogate fit) and plotters (SVG histograms) |
 
@@ -47,9 +49,10 @@ The repository is laid out as listed in the following table.
 | src/simulation/ | the setup, the logic step's operating points, the fit, held-out and probe points, the testbenches, the ngspice sessions, the fit runs on the split copy, the direct runs of the kit's subcircuit, the device sweeps and the measurement of every point |
 | src/models/ | the surrogate and its fit, the stage model with its DC table, the meter-pair split and the energy tables |
 | src/library/ | the timing tables and their probes, the cell model, the run of one cell from kit to cell model and the Liberty writer |
-| src/verification/ | the held-out, split agreement, retry and kit energy median gates, the written library read back, the comparison of the two libraries, the Yosys mapping check, the pending list, and the reports with their histograms |
+| src/verification/ | the held-out, split agreement, retry and kit energy median gates, the written library read back, the comparison of the two libraries, the Yosys mapping check, the timed-paths gate, the pending list, and the reports with their histograms |
 | decks/ | SPICE deck templates |
 | synth/ | map.ys, the Yosys script of `ebbwatt map`, with the library path filled in by the tool |
+| sta/ | path.tcl, the OpenSTA script of `ebbwatt paths`, sourced by a wrapper that sets the library, the netlist and the constraints |
 | models/ | forms.txt, the form chosen for each class of input events, with its evidence |
 | signoff/ | ebbwatt.toml, the locked ebbwatt.limits.toml and ebbwatt-nine.limits.toml, and pending |
 | tests/ | Rust tests, tests/cases/ (the project's own inputs), tests/fixtures/ (files from elsewhere) |

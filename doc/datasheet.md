@@ -220,4 +220,4 @@ On the library of Section 4, with xnor2_1, a221oi_1 and buf_1 without internal p
 
 ## 10 Not Built Yet
 
-Every part of the specification that is not built yet stands on signoff/pending, among them report_power on the mapped demo, timed paths, the long-PMOS fault of ebufn_4, the target cells fa_1 and ebufn_4, the stage model's second state, and the later release's leakage by state, input power and ss and ff corners.
+Every part of the specification that is not built yet stands on signoff/pending, among them report_power on the mapped demo, the long-PMOS fault of ebufn_4, the target cells fa_1 and ebufn_4, the stage model's second state, and the later release's leakage by state, input power and ss and ff corners.
