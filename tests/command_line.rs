@@ -57,6 +57,7 @@ fn help_of_every_command() {
         (&["pending", "--help"], "Usage: ebbwatt pending <FILE>"),
         (&["map", "--help"], "Usage: ebbwatt map [OPTIONS] --library <FILE>"),
         (&["power", "--help"], "Usage: ebbwatt power [OPTIONS] --library <FILE> --netlist <FILE>"),
+        (&["paths", "--help"], "Usage: ebbwatt paths [OPTIONS] --library <FILE>"),
     ];
     for (args, usage) in cases {
         let outcome = ebbwatt(args);
@@ -68,7 +69,7 @@ fn help_of_every_command() {
 #[test]
 fn top_help_names_every_command() {
     let help = ebbwatt(&["--help"]).stdout;
-    for command in ["lib", "characterize", "merge", "verify", "pending", "map", "power"] {
+    for command in ["lib", "characterize", "merge", "verify", "pending", "map", "power", "paths"] {
         assert!(help.contains(&format!("  {command} ")), "{command}\n{help}");
     }
 }
@@ -216,4 +217,20 @@ fn power_with_a_missing_library_names_it() {
     let build = scratch("power_no_library");
     let message = fails(&["power", "--library", "build/lib/none.lib", "--netlist", "none.v", "--build", build.to_str().unwrap()]);
     assert!(message.contains("build/lib/none.lib"), "{message}");
+
+// Timed paths
+// ----------------------------------------------------------------------------
+
+#[test]
+fn paths_without_a_library_fails() {
+    let message = fails(&["paths"]);
+    assert!(message.contains("--library <FILE>"), "{message}");
+}
+
+#[test]
+fn paths_help_names_every_option() {
+    let help = ebbwatt(&["paths", "--help"]).stdout;
+    for name in ["--library", "--build", "--kit", "--sta", "--ngspice"] {
+        assert!(help.contains(name), "{name}\n{help}");
+    }
 }

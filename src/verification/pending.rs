@@ -32,8 +32,8 @@ pub const GATES: [Gate; 5] = [
     Gate { name: "meter-agreement",   built: true  },
     Gate { name: "held-out-energy",   built: true  },
     Gate { name: "held-out-timing",   built: true  },
-    Gate { name: "kit-energy-median", built: false },
-    Gate { name: "timed-paths",       built: false },
+    Gate { name: "kit-energy-median", built: true  },
+    Gate { name: "timed-paths",       built: true  },
 ];
 
 /// A key names a gate when one of its colon-separated parts equals the gate's
@@ -184,7 +184,8 @@ mod tests {
     fn project_gate_rows_fail() {
         assert!(!passes("gate:held-out-energy  6%", &GATES));
         assert!(!passes("gate:anything  6%", &GATES));
-        assert!(passes("unbuilt:kit-energy-median-gate  not built yet", &GATES));
+        assert!(passes("unbuilt:kit-energy-median-gate  not built yet", &with_built(false)));
+        assert!(!passes("unbuilt:kit-energy-median-gate  not built yet", &GATES));
         assert!(!passes("unbuilt:held-out-timing-gate  not built yet", &GATES));
         assert!(!passes("unbuilt:held-out-energy-gate  not built yet", &GATES));
     }

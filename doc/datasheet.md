@@ -226,4 +226,4 @@ In the run of `ebbwatt power` on the library of Section 4 (2026-12-23), report_p
 
 ## 11 Not Built Yet
 
-Every part of the specification that is not built yet stands on signoff/pending, among them timed paths, the long-PMOS fault of ebufn_4, the target cells fa_1 and ebufn_4, the stage model's second state, and the later release's leakage by state, input power and ss and ff corners.
+Every part of the specification that is not built yet stands on signoff/pending, among them the long-PMOS fault of ebufn_4, the target cells fa_1 and ebufn_4, the stage model's second state, and the later release's leakage by state, input power and ss and ff corners.
