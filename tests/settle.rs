@@ -101,3 +101,43 @@ fn window_cut_at_one_percent_retries_or_agrees() {
         (cut_time - long.t3) * 1e9
     );
 }
+
+// At the 5 ps step cap, fa_1's well currents ring from step to step by about 1% of their
+// peak long after the toggle, so a single sample at the window's end rejected settled
+// points. Read as a single sample, this point took a second, longer window.
+#[test]
+fn a_ringing_well_current_is_not_read_as_unsettled() {
+    let setup = setup();
+    let cell = setup.kit.cell("fa_1").unwrap();
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("settle_fa_1");
+    let _ = std::fs::remove_dir_all(&folder);
+    let bench = ebbwatt::simulation::direct::direct_bench(&setup, &cell).unwrap();
+    let mut session = Simulator::new("ngspice", &folder, "event_tran.sp", &bench, &folder.join("raw.json")).unwrap();
+    let logic_run = run_logic(&mut session, &setup, &cell).unwrap();
+    let event = logic_run.logic.events.iter().find(|e| e.key() == "A:B&!CIN").unwrap();
+    let slew = cell.arc("COUT", "A").unwrap().timing.slews[3] * 1e-9;
+    let loads = event_bench::loads_at(&setup, &cell, event, 0).unwrap();
+    let bench = event_bench::EventBench::new(&setup, &cell, &logic_run, event, &[]).unwrap();
+    let (result, transients) = bench.run_point(&mut session, slew, &loads, slew, (3, 0), "slew 3 load 0").unwrap();
+    session.finish().unwrap();
+    assert_eq!(transients, 1, "the first window of {:.3} ns was refused", (result.window.t3 - result.window.t2) * 1e9);
+
+    // every settle reading is a mean inside its window, clear of the next ramp
+    let spec = PointSpec {
+        event,
+        inputs: &logic_run.table.inputs,
+        outputs: &logic_run.table.outputs,
+        slew,
+        loads: &loads,
+        window: result.window,
+        stage_nodes: &[],
+    };
+    let block = measure::transient_block(&setup.levels, &spec).unwrap();
+    for line in block.lines().filter(|l| l.starts_with("meas tran ie1_")) {
+        assert!(line.contains(" avg "), "{line}");
+        let to: f64 = line.rsplit("to=").next().unwrap().parse().unwrap();
+        let from: f64 = line.split("from=").nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap();
+        assert!(to < result.window.t3 && to > result.window.t3 - 3.0 * result.window.step, "{line}");
+        assert!(from < to - 3.0 * result.window.step, "{line}");
+    }
+}

@@ -14,6 +14,10 @@ use serde::{Deserialize, Serialize};
 pub const SETTLE_SLEWS: f64 = 5.0;
 pub const SETTLE_EXTRA: f64 = 0.5e-9;
 pub const SETTLE_SHARE: f64 = 0.01;
+
+// Steps before the window's end at which the settle current's mean ends, and its length
+pub const SETTLE_GUARD_STEPS: f64 = 2.0;
+pub const SETTLE_MEAN_STEPS: f64 = 4.0;
 pub const STEP_CAP: f64 = 5e-12;
 pub const STEP_PER_SLEW: f64 = 20.0;
 pub const START: f64 = 0.2e-9;
@@ -351,10 +355,16 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
             lines.push(format!("meas tran na{k}_{stage} find v({output}) at={from_text}"));
             lines.push(format!("meas tran nb{k}_{stage} find v({output}) at={to_text}"));
         }
+        // The settle current is the mean over four steps that end two steps before the
+        // window's end. A single sample of a well current rings from step to step by about
+        // 1% of its peak at the 5 ps step cap (fa_1's VNB, +-1e-7 A after 8e-6 A), which the
+        // mean cancels, and the guard keeps the next ramp's first step out of it.
+        let settled_from = spice_number(to - (SETTLE_GUARD_STEPS + SETTLE_MEAN_STEPS) * window.step);
+        let settled_to = spice_number(to - SETTLE_GUARD_STEPS * window.step);
         for supply in deck::SUPPLY_PORTS {
             let name = node(supply);
             let current = format!("i({name})");
-            lines.push(format!("meas tran ie{k}_{name} find {current} at={to_text}"));
+            lines.push(format!("meas tran ie{k}_{name} avg {current} from={settled_from} to={settled_to}"));
             lines.push(format!("meas tran imax{k}_{name} max {current} from={from_text} to={to_text}"));
             lines.push(format!("meas tran imin{k}_{name} min {current} from={from_text} to={to_text}"));
         }
