@@ -315,3 +315,35 @@ Measurement on clkinv_8 and xnor2_1 showed that the cap of three added points pe
      - The unit test of src/simulation/refine.rs in which the slew axis has one place left and a load is still added.
 
 The reviewer found sound that probe and added positions (quarters) never meet H1 to H4 or S1 to S3 (tenths), that the cells split by round-two additions and never probed stay within 0.49 of the bound at tt and 0.77 at ss, that the kit cells never probed reach at most 0.58 after refinement, that six points per axis served every group it measured at tt (worst 0.43 to 0.48) and at ss (0.27 to 0.75, with no spare on a221oi_1's C1), that the nine-run library's selection picks exactly the events that R4A-1 needs, and that the fixed case of xnor2_1 at (5.72, 3.46) reads 0.06 of the bound on its own replay.
+
+9 Review of the Settle Mean and of Two-Output Events
+====================================================
+
+fa_1 brought two changes. The settle current became the mean of four time steps ending two steps before the window's end, because a single sample of fa_1's well currents rang by about 1% of their peak at the 5 ps step cap and fa_1 spent 258 settle retries in 2179 transients. Events that switch two outputs became a class of their own (multi-output), fitted by the form of Section 5.1 to the toggle's whole internal energy and split equally between the two output groups. A reviewer who had no part in either change received the specification, revision 4 of the plan and the text of both changes, and read neither the source nor the datasheet. It ran about 260 transients of the plain fa_1 netlist with a deck and a fit of its own, and OpenSTA on small libraries of its own. The faults it showed are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4B-1
+     - OpenSTA 3.1.0 does not add the half of each output's group that the split assumes. Where an output's function holds the related pin, it ignores `when` and averages every group of that pin equally, so on SUM the two half-energy groups of A are averaged with the two whole-energy groups of the events that switch SUM alone. With measured fa_1 energies in the tables, CIN toggling under A=0 and B=1 gives 15.597 fJ per toggle from report_power against 16.244 fJ direct (-4.0%), and -4.2% at 1.5 ns with COUT at load index 0 and SUM at 6.
+     - medium
+     - The equal split stays. It is exact when the side inputs toggle independently and uniformly, which the report_power cross-check drives (every input once per round in an order from a fixed seed), and a toggle in one held state can be off by the measured 4.2%. The datasheet says so, and the same averaging applies to every cell with several events on one arc.
+     - The report_power cross-check, once the demo's adder maps onto fa_1 (not built yet, row unbuilt:cell:fa_1 until then).
+   * - R4B-2
+     - The change did not name the output whose slew is τ_o in the form of Section 5.1. COUT's and SUM's slews differ by a factor that changes over the fit points (19.1 against 26.4 ps at slew index 3 and load index 0, 1.647 against 0.671 ns at 6 and 6), and the reviewer's own fit of A with B=1 and CIN=0 missed the unused grid points by 0.72 to 0.91 of the bound depending on the choice.
+     - low
+     - None yet. The flow takes the larger of the two slews, which was not chosen on S1 to S3. The held-out energy gate judges the result on every event.
+     - The held-out energy gate on fa_1's events.
+   * - R4B-3
+     - No gate point loads the two outputs unequally, because the held-out points put both at the same index. At the extremes the equal split's own error reached 0.35 fJ (0.33 of the bound: CIN with A=0 and B=1 at slew index 6, COUT at load index 6 and SUM at 0, 21.35 fJ predicted against 21.00 fJ).
+     - low
+     - None yet. Twelve direct runs with reversed unequal loads would hold the split to the same bound.
+     - Not covered. Named in the closing note of the landing.
+
+The reviewer found the settle mean sound. At slew index 3 and load index 0 the single sample of VNB alternated in sign at every step (8.0e-8 to 8.5e-8 A after a peak of 8.25e-6 A), while the mean read -1.66e-10 A. Over all 49 grid points of two events, the sample passed 1% in 21 of 196 windows (worst 5.97%) and the mean in none (worst 0.24%). In windows cut to 0.05 to 0.5 of their length on real tails, the mean failed wherever the sample did, and slightly earlier. At the smallest slews the two-step guard kept the next ramp's first step (-6.08e-7 A on VPB at load index 6) out of the mean. The ringing moved internal energy by at most 0.0105 fJ against runs with a step ten times smaller, and the meter agreement by at most 0.18 of its bound. The gear method removed the ringing at the same cost but moved COUT's slew by 0.58 ps against 0.19 ps and worsened the meter agreement, so trapezoidal integration stays. The reviewer also found that exactly one C·V_dd² is subtracted per two-output toggle, because COUT follows the input and SUM goes the other way in all six such events, and that fitting at the larger of the two loads moves SUM's half by at most 0.0032 fJ.

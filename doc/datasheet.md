@@ -12,14 +12,14 @@ Tables that mix the two netlists are sound only while the two agree. The split a
 
 ## 2 Testbench
 
-One transient per grid point covers both toggles of an event. The input ramps up over slew/0.6, the cell settles, the input ramps down and the cell settles again. The falling toggle therefore always follows the rising one, and it is never started from a DC state. This matters because internal nodes keep their history. The node between xnor2_1's two series PMOS starts B's falling toggle (A high) at 0.772 V after the rising toggle, but at 1.800 V from the DC state, and at slew index 1 and load index 2 the delay is 73.73 ps against 76.08 ps (2.36 ps, 3.2%). The test tests/history.rs measures this pair on every run. Every direct run of the held-out gates must use the same sequence. The bench parameters are listed in the following table.
+One transient per grid point covers both toggles of an event. The input ramps up over slew/0.6, the cell settles, the input ramps down and the cell settles again. The falling toggle therefore always follows the rising one, and it is never started from a DC state. This matters because internal nodes keep their history. The node between xnor2_1's two series PMOS starts B's falling toggle (A high) at 0.772 V after the rising toggle, but at 1.800 V from the DC state, and at slew index 1 and load index 2 the delay is 73.73 ps against 76.08 ps (2.36 ps, 3.2%). The test tests/history.rs measures this pair on every run. Every direct run of the held-out gates must use the same sequence. The settle current is read as a mean over four steps because a single sample of a well current rings from step to step at the 5 ps cap (fa_1's VNB by about 1% of its peak), and the two-step guard keeps the next toggle's ramp out of it. The bench parameters are listed in the following table.
 
 | Parameter | Value |
 |-----------|-------|
 | Input ramp, full swing | slew / 0.6, from the 20% and 80% slew thresholds of the kit's header |
 | Settling time after each ramp | 5 × expected output slew + 0.5 ns |
 | Expected output slew | the largest output slew of the previous load at the same slew, scaled by the load ratio, or the input slew at the first load |
-| Settle rule | at the window's end the current of each of VPWR, VPB, VGND and VNB lies within 1% of its own largest excursion from its DC current in the new state |
+| Settle rule | the current of each of VPWR, VPB, VGND and VNB, as its mean over four time steps that end two steps before the window's end, lies within 1% of its own largest excursion from its DC current in the new state |
 | Residual rule | at the window's end V_dd·C·\|V_end − rail\| summed over the switching outputs is at most a tenth of the toggle's held-out bound (5% or 1 fJ, whichever is larger) |
 | Settle retries | at most 3, each doubling the settling time, for a window that misses either rule |
 | Maximum time step | the smaller of slew/20 and 5 ps |
@@ -27,7 +27,7 @@ One transient per grid point covers both toggles of an event. The input ramps up
 | Supplies | VPWR, VPB, VGND and VNB from separate ideal sources |
 | Output pull in transients | 1e15 ohm to its own source |
 
-Delay is measured from the input's 50% crossing to the output's, and slew between the output's 20% and 80% crossings. Supply energy is V_dd times the charge drawn from VPWR and VPB over the toggle's window. It is measured a second way by the RC power meter of Yacoub and Ku (Section II-A), with r_x of 1 mohm, C_Y of 1 pF, R_Y of 1e12 ohm and g_m = (V_dd/T)(C_Y/r_x), T being the transient's length. The meter's energy over a window is the change of V_Y times T. The testbench holds the split copy of the cell of Section 5, so one meter sits on each supply pin and one on each stage's own VPWR and VGND port, and the meters of one supply add up to its source current. A point fails when the two methods differ on internal energy by more than 0.5% of the larger or 0.05 fJ, whichever is larger. The internal energy of a toggle is the supply energy less V_dd·C·(V_end − V_start) for each output that rises, with the output's levels taken at the two ends of the window, and less leakage, which is V_dd times the DC supply current of the new state times the window length. An output that has not quite reached its rail is thus charged only for the swing that the supply delivered. Where a toggle switches two outputs, its internal energy is split equally between their groups. Input capacitance is the charge drawn from the input source over the swing, at the grid's middle point (slew and load index 3), averaged over the pin's events.
+Delay is measured from the input's 50% crossing to the output's, and slew between the output's 20% and 80% crossings. Supply energy is V_dd times the charge drawn from VPWR and VPB over the toggle's window. It is measured a second way by the RC power meter of Yacoub and Ku (Section II-A), with r_x of 1 mohm, C_Y of 1 pF, R_Y of 1e12 ohm and g_m = (V_dd/T)(C_Y/r_x), T being the transient's length. The meter's energy over a window is the change of V_Y times T. The testbench holds the split copy of the cell of Section 5, so one meter sits on each supply pin and one on each stage's own VPWR and VGND port, and the meters of one supply add up to its source current. A point fails when the two methods differ on internal energy by more than 0.5% of the larger or 0.05 fJ, whichever is larger. The internal energy of a toggle is the supply energy less V_dd·C·(V_end − V_start) for each output that rises, with the output's levels taken at the two ends of the window, and less leakage, which is V_dd times the DC supply current of the new state times the window length. An output that has not quite reached its rail is thus charged only for the swing that the supply delivered. Where a toggle switches two outputs (six events of fa_1), its internal energy is split equally between their groups. OpenSTA averages every group of an arc whose function holds the related pin, whatever its `when`, so the split is exact for side inputs that toggle independently and uniformly, and a toggle under one held state can read up to 4.2% low (Section 9 of the design review). Input capacitance is the charge drawn from the input source over the swing, at the grid's middle point (slew and load index 3), averaged over the pin's events.
 
 ## 3 Liberty Output
 
