@@ -10,7 +10,7 @@ use ebbwatt::library::liberty;
 use ebbwatt::simulation::direct::Role;
 use ebbwatt::simulation::setup::Setup;
 use ebbwatt::verification::written::WrittenLibrary;
-use ebbwatt::verification::{compare, kit_energy, mapping, nine_report, pending, report, stage_report, verify};
+use ebbwatt::verification::{compare, kit_energy, leakage, mapping, nine_report, pending, report, stage_report, verify};
 use std::path::{Path, PathBuf};
 use std::collections::VecDeque;
 use std::sync::{Arc, Mutex};
@@ -349,6 +349,8 @@ fn verify_all(setup: &Setup, options: &Options, command: &str) -> Result<()> {
     if let Ok(kit_result) = &kit_judged {
         kit_energy::write(&reports, &setup.kit.corner, &kit_points, kit_result, command)?;
     }
+    let leakage_median = leakage::write(&reports, &setup.kit.corner, &WrittenLibrary::read(&library_file)?, &kit, &cell_runs, command)?;
+    eprintln!("ebbwatt: leakage by state, median error {:.1}% against the kit's states (reported, no bound)", 100.0 * leakage_median);
     stage_report::write(&reports, &setup.levels, &setup.kit.corner, &cell_runs, &runs, command)?;
     report::write_held_out(&reports, &setup.kit.corner, &runs, &first, &left_out, &timing, command)?;
     if let Some(path) = &options.pending {

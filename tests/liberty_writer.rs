@@ -3,7 +3,7 @@
 // ============================================================================
 
 use ebbwatt::kit::header::Header;
-use ebbwatt::library::liberty::{write_library, CellModel, InputPin};
+use ebbwatt::library::liberty::{write_library, CellModel, InputPin, LeakageGroup};
 
 fn header() -> Header {
     Header::parse(&std::fs::read_to_string("tests/cases/small_header.lib").unwrap()).unwrap()
@@ -13,6 +13,7 @@ fn cell(rise: f64, fall: f64, max_transition: f64) -> CellModel {
     CellModel {
         name: "sky130_fd_sc_hd__demo".into(),
         area: 1.0,
+        leakage: vec![LeakageGroup { when: "A".into(), value: 0.004 }, LeakageGroup { when: "!A".into(), value: 0.002 }],
         inputs: vec![InputPin { name: "A".into(), rise_capacitance: rise, fall_capacitance: fall, max_transition }],
         outputs: vec![],
     }

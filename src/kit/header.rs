@@ -178,6 +178,11 @@ impl Header {
         scaled_unit("voltage_unit", &self.voltage_unit, 'v')
     }
 
+    /// Watts per leakage power unit (1e-9 for "1nW").
+    pub fn leakage_scale(&self) -> Result<f64> {
+        scaled_unit("leakage_power_unit", &self.leakage_power_unit, 'w')
+    }
+
     /// Farads per capacitance unit (1e-12 for (1.0, "pf")).
     pub fn cap_scale(&self) -> Result<f64> {
         let (scale, unit) = &self.capacitive_load_unit;

@@ -4,14 +4,14 @@
 
 use crate::kit::files::CellKit;
 use crate::kit::grids::Grid;
-use crate::library::liberty::{CellModel, InputPin, OutputPin, PowerGroup, Table, TimingArc};
+use crate::library::liberty::{CellModel, InputPin, LeakageGroup, OutputPin, PowerGroup, Table, TimingArc};
 use crate::library::timing::{group_samples, group_tables, positions, GroupRefinement};
 use crate::models::energy_tables;
 use crate::models::stage_study::EventModel;
 use crate::models::surrogate::{form_of, CROWBAR_COUPLING, FORMS, STAGE_MODEL};
 use crate::models::surrogate_fit::EventSurrogate;
 use crate::simulation::event_bench::EventRun;
-use crate::simulation::logic_run::LogicRun;
+use crate::simulation::logic_run::{LogicRun, StateLeakage};
 use crate::simulation::measure;
 use crate::simulation::setup::Setup;
 use anyhow::{bail, Context, Result};
@@ -29,6 +29,22 @@ fn power_grid(cell: &CellKit, output: &str, related: &str, sweep: &Grid) -> Resu
         bail!("{} power grid of {output} from {related} differs from its timing grid", cell.name);
     }
     Ok(power.clone())
+}
+
+/// One leakage_power group per input vector of `inputs`, in units of `power_scale` watts.
+pub fn leakage_groups(cell: &str, states: &[StateLeakage], inputs: &[String], power_scale: f64) -> Result<Vec<LeakageGroup>> {
+    let vectors = 1usize << inputs.len();
+    if states.len() != vectors {
+        bail!("{cell} has {} leakage states, and its {} inputs give {vectors} vectors", states.len(), inputs.len());
+    }
+    let mut groups: Vec<LeakageGroup> = Vec::new();
+    for state in states {
+        if groups.iter().any(|g| g.when == state.when) {
+            bail!("{cell} has two leakage states when \"{}\"", state.when);
+        }
+        groups.push(LeakageGroup { when: state.when.clone(), value: state.power / power_scale });
+    }
+    Ok(groups)
 }
 
 pub fn build_model(
@@ -172,5 +188,6 @@ pub fn build_model(
         });
     }
 
-    Ok(CellModel { name: cell.name.clone(), area: cell.area, inputs, outputs })
+    let leakage = leakage_groups(&cell.name, &logic_run.leakage, &logic.inputs, setup.header.leakage_scale()?)?;
+    Ok(CellModel { name: cell.name.clone(), area: cell.area, leakage, inputs, outputs })
 }

@@ -12,7 +12,7 @@ use crate::simulation::devices::{self, DeviceParameters};
 use crate::simulation::direct::{self, DirectRun, Role};
 use crate::simulation::event_bench::{cell_stages, event_bench, run_fit_points, EventRun};
 use crate::simulation::logic;
-use crate::simulation::logic_run::run_logic;
+use crate::simulation::logic_run::{run_logic, StateLeakage};
 use crate::simulation::plan::FIT_INDICES;
 use crate::simulation::setup::Setup;
 use anyhow::{Context, Result};
@@ -23,6 +23,8 @@ pub struct CellRun {
     pub cell: String,
     pub corner: String,
     pub operating_points: usize,
+    /// Leakage of every input vector from the logic step
+    pub leakage: Vec<StateLeakage>,
     pub simulated_blocks: usize,
     pub reused_blocks: usize,
     pub mode: Mode,
@@ -210,6 +212,7 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String], mode: Mode
         cell: cell.name.clone(),
         corner: setup.kit.corner.clone(),
         operating_points: logic_run.operating_points,
+        leakage: logic_run.leakage.clone(),
         simulated_blocks: simulated,
         reused_blocks: reused,
         mode,

@@ -76,12 +76,36 @@ pub struct OutputPin {
     pub power: Vec<PowerGroup>,
 }
 
+/// Leakage of one input vector, in the header's leakage_power_unit.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct LeakageGroup {
+    pub when: String,
+    pub value: f64,
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct CellModel {
     pub name: String,
     pub area: f64,
+    /// One group per input vector
+    pub leakage: Vec<LeakageGroup>,
     pub inputs: Vec<InputPin>,
     pub outputs: Vec<OutputPin>,
+}
+
+impl CellModel {
+    /// Mean leakage over the input vectors, each taken as equally likely.
+    pub fn cell_leakage_power(&self) -> Result<f64> {
+        if self.leakage.is_empty() {
+            bail!("{} has no leakage states", self.name);
+        }
+        for group in &self.leakage {
+            if group.when.is_empty() || !(group.value.is_finite() && group.value > 0.0) {
+                bail!("{} leakage when \"{}\" is {}, not a positive number", self.name, group.when, group.value);
+            }
+        }
+        Ok(self.leakage.iter().map(|g| g.value).sum::<f64>() / self.leakage.len() as f64)
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -106,6 +130,11 @@ pub fn library_file(build: &Path, corner: &str) -> PathBuf {
 
 fn number(value: f64) -> String {
     format!("{value:.7}")
+}
+
+/// Leakage is a few thousandths of the kit's nW, so it keeps the kit's ten decimals.
+fn leakage_number(value: f64) -> String {
+    format!("{value:.10}")
 }
 
 fn list(values: &[f64]) -> String {
@@ -292,6 +321,13 @@ fn write_table(out: &mut Out, kind: &str, group: &str, table: &Table) -> Result<
 fn write_cell(out: &mut Out, cell: &CellModel) -> Result<()> {
     out.open(&format!("cell ({})", quote(&cell.name)));
     out.attribute("area", &number(cell.area));
+    out.attribute("cell_leakage_power", &leakage_number(cell.cell_leakage_power()?));
+    for group in &cell.leakage {
+        out.open("leakage_power ()");
+        out.attribute("when", &quote(&group.when));
+        out.attribute("value", &leakage_number(group.value));
+        out.close();
+    }
     for (name, kind, bias) in PG_PINS {
         out.open(&format!("pg_pin ({})", quote(name)));
         out.attribute("pg_type", &quote(kind));

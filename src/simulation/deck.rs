@@ -25,6 +25,19 @@ pub fn meter_current(port: &str) -> String {
     format!("i(v.xm{}.vsense)", node(port))
 }
 
+/// Sense resistor of every power meter of a testbench, as ngspice names it: each
+/// `XM... power_meter` instance holds one resistor Rx.
+pub fn meter_resistors(bench: &str) -> Vec<String> {
+    bench
+        .lines()
+        .filter_map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let meter = words.len() > 4 && words[0].to_uppercase().starts_with("XM") && words[4] == "power_meter";
+            meter.then(|| format!("r.{}.rx", words[0].to_lowercase()))
+        })
+        .collect()
+}
+
 pub const SUPPLY_PORTS: [&str; 4] = ["VPWR", "VPB", "VGND", "VNB"];
 
 /// SPICE node of a cell pin; ngspice folds case anyway.
@@ -205,6 +218,18 @@ mod tests {
         assert!(text.contains("\n.subckt sky130_fd_sc_hd__demo__split A VGND VNB VPB VPWR Y VPWR_S0 VGND_S0\n"));
         assert!(text.contains("\nXMVPWR_S0 vpwr_source vpwr_s0 vy_vpwr_s0 power_meter gm={gm}\n"));
         assert!(text.contains("\nXMVGND_S0 vgnd_source vgnd_s0 vy_vgnd_s0 power_meter gm={gm}\n"));
+    }
+
+    #[test]
+    fn every_meter_of_both_benches_is_found() {
+        let circuit = netlist::parse_subcircuit(&cell().subcircuit).unwrap();
+        let stages = netlist::stages(&circuit, &[netlist::POWER, netlist::GROUND]);
+        let supplies = ["r.xmvpwr.rx", "r.xmvpb.rx", "r.xmvgnd.rx", "r.xmvnb.rx"];
+        assert_eq!(meter_resistors(&bench(&[])), supplies);
+        let split = meter_resistors(&bench(&stages));
+        assert_eq!(split[..4], supplies);
+        assert_eq!(split[4..], ["r.xmvpwr_s0.rx", "r.xmvgnd_s0.rx"]);
+        assert!(METER.contains("\nRx    sense   load     1m\n"));
     }
 
     #[test]

@@ -179,6 +179,13 @@ fn side_of(inputs: &[String], pin: usize, vector: usize) -> Vec<(String, bool)> 
         .collect()
 }
 
+/// The whole input vector as a Liberty `when`, such as "A&!B" (input 0 first).
+pub fn vector_when(inputs: &[String], vector: usize) -> String {
+    let levels: Vec<(String, bool)> =
+        inputs.iter().enumerate().map(|(i, name)| (name.clone(), vector >> i & 1 == 1)).collect();
+    when_of(&levels)
+}
+
 fn when_of(side: &[(String, bool)]) -> String {
     side.iter()
         .map(|(name, level)| if *level { name.clone() } else { format!("!{name}") })

@@ -36,6 +36,15 @@ pub struct Answer {
 }
 
 impl Answer {
+    /// The answer of printed lines, failing on any failure text or garbled value.
+    pub fn from_lines(lines: Vec<String>) -> Result<Answer> {
+        if let Some(failure) = failure_in(&lines) {
+            bail!("ngspice reported '{}'", failure.trim());
+        }
+        let values = parse_values(&lines)?;
+        Ok(Answer { lines, values })
+    }
+
     pub fn get(&self, name: &str) -> Result<f64> {
         self.values
             .get(&name.to_lowercase())
@@ -196,6 +205,7 @@ pub struct Simulator {
     run_dir: PathBuf,
     deck: PathBuf,
     prefix: String,
+    deck_text: String,
     session: Option<Session>,
     cache: RawCache,
     used: RawCache,
@@ -238,6 +248,7 @@ impl Simulator {
             run_dir: run_dir.to_path_buf(),
             deck: PathBuf::from(deck_name),
             prefix: format!("{version}\n{deck_text}\n{loaded}\n"),
+            deck_text: deck_text.to_string(),
             session: None,
             cache,
             used: RawCache::default(),
@@ -246,6 +257,11 @@ impl Simulator {
             simulated: 0,
             reused: 0,
         })
+    }
+
+    /// The deck that every block runs on.
+    pub fn deck_text(&self) -> &str {
+        &self.deck_text
     }
 
     pub fn key(&self, block: &str) -> String {
@@ -377,8 +393,7 @@ fn answer_of(lines: Vec<String>, block: usize) -> Result<Answer> {
     if let Some(failure) = failure_in(&lines) {
         bail!("ngspice reported '{}' in block {block}", failure.trim());
     }
-    let values = parse_values(&lines)?;
-    Ok(Answer { lines, values })
+    Answer::from_lines(lines)
 }
 
 #[cfg(test)]

@@ -5,6 +5,7 @@
 pub mod compare;
 pub mod histogram;
 pub mod kit_energy;
+pub mod leakage;
 pub mod mapping;
 pub mod nine_report;
 pub mod pending;

@@ -498,6 +498,7 @@ mod tests {
             cell: "sky130_fd_sc_hd__demo".into(),
             corner: "tt_025C_1v80".into(),
             operating_points: 0,
+            leakage: vec![],
             simulated_blocks: 0,
             reused_blocks: 0,
             mode: crate::library::cell_run::Mode::Verified,
@@ -509,7 +510,7 @@ mod tests {
             surrogates: vec![],
             refinements: vec![],
             studies: vec![],
-            model: CellModel { name: "sky130_fd_sc_hd__demo".into(), area: 0.0, inputs: vec![], outputs: vec![] },
+            model: CellModel { name: "sky130_fd_sc_hd__demo".into(), area: 0.0, leakage: vec![], inputs: vec![], outputs: vec![] },
         }
     }
 

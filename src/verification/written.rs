@@ -117,14 +117,42 @@ impl WrittenLibrary {
         Ok(found)
     }
 
-    /// The pin group of `cell` named `output` (any pin, despite the name).
-    fn output_pin(&self, cell: &str, output: &str) -> Result<&Group> {
-        let cell_group = self
-            .root
+    /// Every leakage_power group of `cell` as its `when`, as written, and its value in watts.
+    pub fn leakage_states(&self, cell: &str) -> Result<Vec<(String, f64)>> {
+        let cell_group = self.cell(cell)?;
+        let scale = self.header.leakage_scale()?;
+        let mut found = Vec::new();
+        for group in cell_group.groups("leakage_power") {
+            let when = group.text("when").with_context(|| format!("{cell} leakage_power"))?.to_string();
+            let value = group.number("value").with_context(|| format!("{cell} leakage_power when \"{when}\""))?;
+            found.push((when, value * scale));
+        }
+        Ok(found)
+    }
+
+    /// cell_leakage_power of `cell` in watts.
+    pub fn cell_leakage_power(&self, cell: &str) -> Result<f64> {
+        Ok(self.cell(cell)?.number("cell_leakage_power")? * self.header.leakage_scale()?)
+    }
+
+    /// Names of every cell, in file order.
+    pub fn cell_names(&self) -> Result<Vec<String>> {
+        self.root
+            .groups("cell")
+            .map(|c| c.name().map(str::to_string).ok_or_else(|| anyhow!("line {}: cell without a name", c.line)))
+            .collect()
+    }
+
+    fn cell(&self, cell: &str) -> Result<&Group> {
+        self.root
             .groups("cell")
             .find(|group| group.name() == Some(cell))
-            .ok_or_else(|| anyhow!("written library has no cell {cell}"))?;
-        cell_group
+            .ok_or_else(|| anyhow!("written library has no cell {cell}"))
+    }
+
+    /// The pin group of `cell` named `output` (any pin, despite the name).
+    fn output_pin(&self, cell: &str, output: &str) -> Result<&Group> {
+        self.cell(cell)?
             .groups("pin")
             .find(|pin| pin.name() == Some(output))
             .ok_or_else(|| anyhow!("cell {cell} has no pin {output}"))

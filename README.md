@@ -47,7 +47,7 @@ The repository is laid out as listed in the following table.
 | src/simulation/ | the setup, the logic step's operating points, the fit, held-out and probe points, the testbenches, the ngspice sessions, the fit runs on the split copy, the direct runs of the kit's subcircuit, the device sweeps and the measurement of every point |
 | src/models/ | the surrogate and its fit, the stage model with its DC table, the meter-pair split and the energy tables |
 | src/library/ | the timing tables and their probes, the cell model, the run of one cell from kit to cell model and the Liberty writer |
-| src/verification/ | the held-out, split agreement, retry and kit energy median gates, the written library read back, the comparison of the two libraries, the Yosys mapping check, the pending list, and the reports with their histograms |
+| src/verification/ | the held-out, split agreement, retry and kit energy median gates, the written library read back, the leakage states against the kit's, the comparison of the two libraries, the Yosys mapping check, the pending list, and the reports with their histograms |
 | decks/ | SPICE deck templates |
 | synth/ | map.ys, the Yosys script of `ebbwatt map`, with the library path filled in by the tool |
 | models/ | forms.txt, the form chosen for each class of input events, with its evidence |

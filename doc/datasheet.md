@@ -4,7 +4,7 @@
 
 Ebbwatt characterises sky130_fd_sc_hd cells at transistor level and writes a Liberty library of corner tt_025C_1v80. Each cell is simulated by one ngspice process in pipe mode, which loads the kit's combined sky130 models (section tt) and the cell's plain subcircuit once, with `.option scale=1e-6`. The driver sends each block of commands followed by an echoed marker, reads the printed `name = value` lines up to it, and fails the point on any error text, failed `meas` or missing value. No value is ever defaulted.
 
-The logic step runs three DC operating points per input vector: the outputs under a 1 Mohm pull to ground, under a 1 Mohm pull to VDD, and the supply current with the pulls removed. An output within 10% of the same rail under both pulls is driven, and one that follows the pull is three-state. The truth table gives each output's function as a minimal sum of products, and the input events. An input event is one input pin and one assignment of the other inputs under which toggling the pin toggles an output. Its `when` is that assignment.
+The logic step runs four DC operating points per input vector: the outputs under a 1 Mohm pull to ground, under a 1 Mohm pull to VDD, the supply current with the pulls removed, and the leakage point of Section 10. An output within 10% of the same rail under both pulls is driven, and one that follows the pull is three-state. The truth table gives each output's function as a minimal sum of products, and the input events. An input event is one input pin and one assignment of the other inputs under which toggling the pin toggles an output. Its `when` is that assignment.
 
 Each input event is run at the nine fit points of the kit's grid (slew and load indices 0, 3 and 6) on the metered split copy of Section 5, which give the energy forms of Section 6 their data. A second ngspice process of the cell's worker then runs the kit's subcircuit as it is at the other 40 grid points, at the held-out and selection points of Section 6, and at the grid's centre once more. The delay and transition tables take their values from the split copy at the nine fit points and from the direct runs at the other 40, so no separate sweep is run. The direct runs keep only their edges for the tables, and their energies reach only the held-out gate. The timing probes of Section 6 run in the same process as the direct runs.
 
@@ -31,7 +31,7 @@ Delay is measured from the input's 50% crossing to the output's, and slew betwee
 
 ## 3 Liberty Output
 
-The library repeats the kit header's units, thresholds, operating conditions, voltage_map and driver waveform. Each cell has its area from the kit's LEF, pg_pin groups VPWR, VGND, VPB and VNB, and pins with related_power_pin and related_ground_pin. There is one timing group per input, output and timing sense, holding the largest delay and slew over the events of that sense. There is one internal_power group per event and output, with related_pin and `when`, unless the event missed the held-out energy gate of Section 6 and was left out. Its rise_power and fall_power tables are the form that models/forms.txt names for the event's class (Section 6), the surrogate of Section 5.1 of the plan or the stage model of its Section 5.4, evaluated on the kit's power index. Geometric midpoints are added where the form at an interval's centre differs from the bilinear value of its corners by more than a quarter of the bound, in at most two rounds. The kit's index points are always kept, and the swept energies are not written.
+The library repeats the kit header's units, thresholds, operating conditions, voltage_map and driver waveform. Each cell has its area from the kit's LEF, cell_leakage_power and one leakage_power group per input vector (Section 10), pg_pin groups VPWR, VGND, VPB and VNB, and pins with related_power_pin and related_ground_pin. There is one timing group per input, output and timing sense, holding the largest delay and slew over the events of that sense. There is one internal_power group per event and output, with related_pin and `when`, unless the event missed the held-out energy gate of Section 6 and was left out. Its rise_power and fall_power tables are the form that models/forms.txt names for the event's class (Section 6), the surrogate of Section 5.1 of the plan or the stage model of its Section 5.4, evaluated on the kit's power index. Geometric midpoints are added where the form at an interval's centre differs from the bilinear value of its corners by more than a quarter of the bound, in at most two rounds. The kit's index points are always kept, and the swept energies are not written.
 
 ## 4 Results at tt_025C_1v80
 
@@ -218,6 +218,47 @@ The cross-checks of Section 4 read the written library, or, for xnor2_1 and a221
 
 On the library of Section 4, with xnor2_1, a221oi_1 and buf_1 without internal power, the demo maps onto 55 cells of area 246.486 µm²: 12 inv_1, 4 mux2i_2, 23 nand2_1 and 16 nor2_1. With every cell's energy written it had mapped onto 14 cells of area 137.632 µm², using xnor2_1 for the parity tree and a221oi_1 for the and-or-invert terms.
 
-## 10 Not Built Yet
+## 10 Leakage by State
 
-Every part of the specification that is not built yet stands on signoff/pending, among them report_power on the mapped demo, timed paths, the long-PMOS fault of ebufn_4, the target cells fa_1 and ebufn_4, the stage model's second state, and the later release's leakage by state, input power and ss and ff corners.
+Every cell has one leakage_power group per input vector. Its `when` is the whole vector, the input pins in the kit's order joined by `&`, with `!` before a low pin. Its value is V_dd times the DC current drawn from VPWR and VPB, in the header's leakage_power_unit (nW), and cell_leakage_power is the mean over the vectors, each taken as equally likely. The groups follow area and cell_leakage_power in the cell, with `when` before `value`, and are written with ten decimals as the kit writes them.
+
+The current comes from the fourth operating point of the logic step, the leakage point. The third point, which the toggle energies use for their leakage and the settle rule for its DC levels, is left as the transients see the bench. The leakage point differs from it in the three settings listed in the following table, each of which changed the written values.
+
+| Setting | Third point | Leakage point | Reason |
+|---------|-------------|---------------|--------|
+| gmin | 1e-12 S (ngspice's default) | 1e-18 S | gmin sits across every junction and draws about 1.8 pA at 1.8 V, more than most states' own current |
+| Meter sense resistors | 1 mohm, gain 1 | 100 ohm, gain 0 | one rounding step of a 1.8 V node over 1 mohm is 0.22 pA, so every current came in steps of 0.41 pW |
+| Pull of a driven output | 1e15 ohm to ground | 1e15 ohm to the output's own level | a high output drew 1.8 fA through the pull, 5.6% of nand2_1's !A&!B |
+
+With the default gmin and meters every state was 1.35 to 66 times larger (a221oi_1's A1&A2&!B1&!B2&!C1: 20.464 pW against 0.311 pW, nand2_1's !A&!B: 2.865 pW against 0.0586 pW), and the median error against the kit was 607%. Across 100 ohm the largest current of the default cells (clkinv_8's state A, 18 pA) drops 1.8 nV. At 1 kohm with the meters' gain left at 1, their reading nodes, at gain times sense voltage times R_Y, would reach kilovolts, and mux2i_2's point failed every gmin and source stepping. In a plain deck, nand2_1's !A&!B draws 5.7% more at 1e-15 S than at 1e-18 S, and 0.008% less at 1e-20 S. Each setting holds only for the leakage point's own block.
+
+A three-state output that a vector leaves undriven has no level for its pull. Its vector is run twice instead, with the output held at ground and then at V_dd through a 1 mohm pull to the pull's own source, whose current is not counted, and the larger leakage is written. ebufn_4, which is not in the default cells, gave the values in the following table (tests/leakage.rs, which runs the logic step alone on its split copy).
+
+| when | Z held at ground | Z held at V_dd | Written |
+|------|------------------|----------------|---------|
+| !A&TE_B | 13.837 pW | 2.948 pW | 13.837 pW |
+| A&TE_B | 6.132 pW | 5.450 pW | 6.132 pW |
+
+The enabled states !A&!TE_B and A&!TE_B gave 11.342 pW and 3.834 pW. The kit writes 6.067 pW and 7.453 pW for the two disabled states.
+
+A second deck (tests/cases/nand2_1_leakage.sp), written apart from the bench with the cell's open output, ideal supplies, no meters and the same gmin, gives nand2_1's state A&B as 5.449122 pW against 5.449191 pW written (+0.0013%). The test requires 1%, and a copy of the library with that value doubled fails it. The same test file writes and reads back a cell of one input and one of three with unequal states in both orders, and checks nand2_1's kit states, 2.1179647 pW on average, as the written mean. The unit tests of the logic step end a cell with an error that names the vector when its leakage point fails, prints a garbled current or omits one, and hold a three-state output at both rails with the larger hold in either order. signoff's arcs check, which compares three states per cell within a factor of 1.35, reported its own ngspice values at its configured gmin and at 1e-15 S (nand2_1 !A&!B: 3.359 pW and 0.062 pW against 0.0586 pW written) and passed every leakage item.
+
+Each state is compared with the kit's leakage_power of the same `when`, both read back as conjunctions of pins, so the order and the spelling of the literals do not matter. A state on either side without a match fails the verify step. The specification sets no bound on the median error, so none is applied. The figures, reported with every state and the histograms in reports/tt_025C_1v80/leakage.md and leakage.svg, are listed in the following table.
+
+| Cell | States | cell_leakage_power | Kit's cell_leakage_power | Median error |
+|------|--------|--------------------|--------------------------|--------------|
+| a221oi_1 | 32 | 1.587 pW | 1.778 pW | 25.4% |
+| mux2i_2 | 8 | 6.000 pW | 4.231 pW | 37.9% |
+| xnor2_1 | 4 | 3.720 pW | 2.065 pW | 64.6% |
+| clkinv_8 | 2 | 16.637 pW | 6.892 pW | 166.2% |
+| nand2_1 | 4 | 1.484 pW | 2.118 pW | 26.1% |
+| nor2_1 | 4 | 1.516 pW | 1.970 pW | 64.9% |
+| inv_1 | 2 | 1.473 pW | 5.327 pW | 43.6% |
+| buf_1 | 2 | 2.784 pW | 1.181 pW | 135.8% |
+| Library | 58 | | | 36.9% (no bound) |
+
+The written leakage lies below the kit's in 39 of 58 states. On the plain netlists every off PMOS whose drain is at ground draws about 1.51 pA from VPB (2.72 pW), whatever the stack above it, so the states in which the kit's stacks cut the leakage (a221oi_1's A1&A2&B1&B2&C1, 0.188 pW in the kit against 2.723 pW written) run far above the kit's. That the others mostly run below it is consistent with the plain netlists' lack of drain and source areas, and so of junction leakage.
+
+## 11 Not Built Yet
+
+Every part of the specification that is not built yet stands on signoff/pending, among them report_power on the mapped demo, timed paths, the long-PMOS fault of ebufn_4, the target cells fa_1 and ebufn_4, the stage model's second state, and the later release's input power and ss and ff corners.

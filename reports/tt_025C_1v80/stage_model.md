@@ -96,6 +96,7 @@ The worst share at S1 to S3 over every series of the class. A form that could no
 | single-node | 0.70 | 0.07 | stage-model | stage-model |
 | stack-node | 0.45 | 0.50 | crowbar-coupling | crowbar-coupling |
 | multi-stage | 0.55 | inf | crowbar-coupling | crowbar-coupling |
+| multi-output | - | - | no event of this class | crowbar-coupling |
 
 ## 3 The stage model's edges
 

@@ -47,7 +47,7 @@ The transients of every input event are listed in the following table. One trans
 | sky130_fd_sc_hd__inv_1 | A | - | Y negative_unate | 9 | 49 | 104 | 120 | 282 | 1 |
 | sky130_fd_sc_hd__buf_1 | A | - | X positive_unate | 9 | 50 | 61 | 31 | 151 | 3 |
 
-The run spent 7755 transients and 174 DC operating points of the split copy, and 38 DC simulations of 666710 points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file. The wall time of each cell is written to wall_times_tt_025C_1v80.md in the folder above on every run and kept out of this summary, because it changes from run to run.
+The run spent 7755 transients and 232 DC operating points of the split copy, and 38 DC simulations of 666710 points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file. The wall time of each cell is written to wall_times_tt_025C_1v80.md in the folder above on every run and kept out of this summary, because it changes from run to run.
 
 ## 2 Timing probes
 
