@@ -6,6 +6,7 @@ pub mod compare;
 pub mod gate_netlist;
 pub mod histogram;
 pub mod kit_energy;
+pub mod leakage;
 pub mod mapping;
 pub mod nine_report;
 pub mod paths;
