@@ -29,7 +29,6 @@ sample: lib
 
 check: lib
 	$(EBBWATT) map --library build/lib/$(CORNER)/ebbwatt_$(CORNER).lib
-	$(EBBWATT) power --library build/lib/$(CORNER)/ebbwatt_$(CORNER).lib --netlist build/mapping/$(CORNER)/power_demo_mapped.v
 	$(EBBWATT) paths --library build/lib/$(CORNER)/ebbwatt_$(CORNER).lib
 	$(MAKE) lib-nine
 	$(CARGO) test --release --locked

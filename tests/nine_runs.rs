@@ -134,7 +134,7 @@ fn a_planted_held_out_miss_is_left_out_of_both_libraries() {
     std::fs::write(&file, serde_json::to_string(&run).unwrap()).unwrap();
 
     let build_text = build.display().to_string();
-    let cells = "a221oi_1,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1";
+    let cells = "a221oi_1,fa_1,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1";
     let verified = ebbwatt(&["verify", "--cells", cells, "--build", &build_text]);
     let said = String::from_utf8_lossy(&verified.stderr).to_string();
     assert!(said.contains("left-out:nand2_1:A:B left out of the library"), "{said}");

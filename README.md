@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine of the project's kind.
 | Command | Does |
 |---------|------|
 | `make lib` | builds the tool, characterises the default cells at tt_025C_1v80 from `$PDK_ROOT` (default /opt/pdk) and verifies them, writing build/lib/tt_025C_1v80/ebbwatt_tt_025C_1v80.lib and the reports in build/reports/tt_025C_1v80/ |
-| `make check` | runs `make lib`, the mapping check `ebbwatt map`, the report_power check `ebbwatt power`, the timed-paths gate `ebbwatt paths`, `make lib-nine`, the Rust tests, the pending-list check, the comparison of the two libraries, and `signoff run` on signoff/ebbwatt.toml and signoff/ebbwatt-nine.toml |
+| `make check` | runs `make lib`, the mapping check `ebbwatt map`, the timed-paths gate `ebbwatt paths`, `make lib-nine`, the Rust tests (which run the report_power check `ebbwatt power` on the mapped demo), the pending-list check, the comparison of the two libraries, and `signoff run` on signoff/ebbwatt.toml and signoff/ebbwatt-nine.toml |
 
 CI runs .ci/run, which installs what is missing and calls `make check`.
 

@@ -8,15 +8,15 @@ Direct runs use the kit's subcircuit as it is, with no stage split and no stage 
 
 | Cell | Event pin | when | Points | Transients |
 |------|-----------|------|--------|------------|
-| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | 47 | 48 |
-| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | 47 | 47 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | 47 | 49 |
 | sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | 47 | 49 |
 | sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | 47 | 47 |
 | sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | 47 | 49 |
 | sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | 47 | 49 |
 | sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | 47 | 47 |
 | sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | 47 | 50 |
-| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | 47 | 50 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | 47 | 49 |
 | sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | 47 | 47 |
 | sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | 47 | 50 |
 | sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | 47 | 50 |
@@ -29,23 +29,35 @@ Direct runs use the kit's subcircuit as it is, with no stage split and no stage 
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | 47 | 47 |
 | sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | 47 | 50 |
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | 47 | 49 |
-| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 47 | 48 |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | 47 | 51 |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | 47 | 48 |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | 47 | 48 |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | 47 | 47 |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | 47 | 51 |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | 47 | 49 |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | 47 | 49 |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | 47 | 47 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | 47 | 52 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | 47 | 49 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | 47 | 49 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | 47 | 47 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 47 | 47 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | 47 | 47 |
-| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 47 | 48 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 47 | 47 |
 | sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | 47 | 47 |
-| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | 47 | 48 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | 47 | 47 |
 | sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | 47 | 47 |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | 47 | 47 |
-| sky130_fd_sc_hd__xnor2_1 | A | B | 47 | 48 |
+| sky130_fd_sc_hd__xnor2_1 | A | B | 47 | 47 |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | 47 | 47 |
-| sky130_fd_sc_hd__xnor2_1 | B | A | 47 | 48 |
+| sky130_fd_sc_hd__xnor2_1 | B | A | 47 | 47 |
 | sky130_fd_sc_hd__clkinv_8 | A | - | 47 | 47 |
 | sky130_fd_sc_hd__nand2_1 | A | B | 47 | 48 |
 | sky130_fd_sc_hd__nand2_1 | B | A | 47 | 48 |
 | sky130_fd_sc_hd__nor2_1 | A | !B | 47 | 48 |
 | sky130_fd_sc_hd__nor2_1 | B | !A | 47 | 48 |
 | sky130_fd_sc_hd__inv_1 | A | - | 47 | 48 |
-| sky130_fd_sc_hd__buf_1 | A | - | 47 | 49 |
+| sky130_fd_sc_hd__buf_1 | A | - | 47 | 47 |
 
 ## 2 Held-out energy
 
@@ -74,16 +86,28 @@ The written rise_power and fall_power tables are read back, interpolated as Open
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | 0.18 at (5,0), input rising (-1.733 against -1.553 fJ) | 0.09 at H2, input rising (-1.410 against -1.316 fJ) | 0.11 at S3, input rising (-1.601 against -1.715 fJ) |
 | sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | 0.46 at (6,5), input rising (-0.675 against -1.132 fJ) | 0.19 at H2, input rising (-1.421 against -1.234 fJ) | 0.29 at S3, input rising (-1.353 against -1.646 fJ) |
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | 0.22 at (4,6), input rising (-1.184 against -0.966 fJ) | 0.13 at H2, input rising (-1.365 against -1.234 fJ) | 0.11 at S3, input rising (-1.540 against -1.646 fJ) |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | 0.40 at (5,6), input falling (14.652 against 15.050 fJ) | 0.37 at H3, input falling (14.661 against 15.031 fJ) | 0.26 at S1, input falling (14.770 against 14.510 fJ) |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | 0.83 at (4,5), input falling (22.620 against 23.594 fJ) | 0.75 at H2, input falling (22.449 against 23.321 fJ) | 0.50 at S3, input rising (9.256 against 9.752 fJ) |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | 0.85 at (4,5), input falling (22.287 against 23.277 fJ) | 0.78 at H2, input falling (22.124 against 23.018 fJ) | 0.44 at S3, input rising (9.861 against 10.299 fJ) |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | 0.54 at (4,5), input falling (15.722 against 16.267 fJ) | 0.44 at H3, input falling (15.942 against 16.382 fJ) | 0.33 at S1, input falling (15.857 against 15.526 fJ) |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | 0.36 at (4,5), input falling (14.087 against 14.450 fJ) | 0.30 at H3, input falling (14.252 against 14.555 fJ) | 0.21 at S1, input falling (14.274 against 14.061 fJ) |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | 0.74 at (0,1), input rising (11.608 against 10.869 fJ) | 0.60 at H2, input falling (21.261 against 21.918 fJ) | 0.45 at S1, input falling (21.726 against 21.246 fJ) |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | 0.67 at (5,6), input falling (22.523 against 23.305 fJ) | 0.54 at H3, input falling (22.649 against 23.281 fJ) | 0.25 at S1, input rising (11.313 against 11.065 fJ) |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | 0.42 at (4,5), input falling (13.001 against 13.420 fJ) | 0.38 at H2, input falling (12.930 against 13.312 fJ) | 0.16 at S1, input falling (13.198 against 13.037 fJ) |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | 0.36 at (0,1), input rising (3.722 against 3.364 fJ) | 0.20 at H2, input rising (3.502 against 3.701 fJ) | 0.14 at S3, input falling (12.323 against 12.181 fJ) |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | 0.66 at (5,5), input falling (20.734 against 21.437 fJ) | 0.56 at H2, input falling (20.391 against 20.980 fJ) | 0.33 at S3, input falling (20.295 against 20.640 fJ) |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | 0.61 at (4,5), input falling (20.862 against 21.519 fJ) | 0.61 at H2, input falling (20.664 against 21.311 fJ) | 0.25 at S1, input falling (21.069 against 20.806 fJ) |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | 0.36 at (3,4), input falling (10.594 against 10.957 fJ) | 0.35 at H2, input falling (10.562 against 10.917 fJ) | 0.12 at S3, input falling (10.453 against 10.572 fJ) |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 0.48 at (4,6), input falling (15.964 against 16.446 fJ) | 0.17 at H1, input falling (15.594 against 15.423 fJ) | 0.37 at S3, input rising (0.857 against 0.486 fJ) |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | 0.61 at (5,0), input rising (-2.684 against -2.074 fJ) | 0.33 at H4, input rising (-0.944 against -0.609 fJ) | 0.32 at S2, input rising (-2.464 against -2.783 fJ) |
 | sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 0.50 at (4,6), input falling (16.249 against 16.746 fJ) | 0.19 at H1, input falling (15.875 against 15.690 fJ) | 0.37 at S3, input rising (0.564 against 0.195 fJ) |
 | sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | 0.63 at (5,0), input rising (-2.706 against -2.075 fJ) | 0.34 at H4, input rising (-0.953 against -0.609 fJ) | 0.32 at S2, input rising (-2.462 against -2.786 fJ) |
-| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | 0.59 at (4,6), input rising (13.819 against 13.233 fJ) | 0.34 at H3, input rising (13.973 against 13.631 fJ) | 0.26 at S3, input rising (13.086 against 12.827 fJ) |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | 0.59 at (4,6), input rising (13.821 against 13.233 fJ) | 0.34 at H3, input rising (13.973 against 13.631 fJ) | 0.24 at S3, input rising (13.064 against 12.827 fJ) |
 | sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | 0.60 at (4,6), input rising (5.442 against 4.841 fJ) | 0.51 at H2, input rising (5.018 against 4.506 fJ) | 0.59 at S3, input rising (4.995 against 4.404 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | 0.18 at (5,0), input falling (11.335 against 11.151 fJ) | 0.12 at H4, input falling (11.616 against 11.499 fJ) | 0.13 at S1, input falling (11.501 against 11.369 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | A | B | 0.97 at (5,6), input falling (15.919 against 16.885 fJ) | 0.46 at H3, input falling (16.641 against 17.104 fJ) | 0.17 at S1, input rising (1.176 against 1.348 fJ) |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | 0.17 at (0,1), input rising (-1.637 against -1.804 fJ) | 0.06 at H4, input rising (-1.860 against -1.923 fJ) | 0.09 at S3, input rising (-2.180 against -2.273 fJ) |
-| sky130_fd_sc_hd__xnor2_1 | B | A | 0.87 at (0,1), input falling (13.226 against 14.098 fJ) | 0.57 at H2, input falling (13.269 against 12.696 fJ) | 0.49 at S3, input falling (13.913 against 13.428 fJ) |
+| sky130_fd_sc_hd__xnor2_1 | B | A | 0.88 at (0,1), input falling (13.222 against 14.098 fJ) | 0.56 at H2, input falling (13.260 against 12.696 fJ) | 0.48 at S3, input falling (13.906 against 13.428 fJ) |
 | sky130_fd_sc_hd__clkinv_8 | A | - | 0.08 at (2,3), input rising (-22.644 against -22.730 fJ) | 0.14 at H3, input rising (-19.406 against -19.263 fJ) | 0.10 at S2, input rising (-26.725 against -26.866 fJ) |
 | sky130_fd_sc_hd__nand2_1 | A | B | 0.20 at (6,1), input rising (0.207 against 0.411 fJ) | 0.09 at H2, input falling (5.388 against 5.482 fJ) | 0.09 at S2, input rising (-1.471 against -1.561 fJ) |
 | sky130_fd_sc_hd__nand2_1 | B | A | 0.11 at (6,1), input rising (-0.440 against -0.326 fJ) | 0.07 at H1, input falling (7.677 against 7.609 fJ) | 0.08 at S3, input falling (7.676 against 7.597 fJ) |
@@ -100,15 +124,15 @@ Held-out energy error of every toggle, as a share of its bound
 
 ```
 range (share of bound)  count
-[0.0, 0.1)               2432  ########################################
-[0.1, 0.2)                543  #########
-[0.2, 0.3)                196  ###
-[0.3, 0.4)                102  ##
-[0.4, 0.5)                 32  #
-[0.5, 0.6)                 21  #
-[0.6, 0.7)                 11  #
-[0.7, 0.8)                  1  #
-[0.8, 0.9)                  4  #
+[0.0, 0.1)               2805  ########################################
+[0.1, 0.2)                806  ###########
+[0.2, 0.3)                364  #####
+[0.3, 0.4)                208  ###
+[0.4, 0.5)                 93  #
+[0.5, 0.6)                 65  #
+[0.6, 0.7)                 37  #
+[0.7, 0.8)                 13  #
+[0.8, 0.9)                  7  #
 [0.9, 1.0)                  1  #
 ----------------------  bound 1.0
 [1.0, 1.1)                  1  #
@@ -129,6 +153,15 @@ The written delay and transition tables, refined from probe points, are compared
 | sky130_fd_sc_hd__a221oi_1 | B1 to Y | negative_unate | 0.30 (cell_fall at H4, 94.57 against 96.02 ps) | 0.21 (cell_fall at S3, 170.92 against 172.71 ps) |
 | sky130_fd_sc_hd__a221oi_1 | B2 to Y | negative_unate | 0.30 (fall_transition at H2, 137.12 against 135.12 ps) | 0.25 (cell_fall at S2, 47.34 against 47.94 ps) |
 | sky130_fd_sc_hd__a221oi_1 | C1 to Y | negative_unate | 0.23 (cell_fall at H3, 411.70 against 416.57 ps) | 0.26 (cell_fall at S3, 117.71 against 119.29 ps) |
+| sky130_fd_sc_hd__fa_1 | A to SUM | positive_unate | 0.19 (cell_rise at H4, 220.81 against 222.94 ps) | 0.26 (cell_rise at S3, 267.62 against 271.10 ps) |
+| sky130_fd_sc_hd__fa_1 | A to COUT | positive_unate | 0.19 (cell_rise at H4, 230.21 against 232.40 ps) | 0.28 (cell_rise at S3, 268.09 against 271.96 ps) |
+| sky130_fd_sc_hd__fa_1 | A to SUM | negative_unate | 0.34 (cell_fall at H4, 388.85 against 395.51 ps) | 0.37 (fall_transition at S1, 53.49 against 54.49 ps) |
+| sky130_fd_sc_hd__fa_1 | B to SUM | positive_unate | 0.18 (cell_rise at H4, 241.13 against 243.37 ps) | 0.29 (cell_rise at S3, 281.28 against 285.41 ps) |
+| sky130_fd_sc_hd__fa_1 | B to COUT | positive_unate | 0.19 (cell_rise at H4, 240.45 against 242.71 ps) | 0.30 (cell_rise at S3, 279.16 against 283.35 ps) |
+| sky130_fd_sc_hd__fa_1 | B to SUM | negative_unate | 0.30 (cell_fall at H4, 385.71 against 391.60 ps) | 0.32 (fall_transition at S1, 52.73 against 53.59 ps) |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM | positive_unate | 0.18 (cell_rise at H4, 240.33 against 242.55 ps) | 0.29 (cell_rise at S3, 283.33 against 287.48 ps) |
+| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | 0.19 (cell_rise at H4, 231.50 against 233.77 ps) | 0.30 (cell_rise at S3, 273.13 against 277.32 ps) |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM | negative_unate | 0.29 (cell_rise at H4, 748.99 against 759.95 ps) | 0.26 (fall_transition at S3, 81.50 against 82.57 ps) |
 | sky130_fd_sc_hd__mux2i_2 | A0 to Y | negative_unate | 0.34 (cell_fall at H4, 71.25 against 72.48 ps) | 0.22 (cell_fall at S3, 145.64 against 147.27 ps) |
 | sky130_fd_sc_hd__mux2i_2 | A1 to Y | negative_unate | 0.34 (cell_fall at H4, 71.24 against 72.47 ps) | 0.22 (cell_fall at S3, 145.63 against 147.26 ps) |
 | sky130_fd_sc_hd__mux2i_2 | S to Y | positive_unate | 0.19 (cell_fall at H2, 236.98 against 239.22 ps) | 0.29 (cell_fall at S3, 286.79 against 291.03 ps) |
@@ -149,10 +182,10 @@ Held-out timing error of every table at H1 to H4, as a share of its bound
 
 ```
 range (share of bound)  count
-[0.0, 0.1)                213  ########################################
-[0.1, 0.2)                 62  ############
-[0.2, 0.3)                 35  #######
-[0.3, 0.4)                 10  ##
+[0.0, 0.1)                315  ########################################
+[0.1, 0.2)                 97  ############
+[0.2, 0.3)                 40  #####
+[0.3, 0.4)                 12  ##
 [0.4, 0.5)                  0
 [0.5, 0.6)                  0
 [0.6, 0.7)                  0

@@ -11,6 +11,7 @@ The medians are listed in the following table.
 | Cell | Points | Median error | Energy written |
 |------|--------|--------------|----------------|
 | sky130_fd_sc_hd__a221oi_1 | 245 | 44.7% | left out |
+| sky130_fd_sc_hd__fa_1 | 294 | 62.1% | left out |
 | sky130_fd_sc_hd__mux2i_2 | 147 | 41.1% | yes |
 | sky130_fd_sc_hd__xnor2_1 | 98 | 47.6% | left out |
 | sky130_fd_sc_hd__clkinv_8 | 49 | 34.4% | yes |
@@ -19,7 +20,7 @@ The medians are listed in the following table.
 | sky130_fd_sc_hd__inv_1 | 49 | 44.5% | yes |
 | Library, cells written | 441 | 35.4% (limit 40%) | |
 
-The written energy lies below the kit's at 760 of 784 points.
+The written energy lies below the kit's at 928 of 1078 points.
 
 ## 2 Histograms
 
@@ -95,6 +96,44 @@ range (share)  count
 [1.35, 1.40)       0
 [1.40, 1.45)       0
 [1.45, 1.50]       0
+```
+
+Error of every point of sky130_fd_sc_hd__fa_1
+
+```
+range (share)  count
+[0.00, 0.05)       0
+[0.05, 0.10)       0
+[0.10, 0.15)      13  ######
+[0.15, 0.20)      20  ##########
+[0.20, 0.25)       9  ####
+[0.25, 0.30)       0
+[0.30, 0.35)      14  #######
+[0.35, 0.40)      28  #############
+-------------  bound 0.40
+[0.40, 0.45)       0
+[0.45, 0.50)       0
+[0.50, 0.55)      13  ######
+[0.55, 0.60)      29  ##############
+[0.60, 0.65)      84  ########################################
+[0.65, 0.70)       0
+[0.70, 0.75)       0
+[0.75, 0.80)       0
+[0.80, 0.85)       0
+[0.85, 0.90)       0
+[0.90, 0.95)       0
+[0.95, 1.00)       0
+[1.00, 1.05)       0
+[1.05, 1.10)       0
+[1.10, 1.15)       0
+[1.15, 1.20)       0
+[1.20, 1.25)       0
+[1.25, 1.30)       0
+[1.30, 1.35)       0
+[1.35, 1.40)       3  #
+[1.40, 1.45)       3  #
+[1.45, 1.50]       9  ####
+> 1.50            69  #################################
 ```
 
 Error of every point of sky130_fd_sc_hd__mux2i_2

@@ -10,6 +10,10 @@ K' and |V_t| of every device size were extracted from DC sweeps at |V_ds| = V_dd
 |------|-------|--------|--------|-------------|-----------|
 | sky130_fd_sc_hd__a221oi_1 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
 | sky130_fd_sc_hd__a221oi_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
+| sky130_fd_sc_hd__fa_1 | sky130_fd_pr__nfet_01v8 | 0.420 | 0.150 | 158.0 | 0.659 |
+| sky130_fd_sc_hd__fa_1 | sky130_fd_pr__pfet_01v8_hvt | 0.420 | 0.150 | 39.5 | 0.773 |
+| sky130_fd_sc_hd__fa_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
+| sky130_fd_sc_hd__fa_1 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
 | sky130_fd_sc_hd__mux2i_2 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
 | sky130_fd_sc_hd__mux2i_2 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
 | sky130_fd_sc_hd__xnor2_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
@@ -52,6 +56,18 @@ The share is the short-circuit part over the internal energy, each summed over t
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | 36.8% | -6.3% | -18.3% |
 | sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | 23.0% | -3.7% | -11.0% |
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | 35.3% | -5.3% | -16.7% |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | -0.6% | -3.3% | -3.4% |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | -0.1% | -2.0% | -1.9% |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | 1.0% | -0.9% | -1.1% |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | -0.4% | -3.4% | -3.3% |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | 1.2% | -2.5% | -3.0% |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | -1.9% | -4.0% | -3.2% |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | -4.0% | -6.0% | -4.5% |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | 0.9% | -3.0% | -3.7% |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | -2.9% | -7.4% | -8.2% |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | 0.6% | -2.4% | -3.6% |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | -0.9% | -4.0% | -3.3% |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | -2.4% | -6.8% | -6.8% |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 22.2% | -8.2% | -14.5% |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | 23.3% | -9.1% | -17.5% |
 | sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 22.1% | -8.3% | -14.6% |
@@ -118,6 +134,78 @@ Each switching stage of each toggle is listed in the following table at the slow
 | sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | falls | S0 | rises | -0.52 | -1.65 | 1.13 | 0.97 | 1.16 |
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | rises | S0 | falls | -0.25 | -1.52 | 1.27 | 0.97 | 1.31 |
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | falls | S0 | rises | -0.30 | -1.83 | 1.53 | 0.97 | 1.57 |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | rises | S1 | falls | -1.87 | -1.89 | 0.02 | 0.39 | 0.05 |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | rises | S2 | rises | -2.10 | -2.17 | 0.07 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | falls | S1 | rises | -2.62 | -2.22 | -0.40 | 0.39 | -1.04 |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | falls | S2 | falls | -1.91 | -2.12 | 0.21 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | rises | S0 | falls | -1.68 | -1.52 | -0.16 | 0.51 | -0.31 |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | rises | S1 | rises | 1.80 | 1.95 | -0.15 | n/a, gates A and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | rises | S2 | falls | -2.28 | -2.29 | 0.00 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | rises | S3 | rises | -2.07 | -2.18 | 0.10 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | falls | S0 | rises | -2.65 | -2.55 | -0.10 | 0.51 | -0.20 |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | falls | S1 | falls | 1.42 | 1.40 | 0.02 | n/a, gates A and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | falls | S2 | rises | -2.18 | -2.16 | -0.02 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | falls | S3 | falls | -1.94 | -2.22 | 0.27 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | rises | S0 | falls | -1.80 | -1.89 | 0.09 | 0.51 | 0.18 |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | rises | S1 | rises | 1.82 | 2.00 | -0.18 | n/a, gates A and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | rises | S2 | falls | -2.28 | -2.28 | 0.00 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | rises | S3 | rises | -2.07 | -2.18 | 0.10 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | falls | S0 | rises | -2.48 | -2.21 | -0.26 | 0.51 | -0.52 |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | falls | S1 | falls | 1.38 | 1.07 | 0.30 | n/a, gates A and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | falls | S2 | rises | -2.17 | -2.17 | 0.00 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | falls | S3 | falls | -1.93 | -2.21 | 0.27 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | rises | S1 | falls | -1.80 | -1.52 | -0.28 | 0.44 | -0.63 |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | rises | S2 | rises | -2.10 | -2.18 | 0.09 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | falls | S1 | rises | -2.69 | -2.57 | -0.11 | 0.44 | -0.26 |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | falls | S2 | falls | -2.02 | -2.26 | 0.23 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | rises | S1 | falls | -1.82 | -1.78 | -0.04 | 0.39 | -0.10 |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | rises | S2 | rises | -2.10 | -2.16 | 0.06 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | falls | S1 | rises | -1.12 | -1.00 | -0.12 | 0.39 | -0.32 |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | falls | S2 | falls | -1.82 | -2.12 | 0.30 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | rises | S0 | falls | -1.08 | -0.71 | -0.37 | 0.51 | -0.73 |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | rises | S1 | rises | 1.79 | 1.94 | -0.15 | n/a, gates B and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | rises | S2 | falls | -2.28 | -2.29 | 0.00 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | rises | S3 | rises | -2.03 | -2.18 | 0.15 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | falls | S0 | rises | -2.68 | -2.33 | -0.35 | 0.51 | -0.69 |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | falls | S1 | falls | 1.36 | 1.53 | -0.17 | n/a, gates B and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | falls | S2 | rises | -2.18 | -2.19 | 0.00 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | falls | S3 | falls | -1.97 | -2.25 | 0.28 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | rises | S0 | falls | -1.89 | -1.72 | -0.16 | 0.51 | -0.32 |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | rises | S1 | rises | 0.91 | 1.73 | -0.82 | n/a, gates B and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | rises | S2 | falls | -2.27 | -2.26 | -0.02 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | rises | S3 | rises | -2.06 | -2.18 | 0.11 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | falls | S0 | rises | -1.89 | -1.13 | -0.76 | 0.51 | -1.49 |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | falls | S1 | falls | 1.63 | 1.70 | -0.07 | n/a, gates B and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | falls | S2 | rises | -2.16 | -2.16 | 0.00 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | falls | S3 | falls | -1.77 | -2.20 | 0.43 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | rises | S1 | falls | -0.66 | -0.70 | 0.05 | 0.44 | 0.10 |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | rises | S2 | rises | -2.06 | -2.18 | 0.12 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | falls | S1 | rises | -2.65 | -2.38 | -0.27 | 0.44 | -0.61 |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | falls | S2 | falls | -2.04 | -2.28 | 0.24 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | rises | S1 | falls | -1.90 | -1.73 | -0.17 | 0.39 | -0.45 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | rises | S2 | rises | -2.08 | -2.16 | 0.07 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | falls | S1 | rises | -1.94 | -1.15 | -0.79 | 0.39 | -2.04 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | falls | S2 | falls | -1.70 | -2.12 | 0.42 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | rises | S0 | falls | -0.35 | -0.54 | 0.19 | 0.51 | 0.36 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | rises | S1 | rises | 0.96 | 1.94 | -0.98 | n/a, gates CIN and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | rises | S2 | falls | -2.29 | -2.28 | -0.01 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | rises | S3 | rises | -2.02 | -2.18 | 0.16 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | falls | S0 | rises | -0.77 | -0.79 | 0.02 | 0.51 | 0.04 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | falls | S1 | falls | 2.98 | 2.67 | 0.32 | n/a, gates CIN and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | falls | S2 | rises | -2.17 | -2.19 | 0.02 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | falls | S3 | falls | -1.77 | -2.25 | 0.48 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | rises | S0 | falls | -0.31 | -0.54 | 0.24 | 0.51 | 0.46 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | rises | S1 | rises | 0.96 | 1.80 | -0.84 | n/a, gates CIN and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | rises | S2 | falls | -2.28 | -2.26 | -0.03 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | rises | S3 | rises | -1.89 | -2.18 | 0.29 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | falls | S0 | rises | -0.81 | -0.76 | -0.06 | 0.51 | -0.11 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | falls | S1 | falls | 1.72 | 2.09 | -0.37 | n/a, gates CIN and a_76_199# switch together | - |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | falls | S2 | rises | -2.18 | -2.19 | 0.01 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | falls | S3 | falls | -1.77 | -2.22 | 0.45 | n/a, driven by a_76_199#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | rises | S1 | falls | -1.10 | -0.70 | -0.40 | 0.44 | -0.90 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | rises | S2 | rises | -2.04 | -2.18 | 0.15 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | falls | S1 | rises | -2.66 | -2.32 | -0.34 | 0.44 | -0.77 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | falls | S2 | falls | -2.05 | -2.29 | 0.24 | n/a, driven by a_995_47#, not by the input ramp | - |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | rises | S0 | falls | -1.18 | -2.78 | 1.60 | 2.03 | 0.79 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | falls | S0 | rises | -0.10 | -3.47 | 3.37 | 2.03 | 1.66 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | rises | S0 | falls | -0.51 | -3.16 | 2.65 | 2.03 | 1.30 |

@@ -8,9 +8,9 @@ Each toggle series is compared with the direct runs of the kit's subcircuit unde
 
 | Cell | Event | Input | Class | In use | S1 to S3, 5.1 | S1 to S3, stage | Held-out, 5.1 | Held-out, stage |
 |------|-------|-------|-------|--------|---------------|-----------------|---------------|-----------------|
-| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | rising | stack-node | crowbar-coupling | 0.18 at S3 | 0.24 at S3 | 0.25 at (5,0) | 0.48 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | rising | stack-node | crowbar-coupling | 0.18 at S3 | 0.27 at S2 | 0.25 at (5,0) | 0.48 at (5,0) |
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | falling | stack-node | crowbar-coupling | 0.25 at S1 | 0.36 at S1 | 0.34 at (0,1) | 0.47 at (6,1) |
-| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | rising | stack-node | crowbar-coupling | 0.16 at S3 | 0.25 at S3 | 0.23 at (5,0) | 0.47 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | rising | stack-node | crowbar-coupling | 0.16 at S3 | 0.30 at S2 | 0.23 at (5,0) | 0.47 at (5,0) |
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | falling | stack-node | crowbar-coupling | 0.30 at S1 | 0.37 at S1 | 0.34 at (0,1) | 0.44 at (6,1) |
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | rising | stack-node | crowbar-coupling | 0.16 at S3 | 0.29 at S2 | 0.23 at (5,0) | 0.46 at (5,0) |
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | falling | stack-node | crowbar-coupling | 0.19 at S1 | 0.28 at S1 | 0.26 at (0,1) | 0.44 at (6,1) |
@@ -25,7 +25,7 @@ Each toggle series is compared with the direct runs of the kit's subcircuit unde
 | sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | rising | stack-node | crowbar-coupling | 0.29 at S3 | 0.28 at S3 | 0.37 at (4,0) | 0.53 at (5,0) |
 | sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | falling | stack-node | crowbar-coupling | 0.07 at S3 | 0.16 at S2 | 0.18 at (0,1) | 0.31 at (5,0) |
 | sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | rising | stack-node | crowbar-coupling | 0.14 at S3 | 0.27 at S3 | 0.13 at (5,4) | 0.53 at (5,0) |
-| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | falling | stack-node | crowbar-coupling | 0.07 at S1 | 0.12 at S2 | 0.16 at (5,0) | 0.33 at (5,0) |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | falling | stack-node | crowbar-coupling | 0.07 at S1 | 0.15 at S2 | 0.16 at (5,0) | 0.33 at (5,0) |
 | sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | rising | stack-node | crowbar-coupling | 0.12 at S3 | 0.28 at S3 | 0.13 at (5,3) | 0.61 at (5,0) |
 | sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | falling | stack-node | crowbar-coupling | 0.13 at S1 | 0.29 at S2 | 0.16 at (5,0) | 0.45 at (5,0) |
 | sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | rising | stack-node | crowbar-coupling | 0.22 at S3 | 0.29 at S3 | 0.33 at (5,0) | 0.65 at (5,0) |
@@ -50,26 +50,50 @@ Each toggle series is compared with the direct runs of the kit's subcircuit unde
 | sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&B2 | falling | stack-node | crowbar-coupling | 0.03 at S1 | 0.03 at S2 | 0.10 at (0,1) | 0.07 at (6,1) |
 | sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | rising | stack-node | crowbar-coupling | 0.08 at S3 | 0.03 at S2 | 0.22 at (4,6) | 0.23 at (4,6) |
 | sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | falling | stack-node | crowbar-coupling | 0.02 at S3 | 0.01 at S1 | 0.06 at (4,6) | 0.01 at (3,1) |
+| sky130_fd_sc_hd__fa_1 | A when !B&!CIN | rising | multi-stage | crowbar-coupling | 0.17 at S3 | failed at all 3 | 0.35 at (0,1) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | A when !B&!CIN | falling | multi-stage | crowbar-coupling | 0.23 at S1 | failed at all 3 | 0.40 at (5,6) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | A when B&!CIN | rising | multi-output | crowbar-coupling | 0.53 at S3 | failed at all 3 | 0.82 at (0,1) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | A when B&!CIN | falling | multi-output | crowbar-coupling | 0.39 at S3 | failed at all 3 | 0.83 at (4,5) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | A when !B&CIN | rising | multi-output | crowbar-coupling | 0.47 at S3 | failed at all 3 | 0.78 at (0,1) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | A when !B&CIN | falling | multi-output | crowbar-coupling | 0.37 at S3 | failed at all 3 | 0.85 at (4,5) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | A when B&CIN | rising | multi-stage | crowbar-coupling | 0.14 at S1 | failed at all 3 | 0.33 at H3 | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | A when B&CIN | falling | multi-stage | crowbar-coupling | 0.30 at S1 | failed at all 3 | 0.54 at (4,5) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | B when !A&!CIN | rising | multi-stage | crowbar-coupling | 0.13 at S1 | failed at all 3 | 0.36 at (0,1) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | B when !A&!CIN | falling | multi-stage | crowbar-coupling | 0.19 at S1 | failed at all 3 | 0.36 at (4,5) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | B when A&!CIN | rising | multi-output | crowbar-coupling | 0.33 at S3 | failed at all 3 | 0.74 at (0,1) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | B when A&!CIN | falling | multi-output | crowbar-coupling | 0.42 at S1 | failed at all 3 | 0.64 at (5,5) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | B when !A&CIN | rising | multi-output | crowbar-coupling | 0.23 at S1 | failed at all 3 | 0.60 at (0,1) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | B when !A&CIN | falling | multi-output | crowbar-coupling | 0.14 at S3 | failed at all 3 | 0.67 at (5,6) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | B when A&CIN | rising | multi-stage | crowbar-coupling | 0.14 at S1 | failed at all 3 | 0.29 at (0,1) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | B when A&CIN | falling | multi-stage | crowbar-coupling | 0.13 at S1 | failed at all 3 | 0.42 at (4,5) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&!B | rising | multi-stage | crowbar-coupling | 0.08 at S1 | failed at all 3 | 0.36 at (0,1) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&!B | falling | multi-stage | crowbar-coupling | 0.13 at S3 | failed at all 3 | 0.27 at (5,2) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | CIN when A&!B | rising | multi-output | crowbar-coupling | 0.23 at S2 | failed at all 3 | 0.62 at (0,1) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | CIN when A&!B | falling | multi-output | crowbar-coupling | 0.35 at S3 | failed at all 3 | 0.66 at (5,5) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&B | rising | multi-output | crowbar-coupling | 0.19 at S1 | failed at all 3 | 0.56 at (3,4) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&B | falling | multi-output | crowbar-coupling | 0.22 at S1 | failed at all 3 | 0.64 at H2 | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | CIN when A&B | rising | multi-stage | crowbar-coupling | 0.12 at S2 | failed at all 3 | 0.30 at (5,0) | failed at all 44 |
+| sky130_fd_sc_hd__fa_1 | CIN when A&B | falling | multi-stage | crowbar-coupling | 0.13 at S3 | failed at all 3 | 0.38 at H2 | failed at all 44 |
 | sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | rising | stack-node | crowbar-coupling | 0.32 at S3 | 0.14 at S1 | 0.34 at (5,3) | 0.34 at (6,1) |
-| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | stack-node | crowbar-coupling | 0.08 at S3 | 0.31 at S2 | 0.48 at (4,6) | 0.37 at (2,0) |
+| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | stack-node | crowbar-coupling | 0.13 at S2 | 0.36 at S2 | 0.48 at (4,6) | 0.37 at (2,0) |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | rising | stack-node | crowbar-coupling | 0.26 at S2 | 0.19 at S2 | 0.61 at (5,0) | 0.27 at (4,0) |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | falling | stack-node | crowbar-coupling | 0.08 at S1 | 0.31 at S2 | 0.19 at (0,1) | 0.40 at (4,0) |
 | sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | rising | stack-node | crowbar-coupling | 0.32 at S3 | 0.14 at S3 | 0.33 at (5,3) | 0.33 at (6,1) |
-| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | falling | stack-node | crowbar-coupling | 0.08 at S2 | 0.32 at S2 | 0.50 at (4,6) | 0.38 at (2,0) |
+| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | falling | stack-node | crowbar-coupling | 0.14 at S2 | 0.37 at S2 | 0.50 at (4,6) | 0.38 at (2,0) |
 | sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | rising | stack-node | crowbar-coupling | 0.27 at S2 | 0.20 at S2 | 0.63 at (5,0) | 0.28 at (4,1) |
 | sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | falling | stack-node | crowbar-coupling | 0.08 at S1 | 0.30 at S2 | 0.19 at (0,1) | 0.40 at (4,0) |
-| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | rising | multi-stage | crowbar-coupling | 0.23 at S3 | 0.93 at S3 | 0.59 at (4,6) | 1.11 at (4,0) |
-| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | falling | multi-stage | crowbar-coupling | 0.21 at S1 | 0.50 at S3 | 0.22 at (0,1) | 0.74 at (4,0) |
+| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | rising | multi-stage | crowbar-coupling | 0.21 at S3 | 0.92 at S3 | 0.59 at (4,6) | 1.10 at (4,0) |
+| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | falling | multi-stage | crowbar-coupling | 0.21 at S1 | 0.49 at S3 | 0.21 at (0,1) | 0.73 at (4,0) |
 | sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | rising | multi-stage | crowbar-coupling | 0.55 at S3 | 1.17 at S3 | 0.60 at (4,6) | 1.65 at (5,0) |
 | sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | falling | multi-stage | crowbar-coupling | 0.26 at S3 | 0.61 at S3 | 0.36 at (5,0) | 0.91 at (5,0) |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | rising | stack-node | crowbar-coupling | 0.10 at S3 | 0.24 at S2 | 0.13 at (5,0) | 0.56 at (5,0) |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | falling | stack-node | crowbar-coupling | 0.12 at S1 | 0.36 at S2 | 0.18 at (5,0) | 0.54 at (5,0) |
 | sky130_fd_sc_hd__xnor2_1 | A when B | rising | multi-stage | crowbar-coupling | 0.17 at S1 | failed at all 3 | 0.28 at (5,0) | failed at all 44 |
-| sky130_fd_sc_hd__xnor2_1 | A when B | falling | multi-stage | crowbar-coupling | 0.14 at S2 | failed at all 3 | 0.97 at (5,6) | failed at all 44 |
+| sky130_fd_sc_hd__xnor2_1 | A when B | falling | multi-stage | crowbar-coupling | 0.10 at S2 | failed at all 3 | 0.97 at (5,6) | failed at all 44 |
 | sky130_fd_sc_hd__xnor2_1 | B when !A | rising | stack-node | crowbar-coupling | 0.08 at S1 | 0.16 at S2 | 0.17 at (0,1) | 0.37 at (5,0) |
 | sky130_fd_sc_hd__xnor2_1 | B when !A | falling | stack-node | crowbar-coupling | 0.07 at S1 | 0.32 at S2 | 0.05 at (5,6) | 0.36 at (4,0) |
 | sky130_fd_sc_hd__xnor2_1 | B when A | rising | multi-stage | crowbar-coupling | 0.19 at S1 | 0.65 at S3 | 0.93 at H3 | 0.66 at (4,2) |
-| sky130_fd_sc_hd__xnor2_1 | B when A | falling | multi-stage | crowbar-coupling | 0.52 at S3 | 0.51 at S3 | 0.87 at (0,1) | 1.20 at (4,6) |
+| sky130_fd_sc_hd__xnor2_1 | B when A | falling | multi-stage | crowbar-coupling | 0.51 at S3 | 0.50 at S3 | 0.88 at (0,1) | 1.20 at (4,6) |
 | sky130_fd_sc_hd__clkinv_8 | A when always | rising | single-node | stage-model | 0.70 at S1 | 0.07 at S2 | 1.47 at (6,1) | 0.08 at (2,3) |
 | sky130_fd_sc_hd__clkinv_8 | A when always | falling | single-node | stage-model | 0.04 at S2 | 0.02 at S2 | 0.39 at H4 | 0.03 at (2,3) |
 | sky130_fd_sc_hd__nand2_1 | A when B | rising | stack-node | crowbar-coupling | 0.08 at S2 | 0.01 at S2 | 0.20 at (6,1) | 0.01 at (6,5) |
@@ -85,7 +109,7 @@ Each toggle series is compared with the direct runs of the kit's subcircuit unde
 | sky130_fd_sc_hd__buf_1 | A when always | rising | multi-stage | crowbar-coupling | 0.13 at S1 | failed at all 3 | 0.24 at (5,5) | failed at all 44 |
 | sky130_fd_sc_hd__buf_1 | A when always | falling | multi-stage | crowbar-coupling | 0.08 at S1 | failed at all 3 | 1.07 at H3 | failed at all 44 |
 
-Series within the bound at every held-out point: 74 of 76 under the form of Section 5.1, 69 of 76 under the stage model.
+Series within the bound at every held-out point: 98 of 100 under the form of Section 5.1, 69 of 100 under the stage model.
 
 ## 2 Choice per class
 
@@ -96,7 +120,7 @@ The worst share at S1 to S3 over every series of the class. A form that could no
 | single-node | 0.70 | 0.07 | stage-model | stage-model |
 | stack-node | 0.45 | 0.50 | crowbar-coupling | crowbar-coupling |
 | multi-stage | 0.55 | inf | crowbar-coupling | crowbar-coupling |
-| multi-output | - | - | no event of this class | crowbar-coupling |
+| multi-output | 0.53 | inf | crowbar-coupling | crowbar-coupling |
 
 ## 3 The stage model's edges
 
@@ -105,9 +129,9 @@ Delay and slew of the stage model against the direct runs: the worst delay error
 | Cell | Event | Input | Delay, S1 to S3 | Delay, held-out | Slew, S1 to S3 | Slew, held-out |
 |------|-------|-------|-----------------|-----------------|----------------|----------------|
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | rising | 14.30 ps (5.65) | 108.82 ps (15.84) | 33.2% | 44.3% |
-| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | falling | 47.07 ps (8.08) | 39.65 ps (9.03) | 16.6% | 21.1% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | falling | 45.25 ps (7.89) | 39.65 ps (9.03) | 16.7% | 21.1% |
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | rising | 12.60 ps (5.09) | 89.27 ps (14.84) | 35.8% | 50.1% |
-| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | falling | 66.40 ps (8.75) | 59.52 ps (9.57) | 26.0% | 29.6% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | falling | 64.73 ps (8.62) | 59.52 ps (9.57) | 26.0% | 29.6% |
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | rising | 12.49 ps (5.12) | 88.05 ps (15.18) | 27.8% | 38.6% |
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | falling | 43.70 ps (7.26) | 37.81 ps (8.09) | 14.0% | 17.4% |
 | sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&!B2&!C1 | rising | 18.06 ps (7.33) | 110.74 ps (15.41) | 33.0% | 44.7% |
@@ -121,7 +145,7 @@ Delay and slew of the stage model against the direct runs: the worst delay error
 | sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | rising | 10.18 ps (4.33) | 47.96 ps (12.58) | 24.3% | 37.9% |
 | sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | falling | 47.54 ps (6.93) | 46.62 ps (8.25) | 26.3% | 29.6% |
 | sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | rising | 10.17 ps (4.37) | 46.79 ps (13.00) | 13.9% | 22.3% |
-| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | falling | 27.18 ps (5.03) | 24.94 ps (6.07) | 14.5% | 17.4% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | falling | 26.51 ps (4.93) | 24.94 ps (6.07) | 14.5% | 17.4% |
 | sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | rising | 15.21 ps (6.47) | 54.53 ps (12.64) | 13.9% | 22.4% |
 | sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | falling | 44.35 ps (7.54) | 43.22 ps (9.36) | 23.0% | 27.0% |
 | sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | rising | 15.67 ps (6.54) | 56.54 ps (12.66) | 24.3% | 38.8% |
@@ -146,12 +170,36 @@ Delay and slew of the stage model against the direct runs: the worst delay error
 | sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&B2 | falling | 11.23 ps (2.17) | 11.67 ps (2.94) | 24.1% | 28.3% |
 | sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | rising | 0.65 ps (0.33) | 1.63 ps (0.82) | 0.9% | 2.2% |
 | sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | falling | 8.60 ps (2.29) | 8.98 ps (3.63) | 8.6% | 11.4% |
+| sky130_fd_sc_hd__fa_1 | A when !B&!CIN | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | A when !B&!CIN | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | A when B&!CIN | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | A when B&!CIN | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | A when !B&CIN | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | A when !B&CIN | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | A when B&CIN | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | A when B&CIN | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | B when !A&!CIN | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | B when !A&!CIN | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | B when A&!CIN | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | B when A&!CIN | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | B when !A&CIN | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | B when !A&CIN | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | B when A&CIN | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | B when A&CIN | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&!B | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&!B | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | CIN when A&!B | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | CIN when A&!B | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&B | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&B | falling | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | CIN when A&B | rising | - | - | - | - |
+| sky130_fd_sc_hd__fa_1 | CIN when A&B | falling | - | - | - | - |
 | sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | rising | 6.26 ps (2.90) | 38.44 ps (14.72) | 14.6% | 22.4% |
-| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | 0.90 ps (0.27) | 1.40 ps (0.49) | 25.7% | 28.9% |
+| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | 0.90 ps (0.27) | 1.40 ps (0.49) | 25.1% | 28.9% |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | rising | 0.78 ps (0.39) | 3.58 ps (1.79) | 23.2% | 31.2% |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | falling | 15.15 ps (3.54) | 14.50 ps (4.94) | 19.7% | 26.0% |
 | sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | rising | 6.31 ps (2.92) | 38.43 ps (14.72) | 14.7% | 23.0% |
-| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | falling | 0.69 ps (0.21) | 1.15 ps (0.40) | 25.6% | 28.8% |
+| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | falling | 0.69 ps (0.21) | 1.15 ps (0.40) | 25.0% | 28.8% |
 | sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | rising | 0.85 ps (0.43) | 3.58 ps (1.79) | 23.4% | 31.7% |
 | sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | falling | 15.04 ps (3.52) | 14.34 ps (4.90) | 19.8% | 26.3% |
 | sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | rising | 87.31 ps (15.37) | 261.72 ps (29.46) | 24.4% | 27.5% |
@@ -208,16 +256,28 @@ One DC simulation per event and the eight transients at slew and load indices {0
 | sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&B2 | stack-node | 17545 | 8 | 0.19 | 0.217 fJ + -0.035 fJ/ns·τ | 0.000 fJ + 0.001 fJ/ns·τ | - |
 | sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&B2 | stack-node | 17545 | 8 | 0.22 | 0.229 fJ + -0.031 fJ/ns·τ | 1.847 fJ + -0.016 fJ/ns·τ | - |
 | sky130_fd_sc_hd__a221oi_1 | C1 when !A1&A2&!B1&B2 | stack-node | 17545 | 8 | 0.22 | 0.228 fJ + -0.024 fJ/ns·τ | 0.000 fJ + 0.004 fJ/ns·τ | - |
+| sky130_fd_sc_hd__fa_1 | A when !B&!CIN | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.700 V, outside the table's -0.60 to 2.40 V |
+| sky130_fd_sc_hd__fa_1 | A when B&!CIN | multi-output | 0 | 0 | - | - | - | the stage model serves events that switch one output; this one switches 2 |
+| sky130_fd_sc_hd__fa_1 | A when !B&CIN | multi-output | 0 | 0 | - | - | - | the stage model serves events that switch one output; this one switches 2 |
+| sky130_fd_sc_hd__fa_1 | A when B&CIN | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.701 V, outside the table's -0.60 to 2.40 V |
+| sky130_fd_sc_hd__fa_1 | B when !A&!CIN | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.701 V, outside the table's -0.60 to 2.40 V |
+| sky130_fd_sc_hd__fa_1 | B when A&!CIN | multi-output | 0 | 0 | - | - | - | the stage model serves events that switch one output; this one switches 2 |
+| sky130_fd_sc_hd__fa_1 | B when !A&CIN | multi-output | 0 | 0 | - | - | - | the stage model serves events that switch one output; this one switches 2 |
+| sky130_fd_sc_hd__fa_1 | B when A&CIN | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.701 V, outside the table's -0.60 to 2.40 V |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&!B | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.702 V, outside the table's -0.60 to 2.40 V |
+| sky130_fd_sc_hd__fa_1 | CIN when A&!B | multi-output | 0 | 0 | - | - | - | the stage model serves events that switch one output; this one switches 2 |
+| sky130_fd_sc_hd__fa_1 | CIN when !A&B | multi-output | 0 | 0 | - | - | - | the stage model serves events that switch one output; this one switches 2 |
+| sky130_fd_sc_hd__fa_1 | CIN when A&B | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.701 V, outside the table's -0.60 to 2.40 V |
 | sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | stack-node | 17545 | 8 | 0.44 | 5.282 fJ + -0.172 fJ/ns·τ | -0.150 fJ + -0.101 fJ/ns·τ | - |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | stack-node | 17545 | 8 | 0.38 | 0.415 fJ + -0.116 fJ/ns·τ | 4.094 fJ + -0.202 fJ/ns·τ | - |
 | sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | stack-node | 17545 | 8 | 0.43 | 5.010 fJ + -0.187 fJ/ns·τ | 0.136 fJ + -0.092 fJ/ns·τ | - |
 | sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | stack-node | 17545 | 8 | 0.37 | 0.430 fJ + -0.122 fJ/ns·τ | 4.090 fJ + -0.200 fJ/ns·τ | - |
-| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | multi-stage | 17545 | 8 | 0.85 | 3.745 fJ + 0.342 fJ/ns·τ | 23.781 fJ + 0.544 fJ/ns·τ | - |
+| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | multi-stage | 17545 | 8 | 0.89 | 3.735 fJ + 0.345 fJ/ns·τ | 23.766 fJ + 0.549 fJ/ns·τ | - |
 | sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | multi-stage | 17545 | 8 | 1.16 | 4.806 fJ + -0.190 fJ/ns·τ | 21.709 fJ + -0.058 fJ/ns·τ | - |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | stack-node | 17545 | 8 | 0.62 | 2.190 fJ + -0.374 fJ/ns·τ | 4.282 fJ + -0.365 fJ/ns·τ | - |
 | sky130_fd_sc_hd__xnor2_1 | A when B | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.702 V, outside the table's -0.60 to 2.40 V |
 | sky130_fd_sc_hd__xnor2_1 | B when !A | stack-node | 17545 | 8 | 0.46 | -0.828 fJ + -0.193 fJ/ns·τ | 4.814 fJ + -0.169 fJ/ns·τ | - |
-| sky130_fd_sc_hd__xnor2_1 | B when A | multi-stage | 17545 | 8 | 1.11 | -1.774 fJ + 0.730 fJ/ns·τ | 12.871 fJ + 0.832 fJ/ns·τ | - |
+| sky130_fd_sc_hd__xnor2_1 | B when A | multi-stage | 17545 | 8 | 1.11 | -1.774 fJ + 0.730 fJ/ns·τ | 12.866 fJ + 0.834 fJ/ns·τ | - |
 | sky130_fd_sc_hd__clkinv_8 | A when always | single-node | 17545 | 8 | 0.11 | 0.048 fJ + -0.008 fJ/ns·τ | -0.018 fJ + 0.021 fJ/ns·τ | - |
 | sky130_fd_sc_hd__nand2_1 | A when B | stack-node | 17545 | 8 | 0.16 | 0.001 fJ + -0.000 fJ/ns·τ | 0.189 fJ + -0.054 fJ/ns·τ | - |
 | sky130_fd_sc_hd__nand2_1 | B when A | stack-node | 17545 | 8 | 0.36 | -0.000 fJ + -0.143 fJ/ns·τ | 2.606 fJ + -0.152 fJ/ns·τ | - |

@@ -8,15 +8,15 @@ The transients of every input event are listed in the following table. One trans
 
 | Cell | Event pin | when | Outputs | Fit | Direct | Probes | Refinement | Total | Retries |
 |------|-----------|------|---------|-----|--------|--------|------------|-------|---------|
-| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | Y negative_unate | 9 | 49 | 98 | 81 | 237 | 1 |
-| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | Y negative_unate | 9 | 51 | 98 | 81 | 239 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | Y negative_unate | 9 | 48 | 98 | 81 | 236 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | Y negative_unate | 9 | 50 | 98 | 81 | 238 | 2 |
 | sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 81 | 140 | 2 |
 | sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | Y negative_unate | 9 | 48 | 92 | 68 | 217 | 0 |
 | sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | Y negative_unate | 9 | 50 | 92 | 68 | 219 | 2 |
 | sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 68 | 127 | 2 |
 | sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | Y negative_unate | 9 | 48 | 0 | 94 | 151 | 0 |
 | sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | Y negative_unate | 9 | 51 | 104 | 94 | 258 | 3 |
-| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | Y negative_unate | 9 | 51 | 0 | 94 | 154 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 94 | 153 | 2 |
 | sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | Y negative_unate | 9 | 48 | 0 | 68 | 125 | 0 |
 | sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | Y negative_unate | 9 | 51 | 92 | 68 | 220 | 3 |
 | sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | Y negative_unate | 9 | 51 | 0 | 68 | 128 | 3 |
@@ -29,25 +29,37 @@ The transients of every input event are listed in the following table. One trans
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
 | sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | Y negative_unate | 9 | 51 | 0 | 107 | 167 | 3 |
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | Y negative_unate | 9 | 50 | 0 | 107 | 166 | 2 |
-| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | Y negative_unate | 9 | 49 | 104 | 94 | 256 | 1 |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | SUM positive_unate | 10 | 52 | 60 | 33 | 155 | 7 |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | COUT positive_unate, SUM negative_unate | 9 | 49 | 68 | 31 | 157 | 1 |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | COUT positive_unate, SUM negative_unate | 9 | 49 | 88 | 31 | 177 | 1 |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | SUM positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | SUM positive_unate | 10 | 52 | 60 | 33 | 155 | 7 |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | COUT positive_unate, SUM negative_unate | 10 | 50 | 85 | 32 | 177 | 4 |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | COUT positive_unate, SUM negative_unate | 9 | 50 | 88 | 31 | 178 | 2 |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | SUM positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | SUM positive_unate | 10 | 53 | 60 | 34 | 157 | 9 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | COUT positive_unate, SUM negative_unate | 10 | 50 | 88 | 32 | 180 | 4 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | COUT positive_unate, SUM negative_unate | 10 | 50 | 88 | 32 | 180 | 4 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | SUM positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | Y negative_unate | 9 | 48 | 104 | 94 | 255 | 0 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | Y negative_unate | 9 | 48 | 104 | 94 | 255 | 0 |
-| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | Y negative_unate | 9 | 49 | 104 | 96 | 258 | 3 |
+| sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | Y negative_unate | 9 | 48 | 104 | 94 | 255 | 0 |
 | sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | Y negative_unate | 9 | 48 | 104 | 94 | 255 | 0 |
-| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | Y positive_unate | 10 | 49 | 54 | 24 | 137 | 3 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | Y positive_unate | 9 | 48 | 54 | 23 | 134 | 0 |
 | sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | Y negative_unate | 9 | 48 | 98 | 81 | 236 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | Y negative_unate | 9 | 48 | 92 | 68 | 217 | 0 |
-| sky130_fd_sc_hd__xnor2_1 | A | B | Y positive_unate | 9 | 49 | 66 | 39 | 163 | 1 |
+| sky130_fd_sc_hd__xnor2_1 | A | B | Y positive_unate | 9 | 48 | 66 | 39 | 162 | 0 |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | Y negative_unate | 9 | 48 | 98 | 94 | 249 | 0 |
-| sky130_fd_sc_hd__xnor2_1 | B | A | Y positive_unate | 10 | 49 | 60 | 33 | 152 | 4 |
+| sky130_fd_sc_hd__xnor2_1 | B | A | Y positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
 | sky130_fd_sc_hd__clkinv_8 | A | - | Y negative_unate | 9 | 48 | 104 | 107 | 268 | 0 |
 | sky130_fd_sc_hd__nand2_1 | A | B | Y negative_unate | 9 | 49 | 104 | 107 | 269 | 1 |
 | sky130_fd_sc_hd__nand2_1 | B | A | Y negative_unate | 9 | 49 | 98 | 94 | 250 | 1 |
 | sky130_fd_sc_hd__nor2_1 | A | !B | Y negative_unate | 9 | 49 | 104 | 107 | 269 | 1 |
 | sky130_fd_sc_hd__nor2_1 | B | !A | Y negative_unate | 9 | 49 | 104 | 120 | 282 | 1 |
 | sky130_fd_sc_hd__inv_1 | A | - | Y negative_unate | 9 | 49 | 104 | 120 | 282 | 1 |
-| sky130_fd_sc_hd__buf_1 | A | - | X positive_unate | 9 | 50 | 61 | 31 | 151 | 3 |
+| sky130_fd_sc_hd__buf_1 | A | - | X positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
 
-The run spent 7755 transients and 232 DC operating points of the split copy, and 38 DC simulations of 666710 points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file. The wall time of each cell is written to wall_times_tt_025C_1v80.md in the folder above on every run and kept out of this summary, because it changes from run to run.
+The run spent 9697 transients and 264 DC operating points of the split copy, and 50 DC simulations of 771980 points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file. The wall time of each cell is written to wall_times_tt_025C_1v80.md in the folder above on every run and kept out of this summary, because it changes from run to run.
 
 ## 2 Timing probes
 
@@ -60,13 +72,22 @@ Every timing group is probed at the centres of the cells in the kit's last slew 
 | sky130_fd_sc_hd__a221oi_1 | B1 to Y | negative_unate | 28 + 76 | 1.17 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (5.75, 0.25), cell_fall | 386 |
 | sky130_fd_sc_hd__a221oi_1 | B2 to Y | negative_unate | 28 + 64 | 1.10 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (2.5, 2.25), fall_transition | 296 |
 | sky130_fd_sc_hd__a221oi_1 | C1 to Y | negative_unate | 28 + 76 | 2.28 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 1.25), cell_fall | 1067 |
+| sky130_fd_sc_hd__fa_1 | A to COUT | positive_unate | 28 + 32 | 0.72 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.29 at (5.75, 3.5), fall_transition | 163 |
+| sky130_fd_sc_hd__fa_1 | A to SUM | positive_unate | 28 + 32 | 0.72 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.21 at (6, 3.5), rise_transition | 184 |
+| sky130_fd_sc_hd__fa_1 | A to SUM | negative_unate | 28 + 0 | 0.46 at (6, 2.5) | - | - | 0.46 at (6, 2.5), fall_transition | 55 |
+| sky130_fd_sc_hd__fa_1 | B to COUT | positive_unate | 28 + 32 | 0.71 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.39 at (5.25, 3.5), fall_transition | 183 |
+| sky130_fd_sc_hd__fa_1 | B to SUM | positive_unate | 28 + 32 | 0.70 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.24 at (6, 3.5), rise_transition | 184 |
+| sky130_fd_sc_hd__fa_1 | B to SUM | negative_unate | 28 + 0 | 0.43 at (6, 2.5) | - | - | 0.43 at (6, 2.5), fall_transition | 53 |
+| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | 28 + 32 | 0.73 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.43 at (6, 3.5), fall_transition | 184 |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM | positive_unate | 28 + 32 | 0.69 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.23 at (3.5, 3.5), cell_rise | 185 |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM | negative_unate | 28 + 0 | 0.34 at (5.5, 0.5) | - | - | 0.34 at (5.5, 0.5), cell_rise | 56 |
 | sky130_fd_sc_hd__mux2i_2 | A0 to Y | negative_unate | 28 + 76 | 1.29 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.43 at (5.75, 0.25), cell_fall | 396 |
-| sky130_fd_sc_hd__mux2i_2 | A1 to Y | negative_unate | 28 + 76 | 1.29 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.43 at (5.75, 0.25), cell_fall | 398 |
-| sky130_fd_sc_hd__mux2i_2 | S to Y | positive_unate | 28 + 26 | 0.57 at (5.5, 0.5) | 5.5 | 0.5, 1.5 | 0.29 at (4.5, 4.5), cell_fall | 78 |
+| sky130_fd_sc_hd__mux2i_2 | A1 to Y | negative_unate | 28 + 76 | 1.29 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.43 at (5.75, 0.25), cell_fall | 396 |
+| sky130_fd_sc_hd__mux2i_2 | S to Y | positive_unate | 28 + 26 | 0.57 at (5.5, 0.5) | 5.5 | 0.5, 1.5 | 0.29 at (4.5, 4.5), cell_fall | 77 |
 | sky130_fd_sc_hd__mux2i_2 | S to Y | negative_unate | 28 + 70 | 1.18 at (5.5, 0.5) | 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (2.5, 2.75), fall_transition | 179 |
 | sky130_fd_sc_hd__xnor2_1 | A to Y | positive_unate | 28 + 38 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5, 3.5 | 0.27 at (3.5, 3.25), cell_fall | 105 |
 | sky130_fd_sc_hd__xnor2_1 | A to Y | negative_unate | 28 + 64 | 1.17 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.35 at (5.75, 0.25), cell_fall | 160 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y | positive_unate | 28 + 32 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.28 at (3.5, 3.5), cell_fall | 93 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y | positive_unate | 28 + 32 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.28 at (3.5, 3.5), cell_fall | 91 |
 | sky130_fd_sc_hd__xnor2_1 | B to Y | negative_unate | 28 + 70 | 2.05 at (5.5, 0.5) | 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.45 at (5.25, 0.25), cell_fall | 192 |
 | sky130_fd_sc_hd__clkinv_8 | A to Y | negative_unate | 28 + 76 | 2.04 at (5.5, 2.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 2.75), cell_fall | 211 |
 | sky130_fd_sc_hd__nand2_1 | A to Y | negative_unate | 28 + 76 | 1.96 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 0.75), cell_fall | 211 |
@@ -74,9 +95,9 @@ Every timing group is probed at the centres of the cells in the kit's last slew 
 | sky130_fd_sc_hd__nor2_1 | A to Y | negative_unate | 28 + 76 | 1.96 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.41 at (5.25, 0.25), cell_fall | 211 |
 | sky130_fd_sc_hd__nor2_1 | B to Y | negative_unate | 28 + 76 | 2.62 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.25, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.38 at (6, 2.25), cell_fall | 224 |
 | sky130_fd_sc_hd__inv_1 | A to Y | negative_unate | 28 + 76 | 3.13 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.25, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.56 at (6, 1.75), cell_fall | 224 |
-| sky130_fd_sc_hd__buf_1 | A to X | positive_unate | 28 + 32 | 1.05 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.32 at (5.75, 0.75), cell_rise | 92 |
+| sky130_fd_sc_hd__buf_1 | A to X | positive_unate | 28 + 32 | 1.05 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.32 at (5.75, 0.75), cell_rise | 91 |
 
-The probes and added points spent 5542 transients.
+The probes and added points spent 6783 transients.
 
 ## 3 Surrogate
 
@@ -126,6 +147,30 @@ Each toggle series is fitted to its event's nine fit points with E = a + k·τ·
 | sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | falls | 8.588 | 1.113e-6 | 0.881 | 1.797e-1 | 1.180 | 3.867e0 | 3.885e-7 | 0.08 |
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | rises | -14.855 | 6.187e7 | 1.300 | 1.441e-12 | 13.848 | 8.642e-3 | 3.885e-7 | 0.20 |
 | sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | falls | 6.078 | 1.335e-6 | 0.887 | 1.241e-1 | 1.147 | 3.888e0 | 3.885e-7 | 0.06 |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | rises | 2.016 | 2.457e-7 | 330.899 | 6.921e2 | 1.274 | 1.047e0 | 1.549e-7 | 0.29 |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | falls | 14.197 | 2.240e-7 | 134.458 | 4.166e0 | 1.387 | 3.368e0 | 1.549e-7 | 0.26 |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | rises | 8.594 | 4.083e-7 | 697846927003350.000 | 2.119e2 | 2.306 | 1.111e0 | 2.048e-7 | 0.75 |
+| sky130_fd_sc_hd__fa_1 | A | B&!CIN | falls | 21.866 | 4.555e-7 | 1457.767 | 1.229e1 | 2.376 | 4.184e0 | 2.048e-7 | 0.51 |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | rises | 9.272 | 7.595e-7 | 0.000 | 4.905e1 | 2.376 | 1.397e0 | 2.048e-7 | 0.69 |
+| sky130_fd_sc_hd__fa_1 | A | !B&CIN | falls | 21.565 | 4.774e-7 | 1854.980 | 8.379e0 | 2.304 | 4.483e0 | 2.048e-7 | 0.51 |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | rises | 0.659 | 1.950e-7 | 284.834 | 7.705e-1 | 1.356 | 1.082e0 | 1.773e-7 | 0.22 |
+| sky130_fd_sc_hd__fa_1 | A | B&CIN | falls | 15.366 | 6.200e-7 | 0.000 | 1.146e5 | 1.387 | 3.454e0 | 1.773e-7 | 0.45 |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | rises | 1.659 | 2.135e-7 | 59820763976235941888.000 | 1.457e5 | 1.275 | 9.580e-1 | 1.549e-7 | 0.31 |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | falls | 13.762 | 2.542e-7 | 218.355 | 4.159e0 | 1.244 | 3.412e0 | 1.549e-7 | 0.24 |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | rises | 10.058 | 3.703e-7 | 401445208.760 | 1.242e2 | 2.354 | 1.199e0 | 2.048e-7 | 0.67 |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | falls | 20.412 | 3.897e-7 | 290796751823247928484456399110144.000 | 3.055e13 | 2.468 | 2.141e0 | 2.048e-7 | 0.45 |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | rises | 9.798 | 3.091e-7 | 0.000 | 3.886e4 | 2.548 | 1.608e0 | 2.048e-7 | 0.62 |
+| sky130_fd_sc_hd__fa_1 | B | !A&CIN | falls | 21.634 | 4.424e-7 | 1222.357 | 1.085e0 | 2.754 | 3.061e0 | 2.048e-7 | 0.34 |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | rises | 1.645 | 2.776e-7 | 209.243 | 2.163e3 | 1.260 | 1.326e0 | 1.773e-7 | 0.23 |
+| sky130_fd_sc_hd__fa_1 | B | A&CIN | falls | 12.597 | 4.906e-7 | 0.000 | 8.862e-1 | 1.397 | 2.363e0 | 1.773e-7 | 0.31 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | rises | 2.824 | 1.823e-7 | 119.902 | 8.720e-1 | 1.368 | 9.628e-1 | 1.549e-7 | 0.32 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | falls | 11.938 | 3.359e-7 | 473.004 | 2.611e0 | 1.965 | 2.679e0 | 1.549e-7 | 0.24 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | rises | 11.131 | 2.316e-7 | 29.252 | 5.451e14 | 2.504 | 1.470e0 | 2.048e-7 | 0.52 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | falls | 19.505 | 7.476e-7 | 382041318.365 | 1.595e4 | 2.481 | 2.708e0 | 2.048e-7 | 0.40 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | rises | 12.013 | 3.300e-7 | 355471208229558.125 | 6.820e3 | 2.536 | 2.031e0 | 2.048e-7 | 0.48 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | falls | 19.973 | 3.867e-7 | 2864.619 | 2.127e2 | 2.365 | 2.877e0 | 2.048e-7 | 0.41 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | rises | 3.561 | 2.234e-7 | 1601.924 | 7.577e-1 | 1.361 | 1.672e0 | 1.773e-7 | 0.22 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&B | falls | 10.151 | 2.472e-7 | 21043.091 | 1.030e3 | 1.493 | 1.907e0 | 1.773e-7 | 0.29 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | rises | -1.640 | 4.502e-6 | 1.101 | 2.999e-2 | 3.751 | 1.456e-1 | 8.134e-7 | 0.28 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | falls | 14.478 | 4.336e9 | 0.724 | 5.641e-23 | 3.104 | 2.926e0 | 8.134e-7 | 0.45 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | rises | -12.622 | 4.822e12 | 1.325 | 1.180e-15 | 11.666 | 4.395e-2 | 8.134e-7 | 0.41 |
@@ -134,8 +179,8 @@ Each toggle series is fitted to its event's nine fit points with E = a + k·τ·
 | sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | falls | 14.768 | 3.713e8 | 0.711 | 7.586e-22 | 3.123 | 2.990e0 | 8.134e-7 | 0.48 |
 | sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | rises | -12.979 | 7.318e42 | 1.329 | 2.588e-38 | 12.040 | 4.293e-2 | 8.134e-7 | 0.40 |
 | sky130_fd_sc_hd__mux2i_2 | A1 | A0&S | falls | 15.889 | 2.290e-6 | 1.124 | 1.609e-1 | 3.016 | 1.689e0 | 8.134e-7 | 0.16 |
-| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | rises | 12.104 | 7.960e-7 | 3579723353361228.500 | 4.925e0 | 1.864 | 9.505e-1 | 8.134e-7 | 0.32 |
-| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | falls | 23.058 | 9.488e-7 | 40.906 | 5.174e-1 | 1.619 | 2.654e-1 | 8.134e-7 | 0.21 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | rises | 12.059 | 8.108e-7 | 215.633 | 3.245e0 | 1.913 | 9.400e-1 | 8.134e-7 | 0.32 |
+| sky130_fd_sc_hd__mux2i_2 | S | A0&!A1 | falls | 22.991 | 9.704e-7 | 132.129 | 4.064e-1 | 1.693 | 2.644e-1 | 8.134e-7 | 0.20 |
 | sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | rises | 2.057 | 2.569e-6 | 0.957 | 1.141e-1 | 3.696 | 1.259e-1 | 8.134e-7 | 0.57 |
 | sky130_fd_sc_hd__mux2i_2 | S | !A0&A1 | falls | 29.745 | 1.766e-6 | 0.933 | 6.436e-1 | 2.293 | 1.173e0 | 8.134e-7 | 0.23 |
 | sky130_fd_sc_hd__xnor2_1 | A | !B | rises | -1.901 | 1.434e-6 | 1.143 | 2.331e-2 | 1.205 | 1.052e-1 | 4.067e-7 | 0.07 |
@@ -144,8 +189,8 @@ Each toggle series is fitted to its event's nine fit points with E = a + k·τ·
 | sky130_fd_sc_hd__xnor2_1 | A | B | falls | 15.073 | 1.007e-6 | 379.674 | 3.032e-1 | 1.748 | 4.795e-1 | 6.030e-7 | 0.21 |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | rises | -4.366 | 9.464e7 | 1.065 | 2.858e-15 | 2.928 | 7.309e-2 | 4.067e-7 | 0.20 |
 | sky130_fd_sc_hd__xnor2_1 | B | !A | falls | 9.297 | 1.203e-6 | 1.059 | 1.573e-1 | 0.957 | 1.336e0 | 4.067e-7 | 0.04 |
-| sky130_fd_sc_hd__xnor2_1 | B | A | rises | 1.283 | 9.970e-7 | 16.628 | 3.480e-1 | 1.773 | 2.374e-1 | 6.030e-7 | 0.27 |
-| sky130_fd_sc_hd__xnor2_1 | B | A | falls | 13.286 | 7.854e-7 | 83.465 | 2.073e-1 | -0.901 | 2.205e1 | 6.030e-7 | 0.98 |
+| sky130_fd_sc_hd__xnor2_1 | B | A | rises | 1.282 | 9.971e-7 | 16.616 | 3.481e-1 | 1.773 | 2.373e-1 | 6.030e-7 | 0.27 |
+| sky130_fd_sc_hd__xnor2_1 | B | A | falls | 13.275 | 7.895e-7 | 89.223 | 2.071e-1 | -0.966 | 2.713e1 | 6.030e-7 | 0.98 |
 | sky130_fd_sc_hd__clkinv_8 | A | - | rises | -32.100 | 1.956e-5 | 1.209 | 4.512e-2 | 16.660 | 2.802e-1 | 6.411e-6 | 0.36 |
 | sky130_fd_sc_hd__clkinv_8 | A | - | falls | 43.749 | 1.916e-5 | 1.174 | 5.223e-2 | 8.843 | 5.294e-1 | 6.411e-6 | 0.24 |
 | sky130_fd_sc_hd__nand2_1 | A | B | rises | -2.601 | 6.864e-6 | 1.075 | 1.182e-2 | 1.893 | 1.626e-1 | 6.030e-7 | 0.06 |
