@@ -35,7 +35,23 @@ The library repeats the kit header's units, thresholds, operating conditions, vo
 
 ## 4 Results at tt_025C_1v80
 
-The figures in this section come from `make sample` (the command `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) on 2026-12-23, unless a paragraph names another run. The testbench held the split copies and the unmodified subcircuits of the kit's plain netlists. The transients of every event are listed in the following table, with those of the flow before the timing tables were taken from the fit and direct runs (commit b7bd7f7, which swept all 49 grid points on the split copy and then ran the direct points again).
+The figures in this section come from `make sample` (the command `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) at commit 544fa98 on 2026-12-23, nine cells, and from the `signoff run signoff/ebbwatt.toml` of the `make check` that followed it, unless a paragraph names another run. The testbench held the split copies and the unmodified subcircuits of the kit's plain netlists. The cells are listed in the following table with their transients, their worst held-out errors as shares of the bounds of Section 6, and the median error of their delays and slews against the kit's tables from signoff's reference check.
+
+| Cell | Events | Transients | Retries | Held-out energy | Held-out timing | Kit timing median | Energy written |
+|------|--------|------------|---------|-----------------|-----------------|-------------------|----------------|
+| a221oi_1 | 21 | 3803 | 30 | 0.67 | 0.30 | 10.6% | no, kit median (Section 8) |
+| fa_1 | 12 | 1960 | 39 | 0.85 | 0.34 | 19.4% | no, kit median (Section 8) |
+| mux2i_2 | 6 | 1390 | 0 | 0.63 | 0.34 | 20.2% | yes |
+| xnor2_1 | 4 | 776 | 0 | 0.97 | 0.30 | 12.1% | no, kit median (Section 8) |
+| clkinv_8 | 1 | 268 | 0 | 0.14 | 0.33 | 17.6% | yes |
+| nand2_1 | 2 | 519 | 2 | 0.20 | 0.31 | 6.8% | yes |
+| nor2_1 | 2 | 551 | 2 | 0.21 | 0.27 | 9.0% | yes |
+| inv_1 | 1 | 282 | 1 | 0.07 | 0.40 | 11.4% | yes |
+| buf_1 | 1 | 148 | 0 | 1.01 | 0.28 | 13.5% | no, held-out gate (Section 6) |
+
+The library's kit timing median is 14.2% over 12940 table entries (limit 25%), and signoff's arcs check passed 288 of 288 items. The run spent 9697 transients with 74 settle retries (limit 193), and the worst meter disagreement over the fit points of every cell was 0.077 fJ on -26.74 fJ (clkinv_8, A rising, slew index 3, load index 0), 57% of its bound. Every timing group of a221oi_1 and mux2i_2 holds several events, and a221oi_1's worker sets the run's wall time, because one cell runs in one ngspice process.
+
+The transients of the flow without a separate sweep were compared with the flow before it in the run of `make sample` at commit 9bc0135 on 2026-12-23, which held clkinv_8 and xnor2_1 only. The following table lists them per event, with those of commit b7bd7f7, which swept all 49 grid points on the split copy and then ran the direct points again.
 
 | Cell | Event | Fit | Direct and centre | Probes | Refinement | Total | Before |
 |------|-------|-----|-------------------|--------|------------|-------|--------|
@@ -47,7 +63,7 @@ The figures in this section come from `make sample` (the command `ebbwatt lib --
 
 The run spent 1049 transients, against 1244 before (0.84), with 5 settle retries (limit 20). Every group of these two cells holds one event, so the probes cost the same in both flows. From empty build folders on the same two cores in the same hour, two runs of each gave a median wall time of 242.0 s against 267.9 s (ratio 0.90 pair by pair) and 397 CPU seconds against 414 (0.96), and the largest process held 104 MB. The split agreement gate's largest difference was below 0.01 of its bound on both cells (clkinv_8 63.8534 ps in both fall delays, xnor2_1 51.9232 against 51.9231 ps in a fall slew). Against the library of commit b7bd7f7, compared at its own index points, the largest change of a delay was 0.29 ps (0.15%, xnor2_1 A to Y cell_rise), of a slew 0.06 ps, and of an energy 1.03 fJ (6.1%, xnor2_1 A when B fall_power at 0.651 ns and 69.6 fF). The energies moved because the fit points are now run one after another, so each point's window is sized from another point than in the full sweep, and the steep cut-off of that event's form follows small changes in its nine energies.
 
-Five transients of the run were retries, each a point run again with a doubled settling window after the first window missed the settle or residual rule. The worst meter disagreement over the fit points was 0.077 fJ on -26.74 fJ (clkinv_8, A rising, slew index 3, load index 0), 57% of its bound. Answers are kept in build/raw/ keyed on the ngspice version, the deck, every model file that the deck loads and the exact block sent, so a rerun simulates only changed blocks and the stage model's DC tables (Section 6). An `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` into an empty build folder, which simulated every block afresh, took 198.6 s of wall time on six cores on 2026-12-22, with one ngspice process per cell at a time, and xnor2_1's worker set that time. The commit before the stage model (295054e) took 174.5 s on the same cores in the same hour, so the stage model costs 1.14 times the wall time, and xnor2_1's four DC tables took 30 s in another run of this build. Wall times on this machine vary from run to run: that other run of the same command took 254 s on eight cores. Each cell's device sizes were also swept in DC, 73 points per size, two sizes per cell.
+In that two-cell run five transients were retries, each a point run again with a doubled settling window after the first window missed the settle or residual rule. Answers are kept in build/raw/ keyed on the ngspice version, the deck, every model file that the deck loads and the exact block sent, so a rerun simulates only changed blocks and the stage model's DC tables (Section 6). An `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending` into an empty build folder, which simulated every block afresh, took 198.6 s of wall time on six cores on 2026-12-22, with one ngspice process per cell at a time, and xnor2_1's worker set that time. The commit before the stage model (295054e) took 174.5 s on the same cores in the same hour, so the stage model costs 1.14 times the wall time, and xnor2_1's four DC tables took 30 s in another run of this build. Wall times on this machine vary from run to run: that other run of the same command took 254 s on eight cores. Each cell's device sizes were also swept in DC, 73 points per size, two sizes per cell.
 
 A probe program outside the repository, which reran every point of both cells through the flow's own testbench and reading code with four times the settle time, found that the longer windows moved xnor2_1's internal energies by up to 0.157 fJ (event A when !B, falling input) and clkinv_8's by up to 0.057 fJ. The xnor2_1 part comes from a slow drift of an internal node that neither settle rule sees, and it stands on signoff/pending as measure:settle_rule.
 
