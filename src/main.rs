@@ -515,6 +515,9 @@ fn run(command: &Command, line: &str) -> Result<()> {
         Command::Map { library, build, yosys } => {
             let mapped = mapping::map(yosys, library, build, line)?;
             println!("{} mapped onto {}: {}", mapping::TOP, library.display(), mapped.statistics.describe());
+            for dropped in &mapped.dropped {
+                println!("{}", dropped.describe());
+            }
             eprintln!("ebbwatt: wrote {} and {}", mapped.netlist.display(), mapped.report.display());
             Ok(())
         }

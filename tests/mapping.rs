@@ -2,6 +2,8 @@
 // mapping.rs : Yosys mapping of the demo onto the written library
 // ============================================================================
 
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -77,6 +79,61 @@ fn full_library_maps_and_proves() {
     assert!(report.contains("| Total |"), "{report}");
     let netlist = std::fs::read_to_string(folder.join("power_demo_mapped.v")).unwrap();
     assert!(netlist.contains("sky130_fd_sc_hd__"), "{netlist}");
+
+    // the written library leaves fa_1's energy out, so the adder part is dropped
+    let dropped = "the adder part (module power_demo_adder) was dropped, because the library holds no internal power for sky130_fd_sc_hd__fa_1";
+    assert!(outcome.stdout.contains(dropped), "{}", outcome.stdout);
+    assert!(report.contains("| adder | power_demo_adder | sky130_fd_sc_hd__fa_1 | dropped, because the library holds no internal power"), "{report}");
+    assert!(!netlist.contains("fa_1") && !netlist.contains("adder_"), "{netlist}");
+}
+
+// ----------------------------------------------------------------------------
+// Adder part
+// ----------------------------------------------------------------------------
+
+fn fa_1_count(stdout: &str) -> usize {
+    let line = stdout.lines().find(|line| line.trim_start().starts_with("sky130_fd_sc_hd__fa_1 ")).unwrap_or_else(|| panic!("no fa_1 row:\n{stdout}"));
+    line.split_whitespace().nth(1).unwrap().parse().unwrap()
+}
+
+#[test]
+fn library_with_fa_1_energy_maps_the_adder_onto_fa_1() {
+    let library = common::merged_library();
+    let build = scratch("mapping_merged");
+    let outcome = ebbwatt(&["map", "--library", library.to_str().unwrap(), "--build", build.to_str().unwrap()]);
+    assert!(outcome.passed, "{}", outcome.stderr);
+    println!("{}", outcome.stdout);
+    assert_eq!(fa_1_count(&outcome.stdout), 2);
+    assert!(!outcome.stdout.contains("dropped"), "{}", outcome.stdout);
+
+    let folder = build.join("mapping/tt_025C_1v80");
+    let report = std::fs::read_to_string(folder.join("mapping.md")).unwrap();
+    assert!(report.contains("| adder | power_demo_adder | sky130_fd_sc_hd__fa_1 | mapped onto 2 sky130_fd_sc_hd__fa_1 |"), "{report}");
+    let log = std::fs::read_to_string(folder.join("yosys.log")).unwrap();
+    assert_eq!(log.matches("SAT proof finished - no model found: SUCCESS!").count(), 1);
+
+    // both bits on fa_1, the carry between them, every adder port in the proof
+    let netlist = std::fs::read_to_string(folder.join("power_demo_mapped.v")).unwrap();
+    for port in ["input [1:0] adder_a;", "input [1:0] adder_b;", "input adder_carry_in;", "output [1:0] adder_sum;", "output adder_carry_out;"] {
+        assert!(netlist.contains(port), "{port}\n{netlist}");
+    }
+    for pin in [".CIN(adder_carry_in)", ".SUM(adder_sum[0])", ".SUM(adder_sum[1])", ".COUT(adder_carry_out)"] {
+        assert!(netlist.contains(pin), "{pin}\n{netlist}");
+    }
+}
+
+#[test]
+fn library_without_fa_1_drops_the_adder() {
+    let text = without_cell(&library_text(), "sky130_fd_sc_hd__fa_1");
+    let build = scratch("mapping_no_fa_1");
+    let copy = build.join("without_fa_1.lib");
+    std::fs::write(&copy, text).unwrap();
+
+    let outcome = ebbwatt(&["map", "--library", copy.to_str().unwrap(), "--build", build.to_str().unwrap()]);
+    assert!(outcome.passed, "{}", outcome.stderr);
+    assert!(outcome.stdout.contains("the adder part (module power_demo_adder) was dropped, because the library does not hold sky130_fd_sc_hd__fa_1"), "{}", outcome.stdout);
+    let netlist = std::fs::read_to_string(build.join("mapping/tt_025C_1v80/power_demo_mapped.v")).unwrap();
+    assert!(!netlist.contains("adder_"), "{netlist}");
 }
 
 #[test]

@@ -2,7 +2,13 @@
 // power_check.rs : report_power of the mapped demo against ngspice
 // ============================================================================
 
-use ebbwatt::verification::power_check::{parse_report, Comparison, PowerRow, DYNAMIC_SHARE};
+mod common;
+
+use ebbwatt::verification::gate_netlist::{cell_logic, read_netlist, Design};
+use ebbwatt::verification::pending;
+use ebbwatt::verification::power_check::{self, parse_report, Comparison, PowerRow, Stimulus, DYNAMIC_SHARE};
+use ebbwatt::verification::written::WrittenLibrary;
+use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -12,6 +18,9 @@ const NETLIST: &str = "build/mapping/tt_025C_1v80/power_demo_mapped.v";
 
 // report_power of the demo, captured from OpenSTA 3.1.0
 const CAPTURED: &str = include_str!("fixtures/report_power_demo.txt");
+
+const PENDING: &str = "signoff/pending";
+const ADDER_KEY: &str = "miss:case:report_power_adder_demo";
 
 struct Outcome {
     passed: bool,
@@ -150,4 +159,97 @@ fn demo_agrees_with_ngspice() {
     let report = std::fs::read_to_string(build.join("power/tt_025C_1v80/report_power.md")).unwrap_or_default();
     assert!(report.contains(&format!("ebbwatt power --library {LIBRARY} --netlist {NETLIST} --build {build_text}")), "{report}");
     assert!(outcome.passed, "{}\n{}\n{report}", outcome.stdout, outcome.stderr);
+}
+
+// ----------------------------------------------------------------------------
+// Demo with the adder on fa_1
+// ----------------------------------------------------------------------------
+
+/// Steps in which an fa_1 instance switches both outputs, found from the logic of the
+/// sequence, and the same steps found in ngspice's waveforms alone: both outputs a
+/// full swing apart between the ends of the step's window.
+fn fa_1_joint_toggles(library: &Path, netlist: &Path, folder: &Path) -> (Vec<(usize, String)>, Vec<(usize, String)>) {
+    let written = WrittenLibrary::read(library).unwrap();
+    let parsed = read_netlist(&std::fs::read_to_string(netlist).unwrap()).unwrap();
+    let names: BTreeSet<&String> = parsed.instances.iter().map(|instance| &instance.cell).collect();
+    let cells: Vec<_> = names.iter().map(|cell| cell_logic(&written, cell).unwrap()).collect();
+    let design = Design::bind(&parsed, &cells).unwrap();
+    let stimulus = Stimulus::new(
+        design.inputs.len(),
+        power_check::ROUNDS,
+        power_check::SEED,
+        power_check::TOGGLE_SPACING,
+        power_check::TOGGLE_LEAD,
+        power_check::INPUT_SLEW / 0.6,
+    )
+    .unwrap();
+    let activity = power_check::simulate(&design, &stimulus);
+    let is_fa_1 = |gate: usize| design.gates[gate].cell == "sky130_fd_sc_hd__fa_1";
+    let logic: Vec<(usize, String)> = power_check::joint_toggles(&design, &activity)
+        .into_iter()
+        .filter(|toggle| is_fa_1(toggle.gate))
+        .map(|toggle| (toggle.step, design.gates[toggle.gate].instance.clone()))
+        .collect();
+
+    let text = std::fs::read_to_string(folder.join("waveforms.txt")).unwrap();
+    let waves = power_check::parse_waveforms(&text, &power_check::waveform_vectors(&design)).unwrap();
+    let driven = design.driven();
+    let swing = |column: usize, step: usize| {
+        let (start, end) = stimulus.window(step);
+        let values = &waves.columns[column];
+        (power_check::value_at(&waves.time, values, end) - power_check::value_at(&waves.time, values, start)).abs() > 0.9 * 1.8
+    };
+    let mut seen = Vec::new();
+    for step in 0..stimulus.steps() {
+        for (gate, instance) in design.gates.iter().enumerate().filter(|(gate, _)| is_fa_1(*gate)) {
+            let columns: Vec<usize> = (0..driven.len()).filter(|column| driven[*column].0.instance == instance.instance).collect();
+            assert_eq!(columns.len(), 2, "{}", instance.instance);
+            if columns.iter().all(|column| swing(*column, step)) {
+                seen.push((step, design.gates[gate].instance.clone()));
+            }
+        }
+    }
+    (logic, seen)
+}
+
+fn difference_of(stdout: &str) -> f64 {
+    let line = stdout.lines().find(|line| line.contains("dynamic difference")).unwrap_or_else(|| panic!("no difference in:\n{stdout}"));
+    let text = line.split("dynamic difference ").nth(1).unwrap().split('%').next().unwrap();
+    text.parse::<f64>().unwrap() / 100.0
+}
+
+// The seed is fixed, so the two-output toggles of fa_1 are the same on every run. A
+// miss stays listed in signoff/pending.
+#[test]
+fn demo_with_the_adder_on_fa_1() {
+    let library = common::merged_library();
+    let library_text = library.to_str().unwrap();
+    let build = scratch("power_adder_demo");
+    let build_text = build.to_str().unwrap();
+    let mapped = ebbwatt(&["map", "--library", library_text, "--build", build_text]);
+    assert!(mapped.passed, "{}", mapped.stderr);
+    let netlist = build.join("mapping/tt_025C_1v80/power_demo_mapped.v");
+    assert_eq!(std::fs::read_to_string(&netlist).unwrap().matches("sky130_fd_sc_hd__fa_1 ").count(), 2);
+
+    let outcome = ebbwatt(&["power", "--library", library_text, "--netlist", netlist.to_str().unwrap(), "--build", build_text]);
+    let folder = build.join("power/tt_025C_1v80");
+    let report = std::fs::read_to_string(folder.join("report_power.md")).unwrap_or_else(|_| panic!("no report:\n{}", outcome.stderr));
+    println!("{}", outcome.stdout);
+
+    // fa_1 toggles that switch COUT and SUM, in the logic and in the waveforms
+    let (logic, seen) = fa_1_joint_toggles(&library, &netlist, &folder);
+    assert!(!logic.is_empty(), "the sequence holds no fa_1 toggle that switches both outputs");
+    assert_eq!(logic, seen);
+    assert!(report.contains(&format!("The sequence holds {} input toggles that switch every output", logic.len())), "{report}");
+    for (step, instance) in &logic {
+        assert!(report.contains(&format!("| {step} | ")) && report.contains(&format!(" | {instance} | sky130_fd_sc_hd__fa_1 | COUT (")), "{step} {instance}\n{report}");
+    }
+
+    let difference = difference_of(&outcome.stdout);
+    let share = difference.abs() / DYNAMIC_SHARE;
+    let figure = format!("{:+.2}%", 100.0 * difference);
+    println!("measured note: {} fa_1 toggles switch both outputs {logic:?}; dynamic power {figure} against ngspice, {share:.2} of the bound", logic.len());
+    assert_eq!(outcome.passed, share <= 1.0, "{}\n{}", outcome.stdout, outcome.stderr);
+    let rows = pending::check_file(Path::new(PENDING)).unwrap();
+    pending::check_case(&rows, ADDER_KEY, share, &figure).unwrap();
 }

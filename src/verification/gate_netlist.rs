@@ -500,13 +500,25 @@ fn parse_unary(tokens: &[String], at: &mut usize) -> Result<Expression> {
 // Cells of the written library
 // ----------------------------------------------------------------------------
 
-/// The input pins, the one output pin and its function of a library cell.
+/// An output pin of a library cell and its function.
+#[derive(Debug, Clone, PartialEq)]
+pub struct OutputLogic {
+    pub pin: String,
+    pub function: Expression,
+}
+
+/// The input pins and the output pins with their functions of a library cell.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellLogic {
     pub name: String,
     pub inputs: Vec<String>,
-    pub output: String,
-    pub function: Expression,
+    pub outputs: Vec<OutputLogic>,
+}
+
+impl CellLogic {
+    fn has_pin(&self, pin: &str) -> bool {
+        self.inputs.iter().any(|input| input == pin) || self.outputs.iter().any(|output| output.pin == pin)
+    }
 }
 
 pub fn cell_logic(library: &WrittenLibrary, cell: &str) -> Result<CellLogic> {
@@ -530,21 +542,33 @@ fn logic_of_group(group: &Group) -> Result<CellLogic> {
             other => bail!("line {}: pin {pin_name} has direction {other}, which the check does not take", pin.line),
         }
     }
-    let [(output, pin)] = outputs.as_slice() else {
-        bail!("{} output pins, and the check takes cells with one", outputs.len());
-    };
-    let function = Expression::parse(pin.text("function")?).with_context(|| format!("line {}: pin {output}", pin.line))?;
-    for used in function.pins() {
-        if !inputs.contains(&used) {
-            bail!("line {}: the function of {output} names {used}, which is not an input pin", pin.line);
-        }
+    if outputs.is_empty() {
+        bail!("no output pin");
     }
-    Ok(CellLogic { name, inputs, output: output.clone(), function })
+    let mut logic = Vec::new();
+    for (output, pin) in outputs {
+        let function = Expression::parse(pin.text("function")?).with_context(|| format!("line {}: pin {output}", pin.line))?;
+        for used in function.pins() {
+            if !inputs.contains(&used) {
+                bail!("line {}: the function of {output} names {used}, which is not an input pin", pin.line);
+            }
+        }
+        logic.push(OutputLogic { pin: output, function });
+    }
+    Ok(CellLogic { name, inputs, outputs: logic })
 }
 
 // ----------------------------------------------------------------------------
 // Bound design
 // ----------------------------------------------------------------------------
+
+/// An output pin of an instance on its net.
+#[derive(Debug, Clone, PartialEq)]
+pub struct GateOutput {
+    pub pin: String,
+    pub net: usize,
+    function: Expression,
+}
 
 /// One instance bound to its cell, with its pins on net indices.
 #[derive(Debug, Clone, PartialEq)]
@@ -552,14 +576,12 @@ pub struct Gate {
     pub instance: String,
     pub cell: String,
     pub inputs: Vec<(String, usize)>,
-    pub output_pin: String,
-    pub output: usize,
-    function: Expression,
+    pub outputs: Vec<GateOutput>,
 }
 
 impl Gate {
-    pub fn evaluate(&self, levels: &[bool]) -> bool {
-        self.function.evaluate(&|pin: &str| {
+    pub fn evaluate(&self, output: &GateOutput, levels: &[bool]) -> bool {
+        output.function.evaluate(&|pin: &str| {
             let (_, net) = self.inputs.iter().find(|(name, _)| name == pin).expect("function pins are input pins");
             levels[*net]
         })
@@ -600,7 +622,7 @@ impl Design {
                 .ok_or_else(|| anyhow!("line {}: instance {} is of cell {}, which the written library does not hold", instance.line, instance.name, instance.cell))?;
             let mut connected = Vec::new();
             for (pin, net) in &instance.pins {
-                if *pin != cell.output && !cell.inputs.contains(pin) {
+                if !cell.has_pin(pin) {
                     bail!("line {}: instance {} connects pin {pin}, which {} does not have", instance.line, instance.name, cell.name);
                 }
                 connected.push((pin.clone(), index_of(net, &mut nets)));
@@ -613,14 +635,12 @@ impl Design {
                     .ok_or_else(|| anyhow!("line {}: pin {pin} of instance {} is not connected", instance.line, instance.name))
             };
             let gate_inputs = cell.inputs.iter().map(|pin| Ok((pin.clone(), net_of(pin)?))).collect::<Result<Vec<_>>>()?;
-            gates.push(Gate {
-                instance: instance.name.clone(),
-                cell: cell.name.clone(),
-                inputs: gate_inputs,
-                output_pin: cell.output.clone(),
-                output: net_of(&cell.output)?,
-                function: cell.function.clone(),
-            });
+            let gate_outputs = cell
+                .outputs
+                .iter()
+                .map(|output| Ok(GateOutput { pin: output.pin.clone(), net: net_of(&output.pin)?, function: output.function.clone() }))
+                .collect::<Result<Vec<_>>>()?;
+            gates.push(Gate { instance: instance.name.clone(), cell: cell.name.clone(), inputs: gate_inputs, outputs: gate_outputs });
         }
 
         // one driver per net
@@ -629,10 +649,12 @@ impl Design {
             driver[input] = Some(format!("input port {}", nets[input]));
         }
         for gate in &gates {
-            if let Some(other) = &driver[gate.output] {
-                bail!("net {} is driven by instance {} and by {other}", nets[gate.output], gate.instance);
+            for output in &gate.outputs {
+                if let Some(other) = &driver[output.net] {
+                    bail!("net {} is driven by instance {} and by {other}", nets[output.net], gate.instance);
+                }
+                driver[output.net] = Some(format!("instance {}", gate.instance));
             }
-            driver[gate.output] = Some(format!("instance {}", gate.instance));
         }
         for gate in &gates {
             for (pin, net) in &gate.inputs {
@@ -661,17 +683,25 @@ impl Design {
             levels[*net] = *level;
         }
         for gate in &self.gates {
-            levels[gate.output] = gate.evaluate(&levels);
+            for output in &gate.outputs {
+                levels[output.net] = gate.evaluate(output, &levels);
+            }
         }
         levels
+    }
+
+    /// Every net that a gate drives, with its gate, in the gate order and then the
+    /// order of the cell's output pins.
+    pub fn driven(&self) -> Vec<(&Gate, &GateOutput)> {
+        self.gates.iter().flat_map(|gate| gate.outputs.iter().map(move |output| (gate, output))).collect()
     }
 }
 
 /// Gates sorted so that every gate comes after the drivers of its inputs.
 fn levelized(gates: Vec<Gate>, nets: &[String]) -> Result<Vec<Gate>> {
     let mut ready = vec![true; nets.len()];
-    for gate in &gates {
-        ready[gate.output] = false;
+    for output in gates.iter().flat_map(|gate| &gate.outputs) {
+        ready[output.net] = false;
     }
     let mut pending = gates;
     let mut sorted = Vec::new();
@@ -681,8 +711,8 @@ fn levelized(gates: Vec<Gate>, nets: &[String]) -> Result<Vec<Gate>> {
             let names: Vec<&str> = later.iter().map(|gate| gate.instance.as_str()).collect();
             bail!("combinational loop through instances {}", names.join(", "));
         }
-        for gate in &now {
-            ready[gate.output] = true;
+        for output in now.iter().flat_map(|gate| &gate.outputs) {
+            ready[output.net] = true;
         }
         sorted.extend(now);
         pending = later;
@@ -721,8 +751,7 @@ endmodule
         let cell = |name: &str, inputs: &[&str], function: &str| CellLogic {
             name: name.to_string(),
             inputs: inputs.iter().map(|pin| pin.to_string()).collect(),
-            output: "Y".to_string(),
-            function: Expression::parse(function).unwrap(),
+            outputs: vec![OutputLogic { pin: "Y".to_string(), function: Expression::parse(function).unwrap() }],
         };
         vec![
             cell("sky130_fd_sc_hd__xnor2_1", &["A", "B"], "(!A&!B) | (A&B)"),
@@ -805,6 +834,104 @@ endmodule
             let error = Design::bind(&netlist, &cells()).unwrap_err().to_string();
             assert!(error.contains(says), "{says}: {error}");
         }
+    }
+
+    const ADDER: &str = r#"module adder(a, b, c, s, y);
+  input [1:0] a;
+  input [1:0] b;
+  input c;
+  output [1:0] s;
+  output y;
+  wire _0_;
+  wire _1_;
+  sky130_fd_sc_hd__fa_1 _2_ (
+    .A(a[0]),
+    .B(b[0]),
+    .CIN(c),
+    .COUT(_0_),
+    .SUM(s[0])
+  );
+  sky130_fd_sc_hd__fa_1 _3_ (
+    .A(a[1]),
+    .B(b[1]),
+    .CIN(_0_),
+    .COUT(_1_),
+    .SUM(s[1])
+  );
+  sky130_fd_sc_hd__nand2_1 _4_ (
+    .A(_1_),
+    .B(c),
+    .Y(y)
+  );
+endmodule
+"#;
+
+    const FA_1: &str = r#"library (test) {
+    cell ("sky130_fd_sc_hd__fa_1") {
+        pin ("A") { direction : input; }
+        pin ("B") { direction : input; }
+        pin ("CIN") { direction : input; }
+        pin ("COUT") { direction : output; function : "(A&B) | (A&CIN) | (B&CIN)"; }
+        pin ("SUM") { direction : output; function : "(!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)"; }
+    }
+}
+"#;
+
+    fn adder_cells() -> Vec<CellLogic> {
+        let library = crate::kit::liberty_reader::parse_liberty(FA_1).unwrap();
+        let mut cells = vec![logic_of_group(library.groups("cell").next().unwrap()).unwrap()];
+        cells.extend(self::cells());
+        cells
+    }
+
+    #[test]
+    fn two_output_cell_reads_and_adds() {
+        let cells = adder_cells();
+        let outputs: Vec<&str> = cells[0].outputs.iter().map(|output| output.pin.as_str()).collect();
+        assert_eq!(outputs, ["COUT", "SUM"]);
+
+        // gates listed from the last, so the carry chain must sort them
+        let mut netlist = read_netlist(ADDER).unwrap();
+        netlist.instances.reverse();
+        let design = Design::bind(&netlist, &cells).unwrap();
+        assert_eq!(design.gates.iter().map(|g| g.instance.as_str()).collect::<Vec<_>>(), ["_2_", "_3_", "_4_"]);
+        let driven: Vec<String> = design.driven().iter().map(|(gate, output)| format!("{}/{}", gate.instance, output.pin)).collect();
+        assert_eq!(driven, ["_2_/COUT", "_2_/SUM", "_3_/COUT", "_3_/SUM", "_4_/Y"]);
+
+        let net = |name: &str| design.nets.iter().position(|n| n == name).unwrap();
+        for value in 0..32u32 {
+            let bits: Vec<bool> = (0..5).map(|bit| value >> bit & 1 == 1).collect();
+            let levels = design.settle(&bits);
+            let (a, b, c) = (value & 3, value >> 2 & 3, value >> 4 & 1);
+            let total = a + b + c;
+            assert_eq!(levels[net("s[0]")], total & 1 == 1, "{value}");
+            assert_eq!(levels[net("s[1]")], total & 2 == 2, "{value}");
+            assert_eq!(levels[net("_1_")], total & 4 == 4, "{value}");
+            assert_eq!(levels[net("y")], !(total & 4 == 4 && c == 1), "{value}");
+        }
+    }
+
+    #[test]
+    fn two_output_cells_that_do_not_bind_fail() {
+        let cases = [
+            (ADDER.replace("    .SUM(s[1])\n", "").replace(".COUT(_1_),", ".COUT(_1_)"), "pin SUM of instance _3_ is not connected"),
+            (ADDER.replace(".SUM(s[1])", ".SUM(_1_)"), "_1_ is driven by instance _3_ and by instance _3_"),
+            (ADDER.replace(".SUM(s[0])", ".SUM(s[1])"), "s[1] is driven by instance _3_ and by instance _2_"),
+            (ADDER.replace(".CIN(c),", ".CIN(_1_),"), "loop through instances _2_, _3_"),
+        ];
+        for (text, says) in cases {
+            let netlist = read_netlist(&text).unwrap_or_else(|error| panic!("{says}: {error}"));
+            let error = Design::bind(&netlist, &adder_cells()).unwrap_err().to_string();
+            assert!(error.contains(says), "{says}: {error}");
+        }
+        let library = crate::kit::liberty_reader::parse_liberty(&FA_1.replace("function : \"(A&B) | (A&CIN) | (B&CIN)\";", "")).unwrap();
+        assert!(logic_of_group(library.groups("cell").next().unwrap()).is_err());
+        let library = crate::kit::liberty_reader::parse_liberty(&FA_1.replace("(A&B) | (A&CIN)", "(A&D) | (A&CIN)")).unwrap();
+        assert!(logic_of_group(library.groups("cell").next().unwrap()).unwrap_err().to_string().contains("names D"));
+        let no_output = FA_1.replace("direction : output; function : \"(A&B) | (A&CIN) | (B&CIN)\";", "direction : input;");
+        let no_output = no_output.replace("direction : output; function : \"(!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)\";", "direction : input;");
+        let library = crate::kit::liberty_reader::parse_liberty(&no_output).unwrap();
+        assert!(logic_of_group(library.groups("cell").next().unwrap()).unwrap_err().to_string().contains("no output pin"));
     }
 
     #[test]

@@ -12,6 +12,7 @@ use std::time::{Duration, Instant};
 
 pub const SCRIPT: &str = include_str!("../../synth/map.ys");
 pub const DESIGN: &str = include_str!("../../tests/cases/power_demo.v");
+pub const ADDER_MAP: &str = include_str!("../../synth/fa_1_map.v");
 
 // Without these four, abc cannot map the demo on the written library
 pub const MAPPING_CELLS: [&str; 4] = ["inv_1", "buf_1", "nand2_1", "nor2_1"];
@@ -19,11 +20,12 @@ pub const MAPPING_CELLS: [&str; 4] = ["inv_1", "buf_1", "nand2_1", "nor2_1"];
 pub const TOP: &str = "power_demo";
 
 // files of the mapping folder
-const DESIGN_FILE:  &str = "power_demo.v";
-const NETLIST_FILE: &str = "power_demo_mapped.v";
-const SCRIPT_FILE:  &str = "map.ys";
-const LOG_FILE:     &str = "yosys.log";
-const REPORT_FILE:  &str = "mapping.md";
+const DESIGN_FILE:    &str = "power_demo.v";
+const NETLIST_FILE:   &str = "power_demo_mapped.v";
+const SCRIPT_FILE:    &str = "map.ys";
+const ADDER_MAP_FILE: &str = "fa_1_map.v";
+const LOG_FILE:       &str = "yosys.log";
+const REPORT_FILE:    &str = "mapping.md";
 
 // outcomes of `sat -prove` in the log
 const PROOF_PASSED:  &str = "SAT proof finished - no model found: SUCCESS!";
@@ -32,6 +34,83 @@ const PROOF_TIMEOUT: &str = "Interrupted SAT solver: TIMEOUT!";
 
 // a hung abc would otherwise hold CI until its own timeout
 const YOSYS_LIMIT: Duration = Duration::from_secs(600);
+
+// ----------------------------------------------------------------------------
+// Parts of the demo mapped by techmap files
+// ----------------------------------------------------------------------------
+
+/// A part of the demo that stands behind a define and maps onto a target cell of its
+/// own through a techmap file, one instance per bit.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Part {
+    pub name:      &'static str,
+    pub module:    &'static str,
+    pub define:    &'static str,
+    pub cell:      &'static str,
+    pub instances: usize,
+}
+
+#[rustfmt::skip]
+pub const PARTS: [Part; 1] = [
+    Part { name: "adder", module: "power_demo_adder", define: "DEMO_ADDER", cell: "fa_1", instances: 2 },
+];
+
+/// Why a part was left out of the mapped demo.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum DropReason {
+    NoCell,
+    NoPower,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Dropped {
+    pub part:   Part,
+    pub reason: DropReason,
+}
+
+impl Dropped {
+    pub fn reason_text(&self) -> String {
+        let cell = format!("{CELL_PREFIX}{}", self.part.cell);
+        match self.reason {
+            DropReason::NoCell => format!("the library does not hold {cell}"),
+            DropReason::NoPower => format!("the library holds no internal power for {cell}, so report_power would miss it"),
+        }
+    }
+
+    pub fn describe(&self) -> String {
+        format!("the {} part (module {}) was dropped, because {}", self.part.name, self.part.module, self.reason_text())
+    }
+}
+
+/// The parts whose target cell `cells` lacks or `powerless` names, in the order of PARTS.
+pub fn dropped_parts(cells: &[String], powerless: &[String]) -> Vec<Dropped> {
+    PARTS
+        .iter()
+        .filter_map(|part| {
+            let cell = format!("{CELL_PREFIX}{}", part.cell);
+            let reason = if !cells.contains(&cell) {
+                DropReason::NoCell
+            } else if powerless.contains(&cell) {
+                DropReason::NoPower
+            } else {
+                return None;
+            };
+            Some(Dropped { part: *part, reason })
+        })
+        .collect()
+}
+
+/// Every part that was kept must map onto exactly its own count of target cells.
+pub fn check_parts(statistics: &Statistics, dropped: &[Dropped]) -> Result<()> {
+    for part in PARTS.iter().filter(|part| !dropped.iter().any(|d| d.part == **part)) {
+        let cell = format!("{CELL_PREFIX}{}", part.cell);
+        let count = statistics.used.iter().find(|used| used.cell == cell).map_or(0, |used| used.count);
+        if count != part.instances {
+            bail!("the {} part maps onto {count} {cell}, and its techmap file gives {}", part.name, part.instances);
+        }
+    }
+    Ok(())
+}
 
 // ----------------------------------------------------------------------------
 // Results
@@ -56,6 +135,7 @@ pub struct Statistics {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Mapping {
     pub statistics: Statistics,
+    pub dropped:    Vec<Dropped>,
     pub netlist:    PathBuf,
     pub report:     PathBuf,
 }
@@ -293,6 +373,7 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
     let powerless = cells_without_power(&written);
     let unused: Vec<String> =
         powerless.iter().filter(|c| !MAPPING_CELLS.iter().any(|m| c.ends_with(&format!("__{m}")))).cloned().collect();
+    let dropped = dropped_parts(&all_cells, &powerless);
     let cells: Vec<String> = all_cells.into_iter().filter(|c| !unused.contains(c)).collect();
 
     let corner = written.header.operating_conditions.name.clone();
@@ -314,9 +395,15 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
         bail!("library path {path_text} holds a quote or a line break, which a Yosys script cannot take");
     }
     let dont_use: Vec<String> = unused.iter().map(|cell| format!("-dont_use {cell}")).collect();
-    let script = SCRIPT.replace("{{liberty}}", path_text).replace("{{dont_use}}", &dont_use.join(" "));
+    let defines: Vec<String> =
+        PARTS.iter().filter(|part| !dropped.iter().any(|d| d.part == **part)).map(|part| format!("-D{}", part.define)).collect();
+    let script = SCRIPT
+        .replace("{{liberty}}", path_text)
+        .replace("{{defines}}", &defines.join(" "))
+        .replace("{{dont_use}}", &dont_use.join(" "));
     std::fs::write(folder.join(SCRIPT_FILE), script).context("cannot write the Yosys script")?;
     std::fs::write(folder.join(DESIGN_FILE), DESIGN).context("cannot write the demo design")?;
+    std::fs::write(folder.join(ADDER_MAP_FILE), ADDER_MAP).context("cannot write the full adder techmap file")?;
 
     // a program path is taken from here, not from the mapping folder
     let program = if yosys.contains('/') {
@@ -333,13 +420,14 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
         let cell = &used.cell;
         bail!("the mapped demo uses {cell}, whose internal power the written library leaves out, so report_power would miss it");
     }
+    check_parts(&statistics, &dropped).with_context(|| format!("Yosys log {}", log_path.display()))?;
     let netlist = folder.join(NETLIST_FILE);
     let netlist_text =
         std::fs::read_to_string(&netlist).with_context(|| format!("{yosys} wrote no mapped netlist {}", netlist.display()))?;
     check_netlist(&netlist_text).with_context(|| format!("netlist {}", netlist.display()))?;
 
     let report = folder.join(REPORT_FILE);
-    let mut text = report_text(&corner, library, &netlist, &statistics, &log, command);
+    let mut text = report_text(&corner, library, &netlist, &statistics, &dropped, &log, command);
     if !unused.is_empty() {
         text += &format!(
             "\nThe written library holds no internal power for {}, so abc was told not to use them and report_power counts the energy of every mapped cell.\n",
@@ -347,21 +435,22 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
         );
     }
     std::fs::write(&report, text).with_context(|| format!("cannot write {}", report.display()))?;
-    Ok(Mapping { statistics, netlist, report })
+    Ok(Mapping { statistics, dropped, netlist, report })
 }
 
 // ----------------------------------------------------------------------------
 // Report
 // ----------------------------------------------------------------------------
 
-pub fn report_text(corner: &str, library: &Path, netlist: &Path, statistics: &Statistics, log: &str, command: &str) -> String {
+pub fn report_text(corner: &str, library: &Path, netlist: &Path, statistics: &Statistics, dropped: &[Dropped], log: &str, command: &str) -> String {
     let version = log.lines().rev().find(|line| line.starts_with("Yosys ")).unwrap_or("Yosys");
     let mut text = format!("# Ebbwatt mapping of {TOP}, {corner}\n\n");
     text += &format!("Generated by `{command}`. Every figure below comes from that run.\n\n");
     text += "## 1 Flow\n\n";
     text += &format!(
         "{version} ran synth/map.ys on tests/cases/power_demo.v and the library {}. \
-         The design was mapped with `abc -liberty` and the mapped netlist {} was proved equal to the RTL \
+         `extract_fa -fa` and synth/fa_1_map.v map every full adder onto fa_1, and `abc -liberty` maps the rest. \
+         The mapped netlist {} was proved equal to the RTL of the parts kept (Section 3) \
          with a SAT miter (`miter -equiv -flatten`, `sat -verify -prove trigger 0`). \
          The log holds no warning and no error.\n\n",
         library.display(),
@@ -385,6 +474,17 @@ pub fn report_text(corner: &str, library: &Path, netlist: &Path, statistics: &St
         text += &format!("| {} | {} | {:.3} |\n", used.cell, used.count, used.area);
     }
     text += &format!("| Total | {} | {:.3} |\n", statistics.cells, statistics.area);
+
+    text += "\n## 3 Parts\n\nThe parts that techmap files map onto target cells of their own are listed in the following table. \
+             A part whose target cell the library lacks, or holds without internal power, is dropped from the demo before synthesis.\n\n";
+    text += "| Part | Module | Target cell | Result |\n|------|--------|-------------|--------|\n";
+    for part in &PARTS {
+        let result = match dropped.iter().find(|d| d.part == *part) {
+            Some(dropped) => format!("dropped, because {}", dropped.reason_text()),
+            None => format!("mapped onto {} {CELL_PREFIX}{}", part.instances, part.cell),
+        };
+        text += &format!("| {} | {} | {CELL_PREFIX}{} | {result} |\n", part.name, part.module, part.cell);
+    }
     text
 }
 
@@ -547,5 +647,66 @@ mod tests {
         assert!(SCRIPT.matches("\"{{liberty}}\"").count() >= 3);
         assert!(SCRIPT.contains(DESIGN_FILE) && SCRIPT.contains(NETLIST_FILE));
         assert!(DESIGN.contains(&format!("module {TOP}")));
+    }
+
+    #[test]
+    fn synthesis_and_proof_read_the_same_parts() {
+        assert_eq!(SCRIPT.matches(&format!("read_verilog {{{{defines}}}} {DESIGN_FILE}")).count(), 2);
+        assert!(SCRIPT.contains(&format!("techmap -map {ADDER_MAP_FILE}")));
+        assert!(ADDER_MAP.contains("sky130_fd_sc_hd__fa_1") && ADDER_MAP.contains("techmap_celltype = \"$fa\""));
+        for part in PARTS {
+            assert!(DESIGN.contains(&format!("`ifdef {}", part.define)), "{}", part.define);
+            assert!(DESIGN.contains(&format!("module {} (", part.module)), "{}", part.module);
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Parts
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn adder_dropped_without_fa_1_or_its_power() {
+        let with_fa_1 = names(&["inv_1", "buf_1", "nand2_1", "nor2_1", "fa_1"]);
+        assert!(dropped_parts(&with_fa_1, &[]).is_empty());
+        assert!(dropped_parts(&with_fa_1, &names(&["xnor2_1", "buf_1"])).is_empty());
+
+        let without = dropped_parts(&names(&["inv_1", "buf_1", "nand2_1", "nor2_1"]), &[]);
+        assert_eq!(without.len(), 1);
+        assert_eq!(without[0].reason, DropReason::NoCell);
+        assert!(without[0].describe().contains("adder part (module power_demo_adder)"), "{}", without[0].describe());
+        assert!(without[0].describe().contains("does not hold sky130_fd_sc_hd__fa_1"), "{}", without[0].describe());
+
+        let powerless = dropped_parts(&with_fa_1, &names(&["xnor2_1", "fa_1"]));
+        assert_eq!(powerless.len(), 1);
+        assert_eq!(powerless[0].reason, DropReason::NoPower);
+        assert!(powerless[0].describe().contains("no internal power for sky130_fd_sc_hd__fa_1"), "{}", powerless[0].describe());
+    }
+
+    fn used(rows: &[(&str, usize)]) -> Statistics {
+        let used: Vec<CellUse> = rows.iter().map(|(cell, count)| CellUse { cell: format!("{CELL_PREFIX}{cell}"), count: *count, area: 1.0 }).collect();
+        Statistics { cells: used.iter().map(|u| u.count).sum(), area: used.len() as f64, used }
+    }
+
+    #[test]
+    fn kept_adder_maps_onto_one_fa_1_per_bit() {
+        assert_eq!(PARTS[0].instances, 2);
+        assert!(check_parts(&used(&[("inv_1", 1), ("fa_1", 2)]), &[]).is_ok());
+        assert!(check_parts(&used(&[("fa_1", 2), ("inv_1", 1)]), &[]).is_ok());
+        for rows in [vec![("inv_1", 1), ("fa_1", 1)], vec![("inv_1", 1), ("fa_1", 3)], vec![("inv_1", 1)]] {
+            let error = check_parts(&used(&rows), &[]).unwrap_err().to_string();
+            assert!(error.contains("adder part maps onto") && error.contains("gives 2"), "{error}");
+        }
+        let dropped = dropped_parts(&names(&["inv_1"]), &[]);
+        assert!(check_parts(&used(&[("inv_1", 1)]), &dropped).is_ok());
+    }
+
+    #[test]
+    fn report_names_the_dropped_part() {
+        let statistics = used(&[("inv_1", 1)]);
+        let dropped = dropped_parts(&names(&["inv_1", "fa_1"]), &names(&["fa_1"]));
+        let text = report_text("tt", Path::new("a.lib"), Path::new("n.v"), &statistics, &dropped, "", "ebbwatt map");
+        assert!(text.contains("| adder | power_demo_adder | sky130_fd_sc_hd__fa_1 | dropped, because the library holds no internal power"), "{text}");
+        let text = report_text("tt", Path::new("a.lib"), Path::new("n.v"), &used(&[("fa_1", 2)]), &[], "", "ebbwatt map");
+        assert!(text.contains("| adder | power_demo_adder | sky130_fd_sc_hd__fa_1 | mapped onto 2 sky130_fd_sc_hd__fa_1 |"), "{text}");
     }
 }

@@ -165,6 +165,26 @@ impl Activity {
     }
 }
 
+/// One input toggle that switches every output of an instance with several outputs.
+#[derive(Debug, Clone, PartialEq)]
+pub struct JointToggle {
+    pub step: usize,
+    pub gate: usize,
+}
+
+/// The joint toggles of the sequence, in step order and then gate order.
+pub fn joint_toggles(design: &Design, activity: &Activity) -> Vec<JointToggle> {
+    let mut found = Vec::new();
+    for step in 0..activity.after.len() {
+        for (gate, instance) in design.gates.iter().enumerate() {
+            if instance.outputs.len() > 1 && instance.outputs.iter().all(|output| activity.output_toggled(step, output.net)) {
+                found.push(JointToggle { step, gate });
+            }
+        }
+    }
+    found
+}
+
 pub fn simulate(design: &Design, stimulus: &Stimulus) -> Activity {
     let mut inputs = vec![false; design.inputs.len()];
     let initial = design.settle(&inputs);
@@ -502,10 +522,10 @@ pub struct DeckSpec<'a> {
     pub step: f64,
 }
 
-/// Vectors that the deck writes: the levels of the nets that gates drive, then the
-/// supply current of every gate, in the design's gate order.
+/// Vectors that the deck writes: the levels of the nets that gates drive, in the order
+/// of `Design::driven`, then the supply current of every gate, in the design's gate order.
 pub fn waveform_vectors(design: &Design) -> Vec<String> {
-    let mut vectors: Vec<String> = design.gates.iter().map(|gate| format!("v({})", net_node(&design.nets[gate.output]))).collect();
+    let mut vectors: Vec<String> = design.driven().iter().map(|(_, output)| format!("v({})", net_node(&design.nets[output.net]))).collect();
     vectors.extend(design.gates.iter().map(|gate| format!("i({})", supply_source(&gate.instance))));
     vectors
 }
@@ -586,19 +606,18 @@ pub fn deck_text(spec: &DeckSpec, design: &Design, subcircuits: &[Subcircuit], s
             let node = match port.as_str() {
                 "VPWR" | "VPB" => supply.clone(),
                 "VGND" | "VNB" => "0".to_string(),
-                pin if pin == gate.output_pin => net_node(&design.nets[gate.output]),
                 pin => {
-                    let (_, net) = gate
-                        .inputs
-                        .iter()
-                        .find(|(name, _)| name == pin)
+                    let output = gate.outputs.iter().find(|output| output.pin == pin).map(|output| output.net);
+                    let input = gate.inputs.iter().find(|(name, _)| name == pin).map(|(_, net)| *net);
+                    let net = output
+                        .or(input)
                         .ok_or_else(|| anyhow!("port {pin} of the kit's {} is not a pin of the written library's cell", gate.cell))?;
-                    net_node(&design.nets[*net])
+                    net_node(&design.nets[net])
                 }
             };
             nodes.push(node);
         }
-        let pins = gate.inputs.iter().map(|(pin, _)| pin).chain([&gate.output_pin]);
+        let pins = gate.inputs.iter().map(|(pin, _)| pin).chain(gate.outputs.iter().map(|output| &output.pin));
         for pin in pins {
             if !subcircuit.ports.contains(pin) {
                 bail!("pin {pin} of {} is not a port of the kit's subcircuit", gate.cell);
@@ -762,8 +781,8 @@ impl Measured {
 pub fn check_levels(design: &Design, stimulus: &Stimulus, activity: &Activity, waves: &Waveforms, levels: &Levels) -> Result<()> {
     let vdd = levels.vdd;
     let mut problems = Vec::new();
-    for (column, gate) in design.gates.iter().enumerate() {
-        let net = gate.output;
+    for (column, (_, output)) in design.driven().iter().enumerate() {
+        let net = output.net;
         let values = &waves.columns[column];
         let mut checks = vec![(0.0, activity.initial[net])];
         checks.extend((0..stimulus.steps()).map(|step| (stimulus.window(step).1, activity.after[step][net])));
@@ -792,7 +811,7 @@ pub fn check_levels(design: &Design, stimulus: &Stimulus, activity: &Activity, w
 /// of each state that the sequence visits times the time the state holds. A state
 /// starts at the 50% crossing of the ramp that makes it.
 pub fn measure(design: &Design, stimulus: &Stimulus, activity: &Activity, waves: &Waveforms, states: &[Vec<f64>], vdd: f64) -> Measured {
-    let first_current = design.gates.len();
+    let first_current = design.driven().len();
     let instances = design
         .gates
         .iter()
@@ -803,7 +822,7 @@ pub fn measure(design: &Design, stimulus: &Stimulus, activity: &Activity, waves:
             let mut energy = InstanceEnergy {
                 instance: gate.instance.clone(),
                 cell: gate.cell.clone(),
-                output_toggles: activity.toggles[gate.output],
+                output_toggles: gate.outputs.iter().map(|output| activity.toggles[output.net]).sum(),
                 toggling: 0.0,
                 quiet: 0.0,
                 leakage: 0.0,
@@ -814,7 +833,7 @@ pub fn measure(design: &Design, stimulus: &Stimulus, activity: &Activity, waves:
                 let drawn = -vdd * integral(&waves.time, current, start, end);
                 let leakage = vdd * (states[step][index] * (crossing - start) + states[step + 1][index] * (end - crossing));
                 energy.leakage += leakage;
-                if activity.output_toggled(step, gate.output) {
+                if gate.outputs.iter().any(|output| activity.output_toggled(step, output.net)) {
                     energy.toggling += drawn - leakage;
                 } else {
                     energy.quiet += drawn - leakage;
@@ -960,9 +979,9 @@ pub fn check(request: &Request, command: &str) -> Result<Outcome> {
         output_load: OUTPUT_LOAD / cap_scale,
         input_activity: 1.0,
         nets: design
-            .gates
+            .driven()
             .iter()
-            .map(|gate| (format!("{}/{}", gate.instance, gate.output_pin), activity.per_period(gate.output, &stimulus), activity.duty[gate.output]))
+            .map(|(gate, output)| (format!("{}/{}", gate.instance, output.pin), activity.per_period(output.net, &stimulus), activity.duty[output.net]))
             .collect(),
     };
     std::fs::write(folder.join(SCRIPT_FILE), SCRIPT).context("cannot write the OpenSTA script")?;
@@ -1009,7 +1028,7 @@ pub fn check(request: &Request, command: &str) -> Result<Outcome> {
     let comparison = Comparison { sta: sta.total, spice_dynamic: measured.dynamic() / run_time, spice_leakage: measured.leakage() / run_time };
     let verdict = comparison.verdict().map_err(|error| error.to_string());
     let report = folder.join(REPORT_FILE);
-    let facts = ReportFacts { corner: &corner, request, design: &design, stimulus: &stimulus, spec: &spec, sta: &sta, measured: &measured, comparison: &comparison, seconds };
+    let facts = ReportFacts { corner: &corner, request, design: &design, stimulus: &stimulus, activity: &activity, spec: &spec, sta: &sta, measured: &measured, comparison: &comparison, seconds };
     std::fs::write(&report, report_text(&facts, command)).with_context(|| format!("cannot write {}", report.display()))?;
     Ok(Outcome { comparison, report, verdict })
 }
@@ -1023,6 +1042,7 @@ struct ReportFacts<'a> {
     request: &'a Request,
     design: &'a Design,
     stimulus: &'a Stimulus,
+    activity: &'a Activity,
     spec: &'a DeckSpec<'a>,
     sta: &'a StaReport,
     measured: &'a Measured,
@@ -1036,6 +1056,38 @@ fn verdict_word(passes: bool) -> &'static str {
     } else {
         "miss"
     }
+}
+
+/// Input toggles that switch every output of an instance with several outputs.
+fn joint_section(facts: &ReportFacts) -> String {
+    let design = facts.design;
+    if design.gates.iter().all(|gate| gate.outputs.len() < 2) {
+        return String::new();
+    }
+    let joint = joint_toggles(design, facts.activity);
+    let mut text = String::from("\n## 4 Toggles of Several Outputs\n\n");
+    text += &format!(
+        "The sequence holds {} input toggles that switch every output of an instance with several outputs, \
+         listed in the following table. The library writes half of such a toggle's energy in the group of each output. \
+         The level check held both outputs at their old levels at the end of the step before and at their new levels \
+         at the end of the step, in ngspice's waveforms as in the logic.\n\n",
+        joint.len()
+    );
+    text += "| Step | Time (ns) | Input | Instance | Cell | Outputs |\n|------|-----------|-------|----------|------|---------|\n";
+    for toggle in &joint {
+        let gate = &design.gates[toggle.gate];
+        let input = design.nets[design.inputs[facts.stimulus.order[toggle.step]]].as_str();
+        let outputs: Vec<String> = gate.outputs.iter().map(|output| format!("{} ({})", output.pin, design.nets[output.net])).collect();
+        text += &format!(
+            "| {} | {:.3} | {input} | {} | {} | {} |\n",
+            toggle.step,
+            facts.stimulus.crossing(toggle.step) * 1e9,
+            gate.instance,
+            gate.cell,
+            outputs.join(", ")
+        );
+    }
+    text
 }
 
 fn report_text(facts: &ReportFacts, command: &str) -> String {
@@ -1109,7 +1161,7 @@ fn report_text(facts: &ReportFacts, command: &str) -> String {
 
     text += "## 3 Instances\n\n";
     text += "The powers of each instance are listed in the following table. ngspice's dynamic energy of an instance \
-             is split into the steps in which its output toggles and those in which it does not. \
+             is split into the steps in which an output of it toggles and those in which none does. \
              No internal_power group of the written library describes the second part, which holds the input toggles \
              that leave the output as it is and the charge that the next cells' inputs couple back into the instance's output.\n\n";
     text += "| Instance | Cell | Output toggles | report_power (W) | ngspice, output toggles (W) | ngspice, output quiet (W) |\n";
@@ -1140,13 +1192,14 @@ fn report_text(facts: &ReportFacts, command: &str) -> String {
         100.0 * (comparison.sta.dynamic() * run_time - toggling) / toggling,
         100.0 * quiet / (toggling + quiet)
     );
+    text += &joint_section(facts);
     text
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::verification::gate_netlist::{read_netlist, CellLogic, Expression};
+    use crate::verification::gate_netlist::{read_netlist, CellLogic, Expression, OutputLogic};
 
     const CAPTURED: &str = include_str!("../../tests/fixtures/report_power_demo.txt");
 
@@ -1232,16 +1285,16 @@ mod tests {
         let text = "module chain(a, b, y);\n  input a;\n  input b;\n  output y;\n  wire _0_;\n\
                     sky130_fd_sc_hd__inv_1 _1_ (\n    .A(a),\n    .Y(_0_)\n  );\n\
                     sky130_fd_sc_hd__nand2_1 _2_ (\n    .A(_0_),\n    .B(b),\n    .Y(y)\n  );\nendmodule\n";
-        let cells = vec![
-            CellLogic { name: "sky130_fd_sc_hd__inv_1".into(), inputs: vec!["A".into()], output: "Y".into(), function: Expression::parse("(!A)").unwrap() },
-            CellLogic {
-                name: "sky130_fd_sc_hd__nand2_1".into(),
-                inputs: vec!["A".into(), "B".into()],
-                output: "Y".into(),
-                function: Expression::parse("(!A) | (!B)").unwrap(),
-            },
-        ];
+        let cells = vec![cell("sky130_fd_sc_hd__inv_1", &["A"], &[("Y", "(!A)")]), cell("sky130_fd_sc_hd__nand2_1", &["A", "B"], &[("Y", "(!A) | (!B)")])];
         Design::bind(&read_netlist(text).unwrap(), &cells).unwrap()
+    }
+
+    fn cell(name: &str, inputs: &[&str], outputs: &[(&str, &str)]) -> CellLogic {
+        CellLogic {
+            name: name.into(),
+            inputs: inputs.iter().map(|pin| pin.to_string()).collect(),
+            outputs: outputs.iter().map(|(pin, function)| OutputLogic { pin: pin.to_string(), function: Expression::parse(function).unwrap() }).collect(),
+        }
     }
 
     fn stimulus(inputs: usize, rounds: usize) -> Stimulus {
@@ -1295,7 +1348,7 @@ mod tests {
 
         // the inverter output follows a; y toggles whenever a toggles with b high or b
         // toggles with a low, which each pair of rounds holds once per input
-        let inverter = design.gates.iter().find(|g| g.instance == "_1_").unwrap().output;
+        let inverter = design.gates.iter().find(|g| g.instance == "_1_").unwrap().outputs[0].net;
         assert_eq!(activity.toggles[inverter], 4);
         let sta = StaSetup {
             liberty: "lib".into(),
@@ -1305,7 +1358,7 @@ mod tests {
             input_slew: 0.1,
             output_load: 0.005,
             input_activity: 1.0,
-            nets: design.gates.iter().map(|g| (format!("{}/Y", g.instance), activity.per_period(g.output, &stimulus), activity.duty[g.output])).collect(),
+            nets: design.driven().iter().map(|(g, o)| (format!("{}/{}", g.instance, o.pin), activity.per_period(o.net, &stimulus), activity.duty[o.net])).collect(),
         };
         let wrapper = wrapper_text(&sta).unwrap();
         assert!(wrapper.contains("    _1_/Y 1.000000 0.500000\n"), "{wrapper}");
@@ -1343,6 +1396,143 @@ mod tests {
 
     fn spec() -> DeckSpec<'static> {
         DeckSpec { corner: "tt_025C_1v80", models: Path::new("/pdk/sky130.lib.spice"), section: "tt", temperature: 25.0, vdd: 1.8, load: 5e-15, step: 5e-12 }
+    }
+
+    // one full adder with its carry into an inverter
+    fn adder() -> Design {
+        let text = "module adder(a, b, c, s, y);\n  input a;\n  input b;\n  input c;\n  output s;\n  output y;\n  wire _0_;\n\
+                    sky130_fd_sc_hd__fa_1 _1_ (\n    .A(a),\n    .B(b),\n    .CIN(c),\n    .COUT(_0_),\n    .SUM(s)\n  );\n\
+                    sky130_fd_sc_hd__inv_1 _2_ (\n    .A(_0_),\n    .Y(y)\n  );\nendmodule\n";
+        let cells = vec![
+            cell(
+                "sky130_fd_sc_hd__fa_1",
+                &["A", "B", "CIN"],
+                &[("COUT", "(A&B) | (A&CIN) | (B&CIN)"), ("SUM", "(!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)")],
+            ),
+            cell("sky130_fd_sc_hd__inv_1", &["A"], &[("Y", "(!A)")]),
+        ];
+        Design::bind(&read_netlist(text).unwrap(), &cells).unwrap()
+    }
+
+    /// Ideal waveforms of the logic: every net steps at its step's ramp, every supply
+    /// draws `current`.
+    fn ideal_waveforms(design: &Design, stimulus: &Stimulus, activity: &Activity, current: f64) -> Waveforms {
+        let driven = design.driven();
+        let mut time = vec![0.0];
+        let mut columns: Vec<Vec<f64>> = driven.iter().map(|(_, output)| vec![if activity.initial[output.net] { 1.8 } else { 0.0 }]).collect();
+        columns.extend(design.gates.iter().map(|_| vec![-current]));
+        for step in 0..stimulus.steps() {
+            let start = stimulus.window(step).0 + stimulus.lead;
+            let before = if step == 0 { &activity.initial } else { &activity.after[step - 1] };
+            for (at, levels) in [(start, before), (start + stimulus.ramp, &activity.after[step])] {
+                time.push(at);
+                for (column, (_, output)) in driven.iter().enumerate() {
+                    columns[column].push(if levels[output.net] { 1.8 } else { 0.0 });
+                }
+                for column in columns.iter_mut().skip(driven.len()) {
+                    column.push(-current);
+                }
+            }
+        }
+        time.push(stimulus.stop());
+        for column in columns.iter_mut() {
+            let last = *column.last().unwrap();
+            column.push(last);
+        }
+        Waveforms { time, columns }
+    }
+
+    fn levels() -> Levels {
+        Levels {
+            vdd: 1.8,
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_low_rise: 0.2,
+            slew_high_rise: 0.8,
+            slew_low_fall: 0.2,
+            slew_high_fall: 0.8,
+            ramp_share: 0.6,
+        }
+    }
+
+    #[test]
+    fn joint_toggles_of_a_full_adder() {
+        let design = adder();
+        let stimulus = stimulus(3, 4);
+        let activity = simulate(&design, &stimulus);
+        let joint = joint_toggles(&design, &activity);
+
+        // both outputs switch exactly where the two inputs left alone differ
+        let mut inputs = [false; 3];
+        let mut expected = Vec::new();
+        for (step, &input) in stimulus.order.iter().enumerate() {
+            inputs[input] = !inputs[input];
+            let others: Vec<bool> = (0..3).filter(|other| *other != input).map(|other| inputs[other]).collect();
+            if others[0] != others[1] {
+                expected.push(step);
+            }
+        }
+        assert!(!expected.is_empty() && expected.len() < stimulus.steps());
+        assert_eq!(joint.iter().map(|toggle| toggle.step).collect::<Vec<_>>(), expected);
+        assert!(joint.iter().all(|toggle| toggle.gate == 0));
+
+        // the sum toggles at every step, the inverter only with the carry
+        let sum = design.gates[0].outputs[1].net;
+        assert_eq!(activity.toggles[sum], stimulus.steps());
+        assert_eq!(activity.toggles[design.gates[1].outputs[0].net], expected.len());
+        let single = self::stimulus(2, 4);
+        assert!(joint_toggles(&chain(), &simulate(&chain(), &single)).is_empty());
+    }
+
+    #[test]
+    fn every_output_of_a_two_output_cell_is_checked() {
+        let design = adder();
+        let stimulus = stimulus(3, 4);
+        let activity = simulate(&design, &stimulus);
+        let mut waves = ideal_waveforms(&design, &stimulus, &activity, 1e-6);
+        assert_eq!(waveform_vectors(&design), ["v(n__0_)", "v(n_s)", "v(n_y)", "i(vs_1_)", "i(vs_2_)"]);
+        assert!(check_levels(&design, &stimulus, &activity, &waves, &levels()).is_ok());
+
+        // every step toggles the sum, so the adder's energy is all in toggling steps
+        let states = vec![vec![0.0, 0.0]; stimulus.steps() + 1];
+        let measured = measure(&design, &stimulus, &activity, &waves, &states, 1.8);
+        let step_energy = 1.8 * 1e-6 * stimulus.spacing;
+        assert_eq!(measured.instances[0].output_toggles, activity.toggles[design.gates[0].outputs[0].net] + stimulus.steps());
+        assert!((measured.instances[0].toggling - stimulus.steps() as f64 * step_energy).abs() < 1e-9 * step_energy);
+        assert!(measured.instances[0].quiet.abs() < 1e-9 * step_energy);
+        assert!(measured.instances[1].quiet > 0.0);
+
+        // SUM held at its level from the first joint toggle on
+        let first = joint_toggles(&design, &activity)[0].step;
+        let from = stimulus.window(first).0;
+        let column = 1;
+        let held = waves.columns[column][waves.time.partition_point(|t| *t <= from) - 1];
+        for (index, at) in waves.time.iter().enumerate() {
+            if *at > from {
+                waves.columns[column][index] = held;
+            }
+        }
+        let error = check_levels(&design, &stimulus, &activity, &waves, &levels()).unwrap_err().to_string();
+        assert!(error.contains("net s is at"), "{error}");
+        assert!(!error.contains("net _0_") && !error.contains("net y "), "{error}");
+    }
+
+    #[test]
+    fn deck_connects_both_outputs() {
+        let design = adder();
+        let stimulus = stimulus(3, 2);
+        let mut subcircuits = subcircuits();
+        subcircuits.push(Subcircuit {
+            cell: "sky130_fd_sc_hd__fa_1".into(),
+            ports: ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"].map(String::from).to_vec(),
+            text: ".subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n".into(),
+        });
+        let text = deck_text(&spec(), &design, &subcircuits, &stimulus).unwrap();
+        assert!(text.contains("\nX_1_ n_a n_b n_c 0 0 s__1_ s__1_ n__0_ n_s sky130_fd_sc_hd__fa_1\n"), "{text}");
+        subcircuits[2].ports.retain(|port| port != "SUM");
+        assert!(deck_text(&spec(), &design, &subcircuits, &stimulus).unwrap_err().to_string().contains("pin SUM"));
     }
 
     #[test]

@@ -1,6 +1,9 @@
 // ============================================================================
-// power_demo.v : multiplexer bank, parity tree and AND-OR-invert terms
+// power_demo.v : multiplexer bank, parity tree, AND-OR-invert terms and adder
 // ============================================================================
+
+// The adder part stands behind DEMO_ADDER, which ebbwatt map defines only
+// when the library holds fa_1 and its internal power.
 
 module power_demo (
     input  wire       select,
@@ -17,6 +20,14 @@ module power_demo (
     input  wire [1:0] aoi_b2,
     input  wire [1:0] aoi_c1,
     output wire [1:0] aoi_y
+`ifdef DEMO_ADDER
+    ,
+    input  wire [1:0] adder_a,
+    input  wire [1:0] adder_b,
+    input  wire       adder_carry_in,
+    output wire [1:0] adder_sum,
+    output wire       adder_carry_out
+`endif
 );
 
     // inverting multiplexer bank
@@ -30,4 +41,33 @@ module power_demo (
     // AND-OR-invert terms
     assign aoi_y = ~((aoi_a1 & aoi_a2) | (aoi_b1 & aoi_b2) | aoi_c1);
 
+`ifdef DEMO_ADDER
+    // 2-bit ripple-carry adder
+    power_demo_adder adder (
+        .a         (adder_a),
+        .b         (adder_b),
+        .carry_in  (adder_carry_in),
+        .sum       (adder_sum),
+        .carry_out (adder_carry_out)
+    );
+`endif
+
 endmodule
+
+// ----------------------------------------------------------------------------
+// Adder part
+// ----------------------------------------------------------------------------
+// synth/map.ys extracts one full adder per bit and maps it onto fa_1.
+`ifdef DEMO_ADDER
+module power_demo_adder (
+    input  wire [1:0] a,
+    input  wire [1:0] b,
+    input  wire       carry_in,
+    output wire [1:0] sum,
+    output wire       carry_out
+);
+
+    assign {carry_out, sum} = a + b + carry_in;
+
+endmodule
+`endif

@@ -214,15 +214,22 @@ The cross-checks of Section 4 read the written library, or, for xnor2_1 and a221
 
 ## 9 Mapping
 
-`ebbwatt map` maps tests/cases/power_demo.v, a 4-bit inverting 2 to 1 multiplexer bank, an 8-input parity tree and two and-or-invert terms, onto the written library with Yosys (synth/map.ys: `synth -flatten`, then `abc -liberty`), and proves the mapped netlist equal to the RTL with a SAT miter on the cells' own `function` attributes. Any line that Yosys marks as a warning or an error, a cell outside the written library, a constant left in the netlist or a proof that fails or times out fails the check. ABC prints "The network is combinational" as its own warning on every run of this design. It is not a Yosys warning, and the report lists it. Cells whose internal_power the written library leaves out are given to abc as `-dont_use`, so that report_power counts the energy of every mapped cell, except a mapping cell, because abc fails with no buffer in its library. A mapped netlist that then uses such a cell fails the check. A library without one of the mapping cells inv_1, buf_1, nand2_1 and nor2_1 stops the check before Yosys runs, with the cell named.
+`ebbwatt map` maps tests/cases/power_demo.v, a 4-bit inverting 2 to 1 multiplexer bank, an 8-input parity tree, two and-or-invert terms and a 2-bit ripple-carry adder with carry in and carry out, onto the written library with Yosys, and proves the mapped netlist equal to the RTL with a SAT miter on the cells' own `function` attributes. synth/map.ys runs `synth -flatten` and then `extract_fa -fa`, which turns each bit of the adder into a full adder cell. `techmap` with synth/fa_1_map.v maps every full adder onto fa_1, because abc maps no cell with two outputs, and `abc -liberty` maps the rest. Any line that Yosys marks as a warning or an error, a cell outside the written library, a constant left in the netlist or a proof that fails or times out fails the check. ABC prints "The network is combinational" as its own warning on every run of this design. It is not a Yosys warning, and the report lists it. Cells whose internal_power the written library leaves out are given to abc as `-dont_use`, so that report_power counts the energy of every mapped cell, except a mapping cell, because abc fails with no buffer in its library. A mapped netlist that then uses such a cell fails the check. A library without one of the mapping cells inv_1, buf_1, nand2_1 and nor2_1 stops the check before Yosys runs, with the cell named. The adder part (module power_demo_adder and its ports) stands behind the define DEMO_ADDER. It is synthesised and proved only when the library holds fa_1 with internal power, and must then map onto exactly two fa_1. Otherwise it is dropped, and the output and mapping.md name the part and the reason.
 
-On the library of Section 4, with xnor2_1, a221oi_1 and buf_1 without internal power, the demo maps onto 55 cells of area 246.486 µm²: 12 inv_1, 4 mux2i_2, 23 nand2_1 and 16 nor2_1. With every cell's energy written it had mapped onto 14 cells of area 137.632 µm², using xnor2_1 for the parity tree and a221oi_1 for the and-or-invert terms.
+The mapped cell counts on two libraries are listed in the following table. The library of Section 4 holds no internal power for fa_1, xnor2_1, a221oi_1 and buf_1, so the adder part is dropped there and the rest maps as before. The merged library (`ebbwatt merge` on the same characterised cells) holds every cell's energy. The proof passed on both.
+
+| Library | Adder | Cells | Area (µm²) | Cells by type |
+|---------|-------|-------|------------|---------------|
+| Section 4 | dropped | 55 | 246.486 | 12 inv_1, 4 mux2i_2, 23 nand2_1, 16 nor2_1 |
+| Merged | on fa_1 | 16 | 177.670 | 2 fa_1, 7 xnor2_1, 4 mux2i_2, 2 a221oi_1, 1 inv_1 |
 
 ## 10 Power Analysis of the Mapped Demo
 
 `ebbwatt power` runs OpenSTA's report_power (sta/report_power.tcl) on the mapped demo of Section 9 and the written library, and ngspice on the same netlist at transistor level, with the kit's subcircuits of every instance and a supply source of its own for each. The inputs are linear ramps of 0.1 ns from 20% to 80% (0.1667 ns full swing), and each toggles once per round of 27 toggles 2 ns apart, in an order drawn from a fixed seed, for four rounds (216 ns). The clock of 54 ns is one round, so every input has an activity of 1 per period and a duty of 0.5, and every net that a cell drives is given its own toggle count and duty from the sequence. The run fails if a net's waveform in ngspice crosses the slew thresholds another number of times. Each output port is loaded with 5 fF. Internal nets carry no load of their own: OpenSTA loads them with the library's pin capacitances and ngspice with the gates of the next cells. Internal plus switching power from report_power must agree with the supply energy per period less leakage within 2%. ngspice's leakage is the DC supply current of every state that the sequence visits over the time each holds, and its bound is 0.2% of the dynamic power, a tenth of the dynamic tolerance, because the written library holds no leakage yet and report_power counts none. Any OpenSTA warning or error fails the check.
 
-In the run of `ebbwatt power` on the library of Section 4 (2026-12-23), report_power gave 5.332 µW internal and 8.742 µW switching, 14.074 µW in all, against 14.153 µW from ngspice, -0.56% (760.0 fJ against 764.3 fJ per period). The measured leakage was 0.44 nW against a bound of 28.3 nW. The ngspice transient took 100 s. On the earlier demo of 14 cells, which used xnor2_1 and a221oi_1, the same check had missed by 5.27%. Its events that switch an output agreed within 0.42%, and the rest came from input toggles that leave an output as it is (mux2i_2's select while A0 equals A1, and a221oi_1's inputs under a low AND), which the library does not describe until input power is written. buf_1, whose energy is left out, is not in the mapped demo.
+In the run of `ebbwatt power` on the library of Section 4 (2026-12-23), report_power gave 5.332 µW internal and 8.742 µW switching, 14.074 µW in all, against 14.153 µW from ngspice, -0.56% (760.0 fJ against 764.3 fJ per period). The measured leakage was 0.44 nW against a bound of 28.3 nW. The ngspice transient took 100 s. On the earlier demo of 14 cells, without the adder and on xnor2_1 and a221oi_1, the same check had missed by 5.27%. Its events that switch an output agreed within 0.42%, and the rest came from input toggles that leave an output as it is (mux2i_2's select while A0 equals A1, and a221oi_1's inputs under a low AND), which the library does not describe until input power is written. buf_1, whose energy is left out, is not in the mapped demo.
+
+On the merged library of Section 9 the demo has 32 inputs, a clock of 64 ns and a run of 256 ns, which took 76 s in ngspice. Each output of fa_1 is a net with its own activity, and an instance's energy counts as toggling in every step in which any of its outputs toggles. The sequence holds eight toggles that switch COUT and SUM of one fa_1 (adder_carry_in at steps 15 and 47 through both bits, adder_a[0] at 78 and 110, adder_b[1] at 80 and 112). The test finds them in the logic of the sequence and again in ngspice's waveforms, where both outputs swing by more than 90% of V_dd across each of those steps and in no other step. report_power gave 4.469 µW internal and 4.468 µW switching, 8.937 µW in all, against 9.464 µW from ngspice, -5.57% (571.9 fJ against 605.7 fJ per period), so the check misses and stands on signoff/pending. Against the steps in which an output toggles it differs by -1.70%, and the steps in which no output of an instance toggles hold 3.94% of ngspice's dynamic energy, 83% of that in mux2i_2. The two fa_1 instances differ from ngspice by -1.42% and +0.05%.
 
 ## 11 Leakage by State
 
