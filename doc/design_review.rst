@@ -334,7 +334,7 @@ fa_1 brought two changes. The settle current became the mean of four time steps 
      - OpenSTA 3.1.0 does not add the half of each output's group that the split assumes. Where an output's function holds the related pin, it ignores `when` and averages every group of that pin equally, so on SUM the two half-energy groups of A are averaged with the two whole-energy groups of the events that switch SUM alone. With measured fa_1 energies in the tables, CIN toggling under A=0 and B=1 gives 15.597 fJ per toggle from report_power against 16.244 fJ direct (-4.0%), and -4.2% at 1.5 ns with COUT at load index 0 and SUM at 6.
      - medium
      - The equal split stays. It is exact when the side inputs toggle independently and uniformly, which the report_power cross-check drives (every input once per round in an order from a fixed seed), and a toggle in one held state can be off by the measured 4.2%. The datasheet says so, and the same averaging applies to every cell with several events on one arc.
-     - The report_power cross-check, once the demo's adder maps onto fa_1 (not built yet, row unbuilt:cell:fa_1 until then).
+     - The report_power cross-check on the library that holds fa_1's energy, whose demo maps its adder onto two fa_1 with eight toggles that switch COUT and SUM together. It misses by -5.57% for energy of input toggles that switch no output, and stands in signoff/pending as miss:case:report_power_adder_demo; the two fa_1 instances themselves differ from ngspice by -1.42% and +0.05%.
    * - R4B-2
      - The change did not name the output whose slew is τ_o in the form of Section 5.1. COUT's and SUM's slews differ by a factor that changes over the fit points (19.1 against 26.4 ps at slew index 3 and load index 0, 1.647 against 0.671 ns at 6 and 6), and the reviewer's own fit of A with B=1 and CIN=0 missed the unused grid points by 0.72 to 0.91 of the bound depending on the choice.
      - low

@@ -241,7 +241,7 @@ The mapped cell counts on two libraries are listed in the following table. The l
 
 ## 10 Power Analysis of the Mapped Demo
 
-`ebbwatt power` runs OpenSTA's report_power (sta/report_power.tcl) on the mapped demo of Section 9 and the written library, and ngspice on the same netlist at transistor level, with the kit's subcircuits of every instance and a supply source of its own for each. The inputs are linear ramps of 0.1 ns from 20% to 80% (0.1667 ns full swing), and each toggles once per round of 27 toggles 2 ns apart, in an order drawn from a fixed seed, for four rounds (216 ns). The clock of 54 ns is one round, so every input has an activity of 1 per period and a duty of 0.5, and every net that a cell drives is given its own toggle count and duty from the sequence. The run fails if a net's waveform in ngspice crosses the slew thresholds another number of times. Each output port is loaded with 5 fF. Internal nets carry no load of their own: OpenSTA loads them with the library's pin capacitances and ngspice with the gates of the next cells. Internal plus switching power from report_power must agree with the supply energy per period less leakage within 2%. ngspice's leakage is the DC supply current of every state that the sequence visits over the time each holds, and its bound is 0.2% of the dynamic power, a tenth of the dynamic tolerance, because the written library holds no leakage yet and report_power counts none. Any OpenSTA warning or error fails the check.
+`ebbwatt power` runs OpenSTA's report_power (sta/report_power.tcl) on the mapped demo of Section 9 and the written library, and ngspice on the same netlist at transistor level, with the kit's subcircuits of every instance and a supply source of its own for each. The inputs are linear ramps of 0.1 ns from 20% to 80% (0.1667 ns full swing), and each toggles once per round of 27 toggles 2 ns apart, in an order drawn from a fixed seed, for four rounds (216 ns). The clock of 54 ns is one round, so every input has an activity of 1 per period and a duty of 0.5, and every net that a cell drives is given its own toggle count and duty from the sequence. The run fails if a net's waveform in ngspice crosses the slew thresholds another number of times. Each output port is loaded with 5 fF. Internal nets carry no load of their own: OpenSTA loads them with the library's pin capacitances and ngspice with the gates of the next cells. Internal plus switching power from report_power must agree with the supply energy per period less leakage within 2%. ngspice's leakage is the DC supply current of every state that the sequence visits over the time each holds, and its bound is 0.2% of the dynamic power, a tenth of the dynamic tolerance, a margin against which report_power's own leakage, from the library's leakage_power groups of Section 11, is compared. Any OpenSTA warning or error fails the check.
 
 In the run of `ebbwatt power` on the library of Section 4 (2026-12-23), report_power gave 5.332 µW internal and 8.742 µW switching, 14.074 µW in all, against 14.153 µW from ngspice, -0.56% (760.0 fJ against 764.3 fJ per period). The measured leakage was 0.44 nW against a bound of 28.3 nW. The ngspice transient took 100 s. On the earlier demo of 14 cells, without the adder and on xnor2_1 and a221oi_1, the same check had missed by 5.27%. Its events that switch an output agreed within 0.42%, and the rest came from input toggles that leave an output as it is (mux2i_2's select while A0 equals A1, and a221oi_1's inputs under a low AND), which the library does not describe until input power is written. buf_1, whose energy is left out, is not in the mapped demo.
 
@@ -290,4 +290,4 @@ The written leakage lies below the kit's in 39 of 58 states. On the plain netlis
 
 ## 12 Not Built Yet
 
-Every part of the specification that is not built yet stands on signoff/pending, among them the long-PMOS fault of ebufn_4, the target cells fa_1 and ebufn_4, the stage model's second state, and the later release's input power and ss and ff corners.
+Every part of the specification that is not built yet stands on signoff/pending, among them the long-PMOS fault of ebufn_4, the target cell ebufn_4, the stage model's second state, and the later release's input power and ss and ff corners.
