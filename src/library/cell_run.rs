@@ -13,7 +13,7 @@ use crate::simulation::direct::{self, DirectRun, Role};
 use crate::simulation::event_bench::{cell_stages, event_bench, run_fit_points, EventRun};
 use crate::simulation::logic;
 use crate::simulation::logic_run::{run_logic, StateLeakage};
-use crate::simulation::plan::FIT_INDICES;
+use crate::simulation::plan::{self, FIT_INDICES};
 use crate::simulation::setup::Setup;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
@@ -137,7 +137,7 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String], mode: Mode
     // Timing groups and the events that run their grid points. The verified flow runs every
     // event; the nine-run mode only those that are the largest at a fit point of a group.
     let mut selections = Vec::new();
-    let mut groups = Vec::new();
+    let mut groups: Vec<logic::TimingGroup> = Vec::new();
     for group in &logic_run.logic.timing_groups {
         let chosen = match mode {
             Mode::Verified => group.events.iter().map(|&e| (e, Vec::new())).collect(),
@@ -184,6 +184,25 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String], mode: Mode
     let mut grid_events = Vec::new();
     for (fit, direct) in events.iter().zip(&direct_events) {
         grid_events.push(grid_event(fit, direct)?);
+    }
+    // In the verified flow every event holds all 49 grid points, so the probes and the rows
+    // and columns that refinement adds are run by the events that hold the largest value of
+    // one of the group's four tables at one of them. An event that is the largest at no node
+    // runs no added point, and the held-out timing gate, which runs every event at H1 to H4,
+    // judges what that leaves between nodes.
+    if mode == Mode::Verified {
+        for (group, selection) in groups.iter_mut().zip(selections.iter_mut()) {
+            let grid = &cell.arc(&group.output, &group.pin)?.timing;
+            let positions: Vec<(f64, f64)> = plan::sweep(grid.slews.len(), grid.loads.len())
+                .iter()
+                .map(|p| (p.slew_index as f64, p.load_index as f64))
+                .collect();
+            let samples = group_samples(group, &grid_events, &[]);
+            let chosen = largest_events_why(&samples, &positions)
+                .with_context(|| format!("refinement events of {} {} to {}", cell.name, group.pin, group.output))?;
+            selection.events = chosen.iter().map(|(e, why)| (logic_run.logic.events[*e].key(), why.clone())).collect();
+            group.events = chosen.iter().map(|(e, _)| *e).collect();
+        }
     }
     let mut refinements = Vec::new();
     for group in &groups {
