@@ -142,7 +142,7 @@ struct Options {
         value_name = "A,B",
         value_delimiter = ',',
         action = ArgAction::Set,
-        default_value = "a221oi_1,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1"
+        default_value = "ebufn_4,a221oi_1,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1"
     )]
     cells: Vec<String>,
 
@@ -166,7 +166,8 @@ struct Options {
     #[arg(long, value_name = "FILE")]
     pending: Option<PathBuf>,
 
-    /// Only these events of each cell, as PIN:WHEN (such as B:!A or A:always)
+    /// Only these events of each cell, as PIN:WHEN (such as B:!A or A:always), or
+    /// PIN:WHEN:three_state for an event that enables and disables an output (TE_B:A:three_state)
     #[arg(long, value_name = "PIN:WHEN,...", value_delimiter = ',', action = ArgAction::Set)]
     events: Vec<String>,
 
@@ -597,7 +598,7 @@ mod tests {
         let options = options(&[]);
         assert_eq!(options.kit, "sky130A");
         assert_eq!(options.corner, "tt_025C_1v80");
-        assert_eq!(options.cells, ["a221oi_1", "mux2i_2", "xnor2_1", "clkinv_8", "nand2_1", "nor2_1", "inv_1", "buf_1"]);
+        assert_eq!(options.cells, ["ebufn_4", "a221oi_1", "mux2i_2", "xnor2_1", "clkinv_8", "nand2_1", "nor2_1", "inv_1", "buf_1"]);
         assert_eq!(options.jobs, cores());
         assert_eq!(options.build, Path::new("build"));
         assert_eq!(options.report_folder(), Path::new("build/reports"));

@@ -46,7 +46,7 @@ fn scratch(name: &str) -> PathBuf {
 
 #[test]
 fn help_of_every_command() {
-    let cases: [(&[&str], &str); 10] = [
+    let cases: [(&[&str], &str); 11] = [
         (&["--help"], "Usage: ebbwatt <COMMAND>"),
         (&["-h"], "Usage: ebbwatt <COMMAND>"),
         (&["lib", "--help"], "Usage: ebbwatt lib [OPTIONS]"),
@@ -217,7 +217,9 @@ fn power_with_a_missing_library_names_it() {
     let build = scratch("power_no_library");
     let message = fails(&["power", "--library", "build/lib/none.lib", "--netlist", "none.v", "--build", build.to_str().unwrap()]);
     assert!(message.contains("build/lib/none.lib"), "{message}");
+}
 
+// ----------------------------------------------------------------------------
 // Timed paths
 // ----------------------------------------------------------------------------
 

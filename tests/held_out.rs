@@ -20,6 +20,7 @@ fn library() -> WrittenLibrary {
 fn toggle(input_rising: bool, energy: f64) -> Toggle {
     Toggle {
         input_rising,
+        drive: Default::default(),
         edges: vec![Edge { output: "Y".into(), rising: !input_rising, delay: 50e-12, slew: 40e-12 }],
         supply_energy: 0.0,
         leakage_energy: 0.0,
@@ -46,6 +47,7 @@ fn point(label: &str, role: Role, fall: f64, rise: f64) -> DirectPoint {
             loads: vec![("Y".into(), 10e-15)],
             window,
             toggles: vec![toggle(true, fall), toggle(false, rise)],
+            release_windows: vec![],
         },
     }
 }
@@ -252,6 +254,7 @@ fn refinement(shares: &[(f64, f64)]) -> ebbwatt::library::timing::GroupRefinemen
         output: "Y".into(),
         pin: "A".into(),
         sense: "negative_unate".into(),
+        timing_type: "combinational".into(),
         probes,
         added_slews: vec![],
         added_loads: vec![],

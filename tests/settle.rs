@@ -47,6 +47,7 @@ fn window_cut_at_one_percent_retries_or_agrees() {
         loads: &loads,
         window,
         stage_nodes: &stages.nodes,
+        own: &[],
     };
 
     // Long window, and the last time each supply current falls to 1% of its own
@@ -131,6 +132,7 @@ fn a_ringing_well_current_is_not_read_as_unsettled() {
         loads: &loads,
         window: result.window,
         stage_nodes: &[],
+        own: &[],
     };
     let block = measure::transient_block(&setup.levels, &spec).unwrap();
     for line in block.lines().filter(|l| l.starts_with("meas tran ie1_")) {

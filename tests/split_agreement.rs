@@ -14,6 +14,7 @@ const PS: f64 = 1e-12;
 fn toggle(input_rising: bool, delay: f64, slew: f64, energy: f64) -> Toggle {
     Toggle {
         input_rising,
+        drive: Default::default(),
         edges: vec![Edge { output: "Y".into(), rising: !input_rising, delay, slew }],
         supply_energy: 0.0,
         leakage_energy: 0.0,
@@ -34,6 +35,7 @@ fn point(delay: f64, slew: f64, energy: f64) -> PointResult {
         loads: vec![("Y".into(), 10e-15)],
         window,
         toggles: vec![toggle(true, delay, slew, energy), toggle(false, delay, slew, energy)],
+        release_windows: vec![],
     }
 }
 

@@ -76,6 +76,7 @@ fn table_of(vectors: &BTreeMap<String, Vec<f64>>) -> anyhow::Result<StageTable> 
         side: vec![],
         when: String::new(),
         outputs: vec![("Y".into(), ebbwatt::simulation::logic::Sense::Negative)],
+        three_state: None,
     };
     let stage = stage_dc::event_stage(circuit, &stages.stages, &stages.nodes, &event).unwrap();
     stage_dc::table_of_vectors(&setup.levels, circuit, &stages.stages, &event, &stage, vectors)

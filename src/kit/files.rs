@@ -2,7 +2,7 @@
 // kit/files.rs : kit files and the cells they hold
 // ============================================================================
 
-use crate::kit::grids::{cell_pins, ArcGrids};
+use crate::kit::grids::{cell_pins, ArcGrids, ThreeStatePin};
 use crate::kit::header::Header;
 use crate::kit::liberty_reader::{parse_selected, Group, Select};
 use anyhow::{anyhow, bail, Result};
@@ -118,6 +118,7 @@ impl Kit {
             arcs: pins.arcs,
             input_pins: pins.inputs,
             output_pins: pins.outputs,
+            three_state: pins.three_state,
         })
     }
 
@@ -158,9 +159,15 @@ pub struct CellKit {
     pub arcs:        Vec<ArcGrids>,
     pub input_pins:  Vec<String>,
     pub output_pins: Vec<String>,
+    pub three_state: Vec<ThreeStatePin>,
 }
 
 impl CellKit {
+    /// The three-state description of `output`, none for an output that is always driven.
+    pub fn three_state_of(&self, output: &str) -> Option<&ThreeStatePin> {
+        self.three_state.iter().find(|pin| pin.output == output)
+    }
+
     /// Grids of the arc from `related` to `output`; error names the cell and pins if absent.
     pub fn arc(&self, output: &str, related: &str) -> Result<&ArcGrids> {
         self.arcs

@@ -19,11 +19,37 @@ pub struct ArcGrids {
     pub power:   Option<Grid>,
 }
 
+/// A three-state output: the pin whose level disables it, that level, and the kit's own
+/// capacitance of the output, in library units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ThreeStatePin {
+    pub output:      String,
+    pub enable:      String,
+    pub disabled_by: bool,
+    pub capacitance: f64,
+}
+
 /// Pins of one cell group and the grids of each output's arcs.
 pub struct CellPins {
-    pub inputs:  Vec<String>,
-    pub outputs: Vec<String>,
-    pub arcs:    Vec<ArcGrids>,
+    pub inputs:      Vec<String>,
+    pub outputs:     Vec<String>,
+    pub arcs:        Vec<ArcGrids>,
+    pub three_state: Vec<ThreeStatePin>,
+}
+
+/// The enable pin of a `three_state` expression that names one pin, such as "(TE_B)" or
+/// "!TE", and the level of that pin that disables the output.
+pub fn three_state_pin(expression: &str) -> Result<(String, bool)> {
+    let text = expression.trim();
+    let text = text.strip_prefix('(').and_then(|t| t.strip_suffix(')')).unwrap_or(text).trim();
+    let (pin, disabled_by) = match text.strip_prefix('!') {
+        Some(rest) => (rest.trim(), false),
+        None => (text, true),
+    };
+    if pin.is_empty() || !pin.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(anyhow!("three_state `{expression}` does not name a single pin"));
+    }
+    Ok((pin.to_string(), disabled_by))
 }
 
 const DELAY_TABLES: [&str; 2] = ["cell_rise", "cell_fall"];
@@ -33,6 +59,7 @@ pub fn cell_pins(library: &Group, cell: &Group) -> Result<CellPins> {
     let mut inputs = Vec::new();
     let mut outputs = Vec::new();
     let mut output_groups = Vec::new();
+    let mut three_state = Vec::new();
     for pin in cell.groups("pin") {
         let direction = pin.text("direction")?;
         for name in &pin.args {
@@ -42,6 +69,13 @@ pub fn cell_pins(library: &Group, cell: &Group) -> Result<CellPins> {
             if matches!(direction, "output" | "inout") {
                 outputs.push(name.text.clone());
                 output_groups.push((name.text.clone(), pin));
+                if let Some(attribute) = pin.attribute("three_state") {
+                    let expression = attribute.values.first().map(|v| v.text.as_str()).unwrap_or("");
+                    let (enable, disabled_by) =
+                        three_state_pin(expression).map_err(|error| anyhow!("line {}: {error}", attribute.line))?;
+                    let capacitance = pin.number("capacitance")?;
+                    three_state.push(ThreeStatePin { output: name.text.clone(), enable, disabled_by, capacitance });
+                }
             }
         }
     }
@@ -95,7 +129,7 @@ pub fn cell_pins(library: &Group, cell: &Group) -> Result<CellPins> {
             arcs.push(ArcGrids { output: output.clone(), related: related.clone(), timing, power });
         }
     }
-    Ok(CellPins { inputs, outputs, arcs })
+    Ok(CellPins { inputs, outputs, arcs, three_state })
 }
 
 /// First table among `kinds` in `parent` that has both index_1 and index_2.
@@ -138,4 +172,23 @@ fn table_grid(library: &Group, table: &Group) -> Result<Option<Grid>> {
     } else {
         Grid { slews: first, loads: second }
     }))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn three_state_names_one_pin_and_its_disabling_level() {
+        assert_eq!(three_state_pin("(TE_B)").unwrap(), ("TE_B".to_string(), true));
+        assert_eq!(three_state_pin("!TE").unwrap(), ("TE".to_string(), false));
+        assert_eq!(three_state_pin(" ( !TE ) ").unwrap(), ("TE".to_string(), false));
+    }
+
+    #[test]
+    fn three_state_of_several_pins_or_none_fails() {
+        for garbled in ["", "()", "(!)", "(TE_B&A)", "(TE_B | A)", "(TE_B"] {
+            assert!(three_state_pin(garbled).is_err(), "{garbled}");
+        }
+    }
 }

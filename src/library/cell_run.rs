@@ -10,7 +10,7 @@ use crate::models::stage_study::{self, EventStudy};
 use crate::models::surrogate_fit::{fit_event, EventSurrogate};
 use crate::simulation::devices::{self, DeviceParameters};
 use crate::simulation::direct::{self, DirectRun, Role};
-use crate::simulation::event_bench::{cell_stages, event_bench, run_fit_points, EventRun};
+use crate::simulation::event_bench::{cell_stages, event_bench, measure_own_capacitance, run_fit_points, EventRun, OutputCapacitance};
 use crate::simulation::logic;
 use crate::simulation::logic_run::run_logic;
 use crate::simulation::plan::FIT_INDICES;
@@ -23,6 +23,11 @@ pub struct CellRun {
     pub cell: String,
     pub corner: String,
     pub operating_points: usize,
+    /// Capacitance of every three-state output with its driver off, and its transients
+    #[serde(default)]
+    pub output_capacitance: Vec<OutputCapacitance>,
+    #[serde(default)]
+    pub capacitance_transients: usize,
     pub simulated_blocks: usize,
     pub reused_blocks: usize,
     pub mode: Mode,
@@ -73,6 +78,21 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String], mode: Mode
     let mut logic_run = run_logic(&mut session, setup, &cell)?;
     if !keys.is_empty() {
         logic_run.logic = logic_run.logic.restricted(keys).with_context(|| format!("events of {}", cell.name))?;
+    }
+    let (output_capacitance, capacitance_transients) = measure_own_capacitance(&mut session, setup, &cell, &logic_run, &stages.nodes)?;
+    for measured in &output_capacitance {
+        let states: Vec<String> = measured
+            .states
+            .iter()
+            .map(|(when, rise, fall)| format!("{} {:.4}/{:.4} fF", logic::when_label(when), rise * 1e15, fall * 1e15))
+            .collect();
+        eprintln!(
+            "ebbwatt: {short_name} {} with the driver off, rise/fall {}; written {:.4} fF",
+            measured.output,
+            states.join(", "),
+            measured.capacitance() * 1e15
+        );
+        logic_run.own_capacitance.push((measured.output.clone(), measured.capacitance()));
     }
     let mut events = Vec::new();
     for event in &logic_run.logic.events {
@@ -163,6 +183,7 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String], mode: Mode
     // direct runs, whose edges fill the other grid points and whose session runs the probes
     let (mut direct_session, mut direct_logic) = direct::open_session(setup, &cell, short_name, &logic_run)?;
     direct_logic.logic = logic_run.logic.clone();
+    direct_logic.own_capacitance = logic_run.own_capacitance.clone();
     let mut direct_events = Vec::new();
     for (index, (event, fit)) in direct_logic.logic.events.iter().zip(&events).enumerate() {
         let centre = fit
@@ -205,11 +226,13 @@ pub fn characterize(setup: &Setup, short_name: &str, keys: &[String], mode: Mode
     direct_session.finish()?;
     let direct = DirectRun { cell: cell.name.clone(), corner: setup.kit.corner.clone(), events: direct_events };
 
-    let model = build_model(setup, &cell, &logic_run, &grid_events, &surrogates, &refinements, &models)?;
+    let model = build_model(setup, &cell, &logic_run, &grid_events, &surrogates, &refinements, &models, &output_capacitance)?;
     let run = CellRun {
         cell: cell.name.clone(),
         corner: setup.kit.corner.clone(),
         operating_points: logic_run.operating_points,
+        output_capacitance,
+        capacitance_transients,
         simulated_blocks: simulated,
         reused_blocks: reused,
         mode,
@@ -241,8 +264,9 @@ pub fn load_run(setup: &Setup, short_name: &str) -> Result<CellRun> {
 // Transients per event
 // ----------------------------------------------------------------------------
 
-/// Transients that one kind of run of an event spent, and the points they gave; every
-/// transient past one per point is a settle retry.
+/// Transients that one kind of run of an event spent, and the runs they gave, one per point
+/// or three per point of a three-state event; every transient past one per run is a settle
+/// retry.
 #[derive(Debug, Clone, Copy, Default, PartialEq)]
 pub struct Spent {
     pub transients: usize,
@@ -289,12 +313,15 @@ impl CellRun {
             anyhow::bail!("{} has {} fit events and {} direct events", self.cell, self.events.len(), self.direct.events.len());
         }
         let mut counts = Vec::new();
+        // A three-state point takes a transient for each of its runs.
+        let runs = |point: &crate::simulation::measure::PointResult| 1 + point.release_windows.len();
         for (index, (fit, direct)) in self.events.iter().zip(&self.direct.events).enumerate() {
+            let direct_runs: usize = direct.points.iter().map(|p| runs(&p.result)).sum::<usize>() + runs(&direct.centre);
             let mut count = EventCount {
                 pin: fit.pin.clone(),
                 when: fit.when.clone(),
-                fit: Spent { transients: fit.transients, points: fit.points.len() },
-                direct: Spent { transients: direct.transients + direct.centre_transients, points: direct.points.len() + 1 },
+                fit: Spent { transients: fit.transients, points: fit.points.iter().map(runs).sum() },
+                direct: Spent { transients: direct.transients + direct.centre_transients, points: direct_runs },
                 probes: Spent::default(),
                 refinement: Spent::default(),
             };

@@ -43,6 +43,8 @@ impl Table {
 pub struct TimingArc {
     pub related: String,
     pub sense: String,
+    #[serde(default = "combinational")]
+    pub timing_type: String,
     pub cell_rise: Table,
     pub cell_fall: Table,
     pub rise_transition: Table,
@@ -65,12 +67,23 @@ pub struct InputPin {
     pub max_transition: f64,
 }
 
+fn combinational() -> String {
+    "combinational".to_string()
+}
+
+/// Rise and fall capacitance of a pin, in library units.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct PinCapacitance {
+    pub rise: f64,
+    pub fall: f64,
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct OutputPin {
     pub name: String,
     pub function: String,
     pub three_state: Option<String>,
-    pub capacitance: Option<f64>,
+    pub capacitance: Option<PinCapacitance>,
     pub max_capacitance: f64,
     pub timing: Vec<TimingArc>,
     pub power: Vec<PowerGroup>,
@@ -325,7 +338,12 @@ fn write_cell(out: &mut Out, cell: &CellModel) -> Result<()> {
             out.attribute("three_state", &quote(condition));
         }
         if let Some(capacitance) = pin.capacitance {
-            out.attribute("capacitance", &number(capacitance));
+            if !(capacitance.rise > 0.0 && capacitance.fall > 0.0) {
+                bail!("{} pin {} has no positive capacitance", cell.name, pin.name);
+            }
+            out.attribute("capacitance", &number(0.5 * (capacitance.rise + capacitance.fall)));
+            out.attribute("rise_capacitance", &number(capacitance.rise));
+            out.attribute("fall_capacitance", &number(capacitance.fall));
         }
         out.attribute("max_capacitance", &number(pin.max_capacitance));
         out.attribute("related_power_pin", "\"VPWR\"");
@@ -334,7 +352,7 @@ fn write_cell(out: &mut Out, cell: &CellModel) -> Result<()> {
             out.open("timing ()");
             out.attribute("related_pin", &quote(&arc.related));
             out.attribute("timing_sense", &arc.sense);
-            out.attribute("timing_type", "combinational");
+            out.attribute("timing_type", &arc.timing_type);
             write_table(out, "delay", "cell_rise", &arc.cell_rise)?;
             write_table(out, "delay", "rise_transition", &arc.rise_transition)?;
             write_table(out, "delay", "cell_fall", &arc.cell_fall)?;

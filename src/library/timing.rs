@@ -9,7 +9,7 @@ use crate::simulation::direct::{DirectEvent, Role};
 use crate::simulation::event_bench::{expected_slew, loads_at_position, EventBench, EventRun};
 use crate::simulation::logic;
 use crate::simulation::logic_run::LogicRun;
-use crate::simulation::measure::{self, PointResult};
+use crate::simulation::measure::{self, Drive, PointResult};
 use crate::simulation::ngspice::Simulator;
 use crate::simulation::plan;
 use crate::simulation::refine;
@@ -58,6 +58,8 @@ pub struct GroupRefinement {
     pub output: String,
     pub pin: String,
     pub sense: String,
+    #[serde(default = "combinational")]
+    pub timing_type: String,
     pub probes: Vec<ProbeRun>,
     pub added_slews: Vec<f64>,
     pub added_loads: Vec<f64>,
@@ -65,7 +67,16 @@ pub struct GroupRefinement {
     pub transients: usize,
 }
 
+fn combinational() -> String {
+    logic::ArcKind::Combinational.liberty().to_string()
+}
+
 impl GroupRefinement {
+    /// True where this refinement is of `group`.
+    pub fn is_group(&self, group: &logic::TimingGroup) -> bool {
+        self.output == group.output && self.pin == group.pin && self.sense == group.sense.liberty() && self.timing_type == group.kind.liberty()
+    }
+
     /// The probe with the largest error against the final tables.
     pub fn worst_final(&self) -> Option<&ProbeRun> {
         self.probes.iter().max_by(|a, b| a.final_share.total_cmp(&b.final_share))
@@ -104,18 +115,34 @@ pub fn grid_event(fit: &EventRun, direct: &DirectEvent) -> Result<EventRun> {
     Ok(EventRun { points, ..fit.clone() })
 }
 
+/// The toggles that a timing group of `kind` reads: those that switch an output, or those
+/// that enable or disable it.
+pub fn drive_of(kind: logic::ArcKind) -> Drive {
+    match kind {
+        logic::ArcKind::Combinational => Drive::Switches,
+        logic::ArcKind::Enable => Drive::Enables,
+        logic::ArcKind::Disable => Drive::Disables,
+    }
+}
+
+/// Edges of `output` in the toggles of `drive`.
+fn edges_of<'a>(result: &'a PointResult, output: &'a str, drive: Drive) -> impl Iterator<Item = &'a measure::Edge> + 'a {
+    result.toggles.iter().filter(move |t| t.drive == drive).flat_map(|t| &t.edges).filter(move |e| e.output == output)
+}
+
 /// Timing samples of a group's output from its events' grid points and the refined points.
-pub fn group_samples<'a>(group: &logic::TimingGroup, events: &'a [EventRun], refined: &'a [RefinedPoint]) -> Vec<Sample<'a>> {
+pub fn group_samples<'a>(group: &'a logic::TimingGroup, events: &'a [EventRun], refined: &'a [RefinedPoint]) -> Vec<Sample<'a>> {
+    let drive = drive_of(group.kind);
     let mut samples = Vec::new();
     for &event in &group.events {
         for point in &events[event].points {
-            for edge in point.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == group.output) {
+            for edge in edges_of(point, &group.output, drive) {
                 samples.push(Sample { event, slew_position: point.slew_index as f64, load_position: point.load_index as f64, edge });
             }
         }
     }
     for point in refined {
-        for edge in point.result.toggles.iter().flat_map(|t| &t.edges).filter(|e| e.output == group.output) {
+        for edge in edges_of(&point.result, &group.output, drive) {
             samples.push(Sample { event: point.event, slew_position: point.slew_position, load_position: point.load_position, edge });
         }
     }
@@ -196,10 +223,10 @@ fn neighbours(axis: &[f64], position: f64) -> Vec<f64> {
 /// Worst error of a probe against the group's tables, as a share of the timing bound, and
 /// the table that gives it. Each table is judged on the largest value that the probe's
 /// runs give for it, as the table holds the largest value over the group's events.
-fn probe_share(tables: &[Table; 4], results: &[&PointResult], output: &str, slew: f64, load: f64, time_scale: f64) -> Result<(f64, String)> {
+fn probe_share(tables: &[Table; 4], results: &[&PointResult], output: &str, drive: Drive, slew: f64, load: f64, time_scale: f64) -> Result<(f64, String)> {
     const NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
     let mut largest = [f64::NAN; 4];
-    for edge in results.iter().flat_map(|r| r.toggles.iter()).flat_map(|t| &t.edges).filter(|e| e.output == output) {
+    for edge in results.iter().flat_map(|r| edges_of(r, output, drive)) {
         let (delay, transition) = if edge.rising { (0, 2) } else { (1, 3) };
         for (slot, value) in [(delay, edge.delay), (transition, edge.slew)] {
             if !value.is_finite() {
@@ -286,6 +313,7 @@ pub fn refine_group(
     events: &[EventRun],
 ) -> Result<GroupRefinement> {
     let time_scale = setup.header.time_scale()?;
+    let drive = drive_of(group.kind);
     let grid = &cell.arc(&group.output, &group.pin)?.timing;
     let mut slew_positions = positions(grid.slews.len(), &[]);
     let mut load_positions = positions(grid.loads.len(), &[]);
@@ -325,14 +353,14 @@ pub fn refine_group(
                     .filter(|s| s.event == event_index && corners.contains(&(s.slew_position, s.load_position)))
                     .map(|s| s.edge.slew)
                     .fold(slew, f64::max);
-                let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
+                let (result, spent) = bench.run_timing_point(session, slew, &loads, expected, indices, &label, drive)?;
                 transients += spent;
                 runs.push(ProbeEventRun { event: event_index, transients: spent, result });
             }
 
             let load_lib = plan::axis_value(&grid.loads, probe.load_position)?;
             let results: Vec<&PointResult> = runs.iter().map(|r| &r.result).collect();
-            let (share, worst_table) = probe_share(&tables, &results, &group.output, slew / time_scale, load_lib, time_scale)
+            let (share, worst_table) = probe_share(&tables, &results, &group.output, drive, slew / time_scale, load_lib, time_scale)
                 .with_context(|| label.clone())?;
             misses.push((refine::Probe { slew_position: probe.slew_position, load_position: probe.load_position }, share));
             probe_runs.push(ProbeRun {
@@ -353,10 +381,13 @@ pub fn refine_group(
         if new_slews.is_empty() && new_loads.is_empty() {
             break;
         }
+        let known = (slew_positions.clone(), load_positions.clone());
         slew_positions = refine::merged(&slew_positions, &new_slews);
         load_positions = refine::merged(&load_positions, &new_loads);
 
         // new rows and columns, every event of the group
+        let samples_before: Vec<(usize, f64, f64, f64)> =
+            group_samples(group, events, &points).iter().map(|s| (s.event, s.slew_position, s.load_position, s.edge.slew)).collect();
         for &event_index in &group.events {
             let event = &logic_run.logic.events[event_index];
             let bench = EventBench::new(setup, cell, logic_run, event, stage_nodes)?;
@@ -368,10 +399,22 @@ pub fn refine_group(
                     }
                     let slew = plan::axis_value(&grid.slews, slew_position)? * time_scale;
                     let loads = loads_at_position(setup, cell, event, load_position)?;
-                    let expected = expected_slew(slew, &loads, previous.as_ref());
+                    // The event's own slews at the nodes around the point size the window
+                    // where no earlier point shares its slew; the input slew alone left a
+                    // window of 0.55 ns at 10 ps and 176 fF.
+                    let corners: Vec<(f64, f64)> = neighbours(&known.0, slew_position)
+                        .into_iter()
+                        .flat_map(|s| neighbours(&known.1, load_position).into_iter().map(move |l| (s, l)))
+                        .collect();
+                    let nearby = samples_before
+                        .iter()
+                        .filter(|(event, s, l, _)| *event == event_index && corners.contains(&(*s, *l)))
+                        .map(|(_, _, _, edge_slew)| *edge_slew)
+                        .fold(0.0, f64::max);
+                    let expected = expected_slew(slew, &loads, previous.as_ref()).max(nearby);
                     let indices = (slew_position.floor() as usize, load_position.floor() as usize);
                     let label = format!("refinement ({slew_position}, {load_position})");
-                    let (result, spent) = bench.run_point(session, slew, &loads, expected, indices, &label)?;
+                    let (result, spent) = bench.run_timing_point(session, slew, &loads, expected, indices, &label, drive)?;
                     transients += spent;
                     previous = Some(result.clone());
                     points.push(RefinedPoint { event: event_index, slew_position, load_position, transients: spent, result });
@@ -389,7 +432,7 @@ pub fn refine_group(
         let slew = plan::axis_value(&grid.slews, probe.slew_position)?;
         let load = plan::axis_value(&grid.loads, probe.load_position)?;
         let results: Vec<&PointResult> = probe.runs.iter().map(|r| &r.result).collect();
-        let (share, table) = probe_share(&tables, &results, &group.output, slew, load, time_scale)?;
+        let (share, table) = probe_share(&tables, &results, &group.output, drive, slew, load, time_scale)?;
         probe.final_share = share;
         probe.worst_table = table;
     }
@@ -400,6 +443,7 @@ pub fn refine_group(
         output: group.output.clone(),
         pin: group.pin.clone(),
         sense: group.sense.liberty().to_string(),
+        timing_type: group.kind.liberty().to_string(),
         probes: probe_runs,
         added_slews,
         added_loads,
@@ -516,6 +560,7 @@ mod tests {
 
     fn result(edges: &[measure::Edge; 2]) -> PointResult {
         let toggle = |index: usize| measure::Toggle {
+            drive: Drive::Switches,
             input_rising: index == 1,
             edges: vec![edges[index].clone()],
             supply_energy: 0.0,
@@ -527,7 +572,7 @@ mod tests {
             stages: vec![],
         };
         let window = measure::Window { t1: 0.0, t2: 0.0, t3: 0.0, t4: 0.0, end: 0.0, stop: 1.0, step: 0.0 };
-        PointResult { slew_index: 6, load_index: 0, slew: 1.5e-9, loads: vec![], window, toggles: vec![toggle(0), toggle(1)] }
+        PointResult { slew_index: 6, load_index: 0, slew: 1.5e-9, loads: vec![], window, toggles: vec![toggle(0), toggle(1)], release_windows: vec![] }
     }
 
     #[test]
@@ -539,17 +584,17 @@ mod tests {
         let both = [result(&edges[0]), result(&edges[1])];
         for order in [[0, 1], [1, 0]] {
             let runs = [&both[order[0]], &both[order[1]]];
-            let (share, _) = probe_share(&tables, &runs, "Y", 1.5, 0.15, 1e-9).unwrap();
+            let (share, _) = probe_share(&tables, &runs, "Y", Drive::Switches, 1.5, 0.15, 1e-9).unwrap();
             assert!(share < 1e-9, "{share}");
         }
 
         // either run alone misses the other table by about 14%
-        let (share, table) = probe_share(&tables, &[&both[0]], "Y", 1.5, 0.15, 1e-9).unwrap();
+        let (share, table) = probe_share(&tables, &[&both[0]], "Y", Drive::Switches, 1.5, 0.15, 1e-9).unwrap();
         assert_eq!(table, "cell_fall");
         assert!((share - (122.8 - 105.2) / (0.05 * 105.2)).abs() < 1e-9, "{share}");
-        let (_, table) = probe_share(&tables, &[&both[1]], "Y", 1.5, 0.15, 1e-9).unwrap();
+        let (_, table) = probe_share(&tables, &[&both[1]], "Y", Drive::Switches, 1.5, 0.15, 1e-9).unwrap();
         assert_eq!(table, "cell_rise");
-        assert!(probe_share(&tables, &[&both[0]], "Z", 1.5, 0.15, 1e-9).is_err());
+        assert!(probe_share(&tables, &[&both[0]], "Z", Drive::Switches, 1.5, 0.15, 1e-9).is_err());
     }
 
     // ------------------------------------------------------------------------

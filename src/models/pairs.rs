@@ -5,7 +5,7 @@
 use crate::models::surrogate::crowbar_energy_of_pair;
 use crate::simulation::devices::DeviceParameters;
 use crate::simulation::logic::Event;
-use crate::simulation::measure::{Levels, PointResult, StageReading};
+use crate::simulation::measure::{Drive, Levels, PointResult, StageReading, Toggle};
 use crate::simulation::netlist::{Channel, Stage, Subcircuit, GROUND, POWER};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -126,6 +126,24 @@ pub struct CellCircuit<'a> {
     pub devices: &'a [DeviceParameters],
 }
 
+/// The move of every stage in one toggle. The stage of an output that the toggle releases
+/// drives nothing, so it stays whatever its floating output does.
+fn toggle_moves(cell: &CellCircuit, event: &Event, toggle: &Toggle, vdd: f64) -> Result<Vec<Move>> {
+    if toggle.stages.len() != cell.stages.len() {
+        bail!("point holds readings of {} stages, the cell has {}", toggle.stages.len(), cell.stages.len());
+    }
+    let released = |stage: usize| {
+        toggle.drive == Drive::Disables
+            && cell.stages[stage].outputs.first().is_some_and(|node| event.outputs.iter().any(|(output, _)| output == node))
+    };
+    toggle
+        .stages
+        .iter()
+        .enumerate()
+        .map(|(stage, reading)| if released(stage) { Ok(Move::Stays) } else { stage_move(reading, vdd) })
+        .collect()
+}
+
 pub fn split_event(levels: &Levels, cell: &CellCircuit, event: &Event, points: &[PointResult]) -> Result<EventPairs> {
     let vdd = levels.vdd;
     let first = points.first().context("event has no points")?;
@@ -133,13 +151,11 @@ pub fn split_event(levels: &Levels, cell: &CellCircuit, event: &Event, points: &
     for toggle in 0..2 {
         // stage moves, the same at every point
         let readings = &first.toggles.get(toggle).context("point has no such toggle")?.stages;
-        if readings.len() != cell.stages.len() {
-            bail!("point holds readings of {} stages, the cell has {}", readings.len(), cell.stages.len());
-        }
-        let moves: Vec<Move> = readings.iter().map(|r| stage_move(r, vdd)).collect::<Result<_>>()?;
+        let moves = toggle_moves(cell, event, &first.toggles[toggle], vdd)?;
         for point in points {
-            for (stage, reading) in point.toggles[toggle].stages.iter().enumerate() {
-                if stage_move(reading, vdd)? != moves[stage] {
+            let here = toggle_moves(cell, event, &point.toggles[toggle], vdd)?;
+            for stage in 0..moves.len() {
+                if here[stage] != moves[stage] {
                     bail!(
                         "stage {stage} moves differently at slew index {} load index {}",
                         point.slew_index,
@@ -163,6 +179,9 @@ pub fn split_event(levels: &Levels, cell: &CellCircuit, event: &Event, points: &
         for point in points {
             let mut stages = Vec::new();
             for (stage, reading) in point.toggles[toggle].stages.iter().enumerate() {
+                if moves[stage] == Move::Stays {
+                    continue;
+                }
                 let Some(pair) = pair_energy(reading, vdd)? else { continue };
                 let fastest = points
                     .iter()
@@ -471,6 +490,7 @@ mod tests {
             side: vec![("B".into(), side_high)],
             outputs: vec![("Y".into(), Sense::Negative)],
             when: String::new(),
+            three_state: None,
         }
     }
 
@@ -492,6 +512,7 @@ mod tests {
                     StageReading { power_energy: 0.0, ground_energy: 0.0, start_level: 1.8, end_level: 1.8 }
                 };
                 Toggle {
+                    drive: Default::default(),
                     input_rising: toggle == 0,
                     edges: vec![],
                     supply_energy: 0.0,
@@ -504,7 +525,7 @@ mod tests {
                 }
             })
             .collect();
-        PointResult { slew_index, load_index: 0, slew, loads: vec![], window, toggles }
+        PointResult { slew_index, load_index: 0, slew, loads: vec![], window, toggles, release_windows: vec![] }
     }
 
     fn split(second_gate: &str, side_high: bool, points: &[PointResult]) -> Result<EventPairs> {

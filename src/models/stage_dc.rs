@@ -523,6 +523,7 @@ mod tests {
             side: vec![("B".into(), false)],
             when: "!B".into(),
             outputs: (0..outputs).map(|k| (format!("Y{k}").replace("Y0", "Y"), Sense::Negative)).collect(),
+            three_state: None,
         }
     }
 

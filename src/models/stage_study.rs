@@ -29,7 +29,10 @@ pub const STACK_NODE: &str = "stack-node";
 pub const MULTI_STAGE: &str = "multi-stage";
 /// An event that switches two outputs, which the stage model does not serve.
 pub const MULTI_OUTPUT: &str = "multi-output";
-pub const CLASSES: [&str; 4] = [SINGLE_NODE, STACK_NODE, MULTI_STAGE, MULTI_OUTPUT];
+/// An event that enables and disables a three-state output, which the bench's hold and
+/// release pull move; the stage model's balance holds neither.
+pub const THREE_STATE: &str = "three-state";
+pub const CLASSES: [&str; 5] = [SINGLE_NODE, STACK_NODE, MULTI_STAGE, MULTI_OUTPUT, THREE_STATE];
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct StudyToggle {
@@ -108,19 +111,27 @@ pub fn study_event(
     event: &Event,
     run: &EventRun,
 ) -> Result<EventModel> {
-    // The balance holds one output node, so an event that switches two is served by the
-    // form of Section 5.1 alone and runs no DC table.
-    if event.outputs.len() != 1 {
+    // The balance holds one output node and no bench element on it, so an event that
+    // switches two outputs, or enables and disables one, is served by the form of Section
+    // 5.1 alone and runs no DC table.
+    let unserved = if event.three_state.is_some() {
+        Some((THREE_STATE, "the stage model's balance holds neither the enable bench's hold nor the disable bench's pull".to_string()))
+    } else if event.outputs.len() != 1 {
+        Some((MULTI_OUTPUT, format!("the stage model serves events that switch one output; this one switches {}", event.outputs.len())))
+    } else {
+        None
+    };
+    if let Some((class, reason)) = unserved {
         let study = EventStudy {
             pin: event.pin.clone(),
             when: event.when.clone(),
-            class: MULTI_OUTPUT.to_string(),
+            class: class.to_string(),
             dc_points: 0,
             fit_transients: 0,
             remainders: Vec::new(),
             fit_share: None,
             points: Vec::new(),
-            failure: Some(format!("the stage model serves events that switch one output; this one switches {}", event.outputs.len())),
+            failure: Some(reason),
         };
         return Ok(EventModel { study, table: None, output_rising: [false, false] });
     }

@@ -27,6 +27,9 @@ pub fn meter_current(port: &str) -> String {
 
 pub const SUPPLY_PORTS: [&str; 4] = ["VPWR", "VPB", "VGND", "VNB"];
 
+// Span of the enable pin's voltage over which the release pull's switch closes
+pub const RELEASE_EDGE: f64 = 0.02;
+
 /// SPICE node of a cell pin; ngspice folds case anyway.
 pub fn node(pin: &str) -> String {
     pin.to_lowercase()
@@ -115,6 +118,30 @@ pub fn event_bench(spec: &BenchSpec) -> Result<String> {
         outputs.push(format!("vpull_{n} pull_{n} 0 {{vpull_{n}}}"));
     }
 
+    // release pull and driver-off ramp of every three-state output
+    for three_state in &cell.three_state {
+        let n = node(&three_state.output);
+        if !spec.outputs.contains(&three_state.output) || !spec.inputs.contains(&three_state.enable) {
+            bail!("{} three-state output {} or its enable {} is not on the bench", cell.name, three_state.output, three_state.enable);
+        }
+        params.push(format!(".param vrel_{n}=0 rrel_{n}=1e15 zlo_{n}=0 zhi_{n}=0 rramp_{n}=1e15"));
+        let enable = node(&three_state.enable);
+        let middle = 0.5 * spec.vdd;
+        let control = if three_state.disabled_by { format!("v({enable})-{middle}") } else { format!("{middle}-v({enable})") };
+        outputs.push(format!("* {} released by {}, pulled from its own source", three_state.output, three_state.enable));
+        // The pull's conductance follows the enable pin through a tanh of RELEASE_EDGE volts
+        // centred on half the supply, so it is switched in at the 50% crossing and never
+        // steps, as an ideal switch's current would.
+        outputs.push(format!(
+            "brel_{n} {n} rel_{n} I = (v({n})-v(rel_{n}))*0.5*(1+tanh(({control})/{RELEASE_EDGE}))/{{rrel_{n}}}"
+        ));
+        outputs.push(format!("vrel_{n} rel_{n} 0 {{vrel_{n}}}"));
+        outputs.push(format!(
+            "vramp_{n} ramp_{n} 0 PWL(0 {{zlo_{n}}} {{t1}} {{zlo_{n}}} {{t2}} {{zhi_{n}}} {{t3}} {{zhi_{n}}} {{t4}} {{zlo_{n}}})"
+        ));
+        outputs.push(format!("rramp_{n} ramp_{n} {n} {{rramp_{n}}}"));
+    }
+
     let text = EVENT_TEMPLATE
         .replace("{{cell}}", &cell.name)
         .replace("{{corner}}", &spec.kit.corner)
@@ -186,6 +213,7 @@ mod tests {
             arcs: vec![],
             input_pins: vec!["A".into()],
             output_pins: vec!["Y".into()],
+            three_state: vec![],
         }
     }
 
@@ -205,6 +233,37 @@ mod tests {
         assert!(text.contains("\n.subckt sky130_fd_sc_hd__demo__split A VGND VNB VPB VPWR Y VPWR_S0 VGND_S0\n"));
         assert!(text.contains("\nXMVPWR_S0 vpwr_source vpwr_s0 vy_vpwr_s0 power_meter gm={gm}\n"));
         assert!(text.contains("\nXMVGND_S0 vgnd_source vgnd_s0 vy_vgnd_s0 power_meter gm={gm}\n"));
+    }
+
+    #[test]
+    fn three_state_output_gets_its_release_pull_and_ramp() {
+        let (kit, mut cell) = (kit(), cell());
+        cell.input_pins.push("TE_B".into());
+        cell.ports.insert(1, "TE_B".into());
+        cell.subcircuit = cell.subcircuit.replace("demo A VGND", "demo A TE_B VGND");
+        let (inputs, outputs) = (cell.input_pins.clone(), cell.output_pins.clone());
+        let spec = |cell: &CellKit| {
+            event_bench(&BenchSpec { kit: &kit, cell, inputs: &inputs, outputs: &outputs, vdd: 1.8, temperature: 25.0, stages: &[] })
+        };
+        let plain = spec(&cell).unwrap();
+        assert!(!plain.contains("brel_") && !plain.contains("vramp_"));
+
+        cell.three_state.push(crate::kit::grids::ThreeStatePin {
+            output: "Y".into(),
+            enable: "TE_B".into(),
+            disabled_by: true,
+            capacitance: 0.005,
+        });
+        let text = spec(&cell).unwrap();
+        assert!(text.contains("\nbrel_y y rel_y I = (v(y)-v(rel_y))*0.5*(1+tanh((v(te_b)-0.9)/0.02))/{rrel_y}\n"), "{text}");
+        assert!(text.contains("rramp_y ramp_y y {rramp_y}"));
+
+        // an active-high enable closes the switch below half the supply
+        cell.three_state[0].disabled_by = false;
+        assert!(spec(&cell).unwrap().contains("tanh((0.9-v(te_b))/0.02)"));
+
+        cell.three_state[0].enable = "OE".into();
+        assert!(spec(&cell).is_err());
     }
 
     #[test]

@@ -121,8 +121,7 @@ pub fn run_centre(
         );
     }
     let bench = EventBench::new(setup, cell, logic_run, event, &[])?;
-    let settle = split_centre.window.t3 - split_centre.window.t2;
-    bench.run_point_settling(session, split_centre.slew, &split_centre.loads, settle, (centre, centre), "grid centre")
+    bench.run_like(session, split_centre, "grid centre")
 }
 
 /// The direct points of one event whose role is one of `roles`, and its grid centre (see
@@ -158,7 +157,7 @@ pub fn run_event(
     Ok(DirectEvent {
         pin: event.pin.clone(),
         when: event.when.clone(),
-        outputs: event.outputs.iter().map(|(o, s)| (o.clone(), s.liberty().to_string())).collect(),
+        outputs: event_bench::output_senses(event),
         transients,
         points,
         centre: centre_result,
@@ -168,12 +167,15 @@ pub fn run_event(
 
 /// One direct run of an event at any slew and load (in seconds and farads), in the
 /// testbench and toggle order of the characterisation, on the kit's subcircuit as it is.
-/// `when` is the event's label, such as "!A" or "always".
+/// `when` is the event's label, such as "!A" or "always". The load of a three-state
+/// output counts its capacitance with the driver off, which this run measures first.
 pub fn run_direct_point(setup: &Setup, short_name: &str, pin: &str, when: &str, slew: f64, load: f64, folder: &std::path::Path) -> Result<PointResult> {
     let cell = setup.kit.cell(short_name)?;
     let raw = folder.join(format!("{short_name}.raw.json"));
     let mut session = setup.simulator(folder, "event_tran.sp", &direct_bench(setup, &cell)?, &raw)?;
-    let logic_run = run_logic(&mut session, setup, &cell)?;
+    let mut logic_run = run_logic(&mut session, setup, &cell)?;
+    let (measured, _) = event_bench::measure_own_capacitance(&mut session, setup, &cell, &logic_run, &[])?;
+    logic_run.own_capacitance = measured.iter().map(|m| (m.output.clone(), m.capacitance())).collect();
     let event = logic_run
         .logic
         .events

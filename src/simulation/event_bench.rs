@@ -7,7 +7,7 @@ use crate::kit::grids::Grid;
 use crate::simulation::deck::{self, BenchSpec};
 use crate::simulation::logic;
 use crate::simulation::logic_run::LogicRun;
-use crate::simulation::measure::{self, PointResult, PointSpec, SupplyCurrents, Window};
+use crate::simulation::measure::{self, Drive, PointResult, PointSpec, SupplyCurrents, ThreeStateRun, Window};
 use crate::simulation::netlist::{self, Stage, Subcircuit};
 use crate::simulation::ngspice::Simulator;
 use crate::simulation::plan;
@@ -130,6 +130,17 @@ pub struct EventBench<'a> {
     pub event: &'a logic::Event,
     pub stage_nodes: &'a [String],
     pub steady: [SupplyCurrents; 2],
+    /// A three-state event's output level and supply currents once enabled, under the hold
+    pub held: Option<(f64, SupplyCurrents)>,
+}
+
+/// First settling times of a three-state point's runs: enabling, disabling with the pull
+/// and disabling without it.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Settles {
+    pub enable: f64,
+    pub pulled: f64,
+    pub released: f64,
 }
 
 impl<'a> EventBench<'a> {
@@ -147,11 +158,38 @@ impl<'a> EventBench<'a> {
             assignment.push((event.pin.clone(), high));
             after.push(logic_run.steady_current[logic::vector_of(inputs, &assignment)?]);
         }
-        Ok(EventBench { setup, cell, logic_run, event, stage_nodes, steady: [after[0], after[1]] })
+        for three_state in &cell.three_state {
+            if !logic_run.own_capacitance.iter().any(|(output, _)| *output == three_state.output) {
+                bail!("{} output {}: its capacitance with the driver off is not measured", cell.name, three_state.output);
+            }
+        }
+        let held = match event.three_state {
+            None => None,
+            Some(mode) => {
+                let mut assignment = event.side.clone();
+                assignment.push((event.pin.clone(), mode.rise_enables));
+                let state = logic_run.held_state(logic::vector_of(inputs, &assignment)?, &event.outputs[0].0)?;
+                Some((state.level, state.currents))
+            }
+        };
+        Ok(EventBench { setup, cell, logic_run, event, stage_nodes, steady: [after[0], after[1]], held })
+    }
+
+    fn spec<'s>(&'s self, slew: f64, loads: &'s [(String, f64)], window: Window) -> PointSpec<'s> {
+        PointSpec {
+            event: self.event,
+            inputs: &self.logic_run.table.inputs,
+            outputs: &self.logic_run.table.outputs,
+            slew,
+            loads,
+            window,
+            stage_nodes: self.stage_nodes,
+            own: &self.logic_run.own_capacitance,
+        }
     }
 
     /// Runs one point, doubling the settling time after a rejected window. Returns the
-    /// point and the transients it took.
+    /// point and the transients it took. A three-state point takes three transients.
     pub fn run_point(
         &self,
         session: &mut Simulator,
@@ -161,7 +199,66 @@ impl<'a> EventBench<'a> {
         indices: (usize, usize),
         label: &str,
     ) -> Result<(PointResult, usize)> {
-        self.run_point_settling(session, slew, loads, measure::settle_time(expected_slew), indices, label)
+        let settle = measure::settle_time(expected_slew);
+        if self.event.three_state.is_some() {
+            let settles = Settles { enable: settle, pulled: self.release_settle(loads)?, released: settle };
+            return self.run_three_state_point(session, slew, loads, settles, indices, label);
+        }
+        self.run_point_settling(session, slew, loads, settle, indices, label)
+    }
+
+    /// Runs a point again in the first windows that `point` ran in.
+    pub fn run_like(&self, session: &mut Simulator, point: &PointResult, label: &str) -> Result<(PointResult, usize)> {
+        let settle = |window: &Window| window.t3 - window.t2;
+        let indices = (point.slew_index, point.load_index);
+        if self.event.three_state.is_some() {
+            let [pulled, released] = point.release_windows.as_slice() else {
+                bail!("{} event {} {}: the {label} holds no windows of its disabling runs", self.cell.name, self.event.pin, self.event.when);
+            };
+            let settles = Settles { enable: settle(&point.window), pulled: settle(pulled), released: settle(released) };
+            return self.run_three_state_point(session, point.slew, &point.loads, settles, indices, label);
+        }
+        self.run_point_settling(session, point.slew, &point.loads, settle(&point.window), indices, label)
+    }
+
+    /// Runs only what a timing table of kind `drive` reads: the whole point of a switching
+    /// event, the enabling run, or the disabling run with the pull. The toggle of a run alone
+    /// keeps that run's energies, and no energy table reads them.
+    #[allow(clippy::too_many_arguments)]
+    pub fn run_timing_point(
+        &self,
+        session: &mut Simulator,
+        slew: f64,
+        loads: &[(String, f64)],
+        expected_slew: f64,
+        indices: (usize, usize),
+        label: &str,
+        drive: Drive,
+    ) -> Result<(PointResult, usize)> {
+        let run = match (self.event.three_state, drive) {
+            (None, Drive::Switches) => return self.run_point(session, slew, loads, expected_slew, indices, label),
+            (Some(_), Drive::Enables) => ThreeStateRun::Enable,
+            (Some(_), Drive::Disables) => ThreeStateRun::Pulled,
+            _ => bail!("{} event {} {} has no toggle that a {drive:?} table reads", self.cell.name, self.event.pin, self.event.when),
+        };
+        let settle = if run == ThreeStateRun::Pulled { self.release_settle(loads)? } else { measure::settle_time(expected_slew) };
+        let (toggle, window, transients) = self.run_three_state(session, slew, loads, run, settle, label)?;
+        let result = PointResult {
+            slew_index: indices.0,
+            load_index: indices.1,
+            slew,
+            loads: loads.to_vec(),
+            window,
+            toggles: vec![toggle],
+            release_windows: Vec::new(),
+        };
+        Ok((result, transients))
+    }
+
+    /// Settling time of the disable bench at the largest of `loads`.
+    fn release_settle(&self, loads: &[(String, f64)]) -> Result<f64> {
+        let output = &self.event.outputs[0].0;
+        Ok(measure::release_settle(measure::load_in(loads, output)?))
     }
 
     /// Runs one point with a given first settling time, as `run_point` does.
@@ -179,16 +276,7 @@ impl<'a> EventBench<'a> {
         let mut settle = settle;
         let mut transients = 0;
         loop {
-            let window = Window::new(levels, slew, settle);
-            let spec = PointSpec {
-                event,
-                inputs: &self.logic_run.table.inputs,
-                outputs: &self.logic_run.table.outputs,
-                slew,
-                loads,
-                window,
-                stage_nodes: self.stage_nodes,
-            };
+            let spec = self.spec(slew, loads, Window::new(levels, slew, settle));
             let block = measure::transient_block(levels, &spec)?;
             let answer = session
                 .run(&block)
@@ -208,6 +296,183 @@ impl<'a> EventBench<'a> {
             }
         }
     }
+
+    /// The three runs of a three-state point: enabling, disabling with the pull for its
+    /// edge and disabling without it for its energy.
+    pub fn run_three_state_point(
+        &self,
+        session: &mut Simulator,
+        slew: f64,
+        loads: &[(String, f64)],
+        settles: Settles,
+        indices: (usize, usize),
+        label: &str,
+    ) -> Result<(PointResult, usize)> {
+        let mode = self.event.three_state.with_context(|| format!("event on {} is not a three-state event", self.event.pin))?;
+        let (enabling, enable_window, enable_spent) = self.run_three_state(session, slew, loads, ThreeStateRun::Enable, settles.enable, label)?;
+        let (pulled, pulled_window, pulled_spent) = self.run_three_state(session, slew, loads, ThreeStateRun::Pulled, settles.pulled, label)?;
+        let (released, released_window, released_spent) =
+            self.run_three_state(session, slew, loads, ThreeStateRun::Released, settles.released, label)?;
+        let disabling = measure::disabling_toggle(&pulled, &released)?;
+        let toggles = if mode.rise_enables { vec![enabling, disabling] } else { vec![disabling, enabling] };
+        let result = PointResult {
+            slew_index: indices.0,
+            load_index: indices.1,
+            slew,
+            loads: loads.to_vec(),
+            window: enable_window,
+            toggles,
+            release_windows: vec![pulled_window, released_window],
+        };
+        Ok((result, enable_spent + pulled_spent + released_spent))
+    }
+
+    /// One three-state run, doubling the settling time after a rejected window. Returns its
+    /// toggle, the window it passed in and the transients it took.
+    fn run_three_state(
+        &self,
+        session: &mut Simulator,
+        slew: f64,
+        loads: &[(String, f64)],
+        run: ThreeStateRun,
+        settle: f64,
+        label: &str,
+    ) -> Result<(measure::Toggle, Window, usize)> {
+        let levels = &self.setup.levels;
+        let (cell, event) = (self.cell, self.event);
+        let mode = event.three_state.with_context(|| format!("event on {} is not a three-state event", event.pin))?;
+        let held = self.held.with_context(|| format!("event on {} has no held state", event.pin))?;
+        let input_rising = if run == ThreeStateRun::Enable { mode.rise_enables } else { !mode.rise_enables };
+        let steady = self.steady[if input_rising { 0 } else { 1 }];
+        let mut settle = settle;
+        let mut transients = 0;
+        loop {
+            let window = Window::single(levels, slew, settle);
+            let spec = self.spec(slew, loads, window);
+            let block = measure::three_state_block(levels, &spec, run)?;
+            let answer = session
+                .run(&block)
+                .with_context(|| format!("{} event {} {} {run:?} at {label}", cell.name, event.pin, event.when))?;
+            transients += 1;
+            match measure::read_three_state(levels, &spec, run, steady, held, &answer)
+                .with_context(|| format!("{} event {} {} {run:?} at {label}", cell.name, event.pin, event.when))?
+            {
+                Ok(toggle) => return Ok((toggle, window, transients)),
+                Err(rejection) => {
+                    if transients > SETTLE_RETRIES {
+                        bail!(
+                            "{} event {} {} {run:?} at {label}: {rejection} after {SETTLE_RETRIES} longer windows",
+                            cell.name, event.pin, event.when
+                        );
+                    }
+                    settle *= 2.0;
+                }
+            }
+        }
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Capacitance of three-state outputs with the driver off
+// ----------------------------------------------------------------------------
+
+/// Rise and fall capacitance of a three-state output with its driver off, in farads, under
+/// each state of the other inputs, and the state whose capacitance the library writes.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct OutputCapacitance {
+    pub output: String,
+    pub slew: f64,
+    /// `when` of the other inputs, rise and fall capacitance
+    pub states: Vec<(String, f64, f64)>,
+    pub written: usize,
+}
+
+impl OutputCapacitance {
+    /// Mean of the written state's rise and fall capacitance.
+    pub fn capacitance(&self) -> f64 {
+        let (_, rise, fall) = &self.states[self.written];
+        0.5 * (rise + fall)
+    }
+}
+
+/// The state that the library writes: the least mean capacitance, because the bench
+/// capacitor is the table's load less that capacitance and must never go below zero.
+pub fn written_state(states: &[(String, f64, f64)]) -> Result<usize> {
+    let mut least: Option<(usize, f64)> = None;
+    for (index, (when, rise, fall)) in states.iter().enumerate() {
+        let mean = 0.5 * (rise + fall);
+        if !(mean > 0.0 && mean.is_finite()) {
+            bail!("the capacitance under {} is {mean:e} F", logic::when_label(when));
+        }
+        if least.is_none_or(|(_, value)| mean < value) {
+            least = Some((index, mean));
+        }
+    }
+    least.map(|(index, _)| index).context("no state to measure the capacitance in")
+}
+
+/// Charge over swing of every three-state output, ramped through RAMP_RESISTANCE with its
+/// enable pin at the disabling level and the other inputs in each of their states, at the
+/// middle slew of its enable arc. Returns the capacitances and the transients spent.
+pub fn measure_own_capacitance(
+    session: &mut Simulator,
+    setup: &Setup,
+    cell: &CellKit,
+    logic_run: &LogicRun,
+    stage_nodes: &[String],
+) -> Result<(Vec<OutputCapacitance>, usize)> {
+    let levels = &setup.levels;
+    let inputs = &logic_run.table.inputs;
+    let own: Vec<(String, f64)> = cell.three_state.iter().map(|t| (t.output.clone(), 0.0)).collect();
+    let mut found = Vec::new();
+    let mut transients = 0;
+    for three_state in &cell.three_state {
+        let grid = &cell.arc(&three_state.output, &three_state.enable)?.timing;
+        let slew = grid.slews[grid.slews.len() / 2] * setup.header.time_scale()?;
+        let window = Window::new(levels, slew, measure::settle_time(slew));
+        let others: Vec<&String> = inputs.iter().filter(|pin| **pin != three_state.enable).collect();
+        let mut states = Vec::new();
+        for state in 0..1usize << others.len() {
+            let side: Vec<(String, bool)> = others.iter().enumerate().map(|(bit, pin)| (pin.to_string(), state >> bit & 1 == 1)).collect();
+            let when = side
+                .iter()
+                .map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") })
+                .collect::<Vec<_>>()
+                .join("&");
+            let mut levels_of_inputs: Vec<(String, f64)> =
+                side.iter().map(|(pin, high)| (pin.clone(), if *high { levels.vdd } else { 0.0 })).collect();
+            levels_of_inputs.push((three_state.enable.clone(), if three_state.disabled_by { levels.vdd } else { 0.0 }));
+            let event = logic::Event {
+                pin: three_state.enable.clone(),
+                side: side.clone(),
+                outputs: vec![(three_state.output.clone(), logic::Sense::Positive)],
+                when: when.clone(),
+                three_state: None,
+            };
+            let loads: Vec<(String, f64)> = logic_run.table.outputs.iter().map(|o| (o.clone(), 0.0)).collect();
+            let spec = PointSpec {
+                event: &event,
+                inputs,
+                outputs: &logic_run.table.outputs,
+                slew,
+                loads: &loads,
+                window,
+                stage_nodes,
+                own: &own,
+            };
+            let block = measure::capacitance_block(levels, &spec, &three_state.output, &levels_of_inputs)?;
+            let answer = session
+                .run(&block)
+                .with_context(|| format!("{} capacitance of {} under {}", cell.name, three_state.output, logic::when_label(&when)))?;
+            transients += 1;
+            let (rise, fall) = measure::read_capacitance(levels, &answer)
+                .with_context(|| format!("{} capacitance of {} under {}", cell.name, three_state.output, logic::when_label(&when)))?;
+            states.push((when, rise, fall));
+        }
+        let written = written_state(&states).with_context(|| format!("{} output {}", cell.name, three_state.output))?;
+        found.push(OutputCapacitance { output: three_state.output.clone(), slew, states, written });
+    }
+    Ok((found, transients))
 }
 
 /// Output slew to size a window by: the input slew, or the previous point's largest
@@ -253,10 +518,23 @@ pub fn run_fit_points(
     Ok(EventRun {
         pin: event.pin.clone(),
         when: event.when.clone(),
-        outputs: event.outputs.iter().map(|(o, s)| (o.clone(), s.liberty().to_string())).collect(),
+        outputs: output_senses(event),
         transients,
         points,
     })
+}
+
+/// Each output of an event with the Liberty sense in which it switches, or "three_state" for
+/// an output that the event enables and disables.
+pub fn output_senses(event: &logic::Event) -> Vec<(String, String)> {
+    event
+        .outputs
+        .iter()
+        .map(|(output, sense)| {
+            let text = if event.three_state.is_some() { logic::THREE_STATE_KEY } else { sense.liberty() };
+            (output.clone(), text.to_string())
+        })
+        .collect()
 }
 
 #[cfg(test)]
@@ -277,9 +555,30 @@ mod tests {
             ports: vec![],
             input_pins: vec!["A".into(), "B".into()],
             output_pins: vec!["COUT".into(), "SUM".into()],
+            three_state: vec![],
             arcs: vec![arc("COUT", "A", vec![0.001, 0.01, 0.1]), arc("SUM", "A", vec![0.002, 0.02]), arc("SUM", "B", vec![0.003])],
             subcircuit: String::new(),
         }
+    }
+
+    fn states(values: &[(f64, f64)]) -> Vec<(String, f64, f64)> {
+        values.iter().enumerate().map(|(i, (rise, fall))| (format!("s{i}"), *rise, *fall)).collect()
+    }
+
+    #[test]
+    fn written_state_is_the_least_mean_in_both_orders() {
+        assert_eq!(written_state(&states(&[(5.1e-15, 5.2e-15), (6.35e-15, 6.04e-15)])).unwrap(), 0);
+        assert_eq!(written_state(&states(&[(6.35e-15, 6.04e-15), (5.1e-15, 5.2e-15)])).unwrap(), 1);
+
+        // equal means keep the first
+        assert_eq!(written_state(&states(&[(5e-15, 6e-15), (6e-15, 5e-15)])).unwrap(), 0);
+    }
+
+    #[test]
+    fn written_state_of_nothing_or_a_garbled_value_fails() {
+        assert!(written_state(&[]).is_err());
+        assert!(written_state(&states(&[(5e-15, 5e-15), (f64::NAN, 5e-15)])).is_err());
+        assert!(written_state(&states(&[(0.0, 0.0)])).is_err());
     }
 
     #[test]

@@ -40,34 +40,68 @@ pub struct OutputLogic {
     pub three_state: Option<String>,
 }
 
+/// An input event: a toggle of `pin` with the other inputs at `side`. `outputs` holds
+/// each output that the toggle moves, with the sense in which it moves on the input's
+/// rise. A three-state event enables its one output on one toggle and disables it on the
+/// other.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Event {
-    pub pin:     String,
-    pub side:    Vec<(String, bool)>,
-    pub outputs: Vec<(String, Sense)>,
-    pub when:    String,
+    pub pin:         String,
+    pub side:        Vec<(String, bool)>,
+    pub outputs:     Vec<(String, Sense)>,
+    pub when:        String,
+    pub three_state: Option<ThreeState>,
 }
+
+/// The level that a three-state event's output takes when enabled, and whether the
+/// input's rise enables it.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct ThreeState {
+    pub driven:       bool,
+    pub rise_enables: bool,
+}
+
+impl ThreeState {
+    /// True where the toggle with the input rising (or falling) enables the output.
+    pub fn enables(&self, input_rising: bool) -> bool {
+        input_rising == self.rise_enables
+    }
+}
+
+// Key word that marks a three-state event, as in "TE_B:A:three_state"
+pub const THREE_STATE_KEY: &str = "three_state";
 
 /// A `when` for reports and keys, "always" where the event has no side inputs.
 pub fn when_label(when: &str) -> &str {
     if when.is_empty() { "always" } else { when }
 }
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct EnableEvent {
-    pub pin:          String,
-    pub side:         Vec<(String, bool)>,
-    pub output:       String,
-    pub driven:       bool,
-    pub rise_enables: bool,
-    pub when:         String,
+/// Liberty timing_type of a timing group.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ArcKind {
+    Combinational,
+    Enable,
+    Disable,
 }
 
+impl ArcKind {
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "combinational",
+            ArcKind::Enable => "three_state_enable",
+            ArcKind::Disable => "three_state_disable",
+        }
+    }
+}
+
+/// Timing group of one pin, output, sense and kind. An enable or disable group takes
+/// only the toggles of its events that enable or disable the output.
 #[derive(Debug, Clone, PartialEq)]
 pub struct TimingGroup {
     pub pin:    String,
     pub output: String,
     pub sense:  Sense,
+    pub kind:   ArcKind,
     pub events: Vec<usize>,
 }
 
@@ -76,8 +110,9 @@ pub struct Logic {
     pub inputs:        Vec<String>,
     pub outputs:       Vec<OutputLogic>,
     pub events:        Vec<Event>,
-    pub enable_events: Vec<EnableEvent>,
     pub timing_groups: Vec<TimingGroup>,
+    /// True where only the events that a run names are kept
+    pub restricted:    bool,
 }
 
 impl Sense {
@@ -90,9 +125,13 @@ impl Sense {
 }
 
 impl Event {
-    /// Name of the event on the command line and in reports, such as "B:!A" or "A:always".
+    /// Name of the event on the command line and in reports, such as "B:!A", "A:always" or
+    /// "TE_B:A:three_state".
     pub fn key(&self) -> String {
-        format!("{}:{}", self.pin, when_label(&self.when))
+        match self.three_state {
+            None => format!("{}:{}", self.pin, when_label(&self.when)),
+            Some(_) => format!("{}:{}:{THREE_STATE_KEY}", self.pin, when_label(&self.when)),
+        }
     }
 }
 
@@ -105,7 +144,24 @@ impl Logic {
             bail!("no event {key}; the events are {}", known.join(", "));
         }
         let kept: Vec<usize> = (0..self.events.len()).filter(|&i| keys.contains(&self.events[i].key())).collect();
+
+        // An enable or disable group takes its rising edge from the events that drive the
+        // output high and its falling edge from the others, so it needs one of each.
+        for group in self.timing_groups.iter().filter(|g| g.kind != ArcKind::Combinational) {
+            let levels = |events: &[usize]| -> Vec<bool> {
+                let mut found: Vec<bool> = events.iter().filter_map(|&e| self.events[e].three_state.map(|m| m.driven)).collect();
+                found.sort();
+                found.dedup();
+                found
+            };
+            let named: Vec<usize> = group.events.iter().copied().filter(|e| kept.contains(e)).collect();
+            if !named.is_empty() && levels(&named) != levels(&group.events) {
+                let missing: Vec<String> = group.events.iter().filter(|e| !kept.contains(e)).map(|&e| self.events[e].key()).collect();
+                bail!("the {} group of {} to {} needs an event that drives {} high and one that drives it low; name {} too", group.kind.liberty(), group.pin, group.output, group.output, missing.join(", "));
+            }
+        }
         let mut restricted = self.clone();
+        restricted.restricted = true;
         restricted.events = kept.iter().map(|&i| self.events[i].clone()).collect();
         restricted.timing_groups = self
             .timing_groups
@@ -259,39 +315,50 @@ pub fn analyse(table: &TruthTable) -> Result<Logic> {
         outputs.push(OutputLogic { name: name.clone(), function, three_state });
     }
 
-    // input and enable events
+    // input events, and the three-state events that enable and disable an output
     let mut events = Vec::new();
-    let mut enable_events = Vec::new();
     for (i, pin) in inputs.iter().enumerate() {
         for v in (0..table.rows.len()).filter(|v| v >> i & 1 == 0) {
             let (fall, rise) = (&table.rows[v], &table.rows[v | 1 << i]);
             let side = side_of(inputs, i, v);
             let when = when_of(&side);
             let mut toggled = Vec::new();
+            let mut three_state = Vec::new();
             for (o, output) in table.outputs.iter().enumerate() {
                 match (fall[o].driven(), rise[o].driven()) {
                     (Some(a), Some(b)) if a != b => {
                         let sense = if b { Sense::Positive } else { Sense::Negative };
                         toggled.push((output.clone(), sense));
                     }
-                    (Some(level), None) | (None, Some(level)) => enable_events.push(EnableEvent {
-                        pin:          pin.clone(),
-                        side:         side.clone(),
-                        output:       output.clone(),
-                        driven:       level,
-                        rise_enables: rise[o] != Level::Float,
-                        when:         when.clone(),
-                    }),
+                    (Some(level), None) | (None, Some(level)) => {
+                        let mode = ThreeState { driven: level, rise_enables: rise[o] != Level::Float };
+                        let rises = if mode.rise_enables { level } else { !level };
+                        let sense = if rises { Sense::Positive } else { Sense::Negative };
+                        three_state.push(Event {
+                            pin:         pin.clone(),
+                            side:        side.clone(),
+                            outputs:     vec![(output.clone(), sense)],
+                            when:        when.clone(),
+                            three_state: Some(mode),
+                        });
+                    }
                     _ => {}
                 }
             }
-            if !toggled.is_empty() {
-                events.push(Event { pin: pin.clone(), side, outputs: toggled, when });
+            if !toggled.is_empty() && !three_state.is_empty() {
+                bail!("a toggle of {pin} under {} both switches and enables outputs", when_label(&when));
             }
+            if three_state.len() > 1 {
+                bail!("a toggle of {pin} under {} enables {} outputs, and one is supported", when_label(&when), three_state.len());
+            }
+            if !toggled.is_empty() {
+                events.push(Event { pin: pin.clone(), side, outputs: toggled, when, three_state: None });
+            }
+            events.extend(three_state);
         }
     }
 
-    // timing groups
+    // timing groups: by sense for switching events, enable and disable for the others
     let mut timing_groups = Vec::new();
     for pin in inputs {
         for output in &table.outputs {
@@ -299,7 +366,7 @@ pub fn analyse(table: &TruthTable) -> Result<Logic> {
                 let members: Vec<usize> = events
                     .iter()
                     .enumerate()
-                    .filter(|(_, e)| &e.pin == pin && e.outputs.contains(&(output.clone(), sense)))
+                    .filter(|(_, e)| &e.pin == pin && e.three_state.is_none() && e.outputs.contains(&(output.clone(), sense)))
                     .map(|(k, _)| k)
                     .collect();
                 if !members.is_empty() {
@@ -307,14 +374,33 @@ pub fn analyse(table: &TruthTable) -> Result<Logic> {
                         pin:    pin.clone(),
                         output: output.clone(),
                         sense,
+                        kind:   ArcKind::Combinational,
                         events: members,
                     });
                 }
             }
+            let members: Vec<usize> = events
+                .iter()
+                .enumerate()
+                .filter(|(_, e)| &e.pin == pin && e.three_state.is_some() && e.outputs[0].0 == *output)
+                .map(|(k, _)| k)
+                .collect();
+            let Some(&first) = members.first() else {
+                continue;
+            };
+            let rise_enables = events[first].three_state.map(|mode| mode.rise_enables);
+            if members.iter().any(|&k| events[k].three_state.map(|mode| mode.rise_enables) != rise_enables) {
+                bail!("{pin} enables {output} on its rise under some side states and on its fall under others");
+            }
+            let enable = if rise_enables == Some(true) { Sense::Positive } else { Sense::Negative };
+            let disable = if enable == Sense::Positive { Sense::Negative } else { Sense::Positive };
+            for (kind, sense) in [(ArcKind::Enable, enable), (ArcKind::Disable, disable)] {
+                timing_groups.push(TimingGroup { pin: pin.clone(), output: output.clone(), sense, kind, events: members.clone() });
+            }
         }
     }
 
-    Ok(Logic { inputs: inputs.clone(), outputs, events, enable_events, timing_groups })
+    Ok(Logic { inputs: inputs.clone(), outputs, events, timing_groups, restricted: false })
 }
 
 // ----------------------------------------------------------------------------
@@ -855,17 +941,72 @@ mod tests {
         assert_eq!(logic.outputs[0].function, "(A)");
         assert_eq!(logic.outputs[0].three_state.as_deref(), Some("(TE_B)"));
 
-        // A toggles Z only while enabled: 1 event; TE_B per level of A: 2 enable events
-        assert_eq!(logic.events.len(), 1);
+        // A toggles Z only while enabled: 1 event; TE_B per level of A: 2 three-state events
+        assert_eq!(logic.events.len(), 3);
         assert_eq!(logic.events[0].when, "!TE_B");
         assert_eq!(logic.events[0].outputs, vec![("Z".to_string(), Sense::Positive)]);
-        assert_eq!(logic.enable_events.len(), 2);
-        let driven: Vec<(bool, bool, &str)> = logic
-            .enable_events
+        assert_eq!(logic.events[0].three_state, None);
+        let modes: Vec<(String, bool, bool, Sense)> = logic.events[1..]
             .iter()
-            .map(|e| (e.driven, e.rise_enables, e.when.as_str()))
+            .map(|e| {
+                let mode = e.three_state.unwrap();
+                (e.key(), mode.driven, mode.rise_enables, e.outputs[0].1)
+            })
             .collect();
-        assert_eq!(driven, vec![(false, false, "!A"), (true, false, "A")]);
+        // TE_B's rise disables: with A low Z rises toward the pull, with A high it falls
+        assert_eq!(
+            modes,
+            vec![
+                ("TE_B:!A:three_state".to_string(), false, false, Sense::Positive),
+                ("TE_B:A:three_state".to_string(), true, false, Sense::Negative),
+            ]
+        );
+        assert!(!logic.events[1].three_state.unwrap().enables(true));
+        assert!(logic.events[1].three_state.unwrap().enables(false));
+
+        let groups: Vec<(&str, &str, &str, Vec<usize>)> = logic
+            .timing_groups
+            .iter()
+            .map(|g| (g.pin.as_str(), g.kind.liberty(), g.sense.liberty(), g.events.clone()))
+            .collect();
+        assert_eq!(
+            groups,
+            vec![
+                ("A", "combinational", "positive_unate", vec![0]),
+                ("TE_B", "three_state_enable", "negative_unate", vec![1, 2]),
+                ("TE_B", "three_state_disable", "positive_unate", vec![1, 2]),
+            ]
+        );
+    }
+
+    #[test]
+    fn active_high_enable_gives_positive_enable_group() {
+        let table = table_from(&["A", "TE"], &["Z"], |x| vec![if x[1] { level(!x[0]) } else { Float }]);
+        let logic = analyse(&table).unwrap();
+        assert_eq!(logic.outputs[0].three_state.as_deref(), Some("(!TE)"));
+        let groups: Vec<(&str, &str)> = logic.timing_groups[1..].iter().map(|g| (g.kind.liberty(), g.sense.liberty())).collect();
+        assert_eq!(groups, vec![("three_state_enable", "positive_unate"), ("three_state_disable", "negative_unate")]);
+        assert!(logic.events[1..].iter().all(|e| e.three_state.unwrap().rise_enables));
+    }
+
+    #[test]
+    fn restricted_keeps_a_three_state_event_and_its_groups() {
+        let table = table_from(&["A", "TE_B"], &["Z"], |x| vec![if x[1] { Float } else { level(x[0]) }]);
+        let logic = analyse(&table).unwrap();
+        let both = ["TE_B:A:three_state".to_string(), "TE_B:!A:three_state".to_string()];
+        let kept = logic.restricted(&both).unwrap();
+        assert_eq!(kept.events.len(), 2);
+        assert_eq!(kept.timing_groups.len(), 2);
+        assert!(kept.timing_groups.iter().all(|g| g.events == vec![0, 1]));
+
+        // one of the two would leave each group without a falling or a rising edge
+        let error = logic.restricted(&both[..1]).unwrap_err().to_string();
+        assert!(error.contains("name TE_B:!A:three_state too"), "{error}");
+        assert_eq!(logic.restricted(&["A:!TE_B".to_string()]).unwrap().timing_groups.len(), 1);
+
+        // the key without its mark names no event
+        let error = logic.restricted(&["TE_B:A".to_string()]).unwrap_err().to_string();
+        assert!(error.contains("TE_B:A:three_state"), "{error}");
     }
 
     #[test]

@@ -41,6 +41,16 @@ pub const METER_FLOOR: f64 = 0.05e-15;
 // Supplies whose energy a toggle counts
 pub const METERED_SUPPLIES: [&str; 2] = ["VPWR", "VPB"];
 
+// Disable bench: a pull to the other rail, fed from its own source and switched in at the
+// enable pin's 50% crossing, takes the released output; the delay ends at a move of this
+// share of the swing, and the window lasts this many time constants of the pull.
+pub const RELEASE_PULL: f64 = 10e3;
+pub const RELEASE_MOVE: f64 = 0.1;
+pub const RELEASE_TIME_CONSTANTS: f64 = 10.0;
+
+// Resistance of the ramp that drives a three-state output with its driver off
+pub const RAMP_RESISTANCE: f64 = 1e-3;
+
 // ----------------------------------------------------------------------------
 // Voltage levels from the library header
 // ----------------------------------------------------------------------------
@@ -143,6 +153,12 @@ impl Window {
         Window { t1, t2, t3, t4, end, stop, step }
     }
 
+    /// A window of one toggle: the run stops two steps after toggle 0's window ends.
+    pub fn single(levels: &Levels, slew: f64, settle: f64) -> Window {
+        let full = Window::new(levels, slew, settle);
+        Window { stop: full.t3 + 2.0 * full.step, ..full }
+    }
+
     /// Start and end of toggle 0 (input rises) or toggle 1 (input falls).
     pub fn toggle(&self, index: usize) -> (f64, f64) {
         if index == 0 {
@@ -155,6 +171,12 @@ impl Window {
 
 pub fn settle_time(expected_output_slew: f64) -> f64 {
     SETTLE_SLEWS * expected_output_slew + SETTLE_EXTRA
+}
+
+/// Settling time of the disable bench: the release pull's time constants over the load,
+/// which counts the output's own capacitance.
+pub fn release_settle(load: f64) -> f64 {
+    RELEASE_TIME_CONSTANTS * RELEASE_PULL * load + SETTLE_EXTRA
 }
 
 // ----------------------------------------------------------------------------
@@ -179,9 +201,20 @@ pub struct StageReading {
     pub end_level: f64,
 }
 
+/// What a toggle does to its output: switch it, or enable or disable a three-state one.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Drive {
+    #[default]
+    Switches,
+    Enables,
+    Disables,
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Toggle {
     pub input_rising: bool,
+    #[serde(default)]
+    pub drive: Drive,
     pub edges: Vec<Edge>,
     pub supply_energy: f64,
     pub leakage_energy: f64,
@@ -198,6 +231,7 @@ impl Toggle {
     pub fn edges_only(&self) -> Toggle {
         Toggle {
             input_rising: self.input_rising,
+            drive: self.drive,
             edges: self.edges.clone(),
             supply_energy: f64::NAN,
             leakage_energy: f64::NAN,
@@ -218,6 +252,10 @@ pub struct PointResult {
     pub loads: Vec<(String, f64)>,
     pub window: Window,
     pub toggles: Vec<Toggle>,
+    /// The windows of a three-state point's disabling runs, with the pull and released,
+    /// beside `window`, which is its enabling run's; empty for a point of one transient
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub release_windows: Vec<Window>,
 }
 
 /// Load of `output` in a point's list of output loads.
@@ -234,12 +272,27 @@ impl PointResult {
         load_in(&self.loads, output)
     }
 
+    /// The largest output slew that the cell drives; a released output's move is the pull's.
     pub fn largest_output_slew(&self) -> f64 {
         self.toggles
             .iter()
+            .filter(|t| t.drive != Drive::Disables)
             .flat_map(|t| t.edges.iter().map(|e| e.slew))
             .fold(0.0, f64::max)
     }
+}
+
+/// The bench capacitor of `output` for a table load, which counts the output's own
+/// capacitance `own` where it is listed. It fails where that capacitance exceeds the load.
+pub fn bench_capacitor(own: &[(String, f64)], output: &str, load: f64) -> Result<f64> {
+    let Some((_, own)) = own.iter().find(|(pin, _)| pin == output) else {
+        return Ok(load);
+    };
+    let capacitor = load - own;
+    if !(capacitor >= 0.0) {
+        bail!("{output}'s own capacitance {:.4} fF exceeds the load {:.4} fF", own * 1e15, load * 1e15);
+    }
+    Ok(capacitor)
 }
 
 // ----------------------------------------------------------------------------
@@ -260,6 +313,8 @@ pub struct PointSpec<'a> {
     pub window: Window,
     /// Output node of every stage of the split copy, empty for the kit's own subcircuit.
     pub stage_nodes: &'a [String],
+    /// Own capacitance of each three-state output, which the bench capacitor leaves out
+    pub own: &'a [(String, f64)],
 }
 
 impl PointSpec<'_> {
@@ -276,103 +331,229 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
     // stimulus
     for pin in spec.inputs {
         let n = node(pin);
-        let (low, high) = if *pin == event.pin {
-            (0.0, levels.vdd)
-        } else {
-            let level = event
-                .side
-                .iter()
-                .find(|(side, _)| side == pin)
-                .map(|(_, high)| *high)
-                .with_context(|| format!("event on {} gives no level for {pin}", event.pin))?;
-            let v = if level { levels.vdd } else { 0.0 };
-            (v, v)
-        };
+        let (low, high) = if *pin == event.pin { (0.0, levels.vdd) } else { side_level(event, pin, levels.vdd).map(|v| (v, v))? };
         lines.push(format!("alterparam lo_{n}={}", spice_number(low)));
         lines.push(format!("alterparam hi_{n}={}", spice_number(high)));
     }
     for pin in spec.outputs {
-        let load = spec.load(pin)?;
-        lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(load)));
+        let capacitor = bench_capacitor(spec.own, pin, spec.load(pin)?)?;
+        lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(capacitor)));
         lines.push(format!("alterparam vpull_{}=0", node(pin)));
     }
     lines.push("alterparam rpull=1e15".to_string());
-    lines.push(format!("alterparam gm={}", spice_number(window_gain(levels, &window))));
-    for (name, value) in [("t1", window.t1), ("t2", window.t2), ("t3", window.t3), ("t4", window.t4)] {
-        lines.push(format!("alterparam {name}={}", spice_number(value)));
-    }
-    lines.push("reset".to_string());
-    lines.push(format!(
-        "tran {} {} 0 {}",
-        spice_number(window.step),
-        spice_number(window.stop),
-        spice_number(window.step)
-    ));
-    lines.push("let isup = i(vpwr) + i(vpb)".to_string());
+    lines.extend(release_lines(spec.own, None, 0.0));
+    run_lines(&mut lines, levels, &window);
 
     // measurements of each toggle
     let input = node(&event.pin);
     for toggle in 0..2 {
         let (from, to) = window.toggle(toggle);
-        let (from_text, to_text) = (spice_number(from), spice_number(to));
         let k = toggle + 1;
-        let (input_edge, input_level) = if toggle == 0 {
-            ("rise", levels.input_rise)
-        } else {
-            ("fall", levels.input_fall)
-        };
         for (index, (output, sense)) in event.outputs.iter().enumerate() {
-            let o = node(output);
             let rising = output_rises(*sense, toggle);
-            let (edge, level, first, second) = if rising {
-                ("rise", levels.output_rise, levels.slew_low_rise, levels.slew_high_rise)
-            } else {
-                ("fall", levels.output_fall, levels.slew_high_fall, levels.slew_low_fall)
-            };
-            lines.push(format!(
-                "meas tran d{k}_{index} trig v({input}) val={input_level} {input_edge}=1 targ v({o}) val={level} {edge}=1 td={from_text}"
-            ));
-            lines.push(format!(
-                "meas tran s{k}_{index} trig v({o}) val={first} {edge}=1 td={from_text} targ v({o}) val={second} {edge}=1 td={from_text}"
-            ));
-            lines.push(format!("meas tran u{k}_{index} find v({o}) at={from_text}"));
-            lines.push(format!("meas tran v{k}_{index} find v({o}) at={to_text}"));
+            let level = if rising { levels.output_rise } else { levels.output_fall };
+            edge_lines(&mut lines, levels, &input, toggle == 0, output, rising, level, k, index, from, to);
         }
-        lines.push(format!("meas tran q{k} integ isup from={from_text} to={to_text}"));
-        for supply in METERED_SUPPLIES {
-            let reading = deck::meter_reading(supply);
-            let name = node(supply);
+        toggle_lines(&mut lines, spec, k, from, to);
+    }
+    lines.push("destroy all".to_string());
+    Ok(lines.join("\n"))
+}
+
+/// The level of a side input of an event, in volts.
+fn side_level(event: &Event, pin: &str, vdd: f64) -> Result<f64> {
+    let level = event
+        .side
+        .iter()
+        .find(|(side, _)| side == pin)
+        .map(|(_, high)| *high)
+        .with_context(|| format!("event on {} gives no level for {pin}", event.pin))?;
+    Ok(if level { vdd } else { 0.0 })
+}
+
+/// Settings of the release pull and the driver-off ramp of every three-state output: the
+/// pull on `pulled` toward `toward` volts, all else inert.
+fn release_lines(own: &[(String, f64)], pulled: Option<&str>, toward: f64) -> Vec<String> {
+    let mut lines = Vec::new();
+    for (output, _) in own {
+        let n = node(output);
+        let (resistance, level) = if pulled == Some(output.as_str()) { (RELEASE_PULL, toward) } else { (1e15, 0.0) };
+        lines.push(format!("alterparam rrel_{n}={resistance:e}"));
+        lines.push(format!("alterparam vrel_{n}={}", spice_number(level)));
+        lines.push(format!("alterparam rramp_{n}=1e15"));
+    }
+    lines
+}
+
+/// The meter gain, the ramp times and the transient of one window.
+fn run_lines(lines: &mut Vec<String>, levels: &Levels, window: &Window) {
+    lines.push(format!("alterparam gm={}", spice_number(window_gain(levels, window))));
+    for (name, value) in [("t1", window.t1), ("t2", window.t2), ("t3", window.t3), ("t4", window.t4)] {
+        lines.push(format!("alterparam {name}={}", spice_number(value)));
+    }
+    lines.push("reset".to_string());
+    lines.push(format!("tran {} {} 0 {}", spice_number(window.step), spice_number(window.stop), spice_number(window.step)));
+    lines.push("let isup = i(vpwr) + i(vpb)".to_string());
+}
+
+/// Delay from the input's 50% crossing to the output's `level`, slew between the output's
+/// slew thresholds, and the output's levels at the window's ends.
+#[allow(clippy::too_many_arguments)]
+fn edge_lines(
+    lines: &mut Vec<String>,
+    levels: &Levels,
+    input: &str,
+    input_rising: bool,
+    output: &str,
+    rising: bool,
+    level: f64,
+    k: usize,
+    index: usize,
+    from: f64,
+    to: f64,
+) {
+    let o = node(output);
+    let from_text = spice_number(from);
+    let (input_edge, input_level) = if input_rising { ("rise", levels.input_rise) } else { ("fall", levels.input_fall) };
+    let (edge, first, second) = if rising {
+        ("rise", levels.slew_low_rise, levels.slew_high_rise)
+    } else {
+        ("fall", levels.slew_high_fall, levels.slew_low_fall)
+    };
+    lines.push(format!(
+        "meas tran d{k}_{index} trig v({input}) val={input_level} {input_edge}=1 targ v({o}) val={level} {edge}=1 td={from_text}"
+    ));
+    lines.push(format!(
+        "meas tran s{k}_{index} trig v({o}) val={first} {edge}=1 td={from_text} targ v({o}) val={second} {edge}=1 td={from_text}"
+    ));
+    level_lines(lines, output, k, index, from, to);
+}
+
+fn level_lines(lines: &mut Vec<String>, output: &str, k: usize, index: usize, from: f64, to: f64) {
+    let o = node(output);
+    lines.push(format!("meas tran u{k}_{index} find v({o}) at={}", spice_number(from)));
+    lines.push(format!("meas tran v{k}_{index} find v({o}) at={}", spice_number(to)));
+}
+
+/// Supply charge, meter readings, stage levels, settle currents and input charge of one toggle.
+fn toggle_lines(lines: &mut Vec<String>, spec: &PointSpec, k: usize, from: f64, to: f64) {
+    let window = spec.window;
+    let (from_text, to_text) = (spice_number(from), spice_number(to));
+    lines.push(format!("meas tran q{k} integ isup from={from_text} to={to_text}"));
+    for supply in METERED_SUPPLIES {
+        let reading = deck::meter_reading(supply);
+        let name = node(supply);
+        lines.push(format!("meas tran ya{k}_{name} find v({reading}) at={from_text}"));
+        lines.push(format!("meas tran yb{k}_{name} find v({reading}) at={to_text}"));
+    }
+    for (stage, output) in spec.stage_nodes.iter().enumerate() {
+        for port in [netlist::stage_power(stage), netlist::stage_ground(stage)] {
+            let reading = deck::meter_reading(&port);
+            let name = node(&port);
             lines.push(format!("meas tran ya{k}_{name} find v({reading}) at={from_text}"));
             lines.push(format!("meas tran yb{k}_{name} find v({reading}) at={to_text}"));
         }
-        for (stage, output) in spec.stage_nodes.iter().enumerate() {
-            for port in [netlist::stage_power(stage), netlist::stage_ground(stage)] {
-                let reading = deck::meter_reading(&port);
-                let name = node(&port);
-                lines.push(format!("meas tran ya{k}_{name} find v({reading}) at={from_text}"));
-                lines.push(format!("meas tran yb{k}_{name} find v({reading}) at={to_text}"));
-            }
-            lines.push(format!("meas tran na{k}_{stage} find v({output}) at={from_text}"));
-            lines.push(format!("meas tran nb{k}_{stage} find v({output}) at={to_text}"));
-        }
-        // The settle current is the mean over four steps that end two steps before the
-        // window's end. A single sample of a well current rings from step to step by about
-        // 1% of its peak at the 5 ps step cap (fa_1's VNB, +-1e-7 A after 8e-6 A), which the
-        // mean cancels, and the guard keeps the next ramp's first step out of it.
-        let settled_from = spice_number(to - (SETTLE_GUARD_STEPS + SETTLE_MEAN_STEPS) * window.step);
-        let settled_to = spice_number(to - SETTLE_GUARD_STEPS * window.step);
-        for supply in deck::SUPPLY_PORTS {
-            let name = node(supply);
-            let current = format!("i({name})");
-            lines.push(format!("meas tran ie{k}_{name} avg {current} from={settled_from} to={settled_to}"));
-            lines.push(format!("meas tran imax{k}_{name} max {current} from={from_text} to={to_text}"));
-            lines.push(format!("meas tran imin{k}_{name} min {current} from={from_text} to={to_text}"));
-        }
-        lines.push(format!(
-            "meas tran qin{k} integ i({}) from={from_text} to={to_text}",
-            input_source(&event.pin)
-        ));
+        lines.push(format!("meas tran na{k}_{stage} find v({output}) at={from_text}"));
+        lines.push(format!("meas tran nb{k}_{stage} find v({output}) at={to_text}"));
     }
+    // The settle current is the mean over four steps that end two steps before the
+    // window's end. A single sample of a well current rings from step to step by about
+    // 1% of its peak at the 5 ps step cap (fa_1's VNB, +-1e-7 A after 8e-6 A), which the
+    // mean cancels, and the guard keeps the next ramp's first step out of it.
+    let settled_from = spice_number(to - (SETTLE_GUARD_STEPS + SETTLE_MEAN_STEPS) * window.step);
+    let settled_to = spice_number(to - SETTLE_GUARD_STEPS * window.step);
+    for supply in deck::SUPPLY_PORTS {
+        let name = node(supply);
+        let current = format!("i({name})");
+        lines.push(format!("meas tran ie{k}_{name} avg {current} from={settled_from} to={settled_to}"));
+        lines.push(format!("meas tran imax{k}_{name} max {current} from={from_text} to={to_text}"));
+        lines.push(format!("meas tran imin{k}_{name} min {current} from={from_text} to={to_text}"));
+    }
+    lines.push(format!("meas tran qin{k} integ i({}) from={from_text} to={to_text}", input_source(&spec.event.pin)));
+}
+
+// ----------------------------------------------------------------------------
+// Three-state runs
+// ----------------------------------------------------------------------------
+
+/// One of the three transients of a three-state point.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ThreeStateRun {
+    /// The enabling toggle, from the other rail held through the 1 Mohm pull
+    Enable,
+    /// The disabling toggle with the release pull switched in, which gives its edge
+    Pulled,
+    /// The disabling toggle with nothing on the output, which gives its energy
+    Released,
+}
+
+impl ThreeStateRun {
+    pub fn drive(&self) -> Drive {
+        if *self == ThreeStateRun::Enable { Drive::Enables } else { Drive::Disables }
+    }
+}
+
+/// The event's three-state mode, the input's direction in `run` and the output's level
+/// before it.
+fn three_state_parts(event: &Event, run: ThreeStateRun) -> Result<(crate::simulation::logic::ThreeState, bool, bool)> {
+    let mode = event.three_state.with_context(|| format!("event on {} is not a three-state event", event.pin))?;
+    let input_rising = if run == ThreeStateRun::Enable { mode.rise_enables } else { !mode.rise_enables };
+    let before = if run == ThreeStateRun::Enable { !mode.driven } else { mode.driven };
+    Ok((mode, input_rising, before))
+}
+
+/// Control block of one three-state run; `spec.window` is a window of one toggle.
+pub fn three_state_block(levels: &Levels, spec: &PointSpec, run: ThreeStateRun) -> Result<String> {
+    let event = spec.event;
+    let (mode, input_rising, before) = three_state_parts(event, run)?;
+    let [(output, _)] = event.outputs.as_slice() else {
+        bail!("three-state event on {} moves {} outputs, not one", event.pin, event.outputs.len());
+    };
+    let vdd = levels.vdd;
+    let rail = |high: bool| if high { vdd } else { 0.0 };
+    let mut lines = Vec::new();
+
+    // stimulus
+    for pin in spec.inputs {
+        let n = node(pin);
+        let (low, high) =
+            if *pin == event.pin { (rail(!input_rising), rail(input_rising)) } else { side_level(event, pin, vdd).map(|v| (v, v))? };
+        lines.push(format!("alterparam lo_{n}={}", spice_number(low)));
+        lines.push(format!("alterparam hi_{n}={}", spice_number(high)));
+    }
+    let held = run == ThreeStateRun::Enable;
+    for pin in spec.outputs {
+        let capacitor = bench_capacitor(spec.own, pin, spec.load(pin)?)?;
+        let hold = if held && pin == output { rail(before) } else { 0.0 };
+        lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(capacitor)));
+        lines.push(format!("alterparam vpull_{}={}", node(pin), spice_number(hold)));
+    }
+    lines.push(format!("alterparam rpull={:e}", if held { crate::simulation::logic_run::PULL_RESISTANCE } else { 1e15 }));
+    let pulled = (run == ThreeStateRun::Pulled).then_some(output.as_str());
+    lines.extend(release_lines(spec.own, pulled, rail(!mode.driven)));
+    run_lines(&mut lines, levels, &spec.window);
+
+    // measurements of the one toggle
+    let (from, to) = spec.window.toggle(0);
+    let input = node(&event.pin);
+    match run {
+        ThreeStateRun::Enable => {
+            let level = if mode.driven { levels.output_rise } else { levels.output_fall };
+            edge_lines(&mut lines, levels, &input, input_rising, output, mode.driven, level, 1, 0, from, to);
+            lines.push(format!(
+                "meas tran h1 integ i(vpull_{}) from={} to={}",
+                node(output),
+                spice_number(from),
+                spice_number(to)
+            ));
+        }
+        ThreeStateRun::Pulled => {
+            let level = if mode.driven { (1.0 - RELEASE_MOVE) * vdd } else { RELEASE_MOVE * vdd };
+            edge_lines(&mut lines, levels, &input, input_rising, output, !mode.driven, level, 1, 0, from, to);
+        }
+        ThreeStateRun::Released => level_lines(&mut lines, output, 1, 0, from, to),
+    }
+    toggle_lines(&mut lines, spec, 1, from, to);
     lines.push("destroy all".to_string());
     Ok(lines.join("\n"))
 }
@@ -417,6 +598,40 @@ pub fn energy_bound(energy: f64) -> f64 {
     (ENERGY_BOUND_SHARE * energy.abs()).max(ENERGY_BOUND_FLOOR)
 }
 
+/// How the reading of one toggle treats one output that it moves.
+struct OutputPlan<'a> {
+    index: usize,
+    output: &'a str,
+    rising: bool,
+    /// Delay and slew were measured
+    edge: bool,
+    /// The cell's own supply charges the load as the output rises
+    charged: bool,
+    /// The output must end within RAIL_SHARE of `rail`, unless it is left floating, and owes
+    /// load energy against `settled`
+    rail: Option<f64>,
+    settled: f64,
+    owes: bool,
+}
+
+/// How the reading of one toggle finds its energies.
+struct TogglePlan<'a> {
+    k: usize,
+    from: f64,
+    to: f64,
+    input_rising: bool,
+    drive: Drive,
+    /// DC currents that the settle rule takes the window's end against
+    settle: SupplyCurrents,
+    /// DC currents whose metered part is the toggle's leakage
+    leakage: SupplyCurrents,
+    /// The hold's charge is drawn from the cell's supply, and is taken out as leakage
+    hold_drawn: bool,
+    /// The toggle's energy is kept, so the meters must agree with the integral on it
+    kept: bool,
+    outputs: Vec<OutputPlan<'a>>,
+}
+
 /// Supply current is positive into the source's plus node, so delivered energy is -vdd * charge.
 /// `steady_currents` are the DC currents of the four supplies after toggle 0 and after toggle 1.
 pub fn read_point(
@@ -429,125 +644,29 @@ pub fn read_point(
     let vdd = levels.vdd;
     let mut toggles = Vec::new();
     for toggle in 0..2 {
-        let k = toggle + 1;
         let (from, to) = spec.window.toggle(toggle);
-
-        // settling of every supply
-        let steady = steady_currents[toggle];
-        for (supply, steady_current) in deck::SUPPLY_PORTS.iter().zip(steady) {
-            let name = node(supply);
-            let end_current = answer.get(&format!("ie{k}_{name}"))?;
-            let peak = (answer.get(&format!("imax{k}_{name}"))? - steady_current)
-                .abs()
-                .max((answer.get(&format!("imin{k}_{name}"))? - steady_current).abs());
-            if (end_current - steady_current).abs() > SETTLE_SHARE * peak {
-                return Ok(Err(Rejection::Unsettled {
-                    toggle,
-                    supply: supply.to_string(),
-                    end_current,
-                    peak_current: peak,
-                }));
-            }
-        }
-
-        // edges
-        let mut edges = Vec::new();
-        let mut load_energy = 0.0;
-        let mut owed_energy = 0.0;
+        let mut outputs = Vec::new();
         for (index, (output, sense)) in spec.event.outputs.iter().enumerate() {
             let rising = output_rises(*sense, toggle);
-            let delay = answer.get(&format!("d{k}_{index}"))?;
-            let slew = answer.get(&format!("s{k}_{index}"))?;
-            let start_level = answer.get(&format!("u{k}_{index}"))?;
-            let final_level = answer.get(&format!("v{k}_{index}"))?;
             let rail = if rising { vdd } else { 0.0 };
-            if (final_level - rail).abs() > RAIL_SHARE * vdd {
-                bail!(
-                    "{} ends toggle {k} of the {} event at {final_level:.3} V, not at its rail",
-                    output,
-                    spec.event.pin
-                );
-            }
-            if slew <= 0.0 {
-                bail!("{output} slew {slew:e} s is not positive");
-            }
-            let load = spec.load(output)?;
-
-            // The supply charged the load only as far as the output moved in this window.
-            if rising {
-                load_energy += load * vdd * (final_level - start_level);
-            }
-            owed_energy += load * vdd * (final_level - rail).abs();
-            edges.push(Edge { output: output.clone(), rising, delay, slew });
+            outputs.push(OutputPlan { index, output, rising, edge: true, charged: rising, rail: Some(rail), settled: rail, owes: true });
         }
-
-        // energy
-        let supply_energy = -vdd * answer.get(&format!("q{k}"))?;
-        // Leakage comes from the DC current of the final state. The current at the
-        // window's end may still carry up to 1% of the peak, which over a whole
-        // window would outweigh the leakage by orders of magnitude.
-        let metered_steady: f64 = deck::SUPPLY_PORTS
-            .iter()
-            .zip(steady)
-            .filter(|(supply, _)| METERED_SUPPLIES.contains(supply))
-            .map(|(_, current)| current)
-            .sum();
-        let leakage_energy = -vdd * metered_steady * (to - from);
-        let internal_energy = supply_energy - leakage_energy - load_energy;
-        let allowed_energy = RESIDUAL_SHARE * energy_bound(internal_energy);
-        if !(owed_energy <= allowed_energy) {
-            return Ok(Err(Rejection::Residual { toggle, owed_energy, allowed_energy }));
-        }
-
-        // second method, the RC power meters, with the stage meters of a split copy
-        let meter_energy_of = |port: &str| -> Result<f64> {
-            let name = node(port);
-            let change = answer.get(&format!("yb{k}_{name}"))? - answer.get(&format!("ya{k}_{name}"))?;
-            Ok(change * spec.window.stop)
-        };
-        let mut meter_energy = 0.0;
-        for supply in METERED_SUPPLIES {
-            meter_energy += meter_energy_of(supply)?;
-        }
-        let mut stages = Vec::new();
-        for stage in 0..spec.stage_nodes.len() {
-            let power_energy = meter_energy_of(&netlist::stage_power(stage))?;
-            // The ground meter senses current into the cell, so charge returned to VGND reads negative.
-            let ground_energy = -meter_energy_of(&netlist::stage_ground(stage))?;
-            meter_energy += power_energy;
-            stages.push(StageReading {
-                power_energy,
-                ground_energy,
-                start_level: answer.get(&format!("na{k}_{stage}"))?,
-                end_level: answer.get(&format!("nb{k}_{stage}"))?,
-            });
-        }
-        let meter_internal_energy = meter_energy - leakage_energy - load_energy;
-        meter_agreement(meter_internal_energy, internal_energy).with_context(|| {
-            format!("toggle {k} of the {} event at slew {:e} s", spec.event.pin, spec.slew)
-        })?;
-
-        // pin charge over swing
-        let charge = answer.get(&format!("qin{k}"))?;
-        let input_capacitance = if toggle == 0 { -charge / vdd } else { charge / vdd };
-        if input_capacitance <= 0.0 {
-            bail!(
-                "input {} drew charge {charge:e} C of the wrong sign on toggle {k}",
-                spec.event.pin
-            );
-        }
-
-        toggles.push(Toggle {
+        let plan = TogglePlan {
+            k: toggle + 1,
+            from,
+            to,
             input_rising: toggle == 0,
-            edges,
-            supply_energy,
-            leakage_energy,
-            load_energy,
-            internal_energy,
-            meter_internal_energy,
-            input_capacitance,
-            stages,
-        });
+            drive: Drive::Switches,
+            settle: steady_currents[toggle],
+            leakage: steady_currents[toggle],
+            hold_drawn: false,
+            kept: true,
+            outputs,
+        };
+        match read_toggle(levels, spec, &plan, answer)? {
+            Ok(read) => toggles.push(read),
+            Err(rejection) => return Ok(Err(Rejection::renumbered(rejection, toggle))),
+        }
     }
     Ok(Ok(PointResult {
         slew_index: indices.0,
@@ -556,7 +675,256 @@ pub fn read_point(
         loads: spec.loads.to_vec(),
         window: spec.window,
         toggles,
+        release_windows: Vec::new(),
     }))
+}
+
+impl Rejection {
+    fn renumbered(rejection: Rejection, toggle: usize) -> Rejection {
+        match rejection {
+            Rejection::Unsettled { supply, end_current, peak_current, .. } => Rejection::Unsettled { toggle, supply, end_current, peak_current },
+            Rejection::Residual { owed_energy, allowed_energy, .. } => Rejection::Residual { toggle, owed_energy, allowed_energy },
+        }
+    }
+}
+
+/// Reads one three-state run. `steady` holds the DC currents of the state after the toggle
+/// without the hold, and `held` the output's level and the currents with the hold in
+/// place, which the enabling run settles toward.
+pub fn read_three_state(
+    levels: &Levels,
+    spec: &PointSpec,
+    run: ThreeStateRun,
+    steady: SupplyCurrents,
+    held: (f64, SupplyCurrents),
+    answer: &Answer,
+) -> Result<std::result::Result<Toggle, Rejection>> {
+    let (mode, input_rising, _) = three_state_parts(spec.event, run)?;
+    let output = spec.event.outputs[0].0.as_str();
+    let vdd = levels.vdd;
+    let (from, to) = spec.window.toggle(0);
+    let driven = if mode.driven { vdd } else { 0.0 };
+    let released = vdd - driven;
+    // A released output floats, and the input's coupling may leave it past its rail at a
+    // light load (2.01 V on ebufn_4 at 10 ps and 0.6 fF), so no rail is required of it.
+    let (plan_output, settle) = match run {
+        ThreeStateRun::Enable => (
+            OutputPlan { index: 0, output, rising: mode.driven, edge: true, charged: mode.driven, rail: Some(driven), settled: held.0, owes: true },
+            held.1,
+        ),
+        ThreeStateRun::Pulled => (
+            OutputPlan { index: 0, output, rising: !mode.driven, edge: true, charged: false, rail: Some(released), settled: released, owes: true },
+            steady,
+        ),
+        ThreeStateRun::Released => (
+            OutputPlan { index: 0, output, rising: mode.driven, edge: false, charged: false, rail: None, settled: driven, owes: false },
+            steady,
+        ),
+    };
+    let plan = TogglePlan {
+        k: 1,
+        from,
+        to,
+        input_rising,
+        drive: run.drive(),
+        settle,
+        leakage: steady,
+        // The hold at ground draws its current from VPWR through the enabled driver.
+        hold_drawn: run == ThreeStateRun::Enable && mode.driven,
+        // The pulled run gives only the disable edge; its energy holds the pull's fight
+        // with the driver and is never kept.
+        kept: run != ThreeStateRun::Pulled,
+        outputs: vec![plan_output],
+    };
+    read_toggle(levels, spec, &plan, answer)
+}
+
+fn read_toggle(levels: &Levels, spec: &PointSpec, plan: &TogglePlan, answer: &Answer) -> Result<std::result::Result<Toggle, Rejection>> {
+    let vdd = levels.vdd;
+    let k = plan.k;
+    let toggle = k - 1;
+
+    // settling of every supply
+    for (supply, steady_current) in deck::SUPPLY_PORTS.iter().zip(plan.settle) {
+        let name = node(supply);
+        let end_current = answer.get(&format!("ie{k}_{name}"))?;
+        let peak = (answer.get(&format!("imax{k}_{name}"))? - steady_current)
+            .abs()
+            .max((answer.get(&format!("imin{k}_{name}"))? - steady_current).abs());
+        if (end_current - steady_current).abs() > SETTLE_SHARE * peak {
+            return Ok(Err(Rejection::Unsettled { toggle, supply: supply.to_string(), end_current, peak_current: peak }));
+        }
+    }
+
+    // edges
+    let mut edges = Vec::new();
+    let mut load_energy = 0.0;
+    let mut owed_energy = 0.0;
+    for output in &plan.outputs {
+        let index = output.index;
+        let start_level = answer.get(&format!("u{k}_{index}"))?;
+        let final_level = answer.get(&format!("v{k}_{index}"))?;
+        if output.rail.is_some_and(|rail| (final_level - rail).abs() > RAIL_SHARE * vdd) {
+            bail!("{} ends toggle {k} of the {} event at {final_level:.3} V, not at its rail", output.output, spec.event.pin);
+        }
+        let load = spec.load(output.output)?;
+
+        // The supply charged the load only as far as the output moved in this window.
+        if output.charged {
+            load_energy += load * vdd * (final_level - start_level);
+        }
+        if output.owes {
+            owed_energy += load * vdd * (final_level - output.settled).abs();
+        }
+        if output.edge {
+            let delay = answer.get(&format!("d{k}_{index}"))?;
+            let slew = answer.get(&format!("s{k}_{index}"))?;
+            if slew <= 0.0 {
+                bail!("{} slew {slew:e} s is not positive", output.output);
+            }
+            edges.push(Edge { output: output.output.to_string(), rising: output.rising, delay, slew });
+        }
+    }
+
+    // energy
+    let supply_energy = -vdd * answer.get(&format!("q{k}"))?;
+    // Leakage comes from the DC current of the final state. The current at the
+    // window's end may still carry up to 1% of the peak, which over a whole
+    // window would outweigh the leakage by orders of magnitude.
+    let metered_steady: f64 = deck::SUPPLY_PORTS
+        .iter()
+        .zip(plan.leakage)
+        .filter(|(supply, _)| METERED_SUPPLIES.contains(supply))
+        .map(|(_, current)| current)
+        .sum();
+    let mut leakage_energy = -vdd * metered_steady * (plan.to - plan.from);
+    if plan.hold_drawn {
+        leakage_energy += vdd * answer.get(&format!("h{k}"))?;
+    }
+    let internal_energy = supply_energy - leakage_energy - load_energy;
+    let allowed_energy = RESIDUAL_SHARE * energy_bound(internal_energy);
+    if !(owed_energy <= allowed_energy) {
+        return Ok(Err(Rejection::Residual { toggle, owed_energy, allowed_energy }));
+    }
+
+    // second method, the RC power meters, with the stage meters of a split copy
+    let meter_energy_of = |port: &str| -> Result<f64> {
+        let name = node(port);
+        let change = answer.get(&format!("yb{k}_{name}"))? - answer.get(&format!("ya{k}_{name}"))?;
+        Ok(change * spec.window.stop)
+    };
+    let mut meter_energy = 0.0;
+    for supply in METERED_SUPPLIES {
+        meter_energy += meter_energy_of(supply)?;
+    }
+    let mut stages = Vec::new();
+    for stage in 0..spec.stage_nodes.len() {
+        let power_energy = meter_energy_of(&netlist::stage_power(stage))?;
+        // The ground meter senses current into the cell, so charge returned to VGND reads negative.
+        let ground_energy = -meter_energy_of(&netlist::stage_ground(stage))?;
+        meter_energy += power_energy;
+        stages.push(StageReading {
+            power_energy,
+            ground_energy,
+            start_level: answer.get(&format!("na{k}_{stage}"))?,
+            end_level: answer.get(&format!("nb{k}_{stage}"))?,
+        });
+    }
+    let meter_internal_energy = meter_energy - leakage_energy - load_energy;
+    if plan.kept {
+        meter_agreement(meter_internal_energy, internal_energy)
+            .with_context(|| format!("toggle {k} of the {} event at slew {:e} s", spec.event.pin, spec.slew))?;
+    }
+
+    // pin charge over swing
+    let charge = answer.get(&format!("qin{k}"))?;
+    let input_capacitance = if plan.input_rising { -charge / vdd } else { charge / vdd };
+    if input_capacitance <= 0.0 {
+        bail!("input {} drew charge {charge:e} C of the wrong sign on toggle {k}", spec.event.pin);
+    }
+
+    Ok(Ok(Toggle {
+        input_rising: plan.input_rising,
+        drive: plan.drive,
+        edges,
+        supply_energy,
+        leakage_energy,
+        load_energy,
+        internal_energy,
+        meter_internal_energy,
+        input_capacitance,
+        stages,
+    }))
+}
+
+/// One toggle of a three-state point that disables its output: the edge of the run with
+/// the pull, and the energies and charges of the run without it.
+pub fn disabling_toggle(pulled: &Toggle, released: &Toggle) -> Result<Toggle> {
+    if pulled.input_rising != released.input_rising || pulled.drive != Drive::Disables || released.drive != Drive::Disables {
+        bail!("the disabling runs with and without the pull do not toggle the same way");
+    }
+    Ok(Toggle { edges: pulled.edges.clone(), ..released.clone() })
+}
+
+// ----------------------------------------------------------------------------
+// Capacitance of a three-state output with its driver off
+// ----------------------------------------------------------------------------
+
+/// Control block that ramps `output` up and down through RAMP_RESISTANCE with every input
+/// at `levels_of_inputs` (volts), its load capacitor at zero, the hold and pull inert.
+pub fn capacitance_block(levels: &Levels, spec: &PointSpec, output: &str, inputs: &[(String, f64)]) -> Result<String> {
+    let mut lines = Vec::new();
+    for pin in spec.inputs {
+        let level = inputs.iter().find(|(name, _)| name == pin).map(|(_, v)| *v).with_context(|| format!("no level given for input {pin}"))?;
+        let n = node(pin);
+        lines.push(format!("alterparam lo_{n}={}", spice_number(level)));
+        lines.push(format!("alterparam hi_{n}={}", spice_number(level)));
+    }
+    for pin in spec.outputs {
+        lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(0.0)));
+        lines.push(format!("alterparam vpull_{}=0", node(pin)));
+    }
+    lines.push("alterparam rpull=1e15".to_string());
+    lines.extend(release_lines(spec.own, None, 0.0));
+    let n = node(output);
+    if !spec.own.iter().any(|(pin, _)| pin == output) {
+        bail!("{output} is not a three-state output of the bench");
+    }
+    lines.push(format!("alterparam rramp_{n}={RAMP_RESISTANCE:e}"));
+    lines.push(format!("alterparam zlo_{n}={}", spice_number(0.0)));
+    lines.push(format!("alterparam zhi_{n}={}", spice_number(levels.vdd)));
+    run_lines(&mut lines, levels, &spec.window);
+    for toggle in 0..2 {
+        let (from, to) = spec.window.toggle(toggle);
+        let k = toggle + 1;
+        lines.push(format!("meas tran qz{k} integ i(vramp_{n}) from={} to={}", spice_number(from), spice_number(to)));
+        level_lines(&mut lines, output, k, 0, from, to);
+    }
+    lines.push(format!("alterparam rramp_{n}=1e15"));
+    lines.push(format!("alterparam zhi_{n}=0"));
+    lines.push("destroy all".to_string());
+    Ok(lines.join("\n"))
+}
+
+/// Rise and fall capacitance of the ramped output: charge drawn from the ramp over the
+/// swing, in farads. A swing short of RAIL_SHARE of the supply or a capacitance that is
+/// not positive fails.
+pub fn read_capacitance(levels: &Levels, answer: &Answer) -> Result<(f64, f64)> {
+    let mut found = [0.0; 2];
+    for (toggle, value) in found.iter_mut().enumerate() {
+        let k = toggle + 1;
+        let swing = answer.get(&format!("v{k}_0"))? - answer.get(&format!("u{k}_0"))?;
+        if !(swing.abs() >= (1.0 - RAIL_SHARE) * levels.vdd) {
+            bail!("the driven output swings {swing:.3} V on ramp {k}, not from rail to rail");
+        }
+        // The ramp's current flows out of its plus node while it charges the output.
+        let capacitance = -answer.get(&format!("qz{k}"))? / swing;
+        if !(capacitance > 0.0 && capacitance.is_finite()) {
+            bail!("the output draws {capacitance:e} F on ramp {k}, which is not a capacitance");
+        }
+        *value = capacitance;
+    }
+    Ok((found[0], found[1]))
 }
 
 // ----------------------------------------------------------------------------
@@ -608,6 +976,19 @@ mod tests {
     use super::*;
 
     const FJ: f64 = 1e-15;
+
+    #[test]
+    fn bench_capacitor_is_the_load_less_the_own_capacitance() {
+        let own = vec![("Z".to_string(), 0.5)];
+        assert_eq!(bench_capacitor(&own, "Z", 0.5).unwrap(), 0.0);
+        assert_eq!(bench_capacitor(&own, "Z", 2.0).unwrap(), 1.5);
+        let error = bench_capacitor(&own, "Z", 0.5f64.next_down()).unwrap_err().to_string();
+        assert!(error.contains("exceeds the load"), "{error}");
+        assert!(bench_capacitor(&own, "Z", f64::NAN).is_err());
+
+        // an output that is always driven keeps the load
+        assert_eq!(bench_capacitor(&own, "Y", 0.25).unwrap(), 0.25);
+    }
 
     #[test]
     fn meter_gain_for_a_ten_nanosecond_window() {
@@ -695,7 +1076,7 @@ mod tests {
     }
 
     fn event() -> Event {
-        Event { pin: "A".into(), side: vec![], outputs: vec![("Y".into(), Sense::Negative)], when: String::new() }
+        Event { pin: "A".into(), side: vec![], outputs: vec![("Y".into(), Sense::Negative)], when: String::new(), three_state: None }
     }
 
     /// Both toggles settled, each drawing `charge` from VPWR, with meters that read the same
@@ -760,6 +1141,7 @@ mod tests {
             loads: &loads,
             window,
             stage_nodes,
+            own: &[],
         };
         read_point(&levels(), &spec, steady, answer, (3, 3))
     }
@@ -1015,6 +1397,215 @@ mod tests {
         off.values.insert("yb2_vpwr".into(), 2.0 * off.values["yb2_vpwr"]);
         let error = format!("{:#}", read(&off, window).unwrap_err());
         assert!(error.contains("disagree"), "{error}");
+    }
+
+    // ------------------------------------------------------------------------
+    // Three-state runs on a made-up answer of ebufn_4's TE_B
+    // ------------------------------------------------------------------------
+
+    fn three_state_event(driven: bool) -> Event {
+        Event {
+            pin: "TE_B".into(),
+            side: vec![("A".into(), driven)],
+            outputs: vec![("Z".into(), if driven { Sense::Negative } else { Sense::Positive })],
+            when: if driven { "A".into() } else { "!A".into() },
+            three_state: Some(crate::simulation::logic::ThreeState { driven, rise_enables: false }),
+        }
+    }
+
+    /// One toggle that draws `charge` from VPWR and moves Z from `start` to `end`, with the
+    /// hold drawing `hold` coulombs and every supply settled.
+    /// TE_B falls to enable and rises to disable, and its source's charge has the sign of that.
+    fn single(window: &Window, charge: f64, start: f64, end: f64, hold: f64, input_rising: bool) -> Answer {
+        let input = if input_rising { -7e-15 } else { 7e-15 };
+        let mut values = std::collections::BTreeMap::new();
+        for (name, value) in [("d1_0", 120e-12), ("s1_0", 40e-12), ("u1_0", start), ("v1_0", end), ("q1", charge), ("h1", hold), ("qin1", input)] {
+            values.insert(name.to_string(), value);
+        }
+        for supply in ["vpwr", "vpb", "vgnd", "vnb"] {
+            values.insert(format!("ie1_{supply}"), 0.0);
+            values.insert(format!("imax1_{supply}"), 1e-3);
+            values.insert(format!("imin1_{supply}"), 0.0);
+        }
+        values.insert("ya1_vpwr".into(), 0.0);
+        values.insert("yb1_vpwr".into(), -1.8 * charge / window.stop);
+        values.insert("ya1_vpb".into(), 0.0);
+        values.insert("yb1_vpb".into(), 0.0);
+        Answer { lines: vec![], values }
+    }
+
+    const OWN: [(&str, f64); 1] = [("Z", 5e-15)];
+
+    fn read_run(event: &Event, run: ThreeStateRun, answer: &Answer, held: f64) -> Result<std::result::Result<Toggle, Rejection>> {
+        let window = Window::single(&levels(), 0.1e-9, 1e-9);
+        let inputs = vec!["A".to_string(), "TE_B".to_string()];
+        let outputs = vec!["Z".to_string()];
+        let loads = vec![("Z".to_string(), 15e-15)];
+        let own: Vec<(String, f64)> = OWN.iter().map(|(o, c)| (o.to_string(), *c)).collect();
+        let spec = PointSpec { event, inputs: &inputs, outputs: &outputs, slew: 0.1e-9, loads: &loads, window, stage_nodes: &[], own: &own };
+        read_three_state(&levels(), &spec, run, [0.0; 4], (held, [0.0; 4]), answer)
+    }
+
+    #[test]
+    fn enabling_high_takes_out_the_hold_and_the_whole_net() {
+        // 100 fC from VPWR is 180 fJ; the whole net of 15 fF rises 1.79 V (48.33 fJ) and the
+        // hold drew 2 fC (3.6 fJ), so 128.07 fJ is internal
+        let window = Window::single(&levels(), 0.1e-9, 1e-9);
+        let event = three_state_event(true);
+        let answer = single(&window, -100e-15, 0.0, 1.79, 2e-15, false);
+        let toggle = read_run(&event, ThreeStateRun::Enable, &answer, 1.79).unwrap().unwrap();
+        assert!((toggle.load_energy - 15e-15 * 1.8 * 1.79).abs() < 1e-20);
+        assert!((toggle.leakage_energy - 3.6e-15).abs() < 1e-20);
+        assert!((toggle.internal_energy - (180e-15 - 3.6e-15 - 48.33e-15)).abs() < 1e-20, "{:e}", toggle.internal_energy);
+        assert_eq!((toggle.drive, toggle.input_rising), (Drive::Enables, false));
+        assert!(toggle.edges[0].rising);
+    }
+
+    #[test]
+    fn enabling_low_keeps_the_hold_off_the_supply() {
+        // the hold at VDD feeds the enabled pull-down, not VPWR, and the falling net owes nothing
+        let window = Window::single(&levels(), 0.1e-9, 1e-9);
+        let event = three_state_event(false);
+        let answer = single(&window, -20e-15, 1.8, 0.004, -2e-15, false);
+        let toggle = read_run(&event, ThreeStateRun::Enable, &answer, 0.004).unwrap().unwrap();
+        assert_eq!((toggle.load_energy, toggle.leakage_energy), (0.0, 0.0));
+        assert!((toggle.internal_energy - 36e-15).abs() < 1e-20);
+        assert!(!toggle.edges[0].rising);
+    }
+
+    #[test]
+    fn enabling_residual_is_taken_against_the_held_level() {
+        // Design review row 20: the hold keeps Z at 1.796127 V, so a run that ends there owes
+        // nothing, and the same end against the rail would owe 15 fF * 1.8 V * 3.873 mV,
+        // 0.105 fJ, past a tenth of the 1 fJ floor.
+        let window = Window::single(&levels(), 0.1e-9, 1e-9);
+        let event = three_state_event(true);
+        let answer = single(&window, -35e-15, 0.0, 1.796127, 0.0, false);
+        assert!(read_run(&event, ThreeStateRun::Enable, &answer, 1.796127).unwrap().is_ok());
+        let against_rail = read_run(&event, ThreeStateRun::Enable, &answer, 1.8).unwrap();
+        assert!(matches!(against_rail, Err(Rejection::Residual { .. })), "{against_rail:?}");
+    }
+
+    #[test]
+    fn pulled_run_subtracts_no_load_and_owes_against_the_other_rail() {
+        // the pull, not the cell, charges the load: 10 fC from VPWR is 18 fJ, all internal
+        let window = Window::single(&levels(), 0.1e-9, 1e-9);
+        let event = three_state_event(false);
+        let answer = single(&window, -10e-15, 0.0, 1.8, 0.0, true);
+        let toggle = read_run(&event, ThreeStateRun::Pulled, &answer, 0.0).unwrap().unwrap();
+        assert_eq!(toggle.load_energy, 0.0);
+        assert!((toggle.internal_energy - 18e-15).abs() < 1e-20);
+        assert_eq!((toggle.drive, toggle.input_rising), (Drive::Disables, true));
+        assert!(toggle.edges[0].rising);
+
+        // 15 fF * 1.8 V * 3.8 mV = 0.1026 fJ still owed is past a tenth of the 1 fJ floor
+        let short = single(&window, -10e-15, 0.0, 1.8 - 0.0038, 0.0, true);
+        assert!(matches!(read_run(&event, ThreeStateRun::Pulled, &short, 0.0).unwrap(), Err(Rejection::Residual { .. })));
+        let far = single(&window, -10e-15, 0.0, 1.5, 0.0, true);
+        assert!(read_run(&event, ThreeStateRun::Pulled, &far, 0.0).is_err());
+    }
+
+    #[test]
+    fn meters_are_judged_on_every_kept_energy_and_not_on_the_pulled_run() {
+        let window = Window::single(&levels(), 0.1e-9, 1e-9);
+        let event = three_state_event(false);
+        for (run, input_rising, judged) in
+            [(ThreeStateRun::Pulled, true, false), (ThreeStateRun::Released, true, true), (ThreeStateRun::Enable, false, true)]
+        {
+            let (start, end) = if run == ThreeStateRun::Enable { (1.8, 0.0) } else { (0.0, 1.8) };
+            let mut answer = single(&window, -10e-15, start, end, 0.0, input_rising);
+            answer.values.insert("yb1_vpwr".into(), 2.0 * answer.values["yb1_vpwr"]);
+            let read = read_run(&event, run, &answer, 0.0);
+            assert_eq!(read.is_err(), judged, "{run:?}: {read:?}");
+        }
+    }
+
+    #[test]
+    fn released_output_may_float_and_has_no_edge() {
+        let window = Window::single(&levels(), 0.1e-9, 1e-9);
+        let event = three_state_event(true);
+        let mut answer = single(&window, 5e-15, 1.8, 2.013, 0.0, true);
+        answer.values.remove("d1_0");
+        answer.values.remove("s1_0");
+        let toggle = read_run(&event, ThreeStateRun::Released, &answer, 0.0).unwrap().unwrap();
+        assert!(toggle.edges.is_empty());
+        assert_eq!(toggle.load_energy, 0.0);
+        assert!((toggle.internal_energy + 9e-15).abs() < 1e-20);
+    }
+
+    #[test]
+    fn disabling_toggle_joins_the_pulled_edge_and_the_released_energy() {
+        let window = Window::single(&levels(), 0.1e-9, 1e-9);
+        let event = three_state_event(false);
+        let pulled = read_run(&event, ThreeStateRun::Pulled, &single(&window, -10e-15, 0.0, 1.8, 0.0, true), 0.0).unwrap().unwrap();
+        let released = read_run(&event, ThreeStateRun::Released, &single(&window, 4e-15, 0.0, 0.01, 0.0, true), 0.0).unwrap().unwrap();
+        let joined = disabling_toggle(&pulled, &released).unwrap();
+        assert_eq!(joined.edges, pulled.edges);
+        assert_eq!(joined.internal_energy, released.internal_energy);
+
+        let enabling = read_run(&event, ThreeStateRun::Enable, &single(&window, -20e-15, 1.8, 0.0, 0.0, false), 0.0).unwrap().unwrap();
+        assert!(disabling_toggle(&pulled, &enabling).is_err());
+        assert!(disabling_toggle(&enabling, &released).is_err());
+    }
+
+    #[test]
+    fn three_state_blocks_set_the_hold_and_the_pull() {
+        let levels = levels();
+        let window = Window::single(&levels, 0.1e-9, 1e-9);
+        let event = three_state_event(true);
+        let inputs = vec!["A".to_string(), "TE_B".to_string()];
+        let outputs = vec!["Z".to_string()];
+        let loads = vec![("Z".to_string(), 15e-15)];
+        let own: Vec<(String, f64)> = OWN.iter().map(|(o, c)| (o.to_string(), *c)).collect();
+        let spec = PointSpec { event: &event, inputs: &inputs, outputs: &outputs, slew: 0.1e-9, loads: &loads, window, stage_nodes: &[], own: &own };
+
+        let enable = three_state_block(&levels, &spec, ThreeStateRun::Enable).unwrap();
+        for line in ["alterparam lo_te_b=1.800000000e0", "alterparam hi_te_b=0.000000000e0", "alterparam cl_z=1.000000000e-14", "alterparam rpull=1e6", "alterparam vpull_z=0.000000000e0", "alterparam rrel_z=1e15"] {
+            assert!(enable.lines().any(|l| l == line), "{line} in\n{enable}");
+        }
+        assert!(enable.contains("val=0.9 fall=1 targ v(z) val=0.9 rise=1"));
+        assert!(enable.contains("meas tran h1 integ i(vpull_z)"));
+
+        let pulled = three_state_block(&levels, &spec, ThreeStateRun::Pulled).unwrap();
+        for line in ["alterparam rpull=1e15", "alterparam rrel_z=1e4", "alterparam vrel_z=0.000000000e0"] {
+            assert!(pulled.lines().any(|l| l == line), "{line} in\n{pulled}");
+        }
+        assert!(pulled.contains("val=0.9 rise=1 targ v(z) val=1.62 fall=1"));
+        assert!(!pulled.contains(" h1 "));
+
+        let released = three_state_block(&levels, &spec, ThreeStateRun::Released).unwrap();
+        assert!(released.lines().any(|l| l == "alterparam rrel_z=1e15"));
+        assert!(!released.contains("meas tran d1_0") && released.contains("meas tran v1_0"));
+
+        // a switching event is not a three-state one
+        let plain = PointSpec { event: &self::event(), ..spec };
+        assert!(three_state_block(&levels, &plain, ThreeStateRun::Enable).is_err());
+    }
+
+    fn ramped(rise: f64, fall: f64, swing: f64) -> Answer {
+        let mut values = std::collections::BTreeMap::new();
+        values.insert("qz1".to_string(), -rise * swing);
+        values.insert("qz2".to_string(), fall * swing);
+        values.insert("u1_0".to_string(), 0.0);
+        values.insert("v1_0".to_string(), swing);
+        values.insert("u2_0".to_string(), swing);
+        values.insert("v2_0".to_string(), 0.0);
+        Answer { lines: vec![], values }
+    }
+
+    #[test]
+    fn capacitance_is_charge_over_swing() {
+        let (rise, fall) = read_capacitance(&levels(), &ramped(5.1e-15, 5.0e-15, 1.8)).unwrap();
+        assert!((rise - 5.1e-15).abs() < 1e-27 && (fall - 5.0e-15).abs() < 1e-27);
+    }
+
+    #[test]
+    fn short_swing_wrong_sign_or_missing_charge_fails() {
+        assert!(read_capacitance(&levels(), &ramped(5e-15, 5e-15, 1.6)).is_err());
+        assert!(read_capacitance(&levels(), &ramped(-5e-15, 5e-15, 1.8)).is_err());
+        let mut missing = ramped(5e-15, 5e-15, 1.8);
+        missing.values.remove("qz2");
+        assert!(read_capacitance(&levels(), &missing).is_err());
     }
 
     // ------------------------------------------------------------------------

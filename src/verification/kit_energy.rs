@@ -2,6 +2,7 @@
 // verification/kit_energy.rs : written energy against the kit's shipped tables
 // ============================================================================
 
+use crate::verification::gate_netlist::Expression;
 use crate::verification::histogram;
 use crate::verification::written::{SiTable, WrittenLibrary};
 use anyhow::{bail, Context, Result};
@@ -36,9 +37,35 @@ fn sum_at(rise: &SiTable, fall: &SiTable, slew: f64, load: f64) -> Result<f64> {
     Ok(rise.at(slew, load)? + fall.at(slew, load)?)
 }
 
+/// Value of a Liberty function under the levels that a `when` of literals joined by `&`
+/// gives. A pin that the `when` does not give fails.
+pub fn function_value(function: &str, when: &str) -> Result<bool> {
+    let mut levels: Vec<(&str, bool)> = Vec::new();
+    for literal in when.split('&').map(str::trim).filter(|l| !l.is_empty()) {
+        let (name, level) = match literal.strip_prefix('!') {
+            Some(name) => (name.trim(), false),
+            None => (literal, true),
+        };
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("`{when}` holds a literal `{literal}` that names no pin");
+        }
+        levels.push((name, level));
+    }
+    let expression = Expression::parse(function)?;
+    if let Some(pin) = expression.pins().into_iter().find(|pin| !levels.iter().any(|(name, _)| name == pin)) {
+        bail!("function `{function}` names {pin}, which `{when}` gives no level");
+    }
+    Ok(expression.evaluate(&|pin: &str| levels.iter().any(|(name, level)| *name == pin && *level)))
+}
+
 /// Every kit grid point of every arc that the written library holds internal_power for.
-/// A written arc that the kit has no table for fails.
+/// A written arc that the kit has no table for fails. A three-state output's written tables
+/// index the total net, so they are read at the kit's external load plus the written pin
+/// capacitance. The kit's groups of its enable pin keep the half C·V_dd² of the edge that
+/// the pull moves, of the enabling edge's sign, and it is taken out of the kit's side.
 pub fn kit_points(written: &WrittenLibrary, kit: &WrittenLibrary, cells: &[String]) -> Result<Vec<KitPoint>> {
+    let vdd = written.header.vdd();
+    let cap_scale = written.header.cap_scale()?;
     let mut points = Vec::new();
     for cell in cells {
         let cell_group = written
@@ -48,6 +75,14 @@ pub fn kit_points(written: &WrittenLibrary, kit: &WrittenLibrary, cells: &[Strin
             .with_context(|| format!("the written library has no cell {cell}"))?;
         for pin in cell_group.groups("pin") {
             let output = pin.name().with_context(|| format!("line {}: pin without a name", pin.line))?;
+            let three_state = match pin.attribute("three_state") {
+                None => None,
+                Some(attribute) => {
+                    let expression = attribute.values.first().map(|v| v.text.as_str()).unwrap_or("");
+                    let (enable, _) = crate::kit::grids::three_state_pin(expression)?;
+                    Some((enable, pin.number("capacitance")? * cap_scale, pin.text("function")?.to_string()))
+                }
+            };
             let mut related_pins: Vec<String> = Vec::new();
             for group in pin.groups("internal_power") {
                 let related = group.text("related_pin")?.to_string();
@@ -63,18 +98,28 @@ pub fn kit_points(written: &WrittenLibrary, kit: &WrittenLibrary, cells: &[Strin
                 }
                 let inputs = kit.input_power_groups(cell, related)?;
                 let index = &theirs[0].1;
+                let own = three_state.as_ref().map_or(0.0, |(_, own, _)| *own);
+                let mut pull_share = Vec::new();
+                for (when, _, _) in &theirs {
+                    pull_share.push(match &three_state {
+                        Some((enable, _, function)) if enable == related => {
+                            if function_value(function, when)? { 0.5 } else { -0.5 }
+                        }
+                        _ => 0.0,
+                    });
+                }
                 for &slew in &index.slews {
                     for &load in &index.loads {
                         let mut kit_value = 0.0;
-                        for (_, rise, fall) in &theirs {
-                            kit_value += sum_at(rise, fall, slew, load)? / theirs.len() as f64;
+                        for ((_, rise, fall), share) in theirs.iter().zip(&pull_share) {
+                            kit_value += (sum_at(rise, fall, slew, load)? - share * load * vdd * vdd) / theirs.len() as f64;
                         }
                         for (rise, fall) in &inputs {
                             kit_value += sum_at(rise, fall, slew, 0.0)? / inputs.len() as f64;
                         }
                         let mut ours_value = 0.0;
                         for (_, rise, fall) in &ours {
-                            ours_value += sum_at(rise, fall, slew, load)? / ours.len() as f64;
+                            ours_value += sum_at(rise, fall, slew, load + own)? / ours.len() as f64;
                         }
                         if !(kit_value.is_finite() && kit_value != 0.0 && ours_value.is_finite()) {
                             bail!("{cell} {related} to {output} at {slew:e} s and {load:e} F: written {ours_value:e} J against kit {kit_value:e} J cannot be compared");
@@ -269,6 +314,24 @@ mod tests {
         assert_eq!(point("a", 0.5, 1.0).error(), 0.5);
         assert_eq!(point("a", 1.5, 1.0).error(), 0.5);
         assert_eq!(point("a", -0.5, -1.0).error(), 0.5);
+    }
+
+    #[test]
+    fn function_values_under_a_when() {
+        assert!(function_value("(A)", "A").unwrap());
+        assert!(!function_value("(A)", "!A").unwrap());
+        assert!(function_value("(A&!B) | (C)", "!A&B&C").unwrap());
+        assert!(!function_value("(A&!B) | (C)", "A&B&!C").unwrap());
+        assert!(function_value("!(A|B)", "!A&!B").unwrap());
+    }
+
+    #[test]
+    fn garbled_function_or_missing_level_fails() {
+        assert!(function_value("(A)", "B").is_err());
+        assert!(function_value("(A", "A").is_err());
+        assert!(function_value("A)", "A").is_err());
+        assert!(function_value("A-B", "A&B").is_err());
+        assert!(function_value("(A)", "A&!").is_err());
     }
 
     #[test]

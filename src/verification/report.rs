@@ -476,6 +476,7 @@ mod tests {
 
     fn toggle(meter: f64, integral: f64) -> Toggle {
         Toggle {
+            drive: Default::default(),
             input_rising: true,
             edges: vec![],
             supply_energy: 0.0,
@@ -490,7 +491,7 @@ mod tests {
 
     fn point(slew_index: usize, toggles: Vec<Toggle>) -> PointResult {
         let window = Window { t1: 0.0, t2: 0.0, t3: 0.0, t4: 0.0, end: 0.0, stop: 1.0, step: 0.0 };
-        PointResult { slew_index, load_index: 0, slew: 0.0, loads: vec![], window, toggles }
+        PointResult { slew_index, load_index: 0, slew: 0.0, loads: vec![], window, toggles, release_windows: vec![] }
     }
 
     fn run(points: Vec<PointResult>) -> CellRun {
@@ -498,6 +499,8 @@ mod tests {
             cell: "sky130_fd_sc_hd__demo".into(),
             corner: "tt_025C_1v80".into(),
             operating_points: 0,
+            output_capacitance: vec![],
+            capacitance_transients: 0,
             simulated_blocks: 0,
             reused_blocks: 0,
             mode: crate::library::cell_run::Mode::Verified,

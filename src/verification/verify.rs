@@ -4,8 +4,9 @@
 
 use crate::library::cell_run::{CellRun, EventCount};
 use crate::library::timing::GroupRefinement;
-use crate::simulation::direct::{DirectRun, Role};
-use crate::simulation::measure::{energy_bound, PointResult};
+use crate::simulation::direct::{DirectEvent, DirectRun, Role};
+use crate::simulation::logic::Sense;
+use crate::simulation::measure::{energy_bound, Drive, PointResult, Toggle};
 use crate::verification::written::WrittenLibrary;
 use anyhow::{bail, Context, Result};
 
@@ -146,6 +147,23 @@ impl TimingError {
     }
 }
 
+/// The timing_sense of the group that an edge of `toggle` belongs to: the event's sense for
+/// the output, or for a toggle that enables or disables it, the input's direction, since an
+/// enable or disable group holds the toggles of one direction of its pin.
+pub fn group_sense(event: &DirectEvent, toggle: &Toggle, output: &str) -> Result<String> {
+    match toggle.drive {
+        Drive::Switches => event
+            .outputs
+            .iter()
+            .find(|(name, _)| name == output)
+            .map(|(_, sense)| sense.clone())
+            .with_context(|| format!("event {} has no sense for {output}", event.pin)),
+        Drive::Enables | Drive::Disables => {
+            Ok(if toggle.input_rising { Sense::Positive } else { Sense::Negative }.liberty().to_string())
+        }
+    }
+}
+
 /// Written delay and transition tables against the direct runs at the off-grid points. A
 /// timing group holds the largest value over the events of its sense, so the direct side
 /// is that largest value too.
@@ -156,12 +174,7 @@ pub fn timing_errors(library: &WrittenLibrary, run: &DirectRun) -> Result<Vec<Ti
         for point in event.points.iter().filter(|p| p.role != Role::Grid) {
             for toggle in &point.result.toggles {
                 for edge in &toggle.edges {
-                    let sense = event
-                        .outputs
-                        .iter()
-                        .find(|(output, _)| *output == edge.output)
-                        .map(|(_, sense)| sense.clone())
-                        .with_context(|| format!("event {} has no sense for {}", event.pin, edge.output))?;
+                    let sense = group_sense(event, toggle, &edge.output)?;
                     let load = point.result.load(&edge.output).with_context(|| format!("direct point {}", point.label))?;
                     let (delay, transition) =
                         if edge.rising { ("cell_rise", "rise_transition") } else { ("cell_fall", "fall_transition") };
