@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With a 1 kohm disable pull, ebufn_4's output never reaches its disable threshold and the shared enable transient never settles, so the cell is dropped.
      - high
      - Enable and disable run in separate transients. Disable starts from the driven rail with a 10 kohm pull switched in at the enable edge, and its delay is taken at a 10% move. The logic step checks the 1 Mohm hold.
-     - Not built yet (ebufn_4). The logic step's three-state test exists and is exercised on a made-up three-state truth table.
+     - Enable and disable run in transients of their own, the disable twice, with the pull for its edge and without it for its energy (Section 11 of the datasheet). tests/ebufn_4.rs runs the logic step on the kit's ebufn_4 and checks the hold, the `when` of each group and three_state "(TE_B)".
    * - 3
      - With a maximum step of slew/20 the meter and the integral disagree by 17% on xnor2_1 at 1.5 ns and 0.5 fF.
      - high
@@ -50,17 +50,17 @@ The plan was reviewed before design work by reviewers who saw only the specifica
      - With ebufn_4 left out, the techmapped demo still instantiates it, and OpenSTA warns and finds no paths.
      - medium
      - The STA cases use only written cells and name what was dropped.
-     - Not built yet (STA cases).
+     - The mapping check reads the demo's three-state bus only where the library holds ebufn_4 with its energy, and otherwise drops it and names why in mapping.md (Section 9 of the datasheet). The timed-paths chain holds no ebufn_4.
    * - 8
      - The kit indexes ebufn_4's tables by total net capacitance. Loading the full index while writing Z's capacitance makes OpenSTA look up a point 5.2 fF heavier.
      - medium
      - A three-state output is loaded by the index less C_Z.
-     - Not built yet (ebufn_4).
+     - The bench capacitor is the index less the written C_Z, and the written tables of Z use the total-net index (Section 11 of the datasheet). signoff's arcs runs still load the whole index beside Z's own capacitance, which two tool: rows of signoff/pending name.
    * - 9
      - The long-PMOS fault on ebufn_4 could only be caught by signoff's arcs, which fail on ebufn_4 for the reasons of rows 2 and 8.
      - medium
      - Direct runs of the verify step use the kit's subcircuit unmodified.
-     - Not built yet (planted faults).
+     - The ebufn_4_long_pmos [[fault]] entry is caught by the split agreement gate, whose second run uses the unmodified netlist (rise delay 233.77 against 147.02 ps, 371 of the bound).
 
 2 Second Reading of the Plan
 ============================
@@ -80,12 +80,12 @@ A second reading of the plan raised four cases, found without simulation. Each h
      - Disabling ebufn_4 from a low output with 100 fF of load: the pull charges the load and the cell's supply delivers almost nothing, but C·V_dd² (324 fJ) is still subtracted, so the group holds about -324 fJ.
      - high
      - The pull is fed by its own source, never metered, and C·V_dd² is subtracted only where the cell's own driver charges the load.
-     - Not built yet. Row unbuilt:cell:ebufn_4:disable_energy on signoff/pending carries the rule.
+     - The pull has its own source, and the load energy is taken out only where the cell's driver charges the load. tests/ebufn_4.rs compares a disable energy from low at 84.90 fF with a second deck in which the pull is metered on its own (-13.849 against -13.754 fJ, with the pull delivering 283.6 fJ), so C·V_dd² (275 fJ) taken out would miss.
    * - 11
      - The plan does not say which C is subtracted for a three-state output. With the bench capacitor, OpenSTA counts C_Z's switching power again, 5 fF × 3.24 V² = 16 fJ per rise against a 1 fJ bound.
      - high
      - C is the total-net index including C_Z. The report_power cross-check gets a numeric bound that a double count of C_Z would break.
-     - Not built yet. Row unbuilt:cell:ebufn_4:load_energy carries the rule.
+     - Built. The report_power check judges every rise of a three-state output that its data input drives against rise_power plus C·V_dd² of the net within ½·C_Z·V_dd² (8.26 fJ), and tests/three_state_bus.rs plants a C_Z counted twice, which misses.
    * - 12
      - Every event needs a 49-point sweep, so a user of a221oi_1 spends 1029 transients where nine per event would be 189, and no gate counts the runs a user needs.
      - medium
@@ -120,12 +120,12 @@ The changes of Sections 2 and 3 (leakage from the DC state, the unmetered disabl
      - ebufn_4's power index starts at 0.5 fF and its timing index at 5.7 fF (the pin's 5.2 fF more), so the check that the two indices agree within 1e-5 drops the cell on every run.
      - high
      - For a three-state pin, compare the power index plus the pin capacitance with the timing index, and state which index the written values use.
-     - Not built yet. Row unbuilt:cell:ebufn_4:power_index.
+     - The kit's power index plus its C_Z must equal the timing index within 0.1% of C_Z, and the written values use the timing index. The unit tests of src/library/builder.rs cover a case exactly at the limit and just past it, a missing C_Z, and Z's capacitance with A high.
    * - 15
      - With the 10 kohm pull switched in, disabling ebufn_4 from high changes the VPWR and VPB energy by 9.5 fJ at 1.5 ns and 8.8 fJ at 10 ps, nine times the 1 fJ bound, because the pull draws current through the still-conducting driver.
      - medium
      - Take disable energy from a run without the pull, and disable delay from the pulled run.
-     - Not built yet. Row unbuilt:cell:ebufn_4:disable_energy.
+     - The disable energy comes from the run without the pull, the disable edge from the run with it.
    * - 16
      - clkinv_8 at 1.38 pF and 10 ps: a window cut where the supply current first falls to 1% of its 2.52 mA peak passes the settle rule but leaves 22.1 fJ uncounted, so the rising internal energy reads 30.4 fJ against 52.5 fJ (-42%). The nominal window leaves 0.04 fJ, so only an expected slew that is too small by about two times exposes it.
      - medium
@@ -135,7 +135,7 @@ The changes of Sections 2 and 3 (leakage from the DC state, the unmetered disabl
      - C_Z of ebufn_4 is 5.13 fF with A low and 6.37 fF with A high, so the bench capacitor at index 0 would be negative. In the demo design a C_Z counted twice moves report_power by 8%, under a 10% bound.
      - medium
      - Define C_Z per state of A, never let the bench capacitor go below zero, and check report_power per instance.
-     - Not built yet. Row unbuilt:cell:ebufn_4:load_energy.
+     - C_Z is measured under each state of A and the least (A low, 5.0985 fF) is written, so the bench capacitor is never negative. The report_power check judges each rise of the bus on its own, because OpenSTA's total of a three-state driver differs by 29% from ngspice (row measure:report_power_three_state). tests/ebufn_4.rs compares C_Z with a second deck.
    * - 18
      - A library without timing arcs makes OpenSTA use zero slews, so a two-inverter chain's internal power fell from 2.73e-6 W to 1.64e-8 W with no warning.
      - medium
@@ -150,7 +150,7 @@ The changes of Sections 2 and 3 (leakage from the DC state, the unmetered disabl
 5 Review of the Settle Rules
 ============================
 
-The repairs to the window of Section 2 of the datasheet changed three measurements of the plan: every supply current now takes part in the settle rule, a residual rule bounds the load energy still owed at the window's end, and the load energy removed from a toggle comes from the output's measured swing. The plan also fixes the order of the two toggles. A reviewer who saw only the specification and the changed plan worked cases through these changes with about 4 minutes of ngspice on the plain netlists, at the kit's grid points of clkinv_8, xnor2_1 and ebufn_4 (enable and disable benches built for the review). It did not run fa_1, a221oi_1, mux2i_2 or the meters. The faults shown are listed in the following table. The ebufn_4 benches are not built yet, so their fixes stand as rules on signoff/pending.
+The repairs to the window of Section 2 of the datasheet changed three measurements of the plan: every supply current now takes part in the settle rule, a residual rule bounds the load energy still owed at the window's end, and the load energy removed from a toggle comes from the output's measured swing. The plan also fixes the order of the two toggles. A reviewer who saw only the specification and the changed plan worked cases through these changes with about 4 minutes of ngspice on the plain netlists, at the kit's grid points of clkinv_8, xnor2_1 and ebufn_4 (enable and disable benches built for the review). It did not run fa_1, a221oi_1, mux2i_2 or the meters. The faults shown are listed in the following table. The ebufn_4 benches were built later, with the fixes below.
 
 .. list-table::
    :header-rows: 1
@@ -165,17 +165,17 @@ The repairs to the window of Section 2 of the datasheet changed three measuremen
      - ebufn_4 enable with A high at 219.7 fF: the 1 Mohm hold keeps Z at 1.796127 V in every window up to eight times the settle time, so the residual rule, taken against the rail, sees 1.53 fJ owed against 0.17 fJ allowed and both enable events fail at load index 6.
      - high
      - Take V_end against the bench's own DC level after the toggle, with the hold in place.
-     - Not built yet. Row unbuilt:cell:ebufn_4:enable_residual.
+     - Built. The unit test of src/simulation/measure.rs takes the row's level, 1.796127 V, which owes nothing against the held level and is refused against the rail.
    * - 21
      - ebufn_4 disable with A low at 219.7 fF: the kit's disable transitions are scalar zero, so the window starts at 0.5 ns and reaches 4 ns after three doublings, while the pull's time constant is 2.26 ns. The output owes 120 fJ there and the event fails. The current rule alone passes at 3.1 ns while the energy still moves by 1.5 times the bound.
      - high
      - Give the disable bench its own settle time of about 10·R_pull·(C + C_Z) + 0.5 ns, and keep pulled outputs in the residual rule.
-     - Not built yet. Row unbuilt:cell:ebufn_4:disable_window.
+     - Built, with C the total-net index. The disable group of ebufn_4 ran without a retry in the run of Section 11 of the datasheet.
    * - 22
      - ebufn_4 enable with A high at 219.7 fF: the hold drew 22.8 fJ (10 ps) and 25.1 fJ (1.5 ns), but V_dd times a DC current that includes the hold removes 26.1 and 34.1 fJ, so the internal energy reads 9% and 27% low. Without the hold in the DC current, its dissipation stays in the internal energy.
      - medium
      - Remove the hold's own metered charge and the cell's DC leakage without the hold.
-     - Not built yet. Row unbuilt:cell:ebufn_4:hold_leakage.
+     - Built. The unit tests of src/simulation/measure.rs take out the hold's charge where the hold sits at ground and keep it where it sits at VDD.
    * - 23
      - signoff's arcs decks start every edge from the DC state, while the flow's falling toggle follows the rising one. On xnor2_1 B falling with A high the delays differ by up to 2.16 ps (3.7%) at slew and load index 0, 0.74 of the timing bound, and the slews by up to 3.7%.
      - medium
@@ -233,7 +233,7 @@ Revision 3 of the plan changed the surrogate after measurement, and its review r
    * - R3-8
      - ebufn_4's disable output is moved by the bench's pull, which the stage balance lacks.
      - Enable and disable events stay on the form of Section 5.1.
-     - Not built yet (ebufn_4); the stage model serves events that switch one output through its own stage and fails any other with a clear error.
+     - ebufn_4's three-state events form the class three-state, which models/forms.txt serves with the form of Section 5.1, and they run no DC table.
    * - R3-9
      - The model integrated rest to rest, while the direct runs stop at the window's end (0.12 fJ on inv_1 at 10 ps and 181 fF, up to about 2.9 fJ at the settle limit).
      - The model is integrated over the window that the bench's rule gives: the input ramp plus five times the larger of the input slew and the model's own largest output slew, plus 0.5 ns. It subtracts the stage's DC supply current at the final state over that window and C·V_dd times the output's move within it, as the direct runs do.
@@ -258,8 +258,8 @@ Revision 4 of the plan takes the timing tables from the fit and direct runs, add
      - Covered by
    * - R4-1
      - With timing tables that mix the split copy and the unmodified subcircuit, the long-PMOS fault of ebufn_4 reaches only the fit points, and refinement from unmodified runs hides it from the held-out timing gate.
-     - The split agreement gate runs each event's grid centre on the unmodified subcircuit too, in the split copy's window, and requires delay, slew and internal energy to agree within 0.1%, or 0.05 ps and 0.05 fJ. The long-PMOS fault comes with the ebufn_4 issue.
-     - tests/split_agreement.rs: cases just inside and past each limit, and a split copy of clkinv_8 with one nfet twice as wide, which misses by 68.8 of the bound (59.46 against 63.85 ps). The ebufn_4_long_pmos [[fault]] entry, when built (row unbuilt:fault:ebufn_4_long_pmos).
+     - The split agreement gate runs each event's grid centre on the unmodified subcircuit too, in the split copy's window, and requires delay, slew and internal energy to agree within 0.1%, or 0.05 ps and 0.05 fJ.
+     - tests/split_agreement.rs: cases just inside and past each limit, and a split copy of clkinv_8 with one nfet twice as wide, which misses by 68.8 of the bound (59.46 against 63.85 ps). The ebufn_4_long_pmos [[fault]] entry, caught at the grid centre of A when !TE_B (rise delay 233.77 against 147.02 ps, 371 of the bound).
    * - R4-2
      - An ss and ff sample of clkinv_8, xnor2_1 and ebufn_4 holds two cell classes, and abc refuses it.
      - Not built yet. The sample of the corners is clkinv_8, ebufn_4 and the four mapping cells.

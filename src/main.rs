@@ -514,6 +514,9 @@ fn run(command: &Command, line: &str) -> Result<()> {
         Command::Map { library, build, yosys } => {
             let mapped = mapping::map(yosys, library, build, line)?;
             println!("{} mapped onto {}: {}", mapping::TOP, library.display(), mapped.statistics.describe());
+            if let Some(why) = &mapped.dropped {
+                println!("the three-state bus was dropped, because {why}");
+            }
             eprintln!("ebbwatt: wrote {} and {}", mapped.netlist.display(), mapped.report.display());
             Ok(())
         }
@@ -541,6 +544,17 @@ fn run(command: &Command, line: &str) -> Result<()> {
                 100.0 * compared.difference(),
                 100.0 * power_check::DYNAMIC_SHARE
             );
+            if let Some(worst) = outcome.rises.iter().max_by(|a, b| a.share().total_cmp(&b.share())) {
+                println!(
+                    "three-state rises: {} judged, worst {:.2} of the bound ({} at step {}, {:.3} fJ against {:.3} fJ)",
+                    outcome.rises.len(),
+                    worst.share(),
+                    worst.instance,
+                    worst.step,
+                    worst.measured * 1e15,
+                    worst.predicted * 1e15
+                );
+            }
             eprintln!("ebbwatt: wrote {}", outcome.report.display());
             outcome.verdict.map_err(|miss| anyhow::anyhow!("report_power check failed:\n{miss}"))
         }

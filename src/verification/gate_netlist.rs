@@ -500,13 +500,15 @@ fn parse_unary(tokens: &[String], at: &mut usize) -> Result<Expression> {
 // Cells of the written library
 // ----------------------------------------------------------------------------
 
-/// The input pins, the one output pin and its function of a library cell.
+/// The input pins, the one output pin and its function of a library cell, and where the
+/// output is three-state, the condition that disables it.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellLogic {
     pub name: String,
     pub inputs: Vec<String>,
     pub output: String,
     pub function: Expression,
+    pub three_state: Option<Expression>,
 }
 
 pub fn cell_logic(library: &WrittenLibrary, cell: &str) -> Result<CellLogic> {
@@ -534,12 +536,16 @@ fn logic_of_group(group: &Group) -> Result<CellLogic> {
         bail!("{} output pins, and the check takes cells with one", outputs.len());
     };
     let function = Expression::parse(pin.text("function")?).with_context(|| format!("line {}: pin {output}", pin.line))?;
-    for used in function.pins() {
+    let three_state = match pin.attribute("three_state") {
+        None => None,
+        Some(_) => Some(Expression::parse(pin.text("three_state")?).with_context(|| format!("line {}: three_state of {output}", pin.line))?),
+    };
+    for used in function.pins().into_iter().chain(three_state.iter().flat_map(Expression::pins)) {
         if !inputs.contains(&used) {
             bail!("line {}: the function of {output} names {used}, which is not an input pin", pin.line);
         }
     }
-    Ok(CellLogic { name, inputs, output: output.clone(), function })
+    Ok(CellLogic { name, inputs, output: output.clone(), function, three_state })
 }
 
 // ----------------------------------------------------------------------------
@@ -555,14 +561,32 @@ pub struct Gate {
     pub output_pin: String,
     pub output: usize,
     function: Expression,
+    three_state: Option<Expression>,
 }
 
 impl Gate {
+    fn level_of(&self, levels: &[bool], pin: &str) -> bool {
+        let (_, net) = self.inputs.iter().find(|(name, _)| name == pin).expect("function pins are input pins");
+        levels[*net]
+    }
+
     pub fn evaluate(&self, levels: &[bool]) -> bool {
-        self.function.evaluate(&|pin: &str| {
-            let (_, net) = self.inputs.iter().find(|(name, _)| name == pin).expect("function pins are input pins");
-            levels[*net]
-        })
+        self.function.evaluate(&|pin: &str| self.level_of(levels, pin))
+    }
+
+    /// False where the gate's three-state output is disabled; an output that is always
+    /// driven is always enabled.
+    pub fn enabled(&self, levels: &[bool]) -> bool {
+        !self.three_state.as_ref().is_some_and(|disabled| disabled.evaluate(&|pin: &str| self.level_of(levels, pin)))
+    }
+
+    pub fn is_three_state(&self) -> bool {
+        self.three_state.is_some()
+    }
+
+    /// True where `pin` is an input of the output's function, the data of a three-state gate.
+    pub fn drives_with(&self, pin: &str) -> bool {
+        self.function.pins().contains(pin)
     }
 }
 
@@ -620,6 +644,7 @@ impl Design {
                 output_pin: cell.output.clone(),
                 output: net_of(&cell.output)?,
                 function: cell.function.clone(),
+                three_state: cell.three_state.clone(),
             });
         }
 
@@ -654,16 +679,29 @@ impl Design {
         Ok(Design { top: netlist.top.clone(), nets, inputs, outputs, gates })
     }
 
-    /// Levels of every net after the inputs take `inputs`, in the order of `self.inputs`.
-    pub fn settle(&self, inputs: &[bool]) -> Vec<bool> {
-        let mut levels = vec![false; self.nets.len()];
+    /// Levels of every net after the inputs take `inputs`, in the order of `self.inputs`. A
+    /// disabled three-state output keeps its level in `held`, the charge on its net.
+    pub fn settle_from(&self, inputs: &[bool], held: &[bool]) -> Vec<bool> {
+        let mut levels = held.to_vec();
         for (net, level) in self.inputs.iter().zip(inputs) {
             levels[*net] = *level;
         }
         for gate in &self.gates {
-            levels[gate.output] = gate.evaluate(&levels);
+            if gate.enabled(&levels) {
+                levels[gate.output] = gate.evaluate(&levels);
+            }
         }
         levels
+    }
+
+    /// Levels of every net from rest, where a disabled output sits low; see `floating`.
+    pub fn settle(&self, inputs: &[bool]) -> Vec<bool> {
+        self.settle_from(inputs, &vec![false; self.nets.len()])
+    }
+
+    /// Nets whose driver is a disabled three-state output at `levels`.
+    pub fn floating(&self, levels: &[bool]) -> Vec<usize> {
+        self.gates.iter().filter(|gate| !gate.enabled(levels)).map(|gate| gate.output).collect()
     }
 }
 
@@ -723,6 +761,7 @@ endmodule
             inputs: inputs.iter().map(|pin| pin.to_string()).collect(),
             output: "Y".to_string(),
             function: Expression::parse(function).unwrap(),
+            three_state: None,
         };
         vec![
             cell("sky130_fd_sc_hd__xnor2_1", &["A", "B"], "(!A&!B) | (A&B)"),
@@ -827,5 +866,59 @@ endmodule
         for garbled in ["", "(A&B", "A&", "A B", "A % B", "&A"] {
             assert!(Expression::parse(garbled).is_err(), "{garbled}");
         }
+    }
+
+    // ------------------------------------------------------------------------
+    // Three-state outputs
+    // ------------------------------------------------------------------------
+
+    const BUS: &str = "module bus(a, te, z);\n  input a;\n  input te;\n  output z;\n\
+                       sky130_fd_sc_hd__ebufn_4 _1_ (\n    .A(a),\n    .TE_B(te),\n    .Z(z)\n  );\nendmodule\n";
+
+    fn ebufn_4() -> CellLogic {
+        CellLogic {
+            name: "sky130_fd_sc_hd__ebufn_4".into(),
+            inputs: vec!["A".into(), "TE_B".into()],
+            output: "Z".into(),
+            function: Expression::parse("(A)").unwrap(),
+            three_state: Some(Expression::parse("(TE_B)").unwrap()),
+        }
+    }
+
+    #[test]
+    fn disabled_output_keeps_its_charge_and_floats() {
+        let design = Design::bind(&read_netlist(BUS).unwrap(), &[ebufn_4()]).unwrap();
+        let z = design.nets.iter().position(|net| net == "z").unwrap();
+
+        // enabled, Z follows A
+        let driven = design.settle(&[true, false]);
+        assert!(driven[z]);
+        assert!(design.floating(&driven).is_empty());
+
+        // disabled, Z keeps the level it held, high or low, while A moves
+        for held in [true, false] {
+            let mut before = vec![false; design.nets.len()];
+            before[z] = held;
+            let after = design.settle_from(&[!held, true], &before);
+            assert_eq!(after[z], held);
+            assert_eq!(design.floating(&after), vec![z]);
+        }
+    }
+
+    #[test]
+    fn three_state_of_a_written_cell_is_read_and_checked() {
+        let text = |condition: &str| {
+            format!(
+                "library (demo) {{\n  cell (\"sky130_fd_sc_hd__ebufn_4\") {{\n\
+                   pin (A) {{ direction : input; }}\n  pin (TE_B) {{ direction : input; }}\n\
+                   pin (Z) {{ direction : output; function : \"(A)\"; three_state : \"{condition}\"; }}\n  }}\n}}\n"
+            )
+        };
+        let group = |condition: &str| crate::kit::liberty_reader::parse_liberty(&text(condition)).unwrap();
+        let read = |condition: &str| logic_of_group(group(condition).groups("cell").next().unwrap());
+        assert_eq!(read("(TE_B)").unwrap(), ebufn_4());
+        let error = format!("{:#}", read("(OE)").unwrap_err());
+        assert!(error.contains("names OE"), "{error}");
+        assert!(read("(TE_B").is_err());
     }
 }

@@ -12,6 +12,13 @@ use std::time::{Duration, Instant};
 
 pub const SCRIPT: &str = include_str!("../../synth/map.ys");
 pub const DESIGN: &str = include_str!("../../tests/cases/power_demo.v");
+pub const THREE_STATE_MAP: &str = include_str!("../../synth/three_state_map.v");
+pub const THREE_STATE_LEVEL: &str = include_str!("../../synth/three_state_level.v");
+
+// The demo's three-state bus is mapped onto this cell, and dropped without its energy
+pub const THREE_STATE_CELL: &str = "ebufn_4";
+pub const BUS_DEFINE: &str = "THREE_STATE_BUS";
+pub const BUS_DRIVERS: usize = 2;
 
 // Without these four, abc cannot map the demo on the written library
 pub const MAPPING_CELLS: [&str; 4] = ["inv_1", "buf_1", "nand2_1", "nor2_1"];
@@ -20,6 +27,8 @@ pub const TOP: &str = "power_demo";
 
 // files of the mapping folder
 const DESIGN_FILE:  &str = "power_demo.v";
+const MAP_FILE:     &str = "three_state_map.v";
+const LEVEL_FILE:   &str = "three_state_level.v";
 const NETLIST_FILE: &str = "power_demo_mapped.v";
 const SCRIPT_FILE:  &str = "map.ys";
 const LOG_FILE:     &str = "yosys.log";
@@ -58,6 +67,33 @@ pub struct Mapping {
     pub statistics: Statistics,
     pub netlist:    PathBuf,
     pub report:     PathBuf,
+    /// Why the three-state bus was dropped, none where it was mapped
+    pub dropped:    Option<String>,
+}
+
+/// Why the demo's three-state bus cannot be mapped onto `cells`, none where it can: the
+/// library must hold ebufn_4 with its internal power, or report_power would miss the bus.
+pub fn bus_dropped(cells: &[String], powerless: &[String]) -> Option<String> {
+    let cell = format!("{CELL_PREFIX}{THREE_STATE_CELL}");
+    if !cells.contains(&cell) {
+        Some(format!("the library holds no {cell}"))
+    } else if powerless.contains(&cell) {
+        Some(format!("the library leaves out the internal power of {cell}"))
+    } else {
+        None
+    }
+}
+
+/// The bus is mapped onto exactly its drivers of ebufn_4, or, where it is dropped, no
+/// ebufn_4 is used.
+pub fn check_bus(statistics: &Statistics, dropped: bool) -> Result<()> {
+    let cell = format!("{CELL_PREFIX}{THREE_STATE_CELL}");
+    let count = statistics.used.iter().find(|used| used.cell == cell).map_or(0, |used| used.count);
+    let expected = if dropped { 0 } else { BUS_DRIVERS };
+    if count != expected {
+        bail!("the mapped demo holds {count} instances of {cell}, and its three-state bus needs {expected}");
+    }
+    Ok(())
 }
 
 impl Statistics {
@@ -314,9 +350,13 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
         bail!("library path {path_text} holds a quote or a line break, which a Yosys script cannot take");
     }
     let dont_use: Vec<String> = unused.iter().map(|cell| format!("-dont_use {cell}")).collect();
-    let script = SCRIPT.replace("{{liberty}}", path_text).replace("{{dont_use}}", &dont_use.join(" "));
+    let dropped = bus_dropped(&cells, &powerless);
+    let defines = if dropped.is_none() { format!("-D{BUS_DEFINE}") } else { String::new() };
+    let script = SCRIPT.replace("{{liberty}}", path_text).replace("{{dont_use}}", &dont_use.join(" ")).replace("{{defines}}", &defines);
     std::fs::write(folder.join(SCRIPT_FILE), script).context("cannot write the Yosys script")?;
     std::fs::write(folder.join(DESIGN_FILE), DESIGN).context("cannot write the demo design")?;
+    std::fs::write(folder.join(MAP_FILE), THREE_STATE_MAP).context("cannot write the three-state map")?;
+    std::fs::write(folder.join(LEVEL_FILE), THREE_STATE_LEVEL).context("cannot write the three-state levels")?;
 
     // a program path is taken from here, not from the mapping folder
     let program = if yosys.contains('/') {
@@ -329,6 +369,7 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
     let log_path = folder.join(LOG_FILE);
     let log = std::fs::read_to_string(&log_path).with_context(|| format!("{yosys} wrote no log {}", log_path.display()))?;
     let statistics = judge_log(&log, &cells).with_context(|| format!("Yosys log {}", log_path.display()))?;
+    check_bus(&statistics, dropped.is_some())?;
     if let Some(used) = statistics.used.iter().find(|used| powerless.contains(&used.cell)) {
         let cell = &used.cell;
         bail!("the mapped demo uses {cell}, whose internal power the written library leaves out, so report_power would miss it");
@@ -346,8 +387,12 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
             unused.join(", ")
         );
     }
+    text += &match &dropped {
+        None => format!("\nThe three-state bus is mapped onto {BUS_DRIVERS} instances of {CELL_PREFIX}{THREE_STATE_CELL} by synth/three_state_map.v.\n"),
+        Some(why) => format!("\nThe three-state bus was dropped from the design, because {why}.\n"),
+    };
     std::fs::write(&report, text).with_context(|| format!("cannot write {}", report.display()))?;
-    Ok(Mapping { statistics, netlist, report })
+    Ok(Mapping { statistics, netlist, report, dropped })
 }
 
 // ----------------------------------------------------------------------------
@@ -547,5 +592,41 @@ mod tests {
         assert!(SCRIPT.matches("\"{{liberty}}\"").count() >= 3);
         assert!(SCRIPT.contains(DESIGN_FILE) && SCRIPT.contains(NETLIST_FILE));
         assert!(DESIGN.contains(&format!("module {TOP}")));
+    }
+
+    #[test]
+    fn script_reads_the_bus_on_both_sides_and_maps_it_by_file() {
+        assert_eq!(SCRIPT.matches("read_verilog {{defines}} power_demo.v").count(), 2);
+        assert!(SCRIPT.contains(&format!("techmap -map {MAP_FILE}")) && SCRIPT.contains(&format!("techmap -map {LEVEL_FILE}")));
+        assert!(DESIGN.contains(&format!("`ifdef {BUS_DEFINE}")));
+        assert!(THREE_STATE_MAP.contains(&format!("{CELL_PREFIX}{THREE_STATE_CELL}")));
+    }
+
+    #[test]
+    fn bus_needs_ebufn_4_with_its_energy() {
+        let cells = names(&["inv_1", "ebufn_4"]);
+        assert_eq!(bus_dropped(&cells, &[]), None);
+        let powerless = bus_dropped(&cells, &names(&["ebufn_4"])).unwrap();
+        assert!(powerless.contains("leaves out the internal power of sky130_fd_sc_hd__ebufn_4"), "{powerless}");
+        let missing = bus_dropped(&names(&["inv_1"]), &[]).unwrap();
+        assert!(missing.contains("holds no sky130_fd_sc_hd__ebufn_4"), "{missing}");
+    }
+
+    fn used(count: usize) -> Statistics {
+        let mut used = vec![CellUse { cell: "sky130_fd_sc_hd__inv_1".into(), count: 1, area: 3.754 }];
+        if count > 0 {
+            used.push(CellUse { cell: "sky130_fd_sc_hd__ebufn_4".into(), count, area: 16.2656 * count as f64 });
+        }
+        Statistics { cells: 1 + count, area: 0.0, used }
+    }
+
+    #[test]
+    fn bus_is_exactly_its_drivers_or_nothing() {
+        assert!(check_bus(&used(BUS_DRIVERS), false).is_ok());
+        assert!(check_bus(&used(0), true).is_ok());
+        for wrong in [0, BUS_DRIVERS - 1, BUS_DRIVERS + 1] {
+            assert!(check_bus(&used(wrong), false).is_err(), "{wrong}");
+        }
+        assert!(check_bus(&used(BUS_DRIVERS), true).is_err());
     }
 }

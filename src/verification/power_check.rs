@@ -165,9 +165,14 @@ impl Activity {
     }
 }
 
-pub fn simulate(design: &Design, stimulus: &Stimulus) -> Activity {
+/// The sequence must start with every three-state output driven, because the transistor
+/// run starts from a DC state, in which a floating net has no level.
+pub fn simulate(design: &Design, stimulus: &Stimulus) -> Result<Activity> {
     let mut inputs = vec![false; design.inputs.len()];
     let initial = design.settle(&inputs);
+    if let Some(&net) = design.floating(&initial).first() {
+        bail!("net {} floats in the initial state, so the transistor run has no level to start it from", design.nets[net]);
+    }
     let mut after = Vec::with_capacity(stimulus.steps());
     let mut toggles = vec![0; design.nets.len()];
     let mut high = vec![0.0; design.nets.len()];
@@ -176,7 +181,7 @@ pub fn simulate(design: &Design, stimulus: &Stimulus) -> Activity {
     for (step, &input) in stimulus.order.iter().enumerate() {
         let at = stimulus.crossing(step);
         inputs[input] = !inputs[input];
-        let next = design.settle(&inputs);
+        let next = design.settle_from(&inputs, &levels);
         for net in 0..levels.len() {
             if levels[net] {
                 high[net] += at - since;
@@ -195,7 +200,7 @@ pub fn simulate(design: &Design, stimulus: &Stimulus) -> Activity {
         }
     }
     let duty = high.iter().map(|time| time / stimulus.stop()).collect();
-    Activity { initial, after, toggles, duty }
+    Ok(Activity { initial, after, toggles, duty })
 }
 
 // ----------------------------------------------------------------------------
@@ -759,18 +764,25 @@ impl Measured {
 /// Every driven net must sit within RAIL_SHARE of its logic level at the start and at
 /// the end of every step, and cross between the slew thresholds exactly as often as
 /// the logic says, so the run holds the toggles that OpenSTA was given and no glitch.
+/// A floating net keeps its charge, and the disable can kick it past its rail (2.27 V
+/// on the demo's bus), so it need only stay on its side of half the supply.
 pub fn check_levels(design: &Design, stimulus: &Stimulus, activity: &Activity, waves: &Waveforms, levels: &Levels) -> Result<()> {
     let vdd = levels.vdd;
     let mut problems = Vec::new();
     for (column, gate) in design.gates.iter().enumerate() {
         let net = gate.output;
         let values = &waves.columns[column];
-        let mut checks = vec![(0.0, activity.initial[net])];
-        checks.extend((0..stimulus.steps()).map(|step| (stimulus.window(step).1, activity.after[step][net])));
-        for (at, high) in checks {
+        let mut checks = vec![(0.0, &activity.initial)];
+        checks.extend((0..stimulus.steps()).map(|step| (stimulus.window(step).1, &activity.after[step])));
+        for (at, state) in checks {
+            let high = state[net];
             let level = value_at(&waves.time, values, at);
-            let rail = if high { vdd } else { 0.0 };
-            if (level - rail).abs() > RAIL_SHARE * vdd {
+            let off = if design.floating(state).contains(&net) {
+                high != (level > 0.5 * vdd)
+            } else {
+                (level - if high { vdd } else { 0.0 }).abs() > RAIL_SHARE * vdd
+            };
+            if off {
                 problems.push(format!("net {} is at {level:.3} V at {:.3} ns, and its logic level is {}", design.nets[net], at * 1e9, u8::from(high)));
                 break;
             }
@@ -824,6 +836,148 @@ pub fn measure(design: &Design, stimulus: &Stimulus, activity: &Activity, waves:
         })
         .collect();
     Measured { instances }
+}
+
+// ----------------------------------------------------------------------------
+// Rises of three-state outputs
+// ----------------------------------------------------------------------------
+
+/// One rise of a three-state output that its data input drove while the output stayed
+/// enabled: the instance's energy in that step against the written rise_power at the
+/// input slew and the net's capacitance, plus C·V_dd² of the net, which report_power
+/// counts as switching power. A C_Z counted twice moves the prediction by C_Z·V_dd²
+/// (16.5 fJ on ebufn_4), and the bound is half of that.
+#[derive(Debug, Clone, PartialEq)]
+pub struct BusRise {
+    pub instance: String,
+    pub step: usize,
+    pub related: String,
+    pub when: String,
+    pub net_capacitance: f64,
+    pub table: f64,
+    /// rise_power plus C·V_dd² of the net
+    pub predicted: f64,
+    pub measured: f64,
+    pub bound: f64,
+}
+
+impl BusRise {
+    pub fn share(&self) -> f64 {
+        (self.measured - self.predicted).abs() / self.bound
+    }
+}
+
+/// Capacitance of a pin of the written library, in farads.
+fn pin_capacitance(library: &WrittenLibrary, cell: &str, pin: &str) -> Result<f64> {
+    let cell_group = library.root.groups("cell").find(|group| group.name() == Some(cell)).ok_or_else(|| anyhow!("the written library holds no cell {cell}"))?;
+    let pin_group = cell_group.groups("pin").find(|group| group.name() == Some(pin)).ok_or_else(|| anyhow!("cell {cell} has no pin {pin}"))?;
+    Ok(pin_group.number("capacitance").with_context(|| format!("{cell} pin {pin}"))? * library.header.cap_scale()?)
+}
+
+/// Capacitance of a net as OpenSTA counts it: the output load of a port, the written
+/// capacitance of every gate input on it, and that of every three-state output driving it.
+pub fn net_capacitance(library: &WrittenLibrary, design: &Design, net: usize, load: f64) -> Result<f64> {
+    let mut total = if design.outputs.contains(&net) { load } else { 0.0 };
+    for gate in &design.gates {
+        for (pin, input) in &gate.inputs {
+            if *input == net {
+                total += pin_capacitance(library, &gate.cell, pin)?;
+            }
+        }
+        if gate.output == net && gate.is_three_state() {
+            total += pin_capacitance(library, &gate.cell, &gate.output_pin)?;
+        }
+    }
+    Ok(total)
+}
+
+/// Every rise of a three-state output that its data input drove while it stayed enabled.
+pub fn bus_rises(
+    library: &WrittenLibrary,
+    design: &Design,
+    stimulus: &Stimulus,
+    activity: &Activity,
+    waves: &Waveforms,
+    states: &[Vec<f64>],
+    vdd: f64,
+) -> Result<Vec<BusRise>> {
+    let first_current = design.gates.len();
+    let mut rises = Vec::new();
+    for (index, gate) in design.gates.iter().enumerate().filter(|(_, gate)| gate.is_three_state()) {
+        let own = pin_capacitance(library, &gate.cell, &gate.output_pin)?;
+        let net_load = net_capacitance(library, design, gate.output, OUTPUT_LOAD)?;
+        let groups: Vec<(String, String, crate::verification::written::SiTable)> = gate
+            .inputs
+            .iter()
+            .map(|(pin, _)| Ok(library.power_groups(&gate.cell, &gate.output_pin, pin)?.into_iter().map(|(when, rise, _)| (pin.clone(), when, rise)).collect::<Vec<_>>()))
+            .collect::<Result<Vec<_>>>()?
+            .into_iter()
+            .flatten()
+            .collect();
+        for step in 0..stimulus.steps() {
+            let before = if step == 0 { &activity.initial } else { &activity.after[step - 1] };
+            let after = &activity.after[step];
+            let toggled = design.inputs[stimulus.order[step]];
+            let Some((related, _)) = gate.inputs.iter().find(|(pin, net)| *net == toggled && gate.drives_with(pin)) else {
+                continue;
+            };
+            if !(after[gate.output] && !before[gate.output] && gate.enabled(before) && gate.enabled(after)) {
+                continue;
+            }
+            let level = |pin: &str| gate.inputs.iter().find(|(name, _)| name == pin).is_some_and(|(_, net)| after[*net]);
+            let holds = |when: &str| -> Result<bool> {
+                Ok(when.is_empty() || gate_netlist::Expression::parse(when)?.evaluate(&|pin: &str| level(pin)))
+            };
+            let mut found = None;
+            for (pin, when, rise) in &groups {
+                if pin == related && holds(when)? {
+                    found = Some((when.clone(), rise.at(INPUT_SLEW, net_load)?));
+                }
+            }
+            let (when, table) = found.with_context(|| format!("{} has no internal_power group of {} from {related} for its state", gate.instance, gate.output_pin))?;
+            let (start, end) = stimulus.window(step);
+            let crossing = stimulus.crossing(step);
+            let drawn = -vdd * integral(&waves.time, &waves.columns[first_current + index], start, end);
+            let leakage = vdd * (states[step][index] * (crossing - start) + states[step + 1][index] * (end - crossing));
+            rises.push(BusRise {
+                instance: gate.instance.clone(),
+                step,
+                related: related.clone(),
+                when,
+                net_capacitance: net_load,
+                table,
+                predicted: table + net_load * vdd * vdd,
+                measured: drawn - leakage,
+                bound: 0.5 * own * vdd * vdd,
+            });
+        }
+    }
+    Ok(rises)
+}
+
+/// Every rise within its bound, and at least one rise for each three-state instance.
+pub fn bus_verdict(design: &Design, rises: &[BusRise]) -> Result<()> {
+    let mut problems = Vec::new();
+    for gate in design.gates.iter().filter(|gate| gate.is_three_state()) {
+        if !rises.iter().any(|rise| rise.instance == gate.instance) {
+            problems.push(format!("{}: no rise of its output was driven by its data input, so nothing was judged", gate.instance));
+        }
+    }
+    for rise in rises.iter().filter(|rise| !(rise.share() <= 1.0)) {
+        problems.push(format!(
+            "{} at step {}: {:.3} fJ drawn against {:.3} fJ from rise_power and C·V_dd² of {:.3} fF, bound {:.3} fJ",
+            rise.instance,
+            rise.step,
+            rise.measured * 1e15,
+            rise.predicted * 1e15,
+            rise.net_capacitance * 1e15,
+            rise.bound * 1e15
+        ));
+    }
+    if !problems.is_empty() {
+        bail!("the rises of three-state outputs miss:\n{}", problems.join("\n"));
+    }
+    Ok(())
 }
 
 // ----------------------------------------------------------------------------
@@ -905,6 +1059,7 @@ pub struct Request {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Outcome {
     pub comparison: Comparison,
+    pub rises: Vec<BusRise>,
     pub report: PathBuf,
     pub verdict: std::result::Result<(), String>,
 }
@@ -931,7 +1086,7 @@ pub fn check(request: &Request, command: &str) -> Result<Outcome> {
     let design = Design::bind(&netlist, &cells).with_context(|| format!("netlist {}", request.netlist.display()))?;
     let ramp = INPUT_SLEW / levels.ramp_share;
     let stimulus = Stimulus::new(design.inputs.len(), ROUNDS, SEED, TOGGLE_SPACING, TOGGLE_LEAD, ramp)?;
-    let activity = simulate(&design, &stimulus);
+    let activity = simulate(&design, &stimulus)?;
     for &input in &design.inputs {
         if activity.toggles[input] != stimulus.rounds || (activity.duty[input] - 0.5).abs() > 1e-9 {
             bail!("input {} toggles {} times with duty {}, not once per period with duty 0.5", design.nets[input], activity.toggles[input], activity.duty[input]);
@@ -1005,13 +1160,27 @@ pub fn check(request: &Request, command: &str) -> Result<Outcome> {
     let states = parse_states(&spice_log, &design, stimulus.steps() + 1).with_context(|| format!("ngspice log {}", folder.join(NGSPICE_LOG).display()))?;
     let measured = measure(&design, &stimulus, &activity, &waves, &states, levels.vdd);
 
+    let rises = bus_rises(&written, &design, &stimulus, &activity, &waves, &states, levels.vdd)?;
+
     let run_time = stimulus.stop();
     let comparison = Comparison { sta: sta.total, spice_dynamic: measured.dynamic() / run_time, spice_leakage: measured.leakage() / run_time };
-    let verdict = comparison.verdict().map_err(|error| error.to_string());
+    let misses: Vec<String> = [comparison.verdict(), bus_verdict(&design, &rises)].into_iter().filter_map(|v| v.err()).map(|e| e.to_string()).collect();
+    let verdict = if misses.is_empty() { Ok(()) } else { Err(misses.join("\n")) };
     let report = folder.join(REPORT_FILE);
-    let facts = ReportFacts { corner: &corner, request, design: &design, stimulus: &stimulus, spec: &spec, sta: &sta, measured: &measured, comparison: &comparison, seconds };
+    let facts = ReportFacts {
+        corner: &corner,
+        request,
+        design: &design,
+        stimulus: &stimulus,
+        spec: &spec,
+        sta: &sta,
+        measured: &measured,
+        comparison: &comparison,
+        rises: &rises,
+        seconds,
+    };
     std::fs::write(&report, report_text(&facts, command)).with_context(|| format!("cannot write {}", report.display()))?;
-    Ok(Outcome { comparison, report, verdict })
+    Ok(Outcome { comparison, rises, report, verdict })
 }
 
 // ----------------------------------------------------------------------------
@@ -1027,6 +1196,7 @@ struct ReportFacts<'a> {
     sta: &'a StaReport,
     measured: &'a Measured,
     comparison: &'a Comparison,
+    rises: &'a [BusRise],
     seconds: f64,
 }
 
@@ -1140,6 +1310,32 @@ fn report_text(facts: &ReportFacts, command: &str) -> String {
         100.0 * (comparison.sta.dynamic() * run_time - toggling) / toggling,
         100.0 * quiet / (toggling + quiet)
     );
+
+    if facts.design.gates.iter().any(|gate| gate.is_three_state()) {
+        text += "\n## 4 Rises of three-state outputs\n\n";
+        text += "Each step in which a three-state output rises, driven by its data input while it stays enabled, is listed in the following table. \
+                 The instance's supply energy in that step, less leakage, is compared with the written rise_power at the input slew and the net's capacitance, \
+                 plus C·V_dd² of that capacitance, which report_power counts as switching power. \
+                 The net's capacitance holds the output load and the written capacitance of the three-state pin, as OpenSTA counts it. \
+                 A pin capacitance counted twice, once in the table's load energy and once in the net, would move the prediction by C_Z·V_dd², and the bound is half of that.\n\n";
+        text += "| Instance | Step | Related pin | when | Net (fF) | rise_power (fJ) | Predicted (fJ) | ngspice (fJ) | Bound (fJ) | Result |\n";
+        text += "|----------|------|-------------|------|----------|-----------------|----------------|--------------|------------|--------|\n";
+        for rise in facts.rises {
+            text += &format!(
+                "| {} | {} | {} | {} | {:.3} | {:.3} | {:.3} | {:.3} | {:.3} | {} |\n",
+                rise.instance,
+                rise.step,
+                rise.related,
+                rise.when,
+                rise.net_capacitance * 1e15,
+                rise.table * 1e15,
+                rise.predicted * 1e15,
+                rise.measured * 1e15,
+                rise.bound * 1e15,
+                verdict_word(rise.share() <= 1.0)
+            );
+        }
+    }
     text
 }
 
@@ -1233,12 +1429,13 @@ mod tests {
                     sky130_fd_sc_hd__inv_1 _1_ (\n    .A(a),\n    .Y(_0_)\n  );\n\
                     sky130_fd_sc_hd__nand2_1 _2_ (\n    .A(_0_),\n    .B(b),\n    .Y(y)\n  );\nendmodule\n";
         let cells = vec![
-            CellLogic { name: "sky130_fd_sc_hd__inv_1".into(), inputs: vec!["A".into()], output: "Y".into(), function: Expression::parse("(!A)").unwrap() },
+            CellLogic { name: "sky130_fd_sc_hd__inv_1".into(), inputs: vec!["A".into()], output: "Y".into(), function: Expression::parse("(!A)").unwrap(), three_state: None },
             CellLogic {
                 name: "sky130_fd_sc_hd__nand2_1".into(),
                 inputs: vec!["A".into(), "B".into()],
                 output: "Y".into(),
                 function: Expression::parse("(!A) | (!B)").unwrap(),
+                three_state: None,
             },
         ];
         Design::bind(&read_netlist(text).unwrap(), &cells).unwrap()
@@ -1272,7 +1469,7 @@ mod tests {
     fn toggle_counts_equal_the_activity_given() {
         let design = chain();
         let stimulus = stimulus(2, 4);
-        let activity = simulate(&design, &stimulus);
+        let activity = simulate(&design, &stimulus).unwrap();
         for &input in &design.inputs {
             assert_eq!(activity.toggles[input], 4);
             assert_eq!(activity.per_period(input, &stimulus), 1.0);
@@ -1415,5 +1612,107 @@ mod tests {
         // a glitch that passes 50% and no slew threshold is no transition
         assert_eq!(transitions(&[0.0, 1.0, 0.0], 0.36, 1.44, false), 0);
         assert_eq!(transitions(&[0.0, 1.5, 0.1, 1.6], 0.36, 1.44, false), 3);
+    }
+
+    // ------------------------------------------------------------------------
+    // Rises of three-state outputs
+    // ------------------------------------------------------------------------
+
+    const BUS: &str = "module bus(a, te, z);\n  input a;\n  input te;\n  output z;\n\
+                       sky130_fd_sc_hd__ebufn_4 _1_ (\n    .A(a),\n    .TE_B(te),\n    .Z(z)\n  );\nendmodule\n";
+
+    fn bus() -> Design {
+        let cell = CellLogic {
+            name: "sky130_fd_sc_hd__ebufn_4".into(),
+            inputs: vec!["A".into(), "TE_B".into()],
+            output: "Z".into(),
+            function: Expression::parse("(A)").unwrap(),
+            three_state: Some(Expression::parse("(TE_B)").unwrap()),
+        };
+        Design::bind(&read_netlist(BUS).unwrap(), &[cell]).unwrap()
+    }
+
+    fn rise(measured: f64, predicted: f64, bound: f64) -> BusRise {
+        BusRise {
+            instance: "_1_".into(),
+            step: 0,
+            related: "A".into(),
+            when: "!TE_B".into(),
+            net_capacitance: 10e-15,
+            table: 0.0,
+            predicted,
+            measured,
+            bound,
+        }
+    }
+
+    #[test]
+    fn bus_rise_exactly_at_its_bound_and_just_past_in_both_directions() {
+        // whole numbers of 2^-50 J, so the differences are exact
+        let unit = 2f64.powi(-50);
+        let (predicted, bound) = (40.0 * unit, 8.0 * unit);
+        for measured in [48.0 * unit, 32.0 * unit] {
+            assert_eq!(rise(measured, predicted, bound).share(), 1.0);
+            assert!(bus_verdict(&bus(), &[rise(measured, predicted, bound)]).is_ok());
+        }
+        for measured in [(48.0 * unit).next_up(), (32.0 * unit).next_down()] {
+            let error = bus_verdict(&bus(), &[rise(measured, predicted, bound)]).unwrap_err().to_string();
+            assert!(error.contains("_1_ at step 0"), "{error}");
+        }
+
+        // A C_Z of 5.1 fF counted twice moves the prediction by 16.5 fJ, past half of it.
+        let cz_vdd2 = 5.1e-15 * 1.8 * 1.8;
+        assert!(bus_verdict(&bus(), &[rise(33.25e-15, 32.65e-15 + cz_vdd2, 0.5 * cz_vdd2)]).is_err());
+        assert!(bus_verdict(&bus(), &[rise(33.25e-15, 32.65e-15, 0.5 * cz_vdd2)]).is_ok());
+    }
+
+    #[test]
+    fn bus_with_no_rise_judged_or_a_garbled_rise_fails() {
+        let error = bus_verdict(&bus(), &[]).unwrap_err().to_string();
+        assert!(error.contains("_1_: no rise"), "{error}");
+        assert!(bus_verdict(&bus(), &[rise(f64::NAN, 1e-15, 1e-15)]).is_err());
+        assert!(bus_verdict(&chain(), &[]).is_ok());
+    }
+
+    fn small_library(z: &str) -> WrittenLibrary {
+        let text = format!(
+            "library (demo) {{\n  capacitive_load_unit (1, pf);\n  nom_voltage : 1.8;\n\
+               cell (\"sky130_fd_sc_hd__ebufn_4\") {{\n\
+                 pin (A) {{ direction : input; capacitance : 0.002; }}\n\
+                 pin (TE_B) {{ direction : input; capacitance : 0.006; }}\n\
+                 pin (Z) {{ direction : output; function : \"(A)\"; three_state : \"(TE_B)\"; {z} }}\n  }}\n}}\n"
+        );
+        WrittenLibrary { root: crate::kit::liberty_reader::parse_liberty(&text).unwrap(), header: crate::kit::header::Header::parse(include_str!("../../tests/cases/small_header.lib")).unwrap() }
+    }
+
+    #[test]
+    fn net_capacitance_counts_the_three_state_pin_once() {
+        let design = bus();
+        let z = design.nets.iter().position(|net| net == "z").unwrap();
+        let total = net_capacitance(&small_library("capacitance : 0.0051;"), &design, z, 5e-15).unwrap();
+        assert!((total - 10.1e-15).abs() < 1e-27, "{total:e}");
+        assert!(net_capacitance(&small_library(""), &design, z, 5e-15).is_err());
+        assert!(net_capacitance(&small_library("capacitance : 0.0051.0;"), &design, z, 5e-15).is_err());
+    }
+
+    #[test]
+    fn sequence_that_starts_with_a_floating_net_fails() {
+        let design = bus();
+        let stimulus = stimulus(2, 2);
+        assert!(simulate(&design, &stimulus).is_ok());
+
+        // with TE_B read through an inverter of its own, the bus starts disabled
+        let text = BUS.replace(".TE_B(te)", ".TE_B(te_n)").replace("  output z;\n", "  output z;\n  wire te_n;\n  sky130_fd_sc_hd__inv_1 _0_ (\n    .A(te),\n    .Y(te_n)\n  );\n");
+        let inverter = CellLogic { name: "sky130_fd_sc_hd__inv_1".into(), inputs: vec!["A".into()], output: "Y".into(), function: Expression::parse("(!A)").unwrap(), three_state: None };
+        let ebufn = CellLogic {
+            name: "sky130_fd_sc_hd__ebufn_4".into(),
+            inputs: vec!["A".into(), "TE_B".into()],
+            output: "Z".into(),
+            function: Expression::parse("(A)").unwrap(),
+            three_state: Some(Expression::parse("(TE_B)").unwrap()),
+        };
+        let floating = Design::bind(&read_netlist(&text).unwrap(), &[inverter, ebufn]).unwrap();
+        let error = simulate(&floating, &stimulus).unwrap_err().to_string();
+        assert!(error.contains("net z floats"), "{error}");
     }
 }

@@ -63,13 +63,13 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> Result<String> 
             let last = group.worst_final();
             let last = last.map(|p| format!("{:.2} at ({}, {}), {}", p.final_share, p.slew_position, p.load_position, p.worst_table)).unwrap_or_else(|| "-".into());
             let list = |positions: &[f64]| if positions.is_empty() { "-".to_string() } else { positions.iter().map(|p| p.to_string()).collect::<Vec<_>>().join(", ") };
+            let sense = if group.timing_type == "combinational" { group.sense.clone() } else { format!("{}, {}", group.sense, group.timing_type) };
             writeln!(
                 text,
-                "| {} | {} to {} | {} | {} + {} | {worst} | {} | {} | {last} | {} |",
+                "| {} | {} to {} | {sense} | {} + {} | {worst} | {} | {} | {last} | {} |",
                 run.cell,
                 group.pin,
                 group.output,
-                group.sense,
                 first,
                 group.probes.len() - first,
                 list(&group.added_slews),

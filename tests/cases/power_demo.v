@@ -1,8 +1,14 @@
 // ============================================================================
-// power_demo.v : multiplexer bank, parity tree and AND-OR-invert terms
+// power_demo.v : multiplexer bank, parity tree, AND-OR-invert terms, bus
 // ============================================================================
 
 module power_demo (
+`ifdef THREE_STATE_BUS
+    input  wire       bus_enable_n,
+    input  wire [1:0] bus_data,
+    output wire [1:0] bus,
+`endif
+
     input  wire       select,
     input  wire [3:0] mux_a,
     input  wire [3:0] mux_b,
@@ -29,5 +35,11 @@ module power_demo (
 
     // AND-OR-invert terms
     assign aoi_y = ~((aoi_a1 & aoi_a2) | (aoi_b1 & aoi_b2) | aoi_c1);
+
+`ifdef THREE_STATE_BUS
+    // three-state bus, driven while bus_enable_n is low
+    bufif0 bus_driver0 (bus[0], bus_data[0], bus_enable_n);
+    bufif0 bus_driver1 (bus[1], bus_data[1], bus_enable_n);
+`endif
 
 endmodule

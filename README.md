@@ -15,9 +15,9 @@ Two commands do all the work on a fresh machine of the project's kind.
 
 CI runs .ci/run, which installs what is missing and calls `make check`.
 
-`ebbwatt map --library FILE` maps tests/cases/power_demo.v (an inverting multiplexer bank, a parity tree and AND-OR-invert terms) onto a written library with Yosys and synth/map.ys. The library must hold the mapping cells inv_1, buf_1, nand2_1 and nor2_1, and synthesis stops with the name of each one that is missing. abc maps the design onto the given library and no other, and a SAT miter proves the mapped netlist equal to the RTL. The check fails on any warning or error in the Yosys log, on a mapped cell that the library does not hold, on a proof that failed or was left undecided, and on a missing output. It prints the cell count, the area and the cells of each type, and writes the mapped netlist, the log and mapping.md to build/mapping/CORNER/.
+`ebbwatt map --library FILE` maps tests/cases/power_demo.v (an inverting multiplexer bank, a parity tree, AND-OR-invert terms and a two-bit three-state bus) onto a written library with Yosys and synth/map.ys. The bus is mapped onto ebufn_4 by synth/three_state_map.v, and it is dropped, with the reason in mapping.md, where the library holds no ebufn_4 with its internal power. The library must hold the mapping cells inv_1, buf_1, nand2_1 and nor2_1, and synthesis stops with the name of each one that is missing. abc maps the design onto the given library and no other, and a SAT miter proves the mapped netlist equal to the RTL. The check fails on any warning or error in the Yosys log, on a mapped cell that the library does not hold, on a proof that failed or was left undecided, and on a missing output. It prints the cell count, the area and the cells of each type, and writes the mapped netlist, the log and mapping.md to build/mapping/CORNER/.
 
-`ebbwatt power --library FILE --netlist FILE` compares OpenSTA's report_power of the mapped demo with a transistor-level ngspice run of the same netlist. OpenSTA runs sta/report_power.tcl through a small wrapper that the tool writes, which sets the library, the netlist, the clock period, the input slew, the output load and the activities. ngspice runs the kit's subcircuits of the mapped cells with the same load of 5 fF on each output, and its inputs are linear ramps of the same slew. OpenSTA reads set_input_transition against the library's slew thresholds (20% and 80%, with a derate of 1), so a slew of 0.1 ns is a full swing of 0.1/0.6 ns. Internal nets have no load of their own, so OpenSTA loads them with the library's pin capacitances and ngspice with the gates of the next cells. The inputs toggle one at a time, 2 ns apart, in an order drawn from a fixed seed, and every input toggles once per clock period with duty 0.5, so the period is one round of the sequence (54 ns on the demo). Every net that a cell drives is given its own toggle count per period, and the run fails when a transistor-level net toggles a different number of times. The dynamic power of report_power (internal plus switching) must agree within 2% with ngspice's supply energy less leakage, per period. Leakage is the DC supply current of every state that the sequence visits, over the time that the state holds, and report_power's leakage may differ from it by at most 0.2% of ngspice's dynamic power, a tenth of the dynamic tolerance. Any warning or error of OpenSTA, and a missing or garbled report_power row, fail the check. It writes the runs and report_power.md to build/power/CORNER/.
+`ebbwatt power --library FILE --netlist FILE` compares OpenSTA's report_power of the mapped demo with a transistor-level ngspice run of the same netlist. OpenSTA runs sta/report_power.tcl through a small wrapper that the tool writes, which sets the library, the netlist, the clock period, the input slew, the output load and the activities. ngspice runs the kit's subcircuits of the mapped cells with the same load of 5 fF on each output, and its inputs are linear ramps of the same slew. OpenSTA reads set_input_transition against the library's slew thresholds (20% and 80%, with a derate of 1), so a slew of 0.1 ns is a full swing of 0.1/0.6 ns. Internal nets have no load of their own, so OpenSTA loads them with the library's pin capacitances and ngspice with the gates of the next cells. The inputs toggle one at a time, 2 ns apart, in an order drawn from a fixed seed, and every input toggles once per clock period with duty 0.5, so the period is one round of the sequence (54 ns on the demo). Every net that a cell drives is given its own toggle count per period, and the run fails when a transistor-level net toggles a different number of times. The dynamic power of report_power (internal plus switching) must agree within 2% with ngspice's supply energy less leakage, per period. Leakage is the DC supply current of every state that the sequence visits, over the time that the state holds, and report_power's leakage may differ from it by at most 0.2% of ngspice's dynamic power, a tenth of the dynamic tolerance. Each step in which a three-state output rises, driven by its data input while it stays enabled, must draw within ½·C_Z·V_dd² of the written rise_power plus C·V_dd² of its net, so a pin capacitance counted twice misses. Any warning or error of OpenSTA, and a missing or garbled report_power row, fail the check. It writes the runs and report_power.md to build/power/CORNER/.
 
 `ebbwatt paths --library FILE` is the timed-paths gate. OpenSTA times tests/cases/path_chain.v with sta/path.tcl, a chain from the input port `in` through clkinv_8, xnor2_1, a221oi_1, mux2i_2 and fa_1 to `out`, and ngspice runs its transistor twin tests/cases/path_chain.sp on the kit's unmodified subcircuits. The tool writes both from one stage table in src/verification/paths.rs into build/paths/CORNER/, and a cell that the library does not hold drops its stage, which the report names. The committed files are the full chain, and a test holds them equal to the tool's output. Side inputs come from tie ports that set_case_analysis holds constant and sit at the rails in the twin. Each stage is held in the side state whose rising and falling delays in the chain sum largest, because a written table holds the largest delay over the side states. Every internal net carries the next stage's input and 2 fF of wire, `out` carries 5 fF, and the input is an ideal ramp of 100 ps between the slew thresholds. For a rising and a falling launch, OpenSTA's arrival at `out` must be within 10% of ngspice's. The gate fails on any OpenSTA warning or error, a missing arrival or garbled report line, a missing ngspice measurement and a stage that does not end its launch at the rail of its edge. It prints both arrivals with their errors and the delay of every stage from both tools, and writes paths.md beside the runs.
 
@@ -53,7 +53,7 @@ The repository is laid out as listed in the following table.
 | src/library/ | the timing tables and their probes, the cell model, the run of one cell from kit to cell model and the Liberty writer |
 | src/verification/ | the held-out, split agreement, retry and kit energy median gates, the written library read back, the comparison of the two libraries, the Yosys mapping check, the report_power check with its reader of the mapped netlist, the timed-paths gate, the pending list, and the reports with their histograms |
 | decks/ | SPICE deck templates |
-| synth/ | map.ys, the Yosys script of `ebbwatt map`, with the library path filled in by the tool |
+| synth/ | map.ys, the Yosys script of `ebbwatt map`, with the library path filled in by the tool, three_state_map.v, which maps the demo's bus onto ebufn_4, and three_state_level.v, which gives disabled buffers a level for the equivalence proof |
 | sta/ | report_power.tcl and path.tcl, the OpenSTA scripts of `ebbwatt power` and `ebbwatt paths`, each sourced by a wrapper that the tool writes with the library, the netlist and the constraints |
 | models/ | forms.txt, the form chosen for each class of input events, with its evidence |
 | signoff/ | ebbwatt.toml, the locked ebbwatt.limits.toml and ebbwatt-nine.limits.toml, and pending |
@@ -64,4 +64,4 @@ The repository is laid out as listed in the following table.
 
 The folders of src/ are listed in the order of the steps. A module uses only modules of its own folder or of the folders listed above it, and no module imports one that imports it back.
 
-A cell can be characterised as a job of its own with `ebbwatt characterize --cell NAME`. That job runs every simulation of the cell: the fit points on the split copy, the stage model's DC tables, the direct runs of the kit's subcircuit, whose edges fill the timing tables at the grid points that no fit uses, and the timing probes. `ebbwatt merge --cells A,B` joins the results into an unverified library. `ebbwatt verify --cells A,B` simulates nothing. It judges the split agreement, the retry budget and the held-out gates on the characterised cells and writes the library again without the events that miss. `--events PIN:WHEN` limits a job to named events of each cell (such as `--events 'B:!A'`), which the planted faults use to stay short.
+A cell can be characterised as a job of its own with `ebbwatt characterize --cell NAME`. That job runs every simulation of the cell: the fit points on the split copy, the stage model's DC tables, the direct runs of the kit's subcircuit, whose edges fill the timing tables at the grid points that no fit uses, and the timing probes. `ebbwatt merge --cells A,B` joins the results into an unverified library. `ebbwatt verify --cells A,B` simulates nothing. It judges the split agreement, the retry budget and the held-out gates on the characterised cells and writes the library again without the events that miss. `--events PIN:WHEN` limits a job to named events of each cell (such as `--events 'B:!A'`), which the planted faults use to stay short. An event that enables and disables a three-state output takes the key PIN:WHEN:three_state (such as `TE_B:A:three_state`), and the events of both levels of the output must be named together, because each enable and disable group takes its rising edge from one and its falling edge from the other.

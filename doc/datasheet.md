@@ -4,7 +4,7 @@
 
 Ebbwatt characterises sky130_fd_sc_hd cells at transistor level and writes a Liberty library of corner tt_025C_1v80. Each cell is simulated by one ngspice process in pipe mode, which loads the kit's combined sky130 models (section tt) and the cell's plain subcircuit once, with `.option scale=1e-6`. The driver sends each block of commands followed by an echoed marker, reads the printed `name = value` lines up to it, and fails the point on any error text, failed `meas` or missing value. No value is ever defaulted.
 
-The logic step runs three DC operating points per input vector: the outputs under a 1 Mohm pull to ground, under a 1 Mohm pull to VDD, and the supply current with the pulls removed. An output within 10% of the same rail under both pulls is driven, and one that follows the pull is three-state. The truth table gives each output's function as a minimal sum of products, and the input events. An input event is one input pin and one assignment of the other inputs under which toggling the pin toggles an output. Its `when` is that assignment.
+The logic step runs three DC operating points per input vector: the outputs under a 1 Mohm pull to ground, under a 1 Mohm pull to VDD, and the supply current with the pulls removed. An output within 10% of the same rail under both pulls is driven, and one that follows the pull is three-state. The truth table gives each output's function as a minimal sum of products, and the input events. An input event is one input pin and one assignment of the other inputs under which toggling the pin toggles an output. Its `when` is that assignment. A pin that enables and disables a three-state output gives a three-state event under each assignment of the other inputs, with one toggle that enables the output and one that disables it (Section 11).
 
 Each input event is run at the nine fit points of the kit's grid (slew and load indices 0, 3 and 6) on the metered split copy of Section 5, which give the energy forms of Section 6 their data. A second ngspice process of the cell's worker then runs the kit's subcircuit as it is at the other 40 grid points, at the held-out and selection points of Section 6, and at the grid's centre once more. The delay and transition tables take their values from the split copy at the nine fit points and from the direct runs at the other 40, so no separate sweep is run. The direct runs keep only their edges for the tables, and their energies reach only the held-out gate. The timing probes of Section 6 run in the same process as the direct runs.
 
@@ -31,7 +31,7 @@ Delay is measured from the input's 50% crossing to the output's, and slew betwee
 
 ## 3 Liberty Output
 
-The library repeats the kit header's units, thresholds, operating conditions, voltage_map and driver waveform. Each cell has its area from the kit's LEF, pg_pin groups VPWR, VGND, VPB and VNB, and pins with related_power_pin and related_ground_pin. There is one timing group per input, output and timing sense, holding the largest delay and slew over the events of that sense. There is one internal_power group per event and output, with related_pin and `when`, unless the event missed the held-out energy gate of Section 6 and was left out. Its rise_power and fall_power tables are the form that models/forms.txt names for the event's class (Section 6), the surrogate of Section 5.1 of the plan or the stage model of its Section 5.4, evaluated on the kit's power index. Geometric midpoints are added where the form at an interval's centre differs from the bilinear value of its corners by more than a quarter of the bound, in at most two rounds. The kit's index points are always kept, and the swept energies are not written.
+The library repeats the kit header's units, thresholds, operating conditions, voltage_map and driver waveform. Each cell has its area from the kit's LEF, pg_pin groups VPWR, VGND, VPB and VNB, and pins with related_power_pin and related_ground_pin. There is one timing group per input, output and timing sense, holding the largest delay and slew over the events of that sense, and a three-state output adds a three_state_enable and a three_state_disable group from its enable pin (Section 11). There is one internal_power group per event and output, with related_pin and `when`, unless the event missed the held-out energy gate of Section 6 and was left out. Its rise_power and fall_power tables are the form that models/forms.txt names for the event's class (Section 6), the surrogate of Section 5.1 of the plan or the stage model of its Section 5.4, evaluated on the kit's power index. Geometric midpoints are added where the form at an interval's centre differs from the bilinear value of its corners by more than a quarter of the bound, in at most two rounds. The kit's index points are always kept, and the swept energies are not written.
 
 ## 4 Results at tt_025C_1v80
 
@@ -156,7 +156,7 @@ The figures below come from the run of Section 4 and are reported in full in rep
 
 No event missed the gate, so every event's internal_power group is written. xnor2_1's event A when B passes with little margin. Its worst unused grid point moved from 0.97 of the bound to 0.28 when the sweeps were simulated again after the power meter gained its zero-volt sense source, and back to 0.97 (15.919 fJ written against 16.885 fJ direct at slew index 5 and load index 6) when the fit points came to be run without the sweep around them, which moves each point's window. The form's steep cut-off follows such small changes of its nine energies, and a refit of an earlier build moved its exponent n from 147.7 to 54.0 with a and k unchanged to the printed digits. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 from the written table's own numbers, with bilinear arithmetic of its own rather than the product's lookup.
 
-Delay and slew tables are measured on the kit's grid, at the fit points on the split copy and elsewhere by the direct runs, and then refined from probe points on the kit's subcircuit. Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges at the largest slew and the largest load, 28 probes on a 7 by 7 grid. Each probe is run by every event of the group that holds the largest value of one of the four delay and transition tables at one of the probe's corners, and each table is judged on the largest value of those runs (Section 8 of the design review shows why one event is not enough). A probe whose delay or transition differs from the bilinear value of the group's current table by more than half of 5% or 2 ps adds those of its coordinates that are not yet on their axis, worst first, and every event of the group is then run on the added rows and columns. A second round probes the cells that the additions created. Each axis gains at most as many points as the kit's axis has intervals (six), over both rounds. Every probe is then judged again on the final tables, and one that still misses the full bound leaves its cell out of the library, listed in signoff/pending as left-out:CELL with its error.
+Delay and slew tables are measured on the kit's grid, at the fit points on the split copy and elsewhere by the direct runs, and then refined from probe points on the kit's subcircuit. Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges at the largest slew and the largest load, 28 probes on a 7 by 7 grid. Each probe is run by every event of the group that holds the largest value of one of the four delay and transition tables at one of the probe's corners, and each table is judged on the largest value of those runs (Section 8 of the design review shows why one event is not enough). A probe whose delay or transition differs from the bilinear value of the group's current table by more than half of 5% or 2 ps adds those of its coordinates that are not yet on their axis, worst first, and every event of the group is then run on the added rows and columns. A point of an added row or column sizes its window from the event's own largest output slew at the nodes around it where no earlier point of the round shares its slew, because the input slew alone gave ebufn_4's A when !TE_B a window of 0.55 ns at 10 ps and 176 fF, where its output had reached 0.67 V. A second round probes the cells that the additions created. Each axis gains at most as many points as the kit's axis has intervals (six), over both rounds. Every probe is then judged again on the final tables, and one that still misses the full bound leaves its cell out of the library, listed in signoff/pending as left-out:CELL with its error.
 
 The cap of six replaced the cap of three of the plan's revision 4 after measurement, and the change was reviewed as Section 8 of the design review records. With three, clkinv_8 spent its loads on 2.5, 3.5 and 4.5, and the probe at slew index 6 and load index 5.5 still missed by 1.04 of the bound on the final tables (cell_fall 1023.7 ps direct against 970.3 ps interpolated), because at 1.5 ns its delay is concave in load. The figures below come from the run of Section 4, reported in full in reports/tt_025C_1v80/summary.md. The refinement of each group is listed in the following table.
 
@@ -192,7 +192,7 @@ Every timing group of clkinv_8 and xnor2_1 holds one event, so the mode saves on
 
 ## 8 Energy Against the Kit's Tables
 
-The written energy is compared with the kit's shipped tables of the same corner at every point of the kit's power index. Each point is one arc of the written library, an output and its related pin. The written side is rise_power plus fall_power, read back from the written library and averaged over the arc's side states. The kit side is the kit's rise_power plus fall_power of the same arc, averaged over its groups (the kit writes one group per arc for these cells, without `when`), plus the rise_power plus fall_power of the related pin's own internal_power groups at the same slew, because the kit keeps the energy of input stages on the input pin (a221oi_1, mux2i_2, nand2_1 and nor2_1 have such groups, clkinv_8, inv_1, buf_1 and xnor2_1 have none). The kit splits the load's energy as ½·C·V_dd² of opposite signs between the two edges, so only the sum of both edges is comparable, and the sum holds no load energy on either side. The error of a point is the difference as a share of the kit's value, and the library median over the points of the cells written may be at most 40%. While it is past that, the cell with the largest own median has its internal_power groups left out and stands in signoff/pending with its median, and the rest are judged again. This definition is fixed and does not move with the result.
+The written energy is compared with the kit's shipped tables of the same corner at every point of the kit's power index. Each point is one arc of the written library, an output and its related pin. The written side is rise_power plus fall_power, read back from the written library and averaged over the arc's side states. The kit side is the kit's rise_power plus fall_power of the same arc, averaged over its groups (the kit writes one group per arc for these cells, without `when`), plus the rise_power plus fall_power of the related pin's own internal_power groups at the same slew, because the kit keeps the energy of input stages on the input pin (a221oi_1, mux2i_2, nand2_1 and nor2_1 have such groups, clkinv_8, inv_1, buf_1 and xnor2_1 have none). The kit splits the load's energy as ½·C·V_dd² of opposite signs between the two edges, so only the sum of both edges is comparable, and the sum holds no load energy on either side. On a three-state output the pull moves one edge of each group of the enable pin, so the kit's sum keeps the half C·V_dd² of the enabling edge, with its sign, and it is taken out of the kit's side. The written tables of such an output index the total net, and they are read at the kit's external load plus the written pin capacitance (Section 11). The error of a point is the difference as a share of the kit's value, and the library median over the points of the cells written may be at most 40%. While it is past that, the cell with the largest own median has its internal_power groups left out and stands in signoff/pending with its median, and the rest are judged again. This definition is fixed and does not move with the result.
 
 The plain netlists carry no junction or wiring capacitance, so the written energies run below the kit's, at 760 of the 784 points, mostly by a third to a half (xnor2_1's A to Y at the fastest slew and lightest load, 13.95 fJ against 25.91 fJ). The medians of the run of Section 4 are listed in the following table, and reports/tt_025C_1v80/kit_energy.md holds them with a text histogram for the library and one for each cell, beside the SVG histogram kit_energy.svg.
 
@@ -216,14 +216,60 @@ The cross-checks of Section 4 read the written library, or, for xnor2_1 and a221
 
 `ebbwatt map` maps tests/cases/power_demo.v, a 4-bit inverting 2 to 1 multiplexer bank, an 8-input parity tree and two and-or-invert terms, onto the written library with Yosys (synth/map.ys: `synth -flatten`, then `abc -liberty`), and proves the mapped netlist equal to the RTL with a SAT miter on the cells' own `function` attributes. Any line that Yosys marks as a warning or an error, a cell outside the written library, a constant left in the netlist or a proof that fails or times out fails the check. ABC prints "The network is combinational" as its own warning on every run of this design. It is not a Yosys warning, and the report lists it. Cells whose internal_power the written library leaves out are given to abc as `-dont_use`, so that report_power counts the energy of every mapped cell, except a mapping cell, because abc fails with no buffer in its library. A mapped netlist that then uses such a cell fails the check. A library without one of the mapping cells inv_1, buf_1, nand2_1 and nor2_1 stops the check before Yosys runs, with the cell named.
 
+The demo also holds a two-bit three-state bus, two `bufif0` drivers with a shared active-low enable, which synth/three_state_map.v maps onto ebufn_4 before abc runs, with `opt_expr` cancelling the two inversions between the enable and TE_B. The SAT solver has no model of a floating output, so synth/three_state_level.v gives every disabled buffer a low output on both sides of the miter, and a wrong enable differs wherever the data is high. The bus is read only where the written library holds ebufn_4 with its internal power (`-DTHREE_STATE_BUS`), and otherwise it is dropped from the design and mapping.md says why. The check then requires exactly two ebufn_4 instances, or none where the bus is dropped.
+
 On the library of Section 4, with xnor2_1, a221oi_1 and buf_1 without internal power, the demo maps onto 55 cells of area 246.486 µm²: 12 inv_1, 4 mux2i_2, 23 nand2_1 and 16 nor2_1. With every cell's energy written it had mapped onto 14 cells of area 137.632 µm², using xnor2_1 for the parity tree and a221oi_1 for the and-or-invert terms.
 
 ## 10 Power Analysis of the Mapped Demo
 
 `ebbwatt power` runs OpenSTA's report_power (sta/report_power.tcl) on the mapped demo of Section 9 and the written library, and ngspice on the same netlist at transistor level, with the kit's subcircuits of every instance and a supply source of its own for each. The inputs are linear ramps of 0.1 ns from 20% to 80% (0.1667 ns full swing), and each toggles once per round of 27 toggles 2 ns apart, in an order drawn from a fixed seed, for four rounds (216 ns). The clock of 54 ns is one round, so every input has an activity of 1 per period and a duty of 0.5, and every net that a cell drives is given its own toggle count and duty from the sequence. The run fails if a net's waveform in ngspice crosses the slew thresholds another number of times. Each output port is loaded with 5 fF. Internal nets carry no load of their own: OpenSTA loads them with the library's pin capacitances and ngspice with the gates of the next cells. Internal plus switching power from report_power must agree with the supply energy per period less leakage within 2%. ngspice's leakage is the DC supply current of every state that the sequence visits over the time each holds, and its bound is 0.2% of the dynamic power, a tenth of the dynamic tolerance, because the written library holds no leakage yet and report_power counts none. Any OpenSTA warning or error fails the check.
 
+A three-state net that is disabled keeps its charge, and its disable can kick it past the rail (2.27 V on the bus with 5 fF and Z's own capacitance), so such a net must only stay on its side of half the supply, and the sequence must start with every three-state output enabled. Each step in which a three-state output rises, driven by its data input while it stays enabled, is judged on its own. The instance's supply energy in that step, less leakage, must lie within ½·C_Z·V_dd² (8.26 fJ on ebufn_4) of the written rise_power at the input slew and the net's capacitance, plus C·V_dd² of that capacitance, which report_power counts as switching power. The net's capacitance holds the output load and the written C_Z, as OpenSTA counts it, so a C_Z counted twice moves the prediction by C_Z·V_dd² (16.5 fJ) and misses. A three-state instance with no such rise fails the check.
+
 In the run of `ebbwatt power` on the library of Section 4 (2026-12-23), report_power gave 5.332 µW internal and 8.742 µW switching, 14.074 µW in all, against 14.153 µW from ngspice, -0.56% (760.0 fJ against 764.3 fJ per period). The measured leakage was 0.44 nW against a bound of 28.3 nW. The ngspice transient took 100 s. On the earlier demo of 14 cells, which used xnor2_1 and a221oi_1, the same check had missed by 5.27%. Its events that switch an output agreed within 0.42%, and the rest came from input toggles that leave an output as it is (mux2i_2's select while A0 equals A1, and a221oi_1's inputs under a low AND), which the library does not describe until input power is written. buf_1, whose energy is left out, is not in the mapped demo.
 
-## 11 Not Built Yet
+## 11 Three-State Outputs
 
-Every part of the specification that is not built yet stands on signoff/pending, among them the long-PMOS fault of ebufn_4, the target cells fa_1 and ebufn_4, the stage model's second state, and the later release's leakage by state, input power and ss and ff corners.
+ebufn_4's Z is three-state, with `three_state : "(TE_B)"`. Its events are A when !TE_B, which switches Z, and the three-state events TE_B when !A and TE_B when A (keys TE_B:!A:three_state and TE_B:A:three_state for `--events`, which must name both, because each enable and disable group takes its rising edge from one and its falling edge from the other). A three-state event's rising toggle of TE_B disables Z and its falling toggle enables it. Each point of a three-state event takes three transients of one toggle each, which are listed in the following table.
+
+| Run | Output before the toggle | Output bench | Gives |
+|-----|--------------------------|--------------|-------|
+| Enabling | the other rail, held through 1 Mohm to a source of its own | hold in place | the enable edge and energy, delay at the output's 50% crossing |
+| Disabling with the pull | the driven rail | 10 kohm to the other rail from a source of its own, switched in at TE_B's 50% crossing | the disable edge, delay at a 10% move of the swing |
+| Disabling without the pull | the driven rail | nothing | the disable energy |
+
+The pull's conductance follows TE_B through 0.5·(1 + tanh((V_TE_B − V_dd/2)/20 mV)), so it is switched in at the 50% crossing without a step. The disable window with the pull lasts 10·R_pull·C + 0.5 ns, C being the table's total-net load, and its residual is taken against the other rail. The other two runs use the settle time of Section 2. Before a three-state event runs, the logic step holds every enabled state with the pull at the other rail and requires Z within 1% of its rail (1.796127 V with A high). The enabling run's residual is taken against that held level, its settle rule against the supply currents with the hold, and its leakage against the DC current without the hold. The hold's own charge is taken out where the hold sits at ground, because VPWR then feeds it through the enabled driver. C·V_dd·ΔV is subtracted only where the cell's own driver charges the load, that is on the enabling run and on A's events, so the disable energy is the supply energy of the run without the pull less leakage. The run with the pull gives only the edge, its energy holds the pull's fight with the driver, and the meter agreement gate judges the two runs whose energy is kept. Z floats in the run without the pull and may be kicked past its rail (2.01 V at 10 ps and 0.6 fF), so no rail is required of it there.
+
+The kit indexes ebufn_4's timing by the total net, which OpenSTA forms from the external load and Z's pin capacitance C_Z, and its power by the external load alone. The written tables of a three-state output, power included, use the timing index. The power index plus the kit's C_Z must equal it within 0.1% of C_Z, or the cell fails (the kit's values agree within 0.0005 fF). The bench capacitor is the index less the written C_Z, and the load energy taken out of an enabling or A toggle is that of the whole index, so report_power, which adds C_Z's switching power to the net, counts it once.
+
+C_Z is measured with TE_B high, as the charge that a ramp of slew index 3 (0.1225 ns) draws through 1 mohm over the swing, under each state of A. It is 5.0993 fF rising and 5.0976 fF falling with A low, and 6.3479 and 5.9698 fF with A high, where the output pfets join a_320_309# to Z. The written capacitance is the state with the least mean, A low (5.0985 fF), because the bench capacitor at the first index, 5.7039 fF, must not go below zero, and with A high or the mean of both it would. With A high a disabled ebufn_4 therefore loads a bus 1.1 fF more than the library says. The kit writes 5.204 fF.
+
+The figures below come from `ebbwatt lib --cells ebufn_4 --jobs 1` into an empty build folder on one core, which took 281 s for 784 transients with no retry, and a second run after the refinement windows of Section 6 changed gave the same figures. The transients of each event are listed in the following table.
+
+| Event | Fit | Direct and centre | Probes | Refinement | Total |
+|-------|-----|-------------------|--------|------------|-------|
+| A when !TE_B | 9 | 48 | 60 | 31 | 148 |
+| TE_B when !A | 27 | 144 | 100 | 47 | 318 |
+| TE_B when A | 27 | 144 | 100 | 47 | 318 |
+
+The split agreement gate's largest difference was 24.4877 against 24.4875 fJ, below 0.01 of its bound. The held-out results are listed in the following table, as shares of the bounds.
+
+| Event or group | Held-out energy, worst | Held-out timing at H1 to H4 | Written |
+|----------------|------------------------|-----------------------------|---------|
+| A when !TE_B | 1.80 at (4,5), input falling (24.092 against 26.473 fJ) | A to Z: 0.18 (cell_rise at H4) | left out |
+| TE_B when !A | 1.31 at (4,6), disabling (-12.752 against -14.064 fJ) | three_state_enable: 0.23 (rise_transition at H3) | left out |
+| TE_B when A | 0.41 at (5,6), disabling | three_state_disable: 0.56 (cell_rise at H4) | by the held-out gate, then left out by the kit energy median |
+
+A when !TE_B is multi-stage, and between the fit slews of index 3 and 6 its falling-input energy does not follow the form of Section 5.1 through the nine fit points. The disable energy of TE_B when !A follows slew and load only weakly, and the form takes the pull's slew as its output slew, which follows the load and not the cell. The stage model serves neither class (it misses A when !TE_B at its own fit points by 2.47 of the bound, and its balance holds neither the hold nor the pull). Both events stand on signoff/pending with their errors. The group that is left, TE_B when A, lies 66.7% from the kit's tables (median over 49 points). The kit's groups of TE_B keep the half C·V_dd² of the edge that the pull moves, with the sign of the enabling edge, and that half is taken out of the kit's side. That median is the largest of the library, so the kit energy median leaves ebufn_4's energy out, and the verified library holds its timing, Z's capacitance and no internal_power. The probes added 5.5 to the slews and up to five loads to A to Z and to the enable group, and nothing to the disable group, whose worst probe is 0.29 of the bound.
+
+Two second decks check ebufn_4 in tests/ebufn_4.rs, which also runs the logic step on the kit's subcircuit. tests/cases/ebufn_4_capacitance.sp ramps Z with an ideal source and gives 5.1059 and 5.1078 fF with A low, within 2% of the measured 5.0993 and 5.0976 fF, and 575 fF with the driver left on. tests/cases/ebufn_4_disable.sp disables Z from low at 0.1225 ns and 84.90 fF. Without the pull VDD delivers -13.754 fJ, against -13.849 fJ from the tool's run. With a pull metered on its own source, the pull delivers 283.6 fJ, more than C·V_dd² (275 fJ), and VDD -24.8 fJ, so taking C·V_dd² out of the disable energy would be off by 275 fJ.
+
+The planted fault tests/faults/ebufn_4_long_pmos.patch doubles L of every pfet of ebufn_4 in the split copy. Its [[fault]] entry runs `ebbwatt lib --cells ebufn_4 --events 'A:!TE_B'` (157 s on one core after the build), and the split agreement gate misses at the grid centre: rise delay 233.77 ps on the split copy against 147.02 ps on the kit's subcircuit (371 of the bound), rise slew 146.76 against 76.25 ps and internal energy 7.72 against 1.01 fJ.
+
+signoff's arcs runs put the whole table index on Z as a capacitor and Z's own capacitance beside it, so they time a net C_Z heavier than the index (A to Z's rise at 10 ps and 15.69 fF: 129.8 ps, against 108.2 ps written and 129.3 ps written at 20.79 fF). On a library of ebufn_4 alone, `signoff run` passed liberty, logic and reference (kit timing median 20.8% over 704 entries), and arcs passed 9 of 18 items and left the other 9, every one of them explained by that load, open under two tool: rows of signoff/pending, for which the held-out timing gate stands in. signoff does not time three_state_disable, and it finds no input sequence that shows ebufn_4's energy.
+
+On the demo with the bus and a library that holds ebufn_4's energy (the committed sample with the merged ebufn_4), the three bus rises agreed within 0.07 of their bound (33.25 against 32.65 fJ), and with C_Z counted twice in the A group's rise_power every rise missed. report_power gave each ebufn_4 instance 0.449 µW against 0.636 µW from ngspice, because OpenSTA weighs every group of Z by Z's own activity, which TE_B's toggles and A's toggles while Z is disabled do not change. The two drivers alone put the demo's total 4.0% low, and on that library, whose xnor2_1 and a221oi_1 add their own part, it missed by -8.4%. The verified library leaves ebufn_4's energy out, so `make check` drops the bus, and this stands on signoff/pending.
+
+## 12 Not Built Yet
+
+Every part of the specification that is not built yet stands on signoff/pending, among them the target cell fa_1, the stage model's second state, and the later release's leakage by state, input power and ss and ff corners.
