@@ -142,7 +142,7 @@ struct Options {
         value_name = "A,B",
         value_delimiter = ',',
         action = ArgAction::Set,
-        default_value = "ebufn_4,a221oi_1,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1"
+        default_value = "a221oi_1,ebufn_4,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1"
     )]
     cells: Vec<String>,
 
@@ -612,7 +612,7 @@ mod tests {
         let options = options(&[]);
         assert_eq!(options.kit, "sky130A");
         assert_eq!(options.corner, "tt_025C_1v80");
-        assert_eq!(options.cells, ["ebufn_4", "a221oi_1", "mux2i_2", "xnor2_1", "clkinv_8", "nand2_1", "nor2_1", "inv_1", "buf_1"]);
+        assert_eq!(options.cells, ["a221oi_1", "ebufn_4", "mux2i_2", "xnor2_1", "clkinv_8", "nand2_1", "nor2_1", "inv_1", "buf_1"]);
         assert_eq!(options.jobs, cores());
         assert_eq!(options.build, Path::new("build"));
         assert_eq!(options.report_folder(), Path::new("build/reports"));

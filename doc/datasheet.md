@@ -266,7 +266,7 @@ Two second decks check ebufn_4 in tests/ebufn_4.rs, which also runs the logic st
 
 The planted fault tests/faults/ebufn_4_long_pmos.patch doubles L of every pfet of ebufn_4 in the split copy. Its [[fault]] entry runs `ebbwatt lib --cells ebufn_4 --events 'A:!TE_B'` (157 s on one core after the build), and the split agreement gate misses at the grid centre: rise delay 233.77 ps on the split copy against 147.02 ps on the kit's subcircuit (371 of the bound), rise slew 146.76 against 76.25 ps and internal energy 7.72 against 1.01 fJ.
 
-signoff's arcs runs put the whole table index on Z as a capacitor and Z's own capacitance beside it, so they time a net C_Z heavier than the index (A to Z's rise at 10 ps and 15.69 fF: 129.8 ps, against 108.2 ps written and 129.3 ps written at 20.79 fF). On a library of ebufn_4 alone, `signoff run` passed liberty, logic and reference (kit timing median 20.8% over 704 entries), and arcs passed 9 of 18 items and left the other 9, every one of them explained by that load, open under two tool: rows of signoff/pending, for which the held-out timing gate stands in. signoff does not time three_state_disable, and it finds no input sequence that shows ebufn_4's energy.
+signoff's arcs runs put the whole table index on Z as a capacitor and Z's own capacitance beside it, so they time a net C_Z heavier than the index (A to Z's rise at 10 ps and 15.69 fF: 129.8 ps, against 108.2 ps written and 129.3 ps written at 20.79 fF). On a library of ebufn_4 alone, `signoff run` passed liberty, logic and reference (kit timing median 20.8% over 704 entries), and arcs passed 9 of 18 items. Read at the index plus C_Z, the written tables give each of the other 9 within 2.6% of signoff's ngspice, so they stand open under two tool: rows of signoff/pending, and the held-out timing gate stands in for them. signoff does not time three_state_disable, and it finds no input sequence that shows ebufn_4's energy.
 
 On the demo with the bus and a library that holds ebufn_4's energy (the committed sample with the merged ebufn_4), the three bus rises agreed within 0.07 of their bound (33.25 against 32.65 fJ), and with C_Z counted twice in the A group's rise_power every rise missed. report_power gave each ebufn_4 instance 0.449 µW against 0.636 µW from ngspice, because OpenSTA weighs every group of Z by Z's own activity, which TE_B's toggles and A's toggles while Z is disabled do not change. The two drivers alone put the demo's total 4.0% low, and on that library, whose xnor2_1 and a221oi_1 add their own part, it missed by -8.4%. The verified library leaves ebufn_4's energy out, so `make check` drops the bus, and this stands on signoff/pending.
 
