@@ -142,7 +142,7 @@ struct Options {
         value_name = "A,B",
         value_delimiter = ',',
         action = ArgAction::Set,
-        default_value = "a221oi_1,fa_1,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1"
+        default_value = "a221oi_1,fa_1,ebufn_4,mux2i_2,xnor2_1,clkinv_8,nand2_1,nor2_1,inv_1,buf_1"
     )]
     cells: Vec<String>,
 
@@ -166,7 +166,8 @@ struct Options {
     #[arg(long, value_name = "FILE")]
     pending: Option<PathBuf>,
 
-    /// Only these events of each cell, as PIN:WHEN (such as B:!A or A:always)
+    /// Only these events of each cell, as PIN:WHEN (such as B:!A or A:always), or
+    /// PIN:WHEN:three_state for an event that enables and disables an output (TE_B:A:three_state)
     #[arg(long, value_name = "PIN:WHEN,...", value_delimiter = ',', action = ArgAction::Set)]
     events: Vec<String>,
 
@@ -545,6 +546,17 @@ fn run(command: &Command, line: &str) -> Result<()> {
                 100.0 * compared.difference(),
                 100.0 * power_check::DYNAMIC_SHARE
             );
+            if let Some(worst) = outcome.rises.iter().max_by(|a, b| a.share().total_cmp(&b.share())) {
+                println!(
+                    "three-state rises: {} judged, worst {:.2} of the bound ({} at step {}, {:.3} fJ against {:.3} fJ)",
+                    outcome.rises.len(),
+                    worst.share(),
+                    worst.instance,
+                    worst.step,
+                    worst.measured * 1e15,
+                    worst.predicted * 1e15
+                );
+            }
             eprintln!("ebbwatt: wrote {}", outcome.report.display());
             outcome.verdict.map_err(|miss| anyhow::anyhow!("report_power check failed:\n{miss}"))
         }
@@ -602,7 +614,7 @@ mod tests {
         let options = options(&[]);
         assert_eq!(options.kit, "sky130A");
         assert_eq!(options.corner, "tt_025C_1v80");
-        assert_eq!(options.cells, ["a221oi_1", "fa_1", "mux2i_2", "xnor2_1", "clkinv_8", "nand2_1", "nor2_1", "inv_1", "buf_1"]);
+        assert_eq!(options.cells, ["a221oi_1", "fa_1", "ebufn_4", "mux2i_2", "xnor2_1", "clkinv_8", "nand2_1", "nor2_1", "inv_1", "buf_1"]);
         assert_eq!(options.jobs, cores());
         assert_eq!(options.build, Path::new("build"));
         assert_eq!(options.report_folder(), Path::new("build/reports"));

@@ -183,7 +183,7 @@ fn fa_1_joint_toggles(library: &Path, netlist: &Path, folder: &Path) -> (Vec<(us
         power_check::INPUT_SLEW / 0.6,
     )
     .unwrap();
-    let activity = power_check::simulate(&design, &stimulus);
+    let activity = power_check::simulate(&design, &stimulus).unwrap();
     let is_fa_1 = |gate: usize| design.gates[gate].cell == "sky130_fd_sc_hd__fa_1";
     let logic: Vec<(usize, String)> = power_check::joint_toggles(&design, &activity)
         .into_iter()

@@ -32,6 +32,19 @@ pub const DEFAULT_GMIN: f64 = 1e-12;
 pub const LEAKAGE_METER_RESISTANCE: f64 = 1e2;
 pub const DECK_METER_GAIN: &str = "1";
 
+// An enabled three-state output must stay this close to its rail, as a share of the
+// supply, with the pull holding it toward the other rail.
+pub const HOLD_SHARE: f64 = 0.01;
+
+/// An enabled three-state output with the pull, the enable bench's hold, at the other rail.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HeldState {
+    pub vector:   usize,
+    pub output:   String,
+    pub level:    f64,
+    pub currents: SupplyCurrents,
+}
+
 pub struct LogicRun {
     pub table: TruthTable,
     pub logic: Logic,
@@ -39,7 +52,32 @@ pub struct LogicRun {
     pub steady_current: Vec<SupplyCurrents>,
     /// Leakage of every input vector, in vector order
     pub leakage: Vec<StateLeakage>,
+    /// The enabled state of every three-state event under the hold
+    pub held: Vec<HeldState>,
+    /// Capacitance of each three-state output with its driver off, which the bench's load
+    /// capacitor leaves out of the table's total-net load, in farads
+    pub own_capacitance: Vec<(String, f64)>,
     pub operating_points: usize,
+}
+
+impl LogicRun {
+    /// The enabled state of an output at an input vector under the hold.
+    pub fn held_state(&self, vector: usize, output: &str) -> Result<&HeldState> {
+        self.held
+            .iter()
+            .find(|h| h.vector == vector && h.output == output)
+            .with_context(|| format!("no held state of {output} at input vector {vector}"))
+    }
+}
+
+/// Checks that an enabled output held toward the other rail stays within HOLD_SHARE of
+/// its own rail.
+pub fn check_hold(level: f64, driven: bool, vdd: f64) -> Result<()> {
+    let rail = if driven { vdd } else { 0.0 };
+    if !((level - rail).abs() <= HOLD_SHARE * vdd) {
+        bail!("the enabled output sits at {level:.6} V under the 1 Mohm hold, more than {}% from its rail", 100.0 * HOLD_SHARE);
+    }
+    Ok(())
 }
 
 /// Leakage of one input vector.
@@ -164,7 +202,45 @@ pub fn run_vectors(run: &mut dyn FnMut(&str) -> Result<Answer>, bench: &Bench) -
 
     let table = TruthTable { inputs: inputs.to_vec(), outputs: outputs.to_vec(), rows };
     let logic = logic::analyse(&table).with_context(|| format!("logic of {cell}"))?;
-    Ok(LogicRun { table, logic, steady_current, leakage, operating_points })
+    let (held, points) = run_holds(run, bench, &logic)?;
+    operating_points += points;
+    Ok(LogicRun { table, logic, steady_current, leakage, held, own_capacitance: Vec::new(), operating_points })
+}
+
+/// Every three-state event's enabled state with the pull at the other rail, which must stay
+/// within HOLD_SHARE of its own rail, and the number of operating points run.
+fn run_holds(run: &mut dyn FnMut(&str) -> Result<Answer>, bench: &Bench, logic: &Logic) -> Result<(Vec<HeldState>, usize)> {
+    let Bench { cell, inputs, outputs, vdd, .. } = *bench;
+    let mut held = Vec::new();
+    for event in &logic.events {
+        let Some(mode) = event.three_state else {
+            continue;
+        };
+        let output = &event.outputs[0].0;
+        let mut assignment = event.side.clone();
+        assignment.push((event.pin.clone(), mode.rise_enables));
+        let vector = logic::vector_of(inputs, &assignment)?;
+        let mut block = Vec::new();
+        for (bit, pin) in inputs.iter().enumerate() {
+            let level = level_text(vector >> bit & 1 == 1, vdd);
+            let n = deck::node(pin);
+            block.push(format!("alterparam lo_{n}={level}\nalterparam hi_{n}={level}"));
+        }
+        block.push(format!("alterparam rpull={PULL_RESISTANCE:e}"));
+        for pin in outputs {
+            let level = if pin == output { level_text(!mode.driven, vdd) } else { "0".to_string() };
+            block.push(format!("alterparam vpull_{}={level}", deck::node(pin)));
+        }
+        block.push(format!("reset\nop\nprint v({}) {}", deck::node(output), current_prints().join(" ")));
+        let context = || format!("{cell} output {output} at input vector {vector}");
+        let answer = run(&block.join("\n")).with_context(context)?;
+        let level = answer.get(&format!("v({})", deck::node(output))).with_context(context)?;
+        check_hold(level, mode.driven, vdd).with_context(context)?;
+        let currents = supply_currents(&answer).with_context(context)?;
+        held.push(HeldState { vector, output: output.clone(), level, currents });
+    }
+    let points = held.len();
+    Ok((held, points))
 }
 
 struct Vector {
@@ -286,6 +362,8 @@ mod tests {
         Steady,
         Leakage,
         Held { high: bool },
+        /// An enabled three-state output with the pull at the other rail
+        Enabled,
     }
 
     fn names(pins: &[&str]) -> Vec<String> {
@@ -302,7 +380,10 @@ mod tests {
             }
         }
         let high = block.lines().any(|l| l.starts_with("alterparam vpull_") && l.ends_with(&deck::spice_number(VDD)));
-        let point = if block.contains(&format!("alterparam rpull={PULL_RESISTANCE:e}")) {
+        let pulled = block.contains(&format!("alterparam rpull={PULL_RESISTANCE:e}"));
+        let point = if pulled && block.contains(" i(vpwr)") {
+            Point::Enabled
+        } else if pulled {
             Point::Pulled { high }
         } else if block.contains("\nalter rpull_") {
             Point::Held { high }
@@ -338,6 +419,14 @@ mod tests {
                         format!("v({}) = {volts:e}", deck::node(pin))
                     })
                     .collect(),
+                Point::Enabled => {
+                    let pin = outputs.iter().find(|p| block.contains(&format!("print v({}) ", deck::node(p)))).expect("one output");
+                    let index = outputs.iter().position(|p| p == pin).unwrap();
+                    let volts = if level(vector)[index] == Level::High { VDD } else { 0.0 };
+                    let mut lines = vec![format!("v({}) = {volts:e}", deck::node(pin))];
+                    lines.extend(currents(vector, Point::Enabled));
+                    lines
+                }
                 other => currents(vector, other),
             };
             Answer::from_lines(lines)
@@ -450,7 +539,10 @@ mod tests {
                 assert_eq!((held.low, held.high), (VDD * low, VDD * high));
                 assert_eq!(state.power, VDD * 5e-12);
             }
-            assert_eq!(run.operating_points, 2 * 4 + 2 * 5);
+            // four vectors of four points and two of five, and one hold per three-state event
+            assert_eq!(run.logic.events.iter().filter(|e| e.three_state.is_some()).count(), 2);
+            assert_eq!(run.held.len(), 2);
+            assert_eq!(run.operating_points, 2 * 4 + 2 * 5 + 2);
         }
     }
 
@@ -481,5 +573,19 @@ mod tests {
         let mut run = fake(&inputs, &outputs, |v| vec![if v == 1 { Level::Low } else { Level::High }], nand2_currents);
         let error = run_vectors(&mut run, &bench("inv", &inputs, &outputs, &[])).err().expect("no meter");
         assert!(error.to_string().contains("no power meter"), "{error}");
+    }
+
+    #[test]
+    fn hold_exactly_at_one_percent_and_past_it() {
+        // A supply of 1 V makes the limit exactly HOLD_SHARE volts from either rail.
+        let limit = HOLD_SHARE;
+        assert!(check_hold(limit, false, 1.0).is_ok());
+        assert!(check_hold(limit.next_up(), false, 1.0).is_err());
+        assert!(check_hold(1.0 - 0.0099, true, 1.0).is_ok());
+        assert!(check_hold(1.0 - 0.0101, true, 1.0).is_err());
+
+        // ebufn_4's enabled Z under the hold at the other rail, from the design review
+        assert!(check_hold(1.796127, true, 1.8).is_ok());
+        assert!(check_hold(f64::NAN, true, 1.8).is_err());
     }
 }

@@ -13,6 +13,8 @@ use std::time::{Duration, Instant};
 pub const SCRIPT: &str = include_str!("../../synth/map.ys");
 pub const DESIGN: &str = include_str!("../../tests/cases/power_demo.v");
 pub const ADDER_MAP: &str = include_str!("../../synth/fa_1_map.v");
+pub const THREE_STATE_MAP: &str = include_str!("../../synth/three_state_map.v");
+pub const THREE_STATE_LEVEL: &str = include_str!("../../synth/three_state_level.v");
 
 // Without these four, abc cannot map the demo on the written library
 pub const MAPPING_CELLS: [&str; 4] = ["inv_1", "buf_1", "nand2_1", "nor2_1"];
@@ -24,6 +26,8 @@ const DESIGN_FILE:    &str = "power_demo.v";
 const NETLIST_FILE:   &str = "power_demo_mapped.v";
 const SCRIPT_FILE:    &str = "map.ys";
 const ADDER_MAP_FILE: &str = "fa_1_map.v";
+const MAP_FILE:       &str = "three_state_map.v";
+const LEVEL_FILE:     &str = "three_state_level.v";
 const LOG_FILE:       &str = "yosys.log";
 const REPORT_FILE:    &str = "mapping.md";
 
@@ -44,15 +48,17 @@ const YOSYS_LIMIT: Duration = Duration::from_secs(600);
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Part {
     pub name:      &'static str,
-    pub module:    &'static str,
+    /// Where the part stands in tests/cases/power_demo.v
+    pub source:    &'static str,
     pub define:    &'static str,
     pub cell:      &'static str,
     pub instances: usize,
 }
 
 #[rustfmt::skip]
-pub const PARTS: [Part; 1] = [
-    Part { name: "adder", module: "power_demo_adder", define: "DEMO_ADDER", cell: "fa_1", instances: 2 },
+pub const PARTS: [Part; 2] = [
+    Part { name: "adder", source: "module power_demo_adder", define: "DEMO_ADDER",      cell: "fa_1",    instances: 2 },
+    Part { name: "bus",   source: "bufif0 bus_driver0 and bus_driver1", define: "THREE_STATE_BUS", cell: "ebufn_4", instances: 2 },
 ];
 
 /// Why a part was left out of the mapped demo.
@@ -78,7 +84,7 @@ impl Dropped {
     }
 
     pub fn describe(&self) -> String {
-        format!("the {} part (module {}) was dropped, because {}", self.part.name, self.part.module, self.reason_text())
+        format!("the {} part ({}) was dropped, because {}", self.part.name, self.part.source, self.reason_text())
     }
 }
 
@@ -100,13 +106,18 @@ pub fn dropped_parts(cells: &[String], powerless: &[String]) -> Vec<Dropped> {
         .collect()
 }
 
-/// Every part that was kept must map onto exactly its own count of target cells.
+/// Every part that was kept must map onto exactly its own count of target cells, and a
+/// dropped part's target cell must not be in the mapped demo.
 pub fn check_parts(statistics: &Statistics, dropped: &[Dropped]) -> Result<()> {
-    for part in PARTS.iter().filter(|part| !dropped.iter().any(|d| d.part == **part)) {
+    for part in &PARTS {
         let cell = format!("{CELL_PREFIX}{}", part.cell);
         let count = statistics.used.iter().find(|used| used.cell == cell).map_or(0, |used| used.count);
-        if count != part.instances {
+        let kept = !dropped.iter().any(|d| d.part == *part);
+        if kept && count != part.instances {
             bail!("the {} part maps onto {count} {cell}, and its techmap file gives {}", part.name, part.instances);
+        }
+        if !kept && count != 0 {
+            bail!("the mapped demo holds {count} {cell}, the target cell of the dropped {} part", part.name);
         }
     }
     Ok(())
@@ -404,6 +415,8 @@ pub fn map(yosys: &str, library: &Path, build: &Path, command: &str) -> Result<M
     std::fs::write(folder.join(SCRIPT_FILE), script).context("cannot write the Yosys script")?;
     std::fs::write(folder.join(DESIGN_FILE), DESIGN).context("cannot write the demo design")?;
     std::fs::write(folder.join(ADDER_MAP_FILE), ADDER_MAP).context("cannot write the full adder techmap file")?;
+    std::fs::write(folder.join(MAP_FILE), THREE_STATE_MAP).context("cannot write the three-state map")?;
+    std::fs::write(folder.join(LEVEL_FILE), THREE_STATE_LEVEL).context("cannot write the three-state levels")?;
 
     // a program path is taken from here, not from the mapping folder
     let program = if yosys.contains('/') {
@@ -449,7 +462,8 @@ pub fn report_text(corner: &str, library: &Path, netlist: &Path, statistics: &St
     text += "## 1 Flow\n\n";
     text += &format!(
         "{version} ran synth/map.ys on tests/cases/power_demo.v and the library {}. \
-         `extract_fa -fa` and synth/fa_1_map.v map every full adder onto fa_1, and `abc -liberty` maps the rest. \
+         `extract_fa -fa` and synth/fa_1_map.v map every full adder onto fa_1, synth/three_state_map.v maps the three-state bus onto ebufn_4, \
+         and `abc -liberty` maps the rest. \
          The mapped netlist {} was proved equal to the RTL of the parts kept (Section 3) \
          with a SAT miter (`miter -equiv -flatten`, `sat -verify -prove trigger 0`). \
          The log holds no warning and no error.\n\n",
@@ -477,13 +491,13 @@ pub fn report_text(corner: &str, library: &Path, netlist: &Path, statistics: &St
 
     text += "\n## 3 Parts\n\nThe parts that techmap files map onto target cells of their own are listed in the following table. \
              A part whose target cell the library lacks, or holds without internal power, is dropped from the demo before synthesis.\n\n";
-    text += "| Part | Module | Target cell | Result |\n|------|--------|-------------|--------|\n";
+    text += "| Part | Source | Target cell | Result |\n|------|--------|-------------|--------|\n";
     for part in &PARTS {
         let result = match dropped.iter().find(|d| d.part == *part) {
             Some(dropped) => format!("dropped, because {}", dropped.reason_text()),
             None => format!("mapped onto {} {CELL_PREFIX}{}", part.instances, part.cell),
         };
-        text += &format!("| {} | {} | {CELL_PREFIX}{} | {result} |\n", part.name, part.module, part.cell);
+        text += &format!("| {} | {} | {CELL_PREFIX}{} | {result} |\n", part.name, part.source, part.cell);
     }
     text
 }
@@ -656,7 +670,11 @@ mod tests {
         assert!(ADDER_MAP.contains("sky130_fd_sc_hd__fa_1") && ADDER_MAP.contains("techmap_celltype = \"$fa\""));
         for part in PARTS {
             assert!(DESIGN.contains(&format!("`ifdef {}", part.define)), "{}", part.define);
-            assert!(DESIGN.contains(&format!("module {} (", part.module)), "{}", part.module);
+            // the adder is a module of its own, the bus two instances in the top module
+            let source = part.source.strip_prefix("module ").map_or(part.source.to_string(), |module| format!("module {module} ("));
+            for name in source.split(" and ") {
+                assert!(DESIGN.contains(name.trim_start_matches("bufif0 ")), "{}", part.source);
+            }
         }
     }
 
@@ -666,11 +684,11 @@ mod tests {
 
     #[test]
     fn adder_dropped_without_fa_1_or_its_power() {
-        let with_fa_1 = names(&["inv_1", "buf_1", "nand2_1", "nor2_1", "fa_1"]);
+        let with_fa_1 = names(&["inv_1", "buf_1", "nand2_1", "nor2_1", "fa_1", "ebufn_4"]);
         assert!(dropped_parts(&with_fa_1, &[]).is_empty());
         assert!(dropped_parts(&with_fa_1, &names(&["xnor2_1", "buf_1"])).is_empty());
 
-        let without = dropped_parts(&names(&["inv_1", "buf_1", "nand2_1", "nor2_1"]), &[]);
+        let without = dropped_parts(&names(&["inv_1", "buf_1", "nand2_1", "nor2_1", "ebufn_4"]), &[]);
         assert_eq!(without.len(), 1);
         assert_eq!(without[0].reason, DropReason::NoCell);
         assert!(without[0].describe().contains("adder part (module power_demo_adder)"), "{}", without[0].describe());
@@ -680,6 +698,10 @@ mod tests {
         assert_eq!(powerless.len(), 1);
         assert_eq!(powerless[0].reason, DropReason::NoPower);
         assert!(powerless[0].describe().contains("no internal power for sky130_fd_sc_hd__fa_1"), "{}", powerless[0].describe());
+
+        // both parts, in the order of PARTS
+        let both = dropped_parts(&names(&["inv_1"]), &[]);
+        assert_eq!(both.iter().map(|d| d.part.name).collect::<Vec<_>>(), ["adder", "bus"]);
     }
 
     fn used(rows: &[(&str, usize)]) -> Statistics {
@@ -690,10 +712,12 @@ mod tests {
     #[test]
     fn kept_adder_maps_onto_one_fa_1_per_bit() {
         assert_eq!(PARTS[0].instances, 2);
-        assert!(check_parts(&used(&[("inv_1", 1), ("fa_1", 2)]), &[]).is_ok());
-        assert!(check_parts(&used(&[("fa_1", 2), ("inv_1", 1)]), &[]).is_ok());
+        // the bus dropped, as where the library holds no ebufn_4
+        let no_bus = dropped_parts(&names(&["inv_1", "fa_1"]), &[]);
+        assert!(check_parts(&used(&[("inv_1", 1), ("fa_1", 2)]), &no_bus).is_ok());
+        assert!(check_parts(&used(&[("fa_1", 2), ("inv_1", 1)]), &no_bus).is_ok());
         for rows in [vec![("inv_1", 1), ("fa_1", 1)], vec![("inv_1", 1), ("fa_1", 3)], vec![("inv_1", 1)]] {
-            let error = check_parts(&used(&rows), &[]).unwrap_err().to_string();
+            let error = check_parts(&used(&rows), &no_bus).unwrap_err().to_string();
             assert!(error.contains("adder part maps onto") && error.contains("gives 2"), "{error}");
         }
         let dropped = dropped_parts(&names(&["inv_1"]), &[]);
@@ -705,8 +729,42 @@ mod tests {
         let statistics = used(&[("inv_1", 1)]);
         let dropped = dropped_parts(&names(&["inv_1", "fa_1"]), &names(&["fa_1"]));
         let text = report_text("tt", Path::new("a.lib"), Path::new("n.v"), &statistics, &dropped, "", "ebbwatt map");
-        assert!(text.contains("| adder | power_demo_adder | sky130_fd_sc_hd__fa_1 | dropped, because the library holds no internal power"), "{text}");
+        assert!(text.contains("| adder | module power_demo_adder | sky130_fd_sc_hd__fa_1 | dropped, because the library holds no internal power"), "{text}");
         let text = report_text("tt", Path::new("a.lib"), Path::new("n.v"), &used(&[("fa_1", 2)]), &[], "", "ebbwatt map");
-        assert!(text.contains("| adder | power_demo_adder | sky130_fd_sc_hd__fa_1 | mapped onto 2 sky130_fd_sc_hd__fa_1 |"), "{text}");
+        assert!(text.contains("| adder | module power_demo_adder | sky130_fd_sc_hd__fa_1 | mapped onto 2 sky130_fd_sc_hd__fa_1 |"), "{text}");
+    }
+
+    #[test]
+    fn script_maps_the_bus_by_file_and_levels_it_for_the_proof() {
+        assert!(SCRIPT.contains(&format!("techmap -map {MAP_FILE}")) && SCRIPT.contains(&format!("techmap -map {LEVEL_FILE}")));
+        assert!(THREE_STATE_MAP.contains(&format!("{CELL_PREFIX}{}", PARTS[1].cell)));
+    }
+
+    #[test]
+    fn bus_needs_ebufn_4_with_its_energy() {
+        let cells = names(&["inv_1", "fa_1", "ebufn_4"]);
+        assert!(dropped_parts(&cells, &[]).is_empty());
+        let powerless = dropped_parts(&cells, &names(&["ebufn_4"]));
+        assert_eq!(powerless.len(), 1);
+        assert_eq!((powerless[0].part.name, powerless[0].reason), ("bus", DropReason::NoPower));
+        let missing = dropped_parts(&names(&["inv_1", "fa_1"]), &[]);
+        assert_eq!((missing[0].part.name, missing[0].reason), ("bus", DropReason::NoCell));
+        assert!(missing[0].describe().contains("does not hold sky130_fd_sc_hd__ebufn_4"), "{}", missing[0].describe());
+    }
+
+    #[test]
+    fn bus_is_exactly_its_drivers_or_nothing() {
+        let bus = PARTS[1];
+        assert_eq!(bus.instances, 2);
+        let kept = [("inv_1", 1), ("fa_1", 2)];
+        let with = |count: usize| used(&[kept[0], kept[1], ("ebufn_4", count)]);
+        assert!(check_parts(&with(2), &[]).is_ok());
+        for wrong in [0, 1, 3] {
+            assert!(check_parts(&with(wrong), &[]).is_err(), "{wrong}");
+        }
+        let dropped = dropped_parts(&names(&["inv_1", "fa_1", "ebufn_4"]), &names(&["ebufn_4"]));
+        assert!(check_parts(&used(&kept), &dropped).is_ok());
+        let error = check_parts(&with(2), &dropped).unwrap_err().to_string();
+        assert!(error.contains("dropped bus part") && error.contains("2 sky130_fd_sc_hd__ebufn_4"), "{error}");
     }
 }

@@ -63,13 +63,13 @@ pub fn summary(corner: &str, runs: &[CellRun], command: &str) -> Result<String> 
             let last = group.worst_final();
             let last = last.map(|p| format!("{:.2} at ({}, {}), {}", p.final_share, p.slew_position, p.load_position, p.worst_table)).unwrap_or_else(|| "-".into());
             let list = |positions: &[f64]| if positions.is_empty() { "-".to_string() } else { positions.iter().map(|p| p.to_string()).collect::<Vec<_>>().join(", ") };
+            let sense = if group.timing_type == "combinational" { group.sense.clone() } else { format!("{}, {}", group.sense, group.timing_type) };
             writeln!(
                 text,
-                "| {} | {} to {} | {} | {} + {} | {worst} | {} | {} | {last} | {} |",
+                "| {} | {} to {} | {sense} | {} + {} | {worst} | {} | {} | {last} | {} |",
                 run.cell,
                 group.pin,
                 group.output,
-                group.sense,
                 first,
                 group.probes.len() - first,
                 list(&group.added_slews),
@@ -476,6 +476,7 @@ mod tests {
 
     fn toggle(meter: f64, integral: f64) -> Toggle {
         Toggle {
+            drive: Default::default(),
             input_rising: true,
             edges: vec![],
             supply_energy: 0.0,
@@ -490,7 +491,7 @@ mod tests {
 
     fn point(slew_index: usize, toggles: Vec<Toggle>) -> PointResult {
         let window = Window { t1: 0.0, t2: 0.0, t3: 0.0, t4: 0.0, end: 0.0, stop: 1.0, step: 0.0 };
-        PointResult { slew_index, load_index: 0, slew: 0.0, loads: vec![], window, toggles }
+        PointResult { slew_index, load_index: 0, slew: 0.0, loads: vec![], window, toggles, release_windows: vec![] }
     }
 
     fn run(points: Vec<PointResult>) -> CellRun {
@@ -499,6 +500,8 @@ mod tests {
             corner: "tt_025C_1v80".into(),
             operating_points: 0,
             leakage: vec![],
+            output_capacitance: vec![],
+            capacitance_transients: 0,
             simulated_blocks: 0,
             reused_blocks: 0,
             mode: crate::library::cell_run::Mode::Verified,

@@ -1,11 +1,18 @@
 // ============================================================================
-// power_demo.v : multiplexer bank, parity tree, AND-OR-invert terms and adder
+// power_demo.v : multiplexer bank, parity tree, AND-OR-invert terms, adder, bus
 // ============================================================================
 
-// The adder part stands behind DEMO_ADDER, which ebbwatt map defines only
-// when the library holds fa_1 and its internal power.
+// The adder part stands behind DEMO_ADDER and the bus behind THREE_STATE_BUS,
+// which ebbwatt map defines only when the library holds fa_1, or ebufn_4, with
+// its internal power.
 
 module power_demo (
+`ifdef THREE_STATE_BUS
+    input  wire       bus_enable_n,
+    input  wire [1:0] bus_data,
+    output wire [1:0] bus,
+`endif
+
     input  wire       select,
     input  wire [3:0] mux_a,
     input  wire [3:0] mux_b,
@@ -50,6 +57,12 @@ module power_demo (
         .sum       (adder_sum),
         .carry_out (adder_carry_out)
     );
+`endif
+
+`ifdef THREE_STATE_BUS
+    // three-state bus, driven while bus_enable_n is low
+    bufif0 bus_driver0 (bus[0], bus_data[0], bus_enable_n);
+    bufif0 bus_driver1 (bus[1], bus_data[1], bus_enable_n);
 `endif
 
 endmodule
