@@ -83,8 +83,10 @@ fn full_library_maps_and_proves() {
     // the written library leaves fa_1's energy out, so the adder part is dropped
     let dropped = "the adder part (module power_demo_adder) was dropped, because the library holds no internal power for sky130_fd_sc_hd__fa_1";
     assert!(outcome.stdout.contains(dropped), "{}", outcome.stdout);
-    assert!(report.contains("| adder | power_demo_adder | sky130_fd_sc_hd__fa_1 | dropped, because the library holds no internal power"), "{report}");
+    assert!(report.contains("| adder | module power_demo_adder | sky130_fd_sc_hd__fa_1 | dropped, because the library holds no internal power"), "{report}");
     assert!(!netlist.contains("fa_1") && !netlist.contains("adder_"), "{netlist}");
+    assert!(report.contains("| bus | bufif0 bus_driver0 and bus_driver1 | sky130_fd_sc_hd__ebufn_4 | dropped, because the library holds no internal power"), "{report}");
+    assert!(!netlist.contains("ebufn_4") && !netlist.contains("bus_"), "{netlist}");
 }
 
 // ----------------------------------------------------------------------------
@@ -108,7 +110,8 @@ fn library_with_fa_1_energy_maps_the_adder_onto_fa_1() {
 
     let folder = build.join("mapping/tt_025C_1v80");
     let report = std::fs::read_to_string(folder.join("mapping.md")).unwrap();
-    assert!(report.contains("| adder | power_demo_adder | sky130_fd_sc_hd__fa_1 | mapped onto 2 sky130_fd_sc_hd__fa_1 |"), "{report}");
+    assert!(report.contains("| adder | module power_demo_adder | sky130_fd_sc_hd__fa_1 | mapped onto 2 sky130_fd_sc_hd__fa_1 |"), "{report}");
+    assert!(report.contains("| bus | bufif0 bus_driver0 and bus_driver1 | sky130_fd_sc_hd__ebufn_4 | mapped onto 2 sky130_fd_sc_hd__ebufn_4 |"), "{report}");
     let log = std::fs::read_to_string(folder.join("yosys.log")).unwrap();
     assert_eq!(log.matches("SAT proof finished - no model found: SUCCESS!").count(), 1);
 
