@@ -334,7 +334,7 @@ fa_1 brought two changes. The settle current became the mean of four time steps 
      - OpenSTA 3.1.0 does not add the half of each output's group that the split assumes. Where an output's function holds the related pin, it ignores `when` and averages every group of that pin equally, so on SUM the two half-energy groups of A are averaged with the two whole-energy groups of the events that switch SUM alone. With measured fa_1 energies in the tables, CIN toggling under A=0 and B=1 gives 15.597 fJ per toggle from report_power against 16.244 fJ direct (-4.0%), and -4.2% at 1.5 ns with COUT at load index 0 and SUM at 6.
      - medium
      - The equal split stays. It is exact when the side inputs toggle independently and uniformly, which the report_power cross-check drives (every input once per round in an order from a fixed seed), and a toggle in one held state can be off by the measured 4.2%. The datasheet says so, and the same averaging applies to every cell with several events on one arc.
-     - The report_power cross-check on the library that holds fa_1's energy, whose demo maps its adder onto two fa_1 with eight toggles that switch COUT and SUM together. It misses by -5.57% for energy of input toggles that switch no output, and stands in signoff/pending as miss:case:report_power_adder_demo; the two fa_1 instances themselves differ from ngspice by -1.42% and +0.05%.
+     - The report_power cross-check on the library that holds fa_1's energy, whose demo maps its adder onto two fa_1 with eight toggles that switch COUT and SUM together. It missed by -5.57% at the landing of fa_1, and by -9.19% once the demo's bus mapped onto ebufn_4 as well, mostly for energy of input toggles that switch no output and for the three-state weighing of Section 12 of the datasheet, and stands in signoff/pending as miss:case:report_power_adder_demo. In the later run the two fa_1 instances differ from ngspice by -1.88% and -0.58% over their toggling steps.
    * - R4B-2
      - The change did not name the output whose slew is τ_o in the form of Section 5.1. COUT's and SUM's slews differ by a factor that changes over the fit points (19.1 against 26.4 ps at slew index 3 and load index 0, 1.647 against 0.671 ns at 6 and 6), and the reviewer's own fit of A with B=1 and CIN=0 missed the unused grid points by 0.72 to 0.91 of the bound depending on the choice.
      - low
@@ -347,3 +347,30 @@ fa_1 brought two changes. The settle current became the mean of four time steps 
      - Not covered. Named in the closing note of the landing.
 
 The reviewer found the settle mean sound. At slew index 3 and load index 0 the single sample of VNB alternated in sign at every step (8.0e-8 to 8.5e-8 A after a peak of 8.25e-6 A), while the mean read -1.66e-10 A. Over all 49 grid points of two events, the sample passed 1% in 21 of 196 windows (worst 5.97%) and the mean in none (worst 0.24%). In windows cut to 0.05 to 0.5 of their length on real tails, the mean failed wherever the sample did, and slightly earlier. At the smallest slews the two-step guard kept the next ramp's first step (-6.08e-7 A on VPB at load index 6) out of the mean. The ringing moved internal energy by at most 0.0105 fJ against runs with a step ten times smaller, and the meter agreement by at most 0.18 of its bound. The gear method removed the ringing at the same cost but moved COUT's slew by 0.58 ps against 0.19 ps and worsened the meter agreement, so trapezoidal integration stays. The reviewer also found that exactly one C·V_dd² is subtracted per two-output toggle, because COUT follows the input and SUM goes the other way in all six such events, and that fitting at the larger of the two loads moves SUM's half by at most 0.0032 fJ.
+
+10 Review of the Refinement Events
+==================================
+
+In the verified flow every event of a timing group runs all 49 grid points before refinement, so the probes and the added rows and columns of a group became the work of the events that hold the largest value of one of its four delay and transition tables at one or more of the 49 points, an exact tie selecting all. This is the selection of the nine-run library applied with all 49 points known. It took a221oi_1 from 3803 to 2474 transients. A reviewer who had no part in the change received the specification, revision 4 of the plan and the text of the change, and read neither the source nor the datasheet. It ran 5446 transients of the plain a221oi_1 and mux2i_2 netlists with a bench of its own (fixed settle windows, no meters): every event of both cells on a 13 by 13 grid that holds the 49 nodes and every geometric midpoint, and eight a221oi_1 events at 110 further points in the last slew interval and along the largest loads. It simulated neither xnor2_1 nor fa_1, nor H1 to H4, nor an extracted netlist. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4C-1
+     - No case was found in which an event that the rule drops is the largest between the nodes. The rule removes a safeguard, though. An event that neither library selects is no longer run anywhere off the nodes, the nine-run comparison selects a subset of the verified events, and H1 to H4 miss the largest-load edge between slew index 4 and 5.5, where every thin margin lay. The closest approach was a221oi_1's C1 with A1=0, A2=1, B1=1, B2=0 in cell_fall at slew index 4.25 and load index 6, 295.025 ps against 295.371 ps written, 0.0234 of the bound below it (B1 with A1=0 and A2=1: 0.030 below at (4.75, 6)).
+     - low
+     - None yet. Running each unselected event at the probes that triggered an addition, and adding it to the selection where it exceeds the largest, would restore the safeguard at no more than 392 transients on a221oi_1.
+     - Not covered by a gate. Listed in signoff/pending as measure:refinement_events with the measured margin.
+   * - R4C-2
+     - The text of the change can be read as running every probe by every selected event, in place of the amended rule that runs each probe by the events that are the largest at one of its corners.
+     - low
+     - The per-corner rule stands, and the selection limits who runs the probes and the added rows and columns. Section 6 of the datasheet and the run summary say so.
+     - The unit tests of src/library/timing.rs that choose events largest in different tables, in both orders, and judge each table on the largest run of a probe.
+
+The reviewer found the selection counts of the change on its own bench (C1 1 of 9, A1 2 of 3, A2 2 of 3, B1 1 of 3, B2 1 of 3, every mux2i_2 event largest somewhere), and on the 13 by 13 grids and the 110 further points no dropped event was the largest anywhere, so both rules write the same tables at every point it ran. C1's nine states spread by 0.81 to 2.96 ps in cell_fall at load index 6. Mirror states of C1 agreed at 658 of 676 entries and within 0.001 ps elsewhere, so the tie rule costs at most 0.0005 of the bound. Events that are the largest in a transition table and not in a delay table exist (mux2i_2's A0 with A1=0 holds rise_transition at all 49 nodes), but each such event also held a delay table somewhere, and the rule keeps all four tables.

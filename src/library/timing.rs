@@ -299,10 +299,11 @@ pub fn largest_events_why(samples: &[Sample], points: &[(f64, f64)]) -> Result<V
     Ok(chosen)
 }
 
-/// Runs the probes of one timing group, each by every event of the group that holds the
-/// largest value of a delay or transition table at one of the probe's corners. A probe past the trigger adds its midpoints, worst first, and
-/// every event of the group is run on the added rows and columns; the probes of the new
-/// intervals then make a second round. Every probe is judged again on the final tables.
+/// Runs the probes of one timing group, each by every event of `group` that holds the
+/// largest value of a delay or transition table at one of the probe's corners. A probe past
+/// the trigger adds its midpoints, worst first, and every event of `group` is run on the
+/// added rows and columns; the probes of the new intervals then make a second round. Every
+/// probe is judged again on the final tables.
 pub fn refine_group(
     session: &mut Simulator,
     setup: &Setup,

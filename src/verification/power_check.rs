@@ -535,6 +535,11 @@ pub fn waveform_vectors(design: &Design) -> Vec<String> {
     vectors
 }
 
+/// The column of `gate`'s supply current among the waveform vectors.
+pub fn current_column(design: &Design, gate: usize) -> usize {
+    design.driven().len() + gate
+}
+
 /// An operating point of the initial state and of the state after every step, each
 /// followed by the supply currents of every gate.
 pub fn state_commands(design: &Design, stimulus: &Stimulus, vdd: f64) -> Vec<String> {
@@ -823,14 +828,13 @@ pub fn check_levels(design: &Design, stimulus: &Stimulus, activity: &Activity, w
 /// of each state that the sequence visits times the time the state holds. A state
 /// starts at the 50% crossing of the ramp that makes it.
 pub fn measure(design: &Design, stimulus: &Stimulus, activity: &Activity, waves: &Waveforms, states: &[Vec<f64>], vdd: f64) -> Measured {
-    let first_current = design.driven().len();
     let instances = design
         .gates
         .iter()
         .enumerate()
         .map(|(index, gate)| {
             // the source current flows into its positive node, so a supply reads negative
-            let current = &waves.columns[first_current + index];
+            let current = &waves.columns[current_column(design, index)];
             let mut energy = InstanceEnergy {
                 instance: gate.instance.clone(),
                 cell: gate.cell.clone(),
@@ -920,7 +924,6 @@ pub fn bus_rises(
     states: &[Vec<f64>],
     vdd: f64,
 ) -> Result<Vec<BusRise>> {
-    let first_current = design.gates.len();
     let mut rises = Vec::new();
     for (index, gate) in design.gates.iter().enumerate().filter(|(_, gate)| gate.is_three_state()) {
         // the instance's supply current is judged whole, so it must serve one output
@@ -960,7 +963,7 @@ pub fn bus_rises(
             let (when, table) = found.with_context(|| format!("{} has no internal_power group of {} from {related} for its state", gate.instance, output.pin))?;
             let (start, end) = stimulus.window(step);
             let crossing = stimulus.crossing(step);
-            let drawn = -vdd * integral(&waves.time, &waves.columns[first_current + index], start, end);
+            let drawn = -vdd * integral(&waves.time, &waves.columns[current_column(design, index)], start, end);
             let leakage = vdd * (states[step][index] * (crossing - start) + states[step + 1][index] * (end - crossing));
             rises.push(BusRise {
                 instance: gate.instance.clone(),
@@ -1367,10 +1370,12 @@ fn report_text(facts: &ReportFacts, command: &str) -> String {
         100.0 * (comparison.sta.dynamic() * run_time - toggling) / toggling,
         100.0 * quiet / (toggling + quiet)
     );
-    text += &joint_section(facts);
+    let joint = joint_section(facts);
+    let next = if joint.is_empty() { 4 } else { 5 };
+    text += &joint;
 
     if facts.design.gates.iter().any(|gate| gate.is_three_state()) {
-        text += "\n## 4 Rises of three-state outputs\n\n";
+        text += &format!("\n## {next} Rises of Three-State Outputs\n\n");
         text += "Each step in which a three-state output rises, driven by its data input while it stays enabled, is listed in the following table. \
                  The instance's supply energy in that step, less leakage, is compared with the written rise_power at the input slew and the net's capacitance, \
                  plus C·V_dd² of that capacitance, which report_power counts as switching power. \
@@ -1694,6 +1699,7 @@ mod tests {
         let activity = simulate(&design, &stimulus).unwrap();
         let mut waves = ideal_waveforms(&design, &stimulus, &activity, 1e-6);
         assert_eq!(waveform_vectors(&design), ["v(n__0_)", "v(n_s)", "v(n_y)", "i(vs_1_)", "i(vs_2_)"]);
+        assert_eq!([current_column(&design, 0), current_column(&design, 1)], [3, 4]);
         assert!(check_levels(&design, &stimulus, &activity, &waves, &levels()).is_ok());
 
         // every step toggles the sum, so the adder's energy is all in toggling steps
@@ -1876,6 +1882,43 @@ mod tests {
                  pin (Z) {{ direction : output; function : \"(A)\"; three_state : \"(TE_B)\"; {z} }}\n  }}\n}}\n"
         );
         WrittenLibrary { root: crate::kit::liberty_reader::parse_liberty(&text).unwrap(), header: crate::kit::header::Header::parse(include_str!("../../tests/cases/small_header.lib")).unwrap() }
+    }
+
+    #[test]
+    fn bus_rise_reads_its_own_supply_behind_a_two_output_cell() {
+        // fa_1 drives two nets, so the current columns start one past the gate count
+        let text = "module mixed(a, b, c, d, te, s, co, z);\n  input a;\n  input b;\n  input c;\n  input d;\n  input te;\n  output s;\n  output co;\n  output z;\n\
+                    sky130_fd_sc_hd__fa_1 _1_ (\n    .A(a),\n    .B(b),\n    .CIN(c),\n    .COUT(co),\n    .SUM(s)\n  );\n\
+                    sky130_fd_sc_hd__ebufn_4 _2_ (\n    .A(d),\n    .TE_B(te),\n    .Z(z)\n  );\nendmodule\n";
+        let adder = cell(
+            "sky130_fd_sc_hd__fa_1",
+            &["A", "B", "CIN"],
+            &[("COUT", "(A&B) | (A&CIN) | (B&CIN)"), ("SUM", "(!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)")],
+        );
+        let design = Design::bind(&read_netlist(text).unwrap(), &[adder, ebufn_4()]).unwrap();
+        let power = "internal_power () { related_pin : \"A\"; when : \"!TE_B\"; \
+                     rise_power (energy) { index_1 (\"0.01, 1.0\"); index_2 (\"0.001, 0.1\"); values (\"0.001, 0.002\", \"0.003, 0.004\"); } \
+                     fall_power (energy) { index_1 (\"0.01, 1.0\"); index_2 (\"0.001, 0.1\"); values (\"0.001, 0.002\", \"0.003, 0.004\"); } }";
+        let mut library = small_library(&format!("capacitance : 0.0051; {power}"));
+        let template = "power_lut_template (energy) { variable_1 : input_transition_time; variable_2 : total_output_net_capacitance; }";
+        let template = crate::kit::liberty_reader::parse_liberty(&format!("library (t) {{ {template} }}")).unwrap();
+        library.root.children.extend(template.children);
+
+        let stimulus = stimulus(5, 6);
+        let activity = simulate(&design, &stimulus).unwrap();
+        let mut waves = ideal_waveforms(&design, &stimulus, &activity, 1e-6);
+        let own = current_column(&design, 1);
+        assert_eq!(waveform_vectors(&design)[own], "i(vs_2_)");
+        waves.columns[own].iter_mut().for_each(|current| *current = -3e-6);
+        let states = vec![vec![0.0, 0.0]; stimulus.steps() + 1];
+
+        let rises = bus_rises(&library, &design, &stimulus, &activity, &waves, &states, 1.8).unwrap();
+        assert!(!rises.is_empty());
+        for rise in &rises {
+            let (start, end) = stimulus.window(rise.step);
+            let expected = 1.8 * 3e-6 * (end - start);
+            assert!((rise.measured - expected).abs() < 1e-9 * expected, "{} against {expected:e}", rise.measured);
+        }
     }
 
     #[test]

@@ -35,21 +35,22 @@ The library repeats the kit header's units, thresholds, operating conditions, vo
 
 ## 4 Results at tt_025C_1v80
 
-The figures in this section come from `make sample` (the command `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) at commit 544fa98 on 2026-12-23, nine cells, and from the `signoff run signoff/ebbwatt.toml` of the `make check` that followed it, unless a paragraph names another run. The testbench held the split copies and the unmodified subcircuits of the kit's plain netlists. The cells are listed in the following table with their transients, their worst held-out errors as shares of the bounds of Section 6, and the median error of their delays and slews against the kit's tables from signoff's reference check.
+The figures in this section come from `make sample` (the command `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) on 2026-12-23, ten cells, run on the tree of commit ae5d1cb with the repairs that were committed with this text, and from the `signoff run signoff/ebbwatt.toml` of the `make check` that followed it, unless a paragraph names another run. The testbench held the split copies and the unmodified subcircuits of the kit's plain netlists. The cells are listed in the following table with their transients and their worst held-out errors as shares of the bounds of Section 6.
 
-| Cell | Events | Transients | Retries | Held-out energy | Held-out timing | Kit timing median | Energy written |
-|------|--------|------------|---------|-----------------|-----------------|-------------------|----------------|
-| a221oi_1 | 21 | 3803 | 30 | 0.67 | 0.30 | 10.6% | no, kit median (Section 8) |
-| fa_1 | 12 | 1960 | 39 | 0.85 | 0.34 | 19.4% | no, kit median (Section 8) |
-| mux2i_2 | 6 | 1390 | 0 | 0.63 | 0.34 | 20.2% | yes |
-| xnor2_1 | 4 | 776 | 0 | 0.97 | 0.30 | 12.1% | no, kit median (Section 8) |
-| clkinv_8 | 1 | 268 | 0 | 0.14 | 0.33 | 17.6% | yes |
-| nand2_1 | 2 | 519 | 2 | 0.20 | 0.31 | 6.8% | yes |
-| nor2_1 | 2 | 551 | 2 | 0.21 | 0.27 | 9.0% | yes |
-| inv_1 | 1 | 282 | 1 | 0.07 | 0.40 | 11.4% | yes |
-| buf_1 | 1 | 148 | 0 | 1.01 | 0.28 | 13.5% | no, held-out gate (Section 6) |
+| Cell | Events | Transients | Retries | Held-out energy | Held-out timing | Energy written |
+|------|--------|------------|---------|-----------------|-----------------|----------------|
+| a221oi_1 | 21 | 2474 | 30 | 0.67 | 0.30 | no, kit median (Section 8) |
+| fa_1 | 12 | 1951 | 30 | 0.85 | 0.34 | no, kit median (Section 8) |
+| ebufn_4 | 3 | 784 | 0 | 1.80 | 0.56 | no, held-out gate and kit median (Section 12) |
+| mux2i_2 | 6 | 1390 | 0 | 0.63 | 0.34 | yes |
+| xnor2_1 | 4 | 776 | 0 | 0.97 | 0.30 | no, kit median (Section 8) |
+| clkinv_8 | 1 | 268 | 0 | 0.14 | 0.33 | yes |
+| nand2_1 | 2 | 519 | 2 | 0.20 | 0.31 | yes |
+| nor2_1 | 2 | 551 | 2 | 0.21 | 0.27 | yes |
+| inv_1 | 1 | 282 | 1 | 0.07 | 0.40 | yes |
+| buf_1 | 1 | 148 | 0 | 1.01 | 0.28 | no, held-out gate (Section 6) |
 
-The library's kit timing median is 14.2% over 12940 table entries (limit 25%), and signoff's arcs check passed 288 of 288 items. The run spent 9697 transients with 74 settle retries (limit 193), and the worst meter disagreement over the fit points of every cell was 0.077 fJ on -26.74 fJ (clkinv_8, A rising, slew index 3, load index 0), 57% of its bound. Every timing group of a221oi_1 and mux2i_2 holds several events, and a221oi_1's worker sets the run's wall time, because one cell runs in one ngspice process.
+signoff's reference check gave a kit timing median of 14.7% over 13644 table entries (limit 25%), with ebufn_4 the furthest cell at 20.8%, and its arcs check passed 300 of 309 items. The nine that it did not pass are ebufn_4's, and they stand open under the two tool: rows of Section 12. The run spent 9143 transients with 65 settle retries (limit 182), and the worst meter disagreement over the fit points of every cell was 0.077 fJ on -26.74 fJ (clkinv_8, A rising, slew index 3, load index 0), 57% of its bound. a221oi_1's transients fell from 3803 in the run of commit 544fa98 to 2474, because the probes and added points of a group are now run only by the events that are the largest at one of its grid points (Section 6), and its written library was equal to every printed digit before and after that change. Every timing group of a221oi_1 and mux2i_2 holds several events. One cell runs in one ngspice process, so the slowest worker sets the run's wall time, and in this run it was ebufn_4's (221 s), whose disable windows last ten time constants of the pull.
 
 The transients of the flow without a separate sweep were compared with the flow before it in the run of `make sample` at commit 9bc0135 on 2026-12-23, which held clkinv_8 and xnor2_1 only. The following table lists them per event, with those of commit b7bd7f7, which swept all 49 grid points on the split copy and then ran the direct points again.
 
@@ -172,7 +173,7 @@ The figures below come from the run of Section 4 and are reported in full in rep
 
 No event missed the gate, so every event's internal_power group is written. xnor2_1's event A when B passes with little margin. Its worst unused grid point moved from 0.97 of the bound to 0.28 when the sweeps were simulated again after the power meter gained its zero-volt sense source, and back to 0.97 (15.919 fJ written against 16.885 fJ direct at slew index 5 and load index 6) when the fit points came to be run without the sweep around them, which moves each point's window. The form's steep cut-off follows such small changes of its nine energies, and a refit of an earlier build moved its exponent n from 147.7 to 54.0 with a and k unchanged to the printed digits. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 from the written table's own numbers, with bilinear arithmetic of its own rather than the product's lookup.
 
-Delay and slew tables are measured on the kit's grid, at the fit points on the split copy and elsewhere by the direct runs, and then refined from probe points on the kit's subcircuit. Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges at the largest slew and the largest load, 28 probes on a 7 by 7 grid. Each probe is run by every event of the group that holds the largest value of one of the four delay and transition tables at one of the probe's corners, and each table is judged on the largest value of those runs (Section 8 of the design review shows why one event is not enough). A probe whose delay or transition differs from the bilinear value of the group's current table by more than half of 5% or 2 ps adds those of its coordinates that are not yet on their axis, worst first, and every event of the group is then run on the added rows and columns. A point of an added row or column sizes its window from the event's own largest output slew at the nodes around it where no earlier point of the round shares its slew, because the input slew alone gave ebufn_4's A when !TE_B a window of 0.55 ns at 10 ps and 176 fF, where its output had reached 0.67 V. A second round probes the cells that the additions created. Each axis gains at most as many points as the kit's axis has intervals (six), over both rounds. Every probe is then judged again on the final tables, and one that still misses the full bound leaves its cell out of the library, listed in signoff/pending as left-out:CELL with its error.
+Delay and slew tables are measured on the kit's grid, at the fit points on the split copy and elsewhere by the direct runs, and then refined from probe points on the kit's subcircuit. Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges at the largest slew and the largest load, 28 probes on a 7 by 7 grid. Every event has run all 49 grid points by then, so the probes and the added points of a group are run only by the events that hold the largest value of one of its four delay and transition tables at one of the 49 points, an exact tie selecting all (Section 10 of the design review). Each probe is run by every such event that holds the largest value at one of the probe's corners, and each table is judged on the largest value of those runs (Section 8 of the design review shows why one event is not enough). A probe whose delay or transition differs from the bilinear value of the group's current table by more than half of 5% or 2 ps adds those of its coordinates that are not yet on their axis, worst first, and the same events are then run on the added rows and columns. The held-out timing gate runs every event at H1 to H4 and judges what the rule leaves between the nodes. A point of an added row or column sizes its window from the event's own largest output slew at the nodes around it where no earlier point of the round shares its slew, because the input slew alone gave ebufn_4's A when !TE_B a window of 0.55 ns at 10 ps and 176 fF, where its output had reached 0.67 V. A second round probes the cells that the additions created. Each axis gains at most as many points as the kit's axis has intervals (six), over both rounds. Every probe is then judged again on the final tables, and one that still misses the full bound leaves its cell out of the library, listed in signoff/pending as left-out:CELL with its error.
 
 The cap of six replaced the cap of three of the plan's revision 4 after measurement, and the change was reviewed as Section 8 of the design review records. With three, clkinv_8 spent its loads on 2.5, 3.5 and 4.5, and the probe at slew index 6 and load index 5.5 still missed by 1.04 of the bound on the final tables (cell_fall 1023.7 ps direct against 970.3 ps interpolated), because at 1.5 ns its delay is concave in load. The figures below come from the run of Section 4, reported in full in reports/tt_025C_1v80/summary.md. The refinement of each group is listed in the following table.
 
@@ -204,16 +205,18 @@ A fixed case, tests/cases/xnor2_1_off_grid.txt, holds xnor2_1's event B when !A 
 
 CI writes both libraries, and `ebbwatt compare` requires them to hold the same groups, equal power tables, and every delay and slew of the verified library within half of 5% or 2 ps of the nine-run table read at the same point. A larger difference means that the selection dropped a slower event, and it fails CI with the group, the point and both values.
 
-Every timing group of clkinv_8 and xnor2_1 holds one event, so the mode saves only the held-out and selection points. In the run of Section 4 it spent 1012 transients against 1049 (0.96), 261 against 268 on clkinv_8 and 751 against 781 on xnor2_1. From empty build folders on the same two cores in the same hour, two runs of each gave a median wall time of 218.1 s against 227.1 s (0.96 pair by pair) and equal CPU time (1.00), because the DC tables and the probes, which both modes run, take most of it. The saving grows with the events that no fit point selects, and cells with several side states per group (a221oi_1) are not characterised yet.
+In the `make lib-nine` of the `make check` after the run of Section 4 the mode spent 8137 transients against the verified flow's 9143 (0.89). Most cells save only their held-out and selection points, 0.94 to 0.97 of the verified count, because every event of their groups is the largest at a fit point or is run on the probes by the verified flow's own selection as well. a221oi_1 spent 1737 against 2474 (0.70), because its events that are the largest at no fit point run neither the other 40 grid points nor the held-out points (C1 to Y keeps one of its nine side states). Earlier, from empty build folders on the same two cores in the same hour, two runs of each mode on clkinv_8 and xnor2_1 gave a median wall time of 218.1 s against 227.1 s (0.96 pair by pair) and equal CPU time (1.00), because the DC tables and the probes, which both modes run, take most of it.
 
 ## 8 Energy Against the Kit's Tables
 
 The written energy is compared with the kit's shipped tables of the same corner at every point of the kit's power index. Each point is one arc of the written library, an output and its related pin. The written side is rise_power plus fall_power, read back from the written library and averaged over the arc's side states. The kit side is the kit's rise_power plus fall_power of the same arc, averaged over its groups (the kit writes one group per arc for these cells, without `when`), plus the rise_power plus fall_power of the related pin's own internal_power groups at the same slew, because the kit keeps the energy of input stages on the input pin (a221oi_1, mux2i_2, nand2_1 and nor2_1 have such groups, clkinv_8, inv_1, buf_1 and xnor2_1 have none). The kit splits the load's energy as ½·C·V_dd² of opposite signs between the two edges, so only the sum of both edges is comparable, and the sum holds no load energy on either side. On a three-state output the pull moves one edge of each group of the enable pin, so the kit's sum keeps the half C·V_dd² of the enabling edge, with its sign, and it is taken out of the kit's side. The written tables of such an output index the total net, and they are read at the kit's external load plus the written pin capacitance (Section 12). The error of a point is the difference as a share of the kit's value, and the library median over the points of the cells written may be at most 40%. While it is past that, the cell with the largest own median has its internal_power groups left out and stands in signoff/pending with its median, and the rest are judged again. This definition is fixed and does not move with the result.
 
-The plain netlists carry no junction or wiring capacitance, so the written energies run below the kit's, at 760 of the 784 points, mostly by a third to a half (xnor2_1's A to Y at the fastest slew and lightest load, 13.95 fJ against 25.91 fJ). The medians of the run of Section 4 are listed in the following table, and reports/tt_025C_1v80/kit_energy.md holds them with a text histogram for the library and one for each cell, beside the SVG histogram kit_energy.svg.
+The plain netlists carry no junction or wiring capacitance, so the written energies run below the kit's, at 977 of the 1127 points, mostly by a third to a half (xnor2_1's A to Y at the fastest slew and lightest load, 13.95 fJ against 25.91 fJ). The medians of the run of Section 4 are listed in the following table, and reports/tt_025C_1v80/kit_energy.md holds them with a text histogram for the library and one for each cell, beside the SVG histogram kit_energy.svg.
 
 | Cell | Points | Median error | Energy written |
 |------|--------|--------------|----------------|
+| ebufn_4 | 49 | 66.7% | left out |
+| fa_1 | 294 | 62.1% | left out |
 | xnor2_1 | 98 | 47.6% | left out |
 | a221oi_1 | 245 | 44.7% | left out |
 | inv_1 | 49 | 44.5% | yes |
@@ -221,10 +224,9 @@ The plain netlists carry no junction or wiring capacitance, so the written energ
 | clkinv_8 | 49 | 34.4% | yes |
 | nor2_1 | 98 | 32.8% | yes |
 | nand2_1 | 98 | 29.7% | yes |
-| Library of all seven | 784 | 42.2% | |
 | Library of the cells written | 441 | 35.4% (limit 40%) | |
 
-buf_1 has no internal_power group to compare, because the held-out energy gate left it out (Section 6). With all seven cells the median was 42.2%, past the limit, so xnor2_1 (47.6%) was left out, then a221oi_1 (44.7%) at 40.4%, and the five cells written give 35.4%. An independent probe of the ten cells of the specification on plain netlists had found 42.0% over 1176 points, and with drain and source areas assumed in the netlists, inv_1, nand2_1 and nor2_1 fell to 16%, 11% and 5%. A library characterised on the kit's extracted netlists is not built. The unit tests of src/verification/kit_energy.rs cover an even and an odd count, a median exactly at 40% and just past it, unequal cells in both orders and a case where every cell misses, and tests/held_out.rs the pending rows of the cells left out.
+buf_1 has no internal_power group to compare, because the held-out energy gate left it out (Section 6), and ebufn_4 is compared on its one group that the held-out gate keeps, TE_B when A. With every compared cell the median was past the limit, so ebufn_4, fa_1, xnor2_1 and a221oi_1 were left out in that order, each the cell with the largest own median of those still written, and the five cells written give 35.4%. An independent probe of the ten cells of the specification on plain netlists had found 42.0% over 1176 points, and with drain and source areas assumed in the netlists, inv_1, nand2_1 and nor2_1 fell to 16%, 11% and 5%. A library characterised on the kit's extracted netlists is not built. The unit tests of src/verification/kit_energy.rs cover an even and an odd count, a median exactly at 40% and just past it, unequal cells in both orders and a case where every cell misses, and tests/held_out.rs the pending rows of the cells left out.
 
 The cross-checks of Section 4 read the written library, or, for xnor2_1 and a221oi_1, whose energy it leaves out, a library that `ebbwatt merge` writes from the same characterised cells in a folder of the test's own, after checking that signoff/pending names the cell.
 
@@ -234,12 +236,12 @@ The cross-checks of Section 4 read the written library, or, for xnor2_1 and a221
 
 The demo also holds a two-bit three-state bus, two `bufif0` drivers with a shared active-low enable, which synth/three_state_map.v maps onto ebufn_4 before abc runs, with `opt_expr` cancelling the two inversions between the enable and TE_B. The SAT solver has no model of a floating output, so synth/three_state_level.v gives every disabled buffer a low output on both sides of the miter, and a wrong enable differs wherever the data is high. The bus is read only where the written library holds ebufn_4 with its internal power (`-DTHREE_STATE_BUS`), and otherwise it is dropped from the design and mapping.md says why. The check then requires exactly two ebufn_4 instances, or none where the bus is dropped.
 
-The mapped cell counts on two libraries are listed in the following table. The library of Section 4 holds no internal power for fa_1, xnor2_1, a221oi_1 and buf_1, so the adder part is dropped there and the rest maps as before. The merged library (`ebbwatt merge` on the same characterised cells) holds every cell's energy. The proof passed on both.
+The mapped cell counts on two libraries are listed in the following table. The library of Section 4 holds no internal power for fa_1, ebufn_4, xnor2_1, a221oi_1 and buf_1, so the adder part and the bus are dropped there and the rest maps as before. The merged library (`ebbwatt merge` on the same characterised cells, in tests/mapping.rs) holds every cell's energy. The proof passed on both.
 
-| Library | Adder | Cells | Area (µm²) | Cells by type |
-|---------|-------|-------|------------|---------------|
+| Library | Adder and bus | Cells | Area (µm²) | Cells by type |
+|---------|---------------|-------|------------|---------------|
 | Section 4 | dropped | 55 | 246.486 | 12 inv_1, 4 mux2i_2, 23 nand2_1, 16 nor2_1 |
-| Merged | on fa_1 | 16 | 177.670 | 2 fa_1, 7 xnor2_1, 4 mux2i_2, 2 a221oi_1, 1 inv_1 |
+| Merged | on fa_1 and ebufn_4 | 18 | 210.202 | 2 fa_1, 2 ebufn_4, 7 xnor2_1, 4 mux2i_2, 2 a221oi_1, 1 inv_1 |
 
 ## 10 Power Analysis of the Mapped Demo
 
@@ -249,7 +251,7 @@ A three-state net that is disabled keeps its charge, and its disable can kick it
 
 In the run of `ebbwatt power` on the library of Section 4 (2026-12-23), report_power gave 5.332 µW internal and 8.742 µW switching, 14.074 µW in all, against 14.153 µW from ngspice, -0.56% (760.0 fJ against 764.3 fJ per period). The measured leakage was 0.44 nW against a bound of 28.3 nW. The ngspice transient took 100 s. On the earlier demo of 14 cells, without the adder and on xnor2_1 and a221oi_1, the same check had missed by 5.27%. Its events that switch an output agreed within 0.42%, and the rest came from input toggles that leave an output as it is (mux2i_2's select while A0 equals A1, and a221oi_1's inputs under a low AND), which the library does not describe until input power is written. buf_1, whose energy is left out, is not in the mapped demo.
 
-On the merged library of Section 9 the demo has 32 inputs, a clock of 64 ns and a run of 256 ns, which took 76 s in ngspice. Each output of fa_1 is a net with its own activity, and an instance's energy counts as toggling in every step in which any of its outputs toggles. The sequence holds eight toggles that switch COUT and SUM of one fa_1 (adder_carry_in at steps 15 and 47 through both bits, adder_a[0] at 78 and 110, adder_b[1] at 80 and 112). The test finds them in the logic of the sequence and again in ngspice's waveforms, where both outputs swing by more than 90% of V_dd across each of those steps and in no other step. report_power gave 4.469 µW internal and 4.468 µW switching, 8.937 µW in all, against 9.464 µW from ngspice, -5.57% (571.9 fJ against 605.7 fJ per period), so the check misses and stands on signoff/pending. Against the steps in which an output toggles it differs by -1.70%, and the steps in which no output of an instance toggles hold 3.94% of ngspice's dynamic energy, 83% of that in mux2i_2. The two fa_1 instances differ from ngspice by -1.42% and +0.05%.
+On the merged library of Section 9 the demo has 35 inputs, a clock of 70 ns and a run of 280 ns, which took 100 s in ngspice (`cargo test --release --locked --test power_check` after the `make sample` of Section 4). Each output of fa_1 is a net with its own activity, and an instance's energy counts as toggling in every step in which any of its outputs toggles. The sequence holds eight toggles that switch COUT and SUM of one fa_1 (adder_a[1] at steps 13 and 48, adder_carry_in at 18 and 53, adder_a[0] through both bits at 90 and 125). The test finds them in the logic of the sequence and again in ngspice's waveforms, where both outputs swing by more than 90% of V_dd across each of those steps and in no other step. report_power gave 4.151 µW internal and 4.379 µW switching, 8.530 µW in all, against 9.393 µW from ngspice, -9.19% (597.1 fJ against 657.5 fJ per period), so the check misses and stands on signoff/pending. Against the steps in which an output toggles it differs by -4.30%, and the steps in which no output of an instance toggles hold 5.12% of ngspice's dynamic energy, most of it in mux2i_2. The two ebufn_4 instances set most of the rest (Section 12). The two fa_1 instances differ from ngspice by -1.88% and -0.58% over their toggling steps.
 
 ## 11 Leakage by State
 
@@ -281,6 +283,8 @@ Each state is compared with the kit's leakage_power of the same `when`, both rea
 | Cell | States | cell_leakage_power | Kit's cell_leakage_power | Median error |
 |------|--------|--------------------|--------------------------|--------------|
 | a221oi_1 | 32 | 1.587 pW | 1.778 pW | 25.4% |
+| fa_1 | 8 | 8.877 pW | 7.299 pW | 28.6% |
+| ebufn_4 | 4 | 8.787 pW | 5.939 pW | 81.1% |
 | mux2i_2 | 8 | 6.000 pW | 4.231 pW | 37.9% |
 | xnor2_1 | 4 | 3.720 pW | 2.065 pW | 64.6% |
 | clkinv_8 | 2 | 16.637 pW | 6.892 pW | 166.2% |
@@ -288,9 +292,9 @@ Each state is compared with the kit's leakage_power of the same `when`, both rea
 | nor2_1 | 4 | 1.516 pW | 1.970 pW | 64.9% |
 | inv_1 | 2 | 1.473 pW | 5.327 pW | 43.6% |
 | buf_1 | 2 | 2.784 pW | 1.181 pW | 135.8% |
-| Library | 58 | | | 36.9% (no bound) |
+| Library | 70 | | | 36.9% (no bound) |
 
-The written leakage lies below the kit's in 39 of 58 states. On the plain netlists every off PMOS whose drain is at ground draws about 1.51 pA from VPB (2.72 pW), whatever the stack above it, so the states in which the kit's stacks cut the leakage (a221oi_1's A1&A2&B1&B2&C1, 0.188 pW in the kit against 2.723 pW written) run far above the kit's. That the others mostly run below it is consistent with the plain netlists' lack of drain and source areas, and so of junction leakage.
+The written leakage lies below the kit's in 44 of 70 states. On the plain netlists every off PMOS whose drain is at ground draws about 1.51 pA from VPB (2.72 pW), whatever the stack above it, so the states in which the kit's stacks cut the leakage (a221oi_1's A1&A2&B1&B2&C1, 0.188 pW in the kit against 2.723 pW written) run far above the kit's. That the others mostly run below it is consistent with the plain netlists' lack of drain and source areas, and so of junction leakage.
 
 ## 12 Three-State Outputs
 
@@ -328,11 +332,11 @@ A when !TE_B is multi-stage, and between the fit slews of index 3 and 6 its fall
 
 Two second decks check ebufn_4 in tests/ebufn_4.rs, which also runs the logic step on the kit's subcircuit. tests/cases/ebufn_4_capacitance.sp ramps Z with an ideal source and gives 5.1059 and 5.1078 fF with A low, within 2% of the measured 5.0993 and 5.0976 fF, and 575 fF with the driver left on. tests/cases/ebufn_4_disable.sp disables Z from low at 0.1225 ns and 84.90 fF. Without the pull VDD delivers -13.754 fJ, against -13.849 fJ from the tool's run. With a pull metered on its own source, the pull delivers 283.6 fJ, more than C·V_dd² (275 fJ), and VDD -24.8 fJ, so taking C·V_dd² out of the disable energy would be off by 275 fJ.
 
-The planted fault tests/faults/ebufn_4_long_pmos.patch doubles L of every pfet of ebufn_4 in the split copy. Its [[fault]] entry runs `ebbwatt lib --cells ebufn_4 --events 'A:!TE_B'` (157 s on one core after the build), and the split agreement gate misses at the grid centre: rise delay 233.77 ps on the split copy against 147.02 ps on the kit's subcircuit (371 of the bound), rise slew 146.76 against 76.25 ps and internal energy 7.72 against 1.01 fJ.
+The planted fault tests/faults/ebufn_4_long_pmos.patch doubles L of every pfet of ebufn_4 in the split copy. Its [[fault]] entry runs `ebbwatt lib --nine-runs --cells ebufn_4 --events 'A:!TE_B'`, which runs the same split agreement gate as the verified flow. A verified run of that event alone cannot pass without the fault, because its held-out miss leaves it out and no energy is then left to judge. In the `signoff run signoff/ebbwatt.toml` after the run of Section 4 the clean run took 78 s on one core, and with the fault the split agreement gate misses at the grid centre: rise delay 233.77 ps on the split copy against 147.02 ps on the kit's subcircuit (371 of the bound), rise slew 146.76 against 76.25 ps and internal energy 7.72 against 1.01 fJ.
 
 signoff's arcs runs put the whole table index on Z as a capacitor and Z's own capacitance beside it, so they time a net C_Z heavier than the index (A to Z's rise at 10 ps and 15.69 fF: 129.8 ps, against 108.2 ps written and 129.3 ps written at 20.79 fF). On a library of ebufn_4 alone, `signoff run` passed liberty, logic and reference (kit timing median 20.8% over 704 entries), and arcs passed 9 of 18 items. Read at the index plus C_Z, the written tables give each of the other 9 within 2.6% of signoff's ngspice, so they stand open under two tool: rows of signoff/pending, and the held-out timing gate stands in for them. signoff does not time three_state_disable, and it finds no input sequence that shows ebufn_4's energy.
 
-On the demo with the bus and a library that holds ebufn_4's energy (the committed sample with the merged ebufn_4), the three bus rises agreed within 0.07 of their bound (33.25 against 32.65 fJ), and with C_Z counted twice in the A group's rise_power every rise missed. report_power gave each ebufn_4 instance 0.449 µW against 0.636 µW from ngspice, because OpenSTA weighs every group of Z by Z's own activity, which TE_B's toggles and A's toggles while Z is disabled do not change. The two drivers alone put the demo's total 4.0% low, and on that library, whose xnor2_1 and a221oi_1 add their own part, it missed by -8.4%. The verified library leaves ebufn_4's energy out, so `make check` drops the bus, and this stands on signoff/pending.
+On the demo with the bus and a library that holds ebufn_4's energy (the committed sample with the merged ebufn_4), the three bus rises agreed within 0.07 of their bound (33.25 against 32.65 fJ), and with C_Z counted twice in the A group's rise_power every rise missed. report_power gave each ebufn_4 instance 0.449 µW against 0.636 µW from ngspice, because OpenSTA weighs every group of Z by Z's own activity, which TE_B's toggles and A's toggles while Z is disabled do not change. The two drivers alone put the demo's total 4.0% low, and on that library, whose xnor2_1 and a221oi_1 add their own part, it missed by -8.4%. On the merged library of Section 9, whose demo holds the adder and the bus, the one bus rise of the sequence agreed within 0.07 of its bound (33.25 against 32.65 fJ), each ebufn_4 instance got 0.385 µW against 0.548 and 0.547 µW from ngspice, and the demo's total missed by -9.19% (Section 10). The verified library leaves ebufn_4's energy out, so `make check` drops the bus, and this stands on signoff/pending.
 
 ## 13 Not Built Yet
 

@@ -41,6 +41,9 @@ Direct runs use the kit's subcircuit as it is, with no stage split and no stage 
 | sky130_fd_sc_hd__fa_1 | CIN | A&!B | 47 | 49 |
 | sky130_fd_sc_hd__fa_1 | CIN | !A&B | 47 | 49 |
 | sky130_fd_sc_hd__fa_1 | CIN | A&B | 47 | 47 |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | 47 | 47 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | !A | 47 | 141 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A | 47 | 141 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 47 | 47 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | 47 | 47 |
 | sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 47 | 47 |
@@ -98,6 +101,9 @@ The written rise_power and fall_power tables are read back, interpolated as Open
 | sky130_fd_sc_hd__fa_1 | CIN | A&!B | 0.66 at (5,5), input falling (20.734 against 21.437 fJ) | 0.56 at H2, input falling (20.391 against 20.980 fJ) | 0.33 at S3, input falling (20.295 against 20.640 fJ) |
 | sky130_fd_sc_hd__fa_1 | CIN | !A&B | 0.61 at (4,5), input falling (20.862 against 21.519 fJ) | 0.61 at H2, input falling (20.664 against 21.311 fJ) | 0.25 at S1, input falling (21.069 against 20.806 fJ) |
 | sky130_fd_sc_hd__fa_1 | CIN | A&B | 0.36 at (3,4), input falling (10.594 against 10.957 fJ) | 0.35 at H2, input falling (10.562 against 10.917 fJ) | 0.12 at S3, input falling (10.453 against 10.572 fJ) |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | 1.80 at (4,5), input falling (24.092 against 26.473 fJ) | 1.57 at H2, input falling (23.776 against 25.807 fJ) | 0.33 at S2, input rising (-0.244 against 0.083 fJ) |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | !A | 1.31 at (4,6), input rising (-12.752 against -14.064 fJ) | 1.03 at H2, input rising (-12.830 against -13.864 fJ) | 0.70 at S3, input rising (-12.867 against -13.570 fJ) |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A | 0.41 at (5,6), input rising (-10.378 against -10.785 fJ) | 0.25 at H4, input rising (-12.065 against -12.316 fJ) | 0.19 at S3, input falling (24.030 against 23.798 fJ) |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 0.48 at (4,6), input falling (15.964 against 16.446 fJ) | 0.17 at H1, input falling (15.594 against 15.423 fJ) | 0.37 at S3, input rising (0.857 against 0.486 fJ) |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | 0.61 at (5,0), input rising (-2.684 against -2.074 fJ) | 0.33 at H4, input rising (-0.944 against -0.609 fJ) | 0.32 at S2, input rising (-2.464 against -2.783 fJ) |
 | sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 0.50 at (4,6), input falling (16.249 against 16.746 fJ) | 0.19 at H1, input falling (15.875 against 15.690 fJ) | 0.37 at S3, input rising (0.564 against 0.195 fJ) |
@@ -118,28 +124,31 @@ The written rise_power and fall_power tables are read back, interpolated as Open
 
 The events in the following list missed the gate. Their internal_power groups are left out of the written library, and each stands in signoff/pending under its key.
 
+- left-out:ebufn_4:A:!TE_B (1.80 of the bound)
+- left-out:ebufn_4:TE_B:!A (1.31 of the bound)
 - left-out:buf_1:A:always (1.01 of the bound)
 
 Held-out energy error of every toggle, as a share of its bound
 
 ```
 range (share of bound)  count
-[0.0, 0.1)               2805  ########################################
-[0.1, 0.2)                806  ###########
-[0.2, 0.3)                364  #####
-[0.3, 0.4)                208  ###
-[0.4, 0.5)                 93  #
-[0.5, 0.6)                 65  #
-[0.6, 0.7)                 37  #
-[0.7, 0.8)                 13  #
-[0.8, 0.9)                  7  #
-[0.9, 1.0)                  1  #
+[0.0, 0.1)               2898  ########################################
+[0.1, 0.2)                856  ############
+[0.2, 0.3)                391  #####
+[0.3, 0.4)                224  ###
+[0.4, 0.5)                109  ##
+[0.5, 0.6)                 74  #
+[0.6, 0.7)                 45  #
+[0.7, 0.8)                 18  #
+[0.8, 0.9)                 12  #
+[0.9, 1.0)                  7  #
 ----------------------  bound 1.0
-[1.0, 1.1)                  1  #
-[1.1, 1.2)                  0
-[1.2, 1.3)                  0
-[1.3, 1.4)                  0
-[1.4, 1.5]                  0
+[1.0, 1.1)                  6  #
+[1.1, 1.2)                  5  #
+[1.2, 1.3)                  3  #
+[1.3, 1.4)                  4  #
+[1.4, 1.5]                  5  #
+> 1.5                       7  #
 ```
 
 ## 3 Held-out timing
@@ -162,6 +171,9 @@ The written delay and transition tables, refined from probe points, are compared
 | sky130_fd_sc_hd__fa_1 | CIN to SUM | positive_unate | 0.18 (cell_rise at H4, 240.33 against 242.55 ps) | 0.29 (cell_rise at S3, 283.33 against 287.48 ps) |
 | sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | 0.19 (cell_rise at H4, 231.50 against 233.77 ps) | 0.30 (cell_rise at S3, 273.13 against 277.32 ps) |
 | sky130_fd_sc_hd__fa_1 | CIN to SUM | negative_unate | 0.29 (cell_rise at H4, 748.99 against 759.95 ps) | 0.26 (fall_transition at S3, 81.50 against 82.57 ps) |
+| sky130_fd_sc_hd__ebufn_4 | A to Z | positive_unate | 0.18 (cell_rise at H4, 208.42 against 210.36 ps) | 0.37 (cell_fall at S3, 331.42 against 337.68 ps) |
+| sky130_fd_sc_hd__ebufn_4 | TE_B to Z | positive_unate | 0.56 (cell_rise at H4, 47.96 against 46.64 ps) | 0.61 (cell_rise at S3, 73.02 against 75.34 ps) |
+| sky130_fd_sc_hd__ebufn_4 | TE_B to Z | negative_unate | 0.23 (rise_transition at H3, 914.73 against 904.46 ps) | 0.36 (cell_rise at S3, 254.16 against 258.88 ps) |
 | sky130_fd_sc_hd__mux2i_2 | A0 to Y | negative_unate | 0.34 (cell_fall at H4, 71.25 against 72.48 ps) | 0.22 (cell_fall at S3, 145.64 against 147.27 ps) |
 | sky130_fd_sc_hd__mux2i_2 | A1 to Y | negative_unate | 0.34 (cell_fall at H4, 71.24 against 72.47 ps) | 0.22 (cell_fall at S3, 145.63 against 147.26 ps) |
 | sky130_fd_sc_hd__mux2i_2 | S to Y | positive_unate | 0.19 (cell_fall at H2, 236.98 against 239.22 ps) | 0.29 (cell_fall at S3, 286.79 against 291.03 ps) |
@@ -182,12 +194,12 @@ Held-out timing error of every table at H1 to H4, as a share of its bound
 
 ```
 range (share of bound)  count
-[0.0, 0.1)                315  ########################################
-[0.1, 0.2)                 97  ############
-[0.2, 0.3)                 40  #####
-[0.3, 0.4)                 12  ##
+[0.0, 0.1)                350  ########################################
+[0.1, 0.2)                106  ############
+[0.2, 0.3)                 43  #####
+[0.3, 0.4)                 12  #
 [0.4, 0.5)                  0
-[0.5, 0.6)                  0
+[0.5, 0.6)                  1  #
 [0.6, 0.7)                  0
 [0.7, 0.8)                  0
 [0.8, 0.9)                  0

@@ -10,6 +10,7 @@ Every cell of the written library has one leakage_power group per input vector, 
 |------|--------|-------------------------|-------------------------------|--------------|
 | sky130_fd_sc_hd__a221oi_1 | 32 | 1.587 | 1.778 | 25.4% |
 | sky130_fd_sc_hd__fa_1 | 8 | 8.877 | 7.299 | 28.6% |
+| sky130_fd_sc_hd__ebufn_4 | 4 | 8.787 | 5.939 | 81.1% |
 | sky130_fd_sc_hd__mux2i_2 | 8 | 6.000 | 4.231 | 37.9% |
 | sky130_fd_sc_hd__xnor2_1 | 4 | 3.720 | 2.065 | 64.6% |
 | sky130_fd_sc_hd__clkinv_8 | 2 | 16.637 | 6.892 | 166.2% |
@@ -17,13 +18,18 @@ Every cell of the written library has one leakage_power group per input vector, 
 | sky130_fd_sc_hd__nor2_1 | 4 | 1.516 | 1.970 | 64.9% |
 | sky130_fd_sc_hd__inv_1 | 2 | 1.473 | 5.327 | 43.6% |
 | sky130_fd_sc_hd__buf_1 | 2 | 2.784 | 1.181 | 135.8% |
-| Library | 66 | | | 36.9% |
+| Library | 70 | | | 36.9% |
 
-The written leakage lies below the kit's in 42 of 66 states.
+The written leakage lies below the kit's in 44 of 70 states.
 
 ## 2 Undriven Outputs
 
-No cell of this library leaves an output undriven in any state, so no state was run with its outputs held.
+A state that leaves an output undriven is run twice, with the output held at ground and then at V_dd through an ideal source whose current is not counted, and the larger leakage is written. Both are listed in the following table.
+
+| Cell | when | Held outputs | Held at ground (pW) | Held at V_dd (pW) | Written (pW) |
+|------|------|--------------|---------------------|-------------------|--------------|
+| sky130_fd_sc_hd__ebufn_4 | !A&TE_B | Z | 13.837 | 2.948 | 13.837 |
+| sky130_fd_sc_hd__ebufn_4 | A&TE_B | Z | 6.132 | 5.450 | 6.132 |
 
 ## 3 Every State
 
@@ -71,6 +77,10 @@ Every state is listed beside the kit's in the following table.
 | sky130_fd_sc_hd__fa_1 | A&!B&CIN | 7.378 | 7.367 | 0.2% |
 | sky130_fd_sc_hd__fa_1 | !A&B&CIN | 11.288 | 7.363 | 53.3% |
 | sky130_fd_sc_hd__fa_1 | A&B&CIN | 13.077 | 1.612 | 711.1% |
+| sky130_fd_sc_hd__ebufn_4 | !A&!TE_B | 11.342 | 4.405 | 157.5% |
+| sky130_fd_sc_hd__ebufn_4 | A&!TE_B | 3.837 | 5.830 | 34.2% |
+| sky130_fd_sc_hd__ebufn_4 | !A&TE_B | 13.837 | 6.067 | 128.1% |
+| sky130_fd_sc_hd__ebufn_4 | A&TE_B | 6.132 | 7.453 | 17.7% |
 | sky130_fd_sc_hd__mux2i_2 | !A0&!A1&!S | 0.783 | 1.194 | 34.5% |
 | sky130_fd_sc_hd__mux2i_2 | A0&!A1&!S | 6.014 | 8.891 | 32.4% |
 | sky130_fd_sc_hd__mux2i_2 | !A0&A1&!S | 1.082 | 1.843 | 41.3% |
@@ -105,9 +115,9 @@ Error of every state of the library, as a share of the kit's value
 ```
 range (share)  count
 [0.0, 0.1)        18  ########################################
-[0.1, 0.2)         3  #######
+[0.1, 0.2)         4  #########
 [0.2, 0.3)         8  ##################
-[0.3, 0.4)         6  #############
+[0.3, 0.4)         7  ################
 [0.4, 0.5)         2  ####
 [0.5, 0.6)         3  #######
 [0.6, 0.7)         0
@@ -116,10 +126,10 @@ range (share)  count
 [0.9, 1.0)         6  #############
 [1.0, 1.1)         0
 [1.1, 1.2)         0
-[1.2, 1.3)         1  ##
+[1.2, 1.3)         2  ####
 [1.3, 1.4)         2  ####
 [1.4, 1.5)         0
-[1.5, 1.6)         0
+[1.5, 1.6)         1  ##
 [1.6, 1.7)         0
 [1.7, 1.8)         1  ##
 [1.8, 1.9)         1  ##
@@ -179,6 +189,32 @@ range (share)  count
 [1.8, 1.9)         0
 [1.9, 2.0]         0
 > 2.0              1  ##########
+```
+
+Error of every state of sky130_fd_sc_hd__ebufn_4
+
+```
+range (share)  count
+[0.0, 0.1)         0
+[0.1, 0.2)         1  ########################################
+[0.2, 0.3)         0
+[0.3, 0.4)         1  ########################################
+[0.4, 0.5)         0
+[0.5, 0.6)         0
+[0.6, 0.7)         0
+[0.7, 0.8)         0
+[0.8, 0.9)         0
+[0.9, 1.0)         0
+[1.0, 1.1)         0
+[1.1, 1.2)         0
+[1.2, 1.3)         1  ########################################
+[1.3, 1.4)         0
+[1.4, 1.5)         0
+[1.5, 1.6)         1  ########################################
+[1.6, 1.7)         0
+[1.7, 1.8)         0
+[1.8, 1.9)         0
+[1.9, 2.0]         0
 ```
 
 Error of every state of sky130_fd_sc_hd__mux2i_2

@@ -14,6 +14,9 @@ K' and |V_t| of every device size were extracted from DC sweeps at |V_ds| = V_dd
 | sky130_fd_sc_hd__fa_1 | sky130_fd_pr__pfet_01v8_hvt | 0.420 | 0.150 | 39.5 | 0.773 |
 | sky130_fd_sc_hd__fa_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
 | sky130_fd_sc_hd__fa_1 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
+| sky130_fd_sc_hd__ebufn_4 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
+| sky130_fd_sc_hd__ebufn_4 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
+| sky130_fd_sc_hd__ebufn_4 | sky130_fd_pr__pfet_01v8_hvt | 0.940 | 0.150 | 41.2 | 0.782 |
 | sky130_fd_sc_hd__mux2i_2 | sky130_fd_pr__nfet_01v8 | 0.650 | 0.150 | 156.7 | 0.652 |
 | sky130_fd_sc_hd__mux2i_2 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
 | sky130_fd_sc_hd__xnor2_1 | sky130_fd_pr__pfet_01v8_hvt | 1.000 | 0.150 | 41.5 | 0.786 |
@@ -68,6 +71,9 @@ The share is the short-circuit part over the internal energy, each summed over t
 | sky130_fd_sc_hd__fa_1 | CIN | A&!B | 0.6% | -2.4% | -3.6% |
 | sky130_fd_sc_hd__fa_1 | CIN | !A&B | -0.9% | -4.0% | -3.3% |
 | sky130_fd_sc_hd__fa_1 | CIN | A&B | -2.4% | -6.8% | -6.8% |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | 13.2% | -3.6% | -8.4% |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | !A | 8.9% | 9.1% | -3.7% |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A | 20.0% | 17.5% | -8.6% |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | 22.2% | -8.2% | -14.5% |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | 23.3% | -9.1% | -17.5% |
 | sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | 22.1% | -8.3% | -14.6% |
@@ -206,6 +212,16 @@ Each switching stage of each toggle is listed in the following table at the slow
 | sky130_fd_sc_hd__fa_1 | CIN | A&B | rises | S2 | rises | -2.04 | -2.18 | 0.15 | n/a, driven by a_995_47#, not by the input ramp | - |
 | sky130_fd_sc_hd__fa_1 | CIN | A&B | falls | S1 | rises | -2.66 | -2.32 | -0.34 | 0.44 | -0.77 |
 | sky130_fd_sc_hd__fa_1 | CIN | A&B | falls | S2 | falls | -2.05 | -2.29 | 0.24 | n/a, driven by a_995_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | rises | S0 | rises | -8.10 | -8.74 | 0.64 | n/a, driven by a_27_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | rises | S2 | falls | -0.79 | -1.47 | 0.68 | 2.03 | 0.33 |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | falls | S0 | falls | -7.54 | -8.88 | 1.34 | n/a, driven by a_27_47#, not by the input ramp | - |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | falls | S2 | rises | -0.51 | -1.45 | 0.94 | 2.03 | 0.46 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | !A | rises | S1 | falls | -0.50 | -1.51 | 1.01 | 2.03 | 0.50 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | !A | falls | S0 | falls | 10.34 | 10.34 | 0.00 | n/a, gates a_214_47# and TE_B switch together | - |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | !A | falls | S1 | rises | 0.04 | -1.68 | 1.72 | 2.03 | 0.84 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A | rises | S1 | falls | -0.50 | -1.51 | 1.01 | 2.03 | 0.50 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A | falls | S0 | rises | 9.65 | 9.65 | 0.00 | n/a, gates a_214_47# and TE_B switch together | - |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A | falls | S1 | rises | 0.04 | -1.67 | 1.72 | 2.03 | 0.84 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | rises | S0 | falls | -1.18 | -2.78 | 1.60 | 2.03 | 0.79 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | falls | S0 | rises | -0.10 | -3.47 | 3.37 | 2.03 | 1.66 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | rises | S0 | falls | -0.51 | -3.16 | 2.65 | 2.03 | 1.30 |

@@ -74,6 +74,12 @@ Each toggle series is compared with the direct runs of the kit's subcircuit unde
 | sky130_fd_sc_hd__fa_1 | CIN when !A&B | falling | multi-output | crowbar-coupling | 0.22 at S1 | failed at all 3 | 0.64 at H2 | failed at all 44 |
 | sky130_fd_sc_hd__fa_1 | CIN when A&B | rising | multi-stage | crowbar-coupling | 0.12 at S2 | failed at all 3 | 0.30 at (5,0) | failed at all 44 |
 | sky130_fd_sc_hd__fa_1 | CIN when A&B | falling | multi-stage | crowbar-coupling | 0.13 at S3 | failed at all 3 | 0.38 at H2 | failed at all 44 |
+| sky130_fd_sc_hd__ebufn_4 | A when !TE_B | rising | multi-stage | crowbar-coupling | 0.38 at S2 | 1.70 at S2 | 1.58 at (4,5) | 2.36 at (1,6) |
+| sky130_fd_sc_hd__ebufn_4 | A when !TE_B | falling | multi-stage | crowbar-coupling | 0.13 at S3 | 1.55 at S2 | 1.80 at (4,5) | 1.90 at (1,6) |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when !A | rising | three-state | crowbar-coupling | 0.68 at S3 | failed at all 3 | 1.31 at (4,6) | failed at all 44 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when !A | falling | three-state | crowbar-coupling | 0.08 at S3 | failed at all 3 | 0.15 at (2,6) | failed at all 44 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when A | rising | three-state | crowbar-coupling | 0.15 at S2 | failed at all 3 | 0.41 at (5,6) | failed at all 44 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when A | falling | three-state | crowbar-coupling | 0.19 at S3 | failed at all 3 | 0.25 at (5,5) | failed at all 44 |
 | sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | rising | stack-node | crowbar-coupling | 0.32 at S3 | 0.14 at S1 | 0.34 at (5,3) | 0.34 at (6,1) |
 | sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | stack-node | crowbar-coupling | 0.13 at S2 | 0.36 at S2 | 0.48 at (4,6) | 0.37 at (2,0) |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | rising | stack-node | crowbar-coupling | 0.26 at S2 | 0.19 at S2 | 0.61 at (5,0) | 0.27 at (4,0) |
@@ -109,7 +115,7 @@ Each toggle series is compared with the direct runs of the kit's subcircuit unde
 | sky130_fd_sc_hd__buf_1 | A when always | rising | multi-stage | crowbar-coupling | 0.13 at S1 | failed at all 3 | 0.24 at (5,5) | failed at all 44 |
 | sky130_fd_sc_hd__buf_1 | A when always | falling | multi-stage | crowbar-coupling | 0.08 at S1 | failed at all 3 | 1.07 at H3 | failed at all 44 |
 
-Series within the bound at every held-out point: 98 of 100 under the form of Section 5.1, 69 of 100 under the stage model.
+Series within the bound at every held-out point: 101 of 106 under the form of Section 5.1, 69 of 106 under the stage model.
 
 ## 2 Choice per class
 
@@ -121,6 +127,7 @@ The worst share at S1 to S3 over every series of the class. A form that could no
 | stack-node | 0.45 | 0.50 | crowbar-coupling | crowbar-coupling |
 | multi-stage | 0.55 | inf | crowbar-coupling | crowbar-coupling |
 | multi-output | 0.53 | inf | crowbar-coupling | crowbar-coupling |
+| three-state | 0.68 | inf | crowbar-coupling | crowbar-coupling |
 
 ## 3 The stage model's edges
 
@@ -194,6 +201,12 @@ Delay and slew of the stage model against the direct runs: the worst delay error
 | sky130_fd_sc_hd__fa_1 | CIN when !A&B | falling | - | - | - | - |
 | sky130_fd_sc_hd__fa_1 | CIN when A&B | rising | - | - | - | - |
 | sky130_fd_sc_hd__fa_1 | CIN when A&B | falling | - | - | - | - |
+| sky130_fd_sc_hd__ebufn_4 | A when !TE_B | rising | 166.49 ps (14.54) | 278.94 ps (26.61) | 88.6% | 101.9% |
+| sky130_fd_sc_hd__ebufn_4 | A when !TE_B | falling | 97.23 ps (15.77) | 80.92 ps (16.07) | 22.7% | 47.9% |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when !A | rising | - | - | - | - |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when !A | falling | - | - | - | - |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when A | rising | - | - | - | - |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when A | falling | - | - | - | - |
 | sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | rising | 6.26 ps (2.90) | 38.44 ps (14.72) | 14.6% | 22.4% |
 | sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | 0.90 ps (0.27) | 1.40 ps (0.49) | 25.1% | 28.9% |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | rising | 0.78 ps (0.39) | 3.58 ps (1.79) | 23.2% | 31.2% |
@@ -268,6 +281,9 @@ One DC simulation per event and the eight transients at slew and load indices {0
 | sky130_fd_sc_hd__fa_1 | CIN when A&!B | multi-output | 0 | 0 | - | - | - | the stage model serves events that switch one output; this one switches 2 |
 | sky130_fd_sc_hd__fa_1 | CIN when !A&B | multi-output | 0 | 0 | - | - | - | the stage model serves events that switch one output; this one switches 2 |
 | sky130_fd_sc_hd__fa_1 | CIN when A&B | multi-stage | 17545 | 0 | - | - | - | stage model at (0,0): toggle 1 at slew 1.0000e-11 s and load 5.0000e-16 F: the output reaches -0.701 V, outside the table's -0.60 to 2.40 V |
+| sky130_fd_sc_hd__ebufn_4 | A when !TE_B | multi-stage | 17545 | 8 | 2.47 | -19.400 fJ + 0.854 fJ/ns·τ | 30.331 fJ + 1.112 fJ/ns·τ | - |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when !A | three-state | 0 | 0 | - | - | - | the stage model's balance holds neither the enable bench's hold nor the disable bench's pull |
+| sky130_fd_sc_hd__ebufn_4 | TE_B when A | three-state | 0 | 0 | - | - | - | the stage model's balance holds neither the enable bench's hold nor the disable bench's pull |
 | sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | stack-node | 17545 | 8 | 0.44 | 5.282 fJ + -0.172 fJ/ns·τ | -0.150 fJ + -0.101 fJ/ns·τ | - |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | stack-node | 17545 | 8 | 0.38 | 0.415 fJ + -0.116 fJ/ns·τ | 4.094 fJ + -0.202 fJ/ns·τ | - |
 | sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | stack-node | 17545 | 8 | 0.43 | 5.010 fJ + -0.187 fJ/ns·τ | 0.136 fJ + -0.092 fJ/ns·τ | - |

@@ -10,37 +10,40 @@ The transients of every input event are listed in the following table. One trans
 |------|-----------|------|---------|-----|--------|--------|------------|-------|---------|
 | sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&!B2&!C1 | Y negative_unate | 9 | 48 | 98 | 81 | 236 | 0 |
 | sky130_fd_sc_hd__a221oi_1 | A1 | A2&B1&!B2&!C1 | Y negative_unate | 9 | 50 | 98 | 81 | 238 | 2 |
-| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 81 | 140 | 2 |
+| sky130_fd_sc_hd__a221oi_1 | A1 | A2&!B1&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 0 | 59 | 2 |
 | sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&!B2&!C1 | Y negative_unate | 9 | 48 | 92 | 68 | 217 | 0 |
 | sky130_fd_sc_hd__a221oi_1 | A2 | A1&B1&!B2&!C1 | Y negative_unate | 9 | 50 | 92 | 68 | 219 | 2 |
-| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 68 | 127 | 2 |
-| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | Y negative_unate | 9 | 48 | 0 | 94 | 151 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | A2 | A1&!B1&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 0 | 59 | 2 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&!A2&B2&!C1 | Y negative_unate | 9 | 48 | 0 | 0 | 57 | 0 |
 | sky130_fd_sc_hd__a221oi_1 | B1 | A1&!A2&B2&!C1 | Y negative_unate | 9 | 51 | 104 | 94 | 258 | 3 |
-| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 94 | 153 | 2 |
-| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | Y negative_unate | 9 | 48 | 0 | 68 | 125 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | B1 | !A1&A2&B2&!C1 | Y negative_unate | 9 | 50 | 0 | 0 | 59 | 2 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&!A2&B1&!C1 | Y negative_unate | 9 | 48 | 0 | 0 | 57 | 0 |
 | sky130_fd_sc_hd__a221oi_1 | B2 | A1&!A2&B1&!C1 | Y negative_unate | 9 | 51 | 92 | 68 | 220 | 3 |
-| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | Y negative_unate | 9 | 51 | 0 | 68 | 128 | 3 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | B2 | !A1&A2&B1&!C1 | Y negative_unate | 9 | 51 | 0 | 0 | 60 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&!B2 | Y negative_unate | 9 | 48 | 0 | 0 | 57 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&!B2 | Y negative_unate | 9 | 48 | 0 | 0 | 57 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&!B2 | Y negative_unate | 9 | 48 | 0 | 0 | 57 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&B1&!B2 | Y negative_unate | 9 | 48 | 0 | 0 | 57 | 0 |
 | sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&B1&!B2 | Y negative_unate | 9 | 51 | 104 | 107 | 271 | 3 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | Y negative_unate | 9 | 51 | 0 | 107 | 167 | 3 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | Y negative_unate | 9 | 48 | 0 | 107 | 164 | 0 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | Y negative_unate | 9 | 51 | 0 | 107 | 167 | 3 |
-| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | Y negative_unate | 9 | 50 | 0 | 107 | 166 | 2 |
-| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | SUM positive_unate | 10 | 52 | 60 | 33 | 155 | 7 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&B1&!B2 | Y negative_unate | 9 | 51 | 0 | 0 | 60 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&!A2&!B1&B2 | Y negative_unate | 9 | 48 | 0 | 0 | 57 | 0 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | A1&!A2&!B1&B2 | Y negative_unate | 9 | 51 | 0 | 0 | 60 | 3 |
+| sky130_fd_sc_hd__a221oi_1 | C1 | !A1&A2&!B1&B2 | Y negative_unate | 9 | 50 | 0 | 0 | 59 | 2 |
+| sky130_fd_sc_hd__fa_1 | A | !B&!CIN | SUM positive_unate | 10 | 52 | 60 | 31 | 153 | 5 |
 | sky130_fd_sc_hd__fa_1 | A | B&!CIN | COUT positive_unate, SUM negative_unate | 9 | 49 | 68 | 31 | 157 | 1 |
 | sky130_fd_sc_hd__fa_1 | A | !B&CIN | COUT positive_unate, SUM negative_unate | 9 | 49 | 88 | 31 | 177 | 1 |
 | sky130_fd_sc_hd__fa_1 | A | B&CIN | SUM positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
-| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | SUM positive_unate | 10 | 52 | 60 | 33 | 155 | 7 |
-| sky130_fd_sc_hd__fa_1 | B | A&!CIN | COUT positive_unate, SUM negative_unate | 10 | 50 | 85 | 32 | 177 | 4 |
+| sky130_fd_sc_hd__fa_1 | B | !A&!CIN | SUM positive_unate | 10 | 52 | 60 | 31 | 153 | 5 |
+| sky130_fd_sc_hd__fa_1 | B | A&!CIN | COUT positive_unate, SUM negative_unate | 10 | 50 | 85 | 31 | 176 | 3 |
 | sky130_fd_sc_hd__fa_1 | B | !A&CIN | COUT positive_unate, SUM negative_unate | 9 | 50 | 88 | 31 | 178 | 2 |
 | sky130_fd_sc_hd__fa_1 | B | A&CIN | SUM positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
-| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | SUM positive_unate | 10 | 53 | 60 | 34 | 157 | 9 |
-| sky130_fd_sc_hd__fa_1 | CIN | A&!B | COUT positive_unate, SUM negative_unate | 10 | 50 | 88 | 32 | 180 | 4 |
-| sky130_fd_sc_hd__fa_1 | CIN | !A&B | COUT positive_unate, SUM negative_unate | 10 | 50 | 88 | 32 | 180 | 4 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&!B | SUM positive_unate | 10 | 53 | 60 | 32 | 155 | 7 |
+| sky130_fd_sc_hd__fa_1 | CIN | A&!B | COUT positive_unate, SUM negative_unate | 10 | 50 | 88 | 31 | 179 | 3 |
+| sky130_fd_sc_hd__fa_1 | CIN | !A&B | COUT positive_unate, SUM negative_unate | 10 | 50 | 88 | 31 | 179 | 3 |
 | sky130_fd_sc_hd__fa_1 | CIN | A&B | SUM positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | Z positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | !A | Z three_state | 27 | 144 | 100 | 47 | 318 | 0 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A | Z three_state | 27 | 144 | 100 | 47 | 318 | 0 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | Y negative_unate | 9 | 48 | 104 | 94 | 255 | 0 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | Y negative_unate | 9 | 48 | 104 | 94 | 255 | 0 |
 | sky130_fd_sc_hd__mux2i_2 | A1 | !A0&S | Y negative_unate | 9 | 48 | 104 | 94 | 255 | 0 |
@@ -59,28 +62,31 @@ The transients of every input event are listed in the following table. One trans
 | sky130_fd_sc_hd__inv_1 | A | - | Y negative_unate | 9 | 49 | 104 | 120 | 282 | 1 |
 | sky130_fd_sc_hd__buf_1 | A | - | X positive_unate | 9 | 48 | 60 | 31 | 148 | 0 |
 
-The run spent 9697 transients and 264 DC operating points of the split copy, and 50 DC simulations of 771980 points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file. The wall time of each cell is written to wall_times_tt_025C_1v80.md in the folder above on every run and kept out of this summary, because it changes from run to run.
+The run spent 9143 transients and 284 DC operating points of the split copy, and 53 DC simulations of 789525 points in all on the stage model's tables. The results of the held-out gates are reported in held_out.md, the comparison of the two forms in stage_model.md, and the meter-pair split in meter_pairs.md, beside this file. The wall time of each cell is written to wall_times_tt_025C_1v80.md in the folder above on every run and kept out of this summary, because it changes from run to run.
 
 ## 2 Timing probes
 
-Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges, 28 probes on a 7 by 7 grid. Each probe is run by the group's event that is slowest at its corners. A probe whose delay or transition misses the group's bilinear table value by more than half of 5% or 2 ps adds its midpoints to the grid, worst first, and every event of the group is run on the added rows and columns. A second round probes the new cells. Each axis gains at most as many points as the kit's axis has intervals, and a probe that still misses the full bound on the final tables leaves its cell out. The probes are listed in the following table, with positions counted in kit grid indices and the final column judged on the written tables.
+Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges, 28 probes on a 7 by 7 grid. The probes and the added points of a group are run only by the events that hold the largest value of one of its four delay and transition tables at one of the 49 grid points, an exact tie selecting all, and each probe by those of them that hold such a value at one of its corners. A probe whose delay or transition misses the group's bilinear table value by more than half of 5% or 2 ps adds its midpoints to the grid, worst first, and the same events are run on the added rows and columns. A second round probes the new cells. Each axis gains at most as many points as the kit's axis has intervals, and a probe that still misses the full bound on the final tables leaves its cell out. The probes are listed in the following table, with positions counted in kit grid indices and the final column judged on the written tables.
 
 | Cell | Arc | Sense | Probes (round 1 + 2) | Worst probe of its round | Added slews | Added loads | Worst probe, final tables | Transients |
 |------|-----|-------|----------------------|--------------------------|-------------|-------------|---------------------------|------------|
-| sky130_fd_sc_hd__a221oi_1 | A1 to Y | negative_unate | 28 + 70 | 0.93 at (5.5, 0.5) | 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.46 at (2.5, 2.25), fall_transition | 439 |
-| sky130_fd_sc_hd__a221oi_1 | A2 to Y | negative_unate | 28 + 64 | 0.91 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.34 at (3.5, 3.75), fall_transition | 388 |
-| sky130_fd_sc_hd__a221oi_1 | B1 to Y | negative_unate | 28 + 76 | 1.17 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (5.75, 0.25), cell_fall | 386 |
-| sky130_fd_sc_hd__a221oi_1 | B2 to Y | negative_unate | 28 + 64 | 1.10 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (2.5, 2.25), fall_transition | 296 |
-| sky130_fd_sc_hd__a221oi_1 | C1 to Y | negative_unate | 28 + 76 | 2.28 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 1.25), cell_fall | 1067 |
+| sky130_fd_sc_hd__a221oi_1 | A1 to Y | negative_unate | 28 + 70 | 0.93 at (5.5, 0.5) | 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.46 at (2.5, 2.25), fall_transition | 358 |
+| sky130_fd_sc_hd__a221oi_1 | A2 to Y | negative_unate | 28 + 64 | 0.91 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.34 at (3.5, 3.75), fall_transition | 320 |
+| sky130_fd_sc_hd__a221oi_1 | B1 to Y | negative_unate | 28 + 76 | 1.17 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (5.75, 0.25), cell_fall | 198 |
+| sky130_fd_sc_hd__a221oi_1 | B2 to Y | negative_unate | 28 + 64 | 1.10 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.37 at (2.5, 2.25), fall_transition | 160 |
+| sky130_fd_sc_hd__a221oi_1 | C1 to Y | negative_unate | 28 + 76 | 2.28 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 1.25), cell_fall | 211 |
 | sky130_fd_sc_hd__fa_1 | A to COUT | positive_unate | 28 + 32 | 0.72 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.29 at (5.75, 3.5), fall_transition | 163 |
-| sky130_fd_sc_hd__fa_1 | A to SUM | positive_unate | 28 + 32 | 0.72 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.21 at (6, 3.5), rise_transition | 184 |
+| sky130_fd_sc_hd__fa_1 | A to SUM | positive_unate | 28 + 32 | 0.72 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.21 at (6, 3.5), rise_transition | 182 |
 | sky130_fd_sc_hd__fa_1 | A to SUM | negative_unate | 28 + 0 | 0.46 at (6, 2.5) | - | - | 0.46 at (6, 2.5), fall_transition | 55 |
-| sky130_fd_sc_hd__fa_1 | B to COUT | positive_unate | 28 + 32 | 0.71 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.39 at (5.25, 3.5), fall_transition | 183 |
-| sky130_fd_sc_hd__fa_1 | B to SUM | positive_unate | 28 + 32 | 0.70 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.24 at (6, 3.5), rise_transition | 184 |
+| sky130_fd_sc_hd__fa_1 | B to COUT | positive_unate | 28 + 32 | 0.71 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.39 at (5.25, 3.5), fall_transition | 182 |
+| sky130_fd_sc_hd__fa_1 | B to SUM | positive_unate | 28 + 32 | 0.70 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.24 at (6, 3.5), rise_transition | 182 |
 | sky130_fd_sc_hd__fa_1 | B to SUM | negative_unate | 28 + 0 | 0.43 at (6, 2.5) | - | - | 0.43 at (6, 2.5), fall_transition | 53 |
-| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | 28 + 32 | 0.73 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.43 at (6, 3.5), fall_transition | 184 |
-| sky130_fd_sc_hd__fa_1 | CIN to SUM | positive_unate | 28 + 32 | 0.69 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.23 at (3.5, 3.5), cell_rise | 185 |
+| sky130_fd_sc_hd__fa_1 | CIN to COUT | positive_unate | 28 + 32 | 0.73 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.43 at (6, 3.5), fall_transition | 182 |
+| sky130_fd_sc_hd__fa_1 | CIN to SUM | positive_unate | 28 + 32 | 0.69 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.23 at (3.5, 3.5), cell_rise | 183 |
 | sky130_fd_sc_hd__fa_1 | CIN to SUM | negative_unate | 28 + 0 | 0.34 at (5.5, 0.5) | - | - | 0.34 at (5.5, 0.5), cell_rise | 56 |
+| sky130_fd_sc_hd__ebufn_4 | A to Z | positive_unate | 28 + 32 | 0.71 at (5.5, 1.5) | 5.5 | 0.5, 1.5, 2.5 | 0.36 at (4.5, 4.5), cell_fall | 91 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B to Z | negative_unate, three_state_enable | 28 + 44 | 0.84 at (5.5, 3.5) | 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5 | 0.40 at (5.75, 5.5), rise_transition | 238 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B to Z | positive_unate, three_state_disable | 28 + 0 | 0.29 at (5.5, 2.5) | - | - | 0.29 at (5.5, 2.5), cell_fall | 56 |
 | sky130_fd_sc_hd__mux2i_2 | A0 to Y | negative_unate | 28 + 76 | 1.29 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.43 at (5.75, 0.25), cell_fall | 396 |
 | sky130_fd_sc_hd__mux2i_2 | A1 to Y | negative_unate | 28 + 76 | 1.29 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.43 at (5.75, 0.25), cell_fall | 396 |
 | sky130_fd_sc_hd__mux2i_2 | S to Y | positive_unate | 28 + 26 | 0.57 at (5.5, 0.5) | 5.5 | 0.5, 1.5 | 0.29 at (4.5, 4.5), cell_fall | 77 |
@@ -97,7 +103,7 @@ Every timing group is probed at the centres of the cells in the kit's last slew 
 | sky130_fd_sc_hd__inv_1 | A to Y | negative_unate | 28 + 76 | 3.13 at (5.5, 1.5) | 2.5, 3.5, 4.5, 5.25, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.56 at (6, 1.75), cell_fall | 224 |
 | sky130_fd_sc_hd__buf_1 | A to X | positive_unate | 28 + 32 | 1.05 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.32 at (5.75, 0.75), cell_rise | 91 |
 
-The probes and added points spent 6783 transients.
+The probes and added points spent 5830 transients.
 
 ## 3 Surrogate
 
@@ -171,6 +177,12 @@ Each toggle series is fitted to its event's nine fit points with E = a + k·τ·
 | sky130_fd_sc_hd__fa_1 | CIN | !A&B | falls | 19.973 | 3.867e-7 | 2864.619 | 2.127e2 | 2.365 | 2.877e0 | 2.048e-7 | 0.41 |
 | sky130_fd_sc_hd__fa_1 | CIN | A&B | rises | 3.561 | 2.234e-7 | 1601.924 | 7.577e-1 | 1.361 | 1.672e0 | 1.773e-7 | 0.22 |
 | sky130_fd_sc_hd__fa_1 | CIN | A&B | falls | 10.151 | 2.472e-7 | 21043.091 | 1.030e3 | 1.493 | 1.907e0 | 1.773e-7 | 0.29 |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | rises | -0.928 | 1.211e-6 | 623.590 | 1.504e2 | 6.314 | 2.620e0 | 8.134e-7 | 1.02 |
+| sky130_fd_sc_hd__ebufn_4 | A | !TE_B | falls | 22.446 | 1.393e-6 | 115.473 | 3.969e0 | 5.978 | 1.822e0 | 8.134e-7 | 1.20 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | !A | rises | -13.500 | 1.170e-6 | 0.669 | 5.649e-2 | 0.762 | 3.319e-1 | 8.134e-7 | 1.18 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | !A | falls | 39.501 | 1.067e-6 | 3.402 | 2.587e-1 | 1.026 | 1.292e-1 | 8.134e-7 | 0.15 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A | rises | -13.763 | 7.964e-7 | 123.378 | 3.557e0 | 3.906 | 1.576e0 | 8.134e-7 | 0.35 |
+| sky130_fd_sc_hd__ebufn_4 | TE_B | A | falls | 22.884 | 9.925e-7 | 2.609 | 9.810e-1 | 0.859 | 3.356e-1 | 8.134e-7 | 0.27 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | rises | -1.640 | 4.502e-6 | 1.101 | 2.999e-2 | 3.751 | 1.456e-1 | 8.134e-7 | 0.28 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | !A1&!S | falls | 14.478 | 4.336e9 | 0.724 | 5.641e-23 | 3.104 | 2.926e0 | 8.134e-7 | 0.45 |
 | sky130_fd_sc_hd__mux2i_2 | A0 | A1&!S | rises | -12.622 | 4.822e12 | 1.325 | 1.180e-15 | 11.666 | 4.395e-2 | 8.134e-7 | 0.41 |
