@@ -249,7 +249,7 @@ The mapped cell counts on two libraries are listed in the following table. The l
 
 A three-state net that is disabled keeps its charge, and its disable can kick it past the rail (2.27 V on the bus with 5 fF and Z's own capacitance), so such a net must only stay on its side of half the supply, and the sequence must start with every three-state output enabled. Each step in which a three-state output rises, driven by its data input while it stays enabled, is judged on its own. The instance's supply energy in that step, less leakage, must lie within ½·C_Z·V_dd² (8.26 fJ on ebufn_4) of the written rise_power at the input slew and the net's capacitance, plus C·V_dd² of that capacitance, which report_power counts as switching power. The net's capacitance holds the output load and the written C_Z, as OpenSTA counts it, so a C_Z counted twice moves the prediction by C_Z·V_dd² (16.5 fJ) and misses. A three-state instance with no such rise fails the check.
 
-In the run of `ebbwatt power` on the library of Section 4 (2026-12-23), report_power gave 5.332 µW internal and 8.742 µW switching, 14.074 µW in all, against 14.153 µW from ngspice, -0.56% (760.0 fJ against 764.3 fJ per period). The measured leakage was 0.44 nW against a bound of 28.3 nW. The ngspice transient took 100 s. On the earlier demo of 14 cells, without the adder and on xnor2_1 and a221oi_1, the same check had missed by 5.27%. Its events that switch an output agreed within 0.42%, and the rest came from input toggles that leave an output as it is (mux2i_2's select while A0 equals A1, and a221oi_1's inputs under a low AND), which the library does not describe until input power is written. buf_1, whose energy is left out, is not in the mapped demo.
+In the run of `ebbwatt power` on the library of Section 4 (2026-12-23), report_power gave 5.332 µW internal and 8.742 µW switching, 14.074 µW in all, against 14.153 µW from ngspice, -0.56% (760.0 fJ against 764.3 fJ per period). The measured leakage was 0.44 nW against a bound of 28.3 nW. The ngspice transient took 100 s. On the earlier demo of 14 cells, without the adder and on xnor2_1 and a221oi_1, the same check had missed by 5.27%. Its events that switch an output agreed within 0.42%, and the rest came from input toggles that leave an output as it is (mux2i_2's select while A0 equals A1, and a221oi_1's inputs under a low AND), which the library does not describe until input power is written. buf_1, whose energy is left out, is not in the mapped demo. The agreement is partly a cancellation. On the steps in which they toggle, the written output groups run above ngspice (nand2_1's four instances by 5% to 18%), and the quiet toggles that no group describes take about as much away. A build that writes the input-power groups of the later release, run through `make check` on 2026-12-23, passed every held-out slew of its groups (worst 0.04 of the bound), but report_power then read +2.03% against ngspice and missed the 2% gate, so those groups are not written yet and unbuilt:release:input_power stays on signoff/pending.
 
 On the merged library of Section 9 the demo has 35 inputs, a clock of 70 ns and a run of 280 ns, which took 100 s in ngspice (`cargo test --release --locked --test power_check` after the `make sample` of Section 4). Each output of fa_1 is a net with its own activity, and an instance's energy counts as toggling in every step in which any of its outputs toggles. The sequence holds eight toggles that switch COUT and SUM of one fa_1 (adder_a[1] at steps 13 and 48, adder_carry_in at 18 and 53, adder_a[0] through both bits at 90 and 125). The test finds them in the logic of the sequence and again in ngspice's waveforms, where both outputs swing by more than 90% of V_dd across each of those steps and in no other step. report_power gave 4.151 µW internal and 4.379 µW switching, 8.530 µW in all, against 9.393 µW from ngspice, -9.19% (597.1 fJ against 657.5 fJ per period), so the check misses and stands on signoff/pending. Against the steps in which an output toggles it differs by -4.30%, and the steps in which no output of an instance toggles hold 5.12% of ngspice's dynamic energy, most of it in mux2i_2. The two ebufn_4 instances set most of the rest (Section 12). The two fa_1 instances differ from ngspice by -1.88% and -0.58% over their toggling steps.
 
