@@ -1876,6 +1876,7 @@ mod tests {
     fn small_library(z: &str) -> WrittenLibrary {
         let text = format!(
             "library (demo) {{\n  capacitive_load_unit (1, pf);\n  nom_voltage : 1.8;\n\
+               power_lut_template (energy) {{ variable_1 : input_transition_time; variable_2 : total_output_net_capacitance; }}\n\
                cell (\"sky130_fd_sc_hd__ebufn_4\") {{\n\
                  pin (A) {{ direction : input; capacitance : 0.002; }}\n\
                  pin (TE_B) {{ direction : input; capacitance : 0.006; }}\n\
@@ -1899,10 +1900,7 @@ mod tests {
         let power = "internal_power () { related_pin : \"A\"; when : \"!TE_B\"; \
                      rise_power (energy) { index_1 (\"0.01, 1.0\"); index_2 (\"0.001, 0.1\"); values (\"0.001, 0.002\", \"0.003, 0.004\"); } \
                      fall_power (energy) { index_1 (\"0.01, 1.0\"); index_2 (\"0.001, 0.1\"); values (\"0.001, 0.002\", \"0.003, 0.004\"); } }";
-        let mut library = small_library(&format!("capacitance : 0.0051; {power}"));
-        let template = "power_lut_template (energy) { variable_1 : input_transition_time; variable_2 : total_output_net_capacitance; }";
-        let template = crate::kit::liberty_reader::parse_liberty(&format!("library (t) {{ {template} }}")).unwrap();
-        library.root.children.extend(template.children);
+        let library = small_library(&format!("capacitance : 0.0051; {power}"));
 
         let stimulus = stimulus(5, 6);
         let activity = simulate(&design, &stimulus).unwrap();
