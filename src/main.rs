@@ -546,7 +546,7 @@ fn run(command: &Command, line: &str) -> Result<()> {
                 100.0 * compared.difference(),
                 100.0 * power_check::DYNAMIC_SHARE
             );
-            if let Some(worst) = outcome.rises.iter().max_by(|a, b| a.share().total_cmp(&b.share())) {
+            if let Some(worst) = power_check::worst_rise(&outcome.rises) {
                 println!(
                     "three-state rises: {} judged, worst {:.2} of the bound ({} at step {}, {:.3} fJ against {:.3} fJ)",
                     outcome.rises.len(),

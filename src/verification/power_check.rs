@@ -981,6 +981,15 @@ pub fn bus_rises(
     Ok(rises)
 }
 
+/// The rise that lies furthest from its prediction as a share of its bound; a share that is
+/// not a number counts as the worst.
+pub fn worst_rise(rises: &[BusRise]) -> Option<&BusRise> {
+    rises.iter().max_by(|a, b| {
+        let share = |rise: &BusRise| if rise.share().is_nan() { f64::INFINITY } else { rise.share() };
+        share(a).total_cmp(&share(b))
+    })
+}
+
 /// Every rise within its bound, and at least one rise for each three-state instance.
 pub fn bus_verdict(design: &Design, rises: &[BusRise]) -> Result<()> {
     let mut problems = Vec::new();
@@ -1863,6 +1872,19 @@ mod tests {
         let cz_vdd2 = 5.1e-15 * 1.8 * 1.8;
         assert!(bus_verdict(&bus(), &[rise(33.25e-15, 32.65e-15 + cz_vdd2, 0.5 * cz_vdd2)]).is_err());
         assert!(bus_verdict(&bus(), &[rise(33.25e-15, 32.65e-15, 0.5 * cz_vdd2)]).is_ok());
+    }
+
+    #[test]
+    fn worst_rise_in_both_orders() {
+        let (near, far) = (rise(33e-15, 32e-15, 8e-15), rise(40e-15, 32e-15, 8e-15));
+        for rises in [[near.clone(), far.clone()], [far.clone(), near.clone()]] {
+            assert_eq!(worst_rise(&rises), Some(&far));
+        }
+        let garbled = rise(f64::NAN, 32e-15, 8e-15);
+        for rises in [[far.clone(), garbled.clone()], [garbled.clone(), far.clone()]] {
+            assert!(worst_rise(&rises).unwrap().measured.is_nan());
+        }
+        assert_eq!(worst_rise(&[]), None);
     }
 
     #[test]
