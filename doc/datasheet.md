@@ -205,7 +205,7 @@ A fixed case, tests/cases/xnor2_1_off_grid.txt, holds xnor2_1's event B when !A 
 
 CI writes both libraries, and `ebbwatt compare` requires them to hold the same groups, equal power tables, and every delay and slew of the verified library within half of 5% or 2 ps of the nine-run table read at the same point. A larger difference means that the selection dropped a slower event, and it fails CI with the group, the point and both values.
 
-In the `make lib-nine` of the `make check` after the run of Section 4 the mode spent 8137 transients against the verified flow's 9143 (0.89). Most cells save only their held-out and selection points, 0.94 to 0.97 of the verified count, because every event of their groups is the largest at a fit point or is run on the probes by the verified flow's own selection as well. a221oi_1 spent 1737 against 2474 (0.70), because its events that are the largest at no fit point run neither the other 40 grid points nor the held-out points (C1 to Y keeps one of its nine side states). Earlier, from empty build folders on the same two cores in the same hour, two runs of each mode on clkinv_8 and xnor2_1 gave a median wall time of 218.1 s against 227.1 s (0.96 pair by pair) and equal CPU time (1.00), because the DC tables and the probes, which both modes run, take most of it.
+In the `make lib-nine` of the `make check` after the run of Section 4 the mode spent 8137 transients against the verified flow's 9143 (0.89). Most cells save only their held-out and selection points, 0.94 to 0.97 of the verified count, because every event of their groups is the largest at a fit point or is run on the probes by the verified flow's own selection as well. a221oi_1 spent 1737 against 2474 (0.70), because its events that are the largest at no fit point run neither the other 40 grid points nor the held-out points (C1 to Y keeps one of its nine side states). When the mode landed (the datasheet of commit 6bcbf53), two runs of each mode on clkinv_8 and xnor2_1 alone, from empty build folders on the same two cores in the same hour, gave a median wall time of 218.1 s against 227.1 s (0.96 pair by pair) and equal CPU time (1.00), because the DC tables and the probes, which both modes run, take most of it.
 
 ## 8 Energy Against the Kit's Tables
 
@@ -332,11 +332,11 @@ A when !TE_B is multi-stage, and between the fit slews of index 3 and 6 its fall
 
 Two second decks check ebufn_4 in tests/ebufn_4.rs, which also runs the logic step on the kit's subcircuit. tests/cases/ebufn_4_capacitance.sp ramps Z with an ideal source and gives 5.1059 and 5.1078 fF with A low, within 2% of the measured 5.0993 and 5.0976 fF, and 575 fF with the driver left on. tests/cases/ebufn_4_disable.sp disables Z from low at 0.1225 ns and 84.90 fF. Without the pull VDD delivers -13.754 fJ, against -13.849 fJ from the tool's run. With a pull metered on its own source, the pull delivers 283.6 fJ, more than C·V_dd² (275 fJ), and VDD -24.8 fJ, so taking C·V_dd² out of the disable energy would be off by 275 fJ.
 
-The planted fault tests/faults/ebufn_4_long_pmos.patch doubles L of every pfet of ebufn_4 in the split copy. Its [[fault]] entry runs `ebbwatt lib --nine-runs --cells ebufn_4 --events 'A:!TE_B'`, which runs the same split agreement gate as the verified flow. A verified run of that event alone cannot pass without the fault, because its held-out miss leaves it out and no energy is then left to judge. In the `signoff run signoff/ebbwatt.toml` after the run of Section 4 the clean run took 78 s on one core, and with the fault the split agreement gate misses at the grid centre: rise delay 233.77 ps on the split copy against 147.02 ps on the kit's subcircuit (371 of the bound), rise slew 146.76 against 76.25 ps and internal energy 7.72 against 1.01 fJ.
+The planted fault tests/faults/ebufn_4_long_pmos.patch doubles L of every pfet of ebufn_4 in the split copy. Its [[fault]] entry runs `ebbwatt lib --nine-runs --cells ebufn_4 --events 'A:!TE_B'`, which runs the same split agreement gate as the verified flow. A verified run of that event alone cannot pass without the fault, because its held-out miss leaves it out and no energy is then left to judge. The clean command, run by hand on one core, took 78 s. In the `signoff run signoff/ebbwatt.toml` after the run of Section 4, the fault made the split agreement gate miss at the grid centre: rise delay 233.77 ps on the split copy against 147.02 ps on the kit's subcircuit (371 of the bound), rise slew 146.76 against 76.25 ps and internal energy 7.72 against 1.01 fJ.
 
 signoff's arcs runs put the whole table index on Z as a capacitor and Z's own capacitance beside it, so they time a net C_Z heavier than the index (A to Z's rise at 10 ps and 15.69 fF: 129.8 ps, against 108.2 ps written and 129.3 ps written at 20.79 fF). On a library of ebufn_4 alone, `signoff run` passed liberty, logic and reference (kit timing median 20.8% over 704 entries), and arcs passed 9 of 18 items. Read at the index plus C_Z, the written tables give each of the other 9 within 2.6% of signoff's ngspice, so they stand open under two tool: rows of signoff/pending, and the held-out timing gate stands in for them. signoff does not time three_state_disable, and it finds no input sequence that shows ebufn_4's energy.
 
-On the demo with the bus and a library that holds ebufn_4's energy (the committed sample with the merged ebufn_4), the three bus rises agreed within 0.07 of their bound (33.25 against 32.65 fJ), and with C_Z counted twice in the A group's rise_power every rise missed. report_power gave each ebufn_4 instance 0.449 µW against 0.636 µW from ngspice, because OpenSTA weighs every group of Z by Z's own activity, which TE_B's toggles and A's toggles while Z is disabled do not change. The two drivers alone put the demo's total 4.0% low, and on that library, whose xnor2_1 and a221oi_1 add their own part, it missed by -8.4%. On the merged library of Section 9, whose demo holds the adder and the bus, the one bus rise of the sequence agreed within 0.07 of its bound (33.25 against 32.65 fJ), each ebufn_4 instance got 0.385 µW against 0.548 and 0.547 µW from ngspice, and the demo's total missed by -9.19% (Section 10). The verified library leaves ebufn_4's energy out, so `make check` drops the bus, and this stands on signoff/pending.
+On the demo with the bus alone and a library that holds ebufn_4's energy (the library sample of the branch that brought ebufn_4, with its ebufn_4 merged, before the adder and the bus shared the demo), the three bus rises agreed within 0.07 of their bound (33.25 against 32.65 fJ), and with C_Z counted twice in the A group's rise_power every rise missed. report_power gave each ebufn_4 instance 0.449 µW against 0.636 µW from ngspice, because OpenSTA weighs every group of Z by Z's own activity, which TE_B's toggles and A's toggles while Z is disabled do not change. The two drivers alone put the demo's total 4.0% low, and on that library, whose xnor2_1 and a221oi_1 add their own part, it missed by -8.4%. On the merged library of Section 9, whose demo holds the adder and the bus, the one bus rise of the sequence agreed within 0.07 of its bound (33.25 against 32.65 fJ), each ebufn_4 instance got 0.385 µW against 0.548 and 0.547 µW from ngspice, and the demo's total missed by -9.19% (Section 10). The verified library leaves ebufn_4's energy out, so `make check` drops the bus, and this stands on signoff/pending.
 
 ## 13 Not Built Yet
 
