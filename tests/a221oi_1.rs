@@ -39,7 +39,7 @@ const SLOWEST: &str = "A1&!A2&B1&!B2";
 const TIMING_SENSE: &str = "negative_unate";
 const DELAY_TABLE:  &str = "cell_rise";
 
-/// Delay of the output rise and internal energy of each toggle, in seconds and joules.
+/// Delay of the output rise from DC and internal energy of each toggle, in seconds and joules.
 #[derive(Debug, Clone, Copy)]
 struct Values {
     rise_delay:   f64,

@@ -29,6 +29,7 @@ fn toggle(input_rising: bool, energy: f64) -> Toggle {
         meter_internal_energy: energy,
         input_capacitance: 1.0 * FJ,
         stages: vec![],
+        run_edges: vec![],
     }
 }
 
@@ -48,6 +49,7 @@ fn point(label: &str, role: Role, fall: f64, rise: f64) -> DirectPoint {
             window,
             toggles: vec![toggle(true, fall), toggle(false, rise)],
             release_windows: vec![],
+            edge_windows: vec![],
         },
     }
 }

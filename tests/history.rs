@@ -6,8 +6,9 @@ mod common;
 
 const VDD: f64 = 1.8;
 
-// The falling toggle is characterised after the rising one, never from DC. This
-// records how far the two starts differ at one point.
+// The falling toggle's energy is measured after the rising one, while its delay and
+// transition come from a run of their own that starts from the DC state. This records
+// how far the two starts differ at one point.
 #[test]
 fn falling_toggle_after_the_rising_one_and_from_dc() {
     let values = common::run_deck("xnor2_1_history.sp", &common::case_deck("xnor2_1_history.sp").unwrap()).unwrap();

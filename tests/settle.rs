@@ -91,7 +91,10 @@ fn window_cut_at_one_percent_retries_or_agrees() {
             );
         }
         Err(rejection) => {
-            let (Rejection::Residual { toggle, .. } | Rejection::Unsettled { toggle, .. }) = rejection;
+            let toggle = match &rejection {
+                Rejection::Residual { toggle, .. } | Rejection::Unsettled { toggle, .. } => *toggle,
+                Rejection::Unfinished { .. } => panic!("an energy run was refused as an edge run: {rejection}"),
+            };
             assert_eq!(toggle, 1, "{rejection}");
             println!("cut window refused: {rejection}");
         }
@@ -142,4 +145,48 @@ fn a_ringing_well_current_is_not_read_as_unsettled() {
         assert!(to < result.window.t3 && to > result.window.t3 - 3.0 * result.window.step, "{line}");
         assert!(from < to - 3.0 * result.window.step, "{line}");
     }
+}
+
+// A window that ends before the output has passed its far slew threshold must be refused
+// so that a longer one is tried, never fail the block on a missing crossing. A window
+// sized from the edge reads the same crossings as a long one.
+#[test]
+fn short_edge_window_is_refused_and_a_sized_one_agrees_with_a_long_one() {
+    let setup = setup();
+    let cell = setup.kit.cell("clkinv_8").unwrap();
+    let bench = ebbwatt::simulation::direct::direct_bench(&setup, &cell).unwrap();
+    let run_dir = setup.run_dir("clkinv_8").join("edges");
+    let raw = run_dir.join("raw.json");
+    let _ = std::fs::remove_file(&raw);
+    let mut session = Simulator::new("ngspice", &run_dir, "event_tran.sp", &bench, &raw).unwrap();
+    let logic_run = run_logic(&mut session, &setup, &cell).unwrap();
+    let event = &logic_run.logic.events[0];
+    let loads = vec![("Y".to_string(), LOAD)];
+    let spec = |window: Window| PointSpec {
+        event,
+        inputs: &logic_run.table.inputs,
+        outputs: &logic_run.table.outputs,
+        slew: SLEW,
+        loads: &loads,
+        window,
+        stage_nodes: &[],
+        own: &[],
+    };
+    let mut read = |settle: f64| {
+        let window = Window::edge(&setup.levels, SLEW, settle);
+        let answer = session.run(&measure::edge_block(&setup.levels, &spec(window), false, None).unwrap()).unwrap();
+        measure::read_edges(&setup.levels, &spec(window), false, None, &answer).unwrap()
+    };
+
+    // Y rises through 1.38 pF for about a nanosecond, far beyond 20 ps
+    match read(20e-12) {
+        Err(Rejection::Unfinished { output, level, .. }) => assert!(output == "Y" && level < 1.44, "{output} at {level} V"),
+        other => panic!("a 20 ps window was not refused: {other:?}"),
+    }
+    let long = read(LONG_SETTLE).expect("the long window passes");
+    let edge = &long.edges[0];
+    let sized = read(measure::edge_settle(measure::edge_span(&long.edges))).expect("the sized window passes");
+    assert!(edge.rising && edge.delay > 0.0, "{edge:?}");
+    assert!((sized.edges[0].delay - edge.delay).abs() < 1e-15 && (sized.edges[0].slew - edge.slew).abs() < 1e-15, "{sized:?} against {long:?}");
+    println!("measured note: clkinv_8 Y rise at 10 ps and 1.38 pF from DC, delay {:.3} ps and slew {:.3} ps", edge.delay * 1e12, edge.slew * 1e12);
 }

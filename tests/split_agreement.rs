@@ -23,6 +23,7 @@ fn toggle(input_rising: bool, delay: f64, slew: f64, energy: f64) -> Toggle {
         meter_internal_energy: energy,
         input_capacitance: 0.0,
         stages: vec![],
+        run_edges: vec![],
     }
 }
 
@@ -36,6 +37,7 @@ fn point(delay: f64, slew: f64, energy: f64) -> PointResult {
         window,
         toggles: vec![toggle(true, delay, slew, energy), toggle(false, delay, slew, energy)],
         release_windows: vec![],
+        edge_windows: vec![],
     }
 }
 

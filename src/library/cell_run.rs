@@ -284,9 +284,9 @@ pub fn load_run(setup: &Setup, short_name: &str) -> Result<CellRun> {
 // Transients per event
 // ----------------------------------------------------------------------------
 
-/// Transients that one kind of run of an event spent, and the runs they gave, one per point
-/// or three per point of a three-state event; every transient past one per run is a settle
-/// retry.
+/// Transients that one kind of run of an event spent, and the runs they gave: per point an
+/// energy run and an edge run, two edge runs at a timing point, or three runs of a
+/// three-state event; every transient past one per run is a settle retry.
 #[derive(Debug, Clone, Copy, Default, PartialEq)]
 pub struct Spent {
     pub transients: usize,
@@ -333,8 +333,9 @@ impl CellRun {
             anyhow::bail!("{} has {} fit events and {} direct events", self.cell, self.events.len(), self.direct.events.len());
         }
         let mut counts = Vec::new();
-        // A three-state point takes a transient for each of its runs.
-        let runs = |point: &crate::simulation::measure::PointResult| 1 + point.release_windows.len();
+        // A three-state point takes a transient for each of its runs, and a switching point
+        // one more for the edge run from the DC state.
+        let runs = |point: &crate::simulation::measure::PointResult| 1 + point.release_windows.len() + point.edge_windows.len();
         for (index, (fit, direct)) in self.events.iter().zip(&self.direct.events).enumerate() {
             let direct_runs: usize = direct.points.iter().map(|p| runs(&p.result)).sum::<usize>() + runs(&direct.centre);
             let mut count = EventCount {
@@ -347,10 +348,10 @@ impl CellRun {
             };
             for group in &self.refinements {
                 for run in group.probes.iter().flat_map(|p| &p.runs).filter(|r| r.event == index) {
-                    count.probes.add(run.transients, 1);
+                    count.probes.add(run.transients, runs(&run.result));
                 }
                 for point in group.points.iter().filter(|p| p.event == index) {
-                    count.refinement.add(point.transients, 1);
+                    count.refinement.add(point.transients, runs(&point.result));
                 }
             }
             counts.push(count);

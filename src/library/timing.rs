@@ -6,7 +6,7 @@ use crate::kit::files::CellKit;
 use crate::kit::grids::Grid;
 use crate::library::liberty::Table;
 use crate::simulation::direct::{DirectEvent, Role};
-use crate::simulation::event_bench::{expected_slew, loads_at_position, EventBench, EventRun};
+use crate::simulation::event_bench::{expected_slew, loads_at_position, EventBench, EventRun, TimingGuide};
 use crate::simulation::logic;
 use crate::simulation::logic_run::LogicRun;
 use crate::simulation::measure::{self, Drive, PointResult};
@@ -299,6 +299,19 @@ pub fn largest_events_why(samples: &[Sample], points: &[(f64, f64)]) -> Result<V
     Ok(chosen)
 }
 
+/// Expected span of the group's output edge (see `measure::edge_span`) with the input rising
+/// and falling, the largest over `event`'s samples at `corners`; none where it has none.
+pub fn corner_spans(group: &logic::TimingGroup, samples: &[Sample], event: usize, corners: &[(f64, f64)]) -> [Option<f64>; 2] {
+    let mut spans: [Option<f64>; 2] = [None, None];
+    for sample in samples.iter().filter(|s| s.event == event && corners.contains(&(s.slew_position, s.load_position))) {
+        let input_rising = sample.edge.rising == (group.sense == logic::Sense::Positive);
+        let span = measure::edge_span(std::slice::from_ref(sample.edge));
+        let slot = &mut spans[if input_rising { 0 } else { 1 }];
+        *slot = Some(slot.map_or(span, |known| known.max(span)));
+    }
+    spans
+}
+
 /// Runs the probes of one timing group, each by every event of `group` that holds the
 /// largest value of a delay or transition table at one of the probe's corners. A probe past
 /// the trigger adds its midpoints, worst first, and every event of `group` is run on the
@@ -354,7 +367,9 @@ pub fn refine_group(
                     .filter(|s| s.event == event_index && corners.contains(&(s.slew_position, s.load_position)))
                     .map(|s| s.edge.slew)
                     .fold(slew, f64::max);
-                let (result, spent) = bench.run_timing_point(session, slew, &loads, expected, indices, &label, drive)?;
+                let spans = corner_spans(group, &samples, event_index, &corners);
+                let guide = TimingGuide { output: &group.output, drive, expected_slew: expected, spans };
+                let (result, spent) = bench.run_timing_point(session, slew, &loads, &guide, indices, &label)?;
                 transients += spent;
                 runs.push(ProbeEventRun { event: event_index, transients: spent, result });
             }
@@ -387,8 +402,12 @@ pub fn refine_group(
         load_positions = refine::merged(&load_positions, &new_loads);
 
         // new rows and columns, every event of the group
-        let samples_before: Vec<(usize, f64, f64, f64)> =
-            group_samples(group, events, &points).iter().map(|s| (s.event, s.slew_position, s.load_position, s.edge.slew)).collect();
+        let owned: Vec<(usize, f64, f64, measure::Edge)> =
+            group_samples(group, events, &points).iter().map(|s| (s.event, s.slew_position, s.load_position, s.edge.clone())).collect();
+        let samples_before: Vec<Sample> = owned
+            .iter()
+            .map(|(event, slew_position, load_position, edge)| Sample { event: *event, slew_position: *slew_position, load_position: *load_position, edge })
+            .collect();
         for &event_index in &group.events {
             let event = &logic_run.logic.events[event_index];
             let bench = EventBench::new(setup, cell, logic_run, event, stage_nodes)?;
@@ -409,13 +428,15 @@ pub fn refine_group(
                         .collect();
                     let nearby = samples_before
                         .iter()
-                        .filter(|(event, s, l, _)| *event == event_index && corners.contains(&(*s, *l)))
-                        .map(|(_, _, _, edge_slew)| *edge_slew)
+                        .filter(|s| s.event == event_index && corners.contains(&(s.slew_position, s.load_position)))
+                        .map(|s| s.edge.slew)
                         .fold(0.0, f64::max);
                     let expected = expected_slew(slew, &loads, previous.as_ref()).max(nearby);
+                    let spans = corner_spans(group, &samples_before, event_index, &corners);
+                    let guide = TimingGuide { output: &group.output, drive, expected_slew: expected, spans };
                     let indices = (slew_position.floor() as usize, load_position.floor() as usize);
                     let label = format!("refinement ({slew_position}, {load_position})");
-                    let (result, spent) = bench.run_timing_point(session, slew, &loads, expected, indices, &label, drive)?;
+                    let (result, spent) = bench.run_timing_point(session, slew, &loads, &guide, indices, &label)?;
                     transients += spent;
                     previous = Some(result.clone());
                     points.push(RefinedPoint { event: event_index, slew_position, load_position, transients: spent, result });
@@ -571,9 +592,10 @@ mod tests {
             meter_internal_energy: 0.0,
             input_capacitance: 0.0,
             stages: vec![],
+            run_edges: vec![],
         };
         let window = measure::Window { t1: 0.0, t2: 0.0, t3: 0.0, t4: 0.0, end: 0.0, stop: 1.0, step: 0.0 };
-        PointResult { slew_index: 6, load_index: 0, slew: 1.5e-9, loads: vec![], window, toggles: vec![toggle(0), toggle(1)], release_windows: vec![] }
+        PointResult { slew_index: 6, load_index: 0, slew: 1.5e-9, loads: vec![], window, toggles: vec![toggle(0), toggle(1)], release_windows: vec![], edge_windows: vec![] }
     }
 
     #[test]

@@ -522,10 +522,11 @@ mod tests {
                     meter_internal_energy: 50.0 * FJ,
                     input_capacitance: 1.0 * FJ,
                     stages: vec![moving(falls), second],
+                    run_edges: vec![],
                 }
             })
             .collect();
-        PointResult { slew_index, load_index: 0, slew, loads: vec![], window, toggles, release_windows: vec![] }
+        PointResult { slew_index, load_index: 0, slew, loads: vec![], window, toggles, release_windows: vec![], edge_windows: vec![] }
     }
 
     fn split(second_gate: &str, side_high: bool, points: &[PointResult]) -> Result<EventPairs> {

@@ -38,7 +38,7 @@ pub fn fit_event(levels: &Levels, run: &EventRun, pairs: &EventPairs) -> Result<
                 ramp: point.slew / levels.ramp_share,
                 load: point.loads.iter().map(|l| l.1).fold(0.0, f64::max),
                 energy: values.internal_energy,
-                output_slew: values.edges.iter().map(|e| e.slew).fold(0.0, f64::max),
+                output_slew: values.energy_run_edges().iter().map(|e| e.slew).fold(0.0, f64::max),
             });
         }
         let k_start: f64 = split

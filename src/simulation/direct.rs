@@ -166,7 +166,7 @@ pub fn run_event(
 }
 
 /// One direct run of an event at any slew and load (in seconds and farads), in the
-/// testbench and toggle order of the characterisation, on the kit's subcircuit as it is.
+/// energy and edge runs of the characterisation, on the kit's subcircuit as it is.
 /// `when` is the event's label, such as "!A" or "always". The load of a three-state
 /// output counts its capacitance with the driver off, which this run measures first.
 pub fn run_direct_point(setup: &Setup, short_name: &str, pin: &str, when: &str, slew: f64, load: f64, folder: &std::path::Path) -> Result<PointResult> {

@@ -143,6 +143,17 @@ pub struct Settles {
     pub released: f64,
 }
 
+/// What a timing point needs to size its runs: the output and kind of the table it serves,
+/// the expected output slew, and for a switching event the expected span of the output's
+/// edge (see `measure::edge_span`) with the input rising and falling, where one is known.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct TimingGuide<'a> {
+    pub output: &'a str,
+    pub drive: Drive,
+    pub expected_slew: f64,
+    pub spans: [Option<f64>; 2],
+}
+
 impl<'a> EventBench<'a> {
     pub fn new(
         setup: &'a Setup,
@@ -218,25 +229,52 @@ impl<'a> EventBench<'a> {
             let settles = Settles { enable: settle(&point.window), pulled: settle(pulled), released: settle(released) };
             return self.run_three_state_point(session, point.slew, &point.loads, settles, indices, label);
         }
-        self.run_point_settling(session, point.slew, &point.loads, settle(&point.window), indices, label)
+        let [edge_window] = point.edge_windows.as_slice() else {
+            bail!("{} event {} {}: the {label} holds no window of its edge run", self.cell.name, self.event.pin, self.event.when);
+        };
+        let (energy_point, energy_spent) = self.run_energy_point(session, point.slew, &point.loads, settle(&point.window), indices, label)?;
+        let (settled, edge_spent) = self.with_settled_edges(session, energy_point, Some(settle(edge_window)), label)?;
+        Ok((settled, energy_spent + edge_spent))
     }
 
-    /// Runs only what a timing table of kind `drive` reads: the whole point of a switching
-    /// event, the enabling run, or the disabling run with the pull. The toggle of a run alone
-    /// keeps that run's energies, and no energy table reads them.
-    #[allow(clippy::too_many_arguments)]
+    /// Runs only what a timing table of `guide.drive` reads: an edge run from the DC state
+    /// for each direction of a switching event's input, measuring `guide.output` alone, or
+    /// the enabling run, or the disabling run with the pull. The toggle of a three-state run
+    /// alone keeps that run's energies, and no energy table reads them.
     pub fn run_timing_point(
         &self,
         session: &mut Simulator,
         slew: f64,
         loads: &[(String, f64)],
-        expected_slew: f64,
+        guide: &TimingGuide,
         indices: (usize, usize),
         label: &str,
-        drive: Drive,
     ) -> Result<(PointResult, usize)> {
+        let (drive, expected_slew) = (guide.drive, guide.expected_slew);
         let run = match (self.event.three_state, drive) {
-            (None, Drive::Switches) => return self.run_point(session, slew, loads, expected_slew, indices, label),
+            (None, Drive::Switches) => {
+                let mut toggles = Vec::new();
+                let mut windows = Vec::new();
+                let mut transients = 0;
+                for (toggle, input_rising) in [true, false].into_iter().enumerate() {
+                    let settle = guide.spans[toggle].map_or_else(|| measure::settle_time(expected_slew), measure::edge_settle);
+                    let (edges, window, spent) = self.run_edge(session, slew, loads, input_rising, Some(guide.output), settle, label)?;
+                    toggles.push(edges);
+                    windows.push(window);
+                    transients += spent;
+                }
+                let result = PointResult {
+                    slew_index: indices.0,
+                    load_index: indices.1,
+                    slew,
+                    loads: loads.to_vec(),
+                    window: windows[0],
+                    toggles,
+                    release_windows: Vec::new(),
+                    edge_windows: vec![windows[1]],
+                };
+                return Ok((result, transients));
+            }
             (Some(_), Drive::Enables) => ThreeStateRun::Enable,
             (Some(_), Drive::Disables) => ThreeStateRun::Pulled,
             _ => bail!("{} event {} {} has no toggle that a {drive:?} table reads", self.cell.name, self.event.pin, self.event.when),
@@ -251,6 +289,7 @@ impl<'a> EventBench<'a> {
             window,
             toggles: vec![toggle],
             release_windows: Vec::new(),
+            edge_windows: Vec::new(),
         };
         Ok((result, transients))
     }
@@ -261,7 +300,8 @@ impl<'a> EventBench<'a> {
         Ok(measure::release_settle(measure::load_in(loads, output)?))
     }
 
-    /// Runs one point with a given first settling time, as `run_point` does.
+    /// Runs one point with a given first settling time, as `run_point` does: the energy run
+    /// of both toggles, and then the falling input's edge run from the DC state.
     pub fn run_point_settling(
         &self,
         session: &mut Simulator,
@@ -271,25 +311,102 @@ impl<'a> EventBench<'a> {
         indices: (usize, usize),
         label: &str,
     ) -> Result<(PointResult, usize)> {
+        let (energy_point, energy_spent) = self.run_energy_point(session, slew, loads, settle, indices, label)?;
+        let (settled, edge_spent) = self.with_settled_edges(session, energy_point, None, label)?;
+        Ok((settled, energy_spent + edge_spent))
+    }
+
+    /// The falling toggle of an energy run follows the rising one, whose charge its internal
+    /// nodes still hold, so its edges are taken again from the DC state of the high input.
+    /// The energy run's edges stay in `run_edges`. The window follows them unless `settle`
+    /// gives it.
+    fn with_settled_edges(
+        &self,
+        session: &mut Simulator,
+        mut point: PointResult,
+        settle: Option<f64>,
+        label: &str,
+    ) -> Result<(PointResult, usize)> {
+        let followed = point.toggles.get(1).with_context(|| format!("{} event {} at {label} has no falling toggle", self.cell.name, self.event.pin))?;
+        let settle = settle.unwrap_or_else(|| measure::edge_settle(measure::edge_span(&followed.edges)));
+        let (settled, window, spent) = self.run_edge(session, point.slew, &point.loads, false, None, settle, label)?;
+        let same = |a: &[measure::Edge], b: &[measure::Edge]| {
+            a.len() == b.len() && a.iter().zip(b).all(|(x, y)| x.output == y.output && x.rising == y.rising)
+        };
+        if !same(&followed.edges, &settled.edges) {
+            bail!(
+                "{} event {} {} at {label}: the edge run from the DC state switches other edges than the energy run",
+                self.cell.name, self.event.pin, self.event.when
+            );
+        }
+        let toggle = &mut point.toggles[1];
+        toggle.run_edges = std::mem::replace(&mut toggle.edges, settled.edges);
+        point.edge_windows = vec![window];
+        Ok((point, spent))
+    }
+
+    /// One edge run from the DC state, doubling the settling time after an output ends short
+    /// of its rail. Returns the toggle's edges, the window it passed in and the transients.
+    #[allow(clippy::too_many_arguments)]
+    fn run_edge(
+        &self,
+        session: &mut Simulator,
+        slew: f64,
+        loads: &[(String, f64)],
+        input_rising: bool,
+        only: Option<&str>,
+        settle: f64,
+        label: &str,
+    ) -> Result<(measure::Toggle, Window, usize)> {
         let levels = &self.setup.levels;
+        let direction = if input_rising { "rising" } else { "falling" };
+        let ((toggle, window), transients) = self.with_retries(settle, &format!("at {label}, {direction} input from DC"), |settle| {
+            let window = Window::edge(levels, slew, settle);
+            let spec = self.spec(slew, loads, window);
+            let answer = session.run(&measure::edge_block(levels, &spec, input_rising, only)?)?;
+            Ok(measure::read_edges(levels, &spec, input_rising, only, &answer)?.map(|toggle| (toggle, window)))
+        })?;
+        Ok((toggle, window, transients))
+    }
+
+    /// The energy run of one point, both toggles in one transient, doubling the settling
+    /// time after a rejected window.
+    fn run_energy_point(
+        &self,
+        session: &mut Simulator,
+        slew: f64,
+        loads: &[(String, f64)],
+        settle: f64,
+        indices: (usize, usize),
+        label: &str,
+    ) -> Result<(PointResult, usize)> {
+        let levels = &self.setup.levels;
+        self.with_retries(settle, &format!("at {label}"), |settle| {
+            let spec = self.spec(slew, loads, Window::new(levels, slew, settle));
+            let answer = session.run(&measure::transient_block(levels, &spec)?)?;
+            measure::read_point(levels, &spec, self.steady, &answer, indices)
+        })
+    }
+
+    /// Runs one kind of run from a first settling time, doubling it after each rejected
+    /// window, at most SETTLE_RETRIES times. Returns what `attempt` read and the transients.
+    fn with_retries<T>(
+        &self,
+        settle: f64,
+        what: &str,
+        mut attempt: impl FnMut(f64) -> Result<std::result::Result<T, measure::Rejection>>,
+    ) -> Result<(T, usize)> {
         let (cell, event) = (self.cell, self.event);
         let mut settle = settle;
         let mut transients = 0;
         loop {
-            let spec = self.spec(slew, loads, Window::new(levels, slew, settle));
-            let block = measure::transient_block(levels, &spec)?;
-            let answer = session
-                .run(&block)
-                .with_context(|| format!("{} event {} {} at {label}", cell.name, event.pin, event.when))?;
+            let read = attempt(settle).with_context(|| format!("{} event {} {} {what}", cell.name, event.pin, event.when))?;
             transients += 1;
-            match measure::read_point(levels, &spec, self.steady, &answer, indices)? {
-                Ok(result) => return Ok((result, transients)),
+            match read {
+                Ok(value) => return Ok((value, transients)),
                 Err(rejection) => {
                     if transients > SETTLE_RETRIES {
-                        bail!(
-                            "{} event {} {} at {label}: {rejection} after {SETTLE_RETRIES} longer windows",
-                            cell.name, event.pin, event.when
-                        );
+                        bail!("{} event {} {} {what}: {rejection} after {SETTLE_RETRIES} longer windows", cell.name, event.pin, event.when);
                     }
                     settle *= 2.0;
                 }
@@ -323,6 +440,7 @@ impl<'a> EventBench<'a> {
             window: enable_window,
             toggles,
             release_windows: vec![pulled_window, released_window],
+            edge_windows: Vec::new(),
         };
         Ok((result, enable_spent + pulled_spent + released_spent))
     }
@@ -339,36 +457,18 @@ impl<'a> EventBench<'a> {
         label: &str,
     ) -> Result<(measure::Toggle, Window, usize)> {
         let levels = &self.setup.levels;
-        let (cell, event) = (self.cell, self.event);
+        let event = self.event;
         let mode = event.three_state.with_context(|| format!("event on {} is not a three-state event", event.pin))?;
         let held = self.held.with_context(|| format!("event on {} has no held state", event.pin))?;
         let input_rising = if run == ThreeStateRun::Enable { mode.rise_enables } else { !mode.rise_enables };
         let steady = self.steady[if input_rising { 0 } else { 1 }];
-        let mut settle = settle;
-        let mut transients = 0;
-        loop {
+        let ((toggle, window), transients) = self.with_retries(settle, &format!("{run:?} at {label}"), |settle| {
             let window = Window::single(levels, slew, settle);
             let spec = self.spec(slew, loads, window);
-            let block = measure::three_state_block(levels, &spec, run)?;
-            let answer = session
-                .run(&block)
-                .with_context(|| format!("{} event {} {} {run:?} at {label}", cell.name, event.pin, event.when))?;
-            transients += 1;
-            match measure::read_three_state(levels, &spec, run, steady, held, &answer)
-                .with_context(|| format!("{} event {} {} {run:?} at {label}", cell.name, event.pin, event.when))?
-            {
-                Ok(toggle) => return Ok((toggle, window, transients)),
-                Err(rejection) => {
-                    if transients > SETTLE_RETRIES {
-                        bail!(
-                            "{} event {} {} {run:?} at {label}: {rejection} after {SETTLE_RETRIES} longer windows",
-                            cell.name, event.pin, event.when
-                        );
-                    }
-                    settle *= 2.0;
-                }
-            }
-        }
+            let answer = session.run(&measure::three_state_block(levels, &spec, run)?)?;
+            Ok(measure::read_three_state(levels, &spec, run, steady, held, &answer)?.map(|toggle| (toggle, window)))
+        })?;
+        Ok((toggle, window, transients))
     }
 }
 

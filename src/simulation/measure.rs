@@ -25,6 +25,13 @@ pub const START: f64 = 0.2e-9;
 // An output must end a toggle this close to its rail, as a share of the supply.
 pub const RAIL_SHARE: f64 = 0.1;
 
+// Edge runs from the DC state: the ramp starts this many steps in, and the window after it
+// lasts EDGE_SPANS times the edge's expected span (its delay where positive, plus its
+// output slew) plus EDGE_EXTRA.
+pub const EDGE_LEAD_STEPS: f64 = 10.0;
+pub const EDGE_SPANS: f64 = 1.25;
+pub const EDGE_EXTRA: f64 = 0.05e-9;
+
 // Held-out energy bound, max(5% of the energy, 1 fJ)
 pub const ENERGY_BOUND_SHARE: f64 = 0.05;
 pub const ENERGY_BOUND_FLOOR: f64 = 1e-15;
@@ -159,6 +166,17 @@ impl Window {
         Window { stop: full.t3 + 2.0 * full.step, ..full }
     }
 
+    /// A window of one edge from the DC state, whose ramp starts EDGE_LEAD_STEPS steps in.
+    pub fn edge(levels: &Levels, slew: f64, settle: f64) -> Window {
+        let step = (slew / STEP_PER_SLEW).min(STEP_CAP);
+        let ramp = slew / levels.ramp_share;
+        let t1 = EDGE_LEAD_STEPS * step;
+        let t2 = t1 + ramp;
+        let t3 = t2 + settle;
+        let t4 = t3 + ramp;
+        Window { t1, t2, t3, t4, end: t4 + settle, stop: t3 + 2.0 * step, step }
+    }
+
     /// Start and end of toggle 0 (input rises) or toggle 1 (input falls).
     pub fn toggle(&self, index: usize) -> (f64, f64) {
         if index == 0 {
@@ -171,6 +189,16 @@ impl Window {
 
 pub fn settle_time(expected_output_slew: f64) -> f64 {
     SETTLE_SLEWS * expected_output_slew + SETTLE_EXTRA
+}
+
+/// The span of a set of edges: the largest delay, where positive, plus slew.
+pub fn edge_span(edges: &[Edge]) -> f64 {
+    edges.iter().map(|e| e.delay.max(0.0) + e.slew).fold(0.0, f64::max)
+}
+
+/// Window after the ramp of an edge run whose edge is expected to span `span`.
+pub fn edge_settle(span: f64) -> f64 {
+    EDGE_SPANS * span + EDGE_EXTRA
 }
 
 /// Settling time of the disable bench: the release pull's time constants over the load,
@@ -210,28 +238,44 @@ pub enum Drive {
     Disables,
 }
 
+/// A number that the JSON of a run may hold as null, which is how NaN is written.
+fn number_or_nan<'de, D: serde::Deserializer<'de>>(deserializer: D) -> std::result::Result<f64, D::Error> {
+    Ok(Option::<f64>::deserialize(deserializer)?.unwrap_or(f64::NAN))
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Toggle {
     pub input_rising: bool,
     pub drive: Drive,
     pub edges: Vec<Edge>,
+    // An edge run reads no energy, and its toggle holds NaN in each of these.
+    #[serde(deserialize_with = "number_or_nan")]
     pub supply_energy: f64,
+    #[serde(deserialize_with = "number_or_nan")]
     pub leakage_energy: f64,
+    #[serde(deserialize_with = "number_or_nan")]
     pub load_energy: f64,
+    #[serde(deserialize_with = "number_or_nan")]
     pub internal_energy: f64,
+    #[serde(deserialize_with = "number_or_nan")]
     pub meter_internal_energy: f64,
+    #[serde(deserialize_with = "number_or_nan")]
     pub input_capacitance: f64,
     pub stages: Vec<StageReading>,
+    /// The edges of the energy run, where the toggle followed the opposite one, when `edges`
+    /// come from a run of their own from the DC state; empty where the two are one run
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub run_edges: Vec<Edge>,
 }
 
 impl Toggle {
-    /// The toggle's edges alone, with every energy and charge set to NaN, so that a value
-    /// taken from it by mistake fails the first check that reads it.
-    pub fn edges_only(&self) -> Toggle {
+    /// Edges alone, with every energy and charge set to NaN, so that a value taken from the
+    /// toggle by mistake fails the first check that reads it.
+    pub fn of_edges(input_rising: bool, drive: Drive, edges: Vec<Edge>) -> Toggle {
         Toggle {
-            input_rising: self.input_rising,
-            drive: self.drive,
-            edges: self.edges.clone(),
+            input_rising,
+            drive,
+            edges,
             supply_energy: f64::NAN,
             leakage_energy: f64::NAN,
             load_energy: f64::NAN,
@@ -239,6 +283,22 @@ impl Toggle {
             meter_internal_energy: f64::NAN,
             input_capacitance: f64::NAN,
             stages: Vec::new(),
+            run_edges: Vec::new(),
+        }
+    }
+
+    /// The toggle's edges alone (see `of_edges`), with those of its energy run.
+    pub fn edges_only(&self) -> Toggle {
+        Toggle { run_edges: self.run_edges.clone(), ..Toggle::of_edges(self.input_rising, self.drive, self.edges.clone()) }
+    }
+
+    /// Edges of the run whose energy the toggle carries, which size the windows of later
+    /// points and give the energy forms their output slew.
+    pub fn energy_run_edges(&self) -> &[Edge] {
+        if self.run_edges.is_empty() {
+            &self.edges
+        } else {
+            &self.run_edges
         }
     }
 }
@@ -255,6 +315,10 @@ pub struct PointResult {
     /// beside `window`, which is its enabling run's; empty for a point of one transient
     #[serde(default, skip_serializing_if = "Vec::is_empty")]
     pub release_windows: Vec<Window>,
+    /// The window of the run from the DC state that gave the falling input's edges, where
+    /// `window` is another run's
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub edge_windows: Vec<Window>,
 }
 
 /// Load of `output` in a point's list of output loads.
@@ -271,12 +335,13 @@ impl PointResult {
         load_in(&self.loads, output)
     }
 
-    /// The largest output slew that the cell drives; a released output's move is the pull's.
+    /// The largest output slew that the cell drives in the runs whose windows the point's
+    /// energies come from; a released output's move is the pull's.
     pub fn largest_output_slew(&self) -> f64 {
         self.toggles
             .iter()
             .filter(|t| t.drive != Drive::Disables)
-            .flat_map(|t| t.edges.iter().map(|e| e.slew))
+            .flat_map(|t| t.energy_run_edges().iter().map(|e| e.slew))
             .fold(0.0, f64::max)
     }
 }
@@ -334,13 +399,7 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
         lines.push(format!("alterparam lo_{n}={}", spice_number(low)));
         lines.push(format!("alterparam hi_{n}={}", spice_number(high)));
     }
-    for pin in spec.outputs {
-        let capacitor = bench_capacitor(spec.own, pin, spec.load(pin)?)?;
-        lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(capacitor)));
-        lines.push(format!("alterparam vpull_{}=0", node(pin)));
-    }
-    lines.push("alterparam rpull=1e15".to_string());
-    lines.extend(release_lines(spec.own, None, 0.0));
+    lines.extend(free_output_lines(spec)?);
     run_lines(&mut lines, levels, &window);
 
     // measurements of each toggle
@@ -357,6 +416,79 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
     }
     lines.push("destroy all".to_string());
     Ok(lines.join("\n"))
+}
+
+/// Control block of one edge run: the event's input toggles once, rising or falling, from
+/// the DC state of its starting vector, and only the edges and end levels are read. `only`
+/// limits the outputs measured to one. `spec.window` is an edge window.
+pub fn edge_block(levels: &Levels, spec: &PointSpec, input_rising: bool, only: Option<&str>) -> Result<String> {
+    let event = spec.event;
+    let mut lines = one_toggle_stimulus(levels, spec, input_rising)?;
+    lines.extend(free_output_lines(spec)?);
+    run_lines(&mut lines, levels, &spec.window);
+
+    // edges of the measured outputs
+    // A window too short for an output's far slew threshold would fail its meas and the
+    // whole block, so the crossings are read only where the end level has passed it, and
+    // read_edges then refuses the window.
+    let (from, to) = spec.window.toggle(0);
+    let input = node(&event.pin);
+    let toggle = if input_rising { 0 } else { 1 };
+    for (index, output, sense) in edge_outputs(event, only)? {
+        let rising = output_rises(sense, toggle);
+        let level = if rising { levels.output_rise } else { levels.output_fall };
+        level_lines(&mut lines, output, 1, index, from, to);
+        let passed = if rising { format!("v1_{index} > {}", levels.slew_high_rise) } else { format!("v1_{index} < {}", levels.slew_low_fall) };
+        lines.push(format!("if {passed}"));
+        lines.extend(crossing_lines(levels, &input, input_rising, output, rising, level, 1, index, from));
+        lines.push("end".to_string());
+    }
+    lines.push("destroy all".to_string());
+    Ok(lines.join("\n"))
+}
+
+/// Levels of every input for a run of one toggle: the event's input from the rail it starts
+/// at to the other, and the side inputs at theirs.
+fn one_toggle_stimulus(levels: &Levels, spec: &PointSpec, input_rising: bool) -> Result<Vec<String>> {
+    let event = spec.event;
+    let rail = |high: bool| if high { levels.vdd } else { 0.0 };
+    let mut lines = Vec::new();
+    for pin in spec.inputs {
+        let n = node(pin);
+        let (low, high) =
+            if *pin == event.pin { (rail(!input_rising), rail(input_rising)) } else { side_level(event, pin, levels.vdd).map(|v| (v, v))? };
+        lines.push(format!("alterparam lo_{n}={}", spice_number(low)));
+        lines.push(format!("alterparam hi_{n}={}", spice_number(high)));
+    }
+    Ok(lines)
+}
+
+/// Index, name and sense of each output that an edge run measures.
+fn edge_outputs<'e>(event: &'e Event, only: Option<&str>) -> Result<Vec<(usize, &'e str, Sense)>> {
+    let chosen: Vec<(usize, &str, Sense)> = event
+        .outputs
+        .iter()
+        .enumerate()
+        .filter(|(_, (output, _))| only.is_none_or(|name| name == output))
+        .map(|(index, (output, sense))| (index, output.as_str(), *sense))
+        .collect();
+    if chosen.is_empty() {
+        bail!("event on {} switches no output {}", event.pin, only.unwrap_or(""));
+    }
+    Ok(chosen)
+}
+
+/// Load capacitors of every output, with the hold, the pull and the release pull inert.
+fn free_output_lines(spec: &PointSpec) -> Result<Vec<String>> {
+    let mut lines = Vec::new();
+    for pin in spec.outputs {
+        let capacitor = bench_capacitor(spec.own, pin, spec.load(pin)?)?;
+        lines.push(format!("alterparam cl_{}={}", node(pin), spice_number(capacitor)));
+        lines.push(format!("alterparam vpull_{}=0", node(pin)));
+    }
+    lines.push("alterparam rpull=1e15".to_string());
+    lines.extend(release_lines(spec.own, None, 0.0));
+    Ok(lines)
 }
 
 /// The level of a side input of an event, in volts.
@@ -411,6 +543,23 @@ fn edge_lines(
     from: f64,
     to: f64,
 ) {
+    lines.extend(crossing_lines(levels, input, input_rising, output, rising, level, k, index, from));
+    level_lines(lines, output, k, index, from, to);
+}
+
+/// The delay and slew measurements of `edge_lines`.
+#[allow(clippy::too_many_arguments)]
+fn crossing_lines(
+    levels: &Levels,
+    input: &str,
+    input_rising: bool,
+    output: &str,
+    rising: bool,
+    level: f64,
+    k: usize,
+    index: usize,
+    from: f64,
+) -> [String; 2] {
     let o = node(output);
     let from_text = spice_number(from);
     let (input_edge, input_level) = if input_rising { ("rise", levels.input_rise) } else { ("fall", levels.input_fall) };
@@ -419,13 +568,10 @@ fn edge_lines(
     } else {
         ("fall", levels.slew_high_fall, levels.slew_low_fall)
     };
-    lines.push(format!(
-        "meas tran d{k}_{index} trig v({input}) val={input_level} {input_edge}=1 targ v({o}) val={level} {edge}=1 td={from_text}"
-    ));
-    lines.push(format!(
-        "meas tran s{k}_{index} trig v({o}) val={first} {edge}=1 td={from_text} targ v({o}) val={second} {edge}=1 td={from_text}"
-    ));
-    level_lines(lines, output, k, index, from, to);
+    [
+        format!("meas tran d{k}_{index} trig v({input}) val={input_level} {input_edge}=1 targ v({o}) val={level} {edge}=1 td={from_text}"),
+        format!("meas tran s{k}_{index} trig v({o}) val={first} {edge}=1 td={from_text} targ v({o}) val={second} {edge}=1 td={from_text}"),
+    ]
 }
 
 fn level_lines(lines: &mut Vec<String>, output: &str, k: usize, index: usize, from: f64, to: f64) {
@@ -510,16 +656,7 @@ pub fn three_state_block(levels: &Levels, spec: &PointSpec, run: ThreeStateRun) 
     };
     let vdd = levels.vdd;
     let rail = |high: bool| if high { vdd } else { 0.0 };
-    let mut lines = Vec::new();
-
-    // stimulus
-    for pin in spec.inputs {
-        let n = node(pin);
-        let (low, high) =
-            if *pin == event.pin { (rail(!input_rising), rail(input_rising)) } else { side_level(event, pin, vdd).map(|v| (v, v))? };
-        lines.push(format!("alterparam lo_{n}={}", spice_number(low)));
-        lines.push(format!("alterparam hi_{n}={}", spice_number(high)));
-    }
+    let mut lines = one_toggle_stimulus(levels, spec, input_rising)?;
     let held = run == ThreeStateRun::Enable;
     for pin in spec.outputs {
         let capacitor = bench_capacitor(spec.own, pin, spec.load(pin)?)?;
@@ -571,6 +708,8 @@ pub enum Rejection {
     Unsettled { toggle: usize, supply: String, end_current: f64, peak_current: f64 },
     /// The outputs still owe more load energy than the residual bound allows.
     Residual { toggle: usize, owed_energy: f64, allowed_energy: f64 },
+    /// An edge run ended with an output short of its rail.
+    Unfinished { output: String, level: f64, rail: f64 },
 }
 
 impl std::fmt::Display for Rejection {
@@ -588,6 +727,9 @@ impl std::fmt::Display for Rejection {
                 toggle + 1,
                 allowed_energy * 1e15
             ),
+            Rejection::Unfinished { output, level, rail } => {
+                write!(f, "{output} ends the edge run at {level:.3} V, short of its rail at {rail:.3} V")
+            }
         }
     }
 }
@@ -675,6 +817,7 @@ pub fn read_point(
         window: spec.window,
         toggles,
         release_windows: Vec::new(),
+        edge_windows: Vec::new(),
     }))
 }
 
@@ -683,6 +826,7 @@ impl Rejection {
         match rejection {
             Rejection::Unsettled { supply, end_current, peak_current, .. } => Rejection::Unsettled { toggle, supply, end_current, peak_current },
             Rejection::Residual { owed_energy, allowed_energy, .. } => Rejection::Residual { toggle, owed_energy, allowed_energy },
+            unfinished @ Rejection::Unfinished { .. } => unfinished,
         }
     }
 }
@@ -736,6 +880,34 @@ pub fn read_three_state(
         outputs: vec![plan_output],
     };
     read_toggle(levels, spec, &plan, answer)
+}
+
+/// Reads one edge run. An output that has not come within RAIL_SHARE of its rail by the
+/// window's end is rejected, so that a longer window is tried.
+pub fn read_edges(
+    levels: &Levels,
+    spec: &PointSpec,
+    input_rising: bool,
+    only: Option<&str>,
+    answer: &Answer,
+) -> Result<std::result::Result<Toggle, Rejection>> {
+    let toggle = if input_rising { 0 } else { 1 };
+    let mut edges = Vec::new();
+    for (index, output, sense) in edge_outputs(spec.event, only)? {
+        let rising = output_rises(sense, toggle);
+        let rail = if rising { levels.vdd } else { 0.0 };
+        let level = answer.get(&format!("v1_{index}"))?;
+        if !((level - rail).abs() <= RAIL_SHARE * levels.vdd) {
+            return Ok(Err(Rejection::Unfinished { output: output.to_string(), level, rail }));
+        }
+        let delay = answer.get(&format!("d1_{index}"))?;
+        let slew = answer.get(&format!("s1_{index}"))?;
+        if !(slew > 0.0) {
+            bail!("{output} slew {slew:e} s is not positive");
+        }
+        edges.push(Edge { output: output.to_string(), rising, delay, slew });
+    }
+    Ok(Ok(Toggle::of_edges(input_rising, Drive::Switches, edges)))
 }
 
 fn read_toggle(levels: &Levels, spec: &PointSpec, plan: &TogglePlan, answer: &Answer) -> Result<std::result::Result<Toggle, Rejection>> {
@@ -853,6 +1025,7 @@ fn read_toggle(levels: &Levels, spec: &PointSpec, plan: &TogglePlan, answer: &An
         meter_internal_energy,
         input_capacitance,
         stages,
+        run_edges: Vec::new(),
     }))
 }
 
@@ -1064,6 +1237,153 @@ mod tests {
         assert_eq!(energy_bound(-20.0 * unit), unit);
         assert_eq!(energy_bound(19.0 * FJ), ENERGY_BOUND_FLOOR);
         assert_eq!(energy_bound(-19.0 * FJ), ENERGY_BOUND_FLOOR);
+    }
+
+    // ------------------------------------------------------------------------
+    // Edge runs from the DC state
+    // ------------------------------------------------------------------------
+
+    fn edge(delay: f64, slew: f64) -> Edge {
+        Edge { output: "Y".into(), rising: true, delay, slew }
+    }
+
+    #[test]
+    fn edge_span_is_the_largest_positive_delay_plus_slew_in_both_orders() {
+        let (fast, slow) = (edge(30e-12, 20e-12), edge(40e-12, 25e-12));
+        for pair in [[fast.clone(), slow.clone()], [slow.clone(), fast.clone()]] {
+            assert!((edge_span(&pair) - 65e-12).abs() < 1e-24);
+        }
+
+        // a delay below zero adds nothing, however long the slew
+        assert!((edge_span(&[edge(-50e-12, 90e-12)]) - 90e-12).abs() < 1e-24);
+        assert_eq!(edge_span(&[]), 0.0);
+        assert!((edge_settle(65e-12) - (1.25 * 65e-12 + 0.05e-9)).abs() < 1e-24);
+    }
+
+    #[test]
+    fn edge_window_starts_ten_steps_in_and_stops_after_its_one_toggle() {
+        let window = Window::edge(&levels(), 0.1e-9, 0.2e-9);
+        assert!((window.step - 5e-12).abs() < 1e-24);
+        assert!((window.t1 - 50e-12).abs() < 1e-24);
+        assert!((window.t2 - window.t1 - 0.1e-9 / 0.6).abs() < 1e-21);
+        assert!((window.t3 - window.t2 - 0.2e-9).abs() < 1e-21);
+        assert!((window.stop - window.t3 - 10e-12).abs() < 1e-21);
+        assert_eq!(window.toggle(0), (window.t1, window.t3));
+    }
+
+    fn edge_spec<'a>(event: &'a Event, loads: &'a [(String, f64)], window: Window) -> PointSpec<'a> {
+        PointSpec { event, inputs: &[], outputs: &[], slew: 0.1e-9, loads, window, stage_nodes: &[], own: &[] }
+    }
+
+    fn two_output_event() -> Event {
+        Event {
+            pin: "B".into(),
+            side: vec![("A".into(), false), ("CIN".into(), true)],
+            outputs: vec![("COUT".into(), Sense::Positive), ("SUM".into(), Sense::Negative)],
+            when: "!A&CIN".into(),
+            three_state: None,
+        }
+    }
+
+    #[test]
+    fn edge_block_starts_the_input_at_its_high_rail_for_a_falling_edge() {
+        let event = two_output_event();
+        let inputs: Vec<String> = ["A", "B", "CIN"].map(String::from).to_vec();
+        let outputs: Vec<String> = ["COUT", "SUM"].map(String::from).to_vec();
+        let loads = vec![("COUT".to_string(), 1e-15), ("SUM".to_string(), 2e-15)];
+        let window = Window::edge(&levels(), 0.1e-9, 0.2e-9);
+        let spec = PointSpec { event: &event, inputs: &inputs, outputs: &outputs, slew: 0.1e-9, loads: &loads, window, stage_nodes: &[], own: &[] };
+        let block = edge_block(&levels(), &spec, false, None).unwrap();
+        assert!(block.contains("alterparam lo_b=1.8") && block.contains("alterparam hi_b=0"), "{block}");
+        assert!(block.contains("alterparam lo_cin=1.8") && block.contains("alterparam lo_a=0"), "{block}");
+
+        // COUT follows B down and SUM rises, each from the input's falling 50% crossing
+        assert!(block.contains("meas tran d1_0 trig v(b) val=0.9 fall=1 targ v(cout) val=0.9 fall=1"), "{block}");
+        assert!(block.contains("meas tran d1_1 trig v(b) val=0.9 fall=1 targ v(sum) val=0.9 rise=1"), "{block}");
+        assert!(!block.contains("integ"), "an edge run reads no energy: {block}");
+
+        // each output's crossings are read only once its end level has passed the far slew
+        // threshold, which lies outside the rail rule's tenth of the supply
+        let guarded = |index: usize, condition: &str| {
+            let at = block.find(&format!("meas tran v1_{index} ")).unwrap();
+            let rest = &block[at..];
+            let opened = rest.find(&format!("if {condition}\n")).unwrap();
+            let closed = rest[opened..].find("\nend").unwrap() + opened;
+            assert!(rest[opened..closed].contains(&format!("d1_{index} ")) && rest[opened..closed].contains(&format!("s1_{index} ")), "{block}");
+        };
+        guarded(0, "v1_0 < 0.36");
+        guarded(1, "v1_1 > 1.44");
+        assert!(RAIL_SHARE * 1.8 < 0.36);
+
+        // one output alone
+        let only = edge_block(&levels(), &spec, true, Some("SUM")).unwrap();
+        assert!(only.contains("alterparam lo_b=0") && only.contains("alterparam hi_b=1.8"), "{only}");
+        assert!(only.contains("d1_1 trig v(b) val=0.9 rise=1 targ v(sum) val=0.9 fall=1") && !only.contains("d1_0"), "{only}");
+        assert!(edge_block(&levels(), &spec, true, Some("Q")).is_err());
+    }
+
+    fn edge_answer(level: f64, slew: f64) -> Answer {
+        let mut values = std::collections::BTreeMap::new();
+        values.insert("d1_0".to_string(), 31e-12);
+        values.insert("s1_0".to_string(), slew);
+        values.insert("u1_0".to_string(), 1.8);
+        values.insert("v1_0".to_string(), level);
+        Answer { lines: vec![], values }
+    }
+
+    #[test]
+    fn edge_run_must_end_within_a_tenth_of_the_supply_of_its_rail() {
+        let event = event();
+        let loads = vec![("Y".to_string(), 1e-15)];
+        let spec = edge_spec(&event, &loads, Window::edge(&levels(), 0.1e-9, 0.2e-9));
+
+        // the input rises, so Y falls toward 0 V, and the limit is 0.18 V
+        let read = |level: f64| read_edges(&levels(), &spec, true, None, &edge_answer(level, 20e-12)).unwrap();
+        let toggle = read(0.17).unwrap();
+        assert_eq!(toggle.edges, vec![Edge { output: "Y".into(), rising: false, delay: 31e-12, slew: 20e-12 }]);
+        assert!(toggle.internal_energy.is_nan() && toggle.run_edges.is_empty() && toggle.input_rising);
+        match read(0.19) {
+            Err(Rejection::Unfinished { output, level, rail }) => assert_eq!((output.as_str(), level, rail), ("Y", 0.19, 0.0)),
+            other => panic!("{other:?}"),
+        }
+
+        // the input falls, so Y rises toward 1.8 V
+        let falling = |level: f64| read_edges(&levels(), &spec, false, None, &edge_answer(level, 20e-12)).unwrap();
+        assert!(falling(1.63).unwrap().edges[0].rising);
+        assert!(falling(1.61).is_err());
+        assert!(read(f64::NAN).is_err(), "a garbled end level is refused");
+    }
+
+    #[test]
+    fn edge_run_without_a_reading_or_with_no_slew_fails() {
+        let event = event();
+        let loads = vec![("Y".to_string(), 1e-15)];
+        let spec = edge_spec(&event, &loads, Window::edge(&levels(), 0.1e-9, 0.2e-9));
+        let mut missing = edge_answer(0.0, 20e-12);
+        missing.values.remove("d1_0");
+        assert!(read_edges(&levels(), &spec, true, None, &missing).is_err());
+        assert!(read_edges(&levels(), &spec, true, None, &edge_answer(0.0, 0.0)).is_err());
+        assert!(read_edges(&levels(), &spec, true, None, &edge_answer(0.0, f64::NAN)).is_err());
+    }
+
+    #[test]
+    fn an_edge_runs_toggle_reads_back_from_json_with_its_energies_unknown() {
+        let toggle = Toggle::of_edges(true, Drive::Switches, vec![edge(30e-12, 20e-12)]);
+        let text = serde_json::to_string(&toggle).unwrap();
+        assert!(text.contains("\"internal_energy\":null"), "{text}");
+        let back: Toggle = serde_json::from_str(&text).unwrap();
+        assert!(back.internal_energy.is_nan() && back.input_capacitance.is_nan());
+        assert_eq!(back.edges, toggle.edges);
+        assert!(serde_json::from_str::<Toggle>(&text.replace("null", "\"garbled\"")).is_err());
+    }
+
+    #[test]
+    fn energy_run_edges_are_the_toggles_own_unless_a_run_from_dc_replaced_them() {
+        let mut toggle = Toggle::of_edges(false, Drive::Switches, vec![edge(30e-12, 20e-12)]);
+        assert_eq!(toggle.energy_run_edges(), toggle.edges.as_slice());
+        toggle.run_edges = vec![edge(28e-12, 19e-12)];
+        assert_eq!(toggle.energy_run_edges()[0].delay, 28e-12);
+        assert_eq!(toggle.edges_only().run_edges, toggle.run_edges);
     }
 
     // ------------------------------------------------------------------------
