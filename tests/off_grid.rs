@@ -48,7 +48,8 @@ fn run_case(path: &str, library: &Path) -> Result<(f64, f64, String)> {
     };
 
     let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("off_grid");
+    // Each cell gets its own folder because the cases run in parallel and write one deck name
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("off_grid").join(cell);
     let setup = Setup::new(Kit::open(&pdk_root, "sky130A", "tt_025C_1v80")?, "ngspice", &folder)?;
     let result = direct::run_direct_point(&setup, cell, pin, when, slew, load, &folder)?;
     let edge = result
@@ -63,11 +64,9 @@ fn run_case(path: &str, library: &Path) -> Result<(f64, f64, String)> {
     Ok((written, direct, format!("miss:case:{cell}_off_grid")))
 }
 
-// The point lies in the last slew interval at a light load, where the probes of an
-// earlier revision never looked. A miss stays listed in signoff/pending.
-#[test]
-fn xnor2_1_fall_delay_in_the_last_slew_interval() {
-    let (written, direct, key) = run_case("tests/cases/xnor2_1_off_grid.txt", Path::new(LIBRARY)).unwrap();
+/// Runs a case, prints its measured note and checks it against the pending list.
+fn check_case(path: &str) {
+    let (written, direct, key) = run_case(path, Path::new(LIBRARY)).unwrap();
     let share = (written - direct).abs() / verify::timing_bound(direct);
     let figure = format!("{share:.2} of the bound");
     println!(
@@ -78,6 +77,20 @@ fn xnor2_1_fall_delay_in_the_last_slew_interval() {
     );
     let rows = ebbwatt::verification::pending::check_file(Path::new(PENDING)).unwrap();
     ebbwatt::verification::pending::check_case(&rows, &key, share, &figure).unwrap();
+}
+
+// The point lies in the last slew interval at a light load, where the probes of an
+// earlier revision never looked. A miss stays listed in signoff/pending.
+#[test]
+fn xnor2_1_fall_delay_in_the_last_slew_interval() {
+    check_case("tests/cases/xnor2_1_off_grid.txt");
+}
+
+// The point lies on the lightest-load edge between slew indices 4 and 5, where COUT's
+// fall transition bends upwards and the probes of an earlier revision never looked.
+#[test]
+fn fa_1_fall_transition_on_the_lightest_load_edge() {
+    check_case("tests/cases/fa_1_off_grid.txt");
 }
 
 #[test]

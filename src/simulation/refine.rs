@@ -30,16 +30,23 @@ fn inside(position: f64, low: f64, high: f64) -> bool {
     position > low && position < high
 }
 
+// In the kit's first or last interval of an axis, whose ends are always kit positions
+fn outer(position: f64, first: f64, last: f64) -> bool {
+    inside(position, first, first.floor() + 1.0) || inside(position, last.ceil() - 1.0, last)
+}
+
 /// Probes of a grid whose axes hold the kit's index positions and the positions added so
-/// far. They cover every interval of the last slew interval and of the last load
-/// interval of the kit's grid, every interval of the kit's diagonal cells, and the outer
-/// edges at the largest slew and the largest load. A 7 by 7 kit grid has 28.
+/// far. They cover every cell of the kit's first and last slew intervals and of its first
+/// and last load intervals, every cell of the kit's diagonal cells, and every interval of
+/// the four outer edges. A 7 by 7 kit grid has 48: the ring of 20 border cells, the 4
+/// inner diagonal cells and 6 intervals on each edge.
 pub fn probes(slews: &[f64], loads: &[f64]) -> Result<Vec<Probe>> {
     for axis in [slews, loads] {
         if axis.len() < 2 || axis.iter().any(|p| !p.is_finite()) || axis.windows(2).any(|pair| pair[1] <= pair[0]) {
             bail!("probe axis {axis:?} must hold at least two ascending positions");
         }
     }
+    let (first_slew, first_load) = (slews[0], loads[0]);
     let (last_slew, last_load) = (slews[slews.len() - 1], loads[loads.len() - 1]);
     let (slew_mids, load_mids) = (midpoints(slews), midpoints(loads));
 
@@ -50,25 +57,33 @@ pub fn probes(slews: &[f64], loads: &[f64]) -> Result<Vec<Probe>> {
             found.push(probe);
         }
     };
-    for &slew in slew_mids.iter().filter(|s| inside(**s, last_slew.ceil() - 1.0, last_slew)) {
+
+    // border cells
+    for &slew in slew_mids.iter().filter(|s| outer(**s, first_slew, last_slew)) {
         for &load in &load_mids {
             add(slew, load);
         }
     }
-    for &load in load_mids.iter().filter(|l| inside(**l, last_load.ceil() - 1.0, last_load)) {
+    for &load in load_mids.iter().filter(|l| outer(**l, first_load, last_load)) {
         for &slew in &slew_mids {
             add(slew, load);
         }
     }
+
+    // diagonal cells
     for &slew in &slew_mids {
         for &load in load_mids.iter().filter(|l| l.floor() == slew.floor()) {
             add(slew, load);
         }
     }
+
+    // outer edges
     for &load in &load_mids {
+        add(first_slew, load);
         add(last_slew, load);
     }
     for &slew in &slew_mids {
+        add(slew, first_load);
         add(slew, last_load);
     }
     Ok(found)
@@ -136,14 +151,28 @@ mod tests {
     }
 
     #[test]
-    fn seven_by_seven_has_twenty_eight_probes() {
+    fn seven_by_seven_has_forty_eight_probes() {
         let found = probes(&kit_axis(7), &kit_axis(7)).unwrap();
-        assert_eq!(found.len(), 28);
+        assert_eq!(found.len(), 48);
         assert!(found.iter().all(|p| p.slew_position.fract() == 0.5 || p.load_position.fract() == 0.5));
-        for expected in [probe(5.5, 0.5), probe(0.5, 5.5), probe(5.5, 5.5), probe(2.5, 2.5), probe(6.0, 2.5), probe(1.5, 6.0)] {
+        let cells = found.iter().filter(|p| p.slew_position.fract() == 0.5 && p.load_position.fract() == 0.5).count();
+        assert_eq!(cells, 24, "20 border cells and 4 inner diagonal cells");
+        for expected in [
+            probe(5.5, 0.5),
+            probe(0.5, 5.5),
+            probe(5.5, 5.5),
+            probe(2.5, 2.5),
+            probe(6.0, 2.5),
+            probe(1.5, 6.0),
+            probe(4.5, 0.0),
+            probe(0.0, 4.5),
+            probe(4.5, 0.5),
+            probe(0.5, 4.5),
+            probe(0.5, 0.5),
+        ] {
             assert!(found.contains(&expected), "{expected:?}");
         }
-        for absent in [probe(4.5, 0.5), probe(0.5, 4.5), probe(2.5, 3.5), probe(6.0, 6.0)] {
+        for absent in [probe(2.5, 3.5), probe(1.5, 3.5), probe(4.5, 1.5), probe(0.0, 0.0), probe(0.0, 6.0), probe(6.0, 0.0), probe(6.0, 6.0)] {
             assert!(!found.contains(&absent), "{absent:?}");
         }
     }
@@ -160,7 +189,7 @@ mod tests {
     fn an_added_slew_splits_the_last_interval_into_new_probes() {
         let slews = merged(&kit_axis(7), &[5.5]);
         let found = probes(&slews, &kit_axis(7)).unwrap();
-        for expected in [probe(5.25, 0.5), probe(5.75, 0.5), probe(5.25, 5.5), probe(5.75, 6.0), probe(6.0, 0.5)] {
+        for expected in [probe(5.25, 0.5), probe(5.75, 0.5), probe(5.25, 5.5), probe(5.75, 6.0), probe(5.25, 0.0), probe(6.0, 0.5)] {
             assert!(found.contains(&expected), "{expected:?}");
         }
         assert!(!found.contains(&probe(5.5, 0.5)), "5.5 is a node now");
@@ -173,10 +202,50 @@ mod tests {
     }
 
     #[test]
+    fn an_added_slew_splits_the_lightest_load_edge_into_new_probes() {
+        let found = probes(&merged(&kit_axis(7), &[4.5]), &kit_axis(7)).unwrap();
+        for expected in [probe(4.25, 0.0), probe(4.75, 0.0), probe(4.25, 0.5), probe(4.75, 0.5), probe(4.25, 6.0)] {
+            assert!(found.contains(&expected), "{expected:?}");
+        }
+        assert!(!found.contains(&probe(4.5, 0.0)), "4.5 is a node now");
+        assert!(!found.contains(&probe(4.25, 2.5)), "an inner cell off the diagonal stays unprobed");
+    }
+
+    #[test]
+    fn added_positions_split_the_first_intervals_into_new_probes() {
+        let found = probes(&merged(&kit_axis(7), &[0.5]), &merged(&kit_axis(7), &[0.5])).unwrap();
+        for expected in [
+            probe(0.25, 3.5),
+            probe(0.75, 3.5),
+            probe(3.5, 0.25),
+            probe(3.5, 0.75),
+            probe(0.0, 0.25),
+            probe(0.0, 0.75),
+            probe(0.25, 0.0),
+            probe(0.75, 0.0),
+            probe(0.25, 0.25),
+            probe(0.75, 0.75),
+        ] {
+            assert!(found.contains(&expected), "{expected:?}");
+        }
+        for absent in [probe(0.5, 3.5), probe(3.5, 0.5), probe(0.0, 0.5), probe(0.5, 0.0)] {
+            assert!(!found.contains(&absent), "{absent:?} is a node now");
+        }
+    }
+
+    #[test]
     fn garbled_axes_fail() {
         assert!(probes(&[0.0], &kit_axis(7)).is_err());
         assert!(probes(&kit_axis(7), &[0.0, 1.0, 1.0]).is_err());
         assert!(probes(&[0.0, f64::NAN], &kit_axis(7)).is_err());
+    }
+
+    #[test]
+    fn a_garbled_first_position_fails() {
+        assert!(probes(&[], &kit_axis(7)).is_err());
+        assert!(probes(&[f64::NEG_INFINITY, 1.0, 2.0], &kit_axis(7)).is_err());
+        assert!(probes(&kit_axis(7), &[1.0, 0.0, 2.0]).is_err());
+        assert!(probes(&kit_axis(7), &[f64::NAN, 1.0, 2.0]).is_err());
     }
 
     #[test]
