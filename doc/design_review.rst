@@ -179,8 +179,8 @@ The repairs to the window of Section 2 of the datasheet changed three measuremen
    * - 23
      - signoff's arcs decks start every edge from the DC state, while the flow's falling toggle follows the rising one. On xnor2_1 B falling with A high the delays differ by up to 2.16 ps (3.7%) at slew and load index 0, 0.74 of the timing bound, and the slews by up to 3.7%.
      - medium
-     - The flow keeps its order, which is also the order of every own direct run, and the spread is listed as a measured weakness.
-     - tests/history.rs measures the pair at slew index 1 and load index 2 on every run (2.36 ps). Row measure:toggle_history. signoff's arcs pass 57 of 57.
+     - The energy run keeps its order, and the edges of every timing table and timing gate are taken from runs that start from the DC state of their starting vector (Section 2 of the datasheet).
+     - tests/history.rs measures the pair at slew index 1 and load index 2 on every run (2.36 ps), and tests/from_dc.rs holds two edges from the DC state against the written tables.
    * - 24
      - The rules allow four times the transients of a point and fifteen times its settle time, and on ebufn_4 the review counted about 190 retried transients from rows 20 and 21, with windows up to 64 ns. Section 10 of the plan budgets no retries.
      - low
@@ -374,3 +374,28 @@ In the verified flow every event of a timing group runs all 49 grid points befor
      - The unit tests of src/library/timing.rs that choose events largest in different tables, in both orders, and judge each table on the largest run of a probe.
 
 The reviewer found the selection counts of the change on its own bench (C1 1 of 9, A1 2 of 3, A2 2 of 3, B1 1 of 3, B2 1 of 3, every mux2i_2 event largest somewhere), and on the 13 by 13 grids and the 110 further points no dropped event was the largest anywhere, so both rules write the same tables at every point it ran. C1's nine states spread by 0.81 to 2.96 ps in cell_fall at load index 6. Mirror states of C1 agreed at 658 of 676 entries and within 0.001 ps elsewhere, so the tie rule costs at most 0.0005 of the bound. Events that are the largest in a transition table and not in a delay table exist (mux2i_2's A0 with A1=0 holds rise_transition at all 49 nodes), but each such event also held a delay table somewhere, and the rule keeps all four tables.
+
+11 Review of the Edge Runs and the Edge Probes
+==============================================
+
+The edges of the timing tables now come from runs that start from the DC state, and the probes cover all four edges of the grid (Sections 2 and 6 of the datasheet). A reviewer who saw only the specification and the text of the change worked 51 edge runs and the fa_1 case below on the plain netlists with a bench of its own. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - Edge windows of 2·(d⁺ + s) + 0.1 ns with 48 probes projected 62 to 73 minutes of CI on two cores.
+     - high
+     - Windows of 1.25·(d⁺ + s) + 0.05 ns, whose crossings are read only past the far threshold, so a short one is retried.
+     - tests/settle.rs, and the timed CI run.
+   * - R5-2
+     - fa_1 B to COUT fall_transition under !A&CIN at 0.47 ns and 0.5 fF overshot by 1.07 of the bound.
+     - medium
+     - Probes on the first intervals and on the smallest-slew and smallest-load edges.
+     - tests/off_grid.rs.

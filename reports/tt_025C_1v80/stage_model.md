@@ -136,29 +136,29 @@ Delay and slew of the stage model against the direct runs: the worst delay error
 | Cell | Event | Input | Delay, S1 to S3 | Delay, held-out | Slew, S1 to S3 | Slew, held-out |
 |------|-------|-------|-----------------|-----------------|----------------|----------------|
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | rising | 14.30 ps (5.65) | 108.82 ps (15.84) | 33.2% | 44.3% |
-| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | falling | 45.25 ps (7.89) | 39.65 ps (9.03) | 16.7% | 21.1% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&!B2&!C1 | falling | 55.51 ps (8.89) | 50.39 ps (10.23) | 16.3% | 20.9% |
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | rising | 12.60 ps (5.09) | 89.27 ps (14.84) | 35.8% | 50.1% |
-| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | falling | 64.73 ps (8.62) | 59.52 ps (9.57) | 26.0% | 29.6% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&B1&!B2&!C1 | falling | 75.13 ps (9.36) | 70.04 ps (10.38) | 26.0% | 29.6% |
 | sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | rising | 12.49 ps (5.12) | 88.05 ps (15.18) | 27.8% | 38.6% |
-| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | falling | 43.70 ps (7.26) | 37.81 ps (8.09) | 14.0% | 17.4% |
+| sky130_fd_sc_hd__a221oi_1 | A1 when A2&!B1&B2&!C1 | falling | 54.06 ps (8.27) | 48.27 ps (9.29) | 13.8% | 17.3% |
 | sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&!B2&!C1 | rising | 18.06 ps (7.33) | 110.74 ps (15.41) | 33.0% | 44.7% |
-| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&!B2&!C1 | falling | 67.40 ps (9.75) | 62.72 ps (11.29) | 27.1% | 31.4% |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&!B2&!C1 | falling | 77.68 ps (10.46) | 73.50 ps (12.06) | 27.0% | 31.3% |
 | sky130_fd_sc_hd__a221oi_1 | A2 when A1&B1&!B2&!C1 | rising | 17.04 ps (6.91) | 93.26 ps (14.55) | 35.6% | 50.9% |
-| sky130_fd_sc_hd__a221oi_1 | A2 when A1&B1&!B2&!C1 | falling | 91.14 ps (10.25) | 86.34 ps (11.46) | 33.7% | 37.2% |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&B1&!B2&!C1 | falling | 101.58 ps (10.79) | 96.91 ps (12.02) | 33.6% | 37.2% |
 | sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&B2&!C1 | rising | 16.89 ps (6.94) | 92.67 ps (14.82) | 27.6% | 38.4% |
-| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&B2&!C1 | falling | 70.30 ps (9.46) | 65.42 ps (10.79) | 25.9% | 29.6% |
+| sky130_fd_sc_hd__a221oi_1 | A2 when A1&!B1&B2&!C1 | falling | 80.70 ps (10.15) | 75.94 ps (11.52) | 25.9% | 29.6% |
 | sky130_fd_sc_hd__a221oi_1 | B1 when !A1&!A2&B2&!C1 | rising | 9.76 ps (4.24) | 45.67 ps (12.55) | 13.9% | 22.3% |
-| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&!A2&B2&!C1 | falling | 22.73 ps (4.81) | 20.84 ps (5.97) | 10.1% | 13.2% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&!A2&B2&!C1 | falling | 26.23 ps (5.35) | 24.17 ps (6.61) | 9.9% | 13.2% |
 | sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | rising | 10.18 ps (4.33) | 47.96 ps (12.58) | 24.3% | 37.9% |
-| sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | falling | 47.54 ps (6.93) | 46.62 ps (8.25) | 26.3% | 29.6% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when A1&!A2&B2&!C1 | falling | 52.15 ps (7.35) | 51.33 ps (8.72) | 26.3% | 29.6% |
 | sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | rising | 10.17 ps (4.37) | 46.79 ps (13.00) | 13.9% | 22.3% |
-| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | falling | 26.51 ps (4.93) | 24.94 ps (6.07) | 14.5% | 17.4% |
+| sky130_fd_sc_hd__a221oi_1 | B1 when !A1&A2&B2&!C1 | falling | 31.11 ps (5.55) | 29.56 ps (6.82) | 14.4% | 17.3% |
 | sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | rising | 15.21 ps (6.47) | 54.53 ps (12.64) | 13.9% | 22.4% |
-| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | falling | 44.35 ps (7.54) | 43.22 ps (9.36) | 23.0% | 27.0% |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&!A2&B1&!C1 | falling | 47.87 ps (7.91) | 46.62 ps (9.73) | 22.9% | 27.0% |
 | sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | rising | 15.67 ps (6.54) | 56.54 ps (12.66) | 24.3% | 38.8% |
-| sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | falling | 73.94 ps (8.96) | 73.44 ps (10.55) | 33.8% | 37.2% |
+| sky130_fd_sc_hd__a221oi_1 | B2 when A1&!A2&B1&!C1 | falling | 78.58 ps (9.26) | 78.21 ps (10.86) | 33.7% | 37.2% |
 | sky130_fd_sc_hd__a221oi_1 | B2 when !A1&A2&B1&!C1 | rising | 15.62 ps (6.59) | 55.95 ps (12.99) | 13.9% | 22.5% |
-| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&A2&B1&!C1 | falling | 53.11 ps (7.82) | 52.53 ps (9.56) | 26.0% | 29.6% |
+| sky130_fd_sc_hd__a221oi_1 | B2 when !A1&A2&B1&!C1 | falling | 57.75 ps (8.23) | 57.25 ps (9.99) | 26.0% | 29.6% |
 | sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&!B2 | rising | 0.42 ps (0.21) | 0.88 ps (0.44) | 0.5% | 1.1% |
 | sky130_fd_sc_hd__a221oi_1 | C1 when !A1&!A2&!B1&!B2 | falling | 4.53 ps (1.19) | 4.21 ps (2.11) | 5.2% | 6.7% |
 | sky130_fd_sc_hd__a221oi_1 | C1 when A1&!A2&!B1&!B2 | rising | 0.48 ps (0.24) | 3.13 ps (1.56) | 17.2% | 19.3% |
@@ -208,33 +208,33 @@ Delay and slew of the stage model against the direct runs: the worst delay error
 | sky130_fd_sc_hd__ebufn_4 | TE_B when A | rising | - | - | - | - |
 | sky130_fd_sc_hd__ebufn_4 | TE_B when A | falling | - | - | - | - |
 | sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | rising | 6.26 ps (2.90) | 38.44 ps (14.72) | 14.6% | 22.4% |
-| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | 0.90 ps (0.27) | 1.40 ps (0.49) | 25.1% | 28.9% |
+| sky130_fd_sc_hd__mux2i_2 | A0 when !A1&!S | falling | 1.28 ps (0.38) | 1.65 ps (0.57) | 29.8% | 34.5% |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | rising | 0.78 ps (0.39) | 3.58 ps (1.79) | 23.2% | 31.2% |
 | sky130_fd_sc_hd__mux2i_2 | A0 when A1&!S | falling | 15.15 ps (3.54) | 14.50 ps (4.94) | 19.7% | 26.0% |
 | sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | rising | 6.31 ps (2.92) | 38.43 ps (14.72) | 14.7% | 23.0% |
-| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | falling | 0.69 ps (0.21) | 1.15 ps (0.40) | 25.0% | 28.8% |
+| sky130_fd_sc_hd__mux2i_2 | A1 when !A0&S | falling | 1.07 ps (0.32) | 1.40 ps (0.49) | 29.7% | 34.4% |
 | sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | rising | 0.85 ps (0.43) | 3.58 ps (1.79) | 23.4% | 31.7% |
 | sky130_fd_sc_hd__mux2i_2 | A1 when A0&S | falling | 15.04 ps (3.52) | 14.34 ps (4.90) | 19.8% | 26.3% |
 | sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | rising | 87.31 ps (15.37) | 261.72 ps (29.46) | 24.4% | 27.5% |
-| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | falling | 87.23 ps (16.21) | 71.93 ps (16.77) | 34.6% | 44.6% |
+| sky130_fd_sc_hd__mux2i_2 | S when A0&!A1 | falling | 88.40 ps (16.25) | 73.17 ps (16.82) | 34.4% | 44.0% |
 | sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | rising | 14.18 ps (6.55) | 49.63 ps (15.05) | 14.8% | 22.2% |
-| sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | falling | 32.93 ps (7.30) | 31.76 ps (9.27) | 19.8% | 26.4% |
+| sky130_fd_sc_hd__mux2i_2 | S when !A0&A1 | falling | 34.50 ps (7.52) | 33.10 ps (9.48) | 19.8% | 26.4% |
 | sky130_fd_sc_hd__xnor2_1 | A when !B | rising | 16.13 ps (6.91) | 51.66 ps (13.02) | 14.3% | 23.2% |
-| sky130_fd_sc_hd__xnor2_1 | A when !B | falling | 35.90 ps (7.53) | 34.48 ps (9.74) | 23.6% | 31.5% |
+| sky130_fd_sc_hd__xnor2_1 | A when !B | falling | 37.55 ps (7.74) | 35.94 ps (9.94) | 23.6% | 31.5% |
 | sky130_fd_sc_hd__xnor2_1 | A when B | rising | - | - | - | - |
 | sky130_fd_sc_hd__xnor2_1 | A when B | falling | - | - | - | - |
 | sky130_fd_sc_hd__xnor2_1 | B when !A | rising | 9.49 ps (4.75) | 18.09 ps (8.48) | 6.8% | 10.2% |
-| sky130_fd_sc_hd__xnor2_1 | B when !A | falling | 19.49 ps (4.69) | 20.62 ps (6.97) | 21.2% | 31.3% |
+| sky130_fd_sc_hd__xnor2_1 | B when !A | falling | 19.50 ps (4.69) | 20.64 ps (6.98) | 21.2% | 31.3% |
 | sky130_fd_sc_hd__xnor2_1 | B when A | rising | 56.50 ps (15.93) | 194.83 ps (35.62) | 16.3% | 37.3% |
-| sky130_fd_sc_hd__xnor2_1 | B when A | falling | 59.90 ps (14.32) | 45.36 ps (14.80) | 44.2% | 49.8% |
+| sky130_fd_sc_hd__xnor2_1 | B when A | falling | 61.82 ps (14.45) | 47.51 ps (14.97) | 42.5% | 49.2% |
 | sky130_fd_sc_hd__clkinv_8 | A when always | rising | 0.07 ps (0.03) | 0.10 ps (0.05) | 2.5% | 3.0% |
-| sky130_fd_sc_hd__clkinv_8 | A when always | falling | 0.13 ps (0.07) | 0.14 ps (0.07) | 1.7% | 2.0% |
+| sky130_fd_sc_hd__clkinv_8 | A when always | falling | 0.13 ps (0.07) | 0.14 ps (0.07) | 1.3% | 2.0% |
 | sky130_fd_sc_hd__nand2_1 | A when B | rising | 0.25 ps (0.12) | 0.43 ps (0.22) | 2.1% | 5.0% |
 | sky130_fd_sc_hd__nand2_1 | A when B | falling | 0.92 ps (0.33) | 0.94 ps (0.43) | 0.2% | 0.5% |
 | sky130_fd_sc_hd__nand2_1 | B when A | rising | 7.12 ps (3.56) | 12.51 ps (6.26) | 1.7% | 6.3% |
 | sky130_fd_sc_hd__nand2_1 | B when A | falling | 8.82 ps (3.03) | 9.21 ps (4.60) | 7.2% | 20.4% |
 | sky130_fd_sc_hd__nor2_1 | A when !B | rising | 6.09 ps (3.04) | 32.57 ps (16.29) | 9.4% | 17.0% |
-| sky130_fd_sc_hd__nor2_1 | A when !B | falling | 15.91 ps (4.24) | 13.82 ps (5.54) | 3.1% | 8.7% |
+| sky130_fd_sc_hd__nor2_1 | A when !B | falling | 17.54 ps (4.58) | 15.20 ps (5.93) | 3.1% | 8.7% |
 | sky130_fd_sc_hd__nor2_1 | B when !A | rising | 0.48 ps (0.24) | 0.82 ps (0.41) | 1.3% | 2.4% |
 | sky130_fd_sc_hd__nor2_1 | B when !A | falling | 0.29 ps (0.07) | 0.43 ps (0.19) | 5.2% | 8.0% |
 | sky130_fd_sc_hd__inv_1 | A when always | rising | 0.06 ps (0.03) | 0.14 ps (0.07) | 1.8% | 1.2% |
