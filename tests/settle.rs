@@ -124,7 +124,9 @@ fn a_ringing_well_current_is_not_read_as_unsettled() {
     let bench = event_bench::EventBench::new(&setup, &cell, &logic_run, event, &[]).unwrap();
     let (result, transients) = bench.run_point(&mut session, slew, &loads, slew, (3, 0), "slew 3 load 0").unwrap();
     session.finish().unwrap();
-    assert_eq!(transients, 1, "the first window of {:.3} ns was refused", (result.window.t3 - result.window.t2) * 1e9);
+    // one energy run and the falling input's edge run, with no retry of either
+    assert_eq!(transients, 1 + result.edge_windows.len(), "the first window of {:.3} ns was refused", (result.window.t3 - result.window.t2) * 1e9);
+    assert_eq!(result.edge_windows.len(), 1);
 
     // every settle reading is a mean inside its window, clear of the next ramp
     let spec = PointSpec {
