@@ -5,7 +5,7 @@
 use ebbwatt::kit::files::Kit;
 use ebbwatt::simulation::deck;
 use ebbwatt::simulation::event_bench;
-use ebbwatt::simulation::logic_run::run_logic;
+use ebbwatt::simulation::logic_run::{run_logic, LogicRun};
 use ebbwatt::simulation::measure::{self, PointResult, PointSpec, Rejection, Window};
 use ebbwatt::simulation::ngspice::Simulator;
 use ebbwatt::simulation::setup::Setup;
@@ -25,6 +25,20 @@ fn setup() -> Setup {
     Setup::new(kit, "ngspice", &build).unwrap()
 }
 
+/// clkinv_8's one event at the fastest slew, in `window`.
+fn clkinv_8_spec<'a>(logic_run: &'a LogicRun, loads: &'a [(String, f64)], stage_nodes: &'a [String], window: Window) -> PointSpec<'a> {
+    PointSpec {
+        event: &logic_run.logic.events[0],
+        inputs: &logic_run.table.inputs,
+        outputs: &logic_run.table.outputs,
+        slew: SLEW,
+        loads,
+        window,
+        stage_nodes,
+        own: &[],
+    }
+}
+
 #[test]
 fn window_cut_at_one_percent_retries_or_agrees() {
     let setup = setup();
@@ -35,20 +49,10 @@ fn window_cut_at_one_percent_retries_or_agrees() {
     let _ = std::fs::remove_file(setup.raw_file("clkinv_8"));
     let mut session = Simulator::new("ngspice", &run_dir, "event_tran.sp", &bench, &setup.raw_file("clkinv_8")).unwrap();
     let logic_run = run_logic(&mut session, &setup, &cell).unwrap();
-    let event = &logic_run.logic.events[0];
     let loads = vec![("Y".to_string(), LOAD)];
     let steady = [logic_run.steady_current[1], logic_run.steady_current[0]];
 
-    let spec = |window: Window| PointSpec {
-        event,
-        inputs: &logic_run.table.inputs,
-        outputs: &logic_run.table.outputs,
-        slew: SLEW,
-        loads: &loads,
-        window,
-        stage_nodes: &stages.nodes,
-        own: &[],
-    };
+    let spec = |window: Window| clkinv_8_spec(&logic_run, &loads, &stages.nodes, window);
 
     // Long window, and the last time each supply current falls to 1% of its own
     // excursion from the DC current. The latest of the four is the earliest window end
@@ -162,18 +166,8 @@ fn short_edge_window_is_refused_and_a_sized_one_agrees_with_a_long_one() {
     let _ = std::fs::remove_file(&raw);
     let mut session = Simulator::new("ngspice", &run_dir, "event_tran.sp", &bench, &raw).unwrap();
     let logic_run = run_logic(&mut session, &setup, &cell).unwrap();
-    let event = &logic_run.logic.events[0];
     let loads = vec![("Y".to_string(), LOAD)];
-    let spec = |window: Window| PointSpec {
-        event,
-        inputs: &logic_run.table.inputs,
-        outputs: &logic_run.table.outputs,
-        slew: SLEW,
-        loads: &loads,
-        window,
-        stage_nodes: &[],
-        own: &[],
-    };
+    let spec = |window: Window| clkinv_8_spec(&logic_run, &loads, &[], window);
     let mut read = |settle: f64| {
         let window = Window::edge(&setup.levels, SLEW, settle);
         let answer = session.run(&measure::edge_block(&setup.levels, &spec(window), false, None).unwrap()).unwrap();

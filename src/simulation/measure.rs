@@ -410,7 +410,8 @@ pub fn transient_block(levels: &Levels, spec: &PointSpec) -> Result<String> {
         for (index, (output, sense)) in event.outputs.iter().enumerate() {
             let rising = output_rises(*sense, toggle);
             let level = if rising { levels.output_rise } else { levels.output_fall };
-            edge_lines(&mut lines, levels, &input, toggle == 0, output, rising, level, k, index, from, to);
+            lines.extend(crossing_lines(levels, &input, toggle == 0, output, rising, level, k, index, from));
+            level_lines(&mut lines, output, k, index, from, to);
         }
         toggle_lines(&mut lines, spec, k, from, to);
     }
@@ -527,27 +528,8 @@ fn run_lines(lines: &mut Vec<String>, levels: &Levels, window: &Window) {
     lines.push("let isup = i(vpwr) + i(vpb)".to_string());
 }
 
-/// Delay from the input's 50% crossing to the output's `level`, slew between the output's
-/// slew thresholds, and the output's levels at the window's ends.
-#[allow(clippy::too_many_arguments)]
-fn edge_lines(
-    lines: &mut Vec<String>,
-    levels: &Levels,
-    input: &str,
-    input_rising: bool,
-    output: &str,
-    rising: bool,
-    level: f64,
-    k: usize,
-    index: usize,
-    from: f64,
-    to: f64,
-) {
-    lines.extend(crossing_lines(levels, input, input_rising, output, rising, level, k, index, from));
-    level_lines(lines, output, k, index, from, to);
-}
-
-/// The delay and slew measurements of `edge_lines`.
+/// Delay from the input's 50% crossing to the output's `level`, and slew between the
+/// output's slew thresholds.
 #[allow(clippy::too_many_arguments)]
 fn crossing_lines(
     levels: &Levels,
@@ -574,6 +556,7 @@ fn crossing_lines(
     ]
 }
 
+/// The output's levels at both ends of a window.
 fn level_lines(lines: &mut Vec<String>, output: &str, k: usize, index: usize, from: f64, to: f64) {
     let o = node(output);
     lines.push(format!("meas tran u{k}_{index} find v({o}) at={}", spice_number(from)));
@@ -675,7 +658,8 @@ pub fn three_state_block(levels: &Levels, spec: &PointSpec, run: ThreeStateRun) 
     match run {
         ThreeStateRun::Enable => {
             let level = if mode.driven { levels.output_rise } else { levels.output_fall };
-            edge_lines(&mut lines, levels, &input, input_rising, output, mode.driven, level, 1, 0, from, to);
+            lines.extend(crossing_lines(levels, &input, input_rising, output, mode.driven, level, 1, 0, from));
+            level_lines(&mut lines, output, 1, 0, from, to);
             lines.push(format!(
                 "meas tran h1 integ i(vpull_{}) from={} to={}",
                 node(output),
@@ -685,7 +669,8 @@ pub fn three_state_block(levels: &Levels, spec: &PointSpec, run: ThreeStateRun) 
         }
         ThreeStateRun::Pulled => {
             let level = if mode.driven { (1.0 - RELEASE_MOVE) * vdd } else { RELEASE_MOVE * vdd };
-            edge_lines(&mut lines, levels, &input, input_rising, output, !mode.driven, level, 1, 0, from, to);
+            lines.extend(crossing_lines(levels, &input, input_rising, output, !mode.driven, level, 1, 0, from));
+            level_lines(&mut lines, output, 1, 0, from, to);
         }
         ThreeStateRun::Released => level_lines(&mut lines, output, 1, 0, from, to),
     }

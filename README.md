@@ -1,6 +1,6 @@
 # Ebbwatt
 
-Ebbwatt characterises sky130_fd_sc_hd cells with ngspice and writes a Liberty library for OpenSTA and Yosys. One ngspice process per cell loads the kit's combined sky130 models once, finds the cell's logic from DC operating points, and runs every input event at nine fit points of the kit's index grid on a metered copy of the cell. The internal_power tables come from one of two forms chosen per class of events on selection points: a surrogate fitted to those nine runs per event, or a stage model that integrates the output node's charge balance over one DC table of the output stage and fits a remainder to eight runs. The kit's subcircuit is then run as it is at the other grid points, whose edges complete the timing tables, and at held-out points. A verify step checks the written library against those direct runs at points that no fit used, leaving out any event that misses. Units, thresholds, the driver waveform and the index grids are read from the kit's Liberty header and tables of the same corner, and every table value comes from the project's own ngspice runs.
+Ebbwatt characterises sky130_fd_sc_hd cells with ngspice and writes a Liberty library for OpenSTA and Yosys. One ngspice process per cell loads the kit's combined sky130 models once, finds the cell's logic from DC operating points, and runs every input event at nine fit points of the kit's index grid on a metered copy of the cell. The internal_power tables come from one of two forms chosen per class of events on selection points: a surrogate fitted to those nine runs per event, or a stage model that integrates the output node's charge balance over one DC table of the output stage and fits a remainder to eight runs. The kit's subcircuit is then run as it is at the other grid points, whose edges complete the timing tables, and at held-out points. Every edge of the timing tables starts from the DC state of its starting vector, so each point's run of both toggles is followed by a short run in which the input falls from the DC state of its high level. A verify step checks the written library against those direct runs at points that no fit used, leaving out any event that misses. Units, thresholds, the driver waveform and the index grids are read from the kit's Liberty header and tables of the same corner, and every table value comes from the project's own ngspice runs.
 
 The method and its measured results are given in doc/datasheet.md, and the review of the plan in doc/design_review.rst.
 
@@ -17,7 +17,7 @@ CI runs .ci/run, which installs what is missing and calls `make check`.
 
 `ebbwatt map --library FILE` maps tests/cases/power_demo.v (an inverting multiplexer bank, a parity tree, AND-OR-invert terms, a 2-bit ripple-carry adder and a two-bit three-state bus) onto a written library with Yosys and synth/map.ys. The library must hold the mapping cells inv_1, buf_1, nand2_1 and nor2_1, and synthesis stops with the name of each one that is missing. `extract_fa -fa` turns each bit of the adder into a full adder cell, which synth/fa_1_map.v maps onto fa_1, and abc maps the rest onto the given library and no other. A SAT miter proves the mapped netlist equal to the RTL. The adder stands behind the define DEMO_ADDER, and a library that lacks fa_1 or holds no internal power for it drops the adder part, which the output and mapping.md name with the reason. A kept adder must map onto exactly two fa_1. The bus is mapped onto ebufn_4 by synth/three_state_map.v behind the define THREE_STATE_BUS, and it is dropped in the same way where the library holds no ebufn_4 with its internal power; a kept bus must map onto exactly two ebufn_4. The check fails on any warning or error in the Yosys log, on a mapped cell that the library does not hold, on a proof that failed or was left undecided, and on a missing output. It prints the cell count, the area and the cells of each type, and writes the mapped netlist, the log and mapping.md to build/mapping/CORNER/.
 
-`ebbwatt power --library FILE --netlist FILE` compares OpenSTA's report_power of the mapped demo with a transistor-level ngspice run of the same netlist. OpenSTA runs sta/report_power.tcl through a small wrapper that the tool writes, which sets the library, the netlist, the clock period, the input slew, the output load and the activities. ngspice runs the kit's subcircuits of the mapped cells with the same load of 5 fF on each output, and its inputs are linear ramps of the same slew. OpenSTA reads set_input_transition against the library's slew thresholds (20% and 80%, with a derate of 1), so a slew of 0.1 ns is a full swing of 0.1/0.6 ns. Internal nets have no load of their own, so OpenSTA loads them with the library's pin capacitances and ngspice with the gates of the next cells. The inputs toggle one at a time, 2 ns apart, in an order drawn from a fixed seed, and every input toggles once per clock period with duty 0.5, so the period is one round of the sequence (54 ns on the demo without its adder, 64 ns with it). Every net that a cell drives, each output of fa_1 included, is given its own toggle count per period, and the run fails when a transistor-level net toggles a different number of times. report_power.md lists the toggles that switch both outputs of an fa_1. The dynamic power of report_power (internal plus switching) must agree within 2% with ngspice's supply energy less leakage, per period. Leakage is the DC supply current of every state that the sequence visits, over the time that the state holds, and report_power's leakage may differ from it by at most 0.2% of ngspice's dynamic power, a tenth of the dynamic tolerance. Each step in which a three-state output rises, driven by its data input while it stays enabled, must draw within ½·C_Z·V_dd² of the written rise_power plus C·V_dd² of its net, so a pin capacitance counted twice misses. Any warning or error of OpenSTA, and a missing or garbled report_power row, fail the check. It writes the runs and report_power.md to build/power/CORNER/. On a library with every cell's energy, where the adder maps onto two fa_1 and eight toggles switch both outputs of one, the check misses by -5.57%, and signoff/pending lists it.
+`ebbwatt power --library FILE --netlist FILE` compares OpenSTA's report_power of the mapped demo with a transistor-level ngspice run of the same netlist. OpenSTA runs sta/report_power.tcl through a small wrapper that the tool writes, which sets the library, the netlist, the clock period, the input slew, the output load and the activities. ngspice runs the kit's subcircuits of the mapped cells with the same load of 5 fF on each output, and its inputs are linear ramps of the same slew. OpenSTA reads set_input_transition against the library's slew thresholds (20% and 80%, with a derate of 1), so a slew of 0.1 ns is a full swing of 0.1/0.6 ns. Internal nets have no load of their own, so OpenSTA loads them with the library's pin capacitances and ngspice with the gates of the next cells. The inputs toggle one at a time, 2 ns apart, in an order drawn from a fixed seed, and every input toggles once per clock period with duty 0.5, so the period is one round of the sequence (54 ns on the demo without its adder, 64 ns with it). Every net that a cell drives, each output of fa_1 included, is given its own toggle count per period, and the run fails when a transistor-level net toggles a different number of times. report_power.md lists the toggles that switch both outputs of an fa_1. The dynamic power of report_power (internal plus switching) must agree within 2% with ngspice's supply energy less leakage, per period. Leakage is the DC supply current of every state that the sequence visits, over the time that the state holds, and report_power's leakage may differ from it by at most 0.2% of ngspice's dynamic power, a tenth of the dynamic tolerance. Each step in which a three-state output rises, driven by its data input while it stays enabled, must draw within ½·C_Z·V_dd² of the written rise_power plus C·V_dd² of its net, so a pin capacitance counted twice misses. Any warning or error of OpenSTA, and a missing or garbled report_power row, fail the check. It writes the runs and report_power.md to build/power/CORNER/. On a library with every cell's energy, where the adder maps onto two fa_1 and eight toggles switch both outputs of one and the bus maps onto two ebufn_4, the check misses by -9.19%, and signoff/pending lists it.
 
 `ebbwatt paths --library FILE` is the timed-paths gate. OpenSTA times tests/cases/path_chain.v with sta/path.tcl, a chain from the input port `in` through clkinv_8, xnor2_1, a221oi_1, mux2i_2 and fa_1 to `out`, and ngspice runs its transistor twin tests/cases/path_chain.sp on the kit's unmodified subcircuits. The tool writes both from one stage table in src/verification/paths.rs into build/paths/CORNER/, and a cell that the library does not hold drops its stage, which the report names. The committed files are the full chain, and a test holds them equal to the tool's output. Side inputs come from tie ports that set_case_analysis holds constant and sit at the rails in the twin. Each stage is held in the side state whose rising and falling delays in the chain sum largest, because a written table holds the largest delay over the side states. Every internal net carries the next stage's input and 2 fF of wire, `out` carries 5 fF, and the input is an ideal ramp of 100 ps between the slew thresholds. For a rising and a falling launch, OpenSTA's arrival at `out` must be within 10% of ngspice's. The gate fails on any OpenSTA warning or error, a missing arrival or garbled report line, a missing ngspice measurement and a stage that does not end its launch at the rail of its edge. It prints both arrivals with their errors and the delay of every stage from both tools, and writes paths.md beside the runs.
 

@@ -12,7 +12,7 @@ Tables that mix the two netlists are sound only while the two agree. The split a
 
 ## 2 Testbench
 
-One transient per grid point covers both toggles of an event. The input ramps up over slew/0.6, the cell settles, the input ramps down and the cell settles again. The falling toggle therefore always follows the rising one, and it is never started from a DC state. This matters because internal nodes keep their history. The node between xnor2_1's two series PMOS starts B's falling toggle (A high) at 0.772 V after the rising toggle, but at 1.800 V from the DC state, and at slew index 1 and load index 2 the delay is 73.73 ps against 76.08 ps (2.36 ps, 3.2%). The test tests/history.rs measures this pair on every run. Every direct run of the held-out gates must use the same sequence. The settle current is read as a mean over four steps because a single sample of a well current rings from step to step at the 5 ps cap (fa_1's VNB by about 1% of its peak), and the two-step guard keeps the next toggle's ramp out of it. The bench parameters are listed in the following table.
+Each fit and direct point takes two transients. The energy run covers both toggles of an event: the input ramps up over slew/0.6, the cell settles, the input ramps down and the cell settles again. The energies of both toggles come from it. Internal nodes keep their history, so its falling toggle does not start from the DC state of the high input. The node between xnor2_1's two series PMOS starts B's falling toggle (A high) at 0.772 V after the rising toggle, but at 1.800 V from the DC state, and at slew index 1 and load index 2 the delay is 73.73 ps against 76.08 ps (tests/history.rs measures this pair on every run). The edge run therefore starts from the DC state with the input high, lets the input fall ten time steps in, and reads only delay, transition and each output's level at the window's end. Delay and transition of the rising toggle come from the energy run, which starts from the DC state of the low input, and those of the falling toggle from the edge run, so every edge of the timing tables starts from the DC state of its starting vector, as signoff's arcs runs and the held-out timing gate do. The energy run's own falling edges size the windows of later points and give the energy forms their output slew. A point that serves only the timing tables (a probe or an added point of Section 6) runs no energy run and takes two edge runs, one for each direction of the input, each measuring only the group's output. The direct runs of the held-out gates use the same runs. The settle current is read as a mean over four steps because a single sample of a well current rings from step to step at the 5 ps cap (fa_1's VNB by about 1% of its peak), and the two-step guard keeps the next toggle's ramp out of it. The bench parameters are listed in the following table.
 
 | Parameter | Value |
 |-----------|-------|
@@ -22,6 +22,8 @@ One transient per grid point covers both toggles of an event. The input ramps up
 | Settle rule | the current of each of VPWR, VPB, VGND and VNB, as its mean over four time steps that end two steps before the window's end, lies within 1% of its own largest excursion from its DC current in the new state |
 | Residual rule | at the window's end V_dd·C·\|V_end − rail\| summed over the switching outputs is at most a tenth of the toggle's held-out bound (5% or 1 fJ, whichever is larger) |
 | Settle retries | at most 3, each doubling the settling time, for a window that misses either rule |
+| Edge run window after the ramp | 1.25·(d⁺ + s) + 0.05 ns, with d⁺ the largest positive delay and s the largest output slew of the same toggle in the energy run, or, at a timing-only point, of the event's edges of that direction at the corners of its cell (5 × expected output slew + 0.5 ns where none is known) |
+| Edge run rail rule | every measured output ends within 10% of the supply of its rail, or the window is doubled as a settle retry. Delay and slew are read only where the output has passed its far slew threshold, so a short window is retried and never fails a `meas` |
 | Maximum time step | the smaller of slew/20 and 5 ps |
 | Simulator options | reltol=1e-4 and scale=1e-6, set once in the deck template |
 | Supplies | VPWR, VPB, VGND and VNB from separate ideal sources |
@@ -35,22 +37,22 @@ The library repeats the kit header's units, thresholds, operating conditions, vo
 
 ## 4 Results at tt_025C_1v80
 
-The figures in this section come from `make sample` (the command `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) on 2026-12-23, ten cells, run on the tree of commit ae5d1cb with the repairs that were committed with this text, and from the `signoff run signoff/ebbwatt.toml` of the `make check` that followed it, unless a paragraph names another run. The testbench held the split copies and the unmodified subcircuits of the kit's plain netlists. The cells are listed in the following table with their transients and their worst held-out errors as shares of the bounds of Section 6.
+The figures in this section come from `make sample` (the command `ebbwatt lib --corner tt_025C_1v80 --pending signoff/pending`) on 2026-12-23, ten cells, run on the tree of commit 7bb5e64, and from the `signoff run signoff/ebbwatt.toml` of the `make check` that followed it, unless a paragraph names another run. The testbench held the split copies and the unmodified subcircuits of the kit's plain netlists. The cells are listed in the following table with their transients and their worst held-out errors as shares of the bounds of Section 6.
 
 | Cell | Events | Transients | Retries | Held-out energy | Held-out timing | Energy written |
 |------|--------|------------|---------|-----------------|-----------------|----------------|
-| a221oi_1 | 21 | 2474 | 30 | 0.67 | 0.30 | no, kit median (Section 8) |
-| fa_1 | 12 | 1951 | 30 | 0.85 | 0.34 | no, kit median (Section 8) |
-| ebufn_4 | 3 | 784 | 0 | 1.80 | 0.56 | no, held-out gate and kit median (Section 12) |
-| mux2i_2 | 6 | 1390 | 0 | 0.63 | 0.34 | yes |
-| xnor2_1 | 4 | 776 | 0 | 0.97 | 0.30 | no, kit median (Section 8) |
-| clkinv_8 | 1 | 268 | 0 | 0.14 | 0.33 | yes |
-| nand2_1 | 2 | 519 | 2 | 0.20 | 0.31 | yes |
-| nor2_1 | 2 | 551 | 2 | 0.21 | 0.27 | yes |
-| inv_1 | 1 | 282 | 1 | 0.07 | 0.40 | yes |
-| buf_1 | 1 | 148 | 0 | 1.01 | 0.28 | no, held-out gate (Section 6) |
+| a221oi_1 | 21 | 5952 | 30 | 0.67 | 0.30 | no, kit median (Section 8) |
+| fa_1 | 12 | 5489 | 29 | 0.85 | 0.34 | no, kit median (Section 8) |
+| ebufn_4 | 3 | 1390 | 0 | 1.80 | 0.56 | no, held-out gate and kit median (Section 12) |
+| mux2i_2 | 6 | 3464 | 0 | 0.63 | 0.34 | yes |
+| xnor2_1 | 4 | 2118 | 0 | 0.97 | 0.30 | no, kit median (Section 8) |
+| clkinv_8 | 1 | 660 | 0 | 0.14 | 0.33 | yes |
+| nand2_1 | 2 | 1276 | 2 | 0.20 | 0.31 | yes |
+| nor2_1 | 2 | 1348 | 2 | 0.21 | 0.27 | yes |
+| inv_1 | 1 | 687 | 1 | 0.07 | 0.40 | yes |
+| buf_1 | 1 | 416 | 0 | 1.01 | 0.28 | no, held-out gate (Section 6) |
 
-signoff's reference check gave a kit timing median of 14.7% over 13644 table entries (limit 25%), with ebufn_4 the furthest cell at 20.8%, and its arcs check passed 300 of 309 items. The nine that it did not pass are ebufn_4's, and they stand open under the two tool: rows of Section 12. The run spent 9143 transients with 65 settle retries (limit 182), and the worst meter disagreement over the fit points of every cell was 0.077 fJ on -26.74 fJ (clkinv_8, A rising, slew index 3, load index 0), 57% of its bound. a221oi_1's transients fell from 3803 in the run of commit 544fa98 to 2474, because the probes and added points of a group are now run only by the events that are the largest at one of its grid points (Section 6), and its written library was equal to every printed digit before and after that change. Every timing group of a221oi_1 and mux2i_2 holds several events. One cell runs in one ngspice process, so the slowest worker sets the run's wall time, and in this run it was ebufn_4's (221 s), whose disable windows last ten time constants of the pull.
+signoff's reference check gave a kit timing median of 14.8% over 14476 table entries (limit 25%), with ebufn_4 the furthest cell at 20.6%, and its arcs check passed 297 of 309 items. The twelve that it did not pass are ebufn_4's delays and slews, and they stand open under the two tool: rows of Section 12. The run spent 22800 transients with 64 settle retries (limit 456), and the worst meter disagreement over the fit points of every cell was 0.077 fJ on -26.74 fJ (clkinv_8, A rising, slew index 3, load index 0), 57% of its bound. The edge runs and the probes of all four edges (Sections 2 and 6) left every internal_power, leakage_power and capacitance entry of the library equal to the printed digit. Every timing group of a221oi_1 and mux2i_2 holds several events, whose probes and added points are run only by the events that are the largest at one of the group's grid points (Section 6). One cell runs in one ngspice process, so the slowest worker sets the run's wall time. Run alone on one core each, at the same time and from empty build folders, fa_1 took 3499 s of wall time and 5489 transients, against 2893 s and 1951 transients in the flow of commit a7d1110 (1.21 of its wall time), because the edge runs are short and a probe's two edge runs cost less than the one transient of both toggles that it ran before.
 
 The transients of the flow without a separate sweep were compared with the flow before it in the run of `make sample` at commit 9bc0135 on 2026-12-23, which held clkinv_8 and xnor2_1 only. The following table lists them per event, with those of commit b7bd7f7, which swept all 49 grid points on the split copy and then ran the direct points again.
 
@@ -159,7 +161,7 @@ Nine of the ten series are within the bound at every held-out point under the fo
 
 The stage model's edges were compared with the same direct runs, and no gate reads them yet. On clkinv_8 the worst delay error is 0.10 ps with the input rising and 0.14 ps with it falling at the held-out points, and the worst slew error 3.0% and 2.0%. On xnor2_1's stack-node events the edges are off by up to 51.66 ps (13.0 times the timing bound) and 31.5% in slew, because the stack nodes' charge is attributed to the rail and not to the output's side. In a probe run of this build, attributing the stack nodes' charge to the output instead brought xnor2_1's A when !B delays within about 10 ps of the direct runs on its 49 grid points, with energy errors of the same size (0.64 of the bound at the fit points), but made B when !A overshoot the table at 10 ps and 0.5 fF. The product keeps the plan's rule.
 
-The direct runs use the kit's subcircuit as it is, with no split and no meters, in the characterisation's testbench and toggle order. Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3), H3 (5.3, 5.7) and H4 (5.7, 1.3), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 47 transients per event, and one more runs the grid centre for the split agreement gate of Section 1. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H4 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
+The direct runs use the kit's subcircuit as it is, with no split and no meters, in the characterisation's energy and edge runs (Section 2). Each event is run at the 40 grid points that no fit uses, at the held-out points H1 (slew index 1.3, load index 1.7), H2 (3.7, 4.3), H3 (5.3, 5.7) and H4 (5.7, 1.3), and at the selection points S1 (0.7, 2.3), S2 (2.3, 0.7) and S3 (4.7, 3.3), where i.3 lies 0.3 of the way from index i to i+1 on a logarithmic axis. That is 47 transients per event, and one more runs the grid centre for the split agreement gate of Section 1. The written library is read back, each table is interpolated as OpenSTA does it, and the result is compared with the direct internal energy. The gate judges the grid points and H1 to H4 with a bound of 5% or 1 fJ, whichever is larger. An event that misses is left out of the written library and must stand in signoff/pending with its measured error, and the rest must then pass. The verify step also fails when a held-out point lies on an index of a written table.
 
 The figures below come from the run of Section 4 and are reported in full in reports/tt_025C_1v80/held_out.md. The worst error of each event as a share of its bound is listed in the following table.
 
@@ -173,31 +175,37 @@ The figures below come from the run of Section 4 and are reported in full in rep
 
 No event missed the gate, so every event's internal_power group is written. xnor2_1's event A when B passes with little margin. Its worst unused grid point moved from 0.97 of the bound to 0.28 when the sweeps were simulated again after the power meter gained its zero-volt sense source, and back to 0.97 (15.919 fJ written against 16.885 fJ direct at slew index 5 and load index 6) when the fit points came to be run without the sweep around them, which moves each point's window. The form's steep cut-off follows such small changes of its nine energies, and a refit of an earlier build moved its exponent n from 147.7 to 54.0 with a and k unchanged to the printed digits. The test tests/held_out.rs recomputes the error of xnor2_1's event A when B at H2 from the written table's own numbers, with bilinear arithmetic of its own rather than the product's lookup.
 
-Delay and slew tables are measured on the kit's grid, at the fit points on the split copy and elsewhere by the direct runs, and then refined from probe points on the kit's subcircuit. Every timing group is probed at the centres of the cells in the kit's last slew interval and last load interval, of the cells inside the kit's diagonal cells, and of the intervals of the two outer edges at the largest slew and the largest load, 28 probes on a 7 by 7 grid. Every event has run all 49 grid points by then, so the probes and the added points of a group are run only by the events that hold the largest value of one of its four delay and transition tables at one of the 49 points, an exact tie selecting all (Section 10 of the design review). Each probe is run by every such event that holds the largest value at one of the probe's corners, and each table is judged on the largest value of those runs (Section 8 of the design review shows why one event is not enough). A probe whose delay or transition differs from the bilinear value of the group's current table by more than half of 5% or 2 ps adds those of its coordinates that are not yet on their axis, worst first, and the same events are then run on the added rows and columns. The held-out timing gate runs every event at H1 to H4 and judges what the rule leaves between the nodes. A point of an added row or column sizes its window from the event's own largest output slew at the nodes around it where no earlier point of the round shares its slew, because the input slew alone gave ebufn_4's A when !TE_B a window of 0.55 ns at 10 ps and 176 fF, where its output had reached 0.67 V. A second round probes the cells that the additions created. Each axis gains at most as many points as the kit's axis has intervals (six), over both rounds. Every probe is then judged again on the final tables, and one that still misses the full bound leaves its cell out of the library, listed in signoff/pending as left-out:CELL with its error.
+Delay and slew tables are measured on the kit's grid, at the fit points on the split copy and elsewhere by the direct runs, and then refined from probe points on the kit's subcircuit. Every timing group is probed at the centres of the cells in the kit's first and last slew intervals and first and last load intervals, of the cells inside the kit's diagonal cells, and of the intervals of the grid's four edges (the smallest and largest slew and the smallest and largest load), 48 probes on a 7 by 7 grid. Every event has run all 49 grid points by then, so the probes and the added points of a group are run only by the events that hold the largest value of one of its four delay and transition tables at one of the 49 points, an exact tie selecting all (Section 10 of the design review). Each probe is run by every such event that holds the largest value at one of the probe's corners, and each table is judged on the largest value of those runs (Section 8 of the design review shows why one event is not enough). A probe whose delay or transition differs from the bilinear value of the group's current table by more than half of 5% or 2 ps adds those of its coordinates that are not yet on their axis, worst first, and the same events are then run on the added rows and columns. The held-out timing gate runs every event at H1 to H4 and judges what the rule leaves between the nodes. A point of an added row or column sizes its window from the event's own largest output slew at the nodes around it where no earlier point of the round shares its slew, because the input slew alone gave ebufn_4's A when !TE_B a window of 0.55 ns at 10 ps and 176 fF, where its output had reached 0.67 V. A second round probes the cells that the additions created. Each axis gains at most as many points as the kit's axis has intervals (six), over both rounds. Every probe is then judged again on the final tables, and one that still misses the full bound leaves its cell out of the library, listed in signoff/pending as left-out:CELL with its error.
 
-The cap of six replaced the cap of three of the plan's revision 4 after measurement, and the change was reviewed as Section 8 of the design review records. With three, clkinv_8 spent its loads on 2.5, 3.5 and 4.5, and the probe at slew index 6 and load index 5.5 still missed by 1.04 of the bound on the final tables (cell_fall 1023.7 ps direct against 970.3 ps interpolated), because at 1.5 ns its delay is concave in load. The figures below come from the run of Section 4, reported in full in reports/tt_025C_1v80/summary.md. The refinement of each group is listed in the following table.
+The cap of six replaced the cap of three of the plan's revision 4 after measurement, and the change was reviewed as Section 8 of the design review records. With three, clkinv_8 spent its loads on 2.5, 3.5 and 4.5, and the probe at slew index 6 and load index 5.5 still missed by 1.04 of the bound on the final tables (cell_fall 1023.7 ps direct against 970.3 ps interpolated), because at 1.5 ns its delay is concave in load. The figures below come from the run of Section 4, reported in full in reports/tt_025C_1v80/summary.md. The refinement of clkinv_8's and xnor2_1's groups and of three groups of other cells is listed in the following table.
 
 | Cell | Arc | Sense | Probes (round 1 + 2) | Worst probe of round 1 | Added slews | Added loads | Worst probe, final tables | Transients |
 |------|-----|-------|----------------------|------------------------|-------------|-------------|---------------------------|------------|
-| clkinv_8 | A to Y | negative_unate | 28 + 76 | 2.04 at (5.5, 2.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5 to 5.5 (six) | 0.48 at (5.25, 2.75) | 211 |
-| xnor2_1 | A to Y | positive_unate | 28 + 38 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5, 3.5 | 0.27 at (3.5, 3.25) | 105 |
-| xnor2_1 | A to Y | negative_unate | 28 + 64 | 1.17 at (5.5, 0.5) | 4.5, 5.5 | 0.5 to 5.5 (six) | 0.35 at (5.75, 0.25) | 160 |
-| xnor2_1 | B to Y | positive_unate | 28 + 32 | 0.83 at (5.5, 0.5) | 5.5 | 0.5, 1.5, 2.5 | 0.28 at (3.5, 3.5) | 93 |
-| xnor2_1 | B to Y | negative_unate | 28 + 70 | 2.05 at (5.5, 0.5) | 3.5, 4.5, 5.5, 5.75 | 0.5 to 5.5 (six) | 0.45 at (5.25, 0.25) | 192 |
+| clkinv_8 | A to Y | negative_unate | 48 + 118 | 2.04 at (5.5, 2.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.48 at (5.25, 2.75), cell_fall | 546 |
+| xnor2_1 | A to Y | positive_unate | 48 + 72 | 0.83 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5 | 0.39 at (3.5, 0), cell_rise | 340 |
+| xnor2_1 | A to Y | negative_unate | 48 + 108 | 1.17 at (5.5, 0) | 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.44 at (2.5, 0), rise_transition | 474 |
+| xnor2_1 | B to Y | positive_unate | 48 + 62 | 0.83 at (5.5, 0.5) | 4.5, 5.5 | 0.5, 1.5, 2.5 | 0.41 at (3.5, 0), cell_rise | 302 |
+| xnor2_1 | B to Y | negative_unate | 48 + 118 | 2.05 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5, 5.75 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.45 at (5.25, 0.25), cell_fall | 546 |
+| a221oi_1 | A1 to Y | negative_unate | 48 + 118 | 0.93 at (5.5, 0.5) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.36 at (1.5, 1.25), fall_transition | 1040 |
+| mux2i_2 | A0 to Y | negative_unate | 48 + 118 | 1.32 at (5.5, 0) | 2.5, 3.5, 4.5, 5.5 | 0.5, 1.5, 2.5, 3.5, 4.5, 5.5 | 0.43 at (5.75, 0), cell_fall | 1040 |
+| fa_1 | B to COUT | positive_unate | 48 + 62 | 1.01 at (4.5, 0) | 4.5, 5.5 | 0.5, 1.5, 2.5 | 0.40 at (3.5, 0.25), cell_rise | 604 |
 
-The probes and added points cost 761 transients, against 122 under the probes of revision 3, which looked only at the last row, the last column and the diagonal and triggered at the full bound. No cell was left out.
+The probes and added points of the ten cells cost 16580 transients. No cell was left out. fa_1's B to COUT shows the probes of the lightest-load edge at work: the probe at (4.5, 0) missed the bilinear value of its kit interval by 1.01 of the bound, so slew index 4.5 was added, and the fixed case of that interval reads below.
 
-The held-out timing gate compares the written delay and transition tables with the largest direct value over each group's events at H1 to H4, with a bound of 5% or 2 ps. The worst of each group is listed in the following table.
+The held-out timing gate compares the written delay and transition tables with the largest direct value over each group's events at H1 to H4, with a bound of 5% or 2 ps. The direct runs start every edge from the DC state, as the tables do. The worst of the groups of the previous table is listed in the following table, and reports/tt_025C_1v80/held_out.md lists every group.
 
 | Cell | Arc | Sense | H1 to H4 | S1 to S3 |
 |------|-----|-------|----------|----------|
 | clkinv_8 | A to Y | negative_unate | 0.33 (fall_transition at H2) | 0.41 (cell_fall at S3) |
 | xnor2_1 | A to Y | negative_unate | 0.30 (cell_fall at H4) | 0.22 (cell_fall at S2) |
-| xnor2_1 | A to Y | positive_unate | 0.21 (cell_rise at H4) | 0.32 (cell_rise at S3) |
-| xnor2_1 | B to Y | negative_unate | 0.20 (cell_fall at H4) | 0.49 (rise_transition at S2) |
-| xnor2_1 | B to Y | positive_unate | 0.22 (cell_rise at H4) | 0.32 (cell_rise at S3) |
+| xnor2_1 | A to Y | positive_unate | 0.21 (cell_rise at H4) | 0.17 (cell_rise at S2) |
+| xnor2_1 | B to Y | negative_unate | 0.20 (cell_fall at H4) | 0.24 (cell_fall at S3) |
+| xnor2_1 | B to Y | positive_unate | 0.22 (cell_rise at H4) | 0.27 (cell_rise at S2) |
+| a221oi_1 | A1 to Y | negative_unate | 0.24 (fall_transition at H1) | 0.19 (cell_fall at S3) |
+| mux2i_2 | A0 to Y | negative_unate | 0.34 (cell_fall at H4) | 0.22 (cell_fall at S3) |
+| fa_1 | B to COUT | positive_unate | 0.19 (cell_rise at H4) | 0.39 (fall_transition at S3) |
 
-A fixed case, tests/cases/xnor2_1_off_grid.txt, holds xnor2_1's event B when !A at 1.1919008 ns and 0.0085546 pF (slew index 5.72, load index 3.46), where a direct run of the revision 3 library missed by 1.12 of the bound (199.204 ps written against 211.045 ps direct, cell_fall). The test tests/off_grid.rs runs the point through the characterisation's testbench and toggle order on the kit's subcircuit and reads the committed library. It now gives 210.362 ps written against 211.045 ps direct, 0.06 of the bound. A case that misses must stand in signoff/pending with its measured error, and one that meets its bound must not.
+A fixed case, tests/cases/xnor2_1_off_grid.txt, holds xnor2_1's event B when !A at 1.1919008 ns and 0.0085546 pF (slew index 5.72, load index 3.46), where a direct run of the revision 3 library missed by 1.12 of the bound (199.204 ps written against 211.045 ps direct, cell_fall). The test tests/off_grid.rs runs the point through the characterisation's energy and edge runs on the kit's subcircuit and reads the committed library. It now gives 210.362 ps written against 211.045 ps direct, 0.06 of the bound. A second case, tests/cases/fa_1_off_grid.txt, holds fa_1's B to COUT fall_transition under !A&CIN at 0.47 ns and 0.5 fF on both outputs, on the lightest-load edge between slew indices 4 and 5. It gives 34.736 ps written against 34.246 ps direct, 0.25 of the bound. tests/from_dc.rs holds two edges from the DC state, a221oi_1's A1 to Y cell_rise under A2&B1&!B2&!C1 and mux2i_2's A0 to Y rise_transition under !A1&!S at 10 ps and 0.5 fF, with a deck of its own, and reads 131.608 ps direct against 131.607 ps written and 57.489 ps against 57.489 ps. A case that misses must stand in signoff/pending with its measured error, and one that meets its bound must not.
 
 ## 7 Nine-Run Library
 
@@ -205,7 +213,7 @@ A fixed case, tests/cases/xnor2_1_off_grid.txt, holds xnor2_1's event B when !A 
 
 CI writes both libraries, and `ebbwatt compare` requires them to hold the same groups, equal power tables, and every delay and slew of the verified library within half of 5% or 2 ps of the nine-run table read at the same point. A larger difference means that the selection dropped a slower event, and it fails CI with the group, the point and both values.
 
-In the `make lib-nine` of the `make check` after the run of Section 4 the mode spent 8137 transients against the verified flow's 9143 (0.89). Most cells save only their held-out and selection points, 0.94 to 0.97 of the verified count, because every event of their groups is the largest at a fit point or is run on the probes by the verified flow's own selection as well. a221oi_1 spent 1737 against 2474 (0.70), because its events that are the largest at no fit point run neither the other 40 grid points nor the held-out points (C1 to Y keeps one of its nine side states). When the mode landed (the datasheet of commit 6bcbf53), two runs of each mode on clkinv_8 and xnor2_1 alone, from empty build folders on the same two cores in the same hour, gave a median wall time of 218.1 s against 227.1 s (0.96 pair by pair) and equal CPU time (1.00), because the DC tables and the probes, which both modes run, take most of it.
+In the `make lib-nine` of the `make check` after the run of Section 4 the mode spent 20877 transients against the verified flow's 22800 (0.92). Most cells save only their held-out and selection points, 0.96 to 0.98 of the verified count, because every event of their groups is the largest at a fit point or is run on the probes by the verified flow's own selection as well. a221oi_1 spent 4508 against 5952 (0.76), because its events that are the largest at no fit point run neither the other 40 grid points nor the held-out points (C1 to Y keeps one of its nine side states). When the mode landed (the datasheet of commit 6bcbf53), two runs of each mode on clkinv_8 and xnor2_1 alone, from empty build folders on the same two cores in the same hour, gave a median wall time of 218.1 s against 227.1 s (0.96 pair by pair) and equal CPU time (1.00), because the DC tables and the probes, which both modes run, take most of it.
 
 ## 8 Energy Against the Kit's Tables
 
@@ -312,13 +320,13 @@ The kit indexes ebufn_4's timing by the total net, which OpenSTA forms from the 
 
 C_Z is measured with TE_B high, as the charge that a ramp of slew index 3 (0.1225 ns) draws through 1 mohm over the swing, under each state of A. It is 5.0993 fF rising and 5.0976 fF falling with A low, and 6.3479 and 5.9698 fF with A high, where the output pfets join a_320_309# to Z. The written capacitance is the state with the least mean, A low (5.0985 fF), because the bench capacitor at the first index, 5.7039 fF, must not go below zero, and with A high or the mean of both it would. With A high a disabled ebufn_4 therefore loads a bus 1.1 fF more than the library says. The kit writes 5.204 fF.
 
-The figures below come from `ebbwatt lib --cells ebufn_4 --jobs 1` into an empty build folder on one core, which took 281 s for 784 transients with no retry, and a second run after the refinement windows of Section 6 changed gave the same figures. The transients of each event are listed in the following table.
+The figures below come from the run of Section 4, in which ebufn_4 spent 1390 transients with no retry. The transients of each event are listed in the following table. A three-state point runs its enable, pulled and released transients, each from the DC state, and takes no edge run.
 
 | Event | Fit | Direct and centre | Probes | Refinement | Total |
 |-------|-----|-------------------|--------|------------|-------|
-| A when !TE_B | 9 | 48 | 60 | 31 | 148 |
-| TE_B when !A | 27 | 144 | 100 | 47 | 318 |
-| TE_B when A | 27 | 144 | 100 | 47 | 318 |
+| A when !TE_B | 18 | 96 | 220 | 122 | 456 |
+| TE_B when !A | 27 | 144 | 214 | 82 | 467 |
+| TE_B when A | 27 | 144 | 214 | 82 | 467 |
 
 The split agreement gate's largest difference was 24.4877 against 24.4875 fJ, below 0.01 of its bound. The held-out results are listed in the following table, as shares of the bounds.
 
@@ -334,7 +342,7 @@ Two second decks check ebufn_4 in tests/ebufn_4.rs, which also runs the logic st
 
 The planted fault tests/faults/ebufn_4_long_pmos.patch doubles L of every pfet of ebufn_4 in the split copy. Its [[fault]] entry runs `ebbwatt lib --nine-runs --cells ebufn_4 --events 'A:!TE_B'`, which runs the same split agreement gate as the verified flow. A verified run of that event alone cannot pass without the fault, because its held-out miss leaves it out and no energy is then left to judge. The clean command, run by hand on one core, took 78 s. In the `signoff run signoff/ebbwatt.toml` after the run of Section 4, the fault made the split agreement gate miss at the grid centre: rise delay 233.77 ps on the split copy against 147.02 ps on the kit's subcircuit (371 of the bound), rise slew 146.76 against 76.25 ps and internal energy 7.72 against 1.01 fJ.
 
-signoff's arcs runs put the whole table index on Z as a capacitor and Z's own capacitance beside it, so they time a net C_Z heavier than the index (A to Z's rise at 10 ps and 15.69 fF: 129.8 ps, against 108.2 ps written and 129.3 ps written at 20.79 fF). On a library of ebufn_4 alone, `signoff run` passed liberty, logic and reference (kit timing median 20.8% over 704 entries), and arcs passed 9 of 18 items. Read at the index plus C_Z, the written tables give each of the other 9 within 2.6% of signoff's ngspice, so they stand open under two tool: rows of signoff/pending, and the held-out timing gate stands in for them. signoff does not time three_state_disable, and it finds no input sequence that shows ebufn_4's energy.
+signoff's arcs runs put the whole table index on Z as a capacitor and Z's own capacitance beside it, so they time a net C_Z heavier than the index (A to Z's rise at 10 ps and 11.89 fF: 113.8 ps, against 91.73 ps written and 113.61 ps written at 16.99 fF). In the `signoff run` of Section 4, arcs passed 9 of ebufn_4's 21 items. Read at the index plus C_Z, the written tables give each of the other 12 within 3.2% of signoff's ngspice, so they stand open under two tool: rows of signoff/pending, and the held-out timing gate stands in for them. signoff does not time three_state_disable, and it finds no input sequence that shows ebufn_4's energy.
 
 On the demo with the bus alone and a library that holds ebufn_4's energy (the library sample of the branch that brought ebufn_4, with its ebufn_4 merged, before the adder and the bus shared the demo), the three bus rises agreed within 0.07 of their bound (33.25 against 32.65 fJ), and with C_Z counted twice in the A group's rise_power every rise missed. report_power gave each ebufn_4 instance 0.449 µW against 0.636 µW from ngspice, because OpenSTA weighs every group of Z by Z's own activity, which TE_B's toggles and A's toggles while Z is disabled do not change. The two drivers alone put the demo's total 4.0% low, and on that library, whose xnor2_1 and a221oi_1 add their own part, it missed by -8.4%. On the merged library of Section 9, whose demo holds the adder and the bus, the one bus rise of the sequence agreed within 0.07 of its bound (33.25 against 32.65 fJ), each ebufn_4 instance got 0.385 µW against 0.548 and 0.547 µW from ngspice, and the demo's total missed by -9.19% (Section 10). The verified library leaves ebufn_4's energy out, so `make check` drops the bus, and this stands on signoff/pending.
 
